@@ -1,0 +1,112 @@
+"""Reading and rewriting the CDL/SPICE reference netlists the LVS checks compare against.
+
+The kit's KLayout LVS wants the CDL conventions of its xschem symbols (M..., R... ptap1,
+R... $[res_rppd], C... cap_cmim). Magic's ext2spice writes what netgen compares, where
+taps are not devices and fingers are separate devices, so the reference is rewritten:
+  * ptap1/ntap1 are removed and their two nets merged (Magic joins them by the tap);
+  * a MOS with ng=N (and m=M) becomes N*M devices of width w/N, so that netgen, with
+    parallel merging off for MOS, compares finger count as well as total width.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+
+from ..errors import DrillError
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+TAPS = ("ptap1", "ntap1")
+
+
+def si(text: str) -> float:
+    """'4u' -> 4e-6, '0.6084p' -> 6.084e-13, '1.5e-6' -> 1.5e-6."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not m:
+        raise DrillError(f"not a number: {text!r}")
+    return float(m.group(1)) * _SI.get(m.group(2) or "", 1.0)
+
+
+@dataclass
+class Subckt:
+    name: str
+    pins: list[str]
+    lines: list[str] = field(default_factory=list)  # body, continuation lines joined
+
+
+def parse(text: str) -> dict[str, Subckt]:
+    """Subcircuits of a SPICE/CDL text, keyed by upper-cased name (SPICE is case-blind)."""
+    joined: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    subs: dict[str, Subckt] = {}
+    cur: Subckt | None = None
+    for line in joined:
+        low = line.lower()
+        if low.startswith(".subckt"):
+            parts = line.split()
+            cur = Subckt(parts[1], [p for p in parts[2:] if "=" not in p])
+            subs[cur.name.upper()] = cur
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur is not None and not low.startswith("."):
+            cur.lines.append(line)
+    if not subs:
+        raise DrillError("reference netlist has no .SUBCKT")
+    return subs
+
+
+def _params(tokens: list[str]) -> dict[str, str]:
+    return {k.lower(): v for k, v in (t.split("=", 1) for t in tokens if "=" in t)}
+
+
+def for_netgen(text: str, top: str) -> str:
+    """The reference rewritten for netgen against a Magic extraction (see module doc)."""
+    subs = parse(text)
+    if top.upper() not in subs:
+        raise DrillError(f"reference netlist has no .SUBCKT {top}")
+    out = []
+    for sub in subs.values():
+        alias: dict[str, str] = {}
+
+        def find(n: str) -> str:
+            while n in alias:
+                n = alias[n]
+            return n
+
+        body: list[str] = []
+        for line in sub.lines:
+            tok = line.split()
+            model = next((t for t in tok[1:] if "=" not in t and t.lower() in TAPS), None)
+            if tok[0][0] in "Rr" and model:
+                a, b = find(tok[1]), find(tok[2])
+                keep, drop = (a, b) if a in sub.pins else (b, a)
+                if drop != keep:
+                    alias[drop] = keep
+                continue
+            body.append(line)
+        lines = []
+        for line in body:
+            tok = line.split()
+            name, rest = tok[0], tok[1:]
+            nodes = [t for t in rest if "=" not in t]
+            params = _params(rest)
+            model = nodes[-1].lower()
+            if name[0] in "MmXx" and model in MOS_MODELS:
+                ng = int(float(params.pop("ng", "1")))
+                m = int(float(params.pop("m", "1")))
+                w = si(params.pop("w")) / ng
+                l_ = params.pop("l")
+                d, g, s, b = (find(n) for n in nodes[:4])
+                for k in range(ng * m):
+                    lines.append(f"X{name[1:]}_{k} {d} {g} {s} {b} {model} w={w * 1e6:.6g}u l={l_}")
+            else:
+                lines.append(" ".join([name] + [find(n) if n in nodes[:-1] else n for n in rest]))
+        out.append(f".subckt {sub.name} {' '.join(sub.pins)}\n" + "\n".join(lines) + "\n.ends\n")
+    return "\n".join(out)

@@ -1,0 +1,164 @@
+"""Parasitic extraction to ngspice-simulatable RC netlists, with the kit's device models kept.
+
+Main: klayout-pex (kpex) 2.5D engine in RC mode, MIM capacitors black-boxed so the kit's
+cap_cmim model stays in the netlist. kpex needs Python 3.12 and its own klayout wheel,
+so it lives in .venv-kpex (made by `make kpex`).
+Cross-check: Magic `extract` + ext2spice with every coupling capacitor kept.
+
+Both netlists are written under build/ (never committed).
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import DrillError
+from ..files import build_dir, require_file
+from ..gdsfile import read_layout, top_cell_name
+from ..tech import env, kit_file
+from .netlist import si
+
+# Taps come out as devices (X... ptap1): the kit's resistors_mod.lib models them.
+
+
+
+@dataclass
+class PexResult:
+    cell: str
+    netlist: Path                       # kpex 2.5D RC netlist
+    magic_netlist: Path | None = None   # Magic C(+R) cross-check
+    net_c_ff: dict[str, float] = field(default_factory=dict)
+    magic_net_c_ff: dict[str, float] = field(default_factory=dict)
+    resistors: int = 0
+    seconds: float = 0.0
+
+    def table(self) -> str:
+        lines = [f"PEX {self.cell}: {self.resistors} R, netlist {self.netlist}",
+                 f"  {'net':<16} {'C kpex (fF)':>12} {'C magic (fF)':>13}"]
+        for net in sorted(set(self.net_c_ff) | set(self.magic_net_c_ff)):
+            k = self.net_c_ff.get(net)
+            m = self.magic_net_c_ff.get(net)
+            lines.append(f"  {net:<16} {k if k is not None else float('nan'):>12.3f} "
+                         f"{m if m is not None else float('nan'):>13.3f}")
+        return "\n".join(lines)
+
+
+def kpex_exe() -> str:
+    # beside the project's own venv (the repository root), else on PATH
+    local = Path(sys.prefix).parent / ".venv-kpex" / "bin" / "kpex"
+    exe = str(local) if local.exists() else shutil.which("kpex")
+    if not exe:
+        raise DrillError("klayout-pex not installed: run `make kpex`")
+    return exe
+
+
+def _base_net(node: str) -> str:
+    """kpex names sub-nodes NET.$3.Metal1 or NET.P0.nSD; the net is the part before."""
+    return node.split(".")[0]
+
+
+def net_capacitance(netlist: Path) -> dict[str, float]:
+    """Total capacitance (fF) seen by each net: to ground and to every other net."""
+    total: dict[str, float] = defaultdict(float)
+    for line in netlist.read_text().splitlines():
+        tok = line.split()
+        if len(tok) >= 4 and tok[0][0] in "Cc" and not tok[0].lower().startswith("c_"):
+            try:
+                value = si(tok[3]) * 1e15
+            except DrillError:
+                continue
+            a, b = _base_net(tok[1]), _base_net(tok[2])
+            if a != b:
+                total[a] += value
+                total[b] += value
+    return dict(total)
+
+
+def _run_kpex(gds: Path, top: str, cdl: Path | None, out: Path) -> Path:
+    cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
+           "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true",
+           "--out-dir", str(out.resolve())]
+    if cdl is not None:
+        cmd += ["--schematic", str(cdl.resolve())]
+    log = out / "kpex.log"
+    with open(log, "w") as f:
+        rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env(), cwd=out,
+                            stdin=subprocess.DEVNULL, timeout=3600).returncode
+    found = list(out.glob("*/*_k25d_pex_netlist.spice"))
+    if rc != 0 or len(found) != 1:
+        raise DrillError(f"kpex extraction failed (exit {rc}); see {log}")
+    return found[0]
+
+
+_MAGIC_C_TCL = """\
+crashbackups stop
+{flatglobs}
+gds read {gds}
+load {top}
+select top cell
+port makeall
+extract path {ext}
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -p {ext} -o {out}
+quit -noprompt
+"""
+
+
+def _run_magic(gds: Path, top: str, out: Path) -> Path | None:
+    ly = read_layout(gds)
+    cells = sorted(ly.cell(i).name for i in ly.cell(top).called_cells())
+    (out / "ext").mkdir(exist_ok=True)
+    spice = out / f"{top}_magic_c.spice"
+    tcl = out / "magic_c.tcl"
+    tcl.write_text(_MAGIC_C_TCL.format(flatglobs="\n".join(f"gds flatglob {{{c}}}" for c in cells),
+                                       gds=gds.resolve(), top=top, ext=(out / "ext").resolve(),
+                                       out=spice.resolve()))
+    with open(out / "magic.log", "w") as f:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
+                        str(kit_file("magic", "ihp-sg13g2.magicrc")), str(tcl.resolve())],
+                       stdout=f, stderr=subprocess.STDOUT, env=env(), cwd=out,
+                       stdin=subprocess.DEVNULL, timeout=3600)
+    return spice if spice.exists() else None
+
+
+def run_pex(gds: Path | str, top: str | None = None, cdl: Path | str | None = None,
+            out_dir: Path | str | None = None, magic: bool = True) -> PexResult:
+    gds = require_file(gds, "layout")
+    top = top_cell_name(gds, top)
+    cdl = require_file(cdl, "reference netlist") if cdl else None
+    out = Path(out_dir or build_dir() / "pex" / top).resolve()
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    t0 = time.time()
+    netlist = _run_kpex(gds, top, cdl, out)
+    final = out / f"{top}_pex.spice"
+    os.replace(netlist, final)
+    res = PexResult(top, final)
+    res.net_c_ff = net_capacitance(final)
+    res.resistors = sum(1 for ln in final.read_text().splitlines() if re.match(r"R", ln))
+    if magic:
+        res.magic_netlist = _run_magic(gds, top, out)
+        if res.magic_netlist is None:
+            raise DrillError(f"Magic extraction failed; see {out / 'magic.log'}")
+        res.magic_net_c_ff = net_capacitance(res.magic_netlist)
+    res.seconds = time.time() - t0
+    return res
+
+
+def subckt_ports(netlist: Path, name: str) -> list[str]:
+    """Port order of a .SUBCKT in an extracted netlist (tools choose their own order)."""
+    for line in Path(netlist).read_text().splitlines():
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
+            return [t for t in tok[2:] if "=" not in t]
+    raise DrillError(f"no .SUBCKT {name} in {netlist}")

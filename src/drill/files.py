@@ -1,0 +1,68 @@
+"""File helpers: atomic writes, fresh run folders, input validation."""
+from __future__ import annotations
+
+import os
+import tempfile
+from pathlib import Path
+
+from .errors import DrillError
+
+
+def build_dir() -> Path:
+    """The project's build folder (override with DRILL_BUILD)."""
+    return Path(os.environ.get("DRILL_BUILD", "build"))
+
+
+def fresh_run_dir(kind: str, name: str) -> Path:
+    """A new, empty folder per run: the kit's LVS reads stale logs from a reused one."""
+    base = build_dir() / "runs" / kind
+    base.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{name}-", dir=base))
+
+
+def check_writable(path: Path | str) -> Path:
+    path = Path(path)
+    parent = path.parent if str(path.parent) else Path(".")
+    try:
+        parent.mkdir(parents=True, exist_ok=True)
+    except OSError as e:
+        raise DrillError(f"cannot create output folder {parent}: {e.strerror}") from None
+    if not os.access(parent, os.W_OK) or (path.exists() and not os.access(path, os.W_OK)):
+        raise DrillError(f"output path not writable: {path}")
+    return path
+
+
+def write_atomic(path: Path | str, data: bytes | str) -> Path:
+    """Write to a temporary file beside the target, then rename: never a half file."""
+    path = check_writable(path)
+    mode = "wb" if isinstance(data, bytes) else "w"
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(fd, mode) as f:
+            f.write(data)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def write_gds_atomic(lib, path: Path | str) -> Path:
+    """Write a gdstk Library atomically."""
+    path = check_writable(path)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".gds", dir=path.parent)
+    os.close(fd)
+    try:
+        lib.write_gds(tmp)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def require_file(path: Path | str, what: str = "file") -> Path:
+    path = Path(path)
+    if not path.is_file():
+        raise DrillError(f"{what} not found: {path}")
+    return path

@@ -1,0 +1,49 @@
+# drill-cells
+
+Matched layout primitives for IHP SG13G2, drawn with gdstk, and a trimmable 1.2 V CTLE built
+from them and signed off with the kit's own checks.
+
+```bash
+make capbank    # main job: sets everything up, writes the statement's example bank to build/
+make test       # sets everything up, runs every test and planted fault (what CI runs)
+```
+
+Both commands build their own Python environments (`.venv` with Python 3.11 for the library,
+`.venv-kpex` with Python 3.12 for klayout-pex) from PyPI; the EDA tools (KLayout, Magic, Netgen,
+ngspice, xschem) and the kit (`$PDK_ROOT/ihp-sg13g2`) are those of this machine kind.
+
+## Sign-off checks
+
+| command | what it runs | passes when |
+|---|---|---|
+| `drill drc GDS [--top CELL] [--final]` | the kit's full KLayout DRC deck (`--no_density` unless `--final`), fresh run folder | zero violations in the report database |
+| `drill lvs GDS NETLIST [--top CELL]` | the kit's KLayout LVS (deep) **and** Magic `ext2spice` compared by netgen with the kit's setup | both match: every net, pin (by name), device (W, L) and, on the netgen side, finger count |
+| `drill pex GDS --top CELL` | klayout-pex 2.5D RC with MIM devices black-boxed, Magic C as cross-check | writes `build/pex/<cell>/<cell>_pex.spice`, simulatable with the kit models |
+
+Kit quirks handled (see `../shared/sg13g2-toolchain.md`): the kit LVS exits 0 on a mismatch
+and reports a stale PASS from a reused folder, so the verdict is read from the `.lvsdb`
+cross-reference in a fresh folder; it also matches a renamed top pin and ignores `ng`, so pin
+names are compared explicitly and netgen compares fingers one by one (the reference is
+expanded to fingers, parallel merging off for MOS). Magic needs every sub-cell flattened
+(`gds flatglob`) or it leaves black boxes. The PDK variable of this machine points at sky130A,
+so every tool is run with `PDK=ihp-sg13g2`.
+
+## Layout of the code
+
+```
+src/drill/
+  tech/     layer numbers and rule values read from the kit by name
+  pcell/    kit SG13_dev PCells run under `klayout -zz`, exported per cell to build/pcells/
+  check/    DRC, LVS, PEX runners and the reference-netlist reader
+  sim/      ngspice runner: corners by name, reproducible mismatch Monte Carlo, parallel jobs
+  cli/      the `drill` command
+tests/      tests; tests/cases/ holds inputs the project writes itself
+```
+
+Build products (GDS, reports, extraction, waveforms) go to `build/`, which is never committed.
+
+## Packages
+
+All Python packages the statement names are served by PyPI and pinned in `pyproject.toml`
+(gdstk, klayout, numpy, scipy, jinja2, spicelib, pytest); klayout-pex is pinned in the
+`Makefile`.
