@@ -8,6 +8,7 @@ import pytest
 from drill.check.drc import run_drc_batch
 from drill.check.lvs import run_lvs
 from drill.check.pex import run_pex, subckt_ports
+from drill.geom import via_stack
 from drill.sim.ngspice import Corner, Job, run
 from drill.tech import layer, rule
 from nmos_lvs_cell import TOP, make_case
@@ -16,20 +17,25 @@ DRILL = [sys.executable, "-m", "drill.cli"]
 
 
 def _m1_cells(path):
-    """GOOD: an M1 line at the minimum width; BAD: the same line one grid step narrower."""
+    """GOOD: an M1 line at the minimum width; BAD: the same line one grid step narrower;
+    STACK: the library's via stacks from Metal1 to TopMetal1 (an array and a narrow one)."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     m1, dt = layer("Metal1")
     for name, w in (("GOOD", rule("M1_a")), ("BAD", rule("M1_a") - rule("grid"))):
         lib.new_cell(name).add(gdstk.rectangle((0, 0), (5, w), layer=m1, datatype=dt))
+    stack = lib.new_cell("STACK")
+    assert via_stack(stack, "Metal1", "TopMetal1", 0, 0, 3, 3) >= 1
+    assert via_stack(stack, "Metal1", "Metal5", 10, 0, 10.6, 3) >= 2
     lib.write_gds(str(path))
     return path
 
 
 def test_drc_batch_flags_only_the_narrow_line(out):
     gds = _m1_cells(out / "m1.gds")
-    res = run_drc_batch({"good": (gds, "GOOD"), "bad": (gds, "BAD"),
+    res = run_drc_batch({"good": (gds, "GOOD"), "bad": (gds, "BAD"), "stack": (gds, "STACK"),
                          "nmos": make_case(out / "nmos")[0:1] + (TOP,)})
     assert res["good"].clean, res["good"].table()
+    assert res["stack"].clean, res["stack"].table()
     assert res["nmos"].clean, res["nmos"].table()
     assert res["bad"].counts == {"M1.a": 1}, res["bad"].table()
 

@@ -39,7 +39,7 @@ def make_case(out_dir: Path, fault: str | None = None) -> tuple[Path, Path]:
     lib.add(nmos, tap)
     top = lib.new_cell(TOP)
     top.add(gdstk.Reference(nmos), gdstk.Reference(tap, (3.0, 0.0)))
-    cnt, enc = rule("Cnt_a"), rule("Cnt_c")  # contact size, GatPoly enclosure of contact
+    cnt, enc = rule("Cnt_a"), rule("Cnt_d")  # contact size, GatPoly enclosure of contact
     # gate strap over both fingers above the active, contact and an M1 pad of minimum area
     y0 = 2.18
     _rect(top, "GatPoly", 0.34, y0, 0.98, y0 + 0.42)
