@@ -49,6 +49,6 @@ test: setup
 clean:
 	rm -rf build
 
-include $(wildcard mk/*.mk blocks/*/block.mk)
+include $(wildcard mk/*.mk src/drill/blocks/*/block.mk)
 
 .PHONY: help venv kpex setup pcells capbank test clean
