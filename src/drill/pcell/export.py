@@ -6,6 +6,7 @@ parameter set becomes one flat cell in build/pcells/<name>.gds, cached by its pa
 from __future__ import annotations
 
 import argparse
+import fcntl
 import json
 import os
 import re
@@ -30,6 +31,14 @@ def export(requests: list[tuple[str, dict[str, str]]], out_dir: Path | None = No
     """GDS path for each (pcell, params); runs klayout once for all that are not cached."""
     out_dir = Path(out_dir or build_dir() / "pcells")
     out_dir.mkdir(parents=True, exist_ok=True)
+    # One export at a time: two klayout processes starting together have been seen to
+    # fail to register SG13_dev ("no PCell nmos"), and the lock also avoids duplicate work.
+    with open(out_dir / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _export_locked(requests, out_dir)
+
+
+def _export_locked(requests, out_dir: Path) -> list[Path]:
     paths, todo = [], []
     for pcell, params in requests:
         if pcell not in KNOWN:
