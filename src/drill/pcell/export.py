@@ -11,6 +11,7 @@ import json
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 from ..errors import DrillError
@@ -31,8 +32,7 @@ def export(requests: list[tuple[str, dict[str, str]]], out_dir: Path | None = No
     """GDS path for each (pcell, params); runs klayout once for all that are not cached."""
     out_dir = Path(out_dir or build_dir() / "pcells")
     out_dir.mkdir(parents=True, exist_ok=True)
-    # One export at a time: two klayout processes starting together have been seen to
-    # fail to register SG13_dev ("no PCell nmos"), and the lock also avoids duplicate work.
+    # One export at a time per build folder, so parallel tests do not repeat the work.
     with open(out_dir / ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         return _export_locked(requests, out_dir)
@@ -52,8 +52,12 @@ def _export_locked(requests, out_dir: Path) -> list[Path]:
     if todo:
         e = env()
         e["DRILL_PCELL_REQ"] = json.dumps(todo)
-        r = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], env=e,
-                           capture_output=True, text=True)
+        # The kit's PCell library writes preprocessed modules to a fixed name in the temp
+        # folder; two klayout runs sharing it lose SG13_dev ("no PCell nmos"). Own TMPDIR.
+        with tempfile.TemporaryDirectory(prefix="drill-pcell-") as tmp:
+            e["TMPDIR"] = tmp
+            r = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], env=e,
+                               capture_output=True, text=True)
         missing = [t["out"] for t in todo if not os.path.exists(t["out"])]
         if r.returncode != 0 or missing:
             msg = (r.stderr.strip().splitlines() or ["no message"])[-1]
