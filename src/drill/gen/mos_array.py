@@ -1,0 +1,157 @@
+"""Matched MOS arrays (pairs, mirrors): one or two rows, routed and tied, in a tap ring.
+
+    rows:   RowPlan per row (gate/strip nets, channel order); row 1 of two is mirrored
+            about the channel between them, so its channel order reads from its own side.
+    spines: nets whose tracks appear more than once are joined by Metal3 spines at both
+            row ends; the left order is mirrored on the right, so no net is always nearest.
+    ring:   a closed ptap (nmos) or ntap (pmos, inside one NWell) ring is the bulk tie;
+            dummy gates run out in Metal1 to it, so dummies are off (gate at bulk).
+
+Every track of every net spans the same x range (spine to spine): equal Metal2 length.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+from ..geom import rect
+from ..tech import rule, snap
+from .mos import DEVICES, Dims, Row, RowPlan, load_row, place, place_row_cell, to_top, via2, wire_row
+from .pins import pin
+from .ring import Ring, tap_ring
+
+
+@dataclass
+class ArraySpec:
+    name: str
+    dev: str
+    wf: float
+    l: float
+    rows: list[RowPlan]
+    spine_left: list[str]           # spine order at the left end, from the rows outward
+    spine_right: list[str]          # the same at the right end (D1/D2 swapped: balanced)
+    pins: list[str]                 # nets labelled on their Metal2 tracks
+    bulk_pin: str = "B"
+    fault: str | None = None        # planted faults for tests (see build_array)
+
+
+@dataclass
+class ArrayInfo:
+    ring: Ring
+    rows: list[Row]
+    tracks: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)
+    spines: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)
+    bbox: tuple[float, float, float, float] = (0, 0, 0, 0)
+
+
+def ring_gap() -> float:
+    """Diffusion-to-diffusion clearance of the tie ring (pSD/NWell enclosures plus spacing)."""
+    return snap(max(rule("pSD_c1") + rule("pSD_d"), rule("pSD_c") + rule("pSD_d1"),
+                    rule("Act_b"), rule("M1_b")), up=True)
+
+
+def build_array(spec: ArraySpec) -> tuple[gdstk.Library, ArrayInfo]:
+    """Draw the array. Faults (tests only): 'no_dummies' draws the rows without their end
+    dummies; 'finger_w' makes ONE matched finger of the first row 50 nm wider (its Activ
+    extended under that gate only), the smallest realistic drawing slip."""
+    d = Dims()
+    _, pol = DEVICES[spec.dev]
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = lib.new_cell(spec.name)
+    plans = [_strip_dummies(p) if spec.fault == "no_dummies" else p for p in spec.rows]
+    rows = []
+    for p in plans:
+        rows.append(load_row(spec.dev, spec.wf, spec.l, len(p.gate_nets)))
+    for r in rows:
+        if r.cell.name not in {c.name for c in lib.cells}:
+            lib.add(r.cell)
+    # spines: nets with more than one track overall, left order mirrored on the right
+    count: dict[str, int] = {}
+    for p in plans:
+        for n in p.sd_tracks + p.gate_tracks:
+            count[n] = count.get(n, 0) + 1
+    spine_nets = [n for n in spec.spine_left if count.get(n, 0) > 1]
+    right_nets = [n for n in spec.spine_right if count.get(n, 0) > 1]
+    x_lo_row = min(r.gates_x[0] for r in rows) - 1.0 * d.track_pitch
+    x_hi_row = max(r.gates_x[-1] for r in rows) + 1.0 * d.track_pitch
+    tw, tp = d.track_w, d.track_pitch
+    # spines carry two Via2 side by side on every track they join (half the via resistance)
+    sw = snap(2 * d.vn + rule("Vn_b") + 2 * d.vn_end, up=True)
+    sp = snap(sw + rule("Mn_e"), up=True)       # wide-metal space between neighbouring spines
+    left = {n: snap(x_lo_row - d.m2_s - sw / 2 - k * sp) for k, n in enumerate(spine_nets)}
+    right = {n: snap(x_hi_row + d.m2_s + sw / 2 + k * sp) for k, n in enumerate(right_nets)}
+    x_lo = (min(left.values()) - sw / 2) if left else x_lo_row
+    x_hi = (max(right.values()) + sw / 2) if right else x_hi_row
+    # rows: the first as drawn, the second mirrored below it across the shared channel
+    wirings = [wire_row(r, p, x_lo, x_hi, d) for r, p in zip(rows, plans)]
+    offsets, mirrors = [0.0], [False]
+    if len(rows) == 2:
+        offsets.append(snap(wirings[0].y_sd_edge - d.m2_s + wirings[1].y_sd_edge))
+        mirrors.append(True)
+    info = ArrayInfo(ring=None, rows=rows)  # type: ignore[arg-type]
+    for r, w, dy, m in zip(rows, wirings, offsets, mirrors):
+        place_row_cell(top, r, dy, m)
+        place(top, w.shapes, dy, m)
+        for t in w.sd_tracks + w.gate_tracks:
+            ya, yb = sorted((to_top(t.y0, dy, m), to_top(t.y1, dy, m)))
+            info.tracks.setdefault(t.net, []).append((x_lo, ya, x_hi, yb))
+    # spines (Metal3) with a Via2 on every track of their net, at both ends
+    for n in spine_nets:
+        ys = [y for t in info.tracks[n] for y in (t[1], t[3])]
+        for x in (left[n], right[n]):
+            rect(top, "Metal3", x - sw / 2, min(ys), x + sw / 2, max(ys))
+            info.spines.setdefault(n, []).append((x - sw / 2, min(ys), x + sw / 2, max(ys)))
+            off = (d.vn + rule("Vn_b")) / 2
+            for t in info.tracks[n]:
+                via2(top, x - off, (t[1] + t[3]) / 2, d)
+                via2(top, x + off, (t[1] + t[3]) / 2, d)
+    # tie ring around everything; the NWell of a pmos array covers it all
+    bb = top.bounding_box()
+    gap = ring_gap()
+    inner = (bb[0][0] - gap, bb[0][1] - gap, bb[1][0] + gap, bb[1][1] + gap)
+    kind = "ptap" if pol == "n" else "ntap"
+    ring = tap_ring(top, kind, inner, label=spec.bulk_pin, own_well=False)
+    if pol == "p":
+        e = rule("NW_e")
+        o = ring.outer
+        rect(top, "NWell", o[0] - e, o[1] - e, o[2] + e, o[3] + e)
+    info.ring = ring
+    if spec.fault == "finger_w":
+        r, p = rows[0], plans[0]
+        i = next(i for i, dev in enumerate(p.device) if dev != "MD")
+        rect(top, "Activ", r.strips_x[i], r.act_y[1] - d.m1_w, r.strips_x[i + 1],
+             r.act_y[1] + 10 * rule("grid"))
+    # dummy gates out to the ring, on their gate side
+    for r, w, dy, m in zip(rows, wirings, offsets, mirrors):
+        for x in w.dummy_stubs_x:
+            y_from = to_top(_stub_start(r, d), dy, m)
+            y_to = ring.inner[3] + d.m1_w if not m else ring.inner[1] - d.m1_w
+            rect(top, "Metal1", x - d.m1_w / 2, y_from, x + d.m1_w / 2, y_to)
+    # pins on the tracks (left end of the first track of each net)
+    # pins: on the middle of the left spine where there is one (equally far from every
+    # row), else on the left end of the net's track
+    for n in spec.pins:
+        if n in info.spines:
+            x0, y0, x1, y1 = info.spines[n][0]
+            ym = min((t for t in info.tracks[n]), key=lambda t: abs((t[1] + t[3]) / 2 - (y0 + y1) / 2))
+            pin(top, n, (x0 + x1) / 2, (ym[1] + ym[3]) / 2, "Metal3", tw / 2)
+        else:
+            t = info.tracks[n][0]
+            pin(top, n, t[0] + tw / 2, (t[1] + t[3]) / 2, "Metal2", tw / 2)
+    b = top.bounding_box()
+    info.bbox = (b[0][0], b[0][1], b[1][0], b[1][1])
+    return lib, info
+
+
+def _stub_start(row: Row, d: Dims) -> float:
+    from .mos import gate_contact_y
+    return gate_contact_y(row, d) - d.m1_end
+
+
+def _strip_dummies(p: RowPlan) -> RowPlan:
+    """The same row without its dummy gates (planted fault): outer strips stay."""
+    keep = [i for i, dev in enumerate(p.device) if dev != "MD"]
+    lo, hi = keep[0], keep[-1]
+    return RowPlan(p.gate_nets[lo:hi + 1], p.device[lo:hi + 1], p.strip_nets[lo:hi + 2],
+                   p.sd_tracks, p.gate_tracks, p.dummy_tie)
