@@ -3,9 +3,14 @@
 The kit's KLayout LVS wants the CDL conventions of its xschem symbols (M..., R... ptap1,
 R... $[res_rppd], C... cap_cmim). Magic's ext2spice writes what netgen compares, where
 taps are not devices and fingers are separate devices, so the reference is rewritten:
-  * ptap1/ntap1 are removed and their two nets merged (Magic joins them by the tap);
+  * ptap1/ntap1 are removed and their two nets merged (Magic joins them by the tap); where
+    two pins meet on one substrate (a guard ring around a tapped block) Magic extracts one
+    port, named after the first label; the reference keeps the first of the two pins;
   * a MOS with ng=N (and m=M) becomes N*M devices of width w/N, so that netgen, with
-    parallel merging off for MOS, compares finger count as well as total width.
+    parallel merging off for MOS, compares finger count as well as total width;
+  * a poly resistor in the kit's CDL form `R1 a b <value> $SUB=<body> $[rppd] w= l= b= m=`
+    becomes m devices `X.. a b <body> rppd w= l=`, the form Magic's ext2spice writes
+    (value and b are not compared: the kit's netgen setup deletes b).
 """
 from __future__ import annotations
 
@@ -17,6 +22,7 @@ from ..errors import DrillError
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 TAPS = ("ptap1", "ntap1")
+POLY_RES = ("rsil", "rppd", "rhigh")
 
 
 def si(text: str) -> float:
@@ -87,6 +93,8 @@ def for_netgen(text: str, top: str) -> str:
             if tok[0][0] in "Rr" and model:
                 a, b = find(tok[1]), find(tok[2])
                 keep, drop = (a, b) if a in sub.pins else (b, a)
+                if a in sub.pins and b in sub.pins and sub.pins.index(b) < sub.pins.index(a):
+                    keep, drop = b, a   # two pins on one substrate: Magic keeps the first
                 if drop != keep:
                     alias[drop] = keep
                 continue
@@ -98,7 +106,13 @@ def for_netgen(text: str, top: str) -> str:
             nodes = [t for t in rest if "=" not in t]
             params = _params(rest)
             model = nodes[-1].lower()
-            if name[0] in "MmXx" and model in MOS_MODELS:
+            if name[0] in "Rr" and (res := _poly_res(rest)) is not None:
+                a, b, body, model, w, l_, m = res
+                for k in range(m):
+                    suffix = f"_{k}" if m > 1 else ""
+                    lines.append(f"X{name[1:]}{suffix} {find(a)} {find(b)} {find(body)} {model} "
+                                 f"w={w} l={l_}")
+            elif name[0] in "MmXx" and model in MOS_MODELS:
                 ng = int(float(params.pop("ng", "1")))
                 m = int(float(params.pop("m", "1")))
                 w = si(params.pop("w")) / ng
@@ -108,5 +122,23 @@ def for_netgen(text: str, top: str) -> str:
                     lines.append(f"X{name[1:]}_{k} {d} {g} {s} {b} {model} w={w * 1e6:.6g}u l={l_}")
             else:
                 lines.append(" ".join([name] + [find(n) if n in nodes[:-1] else n for n in rest]))
-        out.append(f".subckt {sub.name} {' '.join(sub.pins)}\n" + "\n".join(lines) + "\n.ends\n")
+        pins = [p for p in sub.pins if p not in alias]   # a pin merged away is not a port
+        out.append(f".subckt {sub.name} {' '.join(pins)}\n" + "\n".join(lines) + "\n.ends\n")
     return "\n".join(out)
+
+
+def _poly_res(rest: list[str]):
+    """(a, b, body, model, w, l, m) of a kit-CDL poly resistor line, else None."""
+    model = next((t.strip("$[]").lower() for t in rest
+                  if t.startswith("$") and t.strip("$[]").lower() in POLY_RES), None)
+    body = next((t.split("=", 1)[1] for t in rest if t.upper().startswith("$SUB=")), None)
+    if model is None or body is None or len(rest) < 2:
+        return None
+    params = _params([t for t in rest if not t.startswith("$")])
+    try:
+        m = int(float(params.get("m", "1")))
+    except ValueError:
+        raise DrillError(f"resistor multiplier not a number: m={params.get('m')}") from None
+    if "w" not in params or "l" not in params:
+        raise DrillError(f"{model} line without w= and l=: {' '.join(rest)}")
+    return rest[0], rest[1], body, model, params["w"], params["l"], m
