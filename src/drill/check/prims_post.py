@@ -195,14 +195,14 @@ def coupling_ff(netlist: Path, a: str, b: str) -> float:
     return total
 
 
-def ring_post(ring_views, ring_paths, inner_paths, inner_top: str, pol: str, out, **kw) -> dict:
+def ring_post(ring_top: str, ring_paths, inner_paths, inner_top: str, pol: str, out, **kw) -> dict:
     """A pair inside a guard ring against the pair alone, both extracted: the ring must
     not change the block (drain current and drain capacitance)."""
     out = Path(out)
     extra = {"GRP": "0", "GRN": "vdd"}
     inner = pair_post(inner_paths["gds"], inner_paths["cdl"], inner_paths["spice"], inner_top, pol,
                       out / "inner", **kw)
-    ringed = pair_post(ring_paths["gds"], ring_paths["cdl"], inner_paths["spice"], ring_views.name,
+    ringed = pair_post(ring_paths["gds"], ring_paths["cdl"], inner_paths["spice"], ring_top,
                        pol, out / "ring", extra=extra, pre_top=inner_top, **kw)
     return {"id_inner": inner["id1_post"], "id_ring": ringed["id1_post"],
             "id_change": abs(ringed["id1_post"] / inner["id1_post"] - 1),

@@ -54,7 +54,8 @@ def ring_gap() -> float:
 def build_array(spec: ArraySpec) -> tuple[gdstk.Library, ArrayInfo]:
     """Draw the array. Faults (tests only): 'no_dummies' draws the rows without their end
     dummies; 'finger_w' makes ONE matched finger of the first row 50 nm wider (its Activ
-    extended under that gate only), the smallest realistic drawing slip."""
+    extended under that gate only), the smallest realistic drawing slip; 'd1_load' hangs
+    10 um of Metal2 on drain D1 alone (an unbalanced route)."""
     d = Dims()
     _, pol = DEVICES[spec.dev]
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -96,6 +97,9 @@ def build_array(spec: ArraySpec) -> tuple[gdstk.Library, ArrayInfo]:
         for t in w.sd_tracks + w.gate_tracks:
             ya, yb = sorted((to_top(t.y0, dy, m), to_top(t.y1, dy, m)))
             info.tracks.setdefault(t.net, []).append((x_lo, ya, x_hi, yb))
+    if spec.fault == "d1_load":     # planted: 10 um of extra Metal2 on one drain only
+        t = info.tracks["D1"][0]
+        rect(top, "Metal2", x_hi, t[1], x_hi + 10.0, t[3])
     # spines (Metal3) with a Via2 on every track of their net, at both ends
     for n in spine_nets:
         ys = [y for t in info.tracks[n] for y in (t[1], t[3])]

@@ -114,6 +114,13 @@ def offset_polyline(pts, d: float) -> list[tuple[float, float]]:
     return out
 
 
+def _end_pin(cell, name, line, metal, half):
+    """The pin square just inside the line's start (a pin shape must lie on its metal)."""
+    (x0, y0), (x1, y1) = line[0], line[1]
+    n = abs(x1 - x0) + abs(y1 - y0)
+    pin(cell, name, snap(x0 + (x1 - x0) / n * half), snap(y0 + (y1 - y0) / n * half), metal, half)
+
+
 def _add_line(cell, pts, width, lay):
     path = gdstk.FlexPath(pts, width, joins="natural", ends="flush", layer=lay[0], datatype=lay[1])
     polys = [gdstk.Polygon([(snap(x), snap(y)) for x, y in p.points], layer=lay[0], datatype=lay[1])
@@ -144,12 +151,12 @@ def shielded_route(cell: gdstk.Cell, points, nets=("SIG",), style: ShieldStyle |
         _add_line(cell, line, st.width, lay)
         route.ends[net] = (line[0], line[-1])
         if labels:
-            pin(cell, net, *line[0], st.layer, st.width / 2)
+            _end_pin(cell, net, line, st.layer, st.width / 2)
     shields = [offset_polyline(pts, s) for s in (sh_off, -sh_off)]
     for line in shields:
         route.shield_polys += _add_line(cell, line, st.shield_width, lay)
     if labels:
-        pin(cell, shield_net, *shields[0][0], st.layer, st.shield_width / 2)
+        _end_pin(cell, shield_net, shields[0], st.layer, st.shield_width / 2)
     route.length = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(pts, pts[1:]))
     if st.below:
         lower = METALS[METALS.index(st.layer) - 1]
@@ -189,7 +196,7 @@ def _plain_route(cell, pts, nets, st: ShieldStyle) -> Route:
     for k, net in enumerate(nets):
         line = offset_polyline(_check_points(pts), (k - (n - 1) / 2) * (st.width + st.space))
         _add_line(cell, line, st.width, layer(st.layer))
-        pin(cell, net, *line[0], st.layer, st.width / 2)
+        _end_pin(cell, net, line, st.layer, st.width / 2)
         route.ends[net] = (line[0], line[-1])
     route.length = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(pts, pts[1:]))
     return route
@@ -229,7 +236,7 @@ def route_cell(points, nets=("SIG",), style: ShieldStyle | None = None, shield_n
         half = (n * st.width + (n - 1) * st.space) / 2 + st.space + st.shield_width
         line = offset_polyline(_check_points(pts), half + aggressor + st.width / 2)
         _add_line(cell, line, st.width, layer(st.layer))
-        pin(cell, "AGG", *line[0], st.layer, st.width / 2)
+        _end_pin(cell, "AGG", line, st.layer, st.width / 2)
         pins.append("AGG")
     values = dict(name=name, pins=pins, nets=nets, shield_net=shield_net, layer=st.layer,
                   length=r.length, below=st.below)

@@ -93,6 +93,8 @@ def rstring(w, l, units, connect: str = "series", dummies=1, name: str | None = 
     name = name or re.sub(r"\.", "p", f"rstring_w{w:g}_l{l:g}_{connect[0]}"
                           f"{'_'.join(map(str, units))}_d{dummies}")
     cell, pad_lo, pad_hi, r_unit, psd_ext = _unit_geometry(w, l)
+    # planted fault (tests): the first segment of the last resistor drawn 10 % longer
+    odd_cell = _unit_geometry(w, snap(l * 1.1))[0] if fault == "unit_l" else None
     order = interleave(units)
     slots = [None] * dummies + order + [None] * dummies     # None: dummy
     n_res = len(units)
@@ -122,13 +124,16 @@ def rstring(w, l, units, connect: str = "series", dummies=1, name: str | None = 
     hi_nets = _ordered({v for (s, side), v in nets.items() if side == "hi" and v != "B"})
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(cell)
+    if odd_cell is not None:
+        lib.add(odd_cell)
     top = lib.new_cell(name)
     d = Dims()
     pitch = snap(w + 2 * psd_ext, up=True)   # pSD (and EXTBlock) of neighbours abut
     tw, tp = d.track_w, d.track_pitch
     xs = [s * pitch for s in range(len(slots))]
-    for x in xs:
-        top.add(gdstk.Reference(cell, (x, 0)))
+    odd_slot = slots.index(n_res - 1) if odd_cell is not None else None
+    for s_, x in enumerate(xs):
+        top.add(gdstk.Reference(odd_cell if s_ == odd_slot else cell, (x, 0)))
     x_lo, x_hi = xs[0] - tp, xs[-1] + w + tp
     y_lo0 = snap(pad_lo[1] - d.m2_s)           # first bottom track top
     y_hi0 = snap(pad_hi[3] + d.m2_s)           # first top track bottom
