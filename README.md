@@ -28,6 +28,13 @@ expanded to fingers, parallel merging off for MOS). Magic needs every sub-cell f
 (`gds flatglob`) or it leaves black boxes. The PDK variable of this machine points at sky130A,
 so every tool is run with `PDK=ihp-sg13g2`.
 
+## Matched primitives
+
+`drill pair | mirror | rstring | ring | route` write GDS, LVS netlist (.cdl), simulation
+subcircuit (.spice) and xschem symbol (.sym) side by side; `drill primcheck` runs the
+library's own rules (closed guard ring, end dummies, shared orientation). `make prims` runs
+every size through DRC, LVS and post-layout and writes `build/prims/report.md`.
+
 ## Layout of the code
 
 ```
