@@ -244,3 +244,28 @@ def test_route_geometry(out):
     assert r.length == 60 and r.vias > 20 and len(r.shield_polys) == 2 and r.plane_polys
     (a0, a1), (b0, b1) = r.ends["INP"], r.ends["INN"]
     assert a1[1] == 20 and b1[1] == 20 and abs(a0[1] - b0[1]) == pytest.approx(0.41)
+
+
+@pytest.mark.parametrize("style", ["crossquad", "interdigitated", "commoncentroid"])
+def test_pair_routing_is_equal_per_device(out, style):
+    """Both devices get the same number of Via1 onto their drain and gate tracks, every
+    S/D strip and every matched gate stub is the same Metal1 shape, and the two drain
+    (and gate) tracks have the same total length."""
+    import gdstk
+    from drill.tech import layer
+
+    v = pair("sg13_lv_nmos", "4u", "0.13u", 8, style, 2)
+    cell = gdstk.read_gds(str(v.write(out / f"{v.name}.gds")["gds"])).cells
+    top = next(c for c in cell if c.name == v.name)
+    vias = [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == layer("Via1")]
+
+    def on(net):
+        return sum(1 for (x0, y0), (x1, y1) in vias for t in v.info["tracks"][net]
+                   if t[0] <= (x0 + x1) / 2 <= t[2] and t[1] <= (y0 + y1) / 2 <= t[3])
+
+    assert on("D1") == on("D2") == 8 // 2 and on("G1") == on("G2") == 8
+    length = {n: sum(t[2] - t[0] for t in v.info["tracks"][n]) for n in ("D1", "D2", "G1", "G2")}
+    assert length["D1"] == length["D2"] and length["G1"] == length["G2"]
+    m1 = [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == layer("Metal1")]
+    strips = {round(y1 - y0, 4) for (x0, y0), (x1, y1) in m1 if round(x1 - x0, 4) == 0.16}
+    assert len(strips) <= 3     # S/D extension, matched gate stub, dummy gate stub

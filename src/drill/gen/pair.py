@@ -91,4 +91,5 @@ def pair(dev: str, w, l, fingers, style: str = "crossquad", dummies=2,
                  symbol(name, ["G1", "G2", "B"], ["D1", "D2", "S"], f"matched pair {style}", PINS),
                  PINS, {"style": style, "fingers": fingers, "dummies": dummies, "rows": values["rows"],
                         "wf": wf, "dev": dev, "w": w, "l": l, "bbox": info.bbox,
+                        "tracks": info.tracks, "spines": info.spines,
                         "devices": {"M1": ("D1", "G1"), "M2": ("D2", "G2")}})
