@@ -122,3 +122,11 @@ def test_cli_bad_inputs(out):
         r = subprocess.run(DRILL + args, capture_output=True, text=True)
         assert r.returncode != 0, args
         assert message in r.stderr and len(r.stderr.strip().splitlines()) == 1, (args, r.stderr)
+
+
+def test_lvs_when_file_and_top_cell_names_differ(out):
+    gds, cdl = make_case(out)
+    renamed = out / "some_other_name.gds"
+    gds.rename(renamed)
+    r = run_lvs(renamed, cdl, TOP)
+    assert r.ok, r.summary()

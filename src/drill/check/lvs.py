@@ -53,10 +53,11 @@ def _klayout_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> list[str]:
            f"--run_dir={out.resolve()}", "--run_mode=deep"]
     with open(out / "run_lvs.log", "w") as f:
         subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env(), cwd=out)
-    lvsdb = out / f"{top}.lvsdb"
-    if not lvsdb.exists():
-        return [f"klayout: LVS did not complete, no {lvsdb.name}; see {out / 'run_lvs.log'}"]
-    return _read_xref(lvsdb, top)
+    # the kit names the database after the GDS file, not the top cell; the folder is fresh
+    found = sorted(out.glob("*.lvsdb"))
+    if len(found) != 1:
+        return [f"klayout: LVS did not complete ({len(found)} .lvsdb); see {out / 'run_lvs.log'}"]
+    return _read_xref(found[0], top)
 
 
 def _name(obj) -> str:
