@@ -5,7 +5,16 @@ R... $[res_rppd], C... cap_cmim). Magic's ext2spice writes what netgen compares,
 taps are not devices and fingers are separate devices, so the reference is rewritten:
   * ptap1/ntap1 are removed and their two nets merged (Magic joins them by the tap);
   * a MOS with ng=N (and m=M) becomes N*M devices of width w/N, so that netgen, with
-    parallel merging off for MOS, compares finger count as well as total width.
+    parallel merging off for MOS, compares finger count as well as total width;
+  * a cap_cmim written in the kit's CDL form (C... cap_cmim w= l= m=M) becomes M subcircuit
+    devices X... cap_cmim w= l=, the form Magic extracts. A non-rectangular MIM plate (the
+    slotted and stub non-unit capacitors) is sized by neither kit extractor: KLayout gives
+    w=l=0 and Magic the bounding box; such a line carries the bounding box as bw= bl=, which
+    is what netgen is then given (the true area and perimeter are checked elsewhere, see
+    drill.check.rules_capbank).
+  * lines written as "*netgen: <device line>" are devices only Magic extracts: the kit's
+    KLayout LVS drops a cap_cmim whose two plates share a net (a grounded dummy), so a CDL
+    for both tools lists such dummies as this comment, which KLayout skips and netgen gets.
 """
 from __future__ import annotations
 
@@ -17,6 +26,8 @@ from ..errors import DrillError
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 TAPS = ("ptap1", "ntap1")
+MIM_MODELS = ("cap_cmim",)
+NETGEN_ONLY = re.compile(r"(?im)^\*netgen:[ \t]*")
 
 
 def si(text: str) -> float:
@@ -68,7 +79,7 @@ def _params(tokens: list[str]) -> dict[str, str]:
 
 def for_netgen(text: str, top: str) -> str:
     """The reference rewritten for netgen against a Magic extraction (see module doc)."""
-    subs = parse(text)
+    subs = parse(NETGEN_ONLY.sub("", text))
     if top.upper() not in subs:
         raise DrillError(f"reference netlist has no .SUBCKT {top}")
     out = []
@@ -106,6 +117,13 @@ def for_netgen(text: str, top: str) -> str:
                 d, g, s, b = (find(n) for n in nodes[:4])
                 for k in range(ng * m):
                     lines.append(f"X{name[1:]}_{k} {d} {g} {s} {b} {model} w={w * 1e6:.6g}u l={l_}")
+            elif name[0] in "CcXx" and model in MIM_MODELS:
+                m = int(float(params.get("m", "1")))
+                w = params.get("bw", params.get("w"))
+                l_ = params.get("bl", params.get("l"))
+                p, q = (find(n) for n in nodes[:2])
+                for k in range(m):
+                    lines.append(f"X{name[1:]}_{k} {p} {q} {model} w={w} l={l_}")
             else:
                 lines.append(" ".join([name] + [find(n) if n in nodes[:-1] else n for n in rest]))
         out.append(f".subckt {sub.name} {' '.join(sub.pins)}\n" + "\n".join(lines) + "\n.ends\n")

@@ -1,0 +1,170 @@
+"""Sign-off of capacitor arrays: kit DRC (one batched run), kit LVS, extracted ratios.
+
+    python -m drill.gen.capbank.signoff [--out build/capbank_signoff] [--field] [--md FILE]
+
+runs the four banks of issue 3 (the statement's 1.2:5.8:7:7:8, binary 1:2:4 and
+1:2:4:8:16:32, and one with R = 1.05) and prints a table generated from the measurements,
+plus generation time for 64 and 1024 units. `drill capbank --signoff` does one bank.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import shutil
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ...check.drc import run_drc_batch
+from ...check.lvs import run_lvs
+from ...files import write_atomic
+from .bench import BenchResult, measure
+from .views import drawn_capacitance, pairwise_errors
+
+LIMIT_PCT = 0.5     # extracted ratio error, statement of work
+
+BANKS = [  # label, ratios, unit
+    ("statement 1.2:5.8:7:7:8", [1.2, 5.8, 7, 7, 8], "cmim_u1"),
+    ("binary 3-bit 1:2:4", [1, 2, 4], "cmim_u1"),
+    ("binary 6-bit 1:2:4:8:16:32", [1, 2, 4, 8, 16, 32], "cmim_u1"),
+    ("R = 1.05: 1:1.05", [1, 1.05], "cmim_u3"),
+]
+
+
+@dataclass
+class BankResult:
+    label: str
+    name: str
+    units: int
+    unit: str
+    drawn_worst: float
+    model: BenchResult | None
+    field: BenchResult | None
+    centroid_worst: float
+    rules_ok: bool
+    rules_failed: list
+    drc: str
+    lvs: str
+    seconds: float
+
+
+def write_bank(bank, folder: Path) -> dict:
+    folder.mkdir(parents=True, exist_ok=True)
+    return bank.write(folder / f"{bank.name}.gds")
+
+
+def _one(label, bank, paths, drc, folder: Path, field: bool) -> BankResult:
+    ratios = [s.ratio for s in bank.placement.specs]
+    lvs = run_lvs(paths["gds"], paths["cdl"], bank.name)
+    model = measure(paths["gds"], bank.name, paths["cdl"], ratios, folder / "bench", "model")
+    fld = measure(paths["gds"], bank.name, paths["cdl"], ratios, folder / "bench", "field") \
+        if field else None
+    drawn = pairwise_errors(drawn_capacitance(bank.drawn), dict(enumerate(ratios)))["worst"]
+    c = bank.check
+    worst = max((math.hypot(x - c.centre[0], y - c.centre[1]) for x, y in c.centroids.values()),
+                default=0.0)
+    return BankResult(label, bank.name, sum(s.units for s in bank.placement.specs)
+                      + sum(1 for s in bank.placement.specs if s.nonunit), bank.unit.name,
+                      drawn, model, fld, worst, c.ok, c.failed(),
+                      "0 errors" if drc.clean else f"FAIL {dict(drc.counts)}",
+                      "match" if lvs.ok else "FAIL " + "; ".join(lvs.problems[:2]), bank.seconds)
+
+
+def table(results: list[BankResult]) -> str:
+    head = ("| bank | unit | parts | drawn err % | extracted err % (kit model) | extracted err % "
+            "(field-solver MIM) | total-C err % | worst centroid offset (um) | own rules | "
+            "DRC | LVS | generation (s) |")
+    lines = [head, "|" + "---|" * 12]
+    for r in results:
+        m = f"{r.model.errors['worst']:.4f}" if r.model else "-"
+        if r.model:
+            m += " pass" if r.model.errors["worst"] <= LIMIT_PCT else " FAIL"
+        f = f"{r.field.errors['worst']:.4f}" if r.field else "-"
+        t = f"{r.model.errors_total['worst']:.2f}" if r.model else "-"
+        rules = "pass" if r.rules_ok else "FAIL " + ",".join(r.rules_failed)
+        lines.append(f"| {r.label} | {r.unit} | {r.units} | {r.drawn_worst:.4f} | {m} | {f} | {t} | "
+                     f"{r.centroid_worst:.3f} | {rules} | {r.drc} | {r.lvs} | {r.seconds:.3f} |")
+    lines.append("")
+    lines.append(f"Error%: the paper's equation (4), worst over all capacitor pairs; limit "
+                 f"{LIMIT_PCT} % on the extracted value. Extracted C is the charge-transfer "
+                 "capacitance T<i> -> B<i> of an ngspice AC bench (1 MHz, others at AC ground) "
+                 "on the kpex 2.5D RC extraction; 'total-C' is the whole capacitance seen at T<i> "
+                 "(routing to ground included), for information. DRC: the kit's full deck, "
+                 "non-final tile (no density).")
+    for r in results:
+        if r.model:
+            vals = ", ".join(f"C{i + 1}={v:.3f}" for i, v in r.model.c_tb.items())
+            lines.append(f"- {r.label}: extracted (kit model) fF: {vals}")
+    return "\n".join(lines)
+
+
+def signoff(bank, folder: Path, field: bool = True) -> str:
+    """DRC, LVS and extracted ratios of one bank; a markdown summary (before it is written
+    to its final place, it is written and checked in `folder`)."""
+    from ...check.rules_capbank import check_capbank
+
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    paths = write_bank(bank, folder)
+    bank.check = check_capbank(paths["gds"], bank.name)
+    drc = run_drc_batch({bank.name: (paths["gds"], bank.name)})[bank.name]
+    return table([_one(bank.name, bank, paths, drc, folder, field)])
+
+
+def generation_time(units: int) -> float:
+    """Seconds to place, draw and serialise a bank of `units` unit capacitors."""
+    from . import cc_array
+
+    bits = [2 ** k for k in range(int(math.log2(units)))]
+    ratios = bits + [units - sum(bits)] if units > sum(bits) else bits
+    t0 = time.perf_counter()
+    bank = cc_array(ratios, "cmim_u1")
+    bank.place()
+    bank.route()
+    bank.gds_bytes()
+    return time.perf_counter() - t0
+
+
+def run_banks(out: Path, field: bool) -> str:
+    from . import cc_array
+    from ...check.rules_capbank import check_capbank
+
+    out = Path(out)
+    if out.exists():
+        shutil.rmtree(out)
+    banks = []
+    for k, (label, ratios, unit) in enumerate(BANKS):
+        bank = cc_array(ratios, unit, name=f"bank{k}")
+        bank.place()
+        bank.route()
+        paths = write_bank(bank, out / bank.name)
+        bank.check = check_capbank(paths["gds"], bank.name)
+        banks.append((label, bank, paths))
+    drc = run_drc_batch({b.name: (p["gds"], b.name) for _, b, p in banks})
+    results = [_one(label, b, p, drc[b.name], out / b.name, field) for label, b, p in banks]
+    lines = ["# Capacitor arrays: sign-off of the four banks of issue 3", "",
+             "Generated by `make capbank-signoff` (python -m drill.gen.capbank.signoff) from "
+             "measured results.", "", table(results), "",
+             "| units | generation time (s): place + draw + GDS |", "|---|---|"]
+    for n in (64, 1024):
+        lines.append(f"| {n} | {generation_time(n):.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m drill.gen.capbank.signoff")
+    ap.add_argument("--out", default="build/capbank_signoff")
+    ap.add_argument("--field", action="store_true", help="also the field-solver MIM cross-check")
+    ap.add_argument("--md", help="also write the summary to this markdown file")
+    a = ap.parse_args(argv)
+    text = run_banks(Path(a.out), a.field)
+    print(text)
+    if a.md:
+        write_atomic(a.md, text)
+    return 0 if "FAIL" not in text else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
