@@ -16,6 +16,7 @@ export OMP_NUM_THREADS := 1
 
 help:
 	@echo "make capbank          the statement's example capacitor bank -> build/"
+	@echo "make capbank-signoff  DRC, LVS, extracted ratios of the issue-3 banks -> src/drill/gen/capbank/signoff.md"
 	@echo "make test             all tests (what CI runs)"
 	@echo "make pcells           export the kit PCell cores the generators use -> build/pcells/"
 	@echo "make venv kpex        set up the Python environments"
@@ -43,6 +44,9 @@ pcells: venv
 capbank: setup
 	$(VENV)/bin/drill capbank --ratios 1.2,5.8,7,7,8 --unit cmim_u1 -o build/capbank.gds
 
+capbank-signoff: setup
+	$(PY) -m drill.gen.capbank.signoff --field --out build/capbank_signoff --md src/drill/gen/capbank/signoff.md
+
 test: setup
 	$(PY) -m pytest -q -p no:cacheprovider -n auto $(PYTEST_ARGS)
 
@@ -51,4 +55,4 @@ clean:
 
 include $(wildcard mk/*.mk src/drill/blocks/*/block.mk)
 
-.PHONY: help venv kpex setup pcells capbank test clean
+.PHONY: help venv kpex setup pcells capbank capbank-signoff test clean

@@ -10,7 +10,9 @@ same netlist and nearly the same capacitances, yet loses matching on silicon.
              (within two grid steps); equal non-integer capacitors cannot (each has its own
              non-unit part) and are held to the centre tolerance only;
   centre     every capacitor's centroid (area-weighted over its MIM plates) lies within the
-             tolerance of the array centre: by default half the diagonal of one slot pitch;
+             tolerance of the array centre: by default 3/4 of one slot diagonal, i.e. the
+             half-slot offset an even array forces on an odd part, plus the quarter slot a
+             non-unit plate can sit off the middle of its two-slot footprint;
   channels   all routing channels are equally wide, and all row streets equal;
   plates     every rectangular MIM plate is the unit square, and every non-rectangular
              (non-unit) plate keeps the unit's perimeter-to-area ratio (paper, III.C).
@@ -27,6 +29,8 @@ from pathlib import Path
 
 from ..gdsfile import read_layout, top_cell_name
 from ..tech import layer, rule
+
+TOLERANCE = 0.75      # of one slot diagonal (see "centre" above)
 
 # Conducting layers from TopMetal1 down to Metal1, and the cuts between them.
 _STACK = ["TopMetal1", "TopVia1", "Metal5", "Via4", "Metal4", "Via3", "Metal3", "Via2", "Metal2",
@@ -163,7 +167,7 @@ def check_capbank(gds: Path | str, top: str | None = None,
     py = min((b - a for a, b in zip(ys, ys[1:])), default=side)
     res.pitch = (px, py)
     res.centre = ((xs[0] + xs[-1]) / 2, (ys[0] + ys[-1]) / 2)
-    res.tolerance = tolerance if tolerance is not None else 0.5 * math.hypot(px, py)
+    res.tolerance = tolerance if tolerance is not None else TOLERANCE * math.hypot(px, py)
     active = [p for p in plates if p.net.startswith("T")]
 
     # plates: unit squares and perimeter-compensated non-units

@@ -129,7 +129,8 @@ def symbol(d: Drawn, name: str) -> str:
     left = [{"name": f"T{i + 1}", "y": -half + 20 + i * step} for i in range(n)]
     right = [{"name": f"B{i + 1}", "y": -half + 20 + i * step} for i in range(n)]
     right.append({"name": "VSS", "y": -half + 20 + n * step})
-    return _ENV.get_template("capbank.sym.j2").render(left=left, right=right, half=half)
+    return _ENV.get_template("capbank.sym.j2").render(left=left, right=right, half=half,
+                                                      pins=pins(n), name=name)
 
 
 @dataclass

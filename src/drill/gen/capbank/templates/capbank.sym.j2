@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2}
-G {type=subcircuit
-format="@name @pinlist @symname"
+G {type=primitive
+format="@name {% for p in pins %}@@{{ p }} {% endfor %}{{ name }}"
 template="name=x1"
 }
 V {}

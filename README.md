@@ -12,6 +12,14 @@ Both commands build their own Python environments (`.venv` with Python 3.11 for 
 `.venv-kpex` with Python 3.12 for klayout-pex) from PyPI; the EDA tools (KLayout, Magic, Netgen,
 ngspice, xschem) and the kit (`$PDK_ROOT/ihp-sg13g2`) are those of this machine kind.
 
+## Capacitor arrays
+
+`drill capbank --ratios 1.2,5.8,7,7,8 --unit cmim_u1 -o build/capbank.gds` (or, in Python,
+`bank = cc_array(ratios=[1,2,4], unit="cmim_u1"); bank.place(); bank.route(shield=True);
+bank.write("build/")`) writes the GDS, CDL, simulation subcircuit, xschem symbol and a report
+with the library's own layout-rule check and gradient table; `--signoff` adds kit DRC, LVS and
+the extracted-ratio bench. `make capbank-signoff` regenerates `src/drill/gen/capbank/signoff.md`.
+
 ## Sign-off checks
 
 | command | what it runs | passes when |
