@@ -138,9 +138,10 @@ def test_one_unit_at_the_wrong_size_leaves_the_limit(work):
 
 
 def test_field_solver_mim_agrees_with_the_kit_model(banks, work):
-    b, paths = banks["cb_stmt"]
-    model = measure(paths["gds"], "cb_stmt", paths["cdl"], _ratios(b), work / "bench_x", "model")
-    field = measure(paths["gds"], "cb_stmt", paths["cdl"], _ratios(b), work / "bench_x", "field")
+    # the R = 1.05 bank: a stub non-unit, which the kit model sees only through the resizing
+    b, paths = banks["cb_r105"]
+    model = measure(paths["gds"], "cb_r105", paths["cdl"], _ratios(b), work / "bench_x", "model")
+    field = measure(paths["gds"], "cb_r105", paths["cdl"], _ratios(b), work / "bench_x", "field")
     assert field.resized == 0 and field.errors["worst"] <= LIMIT
     for i in model.c_tb:
         assert field.c_tb[i] == pytest.approx(model.c_tb[i], rel=0.005)

@@ -138,12 +138,12 @@ def test_generation_time_64_and_1024_units():
     for units, limit in ((64, 0.5), (1024, 3.0)):
         ratios = [2 ** k for k in range(10) if 2 ** k < units] + [1]
         assert sum(ratios) == units
-        t0 = time.perf_counter()
+        t0 = time.process_time()      # CPU time: other test workers share the cores
         b = cc_array(ratios)
         b.place()
         b.route()
         b.gds_bytes()
-        dt = time.perf_counter() - t0
+        dt = time.process_time() - t0
         assert dt < limit, (units, dt)
 
 

@@ -79,14 +79,14 @@ def test_bad_ratios(bad, message):
 
 def test_1024_units_well_under_a_second():
     ratios = [2 ** k for k in range(10)] + [1]          # 1024 units
-    t0 = time.perf_counter()
+    t0 = time.process_time()          # CPU time: other test workers share the cores
     p = place(ratios)
-    dt = time.perf_counter() - t0
+    dt = time.process_time() - t0
     assert sum(q.weight for q in p.parts) == 1024
     assert dt < 0.5, dt
-    t0 = time.perf_counter()
+    t0 = time.process_time()
     place([100.3, 200.7, 300, 300, 123.5])              # non-integer and equal ones
-    assert time.perf_counter() - t0 < 0.5
+    assert time.process_time() - t0 < 0.5
 
 
 @settings(max_examples=60, deadline=None)

@@ -300,7 +300,7 @@ def _balance_equal(g: _Grid, specs: list[CapSpec]):
     others = sorted((s for s in specs if s.index not in grouped), key=lambda s: -s.units)
     helpers = [DUMMY] + [s.index for s in others]
     for grp in _groups(specs):
-        if len(grp) < 2 or grp[0].nonunit is not None:
+        if not _balanceable_group(grp):
             continue
         caps = [s.index for s in grp]
         saved = g.owner.copy(), g.kind.copy()
@@ -346,9 +346,14 @@ def _improve(g: _Grid, a: int, b: int, D: np.ndarray, helpers: list[int]) -> boo
     return False
 
 
+def _balanceable_group(grp: list[CapSpec]) -> bool:
+    """Equal integer capacitors of more than one unit can share a centroid exactly."""
+    return len(grp) > 1 and grp[0].nonunit is None and grp[0].units > 1
+
+
 def _balanced(g: _Grid, specs: list[CapSpec]) -> bool:
     for grp in _groups(specs):
-        if len(grp) > 1 and grp[0].nonunit is None:
+        if _balanceable_group(grp):
             m = [_moment(g, s.index) for s in grp]
             if any((x != m[0]).any() for x in m[1:]):
                 return False
@@ -370,7 +375,7 @@ def place(ratios, shape: tuple[int, int] | None = None, aspect: float = 1.0,
     shapes = ([check_shape(shape, slots, min_rows)] if shape is not None
               else ranked_shapes(slots, aspect, min_rows,
                                  centre_slot=any(x.odd for x in specs),
-                                 centre_domino=min_rows == 2)[:12])
+                                 centre_domino=min_rows == 2)[:12 if slots <= 256 else 3])
     # the best-ranked shapes are all placed; the first that balances equal capacitors and
     # keeps every centroid within half a slot diagonal of the centre wins
     best, best_key = None, None
