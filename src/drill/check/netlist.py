@@ -11,6 +11,15 @@ taps are not devices and fingers are separate devices, so the reference is rewri
   * a poly resistor in the kit's CDL form `R1 a b <value> $SUB=<body> $[rppd] w= l= b= m=`
     becomes m devices `X.. a b <body> rppd w= l=`, the form Magic's ext2spice writes
     (value and b are not compared: the kit's netgen setup deletes b).
+  * a cap_cmim written in the kit's CDL form (C... cap_cmim w= l= m=M) becomes M subcircuit
+    devices X... cap_cmim w= l=, the form Magic extracts. A non-rectangular MIM plate (the
+    slotted and stub non-unit capacitors) is sized by neither kit extractor: KLayout gives
+    w=l=0 and Magic the bounding box; such a line carries the bounding box as bw= bl=, which
+    is what netgen is then given (the true area and perimeter are checked elsewhere, see
+    drill.check.rules_capbank).
+  * lines written as "*netgen: <device line>" are devices only Magic extracts: the kit's
+    KLayout LVS drops a cap_cmim whose two plates share a net (a grounded dummy), so a CDL
+    for both tools lists such dummies as this comment, which KLayout skips and netgen gets.
 """
 from __future__ import annotations
 
@@ -23,6 +32,8 @@ _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg":
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 TAPS = ("ptap1", "ntap1")
 POLY_RES = ("rsil", "rppd", "rhigh")
+MIM_MODELS = ("cap_cmim",)
+NETGEN_ONLY = re.compile(r"(?im)^\*netgen:[ \t]*")
 
 
 def si(text: str) -> float:
@@ -74,7 +85,7 @@ def _params(tokens: list[str]) -> dict[str, str]:
 
 def for_netgen(text: str, top: str) -> str:
     """The reference rewritten for netgen against a Magic extraction (see module doc)."""
-    subs = parse(text)
+    subs = parse(NETGEN_ONLY.sub("", text))
     if top.upper() not in subs:
         raise DrillError(f"reference netlist has no .SUBCKT {top}")
     out = []
@@ -120,6 +131,13 @@ def for_netgen(text: str, top: str) -> str:
                 d, g, s, b = (find(n) for n in nodes[:4])
                 for k in range(ng * m):
                     lines.append(f"X{name[1:]}_{k} {d} {g} {s} {b} {model} w={w * 1e6:.6g}u l={l_}")
+            elif name[0] in "CcXx" and model in MIM_MODELS:
+                m = int(float(params.get("m", "1")))
+                w = params.get("bw", params.get("w"))
+                l_ = params.get("bl", params.get("l"))
+                p, q = (find(n) for n in nodes[:2])
+                for k in range(m):
+                    lines.append(f"X{name[1:]}_{k} {p} {q} {model} w={w} l={l_}")
             else:
                 lines.append(" ".join([name] + [find(n) if n in nodes[:-1] else n for n in rest]))
         pins = [p for p in sub.pins if p not in alias]   # a pin merged away is not a port
