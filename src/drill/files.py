@@ -27,7 +27,16 @@ def check_writable(path: Path | str) -> Path:
         parent.mkdir(parents=True, exist_ok=True)
     except OSError as e:
         raise DrillError(f"cannot create output folder {parent}: {e.strerror}") from None
-    if not os.access(parent, os.W_OK) or (path.exists() and not os.access(path, os.W_OK)):
+    if path.is_dir():
+        raise DrillError(f"output path is a folder: {path}")
+    # os.access says yes to root on /proc or /sys: really make (and remove) a file there
+    try:
+        fd, tmp = tempfile.mkstemp(prefix=".probe.", dir=parent)
+        os.close(fd)
+        os.unlink(tmp)
+    except OSError as e:
+        raise DrillError(f"output folder not writable: {parent} ({e.strerror})") from None
+    if path.exists() and not os.access(path, os.W_OK):
         raise DrillError(f"output path not writable: {path}")
     return path
 
@@ -36,11 +45,17 @@ def write_atomic(path: Path | str, data: bytes | str) -> Path:
     """Write to a temporary file beside the target, then rename: never a half file."""
     path = check_writable(path)
     mode = "wb" if isinstance(data, bytes) else "w"
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    except OSError as e:
+        raise DrillError(f"cannot write {path}: {e.strerror}") from None
     try:
         with os.fdopen(fd, mode) as f:
             f.write(data)
         os.replace(tmp, path)
+    except OSError as e:
+        Path(tmp).unlink(missing_ok=True)
+        raise DrillError(f"cannot write {path}: {e.strerror}") from None
     except BaseException:
         Path(tmp).unlink(missing_ok=True)
         raise
@@ -50,11 +65,17 @@ def write_atomic(path: Path | str, data: bytes | str) -> Path:
 def write_gds_atomic(lib, path: Path | str) -> Path:
     """Write a gdstk Library atomically."""
     path = check_writable(path)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".gds", dir=path.parent)
+    try:
+        fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".gds", dir=path.parent)
+    except OSError as e:
+        raise DrillError(f"cannot write {path}: {e.strerror}") from None
     os.close(fd)
     try:
         lib.write_gds(tmp)
         os.replace(tmp, path)
+    except OSError as e:
+        Path(tmp).unlink(missing_ok=True)
+        raise DrillError(f"cannot write {path}: {e.strerror}") from None
     except BaseException:
         Path(tmp).unlink(missing_ok=True)
         raise

@@ -67,7 +67,6 @@ def build_all(out: Path | str, only: set[str] | None = None) -> dict[str, Built]
     from ..gen.mirror import mirror
     from ..gen.pair import pair
     from ..gen.ring import guard_ring
-    from ..gen.route import ShieldStyle
     from ..gen.rstring import rstring
     from .rules_prims import check_prims
 
@@ -123,7 +122,6 @@ def _nmos_case(out: Path):
 
 def _route_case(out: Path, name: str, kw: dict) -> Built:
     from route_case import make_case      # tests/cases: route terminated on rppd for LVS
-    from ..gen.route import ShieldStyle
 
     st = ShieldStyle(kw["layer"], kw.get("width"), None, None, kw["below"])
     gds, cdl, r = make_case(out, kw["points"], kw["nets"], st, name=name)

@@ -76,7 +76,7 @@ def build_array(spec: ArraySpec) -> tuple[gdstk.Library, ArrayInfo]:
     right_nets = [n for n in spec.spine_right if count.get(n, 0) > 1]
     x_lo_row = min(r.gates_x[0] for r in rows) - 1.0 * d.track_pitch
     x_hi_row = max(r.gates_x[-1] for r in rows) + 1.0 * d.track_pitch
-    tw, tp = d.track_w, d.track_pitch
+    tw = d.track_w
     # spines carry two Via2 side by side on every track they join (half the via resistance)
     sw = snap(2 * d.vn + rule("Vn_b") + 2 * d.vn_end, up=True)
     sp = snap(sw + rule("Mn_e"), up=True)       # wide-metal space between neighbouring spines

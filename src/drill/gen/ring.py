@@ -11,7 +11,7 @@ the tap diffusion's area and perimeter (outer plus inner edge), computed here th
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk

@@ -9,7 +9,6 @@ Method: ../shared/reference/000_7d2c6d6403d922a6.txt (Khalil et al.).
 """
 from __future__ import annotations
 
-import os
 import re
 import tempfile
 import time
@@ -90,7 +89,6 @@ class CapArray:
                   ("report", "_report.md"))}
         for p in paths.values():
             check_writable(p)
-        _probe(folder)
         if self.drawn is None:
             self.route(self.shield)
         t0 = time.perf_counter()
@@ -100,32 +98,15 @@ class CapArray:
         texts = {"cdl": views.cdl(d, self.name, self.ratios_text),
                  "spice": views.spice(d, self.name, self.ratios_text),
                  "sym": views.symbol(d, self.name)}
-        _write(paths["gds"], gds)
+        write_atomic(paths["gds"], gds)
         from ...check.rules_capbank import check_capbank
 
         self.check = check_capbank(paths["gds"], self.name)
         texts["report"] = views.report(d, self.name, self.ratios_text, self.seconds, self.shield,
                                        self.check.table(), self.check.tolerance, signoff)
         for k, text in texts.items():
-            _write(paths[k], text)
+            write_atomic(paths[k], text)
         return paths
-
-
-def _probe(folder: Path):
-    """Can a file really be made here? (os.access says yes to root on /proc or /sys.)"""
-    try:
-        fd, tmp = tempfile.mkstemp(prefix=".probe.", dir=folder)
-        os.close(fd)
-        os.unlink(tmp)
-    except OSError as e:
-        raise DrillError(f"output folder not writable: {folder} ({e.strerror})") from None
-
-
-def _write(path: Path, data):
-    try:
-        write_atomic(path, data)
-    except OSError as e:
-        raise DrillError(f"cannot write {path}: {e.strerror}") from None
 
 
 def cc_array(ratios, unit: str = "cmim_u1", shape: tuple[int, int] | None = None,

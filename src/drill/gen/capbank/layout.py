@@ -20,7 +20,7 @@ import gdstk
 
 from ...geom import label, rect, via_stack
 from ...pcell.export import export
-from ...place import DUMMY, Placement
+from ...place import Placement
 from ...tech import layer, rule, snap
 from ...tech.capunits import UnitCap
 from .cells import Shape, nonunit_shape, unit_shape
