@@ -123,6 +123,8 @@ def _nmos_case(out: Path):
 def _route_case(out: Path, name: str, kw: dict) -> Built:
     from route_case import make_case      # tests/cases: route terminated on rppd for LVS
 
+    from ..gen.route import ShieldStyle
+
     st = ShieldStyle(kw["layer"], kw.get("width"), None, None, kw["below"])
     gds, cdl, r = make_case(out, kw["points"], kw["nets"], st, name=name)
     return Built(name, name, "route", {"gds": gds, "cdl": cdl}, kw, {"route": r})
