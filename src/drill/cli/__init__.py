@@ -9,7 +9,7 @@ from ..errors import DrillError
 from ..tech import KitError
 
 # Each module defines register(subparsers); add a module here to add its commands.
-COMMAND_MODULES = ["checks", "cells"]
+COMMAND_MODULES = ["checks", "cells", "ctle"]
 
 
 class _Parser(argparse.ArgumentParser):

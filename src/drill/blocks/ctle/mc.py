@@ -1,0 +1,118 @@
+"""Offset Monte Carlo with the kit's mismatch sections, before and after trim.
+
+Pass 1 (per sample): the input-referred offset at the untrimmed (mid) code, found as the
+differential input that nulls the output (DC sweep), and Vout,diff at every offset code;
+the calibration routine (calib.pick_code) picks each sample's code in Python.
+Pass 2 (same seeds, so the same mismatch draws): the input-referred offset with each
+sample's picked code applied. Samples run in chunks in parallel (drill.sim.ngspice).
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+
+from ...errors import DrillError
+from ...sim.ngspice import Corner, Job, chunks, mc_loop, run_many
+from . import benches, calib, design
+
+SWEEP_MV = 40.0        # +-range of the untrimmed null search (> 10 sigma of the budget)
+SWEEP_STEP_MV = 0.5
+FINE_MV = 5.0          # +-range after trim (> 5 trim steps)
+
+
+def _null_search(span_mv: float, name: str) -> str:
+    return (f"dc vip {-span_mv * 1e-3:g} {span_mv * 1e-3:g} {SWEEP_STEP_MV * 1e-3:g}\n"
+            "let vd = v(outp)-v(outn)\n"
+            f"meas dc {name} when vd=0\n"
+            f'echo "@@ {name}[$&idx] $&{name}"\n'
+            "destroy all")
+
+
+def _pass1(p: dict, corner: Corner, gain: int, peak: int, seed: int, first: int, n: int) -> Job:
+    vdd = p["supply_v"]
+    nb = p["os_dac"]["bits"]
+    per = [benches.alter_codes(p, design.Codes(peak, gain, design.os_mid(p))),
+           _null_search(SWEEP_MV, "vos_raw")]
+    for c in design.os_codes(p):
+        per += [f"alter vos{k} dc={vdd * b:g}" for k, b in enumerate(design.bits(c, nb))]
+        per += ["op", "let vd = v(outp)-v(outn)", f'echo "@@ vod{c}[$&idx] $&vd"', "destroy all"]
+    text = (benches.bench(p, design.Codes(peak, gain)) + benches.CONTROL + "\n"
+            + mc_loop(n, seed, "\n".join(per), first) + ".endc\n")
+    return Job(f"ctle_mc1_{corner.name}_{seed}_{first}", text, corner, timeout=3600)
+
+
+def _pass2(p: dict, corner: Corner, gain: int, peak: int, seed: int, first: int,
+           codes: list[int]) -> Job:
+    vdd = p["supply_v"]
+    nb = p["os_dac"]["bits"]
+    comp = []
+    for k in range(nb):
+        vals = " ".join(f"{vdd * ((c >> k) & 1):g}" for c in codes)
+        comp.append(f"compose trimbit{k} values {vals}")
+    per = [benches.alter_codes(p, design.Codes(peak, gain))]
+    per += [f"let tb = trimbit{k}[mc_k]\nalter vos{k} dc=$&tb" for k in range(nb)]
+    per += [_null_search(FINE_MV, "vos_trim")]
+    text = (benches.bench(p, design.Codes(peak, gain)) + benches.CONTROL + "\n" + "\n".join(comp) + "\n"
+            + mc_loop(len(codes), seed, "\n".join(per), first) + ".endc\n")
+    return Job(f"ctle_mc2_{corner.name}_{seed}_{first}", text, corner, timeout=3600)
+
+
+def rms(values) -> float:
+    return float(np.sqrt(np.mean(np.square(values))))
+
+
+@dataclass
+class McResult:
+    n: int
+    seed: int
+    corner: str
+    vos_raw_mv: list[float] = field(default_factory=list)
+    vos_trim_mv: list[float] = field(default_factory=list)
+    codes: list[int] = field(default_factory=list)
+    rail_hits: int = 0
+
+    # sigma about ZERO (rms): a systematic offset counts against the limit like a random one
+    @property
+    def sigma_raw_mv(self) -> float:
+        return rms(self.vos_raw_mv)
+
+    @property
+    def sigma_trim_mv(self) -> float:
+        return rms(self.vos_trim_mv)
+
+    def to_json(self) -> str:
+        d = asdict(self)
+        d.update(sigma_raw_mv=self.sigma_raw_mv, sigma_trim_mv=self.sigma_trim_mv)
+        return json.dumps(d, indent=1)
+
+
+def run_mc(p: dict, n: int, seed: int = 1, corner: Corner | None = None,
+           gain: int = design.DEFAULT_GAIN, peak: int = 7, parts: int | None = None,
+           progress: bool = True) -> McResult:
+    if n <= 0:
+        raise DrillError(f"Monte Carlo needs N > 0 samples, got {n}")
+    c = corner or Corner()
+    mm = Corner(c.mos, c.res, c.cap, c.temp, mismatch=True)
+    blocks = chunks(n, parts)
+    r1 = run_many([_pass1(p, mm, gain, peak, seed, s, k) for s, k in blocks],
+                  progress=progress, label="mc sweep")
+    vos_raw = [v for r in r1 for v in r.vector("vos_raw")]
+    ncode = len(design.os_codes(p))
+    sweeps = [[r.vector(f"vod{cd}") for cd in range(ncode)] for r in r1]
+    codes = []
+    for sw in sweeps:
+        for i in range(len(sw[0])):
+            codes.append(calib.pick_code([sw[cd][i] for cd in range(ncode)], design.os_mid(p)))
+    if len(vos_raw) != n or len(codes) != n:
+        raise DrillError(f"Monte Carlo: {len(vos_raw)} of {n} samples found the untrimmed "
+                         f"null within +-{SWEEP_MV:g} mV")
+    r2 = run_many([_pass2(p, mm, gain, peak, seed, s, codes[s:s + k]) for s, k in blocks],
+                  progress=progress, label="mc trimmed")
+    vos_trim = [v for r in r2 for v in r.vector("vos_trim")]
+    if len(vos_trim) != n:
+        raise DrillError(f"Monte Carlo: {n - len(vos_trim)} trimmed samples left an offset "
+                         f"beyond +-{FINE_MV:g} mV")
+    return McResult(n, seed, c.name, [v * 1e3 for v in vos_raw], [v * 1e3 for v in vos_trim],
+                    codes, sum(calib.at_rail(cd, ncode) for cd in codes))
