@@ -15,6 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(CURDIR)/$(KPEX_VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
 help:
+	@echo "make ctle CODE=5 CORNER=ss   CTLE benches at one code/corner; make mc N=400; make ctle-spec"
 	@echo "make capbank          the statement's example capacitor bank -> build/"
 	@echo "make test             all tests (what CI runs)"
 	@echo "make pcells           export the kit PCell cores the generators use -> build/pcells/"

@@ -142,9 +142,10 @@ def op_job(p: dict, corner: Corner, codes: design.Codes = design.Codes(), tag: s
 # ---------------------------------------------------------------- PSRR
 def psrr_job(p: dict, corner: Corner, peak_codes, seed: int, samples: int,
              gain: int = design.DEFAULT_GAIN, tag: str = "") -> Job:
-    """Supply ripple to differential output per code, over `samples` mismatch draws (a
-    perfectly matched netlist has no supply-to-differential path). Reports per sample and
-    code the DC and worst (max over frequency) supply gain and the differential gain."""
+    """Supply ripple to differential output per code, over `samples` mismatch draws (at DC
+    only mismatch converts it; at high frequency also the trim DAC's unequal output
+    capacitance). Reports per sample and code the DC and worst (max over frequency) supply
+    gain and the differential gain."""
     from ...sim.ngspice import mc_loop
     per = []
     for c in peak_codes:

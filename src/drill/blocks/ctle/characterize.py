@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from ...sim.ngspice import Corner, Job, mc_loop, run_many
-from . import benches, design, netlist
+from . import benches, design, report, spec
 
 DENSITIES_UA_PER_UM = (2, 5, 10, 18.3, 30, 50)
 
@@ -29,7 +29,10 @@ let gds = @n.xm1.nsg13_lv_nmos[gds]
 let vdsat = @n.xm1.nsg13_lv_nmos[vdss]
 let vth = @n.xm1.nsg13_lv_nmos[vth]
 let id = @n.xm1.nsg13_lv_nmos[ids]
-print gm gds vdsat vth id
+let cdrain = @n.xm1.nsg13_lv_nmos[cjd] + @n.xm1.nsg13_lv_nmos[cgdol]
+let csource = @n.xm1.nsg13_lv_nmos[cjs]
+let gmb = @n.xm1.nsg13_lv_nmos[gmb]
+print gm gds vdsat vth id cdrain csource gmb
 ac dec 50 1e8 1e12
 let h21 = mag(i(vd)/i(vg))
 meas ac ft when h21=1
@@ -51,7 +54,8 @@ def mos_table(p: dict) -> list[dict]:
     for c, r in zip(cases, res):
         rows.append({"case": c[0], "w": c[1], "l": c[2], "id": r["id"], "vgs": r["vgs"],
                      "gm": r["gm"], "gm_id": r["gm"] / r["id"], "vdsat": r["vdsat"],
-                     "vth": r["vth"], "gm_ro": r["gm"] / r["gds"], "ft": r.get("ft", float("nan"))})
+                     "vth": r["vth"], "gm_ro": r["gm"] / r["gds"], "ft": r.get("ft", float("nan")),
+                     "cdrain": r["cdrain"], "csource": r["csource"], "gmb": r["gmb"], "gds": r["gds"]})
     return rows
 
 
@@ -101,11 +105,59 @@ def offset_budget(p: dict, n: int = 200, seed: int = 3) -> dict[str, float]:
     return {g: float(np.std(r.vector("vos"))) * 1e3 for g, r in zip(GROUPS, res)}
 
 
+# ---------------------------------------------------------------- hand model
+RPPD_CA_F_PER_UM2 = 90e-18      # resistors_mod.lib rppd cax: area capacitance to substrate
+DAC_SWITCH_C_PER_UM = 1.0e-15   # drain junction + overlap per um of switch width (estimate)
+
+
+def hand_model(p: dict, gm: float, gmb: float, gds: float, c_drain: float, c_source: float,
+               ron_unit: float, code: int, gain: int = 0, f=None):
+    """|H(f)| of the half circuit, degenerated common source with finite ro:
+    H = -gm RL ro / (ro + RL + Z (1 + (gm + gmb) ro)) / (1 + s (RL || Rout) C_out),
+    Z = Rs/2 || bank || C_source (pair source junction + tail drain),
+    bank bit k = k units of Cu in series with Ron/k, H = Gm RL / (1 + s RL C_out)."""
+    f = np.logspace(6, np.log10(4e10), 2000) if f is None else f
+    s = 2j * np.pi * f
+    rs = 1 / (1 / design.rppd_ohm(**p["rs_base"]) + sum(
+        1 / (2 * design.rppd_ohm(h["w"], h["l"])) for k, h in enumerate(p["rs_trim"]["half"])
+        if gain >> k & 1))
+    rl = design.rppd_ohm(**p["load"])
+    cu = design.cmim_ff(**p["cap_bank"]["unit"]) * 1e-15
+    y = 2 / rs + s * c_source
+    for k, r in enumerate(p["cap_bank"]["ratios"]):
+        if code >> k & 1:
+            y = y + 1 / (ron_unit / r + 1 / (s * r * cu))
+    load = p["load"]
+    c_rl = RPPD_CA_F_PER_UM2 * load["w"] * load["l"] * load["m"] / 2   # half of it at the output
+    c_dac = DAC_SWITCH_C_PER_UM * p["os_dac"]["switch"]["w"] * (2 ** p["os_dac"]["bits"] - 1) / 2
+    c_out = p["bench"]["cload_f"] + c_drain + c_rl + c_dac
+    ro, z = 1 / gds, 1 / y
+    rout = ro + z * (1 + (gm + gmb) * ro)
+    h = gm * rl * ro / (ro + rl + z * (1 + (gm + gmb) * ro)) / (1 + s * c_out * rl * rout / (rl + rout))
+    return f, np.abs(h), {"rs": rs, "rl": rl, "c_out": c_out, "cu": cu}
+
+
+def model_vs_sim(p: dict, pair_row: dict, c_source: float, ron_unit: float, ac_typ: dict | None):
+    rows = []
+    for code in design.PEAK_CODES:
+        f, h, info = hand_model(p, pair_row["gm"], pair_row["gmb"], pair_row["gds"], pair_row["cdrain"], c_source,
+                                ron_unit, code)
+        db = 20 * np.log10(h)
+        i = int(np.argmax(db))
+        row = {"code": code, "dc": db[0], "peaking": db[i] - db[0], "fpk": f[i]}
+        if ac_typ:
+            a = ac_typ[f"{code}_{design.DEFAULT_GAIN}"]
+            row.update(sim_dc=a["dc"], sim_peaking=a["pk"] - a["dc"], sim_fpk=a["fpk"])
+        rows.append(row)
+    return rows, info
+
+
 def main(out=sys.stdout):
     p = design.load()
+    mos = mos_table(p)
     print("| case | W (um) | L (um) | Id (mA) | Vgs (V) | gm (mS) | gm/Id (1/V) | Vdsat (V) | gm ro | fT (GHz) |", file=out)
     print("|---|---|---|---|---|---|---|---|---|---|", file=out)
-    for r in mos_table(p):
+    for r in mos:
         print(f"| {r['case']} | {r['w']:g} | {r['l']:g} | {r['id'] * 1e3:.3f} | {r['vgs']:.3f} | "
               f"{r['gm'] * 1e3:.2f} | {r['gm_id']:.2f} | {r['vdsat']:.3f} | {r['gm_ro']:.1f} | "
               f"{r['ft'] / 1e9:.1f} |", file=out)
@@ -113,6 +165,22 @@ def main(out=sys.stdout):
     print(f"\nload rppd: {pas['rl_sim']:.1f} ohm simulated, {pas['rl_formula']:.1f} ohm formula; "
           f"cmim unit: {pas['cu_sim'] * 1e15:.1f} fF simulated, {pas['cu_formula'] * 1e15:.1f} fF formula; "
           f"bank switch per unit: Ron {pas['ron_unit']:.1f} ohm", file=out)
+    pair = next(r for r in mos if r["case"] == "pair")
+    typ = None
+    path = report.results_path("full")
+    if path.exists():
+        typ = report.load_results(path)["corners"][spec.TYPICAL]["ac"]
+    tail = next(r for r in mos if r["case"] == "tail")
+    c_source = pair["csource"] + tail["cdrain"]
+    rows, info = model_vs_sim(p, pair, c_source, pas["ron_unit"], typ)
+    print(f"\nhand model (gm {pair['gm'] * 1e3:.2f} mS, Rs {info['rs']:.0f} ohm, RL {info['rl']:.1f} ohm, "
+          f"gmb {pair['gmb'] * 1e3:.2f} mS, ro {1 / pair['gds']:.0f} ohm, C_out {info['c_out'] * 1e15:.0f} fF, C_source {c_source * 1e15:.0f} fF, Cu {info['cu'] * 1e15:.0f} fF) "
+          "beside the simulated typical (gain code 0):", file=out)
+    print("| CODE | DC gain model | sim | peaking model | sim | f peak model (GHz) | sim |", file=out)
+    print("|---|---|---|---|---|---|---|", file=out)
+    for r in rows:
+        sim = (f"{r['sim_dc']:.2f} | ", f"{r['sim_peaking']:.2f} | ", f"{r['sim_fpk'] / 1e9:.2f} |") if typ else ("- | ",) * 2 + ("- |",)
+        print(f"| {r['code']} | {r['dc']:.2f} | {sim[0]}{r['peaking']:.2f} | {sim[1]}{r['fpk'] / 1e9:.2f} | {sim[2]}", file=out)
     print("\noffset budget (input-referred sigma, N=200 per group, seed 3):", file=out)
     budget = offset_budget(p)
     for g, s in budget.items():

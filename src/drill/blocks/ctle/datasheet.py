@@ -15,9 +15,9 @@ OUT_DIR = design.HERE / "datasheet"
 TYP = spec_mod.TYPICAL
 
 
-def _png(fig) -> bytes:
+def _png(fig, dpi: int = 80) -> bytes:
     buf = io.BytesIO()
-    fig.savefig(buf, format="png", dpi=80)
+    fig.savefig(buf, format="png", dpi=dpi)
     return buf.getvalue()
 
 
@@ -45,19 +45,20 @@ def _plots(res: dict) -> dict[str, bytes]:
         ui = 1.0 / res["params"]["bench"]["data_rate_bps"]
         t = np.array(w["t"])
         start = res["params"]["bench"]["warmup_bits"] * ui
-        fig, axes = plt.subplots(1, 2, figsize=(7, 3.2), sharey=False)
+        stop = start + 160 * ui                  # enough traces for the eye, a small PNG
+        fig, axes = plt.subplots(1, 2, figsize=(7, 3.0), sharey=False)
         for ax, key, delay, title in ((axes[0], "vin", w["delay_without"], "without CTLE (channel out)"),
                                        (axes[1], "vout", w["delay_with"], f"with CTLE, CODE {code}")):
             v = np.array(w[key]) * 1e3
-            sel = t >= start
+            sel = (t >= start) & (t < stop)
             phase = ((t[sel] - delay) % (2 * ui)) / ui
             cut = np.where(np.diff(phase) < 0)[0] + 1
             for seg_t, seg_v in zip(np.split(phase, cut), np.split(v[sel], cut)):
-                ax.plot(seg_t, seg_v, color="C0", lw=0.4, alpha=0.5)
+                ax.plot(seg_t, seg_v, color="C0", lw=0.5)
             ax.set(xlabel="time (UI)", ylabel="differential (mV)", title=title)
             ax.grid(True, lw=0.3)
         fig.tight_layout()
-        out["eye.png"] = _png(fig)
+        out["eye.png"] = _png(fig, dpi=64)
         plt.close(fig)
     if TYP in res["mc"]:
         m = res["mc"][TYP]
@@ -146,7 +147,10 @@ def markdown(res: dict, figures: list[str]) -> str:
     for cn, codes in res["psrr"].items():
         for c, v in sorted(codes.items(), key=lambda kv: int(kv[0])):
             rows.append([cn, c, f"{v['psrr_dc_db']:.1f}", f"{v['supply_dc_db']:.1f}", f"{v['supply_max_db']:.1f}"])
-    md += ["## PSRR (worst over the mismatch draws; a matched netlist has no supply-to-differential path)", "",
+    md += ["## PSRR, supply to differential output (worst over the mismatch draws)", "",
+           "Supply ripple reaches the output common mode through the resistive loads; it turns "
+           "differential through mismatch and, at high frequency, through the trim DAC's unequal "
+           "output capacitance at a given OS code (hand_analysis.md, section 7).", "",
            _md_table(rows), ""]
     rows = [["corner", "N", "seed", "sigma untrimmed, rms about 0 (mV)", "sigma trimmed, rms about 0 (mV)", "max trimmed (mV)", "codes used"]]
     for cn, m in res["mc"].items():

@@ -17,9 +17,9 @@ from ...errors import DrillError
 from ...sim.ngspice import Corner, Job, chunks, mc_loop, run_many
 from . import benches, calib, design
 
-SWEEP_MV = 40.0        # +-range of the untrimmed null search (> 10 sigma of the budget)
-SWEEP_STEP_MV = 0.5
-FINE_MV = 5.0          # +-range after trim (> 5 trim steps)
+SWEEP_MV = 40.0        # +-range of the null search (> 10 sigma of the budget); a sample
+SWEEP_STEP_MV = 0.5    # without a null in range is kept as NaN, which fails the spec check
+FINE_MV = SWEEP_MV     # after trim: same range, so a faulty trim reports, not crashes
 
 
 def _null_search(span_mv: float, name: str) -> str:
@@ -50,13 +50,19 @@ def _pass2(p: dict, corner: Corner, gain: int, peak: int, seed: int, first: int,
     comp = []
     for k in range(nb):
         vals = " ".join(f"{vdd * ((c >> k) & 1):g}" for c in codes)
-        comp.append(f"compose trimbit{k} values {vals}")
+        # one trailing pad value: `compose` of a single value does not give an indexable vector
+        comp.append(f"compose trimbit{k} values {vals} 0")
     per = [benches.alter_codes(p, design.Codes(peak, gain))]
     per += [f"let tb = trimbit{k}[mc_k]\nalter vos{k} dc=$&tb" for k in range(nb)]
     per += [_null_search(FINE_MV, "vos_trim")]
     text = (benches.bench(p, design.Codes(peak, gain)) + benches.CONTROL + "\n" + "\n".join(comp) + "\n"
             + mc_loop(len(codes), seed, "\n".join(per), first) + ".endc\n")
     return Job(f"ctle_mc2_{corner.name}_{seed}_{first}", text, corner, timeout=3600)
+
+
+def _indexed(res, name: str, first: int, n: int) -> list[float]:
+    """Per-sample values by global index; NaN where the null search found no crossing."""
+    return [res.get(f"{name}[{i}]", float("nan")) for i in range(first, first + n)]
 
 
 def rms(values) -> float:
@@ -98,21 +104,17 @@ def run_mc(p: dict, n: int, seed: int = 1, corner: Corner | None = None,
     blocks = chunks(n, parts)
     r1 = run_many([_pass1(p, mm, gain, peak, seed, s, k) for s, k in blocks],
                   progress=progress, label="mc sweep")
-    vos_raw = [v for r in r1 for v in r.vector("vos_raw")]
+    vos_raw = [v for (s, k), r in zip(blocks, r1) for v in _indexed(r, "vos_raw", s, k)]
     ncode = len(design.os_codes(p))
     sweeps = [[r.vector(f"vod{cd}") for cd in range(ncode)] for r in r1]
     codes = []
     for sw in sweeps:
         for i in range(len(sw[0])):
             codes.append(calib.pick_code([sw[cd][i] for cd in range(ncode)], design.os_mid(p)))
-    if len(vos_raw) != n or len(codes) != n:
-        raise DrillError(f"Monte Carlo: {len(vos_raw)} of {n} samples found the untrimmed "
-                         f"null within +-{SWEEP_MV:g} mV")
+    if len(codes) != n:
+        raise DrillError(f"Monte Carlo: the offset-code sweep returned {len(codes)} of {n} samples")
     r2 = run_many([_pass2(p, mm, gain, peak, seed, s, codes[s:s + k]) for s, k in blocks],
                   progress=progress, label="mc trimmed")
-    vos_trim = [v for r in r2 for v in r.vector("vos_trim")]
-    if len(vos_trim) != n:
-        raise DrillError(f"Monte Carlo: {n - len(vos_trim)} trimmed samples left an offset "
-                         f"beyond +-{FINE_MV:g} mV")
+    vos_trim = [v for (s, k), r in zip(blocks, r2) for v in _indexed(r, "vos_trim", s, k)]
     return McResult(n, seed, c.name, [v * 1e3 for v in vos_raw], [v * 1e3 for v in vos_trim],
                     codes, sum(calib.at_rail(cd, ncode) for cd in codes))

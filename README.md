@@ -4,7 +4,8 @@ Matched layout primitives for IHP SG13G2, drawn with gdstk, and a trimmable 1.2 
 from them and signed off with the kit's own checks.
 
 ```bash
-make capbank    # main job: sets everything up, writes the statement's example bank to build/
+make ctle       # main job: sets everything up, runs the CTLE benches (CODE=0..7 CORNER=tt|ss|ff|sf|fs), prints the figures
+make capbank    # sets everything up, writes the statement's example bank to build/
 make test       # sets everything up, runs every test and planted fault (what CI runs)
 ```
 

@@ -1,0 +1,222 @@
+# CTLE hand analysis (milestone one)
+
+Everything here is derived from our own sweeps of the kit models (`make ctle-hand`, which runs
+`characterize.py`) and checked against the benches (`make ctle-spec`, datasheet in
+`datasheet/`). Parameters: `params.json` (the one parameter set). Kit references: model files
+under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/` (cornerMOSlv, cornerRES, cornerCAP and
+their `_mismatch` sections), process documents in `libs.doc/doc/` (not retyped here).
+
+## 1. Circuit and codes
+
+```
+          VDD ──┬──────────────────┬────────── (5 inverters for the trim complements)
+               RL (rppd)          RL (rppd)
+        outn ──┤                  ├── outp ──── offset DAC: bit k = 2^k units of Iu,
+   inp ──┤ M_in1           M_in2 ├── inn        steered to outp (os_k=1) or outn (os_k=0)
+         s1 ───┴── Rs0 ∥ gain-trim branches ──┴── s2
+         │  bank: C_k ── sw_k ── VSS (per side)  │
+      M_tail1 (mirror of M_ref, iref pin)     M_tail2
+```
+
+* **CODE** (the statement's `make ctle CODE=n`) = peaking code 0..7 on pins pk2..pk0. Bit k
+  connects `ratios[k]` = 1, 2, 4 cap_cmim units (12 x 12 um, 218 fF) from each source node to
+  VSS through an NMOS switch scaled with the capacitance (24 um per unit). CODE 0 = no bank.
+* **GAIN** = gain-trim code 0..7 on g2..g0. Bit k shunts the base degeneration resistor Rs0
+  (452 ohm) with a branch of 2 x rppd halves and a middle switch (13.3 k, 6.5 k, 3.3 k ohm incl.
+  switch): higher GAIN, less degeneration, more DC gain. Default GAIN 0.
+* **OS** = offset-trim code 0..31 on os4..os0, mid (untrimmed) code 16.
+* Pins: vdd vss inp inn outp outn iref pk0..2 g0..2 os0..4 (`design.pins`). Digital pins are
+  CMOS levels (0 / 1.2 V). iref = 100 uA into the block (bench: ideal current source from VDD,
+  counted in the supply current).
+
+Bench conditions (ideal elements only outside the block): input common mode 0.95 V (a
+receiver's termination common mode), 20 fF per output (the next stage), supply 1.2 V.
+
+## 2. sg13_lv_nmos from our sweeps
+
+`make ctle-hand` (Vds = 0.45 V for the pair, 0.35 V for the tail; fT where |h21| = 1 in AC):
+
+| case | W (um) | L (um) | Id (mA) | Vgs (V) | gm (mS) | gm/Id (1/V) | Vdsat (V) | gm ro | fT (GHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| density 2 uA/um | 120 | 0.25 | 0.240 | 0.344 | 4.75 | 19.81 | 0.125 | 18.1 | 4.5 |
+| density 5 uA/um | 120 | 0.25 | 0.600 | 0.396 | 9.11 | 15.18 | 0.140 | 18.0 | 7.3 |
+| density 10 uA/um | 120 | 0.25 | 1.200 | 0.448 | 14.49 | 12.07 | 0.162 | 18.3 | 10.6 |
+| density 18.3 uA/um (pair) | 120 | 0.25 | 2.196 | 0.504 | 21.22 | 9.66 | 0.190 | 18.1 | 14.6 |
+| density 30 uA/um | 120 | 0.25 | 3.600 | 0.560 | 28.37 | 7.88 | 0.222 | 17.1 | 18.6 |
+| density 50 uA/um | 120 | 0.25 | 6.000 | 0.633 | 37.26 | 6.21 | 0.266 | 14.6 | 23.4 |
+| pair at L = 0.13 um (rejected) | 120 | 0.13 | 2.200 | 0.576 | 23.90 | 10.86 | 0.182 | 15.8 | 28.9 |
+| tail | 330 | 1.5 | 2.200 | 0.469 | 17.03 | 7.74 | 0.231 | 25.2 | 0.8 |
+
+Passives: load rppd (w 10, l 13.5, m 2) 178.8 ohm simulated = 178.9 ohm from the kit formula
+(rsh 260 ohm/sq, 35 ohm um per head); cmim unit 217.9 fF simulated = formula (1.5 fF/um^2 +
+40 aF/um); bank switch per unit Ron = 26.7 ohm at Vgs = 1.2 V.
+
+The pair at L = 0.25 um still has fT = 14.6 GHz, 5.8 x the 2.5 GHz peak: the device is not the
+bandwidth limit, the output R C is (section 3). L = 0.25 um instead of 0.13 um is an offset choice
+(section 5).
+
+## 3. DC gain, zero and poles; peaking against Rs and Cs
+
+Half circuit, source degeneration Z = Rs/2 ∥ C_bank (per side), output node RL ∥ C_out:
+
+    A_DC  = gm RL / (1 + (gm + gmb) Rs/2)
+    H(s)  = A_DC (1 + s/ωz) / (1 + s/ωp1) / (1 + s/ωp2)
+    ωz    = 2 / (Rs C),   ωp1 = (1 + (gm + gmb) Rs/2) ωz,   ωp2 = 1 / (RL C_out)
+    peaking ≤ 20 log10(1 + (gm + gmb) Rs/2), reached only if ωp1 << ωp2
+
+With gm = 21.2 mS, gmb = 2.75 mS, Rs = 452 ohm (GAIN 0), RL = 178.9 ohm:
+gm RL = 3.80 (11.6 dB), 1 + (gm+gmb) Rs/2 = 6.4, so A_DC = 0.59 (-4.6 dB) and the
+asymptotic peaking is 16.1 dB. C_out = 20 fF load + 51 fF pair drain (junction + overlap,
+from the op point) + 12 fF half the load rppd (90 aF/um^2) + 16 fF DAC switches = 120 fF:
+fp2 = 7.4 GHz. At CODE 7, C = 7 x 218 fF = 1.53 pF per side: fz = 0.46 GHz, fp1 = 2.9 GHz. The peak sits between fp1 and fp2, where the gain has risen by
+(fp1/fz) and then falls with fp2; the peaking shrinks as ωp1 approaches ωp2, which is why a
+bigger bank raises peaking only slowly while it lowers the peak frequency.
+
+The hand model (`characterize.hand_model`: the formula above with ro, gmb, Ron of the bank
+switches and the source-node parasitic 230 fF = pair source junction + tail drain) against the
+simulated typical, GAIN 0:
+
+| CODE | DC gain model (dB) | sim | peaking model (dB) | sim | f peak model (GHz) | sim |
+|---|---|---|---|---|---|---|
+| 0 | -5.18 | -4.25 | 5.05 | 3.17 | 11.39 | 8.95 |
+| 1 | -5.18 | -4.25 | 8.07 | 5.63 | 7.77 | 6.79 |
+| 2 | -5.18 | -4.25 | 9.66 | 7.10 | 6.56 | 5.91 |
+| 3 | -5.18 | -4.25 | 10.65 | 8.10 | 5.81 | 5.27 |
+| 4 | -5.18 | -4.25 | 11.33 | 8.83 | 5.28 | 4.80 |
+| 5 | -5.18 | -4.25 | 11.83 | 9.39 | 4.88 | 4.48 |
+| 6 | -5.18 | -4.25 | 12.21 | 9.83 | 4.55 | 4.18 |
+| 7 | -5.18 | -4.25 | 12.51 | 10.19 | 4.27 | 4.00 |
+
+The model places the peak within 7 % and the DC gain within 1 dB, but overestimates peaking by
+2-3 dB: it has no Cgs (at high frequency the gate drives the degenerated source node through
+Cgs, so the effective Vgs, and gm, fall) and takes gm, ro at one op point. Design decisions were
+therefore made on the model's trends and confirmed by the benches (the numbers that count are
+the simulated ones). The parasitic 230 fF on the source nodes is why CODE 0 still peaks
+3.2 dB at 9 GHz.
+
+**Peaking against Rs and Cs** (sweeps made while sizing, typical unless noted; CODE 7):
+
+| variant (first four: pair 80/0.25 um, 2 mA, RL 200 ohm, 2.6 dB gain trim) | Rs (ohm) | Cu (fF) | peaking GAIN 0 / GAIN 7 (dB) | f peak (GHz) | worst corner |
+|---|---|---|---|---|---|
+| Rs 316, Cu 11 x 11 um | 316 | 183 | 6.8 / 4.8 | 4.2 | ss_bcs_bcs_125C: 5.5 / 3.8 dB |
+| Rs 316, Cu 13 x 13 um | 316 | 256 | 7.4 / 5.5 | 3.6 | |
+| Rs 316, Cu 15 x 15 um | 316 | 340 | 7.8 / 5.9 | 3.0 | ss_wcs_wcs_125C: 2.5 GHz |
+| Rs 400, Cu 13 x 13 um | 400 | 256 | 8.7 / 6.3 | 3.6 | |
+| chosen: pair 120/0.25, 2.2 mA, RL 179, Cu 12 x 12, 2 x bank switch, 1.1 dB gain trim | 452 | 218 | 10.2 / 9.0 | 4.0 | ff_wcs_bcs_125C: 7.4 dB; ff_wcs_wcs_125C: 3.1 GHz |
+
+More Rs raises peaking (1 + gm Rs/2) but lowers A_DC; more C lowers the peak frequency; the bank
+switch Ron in series with the cap (27 ohm per unit, Ron C = 5.8 ps) costs about 0.3 dB (doubling
+the switch width gave +0.25 dB). The gain trim was kept to a 1.1 dB range (0.14-0.18 dB per step)
+so that peaking stays >= 6 dB with margin at every GAIN code.
+
+## 4. Headroom at 1.2 V over corners
+
+    V_S  = V_ICM - Vgs,pair          tail needs V_S >= Vdsat,tail
+    V_OUT,CM = VDD - I RL           pair needs V_OUT - V_S >= Vdsat,pair
+
+Typical: Vgs 0.50 V, V_S 0.40 V against Vdsat,tail 0.23 V (170 mV margin); V_OUT,CM 0.81 V,
+pair Vds 0.41 V against Vdsat 0.19 V (220 mV). Over the 135 corners (op point at CODE 0 and 7):
+
+| device | Vds - Vdsat typical (mV) | worst (mV) | worst corner |
+|---|---|---|---|
+| tail | 170 | 76 | ss_wcs_typ_125C (slow and hot: Vgs of the pair up) |
+| input pair | 220 | 47 | ff_wcs_typ_125C (high RL: output CM down to 0.75 V) |
+| reference diode | 237 | 127 | ff_typ_typ_125C |
+| DAC unit | 427 | 351 | ss_wcs_typ_125C |
+
+Source node 0.34-0.47 V, output common mode 0.75-0.86 V. The pair's 47 mV at the worst corner is
+the static margin; a large output swing (more than about 100 mVpp per side at that corner) takes
+it towards triode. The spec row "supply" asks >= 20 mV static margin for every biased device.
+
+## 5. Input-referred offset budget
+
+Kit mismatch (sg13g2_moslv_mismatch.lib, resistors_mod_mismatch.lib): nmos Avt = 3.9 mV um with
+agauss on W (4 nm) and **L (2 nm absolute)**, factuo 0.5 % um; rppd 1.5 % sheet-resistance
+mismatch per sqrt(um^2) (we measured 1.73 % um including w/l terms: 0.386 % for 2 x 10 um).
+
+* **Pair**: sigma(dVt) = sqrt(2) 3.9 mV um / sqrt(120 x 0.25 um^2) = 1.01 mV. At L = 0.13 um the
+  absolute 2 nm L mismatch dominates (it does not shrink with W): MC gave 2.9 mV for 80/0.13,
+  2.1 mV for 80/0.18, 1.2 mV for 80/0.25. Hence L = 0.25 um.
+* **Tails**: with split tails the difference current d flows through Rs, and the pair currents
+  are equal when Vin = Rs d / 2. sigma(d/I) = sqrt(2) (gm/Id)_tail sigma(Vt) =
+  sqrt(2) x 7.74 x 3.9 mV / sqrt(330 x 1.5) = 0.19 %; d = 4.2 uA; Vos = 452 x 4.2 uA / 2 = 0.95 mV.
+  Degeneration makes the tails matter: Vos grows with Rs.
+* **Loads**: sigma(dR/R) = sqrt(2) x 1.73 % um / sqrt(10 x 13.5 x 2 um^2) = 0.149 %, output
+  offset I RL x 0.149 % = 0.59 mV, input-referred / A_DC (0.61) = 0.96 mV.
+
+| group | hand (mV) | MC, that group's mismatch only, N=200 (mV) |
+|---|---|---|
+| input pair | 1.01 (Vt only) | 1.14 |
+| tails and reference | 0.95 | 1.24 |
+| loads | 0.96 | 0.85 |
+| offset DAC and switches | ~0.05 | 0.05 |
+| degeneration, bank, switches | 0 (common to both sides) | 0.001 |
+| root-sum-square | 1.70 | 1.89 |
+
+Full Monte Carlo, N = 400, seed 1: 1.84 mV (typical), 1.83 mV (ss_wcs_wcs_125C), 1.88 mV
+(ff_bcs_bcs_m40C) against the 3 mV limit. The sigma is taken about zero (rms), so a systematic
+offset counts as well.
+
+## 6. Offset trim: range, step, and the DAC's own mismatch
+
+Current steering at the output: bit k sinks 2^k unit currents Iu from outp or outn. One code
+step moves Iu from one output to the other:
+
+    step (input-referred) = 2 Iu RL / A_DC,     range = +-31 Iu RL / A_DC = +-15.5 steps
+
+Iu mirrors iref through W/L = 0.7/6 against the reference 15/1.5: 1.17 uA by W/L, 1.33 uA
+simulated (the long-L unit carries more current than W/L says; only the scale changes).
+Step = 2 x 1.33 uA x 179 ohm / 0.61 = 0.745 mV simulated (0.69-0.83 mV over the corners);
+range +-11.5 mV = 6 sigma of the untrimmed offset, so no sample needs an end code.
+Quantisation leaves sigma = step / sqrt(12) = 0.215 mV (limit 0.5 mV).
+
+The DAC's own mismatch: unit sigma(Vt) = 3.9 / sqrt(0.7 x 6) = 1.9 mV at gm/Id ~ 20 gives
+sigma(Iu)/Iu ~ 4 %. The worst transition is mid-scale (01111 -> 10000), where the error is
+sigma(I_16 - sum I_lower) ~ 4 % x Iu x sqrt(31) = 0.22 Iu, i.e. 0.11 of a step: it widens one
+step by 11 % (sigma), far inside the quantisation budget. The calibration routine never assumes
+a linear DAC: it sweeps all 32 codes per sample and picks the smallest |Vout,diff|, so DNL
+only matters through the widest gap. Predicted trimmed sigma 0.22 mV; MC N = 400: 0.214 mV
+typical, 0.240 mV ss_wcs_wcs_125C, 0.195 mV ff_bcs_bcs_m40C; picked codes 10..23.
+
+## 7. PSRR
+
+The loads tie both outputs to VDD, so supply ripple appears almost fully (-0.05 dB) at the
+output common mode; only asymmetry turns it differential. At DC that is mismatch: 60.5 dB PSRR
+(worst of 8 draws, typical). At high frequency the trim DAC dominates even in a matched netlist:
+at OS code 16 one output carries the 16 conducting MSB switches and the other the 15 lower ones
+(and code 0 puts all 31 on one side), so the output capacitances differ and the common-mode
+ripple converts to differential: -25 dB at 9 GHz (OS 16), -23 dB (OS 0), -32 dB (OS 31),
+measured with mismatch off. Dummy switches balancing the DAC's output capacitance would remove
+it; not needed for a spec row, noted for the layout.
+
+## 8. Channel for the eye
+
+Data rate 5 Gb/s, so the Nyquist frequency 2.5 GHz is the statement's peak-frequency figure.
+Channel: one behavioural RC pole, buffered by ideal VCVS (so the CTLE's input capacitance does
+not change it), with 10 dB loss at 2.5 GHz: fc = 2.5 GHz / sqrt(10^(10/10) - 1) = 0.833 GHz.
+PRBS7, 400 mVppd, 0.2 UI edges. A single pole is the CTLE's natural match (its zero cancels the
+pole); eye opening without / with CTLE is in the datasheet.
+
+## 9. Area estimate
+
+Footprints (design.area_breakdown_um2): MIM units on a 15 um pitch (12 um plate + 3 um routing
+channel), 14 units in a 4 x 4 array with a dummy ring (6 x 6) = 8100 um^2, x 1.25 for the ring
+wiring; devices (contacted pitch L + 0.62 um, W/ng + 1 um) and resistors (+1 um, +2 um) x 2 for
+wiring, guard rings and taps: 7129 um^2 -> total 0.0172 mm^2 against 0.02 mm^2. The bank is
+half the area; the layout (next issue) measures the real figure.
+
+## 10. Specification fixed at milestone one
+
+No limit is revised: every statement figure is kept. The table (`spec.json`) makes each row
+precise where the statement leaves a choice, always in the stricter direction:
+
+| row | statement | our limit and why |
+|---|---|---|
+| supply | 1.2 V | all benches at 1.2 V; >= 20 mV Vds - Vdsat static margin for every biased device in all 135 corners (section 4) |
+| current | <= 5 mA | I(VDD) including the 100 uA reference, any code, every corner |
+| peaking | >= 6 dB at top code | at CODE 7 and at every GAIN code (the gain trim lowers peaking), every corner |
+| peak frequency | >= 2.5 GHz | at every CODE with >= 1 dB of peaking, every GAIN code, every corner |
+| monotonic | gain monotonic in code | peaking rises >= 0.1 dB per CODE step; DC gain rises >= 0.05 dB per GAIN step; the bank code step: 1/f_zero (f where the gain has risen 1 dB) is linear in the switched capacitance, so each step must stay within +-0.25 LSB of the fitted line (measured <= 0.12 LSB; one unit 50 % off gives 0.5) |
+| offset | sigma <= 3 mV untrimmed, <= 0.5 mV after trim | rms about zero over the kit mismatch MC at typical and two extreme corners; no sample trimmed at a DAC end code |
+| bank ratio | extracted <= 0.5 % | unchanged; measured on the bank layout (issue 3) after extraction |
+| area | <= 0.02 mm^2 | unchanged; estimate now (section 9), layout later |
