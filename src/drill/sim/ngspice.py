@@ -122,7 +122,10 @@ def run(job: Job, folder: Path | None = None) -> SimResult:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(kit_file("ngspice", ".spiceinit"), folder / ".spiceinit")
+    # the kit's init, plus one solver thread: decks already run one per core, and ngspice's
+    # default of two threads each slowed parallel runs on two cores many times over
+    init = kit_file("ngspice", ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init.rstrip() + "\nset num_threads=1\n")
     for inc in job.includes:
         shutil.copy(inc, folder / Path(inc).name)
     deck = folder / "deck.sp"

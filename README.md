@@ -4,7 +4,7 @@ Matched layout primitives for IHP SG13G2, drawn with gdstk, and a trimmable 1.2 
 from them and signed off with the kit's own checks.
 
 ```bash
-make capbank    # main job: sets everything up, writes the statement's example bank to build/
+make ctle       # main job: sets everything up, runs the CTLE benches (CODE=0..7 CORNER=tt|ss|ff|sf|fs), prints the figures
 make test       # sets everything up, runs every test and planted fault (what CI runs)
 ```
 
@@ -14,6 +14,7 @@ ngspice, xschem) and the kit (`$PDK_ROOT/ihp-sg13g2`) are those of this machine 
 
 ## Capacitor arrays
 
+`make capbank` writes the statement's example bank to `build/`.
 `drill capbank --ratios 1.2,5.8,7,7,8 --unit cmim_u1 -o build/capbank.gds` (or, in Python,
 `bank = cc_array(ratios=[1,2,4], unit="cmim_u1"); bank.place(); bank.route(shield=True);
 bank.write("build/")`) writes the GDS, CDL, simulation subcircuit, xschem symbol and a report
