@@ -1,7 +1,7 @@
 """Reading and rewriting the CDL/SPICE reference netlists the LVS checks compare against.
 
 The kit's KLayout LVS wants the CDL conventions of its xschem symbols (M..., R... ptap1,
-R... $[res_rppd], C... cap_cmim). Magic's ext2spice writes what netgen compares, where
+R... $[rppd], C... cap_cmim). Magic's ext2spice writes what netgen compares, where
 taps are not devices and fingers are separate devices, so the reference is rewritten:
   * ptap1/ntap1 are removed and their two nets merged (Magic joins them by the tap); where
     two pins meet on one substrate (a guard ring around a tapped block) Magic extracts one
