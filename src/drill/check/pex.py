@@ -81,16 +81,19 @@ def net_capacitance(netlist: Path) -> dict[str, float]:
     return dict(total)
 
 
-def _run_kpex(gds: Path, top: str, cdl: Path | None, out: Path) -> Path:
+def run_kpex(gds: Path, top: str, cdl: Path | None, out: Path, blackbox: bool = True,
+             timeout: float = 3600) -> Path:
+    """kpex 2.5D RC into folder `out`; MIM kept as the kit's cap_cmim when `blackbox`,
+    else replaced by kpex's own field-solver MIM capacitors. Returns the netlist."""
     cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
-           "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true",
+           "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true" if blackbox else "false",
            "--out-dir", str(out.resolve())]
     if cdl is not None:
         cmd += ["--schematic", str(cdl.resolve())]
     log = out / "kpex.log"
     with open(log, "w") as f:
         rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env(), cwd=out,
-                            stdin=subprocess.DEVNULL, timeout=3600).returncode
+                            stdin=subprocess.DEVNULL, timeout=timeout).returncode
     found = list(out.glob("*/*_k25d_pex_netlist.spice"))
     if rc != 0 or len(found) != 1:
         raise DrillError(f"kpex extraction failed (exit {rc}); see {log}")
@@ -140,7 +143,7 @@ def run_pex(gds: Path | str, top: str | None = None, cdl: Path | str | None = No
         shutil.rmtree(out)
     out.mkdir(parents=True)
     t0 = time.time()
-    netlist = _run_kpex(gds, top, cdl, out)
+    netlist = run_kpex(gds, top, cdl, out)
     final = out / f"{top}_pex.spice"
     os.replace(netlist, final)
     res = PexResult(top, final)

@@ -22,15 +22,14 @@ import gzip
 import math
 import re
 import shutil
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ...check.pex import kpex_exe, subckt_ports
+from ...check import pex
+from ...check.pex import subckt_ports
 from ...errors import DrillError
 from ...sim.ngspice import Corner, Job, run
-from ...tech import env
 from .views import equivalent_rectangle, pairwise_errors
 
 FREQ = 1e6
@@ -52,20 +51,11 @@ def run_kpex(gds: Path, top: str, cdl: Path | None, out: Path, blackbox: bool) -
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
-    cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
-           "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true" if blackbox else "false",
-           "--out-dir", str(out.resolve())]
-    if cdl is not None:
-        cmd += ["--schematic", str(cdl.resolve())]
-    log = out / "kpex.log"
-    with open(log, "w") as f:
-        rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env(), cwd=out,
-                            stdin=subprocess.DEVNULL, timeout=7200).returncode
-    nets = list(out.glob("*/*_k25d_pex_netlist.spice"))
-    dbs = list(out.glob(f"*/{top}.lvsdb.gz"))
-    if rc != 0 or len(nets) != 1 or len(dbs) != 1:
-        raise DrillError(f"kpex extraction failed (exit {rc}); see {log}")
-    return nets[0], dbs[0]
+    netlist = pex.run_kpex(gds, top, cdl, out, blackbox=blackbox, timeout=7200)
+    dbs = list(out.glob(f"*/{top}.lvsdb.gz"))   # kpex's own LVS database: MIM geometry
+    if len(dbs) != 1:
+        raise DrillError(f"kpex left no LVS database for {top}; see {out / 'kpex.log'}")
+    return netlist, dbs[0]
 
 
 def mim_geometry(lvsdb_gz: Path) -> dict[str, tuple[float, float]]:
