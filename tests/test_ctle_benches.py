@@ -9,7 +9,6 @@ import pytest
 
 import ctle_faults
 from drill.blocks.ctle import benches, design, mc, report, spec
-from drill.sim.ngspice import Corner
 
 MC_N, SEED = 12, 11
 EXTREMES = [c.name for c in report.SHORT_CORNERS[1:]]

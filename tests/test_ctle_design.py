@@ -1,7 +1,6 @@
 """CTLE: parameter set, netlists, views, spec-table logic, calibration; no long simulation."""
 import json
 import math
-import os
 import re
 import subprocess
 from pathlib import Path

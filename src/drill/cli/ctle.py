@@ -1,7 +1,6 @@
 """`drill ctle ...`: the CTLE's benches, Monte Carlo, spec check, datasheet and views."""
 from __future__ import annotations
 
-import json
 import sys
 from pathlib import Path
 

@@ -6,12 +6,11 @@ iref current, input common mode, code pins, a load capacitance per output.
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from ...sim.ngspice import Corner, Job, SimResult, run_many
+from ...sim.ngspice import Corner, Job, SimResult
 from . import design, netlist
 
 # Every .control block starts with this: ngspice evaluates devices on num_threads threads

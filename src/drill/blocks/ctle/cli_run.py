@@ -1,7 +1,6 @@
 """What `make ctle`, `make mc` and `make ctle-spec` run and print."""
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 import numpy as np
