@@ -1,0 +1,200 @@
+"""CTLE block "ctle_bank": the 3-bit peaking cap_cmim bank of both sides and its switches.
+
+    upper part   one common-centroid array (drill.gen.capbank) of ratios r0 r1 r2 r0 r1 r2:
+                 capacitors 1..3 are side 1 (top plate s1), 4..6 side 2 (s2); its dummy
+                 ring and substrate tie are on vss. Top-plate bus lines T1..T6 run above
+                 it (Metal3), bottom-plate lines B1..B6 below it.
+    lower part   one nmos row (drill.gen.mos_array) of the switches Mswpk{k}_{side}, each
+                 ratio[k] units of the per-unit switch, in a ptap ring (vss).
+    routing      T1..T3 and T4..T6 joined by Metal2 risers with Via2 on each line; B_i down
+                 to its switch drain track by nested Metal2 L's on the left (the track
+                 nearest the bank takes the riser nearest the row, so no two cross); gate
+                 tracks and vss out to the right to Metal3 risers that are the escapes.
+Escapes (Metal3, to the top edge): s1, s2 (over the bank), vss, pk0..pk2 (right side).
+"""
+from __future__ import annotations
+
+import gdstk
+
+from ....gen.capbank import cc_array
+from ....gen.mos import Dims, RowPlan, finger_width, um
+from ....gen.mos_array import ArraySpec, build_array
+from ....geom import rect, via_stack
+from ....tech import layer, rule, snap
+from ....tech.capunits import UNITS
+from .. import design
+from .block import Block, Escape, draw_escape
+
+NAME = "ctle_bank"
+PORTS = ["s1", "s2", "pk0", "pk1", "pk2", "vss"]
+FAULTS = ("cap_size", "switch_w")
+WIDE = 1.0          # um: supply / high-current escapes and risers (contract minimum)
+PIN_H = 0.5         # um: pin shape height at the top of each escape
+
+
+def unit_name(cb: dict) -> str:
+    """The named cap unit whose side is the params' w x l (square units only)."""
+    w, l_ = cb["unit"]["w"], cb["unit"]["l"]
+    for name, u in UNITS.items():
+        if abs(w - l_) < 1e-9 and abs(u.side - w) < 1e-9:
+            return name
+    raise ValueError(f"no named cap unit of {w} x {l_} um in drill.tech.capunits")
+
+
+def _cap_nets(i: int) -> tuple[int, int]:
+    """Bank capacitor index i (0-based) -> (bit k, side 1|2)."""
+    return i % 3, i // 3 + 1
+
+
+def _switch_plan(ratios: list[int], ng: int) -> tuple[RowPlan, list[str]]:
+    """One row, no end dummies (switches need no matching): side 1 largest bit first,
+    side 2 mirrored, so the row is symmetric. Units of ng fingers share source strips."""
+    order = [(k, 1) for k in reversed(range(3))] + [(k, 2) for k in range(3)]
+    gates, devs, strips = [], [], ["vss"]
+    for k, s in order:
+        for _ in range(ratios[k]):
+            for f in range(ng):
+                gates.append(f"pk{k}")
+                devs.append(f"Mswpk{k}_{s}")
+                strips.append(f"cb{k}_{s}" if f % 2 == 0 else "vss")
+    cb = [f"cb{k}_{s}" for s in (1, 2) for k in range(3)]   # B1..B6 order
+    # vss on both sides of the drain tracks: two tracks make mos_array join them by Metal3
+    # spines at the row ends, which also keep its ring clear of the end diffusions
+    return RowPlan(gates, devs, strips, ["vss"] + cb + ["vss"], ["pk0", "pk1", "pk2"], "vss"), cb
+
+
+def _v2(cell, x0, y0, x1, y1):
+    via_stack(cell, "Metal2", "Metal3", x0, y0, x1, y1)
+
+
+def _adopt(lib: gdstk.Library, src: gdstk.Library):
+    have = {c.name for c in lib.cells}
+    for c in src.cells:
+        if c.name not in have:
+            lib.add(c)
+            have.add(c.name)
+
+
+def build(p: dict | None = None, fault: str | None = None) -> Block:
+    if fault is not None and fault not in FAULTS:
+        raise ValueError(f"unknown planted fault {fault!r} (known: {', '.join(FAULTS)})")
+    p = p or design.load()
+    cb = p["cap_bank"]
+    ratios = [int(r) for r in cb["ratios"]]
+    sw = cb["switch_per_unit"]
+    d = Dims()
+    tw = d.track_w
+    sp = max(rule("Mn_f"), 0.6)            # wide-metal space, also the escape gap
+    # ---------------------------------------------------------------- the bank (library)
+    bank = cc_array(ratios=ratios + ratios, unit=unit_name(cb), name=f"{NAME}_caps")
+    if fault == "cap_size":
+        bank.faults = ("unit_size",)       # one unit of the largest capacitor 0.1 um larger
+    bank.place()
+    drawn = bank.route(shield=False)
+    fr = drawn.frame
+    bt = fr.unit.track_width
+    m3t = layer("Metal3", "text")
+    for lab in [x for x in drawn.top.labels if (x.layer, x.texttype) == m3t]:
+        drawn.top.remove(lab)              # our nets are named at the block level only
+    (bx0, by0), (bx1, by1) = drawn.top.bounding_box()
+    # ---------------------------------------------------------------- the switch row
+    plan, cb_nets = _switch_plan(ratios, int(sw["ng"]))
+    wf = finger_width(sw["w"], int(sw["ng"]))
+    spec = ArraySpec(f"{NAME}_sw", "sg13_lv_nmos", wf, sw["l"], [plan], ["vss"], ["vss"], [], "vss",
+                     "finger_w" if fault == "switch_w" else None)
+    alib, info = build_array(spec)
+    ax0, ay0, ax1, ay1 = info.bbox
+    # B risers: B1 (highest drain track) nearest the row
+    rpitch = snap(tw + rule("Mn_e"), up=True)
+    xr0 = fr.plate_x0(0) + 1.0
+    x_riser = {cb_nets[i]: snap(xr0 + (5 - i) * rpitch) for i in range(6)}
+    dx = snap(max(x_riser.values()) + tw / 2 + sp - ax0)
+    dy = snap(by0 - sp - 1.0 - ay1)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = lib.new_cell(NAME)
+    _adopt(lib, drawn.lib)
+    _adopt(lib, alib)
+    top.add(gdstk.Reference(drawn.top, (0, 0)))
+    top.add(gdstk.Reference(next(c for c in alib.cells if c.name == spec.name), (dx, dy)))
+    tracks = {n: [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in v]
+              for n, v in info.tracks.items()}
+    for i, net in enumerate(cb_nets):
+        x = x_riser[net]
+        yb = fr.bottom_bus_y(drawn.bottom_lines.index(f"B{i + 1}"))
+        tx0, ty0, _, ty1 = tracks[net][0]
+        rect(top, "Metal2", x - tw / 2, ty0, x + tw / 2, yb + bt / 2)
+        rect(top, "Metal2", x - tw / 2, ty0, tx0, ty1)
+        _v2(top, x - tw / 2, yb - bt / 2, x + tw / 2, yb + bt / 2)
+    # ---------------------------------------------------------------- right side: vss, pk
+    xv0 = snap(max(bx1, ax1 + dx) + sp)
+    xv1 = xv0 + WIDE
+    x_pk = [snap(xv1 + sp + tw / 2 + k * (tw + sp)) for k in range(3)]
+    # tops: everything below y_top - Mn_b except the escapes
+    yT = {n: fr.top_bus_y(j) for j, n in enumerate(drawn.top_lines)}
+    y_s1 = snap(max(yT.values()) + bt / 2 + sp)
+    y_top = snap(max(by1, y_s1 + WIDE) + 2 * sp)
+    esc: list[Escape] = []
+    # vss: the top VSS line out to the riser; the row's source track and ring onto it
+    rect(top, "Metal3", bx1 - bt, yT["VSS"] - bt / 2, xv1, yT["VSS"] + bt / 2)
+    vx0, vy0, vx1, vy1 = tracks["vss"][0]
+    rect(top, "Metal2", vx1 - tw, vy0, xv1, vy1)
+    _v2(top, xv0, vy0, xv1, vy1)
+    rx0, rx1 = info.ring.inner[2] + dx, info.ring.outer[2] + dx
+    xc = (rx0 + rx1) / 2
+    rect(top, "Via1", xc - d.v1 / 2, (vy0 + vy1 - d.v1) / 2, xc + d.v1 / 2, (vy0 + vy1 + d.v1) / 2)
+    esc.append(draw_escape(top, "vss", xv0, xv1, vy0, y_top, PIN_H))
+    for k in range(3):
+        gx0, gy0, gx1, gy1 = tracks[f"pk{k}"][0]
+        x = x_pk[k]
+        rect(top, "Metal2", gx1 - tw, gy0, x + tw / 2, gy1)
+        _v2(top, x - tw / 2, gy0, x + tw / 2, gy1)
+        esc.append(draw_escape(top, f"pk{k}", x - tw / 2, x + tw / 2, gy0, y_top, PIN_H))
+    # ---------------------------------------------------------------- s1, s2 over the bank
+    cols = [fr.mim_x0(c) + fr.unit.side / 2 for c in range(fr.cols)]
+    xs = {"s1": cols[len(cols) // 2 - 1], "s2": cols[len(cols) // 2]}
+    for s, caps in (("s1", range(3)), ("s2", range(3, 6))):
+        x0, x1 = xs[s] - WIDE / 2, xs[s] + WIDE / 2
+        ys = [yT[f"T{i + 1}"] for i in caps]
+        for y in ys:
+            _v2(top, x0, y - bt / 2, x1, y + bt / 2)
+        if s == "s1":                      # rises past T4..T6 in Metal2, then Metal3
+            rect(top, "Metal2", x0, min(ys) - bt / 2, x1, y_s1 + WIDE)
+            _v2(top, x0, y_s1, x1, y_s1 + WIDE)
+            esc.append(draw_escape(top, s, x0, x1, y_s1, y_top, PIN_H))
+        else:                              # T6 is the outermost line: straight up
+            rect(top, "Metal2", x0, min(ys) - bt / 2, x1, max(ys) + bt / 2)
+            esc.append(draw_escape(top, s, x0, x1, max(ys) - bt / 2, y_top, PIN_H))
+    esc.sort(key=lambda e: e.x0)
+    # ---------------------------------------------------------------- netlist
+    cdl = _cdl(p, drawn, info)
+    (X0, Y0), (X1, Y1) = top.bounding_box()
+    notes = {"size_um": (round(X1 - X0, 3), round(Y1 - Y0, 3)), "unit": bank.unit.name,
+             "placement": drawn.placement.text_map(),
+             "bank_caps": {f"T{i + 1}/B{i + 1}": "Cpk{}_{}".format(*_cap_nets(i)) for i in range(6)},
+             "centroids": {f"C{i + 1}": tuple(round(float(v), 3) for v in xy)
+                           for i, xy in drawn.centroids.items()},
+             "switch_row": "side1 bits 2,1,0 | side2 bits 0,1,2, no dummies",
+             "bank_origin": (0.0, 0.0), "switch_origin": (dx, dy)}
+    return Block(NAME, lib, cdl, list(PORTS), esc, notes)
+
+
+def _cdl(p: dict, drawn, info) -> str:
+    cb = p["cap_bank"]
+    u, sw = cb["unit"], cb["switch_per_unit"]
+    lines = [f"* {NAME}: 3-bit peaking bank, both sides (drill.blocks.ctle.layout.bank)",
+             f".SUBCKT {NAME} {' '.join(PORTS)}"]
+    for k, r in enumerate(cb["ratios"]):
+        for s in (1, 2):
+            lines.append(f"Cpk{k}_{s} s{s} cb{k}_{s} cap_cmim w={um(u['w'])} l={um(u['l'])} m={r}")
+            lines.append(f"Mswpk{k}_{s} cb{k}_{s} pk{k} vss sub! sg13_lv_nmos w={um(sw['w'])} "
+                         f"l={um(sw['l'])} ng={sw['ng']} m={r}")
+    lines.append("* grounded dummy units of the bank (plates both on vss): netgen only, the kit")
+    lines.append("* KLayout LVS drops a cap_cmim whose plates share a net")
+    for n, dev in enumerate(x for x in drawn.devices if x.style == "dummy"):
+        lines.append(f"*netgen: CD{n} vss vss cap_cmim w={um(dev.w)} l={um(dev.l)} m=1")
+    from ....gen.capbank.layout import tap_area_perimeter
+    a, per = tap_area_perimeter()
+    lines.append(f"RTAPC vss sub! ptap1 A={a:.4f}p P={per:.3f}u")
+    lines.append(f"RTAPS vss sub! ptap1 {info.ring.cdl_params()}")
+    lines.append(f".ENDS {NAME}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,76 @@
+"""The contract between a CTLE layout block and the top-level channel router.
+
+A block is a cell whose every port leaves it as a vertical Metal3 "escape" ending exactly
+on the cell's top edge; the router continues each escape upward into the channel above the
+row and drops a Via3 onto that net's Metal4 track. So a block must keep, within the Metal3
+spacing of its top edge, no Metal3 but its escapes, and draw nothing outside its bbox.
+
+Net names are the CTLE netlist's (vdd vss inp inn outp outn iref pk0.. g0.. os0.. s1 s2);
+nets internal to one block carry the block's name as a prefix so blocks never collide.
+Bulks are as the primitives draw them: nmos bodies on the substrate (sub!) tied by a ptap
+ring whose metal is vss (one ptap1 device vss-sub! per ring); pmos bodies on an NWell net
+tied by an ntap ring to vdd.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+from ....geom import label, rect
+from ....tech import layer
+
+
+@dataclass
+class Escape:
+    net: str
+    x0: float
+    x1: float
+
+    @property
+    def width(self) -> float:
+        return self.x1 - self.x0
+
+
+@dataclass
+class Block:
+    name: str                     # cell name and .SUBCKT name
+    lib: gdstk.Library            # holds the cell `name` (and its subcells)
+    cdl: str                      # .SUBCKT name <ports> ... .ENDS, every drawn device
+    ports: list[str]              # .SUBCKT port order
+    escapes: list[Escape] = field(default_factory=list)
+    notes: dict = field(default_factory=dict)
+
+    @property
+    def cell(self) -> gdstk.Cell:
+        return next(c for c in self.lib.cells if c.name == self.name)
+
+    @property
+    def bbox(self) -> tuple[float, float, float, float]:
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return (x0, y0, x1, y1)
+
+    def check(self) -> list[str]:
+        """Contract violations (empty when the block is fit for the router)."""
+        out = []
+        x0, y0, x1, y1 = self.bbox
+        nets = {e.net for e in self.escapes}
+        out += [f"{self.name}: port {p} has no escape" for p in self.ports
+                if p not in nets and p != "sub!"]
+        m3 = layer("Metal3")
+        tops = [p for p in self.cell.get_polygons(layer=m3[0], datatype=m3[1])
+                if abs(p.bounding_box()[1][1] - y1) < 1e-6]
+        for e in self.escapes:
+            if not any(abs(p.bounding_box()[0][0] - e.x0) < 1e-6
+                       and abs(p.bounding_box()[1][0] - e.x1) < 1e-6 for p in tops):
+                out.append(f"{self.name}: escape {e.net} at x={e.x0:.3f} does not reach the top edge")
+        return out
+
+
+def draw_escape(cell: gdstk.Cell, net: str, x0: float, x1: float, y_from: float,
+                y_top: float, pin_h: float) -> Escape:
+    """A Metal3 escape from y_from to the top edge, with a pin shape and label at its top."""
+    rect(cell, "Metal3", x0, y_from, x1, y_top)
+    rect(cell, "Metal3", x0, y_top - pin_h, x1, y_top, purpose="pin")
+    label(cell, net, (x0 + x1) / 2, y_top - pin_h / 2, "Metal3")
+    return Escape(net, x0, x1)

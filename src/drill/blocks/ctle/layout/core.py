@@ -1,0 +1,250 @@
+"""CTLE core cells: the input pair (ctle_pair) and the bias mirror (ctle_bias).
+
+Both are drill.gen.mos_array arrays with our own RowPlans (the library's pair() and
+mirror() share one source net; here the pair's sources are split and the bias has three
+devices). No end spines: the nets' Metal2 tracks span the whole array, so each Metal3
+escape is dropped straight onto its net's tracks over the array, Via2 on every one, and
+the escapes themselves join the two rows. vss escapes stand on the ptap ring (Via1/Via2
+stack), which is the only vss of the pair (dummy gates) and is joined to the bias's source
+tracks by its escapes. Matching (shared/reference/001_7587417308e89003.txt): same
+orientation, end dummies, cross-quad pair, common-centroid tails around the reference.
+"""
+from __future__ import annotations
+
+import gdstk
+
+from ....geom import cut_array, via_stack
+from ....tech import snap
+from ....tech.stack import cut_between
+from ....gen.mos import Dims, RowPlan, finger_width, um
+from ....gen.mos_array import ArrayInfo, ArraySpec, build_array
+from .. import design
+from .block import Block, Escape, draw_escape
+
+DEV = "sg13_lv_nmos"
+END_DUMMIES = 2
+ESC_SPACE = 0.6            # escape edge to edge (the router's Via3 pads, block contract)
+WIDE = 1.0                 # supply / high-current escapes (block contract)
+
+
+# --------------------------------------------------------------------------- escapes
+
+def _via2_row(cell: gdstk.Cell, x0: float, x1: float, y0: float, y1: float):
+    """Via2 cuts along a track (y0..y1) under an escape (x0..x1)."""
+    cut, d = cut_between("Metal2", "Metal3"), Dims()
+    cut_array(cell, cut, x0 + d.vn_end, y0 + (y1 - y0 - d.vn) / 2, x1 - d.vn_end,
+              y0 + (y1 - y0 + d.vn) / 2)
+
+
+def _escapes(top: gdstk.Cell, info: ArrayInfo, plan: list[tuple[str, float, float]],
+             ring_vss: list[tuple[float, float]], vss_on_ring: set[str]) -> list[Escape]:
+    """plan: (net, x0, x1) over the array, each down to its lowest track with Via2 on
+    every track of the net; ring_vss: (x0, x1) vss escapes standing on the ring's top side.
+    Nets in vss_on_ring also get a Via1/Via2 stack where they cross the ring (vss)."""
+    ring = info.ring
+    (_, _), (_, y_top) = top.bounding_box()
+    y_top = snap(y_top)
+    pin_h = Dims().track_w
+    out = []
+    for net, x0, x1 in plan:
+        tracks = info.tracks[net]
+        for t in tracks:
+            _via2_row(top, x0, x1, t[1], t[3])
+        if net in vss_on_ring:
+            via_stack(top, "Metal1", "Metal3", x0, ring.inner[3], x1, ring.outer[3])
+        out.append(draw_escape(top, net, x0, x1, min(t[1] for t in tracks), y_top, pin_h))
+    for x0, x1 in ring_vss:
+        via_stack(top, "Metal1", "Metal3", x0, ring.inner[3], x1, ring.outer[3])
+        out.append(draw_escape(top, "vss", x0, x1, ring.inner[3], y_top, pin_h))
+    return out
+
+
+def _cluster(nets: list[str], xc: float, w: dict[str, float]) -> list[tuple[str, float, float]]:
+    """Escapes side by side, ESC_SPACE apart, centred on xc."""
+    total = sum(w[n] for n in nets) + ESC_SPACE * (len(nets) - 1)
+    x = snap(xc - total / 2)
+    out = []
+    for n in nets:
+        out.append((n, x, snap(x + w[n])))
+        x = snap(x + w[n] + ESC_SPACE)
+    return out
+
+
+def _ring_vss(info: ArrayInfo, x_in_lo: float, x_in_hi: float) -> list[tuple[float, float]]:
+    """One vss escape at each end of the ring's top side, outside [x_in_lo, x_in_hi]."""
+    r = info.ring
+    lo = snap(max(r.outer[0], x_in_lo - ESC_SPACE - WIDE))
+    hi = snap(min(r.outer[2], x_in_hi + ESC_SPACE + WIDE))
+    return [(lo, snap(lo + WIDE)), (snap(hi - WIDE), hi)]
+
+
+def _tap_line(info: ArrayInfo) -> str:
+    return f"R1 vss sub! {info.ring.device} {info.ring.cdl_params()}"
+
+
+# --------------------------------------------------------------------------- pair
+
+def pair_rows(q: int, nd: int = END_DUMMIES) -> list[RowPlan]:
+    """Cross-quad, q two-finger units per device per row: row 0 A..A|B..B, row 1 B..B|A..A.
+    A = Min1 (outn, inp, s1), B = Min2 (outp, inn, s2); a dummy gate separates the split
+    sources where the groups meet; end dummies on the group's source."""
+    a = ("Min1", "inp", "outn", "s1")
+    b = ("Min2", "inn", "outp", "s2")
+    plans = []
+    for k, (first, second) in enumerate(((a, b), (b, a))):
+        gates = ["vss"] * nd + [first[1]] * 2 * q + ["vss"] + [second[1]] * 2 * q + ["vss"] * nd
+        dev = ["MD"] * nd + [first[0]] * 2 * q + ["MD"] + [second[0]] * 2 * q + ["MD"] * nd
+        strips = [first[3]] * (nd + 1)
+        for _ in range(q):
+            strips += [first[2], first[3]]
+        strips += [second[3]]
+        for _ in range(q):
+            strips += [second[2], second[3]]
+        strips += [second[3]] * nd
+        sd = ["s1", "outn", "outp", "s2"] if k == 0 else ["s2", "outp", "outn", "s1"]
+        gt = ["inp", "inn"] if k == 0 else ["inn", "inp"]
+        plans.append(RowPlan(gates, dev, strips, sd, gt, "vss"))
+    return plans
+
+
+def build_pair(p: dict | None = None, fault: str | None = None) -> Block:
+    """Min1/Min2 as a cross-quad with split sources. fault: build_array's ('finger_w',
+    'no_dummies', ...) or 'cdl_w' (Min2 1 um wider in the CDL only)."""
+    p = p or design.load()
+    s = p["pair"]
+    ng, l = int(s["ng"]), float(s["l"])
+    if ng % 4:
+        raise ValueError(f"cross-quad pair needs ng divisible by 4, got {ng}")
+    wf = finger_width(float(s["w"]), ng)
+    name = "ctle_pair"
+    plans = pair_rows(ng // 4)
+    # end spines on the sources (both ends, mirrored order): they also push the ring out
+    # past the outer strips' Via1 and the end Activ (no spines = ring on the Activ)
+    spec = ArraySpec(name, DEV, wf, l, plans, ["s1", "s2"], ["s2", "s1"], [], "vss",
+                     fault if fault != "cdl_w" else None)
+    lib, info = build_array(spec)
+    top = next(c for c in lib.cells if c.name == name)
+    width = {n: WIDE for n in ("s1", "outn", "inp", "inn", "outp", "s2")}
+    xs = info.tracks["s1"][0]
+    xc = snap((xs[0] + xs[2]) / 2)
+    plan = _cluster(["s1", "outn", "inp", "inn", "outp", "s2"], xc, width)
+    if plan[0][1] < xs[0] or plan[-1][2] > xs[2]:
+        raise ValueError("pair escapes do not fit over the array")
+    esc = _escapes(top, info, plan, _ring_vss(info, plan[0][1], plan[-1][2]), set())
+    nd = 2 * END_DUMMIES * 2           # end dummies: per row 2 ends x END_DUMMIES
+    w2 = float(s["w"]) + (1.0 if fault == "cdl_w" else 0.0)
+    ports = ["inp", "inn", "outp", "outn", "s1", "s2", "vss"]
+    cdl = "\n".join([
+        f"* {name}: cross-quad input pair, split sources; rows "
+        + " / ".join("".join({"Min1": "A", "Min2": "B", "MD": "d"}[x] for x in r.device) for r in plans),
+        f".SUBCKT {name} {' '.join(ports)}",
+        f"Min1 outn inp s1 sub! {DEV} w={um(float(s['w']))} l={um(l)} ng={ng} m=1",
+        f"Min2 outp inn s2 sub! {DEV} w={um(w2)} l={um(l)} ng={ng} m=1",
+        f"MD1 s1 vss s1 sub! {DEV} w={um(wf * nd / 2)} l={um(l)} ng={nd // 2} m=1",
+        f"MD2 s2 vss s2 sub! {DEV} w={um(wf * nd / 2)} l={um(l)} ng={nd // 2} m=1",
+        f"MD3 s1 vss s2 sub! {DEV} w={um(wf * 2)} l={um(l)} ng=2 m=1",
+        _tap_line(info), ".ENDS", ""])
+    b = Block(name, lib, cdl, ports, esc)
+    x0, y0, x1, y1 = b.bbox
+    b.notes = {"size_um": (round(x1 - x0, 3), round(y1 - y0, 3)), "wf": wf,
+               "rows": [r.device for r in plans], "escape_width": width}
+    return b
+
+
+# --------------------------------------------------------------------------- bias
+
+def _centroid(order: str, ch: str) -> float:
+    pos = [i for i, c in enumerate(order) if c == ch]
+    return sum(pos) / len(pos)
+
+
+def bias_orders(tail_groups: int) -> tuple[str, str]:
+    """Group orders ('A' tail1, 'B' tail2, 'R' reference) of the two rows: both
+    symmetric about the reference in the middle; row 0 mirror-symmetric, row 1 (the odd
+    rest) anti-symmetric (right = left reversed with A<->B), so each tail gets half."""
+    total = 2 * tail_groups
+    n0 = total // 2 // 8 * 8                     # row 0: whole ABBA blocks each side
+    h1 = (total - n0) // 2                       # row 1: the rest, half each side
+    left0 = "ABBA" * (n0 // 8)
+    row0 = left0 + "R" + left0[::-1]
+    left1 = "ABBA" * (h1 // 4) + "AB"[: h1 % 4 // 2 * 2] + "A" * (h1 % 2)
+    row1 = left1 + "R" + left1[::-1].translate(str.maketrans("AB", "BA"))
+    return row0, row1
+
+
+def bias_rows(order0: str, order1: str, nd: int = END_DUMMIES) -> list[RowPlan]:
+    drain = {"A": "s1", "B": "s2", "R": "iref"}
+    dev = {"A": "Mtail1", "B": "Mtail2", "R": "Mref"}
+    extra = (len(order1) - len(order0))          # row 0 padded with dummies to row 1's length
+    plans = []
+    for k, order in enumerate((order0, order1)):
+        e = nd + (extra if k == 0 else 0)
+        gates, devs, strips = ["vss"] * e, ["MD"] * e, ["vss"] * (e + 1)
+        for c in order:
+            if c == "R" and k == 1:     # the reference's third finger, a dummy beside it
+                gates += ["iref", "vss"]
+                devs += ["Mref", "MD"]
+            else:
+                gates += ["iref", "iref"]
+                devs += [dev[c], dev[c]]
+            strips += [drain[c], "vss"]
+        gates += ["vss"] * e
+        devs += ["MD"] * e
+        strips += ["vss"] * e
+        sd = ["vss", "s1", "s2", "iref", "s2", "s1", "vss"] if k == 0 else \
+            ["vss", "s2", "s1", "iref", "s1", "s2", "vss"]
+        plans.append(RowPlan(gates, devs, strips, sd, ["iref"], "vss"))
+    return plans
+
+
+def build_bias(p: dict | None = None, fault: str | None = None) -> Block:
+    """Mref + Mtail1/2 in two mirrored rows, common centroid about Mref. fault: as
+    build_pair ('cdl_w' widens Mtail2 in the CDL only)."""
+    p = p or design.load()
+    r, t = p["ref"], p["tail"]
+    if float(r["l"]) != float(t["l"]):
+        raise ValueError("reference and tails must share L")
+    l = float(r["l"])
+    wf = finger_width(float(r["w"]), int(r["ng"]))
+    if finger_width(float(t["w"]), int(t["ng"])) != wf:
+        raise ValueError("reference and tails must share the finger width")
+    if int(r["ng"]) != 3 or int(t["ng"]) % 2:
+        raise ValueError("layout drawn for a 3-finger reference and even-fingered tails")
+    name = "ctle_bias"
+    order0, order1 = bias_orders(int(t["ng"]) // 2)
+    plans = bias_rows(order0, order1)
+    spec = ArraySpec(name, DEV, wf, l, plans, ["vss"], ["vss"], [], "vss",   # see build_pair
+                     fault if fault != "cdl_w" else None)
+    lib, info = build_array(spec)
+    top = next(c for c in lib.cells if c.name == name)
+    xs = info.tracks["s1"][0]
+    xa, xb = xs[0], xs[2]
+    width = {n: WIDE for n in ("s1", "s2", "vss", "iref")}
+    plan = _cluster(["vss", "iref", "vss"], snap((xa + xb) / 2), width)
+    for f, nets in ((0.125, ["s1", "vss", "s2"]), (0.375, ["s1", "vss", "s2"]),
+                    (0.625, ["s2", "vss", "s1"]), (0.875, ["s2", "vss", "s1"])):
+        plan += _cluster(nets, snap(xa + f * (xb - xa)), width)
+    plan.sort(key=lambda e: e[1])
+    if plan[0][1] < xa or plan[-1][2] > xb:
+        raise ValueError("bias escapes do not fit over the array")
+    esc = _escapes(top, info, plan, _ring_vss(info, plan[0][1], plan[-1][2]), {"vss"})
+    ndum = sum(x == "MD" for pl in plans for x in pl.device) - 1   # all-vss dummies
+    wt = float(t["w"]) + (1.0 if fault == "cdl_w" else 0.0)
+    ports = ["iref", "s1", "s2", "vss"]
+    lw = f"l={um(l)}"
+    cdl = "\n".join([
+        f"* {name}: reference and tails, rows {order0} / {order1} (A tail1, B tail2, R ref)",
+        f".SUBCKT {name} {' '.join(ports)}",
+        f"Mref iref iref vss sub! {DEV} w={um(float(r['w']))} {lw} ng={r['ng']} m=1",
+        f"Mtail1 s1 iref vss sub! {DEV} w={um(float(t['w']))} {lw} ng={t['ng']} m=1",
+        f"Mtail2 s2 iref vss sub! {DEV} w={um(wt)} {lw} ng={t['ng']} m=1",
+        f"MD1 vss vss vss sub! {DEV} w={um(wf * ndum)} {lw} ng={ndum} m=1",
+        f"MD2 iref vss vss sub! {DEV} w={um(wf)} {lw} ng=1 m=1",
+        _tap_line(info), ".ENDS", ""])
+    b = Block(name, lib, cdl, ports, esc)
+    x0, y0, x1, y1 = b.bbox
+    pitch = info.rows[0].pitch * 2
+    off = [abs(_centroid(o, "A") - _centroid(o, "B")) * pitch for o in (order0, order1)]
+    b.notes = {"size_um": (round(x1 - x0, 3), round(y1 - y0, 3)), "wf": wf,
+               "orders": (order0, order1), "row_tail_centroid_offset_um": off}
+    return b
