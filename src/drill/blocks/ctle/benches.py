@@ -60,15 +60,17 @@ def alter_codes(p: dict, codes: design.Codes) -> str:
     return "\n".join(out)
 
 
-def bench(p: dict, codes: design.Codes, inputs: str | None = None, vdd_ac: float = 0.0) -> str:
+def bench(p: dict, codes: design.Codes, inputs: str | None = None, vdd_ac: float = 0.0,
+          dut: str | None = None) -> str:
     """The block with ideal supply, iref, code pins and output loads; `inputs` drives inp/inn
-    (default: DC at the common mode with a differential AC of 1)."""
+    (default: DC at the common mode with a differential AC of 1). `dut` replaces the
+    schematic subcircuit (e.g. by the extracted one, same name and pin order)."""
     b = p["bench"]
     if inputs is None:
         inputs = (f"Vcm cm 0 dc {b['vicm_v']:g}\n"
                   f"Vip inp cm dc 0 ac 0.5\nVin inn cm dc 0 ac 0.5 180")
     pins = " ".join(design.pins(p))
-    return f"""{netlist.render(p)}
+    return f"""{dut or netlist.render(p)}
 Vdd vdd 0 dc {p['supply_v']:g} ac {vdd_ac:g}
 Vss vss 0 dc 0
 Iref vdd iref dc {p['iref_a']:g}
@@ -93,8 +95,8 @@ class AcPoint:
 
 
 def ac_job(p: dict, corner: Corner, peak_codes, gain_codes, bode: bool = False,
-           tag: str = "") -> Job:
-    body = [bench(p, design.Codes(0, 0)), CONTROL, "set wr_singlescale", "set wr_vecnames"]
+           tag: str = "", dut: str | None = None) -> Job:
+    body = [bench(p, design.Codes(0, 0), dut=dut), CONTROL, "set wr_singlescale", "set wr_vecnames"]
     for g in gain_codes:
         for c in peak_codes:
             body += [alter_codes(p, design.Codes(c, g)),

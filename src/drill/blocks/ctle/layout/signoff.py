@@ -1,0 +1,152 @@
+"""CTLE layout and sign-off: build, DRC, LVS (both tools), design equivalence, own rules,
+extraction and post-layout benches; writes build/ctle_layout/ and the committed report.
+
+    make signoff            (drill ctle signoff)
+"""
+from __future__ import annotations
+
+import json
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from ....files import build_dir, write_atomic, write_gds_atomic
+from .. import design
+from .block import Block
+from .floorplan import Floorplan, assemble
+from .netcheck import compare_with_design, flatten
+
+HERE = Path(__file__).resolve().parent
+# rows facing the channel: matched core and loads below, bank and bias above
+LOWER = ("dac", "load", "pair", "degen")
+UPPER = ("bank", "bias")
+ORDER = LOWER + UPPER
+
+
+def build_blocks(p: dict, faults: dict[str, str] | None = None) -> list[Block]:
+    """The blocks in floorplan order; `faults` maps a block key to its planted fault."""
+    from . import bank, core, dac, resistors
+    f = faults or {}
+    makers = {"dac": dac.build, "load": resistors.build_load, "pair": core.build_pair,
+              "degen": resistors.build_degen, "bank": bank.build, "bias": core.build_bias}
+    return [makers[k](p, fault=f.get(k)) for k in ORDER]
+
+
+def layout_cdl(blocks: list[Block], ports: list[str], top: str = "ctle") -> str:
+    """Hierarchical reference netlist of the drawing: the blocks' CDL under one top."""
+    inst = [f"X{b.name} {' '.join(b.ports)} {b.name}" for b in blocks]
+    return ("\n".join(b.cdl for b in blocks) + f"\n.SUBCKT {top} {' '.join(ports)}\n"
+            + "\n".join(inst) + "\n.ENDS\n")
+
+
+@dataclass
+class Built:
+    fp: Floorplan
+    blocks: list[Block]
+    gds: Path
+    flat_gds: Path
+    cdl: Path
+    equivalence: list[str] = field(default_factory=list)
+
+
+def build(out: Path | None = None, p: dict | None = None, faults: dict[str, str] | None = None,
+          top_fault: str | None = None) -> Built:
+    """Draw the CTLE and write its GDS (hierarchical and flat) and flat layout netlist."""
+    p = p or design.load()
+    out = Path(out or build_dir() / "ctle_layout")
+    out.mkdir(parents=True, exist_ok=True)
+    ports = design.pins(p)
+    blocks = build_blocks(p, faults)
+    fp = assemble(blocks[:len(LOWER)], ports, fault=top_fault, upper=blocks[len(LOWER):])
+    gds = write_gds_atomic(fp.lib, out / "ctle.gds")
+    flat_lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    flat_lib.add(fp.top.copy("ctle").flatten())
+    flat_gds = write_gds_atomic(flat_lib, out / "ctle_flat.gds")
+    cdl_text = flatten(layout_cdl(blocks, ports), "ctle")
+    cdl = write_atomic(out / "ctle_layout.cdl", cdl_text)
+    from .. import netlist
+    eq = compare_with_design(cdl_text, netlist.render(p, lvs=True))
+    return Built(fp, blocks, gds, flat_gds, cdl, eq)
+
+
+def area_mm2(fp: Floorplan) -> float:
+    x0, y0, x1, y1 = fp.bbox
+    return (x1 - x0) * (y1 - y0) * 1e-6
+
+
+def summary(b: Built) -> dict:
+    x0, y0, x1, y1 = b.fp.bbox
+    return {"width_um": round(x1 - x0, 3), "height_um": round(y1 - y0, 3),
+            "area_mm2": round(area_mm2(b.fp), 5),
+            "blocks": {k.name: [round(v, 3) for v in k.bbox] for k in b.blocks},
+            "equivalence": b.equivalence}
+
+
+def signoff(out: Path | None = None, post: bool = True, report: Path | None = None,
+            picture: Path | None = None) -> dict:
+    """Every check on the drawn CTLE; returns the figures (and writes the report if asked)."""
+    from ....check.drc import run_drc
+    from ....check.lvs import run_lvs
+    from . import post as post_mod
+    from . import rules
+    t0 = time.time()
+    p = design.load()
+    b = build(out, p)
+    out = b.gds.parent
+    res: dict = {"layout": summary(b), "seconds": {}}
+    t = time.time()
+    drc = run_drc(b.gds, "ctle")
+    res["drc"] = dict(drc.counts)
+    res["seconds"]["drc"] = round(time.time() - t, 1)
+    t = time.time()
+    lvs = run_lvs(b.flat_gds, b.cdl, "ctle")
+    res["lvs"] = {"match": lvs.ok, "klayout": lvs.klayout_ok, "netgen": lvs.netgen_ok,
+                  "problems": lvs.problems[:20]}
+    res["seconds"]["lvs"] = round(time.time() - t, 1)
+    t = time.time()
+    res["rules"] = rules.check_all(b, out)
+    res["seconds"]["rules"] = round(time.time() - t, 1)
+    if post:
+        t = time.time()
+        netlist = post_mod.extract(b.flat_gds, b.cdl, out)
+        dut = post_mod.wrap(netlist, "ctle", design.pins(p))
+        write_atomic(out / "ctle_pex_wrapped.spice", dut)
+        res["seconds"]["pex"] = round(time.time() - t, 1)
+        t = time.time()
+        res["post"] = post_mod.run_post(p, dut)
+        res["seconds"]["post"] = round(time.time() - t, 1)
+    res["seconds"]["total"] = round(time.time() - t0, 1)
+    write_atomic(out / "signoff.json", json.dumps(res, indent=1))
+    if picture:
+        from .picture import render
+        x0, y0, x1, y1 = b.fp.bbox
+        render(b.fp.top, picture, f"ctle layout {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    if report:
+        from .report import write_report
+        write_report(res, report)
+    return res
+
+
+def passed(res: dict) -> list[str]:
+    """Failures of a sign-off result (empty when it is clean and in spec)."""
+    from .report import failures
+    return failures(res)
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="drill ctle signoff")
+    ap.add_argument("--no-post", action="store_true", help="skip extraction and post-layout benches")
+    ap.add_argument("--commit-report", action="store_true",
+                    help="rewrite the committed report and layout picture beside this module")
+    a = ap.parse_args(argv)
+    res = signoff(post=not a.no_post,
+                  report=HERE / "signoff.md" if a.commit_report else build_dir() / "ctle_layout" / "signoff.md",
+                  picture=HERE / "layout.png" if a.commit_report else build_dir() / "ctle_layout" / "layout.png")
+    bad = passed(res)
+    for line in bad:
+        print(f"FAIL {line}")
+    print(f"sign-off {'CLEAN' if not bad else 'FAILED'} in {res['seconds']['total']:.0f} s")
+    return 1 if bad else 0
