@@ -1,10 +1,12 @@
 """The CTLE top level: two rows of blocks facing one routing channel between them.
 
 Every block port leaves its cell as a Metal3 escape on the cell's top edge (block.py); the
-upper row is mirrored so its escapes face down. In the channel each net owns one horizontal Metal4 track spanning its escapes; each escape
-rises in Metal3 to its net's track and lands on it with a Via3 array. Risers are vertical
-and tracks horizontal, one layer each, so no two nets can touch: the channel is correct by
-construction, and LVS checks it anyway. Ports of the CTLE are labelled on their tracks.
+upper row is mirrored so its escapes face down. In the channel each net owns one horizontal
+Metal4 track spanning its escapes. A lower-row escape rises in Metal3 to its track (Via3);
+an upper-row escape steps onto a Metal4 pad above the tracks and drops in Metal5 (Via4).
+Risers are vertical and tracks horizontal, one layer each, so no two nets can touch: the
+channel is correct by construction, and LVS checks it anyway. Ports are labelled on their
+tracks.
 
 Track order (bottom up) puts the differential pairs of nets side by side (s1/s2, outp/outn,
 inp/inn), so each pair sees the same neighbours and the same riser lengths.
@@ -112,11 +114,19 @@ def assemble(blocks: list[Block], ports: list[str], name: str = "ctle",
     for net in nets:
         w = track_width(net)
         xs = risers[net]
-        t = Track(net, min(a for a, _, _ in xs) - end, max(b for _, b, _ in xs) + end, y, snap(y + w))
+        x0, x1 = min(a for a, _, _ in xs) - end, max(b for _, b, _ in xs) + end
+        grow = max(0.0, rule("Mn_d") / w - (x1 - x0)) / 2     # minimum metal area (M4.d)
+        t = Track(net, snap(x0 - grow, up=False), snap(x1 + grow, up=True), y, snap(y + w))
         fp.tracks[net] = t
         rect(top, "Metal4", t.x0, t.y0, t.x1, t.y1)
         y = snap(t.y1 + space, up=True)
-    y_ceiling = y       # the upper row's facing edge
+    # the upper row's escapes land on Metal4 pads in a strip of their own above the tracks
+    # and drop in Metal5: a lower-row Metal3 riser and an upper-row riser at the same x
+    # then never share a layer
+    narrowest = min((b - a for xs in risers.values() for a, b, row in xs if row == 1), default=1.0)
+    pad_h = snap(max(track_width(""), rule("Mn_d") / narrowest), up=True)   # M4.d minimum area
+    pad_y0 = y
+    y_ceiling = snap(pad_y0 + pad_h + space, up=True)
     for row, row_blocks in ((0, blocks), (1, upper)):
         for b in row_blocks:
             _, _, _, by1 = b.bbox
@@ -128,16 +138,27 @@ def assemble(blocks: list[Block], ports: list[str], name: str = "ctle",
                 origin = (ox, snap(y_ceiling + by1))
                 top.add(gdstk.Reference(b.cell, origin, x_reflection=True))
             fp.origins[b.name] = origin
-    via3 = CUTS["Via3"]
+    via3, via4 = CUTS["Via3"], CUTS["Via4"]
     e3 = max(via3.below_enc, via3.above_enc)
+    e4 = max(via4.below_enc, via4.above_enc)
+
+    def cuts(cut, e, a, b, y0, y1, net):
+        if cut_array(top, cut, a + e, y0 + e, b - e, y1 - e) == 0:
+            raise DrillError(f"riser of {net} ({b - a:.3f} um) too narrow for a {cut.layer}")
 
     def riser(a, b, row, t, with_via=True):
         if row == 0:
             rect(top, "Metal3", a, 0.0, b, t.y1)
-        else:
-            rect(top, "Metal3", a, t.y0, b, y_ceiling)
-        if with_via and cut_array(top, via3, a + e3, t.y0 + e3, b - e3, t.y1 - e3) == 0:
-            raise DrillError(f"riser of {t.net} ({b - a:.3f} um) too narrow for a Via3")
+            if with_via:
+                cuts(via3, e3, a, b, t.y0, t.y1, t.net)
+            return
+        rect(top, "Metal3", a, pad_y0, b, y_ceiling)
+        rect(top, "Metal4", a, pad_y0, b, pad_y0 + pad_h)
+        cuts(via3, e3, a, b, pad_y0, pad_y0 + pad_h, t.net)
+        cuts(via4, e4, a, b, pad_y0, pad_y0 + pad_h, t.net)
+        rect(top, "Metal5", a, t.y0, b, pad_y0 + pad_h)
+        if with_via:
+            cuts(via4, e4, a, b, t.y0, t.y1, t.net)
 
     for net, xs in risers.items():
         for k, (a, b, row) in enumerate(xs):

@@ -13,6 +13,7 @@ from pathlib import Path
 import gdstk
 
 from ....files import build_dir, write_atomic, write_gds_atomic
+from ....tech import layer
 from .. import design
 from .block import Block
 from .floorplan import Floorplan, assemble
@@ -62,13 +63,23 @@ def build(out: Path | None = None, p: dict | None = None, faults: dict[str, str]
     fp = assemble(blocks[:len(LOWER)], ports, fault=top_fault, upper=blocks[len(LOWER):])
     gds = write_gds_atomic(fp.lib, out / "ctle.gds")
     flat_lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    flat_lib.add(fp.top.copy("ctle").flatten())
+    flat_lib.add(_ports_only(fp.top.copy("ctle").flatten(), ports))
     flat_gds = write_gds_atomic(flat_lib, out / "ctle_flat.gds")
     cdl_text = flatten(layout_cdl(blocks, ports), "ctle")
     cdl = write_atomic(out / "ctle_layout.cdl", cdl_text)
     from .. import netlist
     eq = compare_with_design(cdl_text, netlist.render(p, lvs=True))
     return Built(fp, blocks, gds, flat_gds, cdl, eq)
+
+
+def _ports_only(cell: gdstk.Cell, ports: list[str]) -> gdstk.Cell:
+    """The flat top keeps only the CTLE's own pin labels: the blocks' escape labels of
+    internal nets (s1, s2) would otherwise become ports of the extracted top. Other texts
+    (the kit's 'sub!'/'well' tap markers) stay."""
+    m3 = layer("Metal3", "text")
+    for lab in [x for x in cell.labels if (x.layer, x.texttype) == m3 and x.text not in ports]:
+        cell.remove(lab)
+    return cell
 
 
 def area_mm2(fp: Floorplan) -> float:
