@@ -224,8 +224,10 @@ class RowWiring:
 
 def gate_contact_y(row: Row, d: Dims) -> float:
     """Bottom of the gate contacts: clear of the Activ (Cnt.e) and of the strips' Metal1
-    corners (M1.b measured corner to corner)."""
-    half_gap = row.pitch / 2 - d.m1_w / 2 - d.m1_w / 2 if row.pitch else d.m1_s
+    corners (M1.b measured corner to corner). The gap is taken from the strips themselves,
+    so a one-gate row (no pitch) still sees the strips on both sides of its gate."""
+    reach = min(abs(s - g) for g in row.gates_x for s in row.strips_x)   # gate to nearest strip
+    half_gap = reach - d.m1_w / 2 - d.m1_w / 2
     dy = math.sqrt(max(0.0, d.m1_s ** 2 - half_gap ** 2)) if half_gap < d.m1_s else 0.0
     return snap(max(row.act_y[1] + d.cont_poly_act, row.strip_y[1] + dy + d.m1_end), up=True)
 

@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from ..geom import rect
-from ..tech import rule, snap
+from ..tech import layer, rule, snap
 from .mos import DEVICES, Dims, Row, RowPlan, load_row, place, place_row_cell, to_top, via2, wire_row
 from .pins import pin
 from .ring import Ring, tap_ring
@@ -49,6 +49,24 @@ def ring_gap() -> float:
     """Diffusion-to-diffusion clearance of the tie ring (pSD/NWell enclosures plus spacing)."""
     return snap(max(rule("pSD_c1") + rule("pSD_d"), rule("pSD_c") + rule("pSD_d1"),
                     rule("Act_b"), rule("M1_b")), up=True)
+
+
+def _ring_inner(top: gdstk.Cell, pol: str) -> tuple[float, float, float, float]:
+    """Inner edge of the tie ring: ring_gap() beyond everything drawn, and for nmos also
+    pSD.c + pSD.d beyond the rows' Activ, since tap_ring's pSD reaches pSD.c inside its
+    diffusion and must keep pSD.d from the n+ Activ (without spines nothing else keeps
+    it there). pmos: the PCell's pSD sits pSD.d1 from the ntap diffusion."""
+    bb = top.bounding_box()
+    gap = ring_gap()
+    box = [bb[0][0] - gap, bb[0][1] - gap, bb[1][0] + gap, bb[1][1] + gap]
+    name, g = ("Activ", rule("pSD_c") + rule("pSD_d")) if pol == "n" else ("pSD", rule("pSD_d1"))
+    lay, dt = layer(name)
+    polys = top.get_polygons(layer=lay, datatype=dt)
+    if polys:
+        (x0, y0), (x1, y1) = gdstk.Cell("_diff").add(*polys).bounding_box()
+        box = [min(box[0], x0 - g), min(box[1], y0 - g), max(box[2], x1 + g), max(box[3], y1 + g)]
+    # outward onto the grid: the clearances are minima
+    return (-snap(-box[0], up=True), -snap(-box[1], up=True), snap(box[2], up=True), snap(box[3], up=True))
 
 
 def build_array(spec: ArraySpec) -> tuple[gdstk.Library, ArrayInfo]:
@@ -84,6 +102,11 @@ def build_array(spec: ArraySpec) -> tuple[gdstk.Library, ArrayInfo]:
     right = {n: snap(x_hi_row + d.m2_s + sw / 2 + k * sp) for k, n in enumerate(right_nets)}
     x_lo = (min(left.values()) - sw / 2) if left else x_lo_row
     x_hi = (max(right.values()) + sw / 2) if right else x_hi_row
+    # tracks reach at least over the end strips' Via1 with the Metal2 end enclosure
+    # (Mn.c1): long gates put those strips beyond a track pitch from the end gates
+    reach = d.v1 / 2 + d.vn_end
+    x_lo = snap(min(x_lo, min(r.strips_x[0] for r in rows) - reach))
+    x_hi = snap(max(x_hi, max(r.strips_x[-1] for r in rows) + reach))
     # rows: the first as drawn, the second mirrored below it across the shared channel
     wirings = [wire_row(r, p, x_lo, x_hi, d) for r, p in zip(rows, plans)]
     offsets, mirrors = [0.0], [False]
@@ -111,9 +134,7 @@ def build_array(spec: ArraySpec) -> tuple[gdstk.Library, ArrayInfo]:
                 via2(top, x - off, (t[1] + t[3]) / 2, d)
                 via2(top, x + off, (t[1] + t[3]) / 2, d)
     # tie ring around everything; the NWell of a pmos array covers it all
-    bb = top.bounding_box()
-    gap = ring_gap()
-    inner = (bb[0][0] - gap, bb[0][1] - gap, bb[1][0] + gap, bb[1][1] + gap)
+    inner = _ring_inner(top, pol)
     kind = "ptap" if pol == "n" else "ntap"
     ring = tap_ring(top, kind, inner, label=spec.bulk_pin, own_well=False)
     if pol == "p":

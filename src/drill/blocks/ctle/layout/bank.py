@@ -58,9 +58,7 @@ def _switch_plan(ratios: list[int], ng: int) -> tuple[RowPlan, list[str]]:
                 devs.append(f"Mswpk{k}_{s}")
                 strips.append(f"cb{k}_{s}" if f % 2 == 0 else "vss")
     cb = [f"cb{k}_{s}" for s in (1, 2) for k in range(3)]   # B1..B6 order
-    # vss on both sides of the drain tracks: two tracks make mos_array join them by Metal3
-    # spines at the row ends, which also keep its ring clear of the end diffusions
-    return RowPlan(gates, devs, strips, ["vss"] + cb + ["vss"], ["pk0", "pk1", "pk2"], "vss"), cb
+    return RowPlan(gates, devs, strips, ["vss"] + cb, ["pk0", "pk1", "pk2"], "vss"), cb
 
 
 def _v2(cell, x0, y0, x1, y1):
@@ -100,7 +98,7 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
     # ---------------------------------------------------------------- the switch row
     plan, cb_nets = _switch_plan(ratios, int(sw["ng"]))
     wf = finger_width(sw["w"], int(sw["ng"]))
-    spec = ArraySpec(f"{NAME}_sw", "sg13_lv_nmos", wf, sw["l"], [plan], ["vss"], ["vss"], [], "vss",
+    spec = ArraySpec(f"{NAME}_sw", "sg13_lv_nmos", wf, sw["l"], [plan], [], [], [], "vss",
                      "finger_w" if fault == "switch_w" else None)
     alib, info = build_array(spec)
     ax0, ay0, ax1, ay1 = info.bbox

@@ -2,9 +2,9 @@
 
 Both are drill.gen.mos_array arrays with our own RowPlans (the library's pair() and
 mirror() share one source net; here the pair's sources are split and the bias has three
-devices). No end spines: the nets' Metal2 tracks span the whole array, so each Metal3
-escape is dropped straight onto its net's tracks over the array, Via2 on every one, and
-the escapes themselves join the two rows. vss escapes stand on the ptap ring (Via1/Via2
+devices). The nets' Metal2 tracks span the whole array, so each Metal3 escape is dropped
+straight onto its net's tracks over the array, Via2 on every one, and the escapes join the
+two rows; end spines (mirrored order at both ends) join the split sources s1/s2 as well. vss escapes stand on the ptap ring (Via1/Via2
 stack), which is the only vss of the pair (dummy gates) and is joined to the bias's source
 tracks by its escapes. Matching (shared/reference/001_7587417308e89003.txt): same
 orientation, end dummies, cross-quad pair, common-centroid tails around the reference.
@@ -118,8 +118,8 @@ def build_pair(p: dict | None = None, fault: str | None = None) -> Block:
     wf = finger_width(float(s["w"]), ng)
     name = "ctle_pair"
     plans = pair_rows(ng // 4)
-    # end spines on the sources (both ends, mirrored order): they also push the ring out
-    # past the outer strips' Via1 and the end Activ (no spines = ring on the Activ)
+    # end spines on the sources (both ends, mirrored order s1 s2 | s2 s1): the split
+    # sources of the two rows are joined symmetrically, neither nearer the array
     spec = ArraySpec(name, DEV, wf, l, plans, ["s1", "s2"], ["s2", "s1"], [], "vss",
                      fault if fault != "cdl_w" else None)
     lib, info = build_array(spec)

@@ -164,26 +164,6 @@ def _strip_labels(cell: gdstk.Cell):
     cell.remove(*drop)
 
 
-def _trim_psd(cell: gdstk.Cell):
-    """tap_ring pulls its pSD pSD.c inside the ring, but mos_array's ring_gap allows only
-    pSD.c1 + pSD.d: with nothing drawn beyond a row's Activ (no spines) the pSD comes
-    within pSD.d of the nmos Activ. Cut it back there; pSD.c1 still encloses the tap."""
-    lay, dt = layer("Activ")
-    pl, pd = layer("pSD")
-    g = rule("pSD_d")
-    cuts = []
-    for ref in cell.references:
-        polys = ref.get_polygons(layer=lay, datatype=dt)
-        if polys:
-            (x0, y0), (x1, y1) = gdstk.Cell("tmp").add(*polys).bounding_box()
-            cuts.append(gdstk.rectangle((x0 - g, y0 - g), (x1 + g, y1 + g)))
-    if not cuts:
-        return
-    old = [p for p in cell.polygons if (p.layer, p.datatype) == (pl, pd)]
-    cell.remove(*old)
-    cell.add(*gdstk.boolean(old, cuts, "not", layer=pl, datatype=pd))
-
-
 @dataclass
 class Col:
     net: str
@@ -222,19 +202,6 @@ def _place_cols(reg: Region, d: Dims):
         need = ESC_GAP if a.escape and b.escape else d.m2_s
         if b.x - b.w / 2 - (a.x + a.w / 2) < need - 1e-9:
             raise DrillError(f"{NAME}: columns {a.net}/{b.net} too close")
-
-
-def _reach_end_strips(top: gdstk.Cell, pl: Placed, spec: ArraySpec, d: Dims):
-    """build_array runs tracks to one track pitch beyond the end gates; with long gates
-    (L = 6 um) the outer strips lie farther out and their Via1 would float: extend the
-    tracks of the end-strip nets over them."""
-    half = d.v1 / 2 + d.v1_end
-    for row, plan in zip(pl.info.rows, spec.rows):
-        for sx, net in ((row.strips_x[0], plan.strip_nets[0]), (row.strips_x[-1], plan.strip_nets[-1])):
-            for a, y0, b, y1 in pl.tracks(net):
-                xs = sx + pl.dx
-                if not (a + half <= xs <= b - half):
-                    rect(top, "Metal2", min(a, xs - half), y0, max(b, xs + half), y1)
 
 
 def _vias(cell: gdstk.Cell, x: float, w: float, y0: float, y1: float, d: Dims):
@@ -295,7 +262,6 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
                 names.add(c.name)
         cell = next(c for c in alib.cells if c.name == spec.name)
         _strip_labels(cell)
-        _trim_psd(cell)
         pl = Placed(key, cell, info)
         pl.dx = snap(x - info.bbox[0])
         top.add(gdstk.Reference(cell, (pl.dx, -info.bbox[1])))
@@ -309,7 +275,6 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
         info.bbox = (info.bbox[0], 0.0, info.bbox[2], info.bbox[3] + shift)
         placed[key] = pl
         x = pl.bbox[2] + GAP
-        _reach_end_strips(top, pl, spec, d)
 
     def on(pl: Placed, net: str) -> list[tuple[str, float, float]]:
         return [("via", t[1], t[3]) for t in pl.tracks(net)]

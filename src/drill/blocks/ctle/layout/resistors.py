@@ -257,9 +257,7 @@ def build_degen(p: dict | None = None, fault: str | None = None) -> Block:
             rect(top, "Metal1", x_ - d.pad_w / 2, yc_t - d.pad_l / 2, x_ + d.pad_w / 2, yc_t + d.pad_l / 2)
             rect(top, "Via1", x_ - d.v1 / 2, yc_t - d.v1 / 2, x_ + d.v1 / 2, yc_t + d.v1 / 2)
             chan.setdefault(net, []).append(x_)
-        # gate_contact_y takes a one-gate row (pitch 0) as having no strip beside the
-        # gate; the stub must clear the strips' tops by the Metal1 space
-        yc = y_sw + max(gate_contact_y(r, d), snap(r.strip_y[1] + d.m1_s + d.m1_end, up=True))
+        yc = y_sw + gate_contact_y(r, d)
         pad_poly = max(r.l, d.cont + 2 * d.poly_enc)
         for g in r.gates_x:
             x_ = snap(g + dx)

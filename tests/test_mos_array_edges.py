@@ -1,0 +1,138 @@
+"""build_array at its edges: a single nmos row without spines (nothing beyond the row's
+diffusion in x) at L = 6 um, and a one-gate row. Kit DRC 0 (one batch run for all),
+LVS match. Planted faults, each the pre-fix geometry, must be caught:
+  old_ring    ring at ring_gap() from the bbox only -> its pSD within pSD.d of the Activ
+  old_gate    gate contact placed as if a one-gate row had no strips -> M1.b
+  old_tracks  Metal2 tracks cut back to one track pitch past the end gates -> the end
+              strips' Via1 land on nothing (LVS)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+import pytest
+
+import drill.gen.mos as mos
+import drill.gen.mos_array as mos_array
+from drill.check.drc import run_drc_batch
+from drill.check.lvs import run_lvs
+from drill.gen.mos import Dims, RowPlan, um
+from drill.gen.mos_array import ArraySpec, build_array, ring_gap
+from drill.gen.pins import pin
+from drill.tech import layer, snap
+
+OUT = Path(__file__).resolve().parents[1] / "build" / "tests" / "mos_array_edges"
+DEV = "sg13_lv_nmos"
+WF = 1.0
+
+
+def _long_spec(name: str) -> ArraySpec:
+    """D M M D at L = 6 um: the outer strips lie far beyond a track pitch from the end gates."""
+    plan = RowPlan(["B", "G", "G", "B"], ["MD", "M1", "M1", "MD"], ["S", "S", "D", "S", "S"],
+                   ["S", "D"], ["G"])
+    return ArraySpec(name, DEV, WF, 6.0, [plan], [], [], [], "B")
+
+
+def _one_spec(name: str) -> ArraySpec:
+    plan = RowPlan(["G"], ["M1"], ["S", "D"], ["S", "D"], ["G"])
+    return ArraySpec(name, DEV, WF, 0.13, [plan], [], [], [], "B")
+
+
+def _cdl(name: str, info, l: float, ng: int, dummies: int) -> str:
+    lines = [f".SUBCKT {name} D G S B",
+             f"M1 D G S sub! {DEV} w={um(WF * ng)} l={um(l)} ng={ng} m=1"]
+    if dummies:
+        lines.append(f"MD S B S sub! {DEV} w={um(WF * dummies)} l={um(l)} ng={dummies} m=1")
+    lines += [f"R1 B sub! {info.ring.device} {info.ring.cdl_params()}", ".ENDS"]
+    return "\n".join(lines) + "\n"
+
+
+def _old_ring(top, pol):
+    """Pre-fix: ring_gap() around the bounding box only."""
+    (x0, y0), (x1, y1) = top.bounding_box()
+    g = ring_gap()
+    return (x0 - g, y0 - g, x1 + g, y1 + g)
+
+
+def _old_gate_y(row, d):
+    """Pre-fix: a row without a pitch taken as having no strips beside the gate."""
+    import math
+    half_gap = row.pitch / 2 - d.m1_w if row.pitch else d.m1_s
+    dy = math.sqrt(max(0.0, d.m1_s ** 2 - half_gap ** 2)) if half_gap < d.m1_s else 0.0
+    return snap(max(row.act_y[1] + d.cont_poly_act, row.strip_y[1] + dy + d.m1_end), up=True)
+
+
+def _cut_tracks(cell: gdstk.Cell, info):
+    """Pre-fix track span: one track pitch past the end gates; Metal2 beyond it removed."""
+    d = Dims()
+    r = info.rows[0]
+    keep = gdstk.rectangle((r.gates_x[0] - d.track_pitch, -1e3), (r.gates_x[-1] + d.track_pitch, 1e3))
+    lay, dt = layer("Metal2")
+    m2 = [p for p in cell.polygons if (p.layer, p.datatype) == (lay, dt)]
+    cell.remove(*m2)
+    cell.add(*gdstk.boolean(m2, keep, "and", layer=lay, datatype=dt))
+
+
+def _write(spec: ArraySpec, l: float, ng: int, dummies: int, patch=None, post=None):
+    with pytest.MonkeyPatch.context() as mp:
+        for mod, attr, fn in patch or []:
+            mp.setattr(mod, attr, fn)
+        lib, info = build_array(spec)
+    top = next(c for c in lib.cells if c.name == spec.name)
+    # pins mid-track (away from the track ends, which old_tracks cuts)
+    for net, ts in info.tracks.items():
+        x0, y0, x1, y1 = ts[0]
+        pin(top, net, snap((x0 + x1) / 2), (y0 + y1) / 2, "Metal2", Dims().track_w / 2)
+    if post:
+        post(top, info)
+    OUT.mkdir(parents=True, exist_ok=True)
+    gds = OUT / f"{spec.name}.gds"
+    lib.write_gds(str(gds))
+    cdl = OUT / f"{spec.name}.cdl"
+    cdl.write_text(_cdl(spec.name, info, l, ng, dummies))
+    return gds, cdl, info
+
+
+@pytest.fixture(scope="module")
+def cases():
+    return {
+        "edge_long": _write(_long_spec("edge_long"), 6.0, 2, 2),
+        "edge_one": _write(_one_spec("edge_one"), 0.13, 1, 0),
+        "edge_long_old_ring": _write(_long_spec("edge_long_old_ring"), 6.0, 2, 2,
+                                     patch=[(mos_array, "_ring_inner", _old_ring)]),
+        "edge_one_old_gate": _write(_one_spec("edge_one_old_gate"), 0.13, 1, 0,
+                                    patch=[(mos, "gate_contact_y", _old_gate_y)]),
+        "edge_long_old_tracks": _write(_long_spec("edge_long_old_tracks"), 6.0, 2, 2,
+                                       post=_cut_tracks),
+    }
+
+
+def test_no_spines_and_track_reach(cases):
+    _, _, info = cases["edge_long"]
+    assert not info.spines
+    d, r = Dims(), info.rows[0]
+    for x0, _, x1, _ in info.tracks["S"]:
+        assert x0 <= r.strips_x[0] - d.v1 / 2 - d.vn_end + 1e-9
+        assert x1 >= r.strips_x[-1] + d.v1 / 2 + d.vn_end - 1e-9
+
+
+def test_drc_one_batch(cases):
+    names = ["edge_long", "edge_one", "edge_long_old_ring", "edge_one_old_gate"]
+    res = run_drc_batch({n: (cases[n][0], n) for n in names})
+    for n in ("edge_long", "edge_one"):
+        assert res[n].clean, res[n].table()
+    assert res["edge_long_old_ring"].counts["pSD.d"] > 0, res["edge_long_old_ring"].table()
+    assert res["edge_one_old_gate"].counts["M1.b"] > 0, res["edge_one_old_gate"].table()
+
+
+@pytest.mark.parametrize("name", ["edge_long", "edge_one"])
+def test_lvs_match(cases, name):
+    gds, cdl, _ = cases[name]
+    r = run_lvs(gds, cdl, name)
+    assert r.ok, r.summary()
+
+
+def test_lvs_catches_floating_end_strips(cases):
+    gds, cdl, _ = cases["edge_long_old_tracks"]
+    r = run_lvs(gds, cdl, "edge_long_old_tracks")
+    assert not r.ok, r.summary()
