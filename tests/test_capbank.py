@@ -48,6 +48,7 @@ def test_own_rules_pass_on_the_banks(banks):
 
 @pytest.mark.parametrize("fault, rule", [("no_ring", "ring"), ("swap", "equal"),
                                          ("row_by_row", "centre"), ("channel", "channels"),
+                                         ("square", "channels"),
                                          ("slot", "plates"), ("unit_size", "plates")])
 def test_own_rules_catch_planted_faults(work, fault, rule):
     d = work / f"own_{fault}"
@@ -70,6 +71,13 @@ def test_own_rules_catch_planted_faults(work, fault, rule):
         wide = stretch_channel(paths["gds"], d / "wide1.gds", fr.channel_x0(fr.cols - 1) + cut,
                                fr.unit.track_pitch)
         gds = stretch_channel(wide, d / "wide.gds", fr.channel_x0(1) + cut, fr.unit.track_pitch)
+    elif fault == "square":         # every channel one track pitch wider: x pitch != y pitch
+        b, paths = bank(d, name)
+        fr = b.drawn.frame
+        gds = paths["gds"]
+        for k in range(fr.cols - 1, 0, -1):
+            gds = stretch_channel(gds, d / f"sq{k}.gds", fr.channel_x0(k) + fr.unit.channel_margin / 2,
+                                  fr.unit.track_pitch)
     else:                           # the slot of every slotted non-unit filled in
         _, paths = bank(d, name)
         gds = fill_slots(paths["gds"], d / "noslot.gds")

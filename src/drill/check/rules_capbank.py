@@ -13,7 +13,8 @@ same netlist and nearly the same capacitances, yet loses matching on silicon.
              tolerance of the array centre: by default 3/4 of one slot diagonal, i.e. the
              half-slot offset an even array forces on an odd part, plus the quarter slot a
              non-unit plate can sit off the middle of its two-slot footprint;
-  channels   all routing channels are equally wide, and all row streets equal;
+  channels   all routing channels are equally wide, all row streets equal, and the two
+             equal (the same space between units in x and y);
   plates     every rectangular MIM plate is the unit square, and every non-rectangular
              (non-unit) plate keeps the unit's perimeter-to-area ratio (paper, III.C).
 
@@ -191,16 +192,16 @@ def check_capbank(gds: Path | str, top: str | None = None,
                                   f"{len(units)} unit squares of {side:g} um, "
                                   f"{sum(not p.rect for p in plates)} non-unit plate(s) with the unit's P/A"))
 
-    # ring: eight neighbours of every active plate are bottom plates of the array
+    # ring: eight neighbours of every active plate are bottom plates of the array; a
+    # non-unit holds two slots (a domino), anchored at a row's MIM edge at one end
     spots = []
     for p in active:
         cx = (p.bbox[0] + p.bbox[2]) / 2
-        rows_of = {min(ys, key=lambda v: abs(v - (p.bbox[1] + side / 2))),
-                   min(ys, key=lambda v: abs(v - (p.bbox[3] - side / 2)))}
-        for sy in sorted(rows_of):
+        own = _slots_of(p, ys, side, grid)
+        for sy in own:
             for dx in (-px, 0, px):
                 for dy in (-py, 0, py):
-                    if dx or dy:
+                    if dx or not any(abs(sy + dy - o) < grid for o in own):
                         spots.append((p.net, cx + dx, sy + dy))
     missing = _uncovered(spots, m5, side)
     res.results.append(RuleResult(
@@ -271,11 +272,28 @@ def check_capbank(gds: Path | str, top: str | None = None,
         uneven.append(f"channels {min(gaps_x):.3f} to {max(gaps_x):.3f} um")
     if gaps_y and max(gaps_y) - min(gaps_y) > grid / 2:
         uneven.append(f"row streets {min(gaps_y):.3f} to {max(gaps_y):.3f} um")
+    if gaps_x and gaps_y and abs(max(gaps_x) - max(gaps_y)) > grid / 2:
+        uneven.append(f"channels {max(gaps_x):.3f} um but row streets {max(gaps_y):.3f} um")
     res.results.append(RuleResult(
         "channels", not uneven, "; ".join(uneven) if uneven else
         f"{len(gaps_x)} channels of {gaps_x[0] if gaps_x else 0:.3f} um between plates, "
         f"row streets {gaps_y[0] if gaps_y else 0:.3f} um"))
     return res
+
+
+def _slots_of(p: Plate, ys: list[float], side: float, grid: float) -> list[float]:
+    """Row centres of the slots a plate holds: its own for a unit, two for a non-unit."""
+    lo = min(ys, key=lambda v: abs(v - (p.bbox[1] + side / 2)))
+    if p.bbox[3] - p.bbox[1] < side + grid / 2:
+        return [lo]
+    i = ys.index(lo)
+    if abs(lo - side / 2 - p.bbox[1]) < grid / 2 and i + 1 < len(ys):
+        return [lo, ys[i + 1]]                          # anchored at its bottom edge
+    hi = min(ys, key=lambda v: abs(v - (p.bbox[3] - side / 2)))
+    j = ys.index(hi)
+    if abs(hi + side / 2 - p.bbox[3]) < grid / 2 and j > 0:
+        return [ys[j - 1], hi]                          # anchored at its top edge
+    return sorted({lo, hi})
 
 
 def _uncovered(spots, m5, side):

@@ -25,9 +25,8 @@ from .rules import rule, snap
 # The top-plate strip sits this far inside the MIM edge, so that a TopMetal1-to-MIM overlay
 # shift leaves the strip on the plate and the strip-over-bottom-plate overlap unchanged.
 STRIP_INSET = 0.20
-# Metal5 stub to the bottom plate, and Metal4 routing track width (um).
+# Metal5 stub to the bottom plate (um).
 BOTTOM_STUB = 1.00
-TRACK_WIDTH = 0.60
 
 
 @dataclass(frozen=True)
@@ -77,36 +76,58 @@ class UnitCap:
 
     @property
     def street(self) -> float:
-        """MIM-to-MIM street between rows: both plate enclosures plus the Metal5 space of
-        wide lines (Mn.f), so every unit has the same bottom-plate street."""
+        """Smallest MIM-to-MIM street: both plate enclosures plus the Metal5 space of wide
+        lines (Mn.f). The array's street is its channel width plus both enclosures, at
+        least this (drill.gen.capbank.frame): the same spacing in x and in y."""
         return snap(2 * rule("Mim_c") + rule("Mn_f"), up=True)
 
     @property
     def plate(self) -> float:              # bottom-plate side
         return self.side + 2 * self.enclosure
 
-    @property
-    def row_pitch(self) -> float:
-        return self.side + self.street
-
+    # --- routing channel ---------------------------------------------------------------
     @property
     def track_width(self) -> float:
-        return TRACK_WIDTH
-
-    @property
-    def pad(self) -> float:                # via-stack landing of a strip on its track
-        return rule("TM1_a")
+        """Metal4 track (and Metal3 bus line): the widest line that keeps the plain space
+        Mn.b (Mn.e applies to lines wider than Mn_e_w); one Via3/Via4 column fits in it."""
+        w = snap(rule("Mn_e_w"))
+        if w < rule("Vn_a") + 2 * rule("Vn_c1"):
+            raise DrillError("no via fits a Metal4 track of Mn_e_w")
+        return w
 
     @property
     def track_pitch(self) -> float:
-        """A pad on one track must clear the next track's line (Mn.b)."""
-        return snap(self.pad / 2 + self.track_width / 2 + rule("Mn_b"), up=True)
+        """Tracks stay track-wide where a strip lands (only Metal5 and TopMetal1 widen
+        there), so neighbouring tracks are one plain space apart."""
+        return snap(self.track_width + rule("Mn_b"), up=True)
+
+    @property
+    def pad(self) -> float:
+        """Metal5 landing of a strip on its track, across the track: one TopVia1 cut and
+        its Metal5 enclosure (TV1.c). Pads of one channel never share a height."""
+        return snap(rule("TV1_a") + 2 * rule("TV1_c"), up=True)
+
+    @property
+    def strip_reach(self) -> float:
+        """A strip runs past its track's centre by half the TopVia1 cut plus TV1.d."""
+        return snap(rule("TV1_a") / 2 + rule("TV1_d"), up=True)
 
     @property
     def channel_margin(self) -> float:
-        """Plate edge to the first track: a pad keeps the wide-metal space (Mn.f) from
-        the bottom plates; the TopMetal1 pad then clears the MIM by more than MIM.e."""
-        return snap(rule("Mn_f") + self.pad / 2 - self.track_pitch / 2, up=True)
+        """Plate edge to the pitch cell of the first track (track centre pitch/2 further).
+        The centre keeps from the bottom plate beside it: a pad's Metal5 (Mn.e: pads and
+        stubs are wide and run more than Mn_e_cr along the plate, never Mn_f_cr), a stub's
+        via landing, and a strip's TopMetal1 end, MIM.e from the MIM and off the plate."""
+        centre = max(self.pad / 2 + rule("Mn_e"),
+                     self.track_width / 2 + rule("Mn_e"),
+                     self.strip_reach + max(0.0, rule("Mim_e") - rule("Mim_c")))
+        return snap(centre - self.track_pitch / 2, up=True)
+
+    def channel(self, tracks: int) -> float:
+        """Width of a channel of `tracks` tracks (plate edge to plate edge), at least the
+        bottom plates' wide-metal space."""
+        return snap(max(2 * self.channel_margin + tracks * self.track_pitch,
+                        self.street - 2 * self.enclosure), up=True)
 
     def cap_ff(self, area: float | None = None, perimeter: float | None = None) -> float:
         """Kit model estimate (cap_typ): area and perimeter terms, in fF."""

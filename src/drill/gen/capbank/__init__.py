@@ -48,10 +48,8 @@ class CapArray:
 
     def place(self) -> Placement:
         t0 = time.perf_counter()
-        u = self.unit
-        # column pitch with a typical channel (all capacitors + VSS), for a square array
-        ch = 2 * u.channel_margin + (len(self.ratios) + 1) * u.track_pitch
-        self.placement = place(self.ratios, self.shape, aspect=(u.plate + ch) / u.row_pitch)
+        # the unit pitch is the same in x and y (drill.gen.capbank.frame)
+        self.placement = place(self.ratios, self.shape, aspect=1.0)
         self.seconds += time.perf_counter() - t0
         return self.placement
 

@@ -6,8 +6,9 @@ channels bottom-plate (B) routing (paper, III.B). So a column's T channel is on 
 when the column is even and on its right when odd, and a column's contact strips sit low
 (even columns) or high (odd columns) in the unit: the two columns facing one channel never
 route through the same height, and no strip runs through a unit's centre.
-Rows are one unit plus one street apart; the top-plate buses run above the array and the
-bottom-plate buses below it.
+Rows are as far apart as columns: the street between rows is as wide as a channel, so the
+unit pitch and the space between bottom plates are the same in x and y (paper, III.A). The
+top-plate buses run above the array and the bottom-plate buses below it.
 """
 from __future__ import annotations
 
@@ -36,7 +37,7 @@ class Frame:
 
     @property
     def channel(self) -> float:
-        return round(2 * self.unit.channel_margin + self.tracks * self.unit.track_pitch, 6)
+        return self.unit.channel(self.tracks)
 
     @property
     def col_pitch(self) -> float:
@@ -44,7 +45,12 @@ class Frame:
 
     @property
     def row_pitch(self) -> float:
-        return self.unit.row_pitch
+        return self.col_pitch
+
+    @property
+    def street(self) -> float:
+        """MIM-to-MIM space between rows (and between columns)."""
+        return round(self.channel + 2 * self.unit.enclosure, 6)
 
     def plate_x0(self, col: int) -> float:
         return round(self.channel + col * self.col_pitch, 6)

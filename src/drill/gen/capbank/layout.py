@@ -4,12 +4,13 @@ Layout rules of ../shared/reference/000_7d2c6d6403d922a6.txt, section III, as dr
   * every unit has its own Metal5 bottom plate, larger than its MIM top plate by MIM.c;
   * a full ring of dummy units (both plates on VSS) around the array;
   * routing channels of one width between all columns, alternating top-plate (TopMetal1
-    strips landing on Metal4 tracks) and bottom-plate (Metal5 stubs to Metal4 tracks);
+    strips landing on Metal4 tracks) and bottom-plate (Metal5 stubs to Metal4 tracks), as
+    narrow as their tracks allow; the streets between rows are as wide (same pitch in x, y);
     top-plate buses (Metal3) above the array, bottom-plate buses below: the two never meet;
   * each top-plate strip crosses its unit over two opposite edges, past the bottom plate on
     both sides, off the unit's centre; over a non-unit it is R times wider;
-  * the unused part of a non-unit's two-unit footprint is filled with Metal5 dummy plate
-    kept one street away, so its bottom-plate surroundings match a unit's;
+  * the unused part of a non-unit's two-unit footprint is filled with Metal5 dummy plate,
+    the least wide-metal space (Mn.f) away, so its neighbours see a full slot;
   * with shield=True, grounded (VSS) tracks and bus lines run between signal routes.
 """
 from __future__ import annotations
@@ -18,11 +19,12 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from ...geom import label, rect, via_stack
+from ...geom import cut_array, label, rect, via_stack
 from ...pcell.export import export
 from ...place import Placement
 from ...tech import layer, rule, snap
 from ...tech.capunits import UnitCap
+from ...tech.stack import CUTS
 from .cells import Shape, nonunit_shape, unit_shape
 from .frame import Frame
 
@@ -197,11 +199,13 @@ def _vmim(cell, u: UnitCap, x0, x1, y0, y1):
 
 
 def _fill(cell, fr: Frame, it: Item, plate_poly):
-    """Metal5 dummy plate in the rest of a non-unit's two-unit footprint, one street away."""
+    """Metal5 dummy plate in the rest of a non-unit's two-unit footprint."""
     u = fr.unit
     x0 = fr.plate_x0(it.col)
     foot = gdstk.rectangle((x0, it.row * fr.row_pitch),
                            (x0 + u.plate, (it.row + 1) * fr.row_pitch + u.plate))
+    # the least bottom-plate space (the rows' street before channels set it), so the second
+    # slot of the domino is filled as fully as the rules allow
     keep = gdstk.offset(plate_poly, u.street - 2 * u.enclosure, join="miter")
     rest = gdstk.boolean(foot, keep, "not")
     m = rule("Mn_a") / 2 + rule("grid")
@@ -221,10 +225,10 @@ def _route_item(cell, fr: Frame, it: Item, geo: dict, tracks, t_ext, b_ext):
     k = fr.t_channel(it.col)
     tx = fr.track_x(k, tracks[k].index(it.t_net))
     sy0, sy1 = geo["strip"]
-    near, far = (px0, tx - u.pad / 2) if k == it.col else (px1, tx + u.pad / 2)
+    near, far = (px0, tx - u.strip_reach) if k == it.col else (px1, tx + u.strip_reach)
     a, b = sorted((near, far))
     rect(cell, "TopMetal1", a, sy0, b, sy1)
-    via_stack(cell, "Metal4", "TopMetal1", tx - u.pad / 2, sy0, tx + u.pad / 2, sy1)
+    _land_strip(cell, u, tx, sy0, sy1)
     key = (k, tracks[k].index(it.t_net))
     t_ext[key] = min(t_ext.get(key, sy0), sy0)
     # bottom plate: Metal5 stub on to the pad on its track in the B channel
@@ -238,6 +242,18 @@ def _route_item(cell, fr: Frame, it: Item, geo: dict, tracks, t_ext, b_ext):
     rect(cell, "Metal5", a, by0, b, by1)
     via_stack(cell, "Metal4", "Metal5", tx - tw / 2, by0, tx + tw / 2, by1)
     t_ext[(k, t)] = max(t_ext.get((k, t), by1), by1)
+
+
+def _land_strip(cell, u: UnitCap, x, y0, y1):
+    """Strip onto its track: Via4 in the track-wide Metal4, a Metal5 pad just wide enough
+    for one TopVia1 column (TV1.c), the strip over it by TV1.d. The track keeps its width,
+    so the next track is one plain space away."""
+    tw = u.track_width
+    via_stack(cell, "Metal4", "Metal5", x - tw / 2, y0, x + tw / 2, y1)
+    rect(cell, "Metal5", x - u.pad / 2, y0, x + u.pad / 2, y1)
+    c, d = rule("TV1_a"), rule("TV1_d")
+    if cut_array(cell, CUTS["TopVia1"], x - c / 2, y0 + d, x + c / 2, y1 - d) == 0:
+        raise ValueError("strip too narrow for a TopVia1")
 
 
 def _route_channels(cell, fr: Frame, tracks, ext, top_lines, bottom_lines):

@@ -10,7 +10,6 @@ import jinja2
 from ...place import Placement
 from ...place.baselines import chessboard, row_by_row, spiral
 from ...place.metrics import RHO_U, SLOPE, bowl_error, correlation, half_extent, linear_error
-from ...tech.capunits import UnitCap
 from .layout import Drawn, tap_area_perimeter
 
 _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).with_name("templates")),
@@ -142,8 +141,8 @@ class GradientRow:
     rho_mean: float
 
 
-def gradient_table(p: Placement, unit: UnitCap, col_pitch: float) -> dict:
-    px, py = col_pitch, unit.row_pitch
+def gradient_table(p: Placement, col_pitch: float, row_pitch: float) -> dict:
+    px, py = col_pitch, row_pitch
     shape = (p.rows, p.cols)
     ratios = [s.ratio for s in p.specs]
     rows = []
@@ -167,5 +166,5 @@ def report(d: Drawn, name: str, ratios_text: str, seconds: float, shield: bool,
         frame=d.frame, size=size, shield=shield, seconds=seconds,
         text_map=d.placement.text_map(), drawn_worst=errs["worst"], tolerance=tolerance,
         rules_table=rules_table, signoff=signoff,
-        gradient=gradient_table(d.placement, d.frame.unit, d.frame.col_pitch),
+        gradient=gradient_table(d.placement, d.frame.col_pitch, d.frame.row_pitch),
         **_common(d, name, ratios_text))
