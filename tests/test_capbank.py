@@ -153,3 +153,16 @@ def test_field_solver_mim_agrees_with_the_kit_model(banks, work):
     assert field.resized == 0 and field.errors["worst"] <= LIMIT
     for i in model.c_tb:
         assert field.c_tb[i] == pytest.approx(model.c_tb[i], rel=0.005)
+
+
+def test_single_unit_equal_caps_sit_symmetric_about_the_centre(work):
+    """Two equal one-unit capacitors cannot share a centroid: the rule wants them symmetric
+    about the array centre, next to it; moving one of them away must fail it."""
+    d = work / "single_units"
+    ratios = [1, 1, 4]
+    _, paths = bank(d, "cb_11", ratios=ratios, unit="cmim_u1")
+    good = check_capbank(paths["gds"], "cb_11")
+    assert {r.name: r.ok for r in good.results}["equal"], good.table()
+    _, paths = bank(d / "bad", "cb_11", ratios=ratios, unit="cmim_u1", placement=swapped(ratios, 0, 2))
+    bad = check_capbank(paths["gds"], "cb_11")
+    assert not {r.name: r.ok for r in bad.results}["equal"], bad.table()

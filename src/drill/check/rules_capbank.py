@@ -229,7 +229,8 @@ def check_capbank(gds: Path | str, top: str | None = None,
         "centre", not far, ("off centre: " + ", ".join(far)) if far else
         f"worst offset {worst:.3f} um <= {res.tolerance:.3f} um"))
 
-    # equal capacitors (kit-model capacitance equal), integer ones share one centroid
+    # equal capacitors (kit-model capacitance equal), integer ones share one centroid;
+    # single-unit ones (they cannot) sit symmetric about the centre, next to it
     from ..tech.capunits import cmim_model
 
     ca, cp = cmim_model()
@@ -246,6 +247,17 @@ def check_capbank(gds: Path | str, top: str | None = None,
     split = []
     for g in groups:
         if len(g) < 2 or not all(integer[n] for n in g):
+            continue
+        if all(len(caps[n]) == 1 for n in g):
+            # single units cannot share a centroid: the best is a group symmetric about the
+            # array centre (mean on it) with every unit next to it (within one pitch)
+            mx = sum(res.centroids[n][0] for n in g) / len(g)
+            my = sum(res.centroids[n][1] for n in g) / len(g)
+            reach = math.hypot(*res.pitch)
+            if math.hypot(mx - res.centre[0], my - res.centre[1]) > 2 * grid or any(
+                    math.hypot(res.centroids[n][0] - res.centre[0],
+                               res.centroids[n][1] - res.centre[1]) > reach for n in g):
+                split.append(f"single-unit group {'/'.join(g)} not symmetric about the centre")
             continue
         x0, y0 = res.centroids[g[0]]
         for n in g[1:]:
