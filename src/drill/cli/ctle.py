@@ -34,6 +34,12 @@ def register(sub):
     d.add_argument("-o", "--out", type=Path, help="default: the block's datasheet/ folder")
     d.set_defaults(func=_datasheet)
 
+    so = cs.add_parser("signoff", help="layout: DRC, LVS, own rules, extraction, post-layout benches")
+    so.add_argument("--no-post", action="store_true", help="skip extraction and post-layout benches")
+    so.add_argument("--commit-report", action="store_true",
+                    help="rewrite the committed report and layout picture (blocks/ctle/layout/)")
+    so.set_defaults(func=_signoff)
+
     v = cs.add_parser("views", help="write netlists (sim, CDL) and the xschem symbol/schematic")
     v.add_argument("-o", "--out", type=Path, help="default: the block's folder")
     v.set_defaults(func=_views)
@@ -75,6 +81,12 @@ def _datasheet(a):
     out = datasheet.write(res, a.out)
     print(f"datasheet written: {out}")
     return 0
+
+
+def _signoff(a):
+    from ..blocks.ctle.layout import signoff
+    argv = (["--no-post"] if a.no_post else []) + (["--commit-report"] if a.commit_report else [])
+    return signoff.main(argv)
 
 
 def _views(a):

@@ -3,6 +3,8 @@
 #   make mc N=400 [SEED=1 CORNER=tt]
 #   make ctle-spec [MC_N=400]      full form: every corner, exits non-zero on a failing row
 #   make ctle-datasheet            regenerates the committed datasheet from ctle-spec's results
+#   make signoff                   layout: DRC, LVS, own rules, extraction, post-layout benches;
+#                                  rewrites blocks/ctle/layout/signoff.md and layout.png
 CODE   ?= 7
 GAIN   ?= 0
 CORNER ?= tt
@@ -35,3 +37,7 @@ ctle-views: venv
 ctle-hand: venv
 	$(PY) -m drill.blocks.ctle.characterize
 .PHONY: ctle-hand
+
+signoff: setup
+	$(VENV)/bin/drill ctle signoff --commit-report
+.PHONY: signoff

@@ -23,12 +23,12 @@ from ...geom import cut_array, label, rect, via_stack
 from ...pcell.export import export
 from ...place import Placement
 from ...tech import layer, rule, snap
-from ...tech.capunits import UnitCap
+from ...tech.capunits import UNITS, UnitCap
 from ...tech.stack import CUTS
 from .cells import Shape, nonunit_shape, unit_shape
 from .frame import Frame
 
-FAULTS = ("no_ring", "short", "mim_space", "unit_size")
+FAULTS = ("no_ring", "short", "mim_space", "unit_size", "unit_wrong")
 
 
 @dataclass
@@ -372,12 +372,15 @@ def draw(p: Placement, unit: UnitCap, name: str, shield: bool = False,
     ext: dict = {}
     geos = []
     wrong = None
-    if "unit_size" in faults:
+    if "unit_size" in faults or "unit_wrong" in faults:
         biggest = max(range(ncaps), key=lambda i: p.specs[i].units)
         wrong = next(i for i, it in enumerate(items) if it.cap == biggest and it.shape.style == "unit")
+    # unit_size: one unit 0.1 um larger (a drawing slip); unit_wrong: one unit drawn with the
+    # smallest named unit's side instead of its own (the wrong unit capacitor)
+    slip = snap(0.1) if "unit_size" in faults else snap(min(UNITS.values(), key=lambda v: v.side).side - unit.side)
     sums: dict[int, list[float]] = {}
     for i, it in enumerate(items):
-        grow = snap(0.1) if i == wrong else 0.0
+        grow = slip if i == wrong else 0.0
         geo = _draw_plate(cell, fr, it, grow)
         geos.append(geo)
         if it.span == 2:

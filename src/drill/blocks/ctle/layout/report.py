@@ -55,6 +55,10 @@ def failures(res: dict) -> list[str]:
         v = res["rules"]["bank"]["bank_ratio_error_pct"]
         if not _ok(v, op, lim):
             out.append(f"extracted bank ratio error {v:.3f} % over {lim} %")
+        op, lim, _ = _limit("bank_dnl_max_lsb")
+        v = res["rules"]["bank"]["bank_code_step_lsb"]
+        if not _ok(v, op, lim):
+            out.append(f"extracted bank code step {v:.3f} LSB off its line (limit {lim} LSB)")
     for row in post_rows(res):
         if not row[-1]:
             out.append(f"post-layout {row[0]} {row[2]}: {row[4]:.4g} vs limit {row[5]:.4g}")
@@ -75,7 +79,7 @@ def write_report(res: dict, path: Path | str) -> Path:
              f"| layout netlist = ctle.cdl + dummies/taps | "
              f"{'yes' if not lay['equivalence'] else lay['equivalence'][:3]} |"]
     for name, v in res.get("rules", {}).items():
-        extra = "".join(f", {k} {v[k]:.3f}" for k in v if k.endswith("_pct"))
+        extra = "".join(f", {k} {v[k]:.3f}" for k in v if k.endswith(("_pct", "_lsb")))
         lines.append(f"| own rules: {name} ({', '.join(v['checked'])}) | "
                      f"{len(v['violations'])} violations{extra} |")
     if res.get("post"):

@@ -18,26 +18,55 @@ from ....gen.capbank.bench import measure
 from .. import design
 from .bank import unit_name
 
-# block cell -> tap-ring kinds its arrays use
-PRIM_BLOCKS = {"ctle_pair": ("ptap",), "ctle_bias": ("ptap",), "ctle_load": ("ptap",),
-               "ctle_degen": ("ptap",), "ctle_dac": ("ptap", "ntap")}
+# cell -> (end dummies required, tap rings, one orientation). Matched arrays (the pair, the
+# tails with their reference, the loads, the DAC's binary units) get every rule; switch and
+# inverter arrays, whose devices match nothing, and the gain-trim resistors (each half
+# matched to its mirror image across the block, of different lengths per bit) get the ring.
+PRIM_CELLS = {
+    "ctle_pair": (1, ("ptap",), True),
+    "ctle_bias": (1, ("ptap",), True),
+    "ctle_load": (1, ("ptap",), True),
+    "ctle_dac_units": (1, ("ptap",), True),
+    "ctle_dac_sw": (None, ("ptap",), False),
+    "ctle_dac_invn": (None, ("ptap",), False),
+    "ctle_dac_invp": (None, ("ntap",), False),
+    "ctle_degen": (None, ("ptap",), False),
+    "ctle_bank_sw": (None, ("ptap",), False),
+}
 
 
 def check_blocks(gds: Path) -> dict:
     out = {}
-    for cell, rings in PRIM_BLOCKS.items():
-        r = check_prims(gds, cell, dummies=1, rings=rings)
+    for cell, (dummies, rings, orient) in PRIM_CELLS.items():
+        r = check_prims(gds, cell, dummies=dummies, rings=rings, orientation=orient)
         out[cell] = {"checked": r.checked, "violations": [f"{v.rule} {v.message}" for v in r.violations]}
     return out
 
 
-def check_bank(out_dir: Path, p: dict | None = None, extract: bool = True) -> dict:
+def code_step_lsb(c_ff: list[float], bits: int) -> float:
+    """Worst distance of the bank's capacitance per code from its straight line (end points
+    0 and full scale), in LSB, over both sides: what the spec's code-step row holds."""
+    worst = 0.0
+    for side in (c_ff[:bits], c_ff[bits:]):
+        full = sum(side)
+        lsb = full / (2 ** bits - 1)
+        for code in range(2 ** bits):
+            c = sum(v for k, v in enumerate(side) if code >> k & 1)
+            worst = max(worst, abs(c - code * lsb) / lsb)
+    return worst
+
+
+def check_bank(out_dir: Path, p: dict | None = None, extract: bool = True,
+               fault: str | None = None) -> dict:
+    """Own rules and extracted ratios of the bank; `fault` plants a capbank fault (tests)."""
     p = p or design.load()
     cb = p["cap_bank"]
     bank = cc_array(ratios=cb["ratios"] + cb["ratios"], unit=unit_name(cb), name="ctle_bank_caps")
+    if fault:
+        bank.faults = (fault,)
     bank.place()
     bank.route(shield=False)
-    folder = Path(out_dir) / "bank_rules"
+    folder = Path(out_dir) / f"bank_rules{'_' + fault if fault else ''}"
     paths = bank.write(folder / "ctle_bank_caps.gds")
     c = check_capbank(paths["gds"], "ctle_bank_caps")
     res = {"checked": [r.name for r in c.results],
@@ -47,6 +76,7 @@ def check_bank(out_dir: Path, p: dict | None = None, extract: bool = True) -> di
                     folder / "bench", "model")
         res["bank_ratio_error_pct"] = m.errors["worst"]
         res["c_ff"] = {f"C{i + 1}": round(v, 3) for i, v in m.c_tb.items()}
+        res["bank_code_step_lsb"] = code_step_lsb([m.c_tb[i] for i in sorted(m.c_tb)], cb["bits"])
     return res
 
 

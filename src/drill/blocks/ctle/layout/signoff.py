@@ -161,3 +161,7 @@ def main(argv=None) -> int:
         print(f"FAIL {line}")
     print(f"sign-off {'CLEAN' if not bad else 'FAILED'} in {res['seconds']['total']:.0f} s")
     return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
