@@ -27,7 +27,7 @@ from .block import Block, Escape, draw_escape
 
 NAME = "ctle_bank"
 PORTS = ["s1", "s2", "pk0", "pk1", "pk2", "vss"]
-FAULTS = ("cap_size", "switch_w")
+FAULTS = ("cap_size", "switch_w", "plate_short", "mim_space")
 WIDE = 1.0          # um: supply / high-current escapes and risers (contract minimum)
 PIN_H = 0.5         # um: pin shape height at the top of each escape
 
@@ -87,6 +87,10 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
     bank = cc_array(ratios=ratios + ratios, unit=unit_name(cb), name=f"{NAME}_caps")
     if fault == "cap_size":
         bank.faults = ("unit_size",)       # one unit of the largest capacitor 0.1 um larger
+    elif fault == "plate_short":
+        bank.faults = ("short",)           # a TopVia1 from a top-plate strip to its bottom plate
+    elif fault == "mim_space":
+        bank.faults = ("mim_space",)       # one MIM plate grown under MIM.b to the next row
     bank.place()
     drawn = bank.route(shield=False)
     fr = drawn.frame

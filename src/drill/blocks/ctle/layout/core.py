@@ -14,7 +14,7 @@ from __future__ import annotations
 import gdstk
 
 from ....geom import cut_array, via_stack
-from ....tech import snap
+from ....tech import layer, snap
 from ....tech.stack import cut_between
 from ....gen.mos import Dims, RowPlan, finger_width, um
 from ....gen.mos_array import ArrayInfo, ArraySpec, build_array
@@ -107,9 +107,23 @@ def pair_rows(q: int, nd: int = END_DUMMIES) -> list[RowPlan]:
     return plans
 
 
+def _open_ring(top: gdstk.Cell, info: ArrayInfo) -> None:
+    """Planted fault: the tap ring's diffusion (and contacts) cut across its left side."""
+    o, i = info.ring.outer, info.ring.inner
+    ym = (o[1] + o[3]) / 2
+    cut = gdstk.rectangle((o[0] - 1, ym - 1), (i[0] + 0.01, ym + 1))
+    for name in ("Activ", "Cont"):
+        lay, dt = layer(name)
+        for poly in [q for q in top.polygons if (q.layer, q.datatype) == (lay, dt)]:
+            kept = gdstk.boolean(poly, cut, "not", layer=lay, datatype=dt)
+            top.remove(poly)
+            top.add(*kept)
+
+
 def build_pair(p: dict | None = None, fault: str | None = None) -> Block:
     """Min1/Min2 as a cross-quad with split sources. fault: build_array's ('finger_w',
-    'no_dummies', ...) or 'cdl_w' (Min2 1 um wider in the CDL only)."""
+    'no_dummies', ...), 'cdl_w' (Min2 1 um wider in the CDL only) or 'no_ring' (the guard
+    ring's diffusion cut open on its left side)."""
     p = p or design.load()
     s = p["pair"]
     ng, l = int(s["ng"]), float(s["l"])
@@ -121,9 +135,11 @@ def build_pair(p: dict | None = None, fault: str | None = None) -> Block:
     # end spines on the sources (both ends, mirrored order s1 s2 | s2 s1): the split
     # sources of the two rows are joined symmetrically, neither nearer the array
     spec = ArraySpec(name, DEV, wf, l, plans, ["s1", "s2"], ["s2", "s1"], [], "vss",
-                     fault if fault != "cdl_w" else None)
+                     fault if fault not in ("cdl_w", "no_ring") else None)
     lib, info = build_array(spec)
     top = next(c for c in lib.cells if c.name == name)
+    if fault == "no_ring":
+        _open_ring(top, info)
     width = {n: WIDE for n in ("s1", "outn", "inp", "inn", "outp", "s2")}
     xs = info.tracks["s1"][0]
     xc = snap((xs[0] + xs[2]) / 2)

@@ -74,7 +74,8 @@ def assemble(blocks: list[Block], ports: list[str], name: str = "ctle",
     down) over it, and route every net. `ports` are labelled as pins.
 
     Faults (tests only): 'short' lands the first outp riser on the outn track as well;
-    'open' leaves out the Via3 of the last inp riser.
+    'open' leaves out the Via3 of the last inp riser; 'space' draws a Metal4 stub one grid
+    step under the Metal4 space from the first track.
     """
     upper = upper or []
     problems = [p for b in blocks + upper for p in b.check()]
@@ -167,6 +168,10 @@ def assemble(blocks: list[Block], ports: list[str], name: str = "ctle",
     if fault == "short":
         a, b, row = risers["outp"][0]
         riser(a, b, row, fp.tracks["outn"])
+    if fault == "space":
+        t = fp.tracks[nets[0]]
+        y0 = t.y1 + rule("Mn_b") - rule("grid")
+        rect(top, "Metal4", t.x0, y0, t.x0 + 1.0, y0 + rule("Mn_a"))
     for net in ports:
         t = fp.tracks[net]
         h = min(t.y1 - t.y0, t.x1 - t.x0)

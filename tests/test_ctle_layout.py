@@ -1,0 +1,119 @@
+"""The CTLE laid out whole and signed off (make signoff), and the faults that must fail it.
+
+One sign-off run (DRC, LVS on both tools, design equivalence, own rules, the bank's
+extracted ratios and code step, kpex of the whole block and the post-layout AC/current
+benches at typical and the two extreme corners) feeds the first tests; each planted fault
+then runs only the check that must catch it.
+"""
+from __future__ import annotations
+
+import pytest
+
+from drill.blocks.ctle.layout import floorplan, report, rules, signoff
+from drill.check.drc import run_drc_batch
+from drill.check.lvs import run_lvs
+from drill.check.rules_prims import check_prims
+from drill.files import build_dir
+
+
+@pytest.fixture(scope="module")
+def work():
+    d = build_dir() / "tests" / "ctle_layout"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+@pytest.fixture(scope="module")
+def signed(work):
+    return signoff.signoff(work / "clean", post=True, report=work / "signoff.md",
+                           picture=work / "layout.png")
+
+
+def test_drc_clean(signed):
+    assert sum(signed["drc"].values()) == 0, signed["drc"]
+
+
+def test_lvs_matches_on_both_tools(signed):
+    assert signed["lvs"]["klayout"] and signed["lvs"]["netgen"], signed["lvs"]["problems"]
+
+
+def test_layout_netlist_is_the_designed_circuit(signed):
+    assert signed["layout"]["equivalence"] == []
+
+
+def test_own_rules_clean(signed):
+    bad = {k: v["violations"] for k, v in signed["rules"].items() if v["violations"]}
+    assert not bad, bad
+    assert len(signed["rules"]) == len(rules.PRIM_CELLS) + 1
+
+
+def test_extracted_bank_ratio_and_code_step_within_limits(signed):
+    bank = signed["rules"]["bank"]
+    assert bank["bank_ratio_error_pct"] <= 0.5
+    assert bank["bank_code_step_lsb"] <= 0.25
+
+
+def test_post_layout_figures_meet_the_spec_at_three_corners(signed):
+    rows = report.post_rows(signed)
+    corners = {r[0] for r in rows}
+    assert len(corners) == 3, corners
+    failed = [r for r in rows if not r[-1]]
+    assert not failed, failed
+    # the extraction must load the circuit: the extracted peak frequency is lower
+    for c, d in signed["post"].items():
+        assert d["pex"]["f_peak_ghz"] < d["sch"]["f_peak_ghz"], (c, d)
+
+
+@pytest.mark.xfail(strict=True, reason="area over the statement's 0.02 mm2: the 14-unit "
+                   "peaking bank alone is ~0.0144 mm2 with its dummy ring; see signoff.md")
+def test_area_within_the_statement(signed):
+    assert signed["layout"]["area_mm2"] <= 0.02
+
+
+# ------------------------------------------------------------------ planted faults
+
+@pytest.mark.parametrize("fault", ["short", "open"])
+def test_lvs_catches_a_net_shorted_or_opened_in_the_channel(work, fault):
+    b = signoff.build(work / f"fault_{fault}", top_fault=fault)
+    assert not run_lvs(b.flat_gds, b.cdl, "ctle").ok
+
+
+def test_lvs_catches_a_mis_sized_key_device(work):
+    b = signoff.build(work / "fault_pair_w", faults={"pair": "finger_w"})
+    assert b.equivalence == []          # the reference is right; the drawing is not
+    assert not run_lvs(b.flat_gds, b.cdl, "ctle").ok
+
+
+def test_lvs_catches_top_plate_shorted_to_bottom_plate(work):
+    b = signoff.build(work / "fault_bank_short", faults={"bank": "plate_short"})
+    assert not run_lvs(b.flat_gds, b.cdl, "ctle").ok
+
+
+def test_drc_catches_spacing_cuts(work):
+    """A channel track and a bank MIM plate each moved under their spacing rule."""
+    space = signoff.build(work / "fault_space", top_fault="space")
+    mim = signoff.build(work / "fault_mim", faults={"bank": "mim_space"})
+    res = run_drc_batch({"space": (space.gds, "ctle"), "mim": (mim.gds, "ctle")})
+    assert any(r.startswith("M4.") for r in res["space"].counts), res["space"].counts
+    assert any(r.lower().startswith("mim") for r in res["mim"].counts), res["mim"].counts
+
+
+def test_code_step_catches_a_bank_unit_of_the_wrong_value(work):
+    bank = rules.check_bank(work, fault="unit_wrong")
+    assert bank["bank_code_step_lsb"] > 0.25
+
+
+def test_own_rules_catch_a_removed_dummy_ring_and_guard_ring(work):
+    bank = rules.check_bank(work, extract=False, fault="no_ring")
+    assert any(v.startswith("ring") for v in bank["violations"]), bank
+    b = signoff.build(work / "fault_ring", faults={"pair": "no_ring"})
+    r = check_prims(b.gds, "ctle_pair", dummies=1, rings=("ptap",))
+    assert any(v.rule == "PRIM.ring" for v in r.violations), r.table()
+
+
+def test_channel_tracks_are_one_per_net_and_ports_are_labelled(work):
+    b = signoff.build(work / "plain")
+    assert set(b.fp.tracks) >= set(signoff.design.pins(signoff.design.load()))
+    ys = sorted((t.y0, t.y1) for t in b.fp.tracks.values())
+    assert all(a[1] < c[0] for a, c in zip(ys, ys[1:]))      # no two tracks overlap
+    assert floorplan.block_gap() > 0
