@@ -15,6 +15,9 @@ from drill.check.lvs import run_lvs
 from drill.check.rules_prims import check_prims
 from drill.files import build_dir
 
+# one worker runs the whole module, so the sign-off fixture runs once
+pytestmark = pytest.mark.xdist_group("ctle_layout")
+
 
 @pytest.fixture(scope="module")
 def work():

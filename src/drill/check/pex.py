@@ -82,7 +82,7 @@ def net_capacitance(netlist: Path) -> dict[str, float]:
 
 
 def run_kpex(gds: Path, top: str, cdl: Path | None, out: Path, blackbox: bool = True,
-             timeout: float = 3600) -> Path:
+             timeout: float = 3600, reduce_tau: str | None = None) -> Path:
     """kpex 2.5D RC into folder `out`; MIM kept as the kit's cap_cmim when `blackbox`,
     else replaced by kpex's own field-solver MIM capacitors. Returns the netlist."""
     cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
@@ -90,11 +90,13 @@ def run_kpex(gds: Path, top: str, cdl: Path | None, out: Path, blackbox: bool = 
            "--out-dir", str(out.resolve())]
     if cdl is not None:
         cmd += ["--schematic", str(cdl.resolve())]
+    if reduce_tau:      # TICER: drop the nodes whose time constant is below tau (big blocks)
+        cmd += ["--reduce", "ticer", "--reduce-tau", reduce_tau]
     log = out / "kpex.log"
     with open(log, "w") as f:
         rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env(), cwd=out,
                             stdin=subprocess.DEVNULL, timeout=timeout).returncode
-    found = list(out.glob("*/*_k25d_pex_netlist.spice"))
+    found = list(out.glob("*/*_k25d_pex_netlist" + ("_reduced" if reduce_tau else "") + ".spice"))
     if rc != 0 or len(found) != 1:
         raise DrillError(f"kpex extraction failed (exit {rc}); see {log}")
     return found[0]
@@ -160,7 +162,13 @@ def run_pex(gds: Path | str, top: str | None = None, cdl: Path | str | None = No
 
 def subckt_ports(netlist: Path, name: str) -> list[str]:
     """Port order of a .SUBCKT in an extracted netlist (tools choose their own order)."""
-    for line in Path(netlist).read_text().splitlines():
+    lines: list[str] = []
+    for raw in Path(netlist).read_text().splitlines():     # join '+' continuation lines
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
         tok = line.split()
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
             return [t for t in tok[2:] if "=" not in t]

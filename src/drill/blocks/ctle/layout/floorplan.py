@@ -73,7 +73,7 @@ def assemble(blocks: list[Block], ports: list[str], name: str = "ctle",
     """Place `blocks` left to right under the channel and `upper` (mirrored, escapes facing
     down) over it, and route every net. `ports` are labelled as pins.
 
-    Faults (tests only): 'short' lands the first outp riser on the outn track as well;
+    Faults (tests only): 'short' lands an outp riser on the outn track as well;
     'open' leaves out the Via3 of the last inp riser; 'space' draws a Metal4 stub one grid
     step under the Metal4 space from the first track.
     """
@@ -165,9 +165,10 @@ def assemble(blocks: list[Block], ports: list[str], name: str = "ctle",
         for k, (a, b, row) in enumerate(xs):
             riser(a, b, row, fp.tracks[net],
                   not (fault == "open" and net == "inp" and k == len(xs) - 1))
-    if fault == "short":
-        a, b, row = risers["outp"][0]
-        riser(a, b, row, fp.tracks["outn"])
+    if fault == "short":      # an outp riser under the outn track lands on it too
+        t = fp.tracks["outn"]
+        a, b, row = next(r for r in risers["outp"] if t.x0 <= r[0] and r[1] <= t.x1)
+        riser(a, b, row, t)
     if fault == "space":
         t = fp.tracks[nets[0]]
         y0 = t.y1 + rule("Mn_b") - rule("grid")

@@ -38,7 +38,9 @@ def wrap(netlist: Path, top: str, pins: list[str]) -> str:
 
 def extract(gds: Path, cdl: Path, out: Path, top: str = "ctle") -> Path:
     (out / "pex").mkdir(parents=True, exist_ok=True)
-    return run_kpex(gds, top, cdl, out / "pex", blackbox=True)
+    # TICER below 0.1 ps: far under the 16 ps of a 10 GHz period, and it cuts the
+    # whole block's RC network (tens of thousands of resistors) to what ngspice can sweep
+    return run_kpex(gds, top, cdl, out / "pex", blackbox=True, reduce_tau="0.1p")
 
 
 def _current_job(p: dict, corner: Corner, dut: str | None, tag: str) -> Job:

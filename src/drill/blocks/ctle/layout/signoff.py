@@ -63,7 +63,7 @@ def build(out: Path | None = None, p: dict | None = None, faults: dict[str, str]
     fp = assemble(blocks[:len(LOWER)], ports, fault=top_fault, upper=blocks[len(LOWER):])
     gds = write_gds_atomic(fp.lib, out / "ctle.gds")
     flat_lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    flat_lib.add(_ports_only(fp.top.copy("ctle").flatten(), ports))
+    flat_lib.add(_ports_only(fp.top.copy("ctle").flatten()))
     flat_gds = write_gds_atomic(flat_lib, out / "ctle_flat.gds")
     cdl_text = flatten(layout_cdl(blocks, ports), "ctle")
     cdl = write_atomic(out / "ctle_layout.cdl", cdl_text)
@@ -72,12 +72,12 @@ def build(out: Path | None = None, p: dict | None = None, faults: dict[str, str]
     return Built(fp, blocks, gds, flat_gds, cdl, eq)
 
 
-def _ports_only(cell: gdstk.Cell, ports: list[str]) -> gdstk.Cell:
-    """The flat top keeps only the CTLE's own pin labels: the blocks' escape labels of
-    internal nets (s1, s2) would otherwise become ports of the extracted top. Other texts
-    (the kit's 'sub!'/'well' tap markers) stay."""
+def _ports_only(cell: gdstk.Cell) -> gdstk.Cell:
+    """The flat top keeps only its own pin labels (Metal4, on the channel tracks): the blocks'
+    escape labels would name internal nets (s1, s2) as ports and, worse, join by name a net
+    the channel left open. Other texts (the kit's 'sub!'/'well' tap markers) stay."""
     m3 = layer("Metal3", "text")
-    for lab in [x for x in cell.labels if (x.layer, x.texttype) == m3 and x.text not in ports]:
+    for lab in [x for x in cell.labels if (x.layer, x.texttype) == m3]:
         cell.remove(lab)
     return cell
 

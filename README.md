@@ -21,6 +21,26 @@ bank.write("build/")`) writes the GDS, CDL, simulation subcircuit, xschem symbol
 with the library's own layout-rule check and gradient table; `--signoff` adds kit DRC, LVS and
 the extracted-ratio bench. `make capbank-signoff` regenerates `src/drill/gen/capbank/signoff.md`.
 
+## The CTLE
+
+`src/drill/blocks/ctle/` holds the block: parameter set (`params.json`), hand analysis,
+specification table (`spec.json`, the statement's figure beside ours), Jinja2 netlists, xschem
+views, benches, calibration and datasheet (`datasheet/`).
+
+```bash
+make ctle CODE=5 CORNER=ss   # benches at one code and corner, figures printed
+make mc N=400                # offset Monte Carlo before/after trim (SEED=1)
+make ctle-spec               # every row against its limit at every corner; non-zero on a failure
+make signoff                 # layout: kit DRC, LVS (KLayout + netgen), own rules, bank extraction,
+                             # kpex of the whole block and post-layout benches at tt and two extremes
+```
+
+The layout (`blocks/ctle/layout/`) is one cell per function, each drawn by the library's
+generators: cross-quad input pair, common-centroid tail mirror, interleaved rppd loads, the
+degeneration with its gain trim, the 3-bit peaking bank placed by `cc_array`, the offset DAC;
+two rows face one routing channel. `make signoff` rewrites `blocks/ctle/layout/signoff.md`
+and `layout.png` from the measured results.
+
 ## Sign-off checks
 
 | command | what it runs | passes when |
@@ -52,6 +72,9 @@ src/drill/
   pcell/    kit SG13_dev PCells run under `klayout -zz`, exported per cell to build/pcells/
   check/    DRC, LVS, PEX runners and the reference-netlist reader
   sim/      ngspice runner: corners by name, reproducible mismatch Monte Carlo, parallel jobs
+  place/    the common-centroid placer (pure, no I/O)
+  gen/      generators: capacitor arrays, MOS rows/pairs/mirrors, rppd strings, rings, routes
+  blocks/   circuit blocks, each in its own folder (ctle/: design, benches, layout, datasheet)
   cli/      the `drill` command
 tests/      tests; tests/cases/ holds inputs the project writes itself
 ```
