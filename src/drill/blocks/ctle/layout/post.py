@@ -73,3 +73,21 @@ def run_post(p: dict, dut: str, corners=CORNERS) -> dict:
                 "peaking_per_code_db": [ac[(k, g)].peaking_db for k in codes],
             }
     return out
+
+
+def output_wiring_share(p: dict, netlist: Path, corner: Corner = benches.TYPICAL) -> dict:
+    """How much of the post-layout peak-frequency loss the outputs' wiring explains: the
+    schematic rerun with each output's extracted wiring capacitance added as a lumped
+    capacitor to vss (CODE 7). The rest is the sources' routing (bank top-plate tracks) and
+    the series resistance in the bank path."""
+    from ....check.pex import net_capacitance
+    from .. import netlist as netlist_mod
+    c = net_capacitance(netlist)
+    base = netlist_mod.render(p)
+    i = base.lower().rindex(".ends")
+    extra = "".join(f"Cwire_{n} {n} vss {c.get(n, 0.0):.4g}f\n" for n in ("outp", "outn"))
+    g = design.DEFAULT_GAIN
+    res = run_many([benches.ac_job(p, corner, [7], [g], tag="_wire", dut=base[:i] + extra + base[i:])])[0]
+    ac = benches.parse_ac(res, [7], [g])[(7, g)]
+    return {"outp_wire_ff": round(c.get("outp", 0.0), 1), "outn_wire_ff": round(c.get("outn", 0.0), 1),
+            "f_peak_ghz_sch_plus_wire": ac.f_peak / 1e9, "peaking_db_sch_plus_wire": ac.peaking_db}

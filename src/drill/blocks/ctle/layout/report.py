@@ -90,6 +90,15 @@ def write_report(res: dict, path: Path | str) -> Path:
         for c, stmt, key, a, b, lim, ok in post_rows(res):
             lines.append(f"| {c} | {stmt} | {key} | {a:.4g} | {b:.4g} | {lim:.4g} | "
                          f"{'pass' if ok else 'FAIL'} |")
+    if res.get("diagnosis"):
+        d = res["diagnosis"]
+        lines += ["", f"Where the peak frequency goes (typical, CODE 7): the outputs carry "
+                  f"{d['outp_wire_ff']} / {d['outn_wire_ff']} fF of extracted wiring capacitance; "
+                  f"the schematic with just that added peaks at {d['f_peak_ghz_sch_plus_wire']:.2f} GHz "
+                  f"({d['peaking_db_sch_plus_wire']:.2f} dB). The rest of the loss is elsewhere and not "
+                  "yet separated: the source nodes s1/s2 (unlabelled in the extraction; "
+                  "the bank's top-plate routing to ground) and the series resistance of the bank path "
+                  "are the candidates."]
     lines += ["", "Run times (s): " + ", ".join(f"{k} {v}" for k, v in res["seconds"].items()), "",
               "Blocks (bounding boxes, um): " + "; ".join(
                   f"{k} {v[2] - v[0]:.1f} x {v[3] - v[1]:.1f}" for k, v in lay["blocks"].items()), ""]

@@ -127,6 +127,7 @@ def signoff(out: Path | None = None, post: bool = True, report: Path | None = No
         res["seconds"]["pex"] = round(time.time() - t, 1)
         t = time.time()
         res["post"] = post_mod.run_post(p, dut)
+        res["diagnosis"] = post_mod.output_wiring_share(p, netlist)
         res["seconds"]["post"] = round(time.time() - t, 1)
     res["seconds"]["total"] = round(time.time() - t0, 1)
     write_atomic(out / "signoff.json", json.dumps(res, indent=1))
