@@ -103,8 +103,9 @@ def markdown(res: dict, figures: list[str]) -> str:
         "",
         "## Specification",
         "",
-        f"Result: {'all rows pass' if n_fail == 0 else f'{n_fail} check(s) FAIL'} "
-        "(LATER rows are measured on the layout).",
+        f"Result (schematic): {'all rows pass' if n_fail == 0 else f'{n_fail} check(s) FAIL'} "
+        "(LATER rows are measured on the layout). The layout's figures, after extraction, and "
+        "its measured area are in [../layout/signoff.md](../layout/signoff.md) (`make signoff`).",
         "",
         _md_table(spec_mod.table(lines, extremes)),
         "",

@@ -6,7 +6,7 @@ Conditions: supply 1.2 V, iref 100 uA, input common mode 0.95 V, load 20 fF per 
 
 ## Specification
 
-Result: all rows pass (LATER rows are measured on the layout).
+Result (schematic): all rows pass (LATER rows are measured on the layout). The layout's figures, after extraction, and its measured area are in [../layout/signoff.md](../layout/signoff.md) (`make signoff`).
 
 | row | statement | our limit | check | TT | ss_wcs_wcs_125C | ff_wcs_wcs_125C | ff_wcs_bcs_125C | ff_bcs_bcs_m40C | worst (corner) | margin | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -20,7 +20,7 @@ Result: all rows pass (LATER rows are measured on the layout).
 | offset | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | input-referred sigma over the kit mismatch Monte Carlo: <= 3 mV at the mid trim code, <= 0.5 mV after the calibration routine; no sample trimmed at a DAC end code | sigma_raw_mv <= 3 mV | 1.84 mV | 1.83 mV | - | - | 1.88 mV | 1.88 mV (ff_bcs_bcs_m40C) | 1.12 mV | PASS |
 | offset | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | input-referred sigma over the kit mismatch Monte Carlo: <= 3 mV at the mid trim code, <= 0.5 mV after the calibration routine; no sample trimmed at a DAC end code | sigma_trim_mv <= 0.5 mV | 0.214 mV | 0.24 mV | - | - | 0.195 mV | 0.24 mV (ss_wcs_wcs_125C) | 0.26 mV | PASS |
 | offset | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | input-referred sigma over the kit mismatch Monte Carlo: <= 3 mV at the mid trim code, <= 0.5 mV after the calibration routine; no sample trimmed at a DAC end code | trim_rail_hits <= 0 | 0 | 0 | - | - | 0 | 0 (tt_typ_typ_27C) | 0 | PASS |
-| bank_ratio | extracted bank ratio error <= 0.5 % | <= 0.5 % (unchanged) | <= 0.5 % | - | - | - | - | - | measured later: needs the cap bank layout (issue 3, cc_array of cap_cmim units) and its extraction; the schematic bank is exact by construction | - | LATER |
+| bank_ratio | extracted bank ratio error <= 0.5 % | <= 0.5 % (unchanged) | <= 0.5 % | - | - | - | - | - | measured by make signoff on the extracted bank of the layout (blocks/ctle/layout/signoff.md); the schematic bank is exact by construction | - | LATER |
 | area | area <= 0.02 mm2 | <= 0.02 mm2 (unchanged) | area_est_mm2 <= 0.02 mm2 | 0.0172 mm2 | - | - | - | - | 0.0172 mm2 (estimate) | 0.00277 mm2 | PASS |
 
 ## AC at typical, per peaking code (gain code 0)
