@@ -50,7 +50,7 @@ capbank-signoff: setup
 	$(PY) -m drill.gen.capbank.signoff --field --out build/capbank_signoff --md src/drill/gen/capbank/signoff.md
 
 test: setup
-	$(PY) -m pytest -q -p no:cacheprovider -n auto --dist loadgroup $(PYTEST_ARGS)
+	$(PY) -m pytest -q -p no:cacheprovider -n auto $(PYTEST_ARGS)
 
 clean:
 	rm -rf build

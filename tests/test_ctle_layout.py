@@ -7,6 +7,11 @@ then runs only the check that must catch it.
 """
 from __future__ import annotations
 
+import fcntl
+import json
+import os
+import uuid
+
 import pytest
 
 from drill.blocks.ctle.layout import floorplan, post, report, rules, signoff
@@ -15,8 +20,9 @@ from drill.check.lvs import run_lvs
 from drill.check.rules_prims import check_prims
 from drill.files import build_dir
 
-# one worker runs the whole module, so the sign-off fixture runs once
-pytestmark = pytest.mark.xdist_group("ctle_layout")
+# The sign-off runs once per test session even when xdist spreads this module over several
+# workers: the first worker computes it under a file lock, the others read its result.
+RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or uuid.uuid4().hex
 
 
 @pytest.fixture(scope="module")
@@ -28,8 +34,15 @@ def work():
 
 @pytest.fixture(scope="module")
 def signed(work):
-    return signoff.signoff(work / "clean", post=True, report=work / "signoff.md",
-                           picture=work / "layout.png")
+    result = work / f"signoff-{RUN_ID}.json"
+    with open(work / "signoff.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            return json.loads(result.read_text())
+        res = signoff.signoff(work / "clean", post=True, report=work / "signoff.md",
+                              picture=work / "layout.png")
+        result.write_text(json.dumps(res))
+        return res
 
 
 def test_drc_clean(signed):
@@ -56,7 +69,7 @@ def test_own_rules_clean(signed):
     assert len(signed["rules"]) == len(rules.PRIM_CELLS) + 1
 
 
-@pytest.mark.xfail(strict=True, reason="known: orientation of Mref (3 fingers) and of the DAC "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="known: orientation of Mref (3 fingers) and of the DAC "
                    "units; see signoff.md")
 def test_own_rules_clean_on_bias_and_dac_units(signed):
     bad = {k: signed["rules"][k]["violations"] for k in KNOWN_RULE_FAILURES}
@@ -82,7 +95,7 @@ def test_post_layout_current_and_peaking_meet_the_spec(signed):
         assert d["pex"]["f_peak_ghz"] < d["sch"]["f_peak_ghz"], (c, d)
 
 
-@pytest.mark.xfail(strict=True, reason="known failure, see blocks/ctle/layout/signoff.md: after "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="known failure, see blocks/ctle/layout/signoff.md: after "
                    "extraction the peak frequency falls under 2.5 GHz and the peaking is no "
                    "longer monotonic at the MSB step (bank-path routing)")
 @pytest.mark.parametrize("figure", KNOWN_POST_FAILURES)
@@ -91,7 +104,7 @@ def test_post_layout_known_failures(signed, figure):
     assert not failed, failed
 
 
-@pytest.mark.xfail(strict=True, reason="area over the statement's 0.02 mm2: the 14-unit "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="area over the statement's 0.02 mm2: the 14-unit "
                    "peaking bank alone is ~0.0144 mm2 with its dummy ring; see signoff.md")
 def test_area_within_the_statement(signed):
     assert signed["layout"]["area_mm2"] <= 0.02
