@@ -19,6 +19,7 @@ from drill.check.drc import run_drc_batch
 from drill.check.lvs import run_lvs
 from drill.check.rules_prims import check_prims
 from drill.files import build_dir
+from drill.signoff.openfigs import Measured, hold
 
 # The sign-off runs once per test session even when xdist spreads this module over several
 # workers: the first worker computes it under a file lock, the others read its result.
@@ -57,23 +58,11 @@ def test_layout_netlist_is_the_designed_circuit(signed):
     assert signed["layout"]["equivalence"] == []
 
 
-# Known own-rule failures: Mref has 3 fingers (ng=3 in params.json), which no placement
-# balances in orientation; the DAC's binary units share pairs with a dummy (bit 0).
-KNOWN_RULE_FAILURES = {"ctle_bias", "ctle_dac_units"}
-
-
 def test_own_rules_clean(signed):
-    bad = {k: v["violations"] for k, v in signed["rules"].items()
-           if v["violations"] and k not in KNOWN_RULE_FAILURES}
-    assert not bad, bad
     assert len(signed["rules"]) == len(rules.PRIM_CELLS) + 1
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="known: orientation of Mref (3 fingers) and of the DAC "
-                   "units; see signoff.md")
-def test_own_rules_clean_on_bias_and_dac_units(signed):
-    bad = {k: signed["rules"][k]["violations"] for k in KNOWN_RULE_FAILURES}
-    assert not any(bad.values()), bad
+    measured = [Measured("own rules", cell, len(v["violations"]), not v["violations"])
+                for cell, v in signed["rules"].items()]
+    assert not hold("ctle", measured), hold("ctle", measured)
 
 
 def test_extracted_bank_ratio_and_code_step_within_limits(signed):
@@ -82,32 +71,20 @@ def test_extracted_bank_ratio_and_code_step_within_limits(signed):
     assert bank["bank_code_step_lsb"] <= 0.25
 
 
-KNOWN_POST_FAILURES = ("f_peak_ghz", "peaking step min dB")
-
-
-def test_post_layout_current_and_peaking_meet_the_spec(signed):
+def test_post_layout_figures_meet_the_spec_or_are_listed(signed):
     rows = report.post_rows(signed)
     assert {r[0] for r in rows} == {c.name for c in post.CORNERS}
-    failed = [r for r in rows if r[2] not in KNOWN_POST_FAILURES and not r[-1]]
-    assert not failed, failed
+    measured = [Measured(r[2], r[0], r[4], r[-1]) for r in rows]
+    assert not hold("ctle", measured), hold("ctle", measured)
     # the extraction must load the circuit: the extracted peak frequency is lower
     for c, d in signed["post"].items():
         assert d["pex"]["f_peak_ghz"] < d["sch"]["f_peak_ghz"], (c, d)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="known failure, see blocks/ctle/layout/signoff.md: after "
-                   "extraction the peak frequency falls under 2.5 GHz and the peaking is no "
-                   "longer monotonic at the MSB step (bank-path routing)")
-@pytest.mark.parametrize("figure", KNOWN_POST_FAILURES)
-def test_post_layout_known_failures(signed, figure):
-    failed = [r for r in report.post_rows(signed) if r[2] == figure and not r[-1]]
-    assert not failed, failed
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="area over the statement's 0.02 mm2: the 14-unit "
-                   "peaking bank alone is ~0.0144 mm2 with its dummy ring; see signoff.md")
-def test_area_within_the_statement(signed):
-    assert signed["layout"]["area_mm2"] <= 0.02
+def test_area_within_the_statement_or_listed(signed):
+    area = signed["layout"]["area_mm2"]
+    m = [Measured("area_mm2", "layout", area, area <= 0.02)]
+    assert not hold("ctle", m), hold("ctle", m)
 
 
 # ------------------------------------------------------------------ planted faults
