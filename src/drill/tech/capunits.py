@@ -150,7 +150,8 @@ def _units() -> dict[str, UnitCap]:
         "cmim_u1": UnitCap("cmim_u1", u1, "smallest rule-clean unit for every R < 2"),
         "cmim_u2": UnitCap("cmim_u2", 10.0, "10 um unit"),
         "cmim_u3": UnitCap("cmim_u3", 14.0, "14 um unit: admits stubs down to R = 1.041"),
-        "cmim_u4": UnitCap("cmim_u4", 12.0, "12 um unit (CTLE peaking bank)"),
+        "cmim_u4": UnitCap("cmim_u4", 12.0, "12 um unit"),
+        "cmim_u5": UnitCap("cmim_u5", 5.5, "5.5 um unit for integer ratios only (CTLE floating peaking bank)"),
     }
 
 

@@ -1,16 +1,21 @@
-"""CTLE block "ctle_bank": the 3-bit peaking cap_cmim bank of both sides and its switches.
+"""CTLE block "ctle_bank": the 3-bit peaking cap_cmim bank, floating between s1 and s2.
 
     upper part   one common-centroid array (drill.gen.capbank) of ratios r0 r1 r2 r0 r1 r2:
-                 capacitors 1..3 are side 1 (top plate s1), 4..6 side 2 (s2); its dummy
-                 ring and substrate tie are on vss. Top-plate bus lines T1..T6 run above
-                 it (Metal3), bottom-plate lines B1..B6 below it.
+                 capacitors 1..3 have their top plate on s1, 4..6 on s2; its dummy ring and
+                 substrate tie are on vss. Top-plate bus lines T1..T6 run above it
+                 (Metal3), bottom-plate lines B1..B6 below it.
     lower part   one nmos row (drill.gen.mos_array) of the switches Mswpk{k}_{side}, each
-                 ratio[k] units of the per-unit switch, in a ptap ring (vss).
+                 ratio[k] units of the per-unit switch, in a ptap ring (vss): side 1's
+                 switches (left half) put their capacitor's bottom plate onto s2, side 2's
+                 (right half) onto s1; one dummy gate (on vss) parts the two source nets.
     routing      T1..T3 and T4..T6 joined by Metal2 risers with Via2 on each line; B_i down
                  to its switch drain track by nested Metal2 L's on the left (the track
                  nearest the bank takes the riser nearest the row, so no two cross); gate
-                 tracks and vss out to the right to Metal3 risers that are the escapes.
-Escapes (Metal3, to the top edge): s1, s2 (over the bank), vss, pk0..pk2 (right side).
+                 tracks out to the right to Metal3 risers; the row's s2 source track out to
+                 a Metal3 riser at the far left, its s1 track to one at the far right, the
+                 two the same distance from the bank's centre line.
+Escapes (Metal3, to the top edge): s2 (far left), s1, s2 (over the bank), vss, pk0..pk2,
+s1 (far right).
 """
 from __future__ import annotations
 
@@ -48,17 +53,23 @@ def _cap_nets(i: int) -> tuple[int, int]:
 
 def _switch_plan(ratios: list[int], ng: int) -> tuple[RowPlan, list[str]]:
     """One row, no end dummies (switches need no matching): side 1 largest bit first,
-    side 2 mirrored, so the row is symmetric. Units of ng fingers share source strips."""
-    order = [(k, 1) for k in reversed(range(3))] + [(k, 2) for k in range(3)]
-    gates, devs, strips = [], [], ["vss"]
-    for k, s in order:
-        for _ in range(ratios[k]):
-            for f in range(ng):
-                gates.append(f"pk{k}")
-                devs.append(f"Mswpk{k}_{s}")
-                strips.append(f"cb{k}_{s}" if f % 2 == 0 else "vss")
+    side 2 mirrored, so the row is symmetric. Units of ng fingers share source strips;
+    side 1's sources are s2 and side 2's s1 (the bank floats between the sources), with a
+    dummy gate between the halves."""
+    gates, devs, strips = [], [], ["s2"]
+    for side, bits, src in ((1, reversed(range(3)), "s2"), (2, range(3), "s1")):
+        if side == 2:                      # the dummy parting s2 | s1
+            gates.append("vss")
+            devs.append("MD")
+            strips.append("s1")
+        for k in bits:
+            for _ in range(ratios[k]):
+                for f in range(ng):
+                    gates.append(f"pk{k}")
+                    devs.append(f"Mswpk{k}_{side}")
+                    strips.append(f"cb{k}_{side}" if f % 2 == 0 else src)
     cb = [f"cb{k}_{s}" for s in (1, 2) for k in range(3)]   # B1..B6 order
-    return RowPlan(gates, devs, strips, ["vss"] + cb, ["pk0", "pk1", "pk2"], "vss"), cb
+    return RowPlan(gates, devs, strips, ["s2", "s1"] + cb, ["pk0", "pk1", "pk2"], "vss"), cb
 
 
 def _v2(cell, x0, y0, x1, y1):
@@ -136,21 +147,35 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
     y_s1 = snap(max(yT.values()) + bt / 2 + sp)
     y_top = snap(max(by1, y_s1 + WIDE) + 2 * sp)
     esc: list[Escape] = []
-    # vss: the top VSS line out to the riser; the row's source track and ring onto it
+    # vss: the top VSS line out to the riser; the ring's top side onto it in Metal1
     rect(top, "Metal3", bx1 - bt, yT["VSS"] - bt / 2, xv1, yT["VSS"] + bt / 2)
-    vx0, vy0, vx1, vy1 = tracks["vss"][0]
-    rect(top, "Metal2", vx1 - tw, vy0, xv1, vy1)
-    _v2(top, xv0, vy0, xv1, vy1)
-    rx0, rx1 = info.ring.inner[2] + dx, info.ring.outer[2] + dx
-    xc = (rx0 + rx1) / 2
-    rect(top, "Via1", xc - d.v1 / 2, (vy0 + vy1 - d.v1) / 2, xc + d.v1 / 2, (vy0 + vy1 + d.v1) / 2)
-    esc.append(draw_escape(top, "vss", xv0, xv1, vy0, y_top, PIN_H))
+    ro, ri = info.ring.outer, info.ring.inner
+    ry0, ry1 = ri[3] + dy, ro[3] + dy
+    rect(top, "Metal1", ri[2] + dx, ry0, xv1, ry1)
+    via_stack(top, "Metal1", "Metal3", xv0, ry0, xv1, ry1)
+    esc.append(draw_escape(top, "vss", xv0, xv1, ry0, y_top, PIN_H))
     for k in range(3):
         gx0, gy0, gx1, gy1 = tracks[f"pk{k}"][0]
         x = x_pk[k]
         rect(top, "Metal2", gx1 - tw, gy0, x + tw / 2, gy1)
         _v2(top, x - tw / 2, gy0, x + tw / 2, gy1)
         esc.append(draw_escape(top, f"pk{k}", x - tw / 2, x + tw / 2, gy0, y_top, PIN_H))
+    # the row's source tracks: s1 out to the right past the pk risers (Metal2 under them),
+    # s2 out to the left (Metal3 over the B risers' Metal2), both to risers equally far
+    # from the bank's centre line
+    xc_bank = (fr.mim_x0(0) + fr.mim_x0(fr.cols - 1) + fr.unit.side) / 2
+    xs1 = snap(x_pk[-1] + tw / 2 + sp)
+    xs2 = snap(2 * xc_bank - xs1 - WIDE)
+    if xs2 + WIDE + sp > min(bx0, min(x_riser.values()) - tw / 2):
+        raise ValueError("bank: no room for the s2 riser left of the bank")
+    sx0, sy0, sx1, sy1 = tracks["s1"][0]
+    rect(top, "Metal2", sx1 - tw, sy0, xs1 + WIDE, sy1)
+    _v2(top, xs1, sy0, xs1 + WIDE, sy1)
+    esc.append(draw_escape(top, "s1", xs1, xs1 + WIDE, sy0, y_top, PIN_H))
+    sx0, sy0, sx1, sy1 = tracks["s2"][0]
+    _v2(top, sx0, sy0, sx0 + tw, sy1)
+    rect(top, "Metal3", xs2, sy0, sx0 + tw, sy1)
+    esc.append(draw_escape(top, "s2", xs2, xs2 + WIDE, sy0, y_top, PIN_H))
     # ---------------------------------------------------------------- s1, s2 over the bank
     cols = [fr.mim_x0(c) + fr.unit.side / 2 for c in range(fr.cols)]
     xs = {"s1": cols[len(cols) // 2 - 1], "s2": cols[len(cols) // 2]}
@@ -175,7 +200,7 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
              "bank_caps": {f"T{i + 1}/B{i + 1}": "Cpk{}_{}".format(*_cap_nets(i)) for i in range(6)},
              "centroids": {f"C{i + 1}": tuple(round(float(v), 3) for v in xy)
                            for i, xy in drawn.centroids.items()},
-             "switch_row": "side1 bits 2,1,0 | side2 bits 0,1,2, no dummies",
+             "switch_row": "side1 bits 2,1,0 (sources s2) | dummy | side2 bits 0,1,2 (sources s1)",
              "bank_origin": (0.0, 0.0), "switch_origin": (dx, dy)}
     return Block(NAME, lib, cdl, list(PORTS), esc, notes)
 
@@ -188,8 +213,10 @@ def _cdl(p: dict, drawn, info) -> str:
     for k, r in enumerate(cb["ratios"]):
         for s in (1, 2):
             lines.append(f"Cpk{k}_{s} s{s} cb{k}_{s} cap_cmim w={um(u['w'])} l={um(u['l'])} m={r}")
-            lines.append(f"Mswpk{k}_{s} cb{k}_{s} pk{k} vss sub! sg13_lv_nmos w={um(sw['w'])} "
+            lines.append(f"Mswpk{k}_{s} cb{k}_{s} pk{k} s{3 - s} sub! sg13_lv_nmos w={um(sw['w'])} "
                          f"l={um(sw['l'])} ng={sw['ng']} m={r}")
+    wf = finger_width(sw["w"], int(sw["ng"]))
+    lines.append(f"MDsw s2 vss s1 sub! sg13_lv_nmos w={um(wf)} l={um(sw['l'])} ng=1 m=1")
     lines.append("* grounded dummy units of the bank (plates both on vss): netgen only, the kit")
     lines.append("* KLayout LVS drops a cap_cmim whose plates share a net")
     for n, dev in enumerate(x for x in drawn.devices if x.style == "dummy"):

@@ -13,17 +13,18 @@ from pathlib import Path
 import gdstk
 
 from ....files import build_dir, write_atomic, write_gds_atomic
-from ....tech import layer
+from ....tech import layer, rule, snap
 from .. import design
 from .block import Block
-from .floorplan import Floorplan, assemble
+from .floorplan import Floorplan, block_gap, track_width
+from .stack import stack
 from .netcheck import compare_with_design, flatten
 
 HERE = Path(__file__).resolve().parent
-# rows facing the channel: matched core and loads below, bank and bias above
-LOWER = ("dac", "load", "pair", "degen")
-UPPER = ("bank", "bias")
-ORDER = LOWER + UPPER
+# tiers bottom-up on the axis of symmetry: the bank (Metal4/5 of its own: no trunk may cross
+# it) at the bottom, the tails over it, degeneration, the pair, the offset DAC at the
+# outputs, the loads on top
+ORDER = ("bank", "bias", "degen", "pair", "dac", "load")
 
 
 def build_blocks(p: dict, faults: dict[str, str] | None = None) -> list[Block]:
@@ -33,6 +34,28 @@ def build_blocks(p: dict, faults: dict[str, str] | None = None) -> list[Block]:
     makers = {"dac": dac.build, "load": resistors.build_load, "pair": core.build_pair,
               "degen": resistors.build_degen, "bank": bank.build, "bias": core.build_bias}
     return [makers[k](p, fault=f.get(k)) for k in ORDER]
+
+
+def trunk_plan(blocks: list[Block]) -> dict[str, list[float]]:
+    """x of each net's vertical trunk(s). The fast nets' trunks stand on the pair's own
+    escapes (s1/s2 down to the tails and the bank, outn/outp up to the DAC and the loads),
+    mirror images about the axis; supplies and iref run outside every tier, vss on both
+    sides."""
+    pair = next(b for b in blocks if b.name == "ctle_pair")
+    x0, _, x1, _ = pair.bbox
+    xc = (x0 + x1) / 2
+    at = {e.net: snap((e.x0 + e.x1) / 2 - xc) for e in pair.escapes}
+    half = max(b.bbox[2] - b.bbox[0] for b in blocks) / 2
+    space = rule("Mn_e")
+    x = snap(half + block_gap(), up=True)
+    side = {}
+    for net in ("vss", "vdd", "iref"):
+        w = track_width(net)
+        side[net] = snap(x + w / 2, up=True)
+        x = snap(x + w + space, up=True)
+    return {"s1": [at["s1"]], "s2": [at["s2"]], "outn": [at["outn"]], "outp": [at["outp"]],
+            "vss": [-side["vss"], side["vss"]], "vdd": [-side["vdd"], side["vdd"]],
+            "iref": [-side["iref"]]}
 
 
 def layout_cdl(blocks: list[Block], ports: list[str], top: str = "ctle") -> str:
@@ -60,7 +83,7 @@ def build(out: Path | None = None, p: dict | None = None, faults: dict[str, str]
     out.mkdir(parents=True, exist_ok=True)
     ports = design.pins(p)
     blocks = build_blocks(p, faults)
-    fp = assemble(blocks[:len(LOWER)], ports, fault=top_fault, upper=blocks[len(LOWER):])
+    fp = stack([[b] for b in blocks], ports, trunk_plan(blocks), fault=top_fault)
     gds = write_gds_atomic(fp.lib, out / "ctle.gds")
     flat_lib = gdstk.Library(unit=1e-6, precision=1e-9)
     flat_lib.add(_ports_only(fp.top.copy("ctle").flatten()))

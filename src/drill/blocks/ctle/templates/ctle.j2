@@ -19,12 +19,14 @@
 {{ d.nmos('swg%d' % k, 'rg%da' % k, 'g%d' % k, 'rg%db' % k, p.rs_trim.switch[k], lvs) }}
 {{ d.rppd('rg%db' % k, 'rg%db' % k, 's2', p.rs_trim.half[k], lvs, ohm.half[k]) }}
 {%- endfor %}
-* peaking bank: per side, bit k = ratios[k] cap_cmim units (top plate on the source),
-* bottom plates grounded by a switch scaled with the capacitance
+* peaking bank, floating between the sources: bit k is ratios[k] cap_cmim units from s1
+* to cb{k}_1, switched onto s2, and its mirror image from s2 to cb{k}_2 switched onto s1
+* (a floating C is 2C per side in the differential half circuit: a quarter of the MIM of
+* a grounded bank; hand_analysis.md section 3)
 {%- for k in range(p.cap_bank.bits) %}
 {%- for side in (1, 2) %}
 {{ d.cmim('pk%d_%d' % (k, side), 's%d' % side, 'cb%d_%d' % (k, side), p.cap_bank.unit, lvs, p.cap_bank.ratios[k]) }}
-{{ d.nmos('swpk%d_%d' % (k, side), 'cb%d_%d' % (k, side), 'pk%d' % k, 'vss', p.cap_bank.switch_per_unit, lvs, m=p.cap_bank.ratios[k]) }}
+{{ d.nmos('swpk%d_%d' % (k, side), 'cb%d_%d' % (k, side), 'pk%d' % k, 's%d' % (3 - side), p.cap_bank.switch_per_unit, lvs, m=p.cap_bank.ratios[k]) }}
 {%- endfor %}
 {%- endfor %}
 * offset trim: bit k sinks 2^k unit currents from outp (os_k=1) or outn (os_k=0)
