@@ -90,6 +90,15 @@ def _devices(p):
         yield f"os_dac.{k}", p["os_dac"][k]
 
 
+# The specification's supply-current limit (mA): wiring is sized for it, half per side
+CURRENT_LIMIT_MA = 5.0
+
+
+def side_current_ma() -> float:
+    """Design current of each side's source and drain nets (electromigration sizing)."""
+    return CURRENT_LIMIT_MA / 2
+
+
 def os_mid(p: dict) -> int:
     return 1 << (p["os_dac"]["bits"] - 1)
 

@@ -18,7 +18,15 @@ from dataclasses import dataclass, field
 import gdstk
 
 from ....geom import label, rect
-from ....tech import layer
+from ....tech import em, layer, snap
+
+# Escapes are drawn for 20 % more than their design current (electromigration margin)
+EM_MARGIN = 1.2
+
+
+def em_width(ma: float, floor: float, metal: str = "Metal3") -> float:
+    """Width of a line carrying `ma` mA within the kit's current density, at least `floor`."""
+    return max(floor, snap(EM_MARGIN * ma / em.jmax_ma_per_um(metal), up=True))
 
 
 @dataclass
@@ -40,6 +48,9 @@ class Block:
     ports: list[str]              # .SUBCKT port order
     escapes: list[Escape] = field(default_factory=list)
     notes: dict = field(default_factory=dict)
+    # design DC current (mA) through each port, shared by that port's escapes; ports not
+    # named carry signal currents only
+    currents: dict[str, float] = field(default_factory=dict)
 
     @property
     def cell(self) -> gdstk.Cell:

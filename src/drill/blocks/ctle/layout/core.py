@@ -19,7 +19,7 @@ from ....tech.stack import cut_between
 from ....gen.mos import Dims, RowPlan, finger_width, um
 from ....gen.mos_array import ArrayInfo, ArraySpec, build_array
 from .. import design
-from .block import Block, Escape, draw_escape
+from .block import Block, Escape, draw_escape, em_width
 
 DEV = "sg13_lv_nmos"
 END_DUMMIES = 2
@@ -140,7 +140,8 @@ def build_pair(p: dict | None = None, fault: str | None = None) -> Block:
     top = next(c for c in lib.cells if c.name == name)
     if fault == "no_ring":
         _open_ring(top, info)
-    width = {n: WIDE for n in ("s1", "outn", "inp", "inn", "outp", "s2")}
+    hi = em_width(design.side_current_ma(), WIDE)       # each side's drain and source current
+    width = {"s1": hi, "outn": hi, "inp": WIDE, "inn": WIDE, "outp": hi, "s2": hi}
     xs = info.tracks["s1"][0]
     xc = snap((xs[0] + xs[2]) / 2)
     plan = _cluster(["s1", "outn", "inp", "inn", "outp", "s2"], xc, width)
@@ -160,7 +161,9 @@ def build_pair(p: dict | None = None, fault: str | None = None) -> Block:
         f"MD2 s2 vss s2 sub! {DEV} w={um(wf * nd / 2)} l={um(l)} ng={nd // 2} m=1",
         f"MD3 s1 vss s2 sub! {DEV} w={um(wf * 2)} l={um(l)} ng=2 m=1",
         _tap_line(info), ".ENDS", ""])
-    b = Block(name, lib, cdl, ports, esc)
+    i = design.side_current_ma()
+    b = Block(name, lib, cdl, ports, esc,
+              currents={"s1": i, "s2": i, "outn": i, "outp": i})
     x0, y0, x1, y1 = b.bbox
     b.notes = {"size_um": (round(x1 - x0, 3), round(y1 - y0, 3)), "wf": wf,
                "rows": [r.device for r in plans], "escape_width": width}

@@ -27,7 +27,7 @@ from ....tech import rule, snap
 from ....tech.stack import cut_between
 from .. import design
 from ..netlist import render as render_netlist
-from .block import Block, Escape, draw_escape
+from .block import Block, Escape, draw_escape, em_width
 
 W_SUPPLY = 1.0      # contract: supply / high-current escapes at least 1 um wide
 ESC_GAP = 0.6       # contract: escapes at least this far apart (router Via3 pads)
@@ -111,10 +111,12 @@ def build_load(p: dict | None = None, fault: str | None = None) -> Block:
     x_lo = snap(ring.inner[0] + ring_gap())  # track left end (rstring: x0 - track pitch)
     x_hi = snap(ring.inner[2] - ring_gap())
     xc = snap((X0 + X1) / 2)
-    w_vdd = 2 * W_SUPPLY                     # vdd carries both branches
+    i = design.side_current_ma()
+    w_out = em_width(i, W_SUPPLY)
+    w_vdd = em_width(2 * i, 2 * W_SUPPLY)    # vdd carries both branches
     q = snap((x_hi - x_lo) / 4)
     escapes = []
-    for net, cx, wd in (("outn", x_lo + q, W_SUPPLY), ("vdd", xc, w_vdd), ("outp", x_hi - q, W_SUPPLY)):
+    for net, cx, wd in (("outn", x_lo + q, w_out), ("vdd", xc, w_vdd), ("outp", x_hi - q, w_out)):
         x0, x1 = snap(cx - wd / 2), snap(cx + wd / 2)
         for t in tracks[net]:
             _via2_on(top, x0, x1, t, d)
@@ -134,8 +136,8 @@ def build_load(p: dict | None = None, fault: str | None = None) -> Block:
     cdl = (f"* {name}: rppd loads, row {v.info['row']} (D = dummy on vss)\n"
            f".SUBCKT {name} {' '.join(ports)}\n" + "\n".join(devs + extra + tap) + "\n.ENDS\n")
     (bx0, by0), (bx1, by1) = top.bounding_box()
-    return Block(name, lib, cdl, ports, escapes,
-                 {"row": v.info["row"], "order": v.info["order"], "r_unit": v.info["r_unit"],
+    return Block(name, lib, cdl, ports, escapes, currents={"vdd": 2 * i, "outn": i, "outp": i},
+                 notes={"row": v.info["row"], "order": v.info["order"], "r_unit": v.info["r_unit"],
                   "centroids": v.info["centroids"], "size_um": (bx1 - bx0, by1 - by0),
                   "area_um2": (bx1 - bx0) * (by1 - by0)})
 

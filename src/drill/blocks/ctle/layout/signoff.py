@@ -16,15 +16,15 @@ from ....files import build_dir, write_atomic, write_gds_atomic
 from ....tech import layer, rule, snap
 from .. import design
 from .block import Block
-from .floorplan import Floorplan, block_gap, track_width
-from .stack import stack
+from .stack import Floorplan, Tier, block_gap, stack, track_width
 from .netcheck import compare_with_design, flatten
 
 HERE = Path(__file__).resolve().parent
-# tiers bottom-up on the axis of symmetry: the bank (Metal4/5 of its own: no trunk may cross
-# it) at the bottom, the tails over it, degeneration, the pair, the offset DAC at the
-# outputs, the loads on top
+# tiers bottom-up on the axis of symmetry, in facing pairs that share a band: the bank
+# (Metal4/5 of its own: no trunk may cross it) under the tails; the degeneration under the
+# pair, whose sources and drains face it; the offset DAC under the loads
 ORDER = ("bank", "bias", "degen", "pair", "dac", "load")
+DOWN = {"bias", "pair", "load"}
 
 
 def build_blocks(p: dict, faults: dict[str, str] | None = None) -> list[Block]:
@@ -37,23 +37,28 @@ def build_blocks(p: dict, faults: dict[str, str] | None = None) -> list[Block]:
 
 
 def trunk_plan(blocks: list[Block]) -> dict[str, list[float]]:
-    """x of each net's vertical trunk(s). The fast nets' trunks stand on the pair's own
-    escapes (s1/s2 down to the tails and the bank, outn/outp up to the DAC and the loads),
-    mirror images about the axis; supplies and iref run outside every tier, vss on both
-    sides."""
+    """x of each net's vertical trunk(s), mirror images about the axis for the differential
+    nets: s1/s2 stand on the pair's source escapes (down to the tails and the bank),
+    outn/outp on the loads' escapes (up from the pair's drains, far apart so the two
+    outputs hardly couple). vss and vdd run on both sides and iref on the left, just
+    inside the bank's width: they pass over the MOS and resistor blocks above it (which
+    draw no Metal5), so the stack is as wide as its widest block."""
     pair = next(b for b in blocks if b.name == "ctle_pair")
     x0, _, x1, _ = pair.bbox
     xc = (x0 + x1) / 2
     at = {e.net: snap((e.x0 + e.x1) / 2 - xc) for e in pair.escapes}
-    half = max(b.bbox[2] - b.bbox[0] for b in blocks) / 2
+    bank = next(b for b in blocks if b.name == "ctle_bank")
+    x = snap((bank.bbox[2] - bank.bbox[0]) / 2, up=False)
     space = rule("Mn_e")
-    x = snap(half + block_gap(), up=True)
     side = {}
     for net in ("vss", "vdd", "iref"):
         w = track_width(net)
-        side[net] = snap(x + w / 2, up=True)
-        x = snap(x + w + space, up=True)
-    return {"s1": [at["s1"]], "s2": [at["s2"]], "outn": [at["outn"]], "outp": [at["outp"]],
+        side[net] = snap(x - w / 2, up=False)
+        x = snap(x - w - space, up=False)
+    load = next(b for b in blocks if b.name == "ctle_load")
+    lc = (load.bbox[0] + load.bbox[2]) / 2
+    out = {e.net: snap((e.x0 + e.x1) / 2 - lc) for e in load.escapes}
+    return {"s1": [at["s1"]], "s2": [at["s2"]], "outn": [out["outn"]], "outp": [out["outp"]],
             "vss": [-side["vss"], side["vss"]], "vdd": [-side["vdd"], side["vdd"]],
             "iref": [-side["iref"]]}
 
@@ -83,7 +88,8 @@ def build(out: Path | None = None, p: dict | None = None, faults: dict[str, str]
     out.mkdir(parents=True, exist_ok=True)
     ports = design.pins(p)
     blocks = build_blocks(p, faults)
-    fp = stack([[b] for b in blocks], ports, trunk_plan(blocks), fault=top_fault)
+    tiers = [Tier([b], down=k in DOWN) for k, b in zip(ORDER, blocks)]
+    fp = stack(tiers, ports, trunk_plan(blocks), fault=top_fault)
     gds = write_gds_atomic(fp.lib, out / "ctle.gds")
     flat_lib = gdstk.Library(unit=1e-6, precision=1e-9)
     flat_lib.add(_ports_only(fp.top.copy("ctle").flatten()))

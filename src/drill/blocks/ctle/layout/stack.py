@@ -1,32 +1,103 @@
-"""The CTLE top level: blocks stacked on one vertical axis, a routing band above each tier.
+"""The CTLE top level: blocks stacked on one vertical axis, routing bands between tiers.
 
-    tier 0 (bottom) ... tier n: each a row of blocks centred on x = 0, escapes up (block.py)
-    band i (above tier i):      one horizontal Metal4 track per net with an escape in
-                                tier i, spanning only its escapes and its trunks
-    trunks:                     vertical Metal5 lines joining a net's tracks in different
-                                bands (Via4 on each), at x positions the caller chooses,
-                                mirror images for the differential nets
+    tiers, bottom up:  each a row of blocks centred on x = 0 that faces up (escapes on its
+                       top edge, block.py) or down (drawn mirrored: escapes on its bottom)
+    bands:             between two tiers when one of them faces it (and above / below the
+                       ends): one horizontal Metal4 track per net with an escape there,
+                       spanning only its escapes and its trunks
+    trunks:            vertical Metal5 lines joining a net's tracks in different bands
+                       (Via4 on each), at x positions the caller chooses, mirror images for
+                       the differential nets
 
-An escape rises in Metal3 from its block's top edge to its own track (Via3). Risers are
-Metal3 and vertical, tracks Metal4 and horizontal, trunks Metal5 and vertical: no two nets
-share a layer where they cross, so the wiring is correct by construction (LVS checks it
-anyway). A trunk may not pass over a block that draws Metal4 or Metal5 (the peaking bank),
-so such a block sits in the bottom tier. Ports are labelled on their tracks.
+An escape rises (or drops) in Metal3 from its block's edge to its own track (Via3). Risers
+are Metal3 and vertical, tracks Metal4 and horizontal, trunks Metal5 and vertical, so nets
+cross only on different layers; in a band shared by two tiers the lower tier's nets take
+the lower tracks, so risers from below and from above never meet (checked). A trunk may not
+pass over a block that draws Metal4 or Metal5 (the peaking bank). The wiring is correct by
+construction and LVS checks it anyway. Ports are labelled on their tracks.
 """
 from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
 
 import gdstk
 
 from ....errors import DrillError
 from ....geom import cut_array, label, rect
-from ....tech import layer, rule, snap
+from ....gen.mos import Dims
+from ....tech import em, layer, rule, snap
 from ....tech.stack import CUTS
 from .block import Block
-from .floorplan import Floorplan, Track, block_gap, track_width
 
-# Track order in a band, bottom up: the pairs of differential nets side by side
-ORDER = ["s1", "s2", "outn", "outp", "inp", "inn", "iref", "pk0", "pk1", "pk2",
-         "g0", "g1", "g2", "os0", "os1", "os2", "os3", "os4", "vss", "vdd"]
+# Project choices (not rules). Blocks stand this far apart: it clears the largest spacing
+# between any two block edges (NWell to NWell, NW_b), checked in block_gap().
+GAP_OVER_NWELL = 2.0
+# Track widths (um): supplies and the high-current nets wide, signals at the via pad size.
+WIDE = {"vdd": 3.0, "vss": 3.0, "s1": 1.5, "s2": 1.5, "outp": 1.5, "outn": 1.5}
+# Currents the wiring is sized for (mA): the specification's 5 mA supply limit for the
+# supplies, half of it for each side's source and output net (the pair's and tails' current).
+EM_MA = {"vdd": 5.0, "vss": 5.0, "s1": 2.5, "s2": 2.5, "outp": 2.5, "outn": 2.5}
+# (a block's risers carry what the block declares through that port: Block.currents)
+
+
+def block_gap() -> float:
+    gap = snap(rule("NW_b") * GAP_OVER_NWELL, up=True)
+    need = max(rule("NW_b"), rule("Act_b"), rule("Mn_e"), rule("M1_b"))
+    if gap < need:
+        raise DrillError(f"block gap {gap} um below the largest edge spacing {need} um")
+    return gap
+
+
+@dataclass
+class Track:
+    net: str
+    x0: float
+    x1: float
+    y0: float
+    y1: float
+
+
+@dataclass
+class Floorplan:
+    lib: gdstk.Library
+    top: gdstk.Cell
+    origins: dict[str, tuple[float, float]] = field(default_factory=dict)
+    tracks: dict[str, Track] = field(default_factory=dict)
+    # (net, what, layer, width um or cut count, current mA) of every route piece that
+    # carries a design current
+    pieces: list[tuple[str, str, str, float, float]] = field(default_factory=list)
+
+    def em_violations(self) -> list[str]:
+        """Route pieces of the high-current nets over the kit's electromigration limits:
+        lines by width (mA per um), landings by cut count (mA per cut)."""
+        out = []
+        for net, what, lay, v, i in self.pieces:
+            if lay.startswith("Via"):
+                need = -(-i // em.via_ma(lay))
+                if v < need:
+                    out.append(f"{net} {what}: {int(v)} {lay} cuts for {i} mA, needs {int(need)}")
+            else:
+                j = em.jmax_ma_per_um(lay)
+                if v * j < i - 1e-9:
+                    out.append(f"{net} {what}: {lay} {v:.3f} um carries {i} mA, needs {i / j:.3f} um")
+        return out
+
+    @property
+    def bbox(self) -> tuple[float, float, float, float]:
+        (x0, y0), (x1, y1) = self.top.bounding_box()
+        return (x0, y0, x1, y1)
+
+
+def track_width(net: str) -> float:
+    d = Dims()
+    return WIDE.get(net, snap(max(d.track_w, CUTS["Via3"].size + 2 * rule("Mn_c1")), up=True))
+
+
+# Track order in a band, bottom up: vss between the two source nets (a coupling between s1
+# and s2 counts twice in the half circuit, one to vss once), the outputs side by side
+ORDER = ["s1", "vss", "s2", "outn", "outp", "inp", "inn", "iref", "pk0", "pk1", "pk2",
+         "g0", "g1", "g2", "os0", "os1", "os2", "os3", "os4", "vdd"]
 UPPER_METALS = ("Metal4", "Metal5")
 
 
@@ -38,13 +109,39 @@ def _has(cell: gdstk.Cell, names) -> bool:
     return False
 
 
-def _cuts(top, cut, a, b, y0, y1, net):
+def _cuts(top, cut, a, b, y0, y1, net) -> int:
     e = max(cut.below_enc, cut.above_enc)
-    if cut_array(top, cut, a + e, y0 + e, b - e, y1 - e) == 0:
+    n = cut_array(top, cut, a + e, y0 + e, b - e, y1 - e)
+    if n == 0:
         raise DrillError(f"{net}: {b - a:.3f} x {y1 - y0:.3f} um too small for a {cut.layer}")
+    return n
 
 
-def stack(tiers: list[list[Block]], ports: list[str], trunks: dict[str, list[float]],
+@dataclass
+class Tier:
+    blocks: list[Block]
+    down: bool = False          # mirrored: its escapes face the band below it
+
+
+def _band_order(lower: dict, upper: dict) -> list[str]:
+    """Lower-tier nets first, shared ones next, upper-tier nets last (each in ORDER); the
+    shared nets in the first order in which no riser from below meets one from above."""
+    key = lambda n: (ORDER.index(n) if n in ORDER else len(ORDER), n)
+    lo, up = set(lower), set(upper)
+    first, last = sorted(lo - up, key=key), sorted(up - lo, key=key)
+    shared = sorted(lo & up, key=key)
+    sp = rule("Mn_b")
+
+    def meet(a, b):
+        return any(a0 < b1 + sp and b0 < a1 + sp for a0, a1, _ in lower[a] for b0, b1, _ in upper[b])
+    for perm in itertools.permutations(shared):
+        pos = {n: i for i, n in enumerate(perm)}
+        if not any(pos[a] > pos[b] and meet(a, b) for a in shared for b in shared if a != b):
+            return first + list(perm) + last
+    return first + shared + last            # _check_meet names the clash
+
+
+def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
           name: str = "ctle", fault: str | None = None) -> Floorplan:
     """Place `tiers` bottom-up and route them. `trunks[net]` gives the x of each trunk of a
     net that has tracks in more than one band.
@@ -53,7 +150,7 @@ def stack(tiers: list[list[Block]], ports: list[str], trunks: dict[str, list[flo
     leaves out the Via3 of the inp riser; 'space' draws a Metal4 stub one grid step under
     the Metal4 space from the first track.
     """
-    blocks = [b for t in tiers for b in t]
+    blocks = [b for t in tiers for b in t.blocks]
     problems = [p for b in blocks for p in b.check()]
     if problems:
         raise DrillError("; ".join(problems))
@@ -68,91 +165,92 @@ def stack(tiers: list[list[Block]], ports: list[str], trunks: dict[str, list[flo
     fp = Floorplan(lib, top)
     gap, space, end = block_gap(), rule("Mn_e"), rule("Mn_c1")
     via3, via4 = CUTS["Via3"], CUTS["Via4"]
-    # escapes per tier, in top coordinates; which bands each net has a track in
-    risers: list[dict[str, list[tuple[float, float]]]] = []
-    placed: list[list[tuple[Block, float]]] = []
-    for row in tiers:
-        total = sum(b.bbox[2] - b.bbox[0] for b in row) + gap * (len(row) - 1)
+    n = len(tiers)
+    # x placement; each tier's escapes (x0, x1, mA) go to band k+1 (up) or k (down)
+    esc: list[dict[str, list[tuple[float, float, float]]]] = []
+    xs_of: list[list[float]] = []
+    for t in tiers:
+        total = sum(b.bbox[2] - b.bbox[0] for b in t.blocks) + gap * (len(t.blocks) - 1)
         x = snap(-total / 2)
-        here: dict[str, list[tuple[float, float]]] = {}
-        pl = []
-        for b in row:
+        here: dict[str, list[tuple[float, float, float]]] = {}
+        ox_list = []
+        for b in t.blocks:
             ox = snap(x - b.bbox[0])
-            pl.append((b, ox))
+            ox_list.append(ox)
+            count = {m: sum(e.net == m for e in b.escapes) for m in b.currents}
             for e in b.escapes:
-                here.setdefault(e.net, []).append((snap(e.x0 + ox), snap(e.x1 + ox)))
+                ma = b.currents[e.net] / count[e.net] if e.net in b.currents else 0.0
+                here.setdefault(e.net, []).append((snap(e.x0 + ox), snap(e.x1 + ox), ma))
             x = snap(ox + b.bbox[2] + gap)
-        risers.append(here)
-        placed.append(pl)
-    bands = {n: [i for i, r in enumerate(risers) if n in r] for n in {n for r in risers for n in r}}
+        esc.append(here)
+        xs_of.append(ox_list)
+    below = [esc[k - 1] if k > 0 and not tiers[k - 1].down else {} for k in range(n + 1)]
+    above = [esc[k] if k < n and tiers[k].down else {} for k in range(n + 1)]
+    bands = {}
+    for k in range(n + 1):
+        for net in set(below[k]) | set(above[k]):
+            bands.setdefault(net, []).append(k)
     missing = [p for p in ports if p not in bands]
     if missing:
         raise DrillError(f"ports with no block escape: {', '.join(missing)}")
     for net, idx in bands.items():
         if len(idx) > 1 and not trunks.get(net):
             raise DrillError(f"net {net} has tracks in bands {idx} but no trunk")
-    tw = {n: max(track_width(n), snap(via4.size + 2 * max(via4.below_enc, via4.above_enc)
-                                      + 2 * rule("grid"), up=True)) for n in bands}
-    # tiers and bands bottom-up
+    tw = {m: max(track_width(m), snap(via4.size + 2 * max(via4.below_enc, via4.above_enc)
+                                      + 2 * rule("grid"), up=True)) for m in bands}
     y = 0.0
     band_tracks: list[dict[str, Track]] = []
-    for i, pl in enumerate(placed):
-        h = max(b.bbox[3] - b.bbox[1] for b, _ in pl)
-        y_top = snap(y + h)
-        for b, ox in pl:
-            origin = (ox, snap(y_top - b.bbox[3]))
-            top.add(gdstk.Reference(b.cell, origin))
-            fp.origins[b.name] = origin
+    spans: list[tuple[Block, float, float, float]] = []      # block, ox, y0, y1 in top
+    for k in range(n + 1):
         tracks: dict[str, Track] = {}
-        yt = snap(y_top + space, up=True)
-        here = risers[i]
-        nets = [n for n in ORDER if n in here] + sorted(n for n in here if n not in ORDER)
-        for net in nets:
-            w = tw[net]
-            xs = [v for a, b_ in here[net] for v in (a, b_)]
-            if len(bands[net]) > 1:
-                xs += [v for x in trunks[net] for v in (x - w / 2, x + w / 2)]
-            x0, x1 = min(xs) - end, max(xs) + end
-            grow = max(0.0, rule("Mn_d") / w - (x1 - x0)) / 2      # minimum metal area
-            t = Track(net, snap(x0 - grow, up=False), snap(x1 + grow, up=True), yt, snap(yt + w))
-            tracks[net] = t
-            rect(top, "Metal4", t.x0, t.y0, t.x1, t.y1)
-            yt = snap(t.y1 + space, up=True)
-        for net, xs in here.items():
-            t = tracks[net]
-            for k, (a, b_) in enumerate(xs):
-                rect(top, "Metal3", a, y_top, b_, t.y1)
-                if not (fault == "open" and net == "inp"):
-                    _cuts(top, via3, a, b_, t.y0, t.y1, net)
-        if fault == "short" and "outp" in here and "outn" in tracks:
-            t = tracks["outn"]            # an outp riser reaches the outn track as well
-            a, b_ = here["outp"][0]
-            rect(top, "Metal3", a, y_top, b_, max(t.y1, tracks["outp"].y1))
-            _cuts(top, via3, a, b_, t.y0, t.y1, "outp")
+        nets = _band_order(below[k], above[k])
+        if nets:
+            y_lo = y                      # the lower tier's escape edge (or the bottom)
+            yt = snap(y_lo + space, up=True)
+            for net in nets:
+                w = tw[net]
+                xs = [v for src in (below[k], above[k]) for a, b_, _ in src.get(net, [])
+                      for v in (a, b_)]
+                if len(bands[net]) > 1:
+                    xs += [v for x in trunks[net] for v in (x - w / 2, x + w / 2)]
+                x0, x1 = min(xs) - end, max(xs) + end
+                grow = max(0.0, rule("Mn_d") / w - (x1 - x0)) / 2      # minimum metal area
+                t = Track(net, snap(x0 - grow, up=False), snap(x1 + grow, up=True), yt, snap(yt + w))
+                tracks[net] = t
+                rect(top, "Metal4", t.x0, t.y0, t.x1, t.y1)
+                if net in EM_MA:
+                    fp.pieces.append((net, f"track in band {k}", "Metal4", w, EM_MA[net]))
+                yt = snap(t.y1 + space, up=True)
+            y_hi = yt                     # the upper tier's escape edge
+            _risers(fp, top, tracks, below[k], y_lo, None, k, fault)
+            _risers(fp, top, tracks, above[k], None, y_hi, k, fault)
+            _check_meet(tracks, below[k], above[k], k)
+            y = y_hi
         band_tracks.append(tracks)
-        y = snap(max(yt, y_top + gap), up=True)
-    # trunks: Metal5 from the lowest to the highest track of the net, Via4 on each
-    for net, idx in bands.items():
-        if len(idx) < 2:
-            continue
-        ts = [band_tracks[i][net] for i in idx]
-        w = tw[net]
-        for x in trunks[net]:
-            a, b_ = snap(x - w / 2), snap(x + w / 2)
-            for i in range(idx[0] + 1, idx[-1] + 1):
-                for blk, ox in placed[i]:
-                    bx0, _, bx1, _ = blk.bbox
-                    if a < bx1 + ox and b_ > bx0 + ox and _has(blk.cell, UPPER_METALS):
-                        raise DrillError(f"trunk of {net} at x={x} crosses {blk.name}, "
-                                         f"which draws Metal4/Metal5")
-            rect(top, "Metal5", a, ts[0].y0, b_, ts[-1].y1)
-            for t in ts:
-                _cuts(top, via4, a, b_, t.y0, t.y1, net)
-    for i, tracks in enumerate(band_tracks):
+        if k == n:
+            break
+        t = tiers[k]
+        if k > 0 and not nets:
+            y = snap(y + gap, up=True)    # back to back: the block gap only
+        h = max(b.bbox[3] - b.bbox[1] for b in t.blocks)
+        for b, ox in zip(t.blocks, xs_of[k]):
+            if t.down:                    # escape edge (its top, mirrored) at y
+                origin = (ox, snap(y + b.bbox[3]))
+                top.add(gdstk.Reference(b.cell, origin, x_reflection=True))
+                spans.append((b, ox, y, y + b.bbox[3] - b.bbox[1]))
+            else:                         # escape edge at y + h
+                origin = (ox, snap(y + h - b.bbox[3]))
+                top.add(gdstk.Reference(b.cell, origin))
+                spans.append((b, ox, y + h - (b.bbox[3] - b.bbox[1]), y + h))
+            fp.origins[b.name] = origin
+        y = snap(y + h)
+    _trunks(fp, top, bands, band_tracks, trunks, tw, spans)
+    for k, tracks in enumerate(band_tracks):
         for net, t in tracks.items():
-            fp.tracks[f"{net}@{i}"] = t
+            fp.tracks[f"{net}@{k}"] = t
     if fault == "space":
-        t = band_tracks[0][next(iter(band_tracks[0]))]
+        first = next(tr for tr in band_tracks if tr)
+        t = next(iter(first.values()))
         y0 = t.y1 + rule("Mn_b") - rule("grid")
         rect(top, "Metal4", t.x0, y0, t.x0 + 1.0, y0 + rule("Mn_a"))
     for net in ports:
@@ -161,3 +259,67 @@ def stack(tiers: list[list[Block]], ports: list[str], trunks: dict[str, list[flo
         rect(top, "Metal4", t.x0, t.y0, t.x0 + h, t.y1, purpose="pin")
         label(top, net, t.x0 + h / 2, (t.y0 + t.y1) / 2, "Metal4")
     return fp
+
+
+def _risers(fp, top, tracks, src, y_from, y_to, k, fault):
+    """Metal3 from a tier's escape edge to each net's track, Via3 on the track. From below
+    (y_from given) or from above (y_to given)."""
+    via3 = CUTS["Via3"]
+    for net, xs in src.items():
+        t = tracks[net]
+        for a, b_, ma in xs:
+            y0, y1 = (y_from, t.y1) if y_to is None else (t.y0, y_to)
+            rect(top, "Metal3", a, y0, b_, y1)
+            if fault == "open" and net == "inp":
+                continue
+            n = _cuts(top, via3, a, b_, t.y0, t.y1, net)
+            if ma:
+                what = f"riser at x={a:g} (band {k})"
+                fp.pieces += [(net, what, "Metal3", b_ - a, ma), (net, what, via3.layer, n, ma)]
+    if fault == "short" and "outp" in src and "outn" in tracks:
+        t = tracks["outn"]               # an outp riser reaches the outn track as well
+        a, b_, _ = src["outp"][0]
+        o = tracks["outp"]
+        y0, y1 = (y_from, max(t.y1, o.y1)) if y_to is None else (min(t.y0, o.y0), y_to)
+        rect(top, "Metal3", a, y0, b_, y1)
+        _cuts(top, via3, a, b_, t.y0, t.y1, "outp")
+
+
+def _check_meet(tracks, lower, upper, k):
+    """A riser from below and one from above of different nets must not meet in Metal3."""
+    sp = rule("Mn_b")
+    for na, xa in lower.items():
+        for nb, xb in upper.items():
+            if na == nb or tracks[na].y1 + sp <= tracks[nb].y0:
+                continue
+            for a0, a1, _ in xa:
+                for b0, b1, _ in xb:
+                    if a0 < b1 + sp and b0 < a1 + sp:
+                        raise DrillError(f"band {k}: riser of {na} from below meets riser of "
+                                         f"{nb} from above at x={a0:g}")
+
+
+def _trunks(fp, top, bands, band_tracks, trunks, tw, spans):
+    """Metal5 from the lowest to the highest track of a net, Via4 on each; never over a
+    block that draws Metal4/Metal5."""
+    via4 = CUTS["Via4"]
+    for net, idx in bands.items():
+        if len(idx) < 2:
+            continue
+        ts = [band_tracks[k][net] for k in idx]
+        w = tw[net]
+        for x in trunks[net]:
+            a, b_ = snap(x - w / 2), snap(x + w / 2)
+            for blk, ox, y0, y1 in spans:
+                bx0, _, bx1, _ = blk.bbox
+                if (a < bx1 + ox and b_ > bx0 + ox and y0 < ts[-1].y1 and y1 > ts[0].y0
+                        and _has(blk.cell, UPPER_METALS)):
+                    raise DrillError(f"trunk of {net} at x={x} crosses {blk.name}, "
+                                     f"which draws Metal4/Metal5")
+            rect(top, "Metal5", a, ts[0].y0, b_, ts[-1].y1)
+            if net in EM_MA:
+                fp.pieces.append((net, f"trunk at x={x:g}", "Metal5", w, EM_MA[net]))
+            for t in ts:
+                n = _cuts(top, via4, a, b_, t.y0, t.y1, net)
+                if net in EM_MA:
+                    fp.pieces.append((net, f"trunk at x={x:g} landing", via4.layer, n, EM_MA[net]))
