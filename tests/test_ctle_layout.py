@@ -1,9 +1,10 @@
 """The CTLE laid out whole and signed off (make signoff), and the faults that must fail it.
 
-One sign-off run (DRC, LVS on both tools, design equivalence, own rules, the bank's
-extracted ratios and code step, kpex of the whole block and the post-layout AC/current
-benches at typical and the two extreme corners) feeds the first tests; each planted fault
-then runs only the check that must catch it.
+One sign-off run (DRC, LVS on both tools, design equivalence, own rules, electromigration,
+the bank's extracted ratios and code step, extraction of the whole block and the
+post-layout benches at typical and four extreme corners, eye, PSRR and offset Monte Carlo)
+feeds the first tests; each figure is held against the spec, a failing one only if it is a
+row of the open-figures list. Each planted fault then runs only the check that must catch it.
 """
 from __future__ import annotations
 
@@ -14,7 +15,7 @@ import uuid
 
 import pytest
 
-from drill.blocks.ctle.layout import floorplan, post, report, rules, signoff
+from drill.blocks.ctle.layout import post, report, rules, signoff, stack
 from drill.check.drc import run_drc_batch
 from drill.check.lvs import run_lvs
 from drill.check.rules_prims import check_prims
@@ -40,7 +41,7 @@ def signed(work):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if result.exists():
             return json.loads(result.read_text())
-        res = signoff.signoff(work / "clean", post=True, report=work / "signoff.md",
+        res = signoff.signoff(signoff.signoff_dir(), post=True, report=work / "signoff.md",
                               picture=work / "layout.png")
         result.write_text(json.dumps(res))
         return res
@@ -65,6 +66,10 @@ def test_own_rules_clean(signed):
     assert not hold("ctle", measured), hold("ctle", measured)
 
 
+def test_electromigration_clean(signed):
+    assert signed["layout"]["em"] == [] and signed["layout"]["em_pieces"] > 0
+
+
 def test_extracted_bank_ratio_and_code_step_within_limits(signed):
     bank = signed["rules"]["bank"]
     assert bank["bank_ratio_error_pct"] <= 0.5
@@ -73,18 +78,28 @@ def test_extracted_bank_ratio_and_code_step_within_limits(signed):
 
 def test_post_layout_figures_meet_the_spec_or_are_listed(signed):
     rows = report.post_rows(signed)
-    assert {r[0] for r in rows} == {c.name for c in post.CORNERS}
-    measured = [Measured(r[2], r[0], r[4], r[-1]) for r in rows]
+    assert {r["corner"] for r in rows} >= {c.name for c in post.CORNERS}
+    measured = [Measured(r["metric"], r["corner"], r["pex"], r["pass"]) for r in rows]
     assert not hold("ctle", measured), hold("ctle", measured)
     # the extraction must load the circuit: the extracted peak frequency is lower
-    for c, d in signed["post"].items():
-        assert d["pex"]["f_peak_ghz"] < d["sch"]["f_peak_ghz"], (c, d)
+    views = signed["post"]
+    for c in post.CORNERS:
+        sch = views["sch"]["corners"][c.name]["metrics"]["f_peak_min_hz"]
+        assert views["pex"]["corners"][c.name]["metrics"]["f_peak_min_hz"] < sch, c.name
 
 
 def test_area_within_the_statement_or_listed(signed):
     area = signed["layout"]["area_mm2"]
     m = [Measured("area_mm2", "layout", area, area <= 0.02)]
     assert not hold("ctle", m), hold("ctle", m)
+
+
+def test_extracted_view_has_the_schematic_pins_in_order(signed):
+    from drill.blocks.ctle import design
+    from drill.check.pex import subckt_ports
+    view = signoff.signoff_dir() / "ctle_pex.spice"
+    assert subckt_ports(view, "ctle") == design.pins(design.load())
+    assert "cap_cmim" in view.read_text() and "Rbt" in view.read_text()
 
 
 # ------------------------------------------------------------------ planted faults
@@ -128,9 +143,15 @@ def test_own_rules_catch_a_removed_dummy_ring_and_guard_ring(work):
     assert any(v.rule == "PRIM.ring" for v in r.violations), r.table()
 
 
-def test_channel_tracks_are_one_per_net_and_ports_are_labelled(work):
+def test_floorplan_is_symmetric_with_short_fast_nets(work):
+    """The fast nets' trunks are mirror images about the axis; every track of a fast net
+    spans at most the widest block (none runs across the block)."""
     b = signoff.build(work / "plain")
-    assert set(b.fp.tracks) >= set(signoff.design.pins(signoff.design.load()))
-    ys = sorted((t.y0, t.y1) for t in b.fp.tracks.values())
-    assert all(a[1] < c[0] for a, c in zip(ys, ys[1:]))      # no two tracks overlap
-    assert floorplan.block_gap() > 0
+    plan = signoff.trunk_plan(b.blocks)
+    assert plan["s1"] == [-x for x in plan["s2"]] and plan["outn"] == [-x for x in plan["outp"]]
+    widest = max(k.bbox[2] - k.bbox[0] for k in b.blocks)
+    x0, _, x1, _ = b.fp.bbox
+    for key, t in b.fp.tracks.items():
+        if key.split("@")[0] in ("s1", "s2", "outp", "outn"):
+            assert t.x1 - t.x0 <= widest and t.x1 - t.x0 < (x1 - x0), key
+    assert stack.block_gap() > 0

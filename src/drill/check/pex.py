@@ -82,11 +82,16 @@ def net_capacitance(netlist: Path) -> dict[str, float]:
 
 
 def run_kpex(gds: Path, top: str, cdl: Path | None, out: Path, blackbox: bool = True,
-             timeout: float = 3600, reduce_tau: str | None = None) -> Path:
-    """kpex 2.5D RC into folder `out`; MIM kept as the kit's cap_cmim when `blackbox`,
-    else replaced by kpex's own field-solver MIM capacitors. Returns the netlist."""
+             timeout: float = 3600, reduce_tau: str | None = None, mode: str = "RC") -> Path:
+    """kpex 2.5D into folder `out`, `mode` RC (resistance networks and capacitances) or CC
+    (capacitances only: a block's whole wiring in minutes instead of tens of minutes); MIM
+    kept as the kit's cap_cmim when `blackbox`, else replaced by kpex's own field-solver MIM
+    capacitors. Returns the netlist."""
+    if mode not in ("RC", "CC"):
+        raise DrillError(f"kpex mode must be RC or CC, got {mode!r}")
     cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
-           "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true" if blackbox else "false",
+           "--cell", top, "--2.5D", "--mode", mode, "--blackbox", "true" if blackbox else "false",
+           "--threads", str(len(os.sched_getaffinity(0))),
            "--out-dir", str(out.resolve())]
     if cdl is not None:
         cmd += ["--schematic", str(cdl.resolve())]

@@ -38,6 +38,8 @@ def register(sub):
     so.add_argument("--no-post", action="store_true", help="skip extraction and post-layout benches")
     so.add_argument("--commit-report", action="store_true",
                     help="rewrite the committed report and layout picture (blocks/ctle/layout/)")
+    so.add_argument("--form", choices=("short", "full"), default="short",
+                    help="post-layout Monte Carlo N=100 (short, CI) or 400 (full)")
     so.set_defaults(func=_signoff)
 
     v = cs.add_parser("views", help="write netlists (sim, CDL) and the xschem symbol/schematic")
@@ -85,7 +87,8 @@ def _datasheet(a):
 
 def _signoff(a):
     from ..blocks.ctle.layout import signoff
-    argv = (["--no-post"] if a.no_post else []) + (["--commit-report"] if a.commit_report else [])
+    argv = (["--no-post"] if a.no_post else []) + (["--commit-report"] if a.commit_report else []) \
+        + ["--form", a.form]
     return signoff.main(argv)
 
 

@@ -94,28 +94,34 @@ class AcPoint:
         return self.peak_db - self.dc_db
 
 
+def ac_points(peak_codes, gain_codes) -> list[tuple[int, int]]:
+    return [(c, g) for g in gain_codes for c in peak_codes]
+
+
 def ac_job(p: dict, corner: Corner, peak_codes, gain_codes, bode: bool = False,
-           tag: str = "", dut: str | None = None) -> Job:
+           tag: str = "", dut: str | None = None,
+           points: list[tuple[int, int]] | None = None) -> Job:
+    """AC at every (peaking code, gain code) of `points` (default: all combinations)."""
     body = [bench(p, design.Codes(0, 0), dut=dut), CONTROL, "set wr_singlescale", "set wr_vecnames"]
-    for g in gain_codes:
-        for c in peak_codes:
-            body += [alter_codes(p, design.Codes(c, g)),
-                     f"ac dec {PTS_DEC} {F_START:g} {F_STOP:g}",
-                     "let hdb = db(v(outp)-v(outn))",
-                     f"meas ac dc_{c}_{g} find hdb at={F_DC:g}",
-                     f"meas ac pk_{c}_{g} max hdb",
-                     f"let thr = dc_{c}_{g} + {Z_RISE_DB:g}",
-                     f"meas ac fz_{c}_{g} when hdb=$&thr cross=1"]
-            if bode:
-                body.append(f"wrdata bode_{c}_{g}.txt hdb")
-            body.append("destroy all")
+    for c, g in points or ac_points(peak_codes, gain_codes):
+        body += [alter_codes(p, design.Codes(c, g)),
+                 f"ac dec {PTS_DEC} {F_START:g} {F_STOP:g}",
+                 "let hdb = db(v(outp)-v(outn))",
+                 f"meas ac dc_{c}_{g} find hdb at={F_DC:g}",
+                 f"meas ac pk_{c}_{g} max hdb",
+                 f"let thr = dc_{c}_{g} + {Z_RISE_DB:g}",
+                 f"meas ac fz_{c}_{g} when hdb=$&thr cross=1"]
+        if bode:
+            body.append(f"wrdata bode_{c}_{g}.txt hdb")
+        body.append("destroy all")
     body += [".endc"]
     return Job(f"ctle_ac_{corner.name}{tag}", "\n".join(body), corner, timeout=600)
 
 
-def parse_ac(res: SimResult, peak_codes, gain_codes) -> dict[tuple[int, int], AcPoint]:
+def parse_ac(res: SimResult, peak_codes, gain_codes,
+             points: list[tuple[int, int]] | None = None) -> dict[tuple[int, int], AcPoint]:
     return {(c, g): AcPoint(res[f"dc_{c}_{g}"], res[f"pk_{c}_{g}"], res[f"pk_{c}_{g}_at"])
-            for g in gain_codes for c in peak_codes}
+            for c, g in points or ac_points(peak_codes, gain_codes)}
 
 
 def read_bode(res: SimResult, code: int, gain: int) -> tuple[np.ndarray, np.ndarray]:
@@ -127,9 +133,14 @@ def read_bode(res: SimResult, code: int, gain: int) -> tuple[np.ndarray, np.ndar
 HEADROOM_DEVICES = ("tail1", "in1", "ref", "dac4", "swp4")
 
 
-def op_job(p: dict, corner: Corner, codes: design.Codes = design.Codes(), tag: str = "") -> Job:
-    lines = [bench(p, codes), CONTROL, "op",
-             "let itot = -i(vdd)", "print itot",
+def op_job(p: dict, corner: Corner, codes: design.Codes = design.Codes(), tag: str = "",
+           dut: str | None = None) -> Job:
+    """Supply current; with the schematic view also every biased device's headroom (the
+    extracted view names its devices by position, so only the current is read there)."""
+    lines = [bench(p, codes, dut=dut), CONTROL, "op", "let itot = -i(vdd)", "print itot"]
+    if dut is not None:
+        return Job(f"ctle_op_{corner.name}{tag}", "\n".join(lines + [".endc"]), corner, timeout=300)
+    lines += [
              "let vocm = 0.5*(v(outp)+v(outn))", "print vocm",
              "let vs1 = v(xdut.s1)", "print vs1"]
     for d in HEADROOM_DEVICES:
@@ -142,7 +153,7 @@ def op_job(p: dict, corner: Corner, codes: design.Codes = design.Codes(), tag: s
 
 # ---------------------------------------------------------------- PSRR
 def psrr_job(p: dict, corner: Corner, peak_codes, seed: int, samples: int,
-             gain: int = design.DEFAULT_GAIN, tag: str = "") -> Job:
+             gain: int = design.DEFAULT_GAIN, tag: str = "", dut: str | None = None) -> Job:
     """Supply ripple to differential output per code, over `samples` mismatch draws (at DC
     only mismatch converts it; at high frequency also the trim DAC's unequal output
     capacitance). Reports per sample and code the DC and worst (max over frequency) supply
@@ -164,8 +175,7 @@ def psrr_job(p: dict, corner: Corner, peak_codes, seed: int, samples: int,
                 f"meas ac adc_{c} find hdb at={F_DC:g}",
                 f'echo "@@ adc_{c}[$&idx] $&adc_{c}"',
                 "destroy all"]
-    body = bench(p, design.Codes(0, gain)).replace(
-        "Vin inn cm dc 0 ac 0.5 180", "Vin inn cm dc 0 ac 0.5 180")
+    body = bench(p, design.Codes(0, gain), dut=dut)
     text = body + CONTROL + "\n" + mc_loop(samples, seed, "\n".join(per)) + ".endc\n"
     mm = Corner(corner.mos, corner.res, corner.cap, corner.temp, mismatch=True)
     return Job(f"ctle_psrr_{corner.name}{tag}", text, mm, timeout=900)

@@ -14,6 +14,7 @@ TEMP   ?= 27
 N      ?= 400
 SEED   ?= 1
 MC_N   ?= 400
+FORM   ?= short
 CTLE_CORNER_ARGS = --corner "$(CORNER)" --res "$(RES)" --cap "$(CAP)" --temp "$(TEMP)"
 
 ctle: venv
@@ -39,5 +40,5 @@ ctle-hand: venv
 .PHONY: ctle-hand
 
 signoff: setup
-	$(VENV)/bin/drill ctle signoff --commit-report
+	$(VENV)/bin/drill ctle signoff --commit-report --form "$(FORM)"
 .PHONY: signoff

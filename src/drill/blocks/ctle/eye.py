@@ -45,7 +45,7 @@ def _pwl(bits: list[int], ui: float, rise: float, amp: float) -> str:
 
 
 def eye_job(p: dict, corner: Corner, code: int, gain: int = design.DEFAULT_GAIN,
-            full: bool = False, tag: str = "") -> tuple[Job, list[int]]:
+            full: bool = False, tag: str = "", dut: str | None = None) -> tuple[Job, list[int]]:
     b = p["bench"]
     ui = 1.0 / b["data_rate_bps"]
     nbits = b["prbs_bits_full" if full else "prbs_bits_short"] + b["warmup_bits"]
@@ -60,7 +60,7 @@ Vcm cm 0 dc {b['vicm_v']:g}
 Eip inp cm rx 0 0.5
 Ein inn cm rx 0 -0.5"""
     step = ui / 50
-    body = (benches.bench(p, design.Codes(code, gain), inputs=inputs) + benches.CONTROL + "\n"
+    body = (benches.bench(p, design.Codes(code, gain), inputs=inputs, dut=dut) + benches.CONTROL + "\n"
             f"tran {step:g} {nbits * ui:g}\n"
             "linearize v(outp) v(outn) v(inp) v(inn)\n"
             "let vout = v(outp)-v(outn)\nlet vin = v(inp)-v(inn)\n"

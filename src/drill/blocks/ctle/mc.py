@@ -30,7 +30,8 @@ def _null_search(span_mv: float, name: str) -> str:
             "destroy all")
 
 
-def _pass1(p: dict, corner: Corner, gain: int, peak: int, seed: int, first: int, n: int) -> Job:
+def _pass1(p: dict, corner: Corner, gain: int, peak: int, seed: int, first: int, n: int,
+           dut: str | None = None) -> Job:
     vdd = p["supply_v"]
     nb = p["os_dac"]["bits"]
     per = [benches.alter_codes(p, design.Codes(peak, gain, design.os_mid(p))),
@@ -38,13 +39,13 @@ def _pass1(p: dict, corner: Corner, gain: int, peak: int, seed: int, first: int,
     for c in design.os_codes(p):
         per += [f"alter vos{k} dc={vdd * b:g}" for k, b in enumerate(design.bits(c, nb))]
         per += ["op", "let vd = v(outp)-v(outn)", f'echo "@@ vod{c}[$&idx] $&vd"', "destroy all"]
-    text = (benches.bench(p, design.Codes(peak, gain)) + benches.CONTROL + "\n"
+    text = (benches.bench(p, design.Codes(peak, gain), dut=dut) + benches.CONTROL + "\n"
             + mc_loop(n, seed, "\n".join(per), first) + ".endc\n")
-    return Job(f"ctle_mc1_{corner.name}_{seed}_{first}", text, corner, timeout=3600)
+    return Job(f"ctle_mc1_{corner.name}_{seed}_{first}{_view(dut)}", text, corner, timeout=3600)
 
 
 def _pass2(p: dict, corner: Corner, gain: int, peak: int, seed: int, first: int,
-           codes: list[int]) -> Job:
+           codes: list[int], dut: str | None = None) -> Job:
     vdd = p["supply_v"]
     nb = p["os_dac"]["bits"]
     comp = []
@@ -55,9 +56,13 @@ def _pass2(p: dict, corner: Corner, gain: int, peak: int, seed: int, first: int,
     per = [benches.alter_codes(p, design.Codes(peak, gain))]
     per += [f"let tb = trimbit{k}[mc_k]\nalter vos{k} dc=$&tb" for k in range(nb)]
     per += [_null_search(FINE_MV, "vos_trim")]
-    text = (benches.bench(p, design.Codes(peak, gain)) + benches.CONTROL + "\n" + "\n".join(comp) + "\n"
+    text = (benches.bench(p, design.Codes(peak, gain), dut=dut) + benches.CONTROL + "\n" + "\n".join(comp) + "\n"
             + mc_loop(len(codes), seed, "\n".join(per), first) + ".endc\n")
-    return Job(f"ctle_mc2_{corner.name}_{seed}_{first}", text, corner, timeout=3600)
+    return Job(f"ctle_mc2_{corner.name}_{seed}_{first}{_view(dut)}", text, corner, timeout=3600)
+
+
+def _view(dut: str | None) -> str:
+    return "" if dut is None else "_pex"
 
 
 def _indexed(res, name: str, first: int, n: int) -> list[float]:
@@ -96,13 +101,15 @@ class McResult:
 
 def run_mc(p: dict, n: int, seed: int = 1, corner: Corner | None = None,
            gain: int = design.DEFAULT_GAIN, peak: int = 7, parts: int | None = None,
-           progress: bool = True) -> McResult:
+           progress: bool = True, dut: str | None = None) -> McResult:
+    """`dut`: another view of the block (the extracted one); its devices carry the kit's
+    mismatch models like the schematic's."""
     if n <= 0:
         raise DrillError(f"Monte Carlo needs N > 0 samples, got {n}")
     c = corner or Corner()
     mm = Corner(c.mos, c.res, c.cap, c.temp, mismatch=True)
     blocks = chunks(n, parts)
-    r1 = run_many([_pass1(p, mm, gain, peak, seed, s, k) for s, k in blocks],
+    r1 = run_many([_pass1(p, mm, gain, peak, seed, s, k, dut) for s, k in blocks],
                   progress=progress, label="mc sweep")
     vos_raw = [v for (s, k), r in zip(blocks, r1) for v in _indexed(r, "vos_raw", s, k)]
     ncode = len(design.os_codes(p))
@@ -113,7 +120,7 @@ def run_mc(p: dict, n: int, seed: int = 1, corner: Corner | None = None,
             codes.append(calib.pick_code([sw[cd][i] for cd in range(ncode)], design.os_mid(p)))
     if len(codes) != n:
         raise DrillError(f"Monte Carlo: the offset-code sweep returned {len(codes)} of {n} samples")
-    r2 = run_many([_pass2(p, mm, gain, peak, seed, s, codes[s:s + k]) for s, k in blocks],
+    r2 = run_many([_pass2(p, mm, gain, peak, seed, s, codes[s:s + k], dut) for s, k in blocks],
                   progress=progress, label="mc trimmed")
     vos_trim = [v for (s, k), r in zip(blocks, r2) for v in _indexed(r, "vos_trim", s, k)]
     return McResult(n, seed, c.name, [v * 1e3 for v in vos_raw], [v * 1e3 for v in vos_trim],

@@ -47,15 +47,16 @@ def ac_metrics(ac: dict[str, dict]) -> dict[str, float]:
     m["f_peak_min_hz"] = min(f) if f else 0.0
     m["f_peak_top_hz"] = pt[(7, design.DEFAULT_GAIN)]["fpk"]
     steps = [peaking[(c + 1, g)] - peaking[(c, g)] for g in gains for c in codes
-             if (c + 1, g) in pt]
+             if (c + 1, g) in pt and (c, g) in pt]
     if steps:
         m["peaking_step_min_db"] = min(steps)
     gsteps = [pt[(c, g + 1)]["dc"] - pt[(c, g)]["dc"] for c in codes for g in gains
-              if (c, g + 1) in pt]
+              if (c, g + 1) in pt and (c, g) in pt]
     if gsteps:
         m["gain_step_min_db"] = min(gsteps)
-    if all((c, g) in pt for c in range(1, 8) for g in gains):
-        m["bank_dnl_max_lsb"] = max(bank_dnl(pt, g) for g in gains)
+    full = [g for g in gains if all((c, g) in pt for c in range(1, 8))]
+    if full:
+        m["bank_dnl_max_lsb"] = max(bank_dnl(pt, g) for g in full)
     return m
 
 
@@ -75,26 +76,41 @@ def bank_dnl(pt: dict, gain: int) -> float:
 
 def op_metrics(op: dict) -> dict[str, float]:
     hr = [v for k, v in op.items() if k.startswith("hr_") and k != "hr_swp4"]
-    return {"headroom_min_v": min(hr), "current_max_a": op["itot"]}
+    out = {"current_max_a": op["itot"]}
+    if hr:
+        out["headroom_min_v"] = min(hr)
+    return out
+
+
+# The extracted view's AC set: every peaking code at the gain codes that bound the peaking
+# (0 and 7), and every gain code at the top peaking code (DC gain steps)
+POST_POINTS = sorted({(c, g) for c in PEAK for g in (0, 7)} | {(7, g) for g in GAIN})
 
 
 def run_corners(p: dict, corners, peak=PEAK, gain=GAIN, bode: bool = False,
-                progress: bool = True) -> dict[str, dict]:
+                progress: bool = True, dut: str | None = None,
+                points: list[tuple[int, int]] | None = None) -> dict[str, dict]:
+    """AC and operating point per corner; `dut`: another view (the extracted one)."""
     jobs = []
+    tag = "" if dut is None else "_pex"
+    pts = points or benches.ac_points(peak, gain)
     for c in corners:
-        jobs.append(benches.ac_job(p, c, peak, gain, bode=bode and c == benches.TYPICAL))
-        jobs += [benches.op_job(p, c, design.Codes(pk, 0), tag=f"_pk{pk}") for pk in (0, 7)]
+        jobs.append(benches.ac_job(p, c, peak, gain, bode=bode and c == benches.TYPICAL,
+                                   tag=tag, dut=dut, points=pts))
+        jobs += [benches.op_job(p, c, design.Codes(pk, 0), tag=f"_pk{pk}{tag}", dut=dut)
+                 for pk in (0, 7)]
     res = run_many(jobs, progress=progress, label="ctle corners")
     out = {}
     for i, c in enumerate(corners):
         ac_res, op0, op7 = res[3 * i:3 * i + 3]
         ac = {f"{k[0]}_{k[1]}": {"dc": v.dc_db, "pk": v.peak_db, "fpk": v.f_peak,
                                  "fz": ac_res.get(f"fz_{k[0]}_{k[1]}", float("nan"))}
-              for k, v in benches.parse_ac(ac_res, peak, gain).items()}
+              for k, v in benches.parse_ac(ac_res, peak, gain, pts).items()}
         ops = [dict(o) for o in (op0, op7)]
         om = [op_metrics(o) for o in ops]
         metrics = ac_metrics(ac)
-        metrics["headroom_min_v"] = min(o["headroom_min_v"] for o in om)
+        if all("headroom_min_v" in o for o in om):
+            metrics["headroom_min_v"] = min(o["headroom_min_v"] for o in om)
         metrics["current_max_a"] = max(o["current_max_a"] for o in om)
         out[c.name] = {"ac": ac, "op": ops[1], "metrics": metrics}
         if bode and c == benches.TYPICAL:
@@ -103,10 +119,11 @@ def run_corners(p: dict, corners, peak=PEAK, gain=GAIN, bode: bool = False,
     return out
 
 
-def run_mc_corners(p: dict, n: int, seed: int, corners=MC_CORNERS, progress=True) -> dict:
+def run_mc_corners(p: dict, n: int, seed: int, corners=MC_CORNERS, progress=True,
+                   dut: str | None = None) -> dict:
     out = {}
     for c in corners:
-        r = mc.run_mc(p, n, seed, c, progress=progress)
+        r = mc.run_mc(p, n, seed, c, progress=progress, dut=dut)
         out[c.name] = {"n": r.n, "seed": r.seed, "sigma_raw_mv": r.sigma_raw_mv,
                        "sigma_trim_mv": r.sigma_trim_mv, "trim_rail_hits": r.rail_hits,
                        "vos_raw_mv": r.vos_raw_mv, "vos_trim_mv": r.vos_trim_mv, "codes": r.codes}
@@ -114,10 +131,10 @@ def run_mc_corners(p: dict, n: int, seed: int, corners=MC_CORNERS, progress=True
 
 
 def run_eyes(p: dict, codes=(0, 7), full: bool = False, corner: Corner = benches.TYPICAL,
-             keep_waves: bool = False) -> dict:
+             keep_waves: bool = False, dut: str | None = None) -> dict:
     jobs, bits = [], []
     for c in codes:
-        j, b = eye.eye_job(p, corner, c, full=full)
+        j, b = eye.eye_job(p, corner, c, full=full, dut=dut, tag="" if dut is None else "_pex")
         jobs.append(j)
         bits.append(b)
     res = run_many(jobs, label="ctle eye")
@@ -132,8 +149,9 @@ def run_eyes(p: dict, codes=(0, 7), full: bool = False, corner: Corner = benches
     return out
 
 
-def run_psrr(p: dict, corners, samples: int, seed: int, peak=PEAK) -> dict:
-    res = run_many([benches.psrr_job(p, c, peak, seed, samples) for c in corners],
+def run_psrr(p: dict, corners, samples: int, seed: int, peak=PEAK, dut: str | None = None) -> dict:
+    tag = "" if dut is None else "_pex"
+    res = run_many([benches.psrr_job(p, c, peak, seed, samples, tag=tag, dut=dut) for c in corners],
                    label="ctle psrr")
     return {c.name: {str(k): v for k, v in benches.parse_psrr(r, peak).items()}
             for c, r in zip(corners, res)}

@@ -8,14 +8,12 @@
                  ratio[k] units of the per-unit switch, in a ptap ring (vss): side 1's
                  switches (left half) put their capacitor's bottom plate onto s2, side 2's
                  (right half) onto s1; one dummy gate (on vss) parts the two source nets.
-    routing      T1..T3 and T4..T6 joined by Metal2 risers with Via2 on each line; B_i down
-                 to its switch drain track by nested Metal2 L's on the left (the track
-                 nearest the bank takes the riser nearest the row, so no two cross); gate
-                 tracks out to the right to Metal3 risers; the row's s2 source track out to
-                 a Metal3 riser at the far left, its s1 track to one at the far right, the
-                 two the same distance from the bank's centre line.
-Escapes (Metal3, to the top edge): s2 (far left), s1, s2 (over the bank), vss, pk0..pk2,
-s1 (far right).
+    routing      B_i down to its switch drain track by nested Metal2 L's on the left (the
+                 track nearest the bank takes the riser nearest the row, so no two cross);
+                 every port a Metal2 column from the switch row up through the array (which
+                 draws no Metal2), Via2 onto its own top lines (s1: T1..T3, s2: T4..T6,
+                 vss: the dummy ring's line), then a Metal3 escape: no wider than the array.
+Escapes (Metal3, to the top edge): pk2, pk1, pk0, s2, vss, s1.
 """
 from __future__ import annotations
 
@@ -34,6 +32,7 @@ NAME = "ctle_bank"
 PORTS = ["s1", "s2", "pk0", "pk1", "pk2", "vss"]
 FAULTS = ("cap_size", "switch_w", "plate_short", "mim_space")
 WIDE = 1.0          # um: supply / high-current escapes and risers (contract minimum)
+RISER_W = 1.0       # um: bottom-plate risers to the switches, wide for a low series R
 PIN_H = 0.5         # um: pin shape height at the top of each escape
 
 
@@ -118,10 +117,10 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
     alib, info = build_array(spec)
     ax0, ay0, ax1, ay1 = info.bbox
     # B risers: B1 (highest drain track) nearest the row
-    rpitch = snap(tw + rule("Mn_e"), up=True)
+    rpitch = snap(RISER_W + rule("Mn_e"), up=True)
     xr0 = fr.plate_x0(0) + 1.0
     x_riser = {cb_nets[i]: snap(xr0 + (5 - i) * rpitch) for i in range(6)}
-    dx = snap(max(x_riser.values()) + tw / 2 + sp - ax0)
+    dx = snap(max(x_riser.values()) + RISER_W / 2 + sp - ax0)
     dy = snap(by0 - sp - 1.0 - ay1)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     top = lib.new_cell(NAME)
@@ -135,62 +134,47 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
         x = x_riser[net]
         yb = fr.bottom_bus_y(drawn.bottom_lines.index(f"B{i + 1}"))
         tx0, ty0, _, ty1 = tracks[net][0]
-        rect(top, "Metal2", x - tw / 2, ty0, x + tw / 2, yb + bt / 2)
-        rect(top, "Metal2", x - tw / 2, ty0, tx0, ty1)
-        _v2(top, x - tw / 2, yb - bt / 2, x + tw / 2, yb + bt / 2)
-    # ---------------------------------------------------------------- right side: vss, pk
-    xv0 = snap(max(bx1, ax1 + dx) + sp)
-    xv1 = xv0 + WIDE
-    x_pk = [snap(xv1 + sp + tw / 2 + k * (tw + sp)) for k in range(3)]
-    # tops: everything below y_top - Mn_b except the escapes
+        rect(top, "Metal2", x - RISER_W / 2, ty0, x + RISER_W / 2, yb + bt / 2)
+        rect(top, "Metal2", x - RISER_W / 2, ty0, tx0, ty1)
+        _v2(top, x - RISER_W / 2, yb - bt / 2, x + RISER_W / 2, yb + bt / 2)
+    # ---------------------------------------------------------------- escapes, in the array
+    # Metal2 is free over the whole array: every port rises in Metal2 from the switch row
+    # through the bottom lines, the array and the top lines (Via2 on its own lines only) and
+    # turns into a Metal3 escape above them. So the block is no wider than the array.
+    # Left to right after the row: pk2, pk1, pk0 (from the gate tracks above the row, the
+    # highest track nearest), s2 (the row's nearer source track), vss (the ring's top side,
+    # in Metal1), s1 (the farther source track): each leg passes under the columns before it.
     yT = {n: fr.top_bus_y(j) for j, n in enumerate(drawn.top_lines)}
-    y_s1 = snap(max(yT.values()) + bt / 2 + sp)
-    y_top = snap(max(by1, y_s1 + WIDE) + 2 * sp)
+    y_via = snap(max(yT.values()) + bt / 2 + sp)
+    y_top = snap(max(by1, y_via + WIDE) + 2 * sp)
+    x = snap(ax1 + dx + sp)
+    cols = {}
+    for net, w in [(f"pk{k}", tw) for k in (2, 1, 0)] + [("s2", WIDE), ("vss", WIDE), ("s1", WIDE)]:
+        cols[net] = (x, snap(x + w))
+        x = snap(x + w + sp)
+    if x > bx1:
+        raise ValueError(f"bank: the escape columns end at x={x:g}, beyond the array ({bx1:g})")
+    own = {"s1": [yT[f"T{i + 1}"] for i in range(3)], "s2": [yT[f"T{i + 1}"] for i in range(3, 6)],
+           "vss": [yT["VSS"]]}
     esc: list[Escape] = []
-    # vss: the top VSS line out to the riser; the ring's top side onto it in Metal1
-    rect(top, "Metal3", bx1 - bt, yT["VSS"] - bt / 2, xv1, yT["VSS"] + bt / 2)
     ro, ri = info.ring.outer, info.ring.inner
     ry0, ry1 = ri[3] + dy, ro[3] + dy
-    rect(top, "Metal1", ri[2] + dx, ry0, xv1, ry1)
-    via_stack(top, "Metal1", "Metal3", xv0, ry0, xv1, ry1)
-    esc.append(draw_escape(top, "vss", xv0, xv1, ry0, y_top, PIN_H))
-    for k in range(3):
-        gx0, gy0, gx1, gy1 = tracks[f"pk{k}"][0]
-        x = x_pk[k]
-        rect(top, "Metal2", gx1 - tw, gy0, x + tw / 2, gy1)
-        _v2(top, x - tw / 2, gy0, x + tw / 2, gy1)
-        esc.append(draw_escape(top, f"pk{k}", x - tw / 2, x + tw / 2, gy0, y_top, PIN_H))
-    # the row's source tracks: s1 out to the right past the pk risers (Metal2 under them),
-    # s2 out to the left (Metal3 over the B risers' Metal2), both to risers equally far
-    # from the bank's centre line
-    xc_bank = (fr.mim_x0(0) + fr.mim_x0(fr.cols - 1) + fr.unit.side) / 2
-    xs1 = snap(x_pk[-1] + tw / 2 + sp)
-    xs2 = snap(2 * xc_bank - xs1 - WIDE)
-    if xs2 + WIDE + sp > min(bx0, min(x_riser.values()) - tw / 2):
-        raise ValueError("bank: no room for the s2 riser left of the bank")
-    sx0, sy0, sx1, sy1 = tracks["s1"][0]
-    rect(top, "Metal2", sx1 - tw, sy0, xs1 + WIDE, sy1)
-    _v2(top, xs1, sy0, xs1 + WIDE, sy1)
-    esc.append(draw_escape(top, "s1", xs1, xs1 + WIDE, sy0, y_top, PIN_H))
-    sx0, sy0, sx1, sy1 = tracks["s2"][0]
-    _v2(top, sx0, sy0, sx0 + tw, sy1)
-    rect(top, "Metal3", xs2, sy0, sx0 + tw, sy1)
-    esc.append(draw_escape(top, "s2", xs2, xs2 + WIDE, sy0, y_top, PIN_H))
-    # ---------------------------------------------------------------- s1, s2 over the bank
-    cols = [fr.mim_x0(c) + fr.unit.side / 2 for c in range(fr.cols)]
-    xs = {"s1": cols[len(cols) // 2 - 1], "s2": cols[len(cols) // 2]}
-    for s, caps in (("s1", range(3)), ("s2", range(3, 6))):
-        x0, x1 = xs[s] - WIDE / 2, xs[s] + WIDE / 2
-        ys = [yT[f"T{i + 1}"] for i in caps]
-        for y in ys:
+    for net, (x0, x1) in cols.items():
+        if net.startswith("pk"):
+            gx0, y0, gx1, gy1 = tracks[net][0]
+            rect(top, "Metal2", gx1 - tw, y0, x1, gy1)
+        elif net == "vss":                 # the row's ring, out in Metal1 to the column
+            y0 = ry0
+            rect(top, "Metal1", ri[2] + dx, ry0, x1, ry1)
+            via_stack(top, "Metal1", "Metal2", x0, ry0, x1, ry1)
+        else:
+            sx0, y0, sx1, sy1 = tracks[net][0]
+            rect(top, "Metal2", sx1 - tw, y0, x1, sy1)
+        rect(top, "Metal2", x0, y0, x1, y_via + WIDE)
+        for y in own.get(net, []):
             _v2(top, x0, y - bt / 2, x1, y + bt / 2)
-        if s == "s1":                      # rises past T4..T6 in Metal2, then Metal3
-            rect(top, "Metal2", x0, min(ys) - bt / 2, x1, y_s1 + WIDE)
-            _v2(top, x0, y_s1, x1, y_s1 + WIDE)
-            esc.append(draw_escape(top, s, x0, x1, y_s1, y_top, PIN_H))
-        else:                              # T6 is the outermost line: straight up
-            rect(top, "Metal2", x0, min(ys) - bt / 2, x1, max(ys) + bt / 2)
-            esc.append(draw_escape(top, s, x0, x1, max(ys) - bt / 2, y_top, PIN_H))
+        _v2(top, x0, y_via, x1, y_via + WIDE)
+        esc.append(draw_escape(top, net, x0, x1, y_via, y_top, PIN_H))
     esc.sort(key=lambda e: e.x0)
     # ---------------------------------------------------------------- netlist
     cdl = _cdl(p, drawn, info)

@@ -85,3 +85,12 @@ def draw_escape(cell: gdstk.Cell, net: str, x0: float, x1: float, y_from: float,
     rect(cell, "Metal3", x0, y_top - pin_h, x1, y_top, purpose="pin")
     label(cell, net, (x0 + x1) / 2, y_top - pin_h / 2, "Metal3")
     return Escape(net, x0, x1)
+
+
+def joined(block: Block):
+    """The block under a top cell whose one routing band joins the escapes of each net and
+    labels the ports (as the CTLE's top level does): what a block-level LVS or extraction
+    checks, since a net with several escapes is one net only through the band."""
+    from .stack import Tier, stack
+    return stack([Tier([block])], [p for p in block.ports if p != "sub!"], {},
+                 name=f"{block.name}_joined")

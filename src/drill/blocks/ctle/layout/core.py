@@ -122,8 +122,9 @@ def _open_ring(top: gdstk.Cell, info: ArrayInfo) -> None:
 
 def build_pair(p: dict | None = None, fault: str | None = None) -> Block:
     """Min1/Min2 as a cross-quad with split sources. fault: build_array's ('finger_w',
-    'no_dummies', ...), 'cdl_w' (Min2 1 um wider in the CDL only) or 'no_ring' (the guard
-    ring's diffusion cut open on its left side)."""
+    'no_dummies', ...), 'cdl_w' (Min2 1 um wider in the CDL only), 'no_ring' (the guard
+    ring's diffusion cut open on its left side) or 'em_narrow' (s1's escape too narrow for
+    its current)."""
     p = p or design.load()
     s = p["pair"]
     ng, l = int(s["ng"]), float(s["l"])
@@ -135,13 +136,14 @@ def build_pair(p: dict | None = None, fault: str | None = None) -> Block:
     # end spines on the sources (both ends, mirrored order s1 s2 | s2 s1): the split
     # sources of the two rows are joined symmetrically, neither nearer the array
     spec = ArraySpec(name, DEV, wf, l, plans, ["s1", "s2"], ["s2", "s1"], [], "vss",
-                     fault if fault not in ("cdl_w", "no_ring") else None)
+                     fault if fault not in ("cdl_w", "no_ring", "em_narrow") else None)
     lib, info = build_array(spec)
     top = next(c for c in lib.cells if c.name == name)
     if fault == "no_ring":
         _open_ring(top, info)
     hi = em_width(design.side_current_ma(), WIDE)       # each side's drain and source current
-    width = {"s1": hi, "outn": hi, "inp": WIDE, "inn": WIDE, "outp": hi, "s2": hi}
+    width = {"s1": WIDE if fault == "em_narrow" else hi, "outn": hi, "inp": WIDE, "inn": WIDE,
+             "outp": hi, "s2": hi}
     xs = info.tracks["s1"][0]
     xc = snap((xs[0] + xs[2]) / 2)
     plan = _cluster(["s1", "outn", "inp", "inn", "outp", "s2"], xc, width)

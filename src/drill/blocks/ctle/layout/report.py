@@ -1,38 +1,74 @@
 """The sign-off verdict and report, from measured results only (limits from spec.json)."""
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from ....files import write_atomic
 from ..spec import load_spec
 
+# the spec metrics each corner's post-layout benches measure, and those measured once
+CORNER_METRICS = ("current_max_a", "peaking_top_min_db", "f_peak_min_hz", "peaking_step_min_db",
+                  "gain_step_min_db", "bank_dnl_max_lsb", "headroom_min_v")
+MC_METRICS = ("sigma_raw_mv", "sigma_trim_mv", "trim_rail_hits")
+SCALE = {"A": (1e3, "mA"), "Hz": (1e-9, "GHz"), "V": (1e3, "mV")}
 
-def _limit(metric: str) -> tuple[str, float, str]:
-    for row in load_spec()["rows"]:
-        for c in row["checks"]:
-            if c["metric"] == metric:
-                return c["op"], c["limit"], row["statement"]
-    raise KeyError(metric)
+
+def limits() -> dict[str, tuple[str, float, str, str]]:
+    """metric -> (op, limit, unit, the statement's figure)."""
+    return {c["metric"]: (c["op"], c["limit"], c["unit"], row["statement"])
+            for row in load_spec()["rows"] for c in row["checks"]}
 
 
 def _ok(v: float, op: str, lim: float) -> bool:
+    if v is None or (isinstance(v, float) and math.isnan(v)):
+        return False
     return v <= lim if op == "<=" else v >= lim
 
 
-def post_rows(res: dict) -> list[tuple[str, str, str, float, float, float, bool]]:
-    """(corner, statement, figure, schematic, extracted, limit, pass) per checked figure."""
+def _margin(v: float, op: str, lim: float) -> float:
+    return (v - lim) if op == ">=" else (lim - v)
+
+
+def post_rows(res: dict) -> list[dict]:
+    """One row per (corner, figure): schematic, extracted, limit, margin, pass."""
+    lim = limits()
+    views = res.get("post")
+    if not views:
+        return []
     rows = []
-    figures = [("current_ma", "current_max_a", 1e-3), ("peaking_db", "peaking_top_min_db", 1.0),
-               ("f_peak_ghz", "f_peak_min_hz", 1e9)]
-    for corner, d in res.get("post", {}).items():
-        for key, metric, scale in figures:
-            op, lim, stmt = _limit(metric)
-            v = d["pex"][key] * scale
-            rows.append((corner, stmt, key, d["sch"][key], d["pex"][key], lim / scale, _ok(v, op, lim)))
-        op, lim, stmt = _limit("peaking_step_min_db")
-        steps = [b - a for a, b in zip(d["pex"]["peaking_per_code_db"], d["pex"]["peaking_per_code_db"][1:])]
-        sch = [b - a for a, b in zip(d["sch"]["peaking_per_code_db"], d["sch"]["peaking_per_code_db"][1:])]
-        rows.append((corner, stmt, "peaking step min dB", min(sch), min(steps), lim, _ok(min(steps), op, lim)))
+
+    def add(corner, metric, sch, pex):
+        op, limit, unit, stmt = lim[metric]
+        rows.append({"corner": corner, "metric": metric, "statement": stmt, "unit": unit,
+                     "sch": sch, "pex": pex, "op": op, "limit": limit,
+                     "margin": _margin(pex, op, limit), "pass": _ok(pex, op, limit)})
+    for corner, c in views["pex"]["corners"].items():
+        for m in CORNER_METRICS:
+            if m in c["metrics"]:
+                add(corner, m, views["sch"]["corners"][corner]["metrics"].get(m), c["metrics"][m])
+    for corner, c in views["pex"]["mc"].items():
+        for m in MC_METRICS:
+            add(corner, m, views["sch"]["mc"][corner][m], c[m])
+    return rows
+
+
+def layout_rows(res: dict) -> list[dict]:
+    lim = limits()
+    rows = []
+    op, limit, unit, stmt = lim["area_est_mm2"]
+    a = res["layout"]["area_mm2"]
+    rows.append({"corner": "layout", "metric": "area_mm2", "statement": stmt, "unit": unit,
+                 "pex": a, "op": op, "limit": limit, "margin": _margin(a, op, limit),
+                 "pass": _ok(a, op, limit)})
+    bank = res.get("rules", {}).get("bank", {})
+    for key, metric in (("bank_ratio_error_pct", "bank_ratio_error_pct"),
+                        ("bank_code_step_lsb", "bank_dnl_max_lsb")):
+        if key in bank:
+            op, limit, unit, stmt = lim[metric]
+            rows.append({"corner": "bank extraction", "metric": key, "statement": stmt,
+                         "unit": unit, "pex": bank[key], "op": op, "limit": limit,
+                         "margin": _margin(bank[key], op, limit), "pass": _ok(bank[key], op, limit)})
     return rows
 
 
@@ -44,25 +80,74 @@ def failures(res: dict) -> list[str]:
         out.append(f"LVS: {res['lvs']['problems'][:3]}")
     if res["layout"]["equivalence"]:
         out.append(f"layout netlist differs from the design: {res['layout']['equivalence'][:3]}")
+    if res["layout"].get("em"):
+        out.append(f"electromigration: {res['layout']['em'][:3]}")
     for name, v in res.get("rules", {}).items():
         if v["violations"]:
             out.append(f"own rules {name}: {v['violations'][:3]}")
-    op, lim, _ = _limit("area_est_mm2")
-    if not _ok(res["layout"]["area_mm2"], op, lim):
-        out.append(f"area {res['layout']['area_mm2']:.4f} mm2 over {lim} mm2")
-    if "bank_ratio_error_pct" in res.get("rules", {}).get("bank", {}):
-        op, lim, _ = _limit("bank_ratio_error_pct")
-        v = res["rules"]["bank"]["bank_ratio_error_pct"]
-        if not _ok(v, op, lim):
-            out.append(f"extracted bank ratio error {v:.3f} % over {lim} %")
-        op, lim, _ = _limit("bank_dnl_max_lsb")
-        v = res["rules"]["bank"]["bank_code_step_lsb"]
-        if not _ok(v, op, lim):
-            out.append(f"extracted bank code step {v:.3f} LSB off its line (limit {lim} LSB)")
-    for row in post_rows(res):
-        if not row[-1]:
-            out.append(f"post-layout {row[0]} {row[2]}: {row[4]:.4g} vs limit {row[5]:.4g}")
+    for r in layout_rows(res) + post_rows(res):
+        if not r["pass"]:
+            out.append(f"{r['corner']} {r['metric']}: {_fmt(r['pex'], r['unit'])} against "
+                       f"{r['op']} {_fmt(r['limit'], r['unit'])}")
     return out
+
+
+def _fmt(v, unit: str) -> str:
+    if v is None:
+        return "-"
+    k, u = SCALE.get(unit, (1.0, unit))
+    return f"{v * k:.4g} {u}".strip()
+
+
+def _table(rows: list[dict], with_sch: bool = True) -> list[str]:
+    head = "| corner | statement | figure | " + ("schematic | " if with_sch else "") + \
+           "extracted | limit | margin | result |"
+    out = [head, "|" + "---|" * (head.count("|") - 1)]
+    for r in rows:
+        u = r["unit"]
+        cells = [r["corner"], r["statement"], r["metric"]]
+        if with_sch:
+            cells.append(_fmt(r.get("sch"), u))
+        cells += [_fmt(r["pex"], u), f"{r['op']} {_fmt(r['limit'], u)}", _fmt(r["margin"], u),
+                  "pass" if r["pass"] else "FAIL"]
+        out.append("| " + " | ".join(cells) + " |")
+    return out
+
+
+def _eye_psrr(res: dict) -> list[str]:
+    v = res["post"]
+    lines = ["| view | CODE | eye height without CTLE (mV) | with CTLE (mV) | width with CTLE (UI) |",
+             "|---|---|---|---|---|"]
+    for view in ("sch", "pex"):
+        for code, e in v[view]["eye"].items():
+            lines.append(f"| {view} | {code} | {e['without']['height_v'] * 1e3:.1f} | "
+                         f"{e['with']['height_v'] * 1e3:.1f} | {e['with']['width_ui']:.3f} |")
+    lines += ["", "| view | corner | CODE | supply to differential output, DC / worst (dB) | PSRR at DC (dB) |",
+              "|---|---|---|---|---|"]
+    for view in ("sch", "pex"):
+        for corner, per in v[view]["psrr"].items():
+            for code, x in per.items():
+                lines.append(f"| {view} | {corner} | {code} | {x['supply_dc_db']:.1f} / "
+                             f"{x['supply_max_db']:.1f} | {x['psrr_dc_db']:.1f} |")
+    return lines
+
+
+def _parasitics(res: dict) -> list[str]:
+    pz = res["parasitics"]
+    b = pz["budget"]
+    lines = ["| wiring | extracted | budget | within |", "|---|---|---|---|"]
+    for k, v in pz["wiring_ff"].items():
+        lines.append(f"| {k.replace('_ff', '').replace('_', '-')} (fF) | {v:.1f} | {b[k]:.0f} | "
+                     f"{'yes' if v <= b[k] else 'OVER'} |")
+    lines += ["", "| bank capacitor (bottom-plate net) | units m | top-plate path (ohm) | "
+              "bottom-plate path (ohm) | (top + bottom) x m | budget | within |",
+              "|---|---|---|---|---|---|---|"]
+    lim = b["bank_path_ohm_x_units"]
+    for net, g in pz["bank_path"].items():
+        tot = (g["top_ohm"] + g["bottom_ohm"]) * g["m"]
+        lines.append(f"| {net} ({g['top_net']}) | {g['m']} | {g['top_ohm']:.1f} | "
+                     f"{g['bottom_ohm']:.1f} | {tot:.0f} | {lim:.0f} | {'yes' if tot <= lim else 'OVER'} |")
+    return lines
 
 
 def write_report(res: dict, path: Path | str) -> Path:
@@ -70,38 +155,43 @@ def write_report(res: dict, path: Path | str) -> Path:
     lines = ["# CTLE layout sign-off", "",
              "Generated by `make signoff` from measured results; do not edit.", "",
              f"Layout {lay['width_um']:.1f} x {lay['height_um']:.1f} um = {lay['area_mm2']:.4f} mm2 "
-             f"(statement: area <= {_limit('area_est_mm2')[1]} mm2).", "",
+             f"(statement: area <= {limits()['area_est_mm2'][1]} mm2).", "",
              "![layout](layout.png)", "",
              "| check | result |", "|---|---|",
              f"| DRC, kit deck (non-final tile) | {sum(res['drc'].values())} errors {res['drc'] or ''} |",
              f"| LVS klayout / netgen | {'match' if res['lvs']['klayout'] else 'MISMATCH'} / "
              f"{'match' if res['lvs']['netgen'] else 'MISMATCH'} |",
              f"| layout netlist = ctle.cdl + dummies/taps | "
-             f"{'yes' if not lay['equivalence'] else lay['equivalence'][:3]} |"]
+             f"{'yes' if not lay['equivalence'] else lay['equivalence'][:3]} |",
+             f"| electromigration, top-level routing ({lay['em_pieces']} pieces against the kit's "
+             f"current limits) | {len(lay['em'])} violations |"]
     for name, v in res.get("rules", {}).items():
         extra = "".join(f", {k} {v[k]:.3f}" for k in v if k.endswith(("_pct", "_lsb")))
         lines.append(f"| own rules: {name} ({', '.join(v['checked'])}) | "
                      f"{len(v['violations'])} violations{extra} |")
+    lines += ["", "## Layout figures", ""] + _table(layout_rows(res), with_sch=False)
     if res.get("post"):
-        lines += ["", "Post-layout (kpex 2.5D RC, MIM kept as cap_cmim) against schematic, "
-                  "CODE 7, default gain code; corner = MOS/RES/CAP/temperature.", "",
-                  "| corner | statement | figure | schematic | extracted | limit | pass |",
-                  "|---|---|---|---|---|---|---|"]
-        for c, stmt, key, a, b, lim, ok in post_rows(res):
-            lines.append(f"| {c} | {stmt} | {key} | {a:.4g} | {b:.4g} | {lim:.4g} | "
-                         f"{'pass' if ok else 'FAIL'} |")
-    if res.get("diagnosis"):
-        d = res["diagnosis"]
-        lines += ["", f"Where the peak frequency goes (typical, CODE 7): the outputs carry "
-                  f"{d['outp_wire_ff']} / {d['outn_wire_ff']} fF of extracted wiring capacitance; "
-                  f"the schematic with just that added peaks at {d['f_peak_ghz_sch_plus_wire']:.2f} GHz "
-                  f"({d['peaking_db_sch_plus_wire']:.2f} dB). The rest of the loss is elsewhere and not "
-                  "yet separated: the source nodes s1/s2 (unlabelled in the extraction; "
-                  "the bank's top-plate routing to ground) and the series resistance of the bank path "
-                  "are the candidates."]
+        lines += ["", "## Post-layout figures", "",
+                  "kpex 2.5D capacitances of the whole block with the bank path's resistance from "
+                  "an RC extraction of the bank put back (layout/post.py); MIM kept as cap_cmim. "
+                  "Corner = MOS/RES/CAP/temperature; every peaking code at gain codes 0 and 7 and "
+                  "every gain code at CODE 7; offset Monte Carlo with the kit's mismatch models "
+                  f"on the extracted devices, N = {res['post']['pex']['mc'][next(iter(res['post']['pex']['mc']))]['n']}, "
+                  "seed 1. The headroom row is the schematic's: the extraction adds no wiring "
+                  "resistance outside the bank, so the DC operating point is the same.", ""]
+        lines += _table(post_rows(res))
+        lines += ["", "## Eye and PSRR (typical)", ""] + _eye_psrr(res)
+        lines += ["", "## Parasitic budget (hand_analysis.md section 11)", ""] + _parasitics(res)
     lines += ["", "Run times (s): " + ", ".join(f"{k} {v}" for k, v in res["seconds"].items()), "",
               "Blocks (bounding boxes, um): " + "; ".join(
                   f"{k} {v[2] - v[0]:.1f} x {v[3] - v[1]:.1f}" for k, v in lay["blocks"].items()), ""]
     bad = failures(res)
-    lines += ["Verdict: " + ("CLEAN and in spec" if not bad else "FAILED: " + "; ".join(bad)), ""]
+    lines += ["Verdict: " + ("PASSED" if not bad else "FAILED: " + "; ".join(bad)), ""]
     return write_atomic(path, "\n".join(lines))
+
+
+def print_summary(res: dict) -> None:
+    for r in layout_rows(res) + post_rows(res):
+        print(f"{r['corner']:18s} {r['metric']:22s} sch {_fmt(r.get('sch'), r['unit']):>12s} "
+              f"ext {_fmt(r['pex'], r['unit']):>12s} limit {r['op']} {_fmt(r['limit'], r['unit']):>10s} "
+              f"margin {_fmt(r['margin'], r['unit']):>10s} {'pass' if r['pass'] else 'FAIL'}")

@@ -1,7 +1,9 @@
 """CTLE layout and sign-off: build, DRC, LVS (both tools), design equivalence, own rules,
-extraction and post-layout benches; writes build/ctle_layout/ and the committed report.
+electromigration, extraction and post-layout benches; writes build/ctle/signoff/ (ctle.gds
+with top cell ctle, ctle_pex.spice: the extracted view with the schematic's pins) and the
+committed report beside this module.
 
-    make signoff            (drill ctle signoff)
+    make signoff            (drill ctle signoff [--form full])
 """
 from __future__ import annotations
 
@@ -20,6 +22,10 @@ from .stack import Floorplan, Tier, block_gap, stack, track_width
 from .netcheck import compare_with_design, flatten
 
 HERE = Path(__file__).resolve().parent
+
+
+def signoff_dir() -> Path:
+    return build_dir() / "ctle" / "signoff"
 # tiers bottom-up on the axis of symmetry, in facing pairs that share a band: the bank
 # (Metal4/5 of its own: no trunk may cross it) under the tails; the degeneration under the
 # pair, whose sources and drains face it; the offset DAC under the loads
@@ -84,7 +90,7 @@ def build(out: Path | None = None, p: dict | None = None, faults: dict[str, str]
           top_fault: str | None = None) -> Built:
     """Draw the CTLE and write its GDS (hierarchical and flat) and flat layout netlist."""
     p = p or design.load()
-    out = Path(out or build_dir() / "ctle_layout")
+    out = Path(out or signoff_dir())
     out.mkdir(parents=True, exist_ok=True)
     ports = design.pins(p)
     blocks = build_blocks(p, faults)
@@ -121,43 +127,65 @@ def summary(b: Built) -> dict:
     return {"width_um": round(x1 - x0, 3), "height_um": round(y1 - y0, 3),
             "area_mm2": round(area_mm2(b.fp), 5),
             "blocks": {k.name: [round(v, 3) for v in k.bbox] for k in b.blocks},
-            "equivalence": b.equivalence}
+            "equivalence": b.equivalence, "em": b.fp.em_violations(),
+            "em_pieces": len(b.fp.pieces)}
 
 
-def signoff(out: Path | None = None, post: bool = True, report: Path | None = None,
-            picture: Path | None = None) -> dict:
+def bank_rc(out: Path, p: dict) -> dict:
+    """RC extraction of the bank block (escapes joined as the top level joins them): the
+    wiring resistance in series with each capacitor."""
+    from ....check.pex import run_kpex
+    from . import bank
+    from .block import joined
+    from .parasitics import bank_path
+    blk = bank.build(p)
+    fp = joined(blk)
+    folder = out / "bank_rc"
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = write_gds_atomic(fp.lib, folder / f"{fp.top.name}.gds")
+    cdl = write_atomic(folder / f"{fp.top.name}.cdl",
+                       blk.cdl.replace(f".SUBCKT {blk.name} ", f".SUBCKT {fp.top.name} ")
+                       .replace(f".ENDS {blk.name}", f".ENDS {fp.top.name}"))
+    (folder / "pex").mkdir(exist_ok=True)
+    netlist = run_kpex(gds, fp.top.name, cdl, folder / "pex", blackbox=True, mode="RC")
+    return bank_path(netlist)
+
+
+def signoff(out: Path | None = None, post: bool = True, form: str = "short",
+            report: Path | None = None, picture: Path | None = None) -> dict:
     """Every check on the drawn CTLE; returns the figures (and writes the report if asked)."""
     from ....check.drc import run_drc
     from ....check.lvs import run_lvs
+    from . import parasitics, rules
     from . import post as post_mod
-    from . import rules
     t0 = time.time()
     p = design.load()
     b = build(out, p)
     out = b.gds.parent
-    res: dict = {"layout": summary(b), "seconds": {}}
-    t = time.time()
-    drc = run_drc(b.gds, "ctle")
+    res: dict = {"layout": summary(b), "seconds": {}, "form": form}
+
+    def stage(name, fn):
+        t = time.time()
+        value = fn()
+        res["seconds"][name] = round(time.time() - t, 1)
+        print(f"[signoff] {name}: {res['seconds'][name]} s", flush=True)
+        return value
+    drc = stage("drc", lambda: run_drc(b.gds, "ctle"))
     res["drc"] = dict(drc.counts)
-    res["seconds"]["drc"] = round(time.time() - t, 1)
-    t = time.time()
-    lvs = run_lvs(b.flat_gds, b.cdl, "ctle")
+    lvs = stage("lvs", lambda: run_lvs(b.flat_gds, b.cdl, "ctle"))
     res["lvs"] = {"match": lvs.ok, "klayout": lvs.klayout_ok, "netgen": lvs.netgen_ok,
                   "problems": lvs.problems[:20]}
-    res["seconds"]["lvs"] = round(time.time() - t, 1)
-    t = time.time()
-    res["rules"] = rules.check_all(b, out)
-    res["seconds"]["rules"] = round(time.time() - t, 1)
+    res["rules"] = stage("rules", lambda: rules.check_all(b, out))
     if post:
-        t = time.time()
-        netlist = post_mod.extract(b.flat_gds, b.cdl, out)
-        dut = post_mod.wrap(netlist, "ctle", design.pins(p))
-        write_atomic(out / "ctle_pex_wrapped.spice", dut)
-        res["seconds"]["pex"] = round(time.time() - t, 1)
-        t = time.time()
-        res["post"] = post_mod.run_post(p, dut)
-        res["diagnosis"] = post_mod.output_wiring_share(p, netlist)
-        res["seconds"]["post"] = round(time.time() - t, 1)
+        cc = stage("pex", lambda: post_mod.extract(b.flat_gds, b.cdl, out))
+        path = stage("pex_bank_rc", lambda: bank_rc(out, p))
+        annotated = write_atomic(out / "ctle_pex_core.spice", parasitics.annotate(
+            cc.read_text(), parasitics.worst_by_size(path)))
+        dut = post_mod.wrap(annotated, "ctle", design.pins(p))
+        write_atomic(out / "ctle_pex.spice", dut)
+        res["parasitics"] = {"wiring_ff": parasitics.wiring(cc), "bank_path": path,
+                             "budget": parasitics.BUDGET}
+        res["post"] = stage("post", lambda: post_mod.run_post(p, dut, form))
     res["seconds"]["total"] = round(time.time() - t0, 1)
     write_atomic(out / "signoff.json", json.dumps(res, indent=1))
     if picture:
@@ -180,16 +208,22 @@ def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="drill ctle signoff")
     ap.add_argument("--no-post", action="store_true", help="skip extraction and post-layout benches")
+    ap.add_argument("--form", choices=("short", "full"), default="short",
+                    help="post-layout Monte Carlo N=100 (short) or 400 (full)")
     ap.add_argument("--commit-report", action="store_true",
                     help="rewrite the committed report and layout picture beside this module")
     a = ap.parse_args(argv)
-    res = signoff(post=not a.no_post,
-                  report=HERE / "signoff.md" if a.commit_report else build_dir() / "ctle_layout" / "signoff.md",
-                  picture=HERE / "layout.png" if a.commit_report else build_dir() / "ctle_layout" / "layout.png")
+    here = signoff_dir()
+    res = signoff(post=not a.no_post, form=a.form,
+                  report=HERE / "signoff.md" if a.commit_report else here / "signoff.md",
+                  picture=HERE / "layout.png" if a.commit_report else here / "layout.png")
+    from .report import print_summary
+    print_summary(res)
     bad = passed(res)
     for line in bad:
         print(f"FAIL {line}")
-    print(f"sign-off {'CLEAN' if not bad else 'FAILED'} in {res['seconds']['total']:.0f} s")
+    print(f"sign-off {'PASSED' if not bad else 'FAILED'} in {res['seconds']['total']:.0f} s "
+          f"(stages: {', '.join(f'{k} {v} s' for k, v in res['seconds'].items() if k != 'total')})")
     return 1 if bad else 0
 
 
