@@ -52,13 +52,67 @@ def extract(gds: Path, cdl: Path, out: Path, top: str = "ctle") -> Path:
     return run_kpex(gds, top, cdl, out / "pex", blackbox=True, mode="CC")
 
 
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def merge_fingers(netlist: str) -> str:
+    """The extraction lists every finger as its own transistor; fingers in parallel (same
+    terminals, drain and source either way round, same W and L) become one instance with
+    m = their count and their mean junction areas. Exact for DC and AC (the PSP model is
+    symmetric in drain and source) and, per the kit's mismatch model (sigma / sqrt(m w l)),
+    the same offset statistics as the separate fingers; the benches run several times faster."""
+    groups: dict[tuple, list[dict]] = {}
+    order: list[tuple] = []
+    out = []
+    for ln in netlist.splitlines():
+        tok = ln.split()
+        if len(tok) > 5 and tok[0][:1] in "Xx" and tok[5] in MOS_MODELS:
+            par = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+            if set(par) - {"w", "l", "as", "ad", "ps", "pd"}:
+                out.append(ln)
+                continue
+            d, g, s_, b = tok[1:5]
+            swap = s_ < d
+            if swap:
+                d, s_ = s_, d
+                par["as"], par["ad"] = par.get("ad", "0"), par.get("as", "0")
+                par["ps"], par["pd"] = par.get("pd", "0"), par.get("ps", "0")
+            key = (tok[5], d, g, s_, b, par["w"], par["l"])
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+                out.append(key)
+            groups[key].append(par)
+        else:
+            out.append(ln)
+    text = []
+    for item in out:
+        if isinstance(item, tuple):
+            model, d, g, s_, b, w, l = item
+            fs = groups[item]
+            mean = {k: sum(float(f.get(k, 0)) for f in fs) / len(fs) for k in ("as", "ad", "ps", "pd")}
+            geo = " ".join(f"{k}={v:.6g}" for k, v in mean.items() if v)
+            text.append(f"Xm{order.index(item)} {d} {g} {s_} {b} {model} w={w} l={l} {geo} m={len(fs)}")
+        else:
+            text.append(item)
+    return "\n".join(text) + "\n"
+
+
+def dc_view(dut: str | None) -> str | None:
+    """The view for DC-only benches (the offset Monte Carlo): the extraction's capacitors,
+    open at DC, left out, which makes each re-parse of the netlist fast."""
+    if dut is None:
+        return None
+    return "\n".join(ln for ln in dut.splitlines() if not ln[:1] in ("C", "c")) + "\n"
+
+
 def run_view(p: dict, dut: str | None, form: str = "short", seed: int = 1) -> dict:
     """Every post-layout bench on one view (None: the schematic)."""
     return {
         "corners": report.run_corners(p, CORNERS, dut=dut, points=report.POST_POINTS,
                                       progress=False),
         "mc": report.run_mc_corners(p, MC_N[form], seed, corners=(benches.TYPICAL,),
-                                    progress=False, dut=dut),
+                                    progress=False, dut=dc_view(dut)),
         "eye": report.run_eyes(p, codes=(0, 7), dut=dut),
         "psrr": report.run_psrr(p, [benches.TYPICAL], samples=2, seed=seed, peak=(0, 7), dut=dut),
     }

@@ -179,8 +179,8 @@ def signoff(out: Path | None = None, post: bool = True, form: str = "short",
     if post:
         cc = stage("pex", lambda: post_mod.extract(b.flat_gds, b.cdl, out))
         path = stage("pex_bank_rc", lambda: bank_rc(out, p))
-        annotated = write_atomic(out / "ctle_pex_core.spice", parasitics.annotate(
-            cc.read_text(), parasitics.worst_by_size(path)))
+        annotated = write_atomic(out / "ctle_pex_core.spice", post_mod.merge_fingers(
+            parasitics.annotate(cc.read_text(), parasitics.worst_by_size(path))))
         dut = post_mod.wrap(annotated, "ctle", design.pins(p))
         write_atomic(out / "ctle_pex.spice", dut)
         res["parasitics"] = {"wiring_ff": parasitics.wiring(cc), "bank_path": path,
