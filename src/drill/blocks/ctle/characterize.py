@@ -3,12 +3,13 @@ sizes, the kit's rppd and cap_cmim values, the switch on-resistances, and the of
 split by device group (mismatch on one group at a time). `make ctle-hand` prints them."""
 from __future__ import annotations
 
+import re
 import sys
 
 import numpy as np
 
 from ...sim.ngspice import Corner, Job, mc_loop, run_many
-from . import benches, design, report, spec
+from . import benches, design, netlist, report, spec
 
 DENSITIES_UA_PER_UM = (2, 5, 10, 18.3, 30, 50)
 
@@ -59,14 +60,20 @@ def mos_table(p: dict) -> list[dict]:
     return rows
 
 
+# the bank switch's source sits on the other side's source node (floating bank), whose
+# typical DC level is this (section 4), its bulk on vss
+SOURCE_NODE_V = 0.4
+
+
 def passives(p: dict) -> dict:
     s = design.summary(p)
     body = f"""Vt t 0 dc 1 ac 1
 Xrl t 0 0 rppd w={p['load']['w']:g}u l={p['load']['l']:g}u m={p['load']['m']} b=0
 Vu u 0 dc 0 ac 1
 Xcu u 0 cap_cmim w={p['cap_bank']['unit']['w']:g}u l={p['cap_bank']['unit']['l']:g}u m=1
-Vs sd 0 dc 0.02
-Xsw sd gsw 0 0 sg13_lv_nmos w={p['cap_bank']['switch_per_unit']['w']:g}u l={p['cap_bank']['switch_per_unit']['l']:g}u ng={p['cap_bank']['switch_per_unit']['ng']}
+Vsrc src 0 dc {SOURCE_NODE_V:g}
+Vs sd src dc 0.02
+Xsw sd gsw src 0 sg13_lv_nmos w={p['cap_bank']['switch_per_unit']['w']:g}u l={p['cap_bank']['switch_per_unit']['l']:g}u ng={p['cap_bank']['switch_per_unit']['ng']}
 Vgsw gsw 0 dc {p['supply_v']:g}
 {benches.CONTROL}
 op
@@ -115,7 +122,9 @@ def hand_model(p: dict, gm: float, gmb: float, gds: float, c_drain: float, c_sou
     """|H(f)| of the half circuit, degenerated common source with finite ro:
     H = -gm RL ro / (ro + RL + Z (1 + (gm + gmb) ro)) / (1 + s (RL || Rout) C_out),
     Z = Rs/2 || bank || C_source (pair source junction + tail drain),
-    bank bit k = k units of Cu in series with Ron/k, H = Gm RL / (1 + s RL C_out)."""
+    bank bit k floats between s1 and s2: 2 r_k units (both orientations) of Cu in series with
+    Ron/(2 r_k), i.e. per side 4 r_k Cu in series with Ron/(4 r_k).
+    H = Gm RL / (1 + s RL C_out)."""
     f = np.logspace(6, np.log10(4e10), 2000) if f is None else f
     s = 2j * np.pi * f
     rs = 1 / (1 / design.rppd_ohm(**p["rs_base"]) + sum(
@@ -126,7 +135,7 @@ def hand_model(p: dict, gm: float, gmb: float, gds: float, c_drain: float, c_sou
     y = 2 / rs + s * c_source
     for k, r in enumerate(p["cap_bank"]["ratios"]):
         if code >> k & 1:
-            y = y + 1 / (ron_unit / r + 1 / (s * r * cu))
+            y = y + 1 / (ron_unit / (4 * r) + 1 / (s * 4 * r * cu))
     load = p["load"]
     c_rl = RPPD_CA_F_PER_UM2 * load["w"] * load["l"] * load["m"] / 2   # half of it at the output
     c_dac = DAC_SWITCH_C_PER_UM * p["os_dac"]["switch"]["w"] * (2 ** p["os_dac"]["bits"] - 1) / 2
@@ -150,6 +159,57 @@ def model_vs_sim(p: dict, pair_row: dict, c_source: float, ron_unit: float, ac_t
             row.update(sim_dc=a["dc"], sim_peaking=a["pk"] - a["dc"], sim_fpk=a["fpk"])
         rows.append(row)
     return rows, info
+
+
+# ---------------------------------------------------------------- parasitic budget
+BUDGET_CASES = (  # (outputs fF each, sources fF each to ground, s1-s2 fF, bank R x m ohm)
+    (0, 0, 0, 0), (50, 0, 0, 0), (0, 80, 0, 0), (0, 0, 40, 0), (0, 0, 0, 200),
+    (50, 80, 40, 200), (80, 120, 110, 0))
+
+
+def with_parasitics(p: dict, c_out: float, c_s: float, c_ss: float, r_unit: float) -> str:
+    """The schematic with lumped wiring: c_out on each output, c_s from each source to vss,
+    c_ss between the sources, and r_unit / m in series with each m-unit bank capacitor."""
+    text = netlist.render(p)
+    out = []
+    for ln in text.splitlines():
+        m = re.match(r"(Xpk\d_\d) (s\d) (cb\d_\d) (.*m=(\d+).*)", ln)
+        if m and r_unit:
+            out += [f"{m.group(1)} {m.group(2)} {m.group(3)}w {m.group(4)}",
+                    f"Rw{m.group(1)[1:]} {m.group(3)}w {m.group(3)} {r_unit / int(m.group(5)):g}"]
+        else:
+            out.append(ln)
+    text = "\n".join(out)
+    i = text.lower().rindex(".ends")
+    extra = (f"Cwop outp vss {c_out + 1e-3:g}f\nCwon outn vss {c_out + 1e-3:g}f\n"
+             f"Cws1 s1 vss {c_s + 1e-3:g}f\nCws2 s2 vss {c_s + 1e-3:g}f\nCwss s1 s2 {c_ss + 1e-3:g}f\n")
+    return text[:i] + extra + text[i:]
+
+
+def parasitic_sweep(p: dict, corners=None) -> list[dict]:
+    """Worst-corner peak frequency and peaking (post-layout corners, gain codes 0 and 7)
+    with each set of lumped parasitics: where the layout's budget comes from."""
+    from .layout import post
+    corners = corners or post.CORNERS
+    pts = sorted({(c, g) for c in design.PEAK_CODES for g in (0, 7)})
+    jobs = []
+    for i, case in enumerate(BUDGET_CASES):
+        dut = with_parasitics(p, *case)
+        jobs += [benches.ac_job(p, c, None, None, tag=f"_budget{i}", dut=dut, points=pts)
+                 for c in corners]
+    res = run_many(jobs, progress=False)
+    rows = []
+    for i, case in enumerate(BUDGET_CASES):
+        f, pk, step = [], [], []
+        for j, c in enumerate(corners):
+            ac = benches.parse_ac(res[i * len(corners) + j], None, None, pts)
+            for g in (0, 7):
+                per = [ac[(k, g)].peaking_db for k in design.PEAK_CODES]
+                f += [ac[(k, g)].f_peak for k in design.PEAK_CODES if per[k] >= 1.0]
+                pk.append(per[7])
+                step.append(min(b - a for a, b in zip(per, per[1:])))
+        rows.append({"case": case, "f_min": min(f), "peaking_min": min(pk), "step_min": min(step)})
+    return rows
 
 
 def main(out=sys.stdout):
@@ -186,6 +246,14 @@ def main(out=sys.stdout):
     for g, s in budget.items():
         print(f"  {g:32s} {s:.3f} mV", file=out)
     print(f"  {'root-sum-square':32s} {np.sqrt(sum(v * v for v in budget.values())):.3f} mV", file=out)
+    print("\nparasitic budget: lumped wiring on the schematic, worst of the post-layout corners "
+          "(gain codes 0 and 7)", file=out)
+    print("| outputs (fF each) | sources to vss (fF each) | s1-s2 (fF) | bank R x m (ohm) | "
+          "f peak min (GHz) | peaking min (dB) | peaking step min (dB) |", file=out)
+    print("|---|---|---|---|---|---|---|", file=out)
+    for r in parasitic_sweep(p):
+        print("| " + " | ".join(f"{v:g}" for v in r["case"]) + f" | {r['f_min'] / 1e9:.2f} | "
+              f"{r['peaking_min']:.2f} | {r['step_min']:.2f} |", file=out)
 
 
 if __name__ == "__main__":
