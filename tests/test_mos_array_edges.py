@@ -4,7 +4,10 @@ LVS match. Planted faults, each the pre-fix geometry, must be caught:
   old_ring    ring at ring_gap() from the bbox only -> its pSD within pSD.d of the Activ
   old_gate    gate contact placed as if a one-gate row had no strips -> M1.b
   old_tracks  Metal2 tracks cut back to one track pitch past the end gates -> the end
-              strips' Via1 land on nothing (LVS)."""
+              strips' Via1 land on nothing (LVS).
+A three-row array (rows stacked channel to channel, then gate side to gate side; the walled-in
+rows tie their dummy gates to a gate track) is DRC clean and LVS matches; a walled-in row
+without that track is refused (its dummy stubs would have run across the rows above)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -16,6 +19,7 @@ import drill.gen.mos as mos
 import drill.gen.mos_array as mos_array
 from drill.check.drc import run_drc_batch
 from drill.check.lvs import run_lvs
+from drill.errors import DrillError
 from drill.gen.mos import Dims, RowPlan, um
 from drill.gen.mos_array import ArraySpec, build_array, ring_gap
 from drill.gen.pins import pin
@@ -36,6 +40,24 @@ def _long_spec(name: str) -> ArraySpec:
 def _one_spec(name: str) -> ArraySpec:
     plan = RowPlan(["G"], ["M1"], ["S", "D"], ["S", "D"], ["G"])
     return ArraySpec(name, DEV, WF, 0.13, [plan], [], [], [], "B")
+
+
+def _three_spec(name: str, walled_tie: bool = True) -> ArraySpec:
+    """Three rows D M M D; dummy gates on S (a gate track S in every row, or, when not
+    walled_tie, missing in the last row, which lies gate side up against the row above)."""
+    plans = []
+    for k in range(3):
+        gt = ["G", "S"] if walled_tie or k < 2 else ["G"]
+        plans.append(RowPlan(["S", "G", "G", "S"], ["MD", "M1", "M1", "MD"], ["S", "S", "D", "S", "S"],
+                             ["S", "D"] if k % 2 == 0 else ["D", "S"], gt, "S"))
+    return ArraySpec(name, DEV, WF, 0.5, plans, ["S", "D", "G"], ["G", "D", "S"], [], "B")
+
+
+def _three_cdl(name: str, info) -> str:
+    return "\n".join([f".SUBCKT {name} D G S B",
+                      f"M1 D G S sub! {DEV} w={um(WF * 6)} l=0.5u ng=6 m=1",
+                      f"MD S S S sub! {DEV} w={um(WF * 6)} l=0.5u ng=6 m=1",
+                      f"R1 B sub! {info.ring.device} {info.ring.cdl_params()}", ".ENDS", ""])
 
 
 def _cdl(name: str, info, l: float, ng: int, dummies: int) -> str:
@@ -89,7 +111,7 @@ def _write(spec: ArraySpec, l: float, ng: int, dummies: int, patch=None, post=No
     gds = OUT / f"{spec.name}.gds"
     lib.write_gds(str(gds))
     cdl = OUT / f"{spec.name}.cdl"
-    cdl.write_text(_cdl(spec.name, info, l, ng, dummies))
+    cdl.write_text(_three_cdl(spec.name, info) if ng is None else _cdl(spec.name, info, l, ng, dummies))
     return gds, cdl, info
 
 
@@ -98,6 +120,7 @@ def cases():
     return {
         "edge_long": _write(_long_spec("edge_long"), 6.0, 2, 2),
         "edge_one": _write(_one_spec("edge_one"), 0.13, 1, 0),
+        "edge_three": _write(_three_spec("edge_three"), 0.5, None, 0),
         "edge_long_old_ring": _write(_long_spec("edge_long_old_ring"), 6.0, 2, 2,
                                      patch=[(mos_array, "_ring_inner", _old_ring)]),
         "edge_one_old_gate": _write(_one_spec("edge_one_old_gate"), 0.13, 1, 0,
@@ -117,15 +140,15 @@ def test_no_spines_and_track_reach(cases):
 
 
 def test_drc_one_batch(cases):
-    names = ["edge_long", "edge_one", "edge_long_old_ring", "edge_one_old_gate"]
+    names = ["edge_long", "edge_one", "edge_three", "edge_long_old_ring", "edge_one_old_gate"]
     res = run_drc_batch({n: (cases[n][0], n) for n in names})
-    for n in ("edge_long", "edge_one"):
+    for n in ("edge_long", "edge_one", "edge_three"):
         assert res[n].clean, res[n].table()
     assert res["edge_long_old_ring"].counts["pSD.d"] > 0, res["edge_long_old_ring"].table()
     assert res["edge_one_old_gate"].counts["M1.b"] > 0, res["edge_one_old_gate"].table()
 
 
-@pytest.mark.parametrize("name", ["edge_long", "edge_one"])
+@pytest.mark.parametrize("name", ["edge_long", "edge_one", "edge_three"])
 def test_lvs_match(cases, name):
     gds, cdl, _ = cases[name]
     r = run_lvs(gds, cdl, name)
@@ -136,3 +159,17 @@ def test_lvs_catches_floating_end_strips(cases):
     gds, cdl, _ = cases["edge_long_old_tracks"]
     r = run_lvs(gds, cdl, "edge_long_old_tracks")
     assert not r.ok, r.summary()
+
+
+def test_three_rows_stack(cases):
+    """Row 1 mirrored below row 0 (channels facing), row 2 unmirrored below row 1 (gate
+    sides facing): the rows' Activ do not overlap and keep their order downward."""
+    _, _, info = cases["edge_three"]
+    ys = sorted({round(t[1], 3) for t in info.tracks["D"]}, reverse=True)
+    assert len(info.tracks["D"]) == 3 and len(ys) == 3
+    assert len(info.tracks["S"]) == 3 + 3          # sd track and gate track per row
+
+
+def test_walled_row_without_tie_track_is_refused():
+    with pytest.raises(DrillError, match="row 2 faces another row"):
+        build_array(_three_spec("edge_three_bad", walled_tie=False))

@@ -257,9 +257,11 @@ def wire_row(row: Row, plan: RowPlan, x_lo: float, x_hi: float, d: Dims | None =
         rect(c, "GatPoly", gx - pad_poly / 2, yc - d.poly_enc, gx + pad_poly / 2,
              yc + d.cont + d.poly_enc)
         rect(c, "Cont", gx - d.cont / 2, yc, gx + d.cont / 2, yc + d.cont)
-        if plan.device[i] == "MD":
+        if plan.device[i] == "MD" and plan.gate_nets[i] not in plan.gate_tracks:
             dummy_x.append(gx)   # the caller runs this stub out to the tie
             continue
+        # matched gates, and dummies whose tie net has a gate track (rows walled in by
+        # other rows), get the same stub and Via1
         rect(c, "Metal1", gx - d.m1_w / 2, stub_bottom, gx + d.m1_w / 2, stub_top)
         t = gate_tracks[plan.gate_tracks.index(plan.gate_nets[i])]
         _via1(c, gx, t.yc, d)

@@ -1,7 +1,11 @@
-"""Matched MOS arrays (pairs, mirrors): one or two rows, routed and tied, in a tap ring.
+"""Matched MOS arrays (pairs, mirrors, folded mirrors): rows routed and tied, in a tap ring.
 
-    rows:   RowPlan per row (gate/strip nets, channel order); row 1 of two is mirrored
-            about the channel between them, so its channel order reads from its own side.
+    rows:   RowPlan per row (gate/strip nets, channel order), stacked downward: odd rows
+            are mirrored about the channel they share with the row above (so their channel
+            order reads from their own side); an even row below faces the row above gate
+            side to gate side. Rows walled in by other rows tie their dummy gates to a gate
+            track of the tie net (the first row, and the last if mirrored, may run them out
+            to the ring instead).
     spines: nets whose tracks appear more than once are joined by Metal3 spines at both
             row ends; the left order is mirrored on the right, so no net is always nearest.
     ring:   a closed ptap (nmos) or ntap (pmos, inside one NWell) ring is the bulk tie;
@@ -15,6 +19,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from ..errors import DrillError
 from ..geom import rect
 from ..tech import layer, rule, snap
 from .mos import DEVICES, Dims, Row, RowPlan, load_row, place, place_row_cell, to_top, via2, wire_row
@@ -109,10 +114,11 @@ def build_array(spec: ArraySpec) -> tuple[gdstk.Library, ArrayInfo]:
     x_hi = snap(max(x_hi, max(r.strips_x[-1] for r in rows) + reach))
     # rows: the first as drawn, the second mirrored below it across the shared channel
     wirings = [wire_row(r, p, x_lo, x_hi, d) for r, p in zip(rows, plans)]
-    offsets, mirrors = [0.0], [False]
-    if len(rows) == 2:
-        offsets.append(snap(wirings[0].y_sd_edge - d.m2_s + wirings[1].y_sd_edge))
-        mirrors.append(True)
+    offsets, mirrors = _stack(wirings, d)
+    for k, w in enumerate(wirings):
+        if w.dummy_stubs_x and not _faces_ring(k, len(rows)):
+            raise DrillError(f"{spec.name}: row {k} faces another row with its gates, so its "
+                             "dummy gates need a gate track on their tie net")
     info = ArrayInfo(ring=None, rows=rows)  # type: ignore[arg-type]
     for r, w, dy, m in zip(rows, wirings, offsets, mirrors):
         place_row_cell(top, r, dy, m)
@@ -167,6 +173,25 @@ def build_array(spec: ArraySpec) -> tuple[gdstk.Library, ArrayInfo]:
     b = top.bounding_box()
     info.bbox = (b[0][0], b[0][1], b[1][0], b[1][1])
     return lib, info
+
+
+def _stack(wirings, d: Dims) -> tuple[list[float], list[bool]]:
+    """Row offsets downward: odd rows mirrored, sharing the channel side with the row
+    above; even rows below an odd one face it with their gate sides, M2 space apart."""
+    offsets, mirrors = [0.0], [False]
+    for k in range(1, len(wirings)):
+        a, b = wirings[k - 1], wirings[k]
+        if k % 2:
+            offsets.append(snap(offsets[-1] + a.y_sd_edge - d.m2_s + b.y_sd_edge))
+        else:
+            offsets.append(snap(offsets[-1] - a.y_gate_edge - d.m2_s - b.y_gate_edge))
+        mirrors.append(bool(k % 2))
+    return offsets, mirrors
+
+
+def _faces_ring(k: int, n: int) -> bool:
+    """Whether row k's gate side looks at the ring (first row; last row when mirrored)."""
+    return k == 0 or (k == n - 1 and k % 2 == 1)
 
 
 def _stub_start(row: Row, d: Dims) -> float:

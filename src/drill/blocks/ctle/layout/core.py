@@ -16,8 +16,9 @@ import gdstk
 from ....geom import cut_array, via_stack
 from ....tech import layer, snap
 from ....tech.stack import cut_between
-from ....gen.mos import Dims, RowPlan, finger_width, um
-from ....gen.mos_array import ArrayInfo, ArraySpec, build_array
+from ....gen.mos import Dims, RowPlan, finger_width, load_row, um
+from ....gen.mos_array import ArrayInfo, ArraySpec, build_array, ring_gap
+from ....gen.ring import ring_width
 from .. import design
 from .block import Block, Escape, draw_escape
 
@@ -169,53 +170,101 @@ def build_pair(p: dict | None = None, fault: str | None = None) -> Block:
 
 # --------------------------------------------------------------------------- bias
 
-def _centroid(order: str, ch: str) -> float:
-    pos = [i for i, c in enumerate(order) if c == ch]
-    return sum(pos) / len(pos)
+MAX_W = 68.0               # block width budget (issue 9: the peaking bank's width)
 
 
-def bias_orders(tail_groups: int) -> tuple[str, str]:
-    """Group orders ('A' tail1, 'B' tail2, 'R' reference) of the two rows: both
-    symmetric about the reference in the middle; row 0 mirror-symmetric, row 1 (the odd
-    rest) anti-symmetric (right = left reversed with A<->B), so each tail gets half."""
-    total = 2 * tail_groups
-    n0 = total // 2 // 8 * 8                     # row 0: whole ABBA blocks each side
-    h1 = (total - n0) // 2                       # row 1: the rest, half each side
-    left0 = "ABBA" * (n0 // 8)
-    row0 = left0 + "R" + left0[::-1]
-    left1 = "ABBA" * (h1 // 4) + "AB"[: h1 % 4 // 2 * 2] + "A" * (h1 % 2)
-    row1 = left1 + "R" + left1[::-1].translate(str.maketrans("AB", "BA"))
-    return row0, row1
+def bias_orders(n_rows: int, units: int, ref_units: int, tail_units: int) -> list[str]:
+    """Two-finger units (S-D-S, one finger each way) on an n_rows x units grid:
+    'R' reference, 'A' tail1, 'B' tail2, 'D' dummy padding. Every device is point-
+    symmetric about the grid centre (its centroid is the centre in x and y): the
+    reference units pair across the centre of the two middle rows, the tails fill a
+    checkerboard of the upper half (one flip balances the counts) and its point image."""
+    if n_rows % 2 or ref_units % 2:
+        raise ValueError("bias grid needs an even number of rows and of reference units")
+    pad = n_rows * units - ref_units - 2 * tail_units
+    if pad < 0 or pad % 2:
+        raise ValueError(f"{n_rows} x {units} units cannot hold the bias devices")
+    grid = [[""] * units for _ in range(n_rows)]
+
+    def put(r, u, c):
+        grid[r][u] = c
+        grid[n_rows - 1 - r][units - 1 - u] = c
+
+    h, c = n_rows // 2, (units - 1) // 2
+    for k in range(ref_units // 2):          # outward from the centre along the middle rows
+        u = c + (k + 1) // 2 * (1 if k % 2 else -1)
+        put(h - 1, u, "R")
+    # upper half, the free cells nearest the ends first for the padding dummies
+    free = [(r, u) for r in range(h) for u in range(units) if not grid[r][u]]
+    for r, u in sorted(free, key=lambda q: (min(q[1], units - 1 - q[1]), -q[0]))[:pad // 2]:
+        put(r, u, "D")
+    free = [(r, u) for r, u in free if not grid[r][u]]
+    for r, u in free:
+        grid[r][u] = "A" if (r + u) % 2 == 0 else "B"
+    counts = {x: sum(grid[r][u] == x for r, u in free) for x in "AB"}
+    more = max("AB", key=lambda x: counts[x])
+    flip = (counts[more] - counts["AB".replace(more, "")]) // 2
+    other = "AB".replace(more, "")
+    for r, u in sorted(free, key=lambda q: (-q[0], abs(q[1] - c))):   # near the middle row centre
+        if flip and grid[r][u] == more:
+            grid[r][u] = other
+            flip -= 1
+    for r, u in free:
+        put(r, u, grid[r][u])
+    return ["".join(row) for row in grid]
 
 
-def bias_rows(order0: str, order1: str, nd: int = END_DUMMIES) -> list[RowPlan]:
-    drain = {"A": "s1", "B": "s2", "R": "iref"}
-    dev = {"A": "Mtail1", "B": "Mtail2", "R": "Mref"}
-    extra = (len(order1) - len(order0))          # row 0 padded with dummies to row 1's length
+def bias_rows(orders: list[str], nd: int = END_DUMMIES) -> list[RowPlan]:
+    """Units side by side sharing their vss sources, end dummies; every row has gate
+    tracks iref and vss (the dummies' gates, walled in between rows); the channel order
+    of s1/s2 alternates row by row so neither is always nearer the devices."""
+    drain = {"A": "s1", "B": "s2", "R": "iref", "D": "vss"}
+    dev = {"A": "Mtail1", "B": "Mtail2", "R": "Mref", "D": "MD"}
     plans = []
-    for k, order in enumerate((order0, order1)):
-        e = nd + (extra if k == 0 else 0)
-        gates, devs, strips = ["vss"] * e, ["MD"] * e, ["vss"] * (e + 1)
+    for k, order in enumerate(orders):
+        gates, devs, strips = ["vss"] * nd, ["MD"] * nd, ["vss"] * (nd + 1)
         for c in order:
-            if c == "R" and k == 1:     # the reference's third finger, a dummy beside it
-                gates += ["iref", "vss"]
-                devs += ["Mref", "MD"]
-            else:
-                gates += ["iref", "iref"]
-                devs += [dev[c], dev[c]]
+            gates += ["vss" if c == "D" else "iref"] * 2
+            devs += [dev[c]] * 2
             strips += [drain[c], "vss"]
-        gates += ["vss"] * e
-        devs += ["MD"] * e
-        strips += ["vss"] * e
-        sd = ["vss", "s1", "s2", "iref", "s2", "s1", "vss"] if k == 0 else \
-            ["vss", "s2", "s1", "iref", "s1", "s2", "vss"]
-        plans.append(RowPlan(gates, devs, strips, sd, ["iref"], "vss"))
+        gates += ["vss"] * nd
+        devs += ["MD"] * nd
+        strips += ["vss"] * nd
+        sd = ["vss", "s1", "s2"] if k % 2 == 0 else ["vss", "s2", "s1"]
+        if "R" in order:
+            sd.append("iref")
+        plans.append(RowPlan(gates, devs, strips, sd, ["iref", "vss"], "vss"))
     return plans
 
 
+def _array(name: str, ref_units: int, tail_units: int, wf: float, l: float, fault):
+    """The array in the fewest (even) rows whose width, ring included, fits MAX_W."""
+    pitch = load_row(DEV, wf, l, 2).pitch
+    total = ref_units + 2 * tail_units
+    for n in range(2, total + 1, 2):
+        units = -(-total // n)
+        units += (n * units - total) % 2          # padding must be point-symmetric
+        if (2 * units + 2 * END_DUMMIES) * pitch > MAX_W:   # the gates alone: no need to draw
+            continue
+        orders = bias_orders(n, units, ref_units, tail_units)
+        plans = bias_rows(orders)
+        spec = ArraySpec(name, DEV, wf, l, plans, ["vss"], ["vss"], [], "vss", fault)
+        lib, info = build_array(spec)
+        if info.bbox[2] - info.bbox[0] <= MAX_W:
+            return orders, plans, lib, info
+    raise ValueError(f"bias devices do not fit {MAX_W} um in any number of rows")
+
+
+def _centroid(orders: list[str], ch: str) -> tuple[float, float]:
+    pos = [(u, r) for r, o in enumerate(orders) for u, c in enumerate(o) if c == ch]
+    n, m = len(orders), len(orders[0])
+    return (sum(p[0] for p in pos) / len(pos) - (m - 1) / 2,
+            sum(p[1] for p in pos) / len(pos) - (n - 1) / 2)
+
+
 def build_bias(p: dict | None = None, fault: str | None = None) -> Block:
-    """Mref + Mtail1/2 in two mirrored rows, common centroid about Mref. fault: as
-    build_pair ('cdl_w' widens Mtail2 in the CDL only)."""
+    """Mref + Mtail1/2 folded into rows of two-finger units, common centroid about the
+    centre. fault: as build_pair ('cdl_w' widens Mtail2 in the CDL only)."""
     p = p or design.load()
     r, t = p["ref"], p["tail"]
     if float(r["l"]) != float(t["l"]):
@@ -224,43 +273,40 @@ def build_bias(p: dict | None = None, fault: str | None = None) -> Block:
     wf = finger_width(float(r["w"]), int(r["ng"]))
     if finger_width(float(t["w"]), int(t["ng"])) != wf:
         raise ValueError("reference and tails must share the finger width")
-    if int(r["ng"]) != 3 or int(t["ng"]) % 2:
-        raise ValueError("layout drawn for a 3-finger reference and even-fingered tails")
+    if int(r["ng"]) % 4 or int(t["ng"]) % 2:
+        raise ValueError("layout drawn for a reference of 4k fingers and even-fingered tails")
     name = "ctle_bias"
-    order0, order1 = bias_orders(int(t["ng"]) // 2)
-    plans = bias_rows(order0, order1)
-    spec = ArraySpec(name, DEV, wf, l, plans, ["vss"], ["vss"], [], "vss",   # see build_pair
-                     fault if fault != "cdl_w" else None)
-    lib, info = build_array(spec)
+    orders, plans, lib, info = _array(name, int(r["ng"]) // 2, int(t["ng"]) // 2, wf, l,
+                                      fault if fault != "cdl_w" else None)   # see build_pair
     top = next(c for c in lib.cells if c.name == name)
     xs = info.tracks["s1"][0]
     xa, xb = xs[0], xs[2]
     width = {n: WIDE for n in ("s1", "s2", "vss", "iref")}
     plan = _cluster(["vss", "iref", "vss"], snap((xa + xb) / 2), width)
-    for f, nets in ((0.125, ["s1", "vss", "s2"]), (0.375, ["s1", "vss", "s2"]),
-                    (0.625, ["s2", "vss", "s1"]), (0.875, ["s2", "vss", "s1"])):
+    # s1 on the left half, s2 its mirror image on the right (as the pair above them)
+    for f, nets in ((0.125, ["s1", "vss"]), (0.375, ["s1", "vss"]),
+                    (0.625, ["vss", "s2"]), (0.875, ["vss", "s2"])):
         plan += _cluster(nets, snap(xa + f * (xb - xa)), width)
     plan.sort(key=lambda e: e[1])
     if plan[0][1] < xa or plan[-1][2] > xb:
         raise ValueError("bias escapes do not fit over the array")
     esc = _escapes(top, info, plan, _ring_vss(info, plan[0][1], plan[-1][2]), {"vss"})
-    ndum = sum(x == "MD" for pl in plans for x in pl.device) - 1   # all-vss dummies
+    ndum = sum(x == "MD" for pl in plans for x in pl.device)   # all-vss dummies
     wt = float(t["w"]) + (1.0 if fault == "cdl_w" else 0.0)
     ports = ["iref", "s1", "s2", "vss"]
     lw = f"l={um(l)}"
     cdl = "\n".join([
-        f"* {name}: reference and tails, rows {order0} / {order1} (A tail1, B tail2, R ref)",
+        f"* {name}: reference and tails, rows {' / '.join(orders)} (A tail1, B tail2, R ref, D dummy)",
         f".SUBCKT {name} {' '.join(ports)}",
         f"Mref iref iref vss sub! {DEV} w={um(float(r['w']))} {lw} ng={r['ng']} m=1",
         f"Mtail1 s1 iref vss sub! {DEV} w={um(float(t['w']))} {lw} ng={t['ng']} m=1",
         f"Mtail2 s2 iref vss sub! {DEV} w={um(wt)} {lw} ng={t['ng']} m=1",
         f"MD1 vss vss vss sub! {DEV} w={um(wf * ndum)} {lw} ng={ndum} m=1",
-        f"MD2 iref vss vss sub! {DEV} w={um(wf)} {lw} ng=1 m=1",
         _tap_line(info), ".ENDS", ""])
     b = Block(name, lib, cdl, ports, esc)
     x0, y0, x1, y1 = b.bbox
     pitch = info.rows[0].pitch * 2
-    off = [abs(_centroid(o, "A") - _centroid(o, "B")) * pitch for o in (order0, order1)]
-    b.notes = {"size_um": (round(x1 - x0, 3), round(y1 - y0, 3)), "wf": wf,
-               "orders": (order0, order1), "row_tail_centroid_offset_um": off}
+    b.notes = {"size_um": (round(x1 - x0, 3), round(y1 - y0, 3)), "wf": wf, "orders": orders,
+               "centroid_offset_units": {c: _centroid(orders, c) for c in "ARB"},
+               "unit_pitch_um": round(pitch, 3)}
     return b

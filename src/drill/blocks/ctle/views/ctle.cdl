@@ -3,9 +3,9 @@
 * drill.blocks.ctle.netlist (LVS/CDL form); do not edit.
 .subckt ctle vdd vss inp inn outp outn iref pk0 pk1 pk2 g0 g1 g2 os0 os1 os2 os3 os4
 * bias: reference diode fed by the iref pin, mirrored into the two tails and the trim DAC
-Mref iref iref vss sub! sg13_lv_nmos w=15u l=1.5u ng=3 m=1
-Mtail1 s1 iref vss sub! sg13_lv_nmos w=330u l=1.5u ng=66 m=1
-Mtail2 s2 iref vss sub! sg13_lv_nmos w=330u l=1.5u ng=66 m=1
+Mref iref iref vss sub! sg13_lv_nmos w=15u l=1.5u ng=4 m=1
+Mtail1 s1 iref vss sub! sg13_lv_nmos w=330u l=1.5u ng=88 m=1
+Mtail2 s2 iref vss sub! sg13_lv_nmos w=330u l=1.5u ng=88 m=1
 * input pair and loads (outp is the drain of the inn device: outp-outn = +A (inp-inn))
 Min1 outn inp s1 sub! sg13_lv_nmos w=120u l=0.25u ng=24 m=1
 Min2 outp inn s2 sub! sg13_lv_nmos w=120u l=0.25u ng=24 m=1

@@ -24,17 +24,17 @@ C {iopin.sym} 1800 -80 0 0 {name=p15 lab=os2}
 C {iopin.sym} 1920 -80 0 0 {name=p16 lab=os3}
 C {iopin.sym} 2040 -80 0 0 {name=p17 lab=os4}
 C {sg13g2_pr/sub.sym} -200 -80 0 0 {name=lsub lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=ref l=1.5u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=ref l=1.5u w=15u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l0 lab=iref}
 C {lab_pin.sym} -20 60 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 20 90 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 60 0 0 {name=l3 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 0 {name=tail1 l=1.5u w=330u ng=66 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 0 {name=tail1 l=1.5u w=330u ng=88 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 30 0 0 {name=l4 lab=s1}
 C {lab_pin.sym} 240 60 0 1 {name=l5 lab=iref}
 C {lab_pin.sym} 280 90 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 280 60 0 0 {name=l7 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 60 0 0 {name=tail2 l=1.5u w=330u ng=66 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 60 0 0 {name=tail2 l=1.5u w=330u ng=88 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l8 lab=s2}
 C {lab_pin.sym} 500 60 0 1 {name=l9 lab=iref}
 C {lab_pin.sym} 540 90 0 0 {name=l10 lab=vss}

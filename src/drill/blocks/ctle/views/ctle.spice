@@ -3,9 +3,9 @@
 * drill.blocks.ctle.netlist (simulation form); do not edit.
 .subckt ctle vdd vss inp inn outp outn iref pk0 pk1 pk2 g0 g1 g2 os0 os1 os2 os3 os4
 * bias: reference diode fed by the iref pin, mirrored into the two tails and the trim DAC
-Xref iref iref vss vss sg13_lv_nmos w=15u l=1.5u ng=3 m=1
-Xtail1 s1 iref vss vss sg13_lv_nmos w=330u l=1.5u ng=66 m=1
-Xtail2 s2 iref vss vss sg13_lv_nmos w=330u l=1.5u ng=66 m=1
+Xref iref iref vss vss sg13_lv_nmos w=15u l=1.5u ng=4 m=1
+Xtail1 s1 iref vss vss sg13_lv_nmos w=330u l=1.5u ng=88 m=1
+Xtail2 s2 iref vss vss sg13_lv_nmos w=330u l=1.5u ng=88 m=1
 * input pair and loads (outp is the drain of the inn device: outp-outn = +A (inp-inn))
 Xin1 outn inp s1 vss sg13_lv_nmos w=120u l=0.25u ng=24 m=1
 Xin2 outp inn s2 vss sg13_lv_nmos w=120u l=0.25u ng=24 m=1
