@@ -1,10 +1,15 @@
-"""ctle_dac layout block: contract, device list against ctle.cdl, kit DRC, LVS, planted fault."""
+"""ctle_dac layout block: contract, device list against ctle.cdl, unit centroids, own rules,
+kit DRC, LVS, planted faults (a wide unit finger: LVS; the old LSB-with-dummy pairing: PRIM.orient)."""
 import tempfile
 from pathlib import Path
 
 import pytest
 
-from drill.blocks.ctle.layout.dac import build, dac_orders
+from drill.blocks.ctle.layout.dac import MAX_W, build, dac_orders, dac_plan
+from drill.blocks.ctle import design
+from drill.check.rules_prims import check_prims
+from drill.gen.mos import RowPlan
+from drill.gen.mos_array import ArraySpec, build_array
 from drill.check.drc import run_drc
 from drill.check.lvs import run_lvs
 from drill.check.netlist import parse
@@ -48,12 +53,52 @@ def test_devices_are_ctle_cdl(block):
 
 
 def test_dac_centroids():
-    row0, row1 = dac_orders(5)
-    assert sorted(row0 + row1) == sorted([0, 1] + [k for k in range(2, 5) for _ in range(2 ** (k - 1))])
-    n = len(row0)
-    for k in range(2, 5):   # point symmetry: bits >= 2 share the array centre
-        xs = [i for i, b in enumerate(row0) if b == k] + [i for i, b in enumerate(row1) if b == k]
-        assert sum(xs) / len(xs) == pytest.approx((n - 1) / 2)
+    """Every bit >= 1 is point-symmetric about the grid centre; the LSB and one dummy unit
+    are each other's point image; counts are the bits' unit counts."""
+    grid = dac_orders(5, 8, 4)
+    flat = [k for row in grid for k in row]
+    assert sorted(flat) == sorted([-1, 0] + [k for k in range(1, 5) for _ in range(2 ** k)])
+    n, m = len(grid), len(grid[0])
+    for r in range(n):
+        for u in range(m):
+            k, img = grid[r][u], grid[n - 1 - r][m - 1 - u]
+            assert k == img or {k, img} == {0, -1}
+    with pytest.raises(Exception):
+        dac_orders(5, 7, 4)                 # odd rows: no point symmetry
+
+
+def test_fits_and_outputs_mirror(block):
+    x0, _, x1, _ = block.bbox
+    assert x1 - x0 <= MAX_W
+    xc = (x0 + x1) / 2
+    e = {x.net: x for x in block.escapes if x.net in ("outp", "outn", "iref")}
+    assert e["outp"].x0 - xc == pytest.approx(-(e["outn"].x1 - xc))
+    assert e["iref"].x0 - xc == pytest.approx(-(e["iref"].x1 - xc))
+
+
+def _units_with_old_lsb(out: Path) -> Path:
+    """Planted: the pre-fix LSB, one finger beside a dummy in a shared-drain pair."""
+    u = design.load()["os_dac"]["unit"]
+    grid = dac_orders(5, 8, 4)
+    plans = [dac_plan(row, 5) for row in grid]
+    r = next(i for i, row in enumerate(grid) if 0 in row)
+    pl = plans[r]
+    i = pl.device.index("Mdac0")
+    gates, dev = list(pl.gate_nets), list(pl.device)
+    gates[i], dev[i] = "vss", "MD"
+    plans[r] = RowPlan(gates, dev, pl.strip_nets, pl.sd_tracks, pl.gate_tracks, pl.dummy_tie)
+    lib, _ = build_array(ArraySpec("old_lsb", "sg13_lv_nmos", u["w"] / u["ng"], u["l"], plans,
+                                   [], [], [], "vss"))
+    return write_gds_atomic(lib, out / "old_lsb.gds")
+
+
+def test_own_rules_and_planted_pairing(block):
+    gds, _ = _write(block)
+    r = check_prims(gds, "ctle_dac_units", dummies=1, rings=("ptap",), orientation=True)
+    assert r.clean, r.table()
+    bad = check_prims(_units_with_old_lsb(gds.parent), "old_lsb", dummies=1, rings=("ptap",),
+                      orientation=True)
+    assert [v.rule for v in bad.violations] == ["PRIM.orient"], bad.table()
 
 
 def test_drc_lvs_and_fault(block):

@@ -7,7 +7,10 @@ LVS match. Planted faults, each the pre-fix geometry, must be caught:
               strips' Via1 land on nothing (LVS).
 A three-row array (rows stacked channel to channel, then gate side to gate side; the walled-in
 rows tie their dummy gates to a gate track) is DRC clean and LVS matches; a walled-in row
-without that track is refused (its dummy stubs would have run across the rows above)."""
+without that track is refused (its dummy stubs would have run across the rows above).
+Two rows of long narrow fingers (L = 6 um, W = 0.35 um) over a narrow shared channel keep
+their gates apart (LVS match); the pre-fix gate poly, drawn L/2 below the PCell's gate end,
+ran across the diffusion into the channel onto the other row's gates (LVS must fail)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -60,6 +63,26 @@ def _three_cdl(name: str, info) -> str:
                       f"R1 B sub! {info.ring.device} {info.ring.cdl_params()}", ".ENDS", ""])
 
 
+def _narrow_spec(name: str) -> ArraySpec:
+    """Two rows, G1 above and G2 below one shared channel, L = 6 um, W = 0.35 um fingers."""
+    plans = [RowPlan(["B", g, g, "B"], ["MD", m, m, "MD"], ["S", "S", dn, "S", "S"], ["S", dn], [g])
+             for g, m, dn in (("G1", "M1", "D1"), ("G2", "M2", "D2"))]
+    return ArraySpec(name, DEV, 0.35, 6.0, plans, ["S"], ["S"], [], "B")
+
+
+def _narrow_cdl(name: str, info) -> str:
+    return "\n".join([f".SUBCKT {name} D1 D2 G1 G2 S B",
+                      f"M1 D1 G1 S sub! {DEV} w=0.7u l=6u ng=2 m=1",
+                      f"M2 D2 G2 S sub! {DEV} w=0.7u l=6u ng=2 m=1",
+                      f"MD S B S sub! {DEV} w=1.4u l=6u ng=4 m=1",
+                      f"R1 B sub! {info.ring.device} {info.ring.cdl_params()}", ".ENDS", ""])
+
+
+def _old_poly_start(row):
+    """Pre-fix: the gate poly started L/2 below the PCell gate's end, wherever that was."""
+    return row.poly_y[1] - row.l / 2
+
+
 def _cdl(name: str, info, l: float, ng: int, dummies: int) -> str:
     lines = [f".SUBCKT {name} D G S B",
              f"M1 D G S sub! {DEV} w={um(WF * ng)} l={um(l)} ng={ng} m=1"]
@@ -95,7 +118,7 @@ def _cut_tracks(cell: gdstk.Cell, info):
     cell.add(*gdstk.boolean(m2, keep, "and", layer=lay, datatype=dt))
 
 
-def _write(spec: ArraySpec, l: float, ng: int, dummies: int, patch=None, post=None):
+def _write(spec: ArraySpec, l: float, ng: int | None, dummies: int, patch=None, post=None, cdl_of=None):
     with pytest.MonkeyPatch.context() as mp:
         for mod, attr, fn in patch or []:
             mp.setattr(mod, attr, fn)
@@ -111,7 +134,7 @@ def _write(spec: ArraySpec, l: float, ng: int, dummies: int, patch=None, post=No
     gds = OUT / f"{spec.name}.gds"
     lib.write_gds(str(gds))
     cdl = OUT / f"{spec.name}.cdl"
-    cdl.write_text(_three_cdl(spec.name, info) if ng is None else _cdl(spec.name, info, l, ng, dummies))
+    cdl.write_text(cdl_of(spec.name, info) if cdl_of else _cdl(spec.name, info, l, ng, dummies))
     return gds, cdl, info
 
 
@@ -120,7 +143,11 @@ def cases():
     return {
         "edge_long": _write(_long_spec("edge_long"), 6.0, 2, 2),
         "edge_one": _write(_one_spec("edge_one"), 0.13, 1, 0),
-        "edge_three": _write(_three_spec("edge_three"), 0.5, None, 0),
+        "edge_three": _write(_three_spec("edge_three"), 0.5, None, 0, cdl_of=_three_cdl),
+        "edge_narrow": _write(_narrow_spec("edge_narrow"), 6.0, None, 0, cdl_of=_narrow_cdl),
+        "edge_narrow_old_poly": _write(_narrow_spec("edge_narrow_old_poly"), 6.0, None, 0,
+                                       patch=[(mos, "gate_poly_start", _old_poly_start)],
+                                       cdl_of=_narrow_cdl),
         "edge_long_old_ring": _write(_long_spec("edge_long_old_ring"), 6.0, 2, 2,
                                      patch=[(mos_array, "_ring_inner", _old_ring)]),
         "edge_one_old_gate": _write(_one_spec("edge_one_old_gate"), 0.13, 1, 0,
@@ -140,15 +167,16 @@ def test_no_spines_and_track_reach(cases):
 
 
 def test_drc_one_batch(cases):
-    names = ["edge_long", "edge_one", "edge_three", "edge_long_old_ring", "edge_one_old_gate"]
+    names = ["edge_long", "edge_one", "edge_three", "edge_narrow", "edge_long_old_ring",
+             "edge_one_old_gate"]
     res = run_drc_batch({n: (cases[n][0], n) for n in names})
-    for n in ("edge_long", "edge_one", "edge_three"):
+    for n in ("edge_long", "edge_one", "edge_three", "edge_narrow"):
         assert res[n].clean, res[n].table()
     assert res["edge_long_old_ring"].counts["pSD.d"] > 0, res["edge_long_old_ring"].table()
     assert res["edge_one_old_gate"].counts["M1.b"] > 0, res["edge_one_old_gate"].table()
 
 
-@pytest.mark.parametrize("name", ["edge_long", "edge_one", "edge_three"])
+@pytest.mark.parametrize("name", ["edge_long", "edge_one", "edge_three", "edge_narrow"])
 def test_lvs_match(cases, name):
     gds, cdl, _ = cases[name]
     r = run_lvs(gds, cdl, name)
@@ -173,3 +201,9 @@ def test_three_rows_stack(cases):
 def test_walled_row_without_tie_track_is_refused():
     with pytest.raises(DrillError, match="row 2 faces another row"):
         build_array(_three_spec("edge_three_bad", walled_tie=False))
+
+
+def test_lvs_catches_gate_poly_into_the_channel(cases):
+    gds, cdl, _ = cases["edge_narrow_old_poly"]
+    r = run_lvs(gds, cdl, "edge_narrow_old_poly")
+    assert not r.ok, r.summary()

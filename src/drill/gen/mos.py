@@ -232,6 +232,13 @@ def gate_contact_y(row: Row, d: Dims) -> float:
     return snap(max(row.act_y[1] + d.cont_poly_act, row.strip_y[1] + dy + d.m1_end), up=True)
 
 
+def gate_poly_start(row: Row) -> float:
+    """Bottom of the poly drawn from the PCell's gate up to the contact: it overlaps the
+    gate's end by L/2 but never reaches below the Activ's top (a long, narrow finger would
+    otherwise carry it across the diffusion into the channel, onto the next row's gates)."""
+    return max(row.poly_y[1] - row.l / 2, row.act_y[1])
+
+
 def wire_row(row: Row, plan: RowPlan, x_lo: float, x_hi: float, d: Dims | None = None) -> RowWiring:
     """Gate contacts, strip extensions, vias and tracks for one row (row frame).
 
@@ -253,7 +260,7 @@ def wire_row(row: Row, plan: RowPlan, x_lo: float, x_hi: float, d: Dims | None =
     stub_top = g_top - (tw - d.pad_l) / 2
     dummy_x = []
     for i, gx in enumerate(row.gates_x):
-        rect(c, "GatPoly", gx - row.l / 2, row.poly_y[1] - row.l / 2, gx + row.l / 2, yc)
+        rect(c, "GatPoly", gx - row.l / 2, gate_poly_start(row), gx + row.l / 2, yc)
         rect(c, "GatPoly", gx - pad_poly / 2, yc - d.poly_enc, gx + pad_poly / 2,
              yc + d.cont + d.poly_enc)
         rect(c, "Cont", gx - d.cont / 2, yc, gx + d.cont / 2, yc + d.cont)

@@ -4,10 +4,12 @@ Both are drill.gen.mos_array arrays with our own RowPlans (the library's pair() 
 mirror() share one source net; here the pair's sources are split and the bias has three
 devices). The nets' Metal2 tracks span the whole array, so each Metal3 escape is dropped
 straight onto its net's tracks over the array, Via2 on every one, and the escapes join the
-two rows; end spines (mirrored order at both ends) join the split sources s1/s2 as well. vss escapes stand on the ptap ring (Via1/Via2
-stack), which is the only vss of the pair (dummy gates) and is joined to the bias's source
-tracks by its escapes. Matching (shared/reference/001_7587417308e89003.txt): same
-orientation, end dummies, cross-quad pair, common-centroid tails around the reference.
+rows; end spines (mirrored order at both ends) join the split sources s1/s2 of the pair and
+the bias's vss tracks. vss escapes stand on the ptap ring (Via1/Via2 stack), which is the
+only vss of the pair (dummy gates). Matching (shared/reference/001_7587417308e89003.txt):
+same orientation, end dummies, cross-quad pair; the bias folded into as many rows of
+two-finger units as keep it within the block width, each device point-symmetric about the
+array centre (reference and tails share one centroid).
 """
 from __future__ import annotations
 

@@ -1,17 +1,21 @@
 """ctle_dac: the 5-bit current-steering offset trim of ctle.cdl, as one router-ready block.
 
-Four tapped arrays side by side (library build_array, one ring each), joined by Metal3
-columns from a Metal2 bus channel above them; escapes continue columns to the top edge:
+Four tapped arrays (library build_array, one ring each), the switches centred on the block's
+axis with the inverters beside them, the units below, a Metal2 bus channel between:
 
-    [ Mdac units, 2 rows ] [ Mswp/Mswn row ] [ Minvn row ] [ Minvp row, NWell ]
+    [ Minvn row ] [ Mswp/Mswn row ] [ Minvp row, NWell ]      outp iref outn escapes on the axis
+    ------------- os_k / osb_k / vss buses ------------
+    [ Mdac units: rows of two-finger S-D-S units       ]
 
-Mdac: 31 unit gates (+1 dummy partner for the LSB) in S-D-S pairs, 8 pairs per row. Row 1
-is row 0 reversed (point symmetry about the array centre), so every bit >= 2 has its
-centroid exactly at the centre; bits 1 and 0 share the mirrored centre slot pair and sit
-half a pair pitch off (reported in notes). Columns join the two rows' tracks (no spines).
-Switches: unit pairs P|N sharing a dn strip, alternating so outp/outn strips are shared.
-Inverters: one gate each, separated by off dummies (gate on the ring net) so no two
-inverter outputs share a strip.
+Mdac: every unit is two fingers (one with its source on each side), so every bit, the LSB
+too, has half its fingers each way (own rule PRIM.orient). The units fill a grid of even
+rows, each bit point-symmetric about the grid centre (centroid on the centre), the LSB
+paired across the centre with a dummy unit (half a unit pitch off, reported in notes).
+Metal3 columns drop straight onto their net's tracks in every array they cross (dn_k from
+the units to the switches, iref from the units to the top edge); the buses join the
+switches' and inverters' gate nets. Switches: unit pairs P|N sharing a dn strip, alternating
+so outp/outn strips are shared. Inverters: one gate each, separated by off dummies (gate on
+the ring net) so no two inverter outputs share a strip.
 """
 from __future__ import annotations
 
@@ -21,7 +25,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from ....errors import DrillError
-from ....gen.mos import Dims, RowPlan, um, via2
+from ....gen.mos import Dims, RowPlan, load_row, um, via2
 from ....gen.mos_array import ArraySpec, build_array
 from ....geom import rect
 from ....tech import layer, rule, snap
@@ -33,51 +37,58 @@ FAULTS = ("dac_unit_w",)          # one Mdac finger drawn 50 nm wide (LVS must f
 WIDE = 1.0                         # supply / output escapes (contract)
 ESC_GAP = 0.6                      # escape to escape (contract: router's Via3 pads)
 GAP = 1.5                          # array bbox to array bbox (NWell/tap clearances)
+MAX_W = 68.0                       # block width budget (issue 9: the peaking bank's width)
 RING_W = 0.6                       # a column landing on a ring: its Metal2 pad meets M2 min area
 DPR = {"dac": 1, "sw": 2, "inv": 3}   # end dummies per row side
 
 
 # --------------------------------------------------------------------------- unit orders
 
-def dac_orders(bits: int) -> tuple[list[int], list[int]]:
-    """Bit of each S-D-S pair slot, row 0 and row 1 (0 = LSB with a dummy partner)."""
-    if bits < 3:
-        raise DrillError(f"os_dac needs >= 3 bits for the two-row centroid, got {bits}")
-    n = 2 ** (bits - 2)                    # pair slots per row
-    centre = n // 2
-    want = {k: 2 ** (k - 2) for k in range(2, bits)}   # pairs per row for bit k
-    row0: list[int | None] = [None] * n
-    row0[centre] = 1
-    free = [i for i in range(n) if i != centre]
-    got = {k: 0 for k in want}
-    for j, i in enumerate(free):           # spread each bit evenly (largest deficit first)
-        k = max(want, key=lambda b: (want[b] * (j + 1) / len(free) - got[b], b))
-        row0[i] = k
-        got[k] += 1
-    row1 = [0 if b == 1 else b for b in reversed(row0)]
-    return row0, row1  # type: ignore[return-value]
+def dac_orders(bits: int, n_rows: int, units: int) -> list[list[int]]:
+    """Bit of each two-finger unit on an n_rows x units grid (-1: dummy unit). The upper
+    half is filled from a checkerboard order (MSB on one colour, the rest spread over the
+    other, alternate rows first) and the lower half is its point image, so every bit >= 1
+    has its centroid on the grid centre; the LSB sits next to the centre, its point image a
+    dummy."""
+    if bits < 2 or n_rows % 2:
+        raise DrillError(f"os_dac grid needs >= 2 bits and an even number of rows "
+                         f"(got {bits} bits, {n_rows} rows)")
+    half = n_rows * units // 2
+    if half < 2 ** (bits - 1):
+        raise DrillError(f"os_dac: {n_rows} x {units} units cannot hold {2 ** bits - 1} units")
+    grid = [[-1] * units for _ in range(n_rows)]
+    h = n_rows // 2
+    lsb = (h - 1, (units - 1) // 2)
+    grid[lsb[0]][lsb[1]] = 0
+    cells = [(r, u) for r in range(h) for u in range(units) if (r, u) != lsb]
+    first = 1 - sum(lsb) % 2                       # the colour the LSB is not on
+    cells.sort(key=lambda q: ((q[0] + q[1]) % 2 != first, q[0] % 2, q[0], q[1]))
+    i = 0
+    for k in reversed(range(1, bits)):
+        for r, u in cells[i:i + 2 ** (k - 1)]:
+            grid[r][u] = k
+        i += 2 ** (k - 1)
+    for r in range(h):
+        for u in range(units):
+            if (r, u) != lsb:
+                grid[n_rows - 1 - r][units - 1 - u] = grid[r][u]
+    return grid
 
 
-def dac_plan(order: list[int]) -> RowPlan:
+def dac_plan(order: list[int], bits: int) -> RowPlan:
+    """Units (S-D-S, drain dn_k) side by side sharing vss sources, one end dummy each
+    side; gate tracks iref and vss (the dummies' gates, rows walled in by rows)."""
     d = DPR["dac"]
     gates, dev, strips = ["vss"] * d, ["MD"] * d, ["vss"] * (d + 1)
-    for i, k in enumerate(order):
-        if k == 0:   # LSB unit + dummy partner, the unit on the side nearer the centre
-            pair = ["MD", "Mdac0"] if _lsb_right(i, len(order)) else ["Mdac0", "MD"]
-        else:
-            pair = [f"Mdac{k}"] * 2
-        dev += pair
-        gates += ["vss" if x == "MD" else "iref" for x in pair]
-        strips += [f"dn{k}", "vss"]
+    for k in order:
+        dev += ["MD" if k < 0 else f"Mdac{k}"] * 2
+        gates += ["vss" if k < 0 else "iref"] * 2
+        strips += ["vss" if k < 0 else f"dn{k}", "vss"]
     gates += ["vss"] * d
     dev += ["MD"] * d
     strips += ["vss"] * d
-    bits = max(order) + 1
-    return RowPlan(gates, dev, strips, ["vss"] + [f"dn{k}" for k in range(bits)], ["iref"])
-
-
-def _lsb_right(slot: int, n: int) -> bool:
-    return 2 * slot + 1 < n
+    dn = [f"dn{k}" for k in range(bits) if k in order]
+    return RowPlan(gates, dev, strips, ["vss"] + dn, ["iref", "vss"], "vss")
 
 
 def sw_plan(bits: int) -> RowPlan:
@@ -115,17 +126,14 @@ def inv_plan(bits: int, pol: str) -> RowPlan:
                    [f"os{k}" for k in range(bits)])
 
 
-def centroids(row0: list[int], row1: list[int]) -> dict[int, tuple[float, float]]:
-    """Per bit, (x, y) centroid offset from the array centre in (gate pitch, row pitch)."""
-    n = len(row0)
+def centroids(grid: list[list[int]]) -> dict[int, tuple[float, float]]:
+    """Per bit, (x, y) centroid offset from the grid centre in (unit pitch, row pitch)."""
+    n, m = len(grid), len(grid[0])
     pts: dict[int, list[tuple[float, float]]] = {}
-    for r, order in ((0, row0), (1, row1)):
-        for i, k in enumerate(order):
-            gx = [2 * i, 2 * i + 1]
-            if k == 0:
-                gx = [2 * i + 1] if _lsb_right(i, n) else [2 * i]
-            for g in gx:
-                pts.setdefault(k, []).append((g - (2 * n - 1) / 2, 0.5 - r))
+    for r, row in enumerate(grid):
+        for u, k in enumerate(row):
+            if k >= 0:
+                pts.setdefault(k, []).append((u - (m - 1) / 2, (n - 1) / 2 - r))
     return {k: (round(sum(p[0] for p in v) / len(v), 3), round(sum(p[1] for p in v) / len(v), 3))
             for k, v in sorted(pts.items())}
 
@@ -134,18 +142,26 @@ def centroids(row0: list[int], row1: list[int]) -> dict[int, tuple[float, float]
 
 @dataclass
 class Placed:
+    """An array placed in the block; its info (tracks, ring, bbox) moved into block frame."""
     key: str
-    cell: gdstk.Cell
     info: object
-    dx: float = 0.0
+
+    def move(self, dx: float, dy: float):
+        i = self.info
+        i.tracks = {n: [(a + dx, b + dy, c + dx, e + dy) for a, b, c, e in v]
+                    for n, v in i.tracks.items()}
+        r = i.ring
+        r.inner = (r.inner[0] + dx, r.inner[1] + dy, r.inner[2] + dx, r.inner[3] + dy)
+        r.outer = (r.outer[0] + dx, r.outer[1] + dy, r.outer[2] + dx, r.outer[3] + dy)
+        i.bbox = (i.bbox[0] + dx, i.bbox[1] + dy, i.bbox[2] + dx, i.bbox[3] + dy)
 
     def tracks(self, net: str) -> list[tuple[float, float, float, float]]:
-        return [(a + self.dx, b, c + self.dx, e) for a, b, c, e in self.info.tracks.get(net, [])]
+        return self.info.tracks.get(net, [])
 
     @property
     def track_x(self) -> tuple[float, float]:
         t = next(iter(self.info.tracks.values()))[0]
-        return t[0] + self.dx, t[2] + self.dx
+        return t[0], t[2]
 
     @property
     def ring_top(self) -> tuple[float, float]:
@@ -153,8 +169,7 @@ class Placed:
 
     @property
     def bbox(self):
-        b = self.info.bbox
-        return b[0] + self.dx, b[1], b[2] + self.dx, b[3]
+        return self.info.bbox
 
 
 def _strip_labels(cell: gdstk.Cell):
@@ -226,6 +241,23 @@ def _ring_stack(cell: gdstk.Cell, x: float, w: float, y0: float, y1: float, d: D
 
 # --------------------------------------------------------------------------- build
 
+def _units_array(spec_name: str, bits: int, u: dict, fault: str | None):
+    """The units in the fewest even rows whose width fits MAX_W (a row's end dummies in)."""
+    n_units = 2 ** bits                       # the LSB's dummy partner included
+    pitch = load_row("sg13_lv_nmos", u["w"] / 2, u["l"], 2).pitch
+    for n in range(2, n_units + 1, 2):
+        per_row = -(-n_units // n)
+        if (2 * per_row + 2 * DPR["dac"]) * pitch > MAX_W:    # the gates alone: no need to draw
+            continue
+        grid = dac_orders(bits, n, per_row)
+        spec = ArraySpec(spec_name, "sg13_lv_nmos", u["w"] / 2, u["l"],
+                         [dac_plan(row, bits) for row in grid], [], [], [], "vss", fault)
+        alib, info = build_array(spec)
+        if info.bbox[2] - info.bbox[0] <= MAX_W:
+            return grid, alib, info
+    raise DrillError(f"{NAME}: the units do not fit {MAX_W} um in any number of rows")
+
+
 def build(p: dict | None = None, fault: str | None = None) -> Block:
     if fault is not None and fault not in FAULTS:
         raise DrillError(f"unknown fault {fault!r} (known: {', '.join(FAULTS)})")
@@ -234,47 +266,49 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
     bits = od["bits"]
     d = Dims()
     u, sw, ip, inn = od["unit"], od["switch"], od["inv_p"], od["inv_n"]
-    for part, v in (("unit", u), ("switch", sw), ("inv_p", ip), ("inv_n", inn)):
+    if u["ng"] != 2:
+        raise DrillError(f"os_dac.unit: the layout draws two-finger units, got ng={u['ng']}")
+    for part, v in (("switch", sw), ("inv_p", ip), ("inv_n", inn)):
         if v["ng"] != 1:
-            raise DrillError(f"os_dac.{part}: the layout draws ng=1 units, got ng={v['ng']}")
-    row0, row1 = dac_orders(bits)
-    specs = {
-        "dac": ArraySpec(f"{NAME}_units", "sg13_lv_nmos", u["w"], u["l"],
-                         [dac_plan(row0), dac_plan(row1)], [], [], [], "vss",
-                         "finger_w" if fault == "dac_unit_w" else None),
-        "sw": ArraySpec(f"{NAME}_sw", "sg13_lv_nmos", sw["w"], sw["l"], [sw_plan(bits)],
-                        [], [], [], "vss"),
-        "invn": ArraySpec(f"{NAME}_invn", "sg13_lv_nmos", inn["w"], inn["l"],
-                          [inv_plan(bits, "n")], [], [], [], "vss"),
-        "invp": ArraySpec(f"{NAME}_invp", "sg13_lv_pmos", ip["w"], ip["l"],
-                          [inv_plan(bits, "p")], [], [], [], "vdd"),
-    }
+            raise DrillError(f"os_dac.{part}: the layout draws ng=1 devices, got ng={v['ng']}")
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     top = lib.new_cell(NAME)
     names: set[str] = {NAME}
-    placed: dict[str, Placed] = {}
-    x = 0.0
-    for key, spec in specs.items():
-        alib, info = build_array(spec)
+    grid, ulib, uinfo = _units_array(f"{NAME}_units", bits, u,
+                                     "finger_w" if fault == "dac_unit_w" else None)
+    built = {"dac": (ulib, uinfo, f"{NAME}_units")}
+    for key, spec in (
+            ("invn", ArraySpec(f"{NAME}_invn", "sg13_lv_nmos", inn["w"], inn["l"],
+                               [inv_plan(bits, "n")], [], [], [], "vss")),
+            ("sw", ArraySpec(f"{NAME}_sw", "sg13_lv_nmos", sw["w"], sw["l"], [sw_plan(bits)],
+                             [], [], [], "vss")),
+            ("invp", ArraySpec(f"{NAME}_invp", "sg13_lv_pmos", ip["w"], ip["l"],
+                               [inv_plan(bits, "p")], [], [], [], "vdd"))):
+        built[key] = (*build_array(spec), spec.name)
+    placed: dict[str, Placed] = {k: Placed(k, v[1]) for k, v in built.items()}
+    dac, swa, ivn, ivp = placed["dac"], placed["sw"], placed["invn"], placed["invp"]
+    # units centred on x = 0 at the bottom; the switches centred above, inverters beside
+    bus_nets = ["vss"] + [f"{s}{k}" for k in range(bits) for s in ("os", "osb")]
+    b = dac.bbox
+    dac.move(-(b[0] + b[2]) / 2, -b[1])
+    y_ch = snap(dac.bbox[3] + d.m2_s, up=True)
+    y_t = snap(y_ch + len(bus_nets) * d.track_pitch, up=True)
+    b = swa.bbox
+    swa.move(snap(-(b[0] + b[2]) / 2), y_t - b[1])
+    b = ivn.bbox
+    ivn.move(snap(swa.bbox[0] - GAP - b[2]), y_t - b[1])
+    b = ivp.bbox
+    ivp.move(snap(swa.bbox[2] + GAP - b[0]), y_t - b[1])
+    for key, (alib, info, cname) in built.items():
         for c in alib.cells:
             if c.name not in names:
                 lib.add(c)
                 names.add(c.name)
-        cell = next(c for c in alib.cells if c.name == spec.name)
+        cell = next(c for c in alib.cells if c.name == cname)
         _strip_labels(cell)
-        pl = Placed(key, cell, info)
-        pl.dx = snap(x - info.bbox[0])
-        top.add(gdstk.Reference(cell, (pl.dx, -info.bbox[1])))
-        # align bottoms at y=0: shift every y we read by -bbox bottom
-        shift = -info.bbox[1]
-        info.tracks = {n: [(a, b + shift, c, e + shift) for a, b, c, e in v]
-                       for n, v in info.tracks.items()}
-        r = info.ring
-        r.inner = (r.inner[0], r.inner[1] + shift, r.inner[2], r.inner[3] + shift)
-        r.outer = (r.outer[0], r.outer[1] + shift, r.outer[2], r.outer[3] + shift)
-        info.bbox = (info.bbox[0], 0.0, info.bbox[2], info.bbox[3] + shift)
-        placed[key] = pl
-        x = pl.bbox[2] + GAP
+        # the info was moved by (dx, dy): the reference goes where the info now is
+        (x0, y0), _ = cell.bounding_box()
+        top.add(gdstk.Reference(cell, (info.bbox[0] - x0, info.bbox[1] - y0)))
 
     def on(pl: Placed, net: str) -> list[tuple[str, float, float]]:
         return [("via", t[1], t[3]) for t in pl.tracks(net)]
@@ -284,20 +318,19 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
 
     tw = d.track_w
     margin = tw / 2 + d.vn_end
-    regions = []
-    dac, swa, ivn, ivp = placed["dac"], placed["sw"], placed["invn"], placed["invp"]
-    tx = dac.track_x
-    r = Region(tx[0] + margin, tx[1] - margin, spread=True)
-    r.cols = ([Col(f"os{k}", tw, [], True) for k in range(bits)]
-              + [Col("iref", tw, on(dac, "iref"), True), Col("vss", WIDE, ring(dac) + on(dac, "vss"), True)]
-              + [Col(f"dn{k}", tw, on(dac, f"dn{k}")) for k in range(bits)])
-    regions.append(r)
-    tx = swa.track_x
-    r = Region(tx[0] + margin, tx[1] - margin)
-    r.cols = ([Col("outp", WIDE, on(swa, "outp"), True), Col("outn", WIDE, on(swa, "outn"), True)]
-              + [Col(n, tw, on(swa, n)) for k in range(bits) for n in (f"dn{k}", f"os{k}", f"osb{k}")]
-              + [Col("vss", RING_W, ring(swa))])
-    regions.append(r)
+    # switch region: outp | iref | outn on the axis, the rest packed on both sides
+    lo = max(swa.track_x[0], dac.track_x[0]) + margin
+    hi = min(swa.track_x[1], dac.track_x[1]) - margin
+    centre = [Col("outp", WIDE, on(swa, "outp"), True), Col("iref", tw, on(dac, "iref"), True),
+              Col("outn", WIDE, on(swa, "outn"), True)]
+    half = snap((sum(c.w for c in centre) + 2 * ESC_GAP) / 2, up=True)
+    side = [Col("vss", WIDE, ring(dac) + on(dac, "vss") + ring(swa), True)]
+    for k in range(bits):
+        side += [Col(f"dn{k}", tw, on(dac, f"dn{k}") + on(swa, f"dn{k}")),
+                 Col(f"os{k}", tw, on(swa, f"os{k}"), True), Col(f"osb{k}", tw, on(swa, f"osb{k}"))]
+    cut = len(side) // 2
+    regions = [Region(-half, half, centre), Region(lo, -half - ESC_GAP, side[:cut]),
+               Region(half + ESC_GAP, hi, side[cut:])]
     for pl, s in ((ivn, "vss"), (ivp, "vdd")):
         tx = pl.track_x
         r = Region(tx[0] + margin, tx[1] - margin)
@@ -307,22 +340,14 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
     for reg in regions:
         _place_cols(reg, d)
     cols = [c for reg in regions for c in reg.cols]
-    # bus channel: one Metal2 bus per net that has more than one column
-    count: dict[str, int] = {}
-    for c in cols:
-        count[c.net] = count.get(c.net, 0) + 1
-    bus_nets = [n for n in ["vss"] + [f"{s}{k}" for s in ("dn", "osb", "os") for k in range(bits)]
-                if count.get(n, 0) > 1]
-    y_ch = snap(max(pl.bbox[3] for pl in placed.values()) + d.m2_s, up=True)
-    bus: dict[str, tuple[float, float]] = {}
+    # bus channel between the units and the arrays above: nets with columns in several arrays
     for i, n in enumerate(bus_nets):
         y0 = snap(y_ch + i * d.track_pitch)
-        bus[n] = (y0, y0 + tw)
         mine = [c for c in cols if c.net == n]
         rect(top, "Metal2", min(c.x - c.w / 2 for c in mine), y0, max(c.x + c.w / 2 for c in mine), y0 + tw)
         for c in mine:
             c.lands.append(("via", y0, y0 + tw))
-    y_top = snap(y_ch + len(bus_nets) * d.track_pitch + 1.0, up=True)
+    y_top = snap(max(pl.bbox[3] for pl in placed.values()), up=True)
     escapes = []
     for c in cols:
         ys = [y for _, a, b in c.lands for y in (a, b)]
@@ -340,11 +365,11 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
         if b.x0 - a.x1 < ESC_GAP - 1e-9:
             raise DrillError(f"{NAME}: escapes {a.net}/{b.net} closer than {ESC_GAP} um")
     ports = ["iref", "outp", "outn"] + [f"os{k}" for k in range(bits)] + ["vdd", "vss"]
-    cdl = _cdl(od, bits, placed, row0, row1)
+    cdl = _cdl(od, bits, placed, grid)
     x0, y0, x1, y1 = (lambda b: (b[0][0], b[0][1], b[1][0], b[1][1]))(top.bounding_box())
     notes = {"size_um": (round(x1 - x0, 3), round(y1 - y0, 3)),
-             "dac_rows": [row0, row1], "dac_centroid_offsets_pitch": centroids(row0, row1),
-             "dac_gate_pitch_um": round(dac.info.rows[0].pitch, 3),
+             "dac_grid": grid, "dac_centroid_offsets_pitch": centroids(grid),
+             "dac_unit_pitch_um": round(2 * dac.info.rows[0].pitch, 3),
              "sw_row": "".join("D" if x == "MD" else x[3] for x in sw_plan(bits).device),
              "arrays_x": {k: (round(v.bbox[0], 3), round(v.bbox[2], 3)) for k, v in placed.items()},
              "buses": bus_nets, "fault": fault}
@@ -353,7 +378,7 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
 
 # --------------------------------------------------------------------------- netlist
 
-def _cdl(od: dict, bits: int, placed: dict[str, Placed], row0, row1) -> str:
+def _cdl(od: dict, bits: int, placed: dict[str, Placed], grid: list[list[int]]) -> str:
     u, sw, ip, inn = od["unit"], od["switch"], od["inv_p"], od["inv_n"]
     nw = f"{NAME}_nw"     # the NWell of the inverter pmos, tied to vdd by the ntap ring
     n, pm = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -364,7 +389,7 @@ def _cdl(od: dict, bits: int, placed: dict[str, Placed], row0, row1) -> str:
                 f"l={um(v['l'])} ng={ng} m={mult}")
 
     lines = [f"* {NAME}: offset trim DAC (ctle.cdl devices), dummies MD*, one tap per ring",
-             f"* dac rows (pair slots, bit): {row0} / {row1}",
+             f"* dac unit grid (bit, -1 dummy): {grid}",
              f".SUBCKT {NAME} iref outp outn " + " ".join(f"os{k}" for k in range(bits)) + " vdd vss"]
     for k in range(bits):
         lines += [m(f"Mdac{k}", f"dn{k}", "iref", "vss", "sub!", n, u, 2 ** k),
@@ -373,9 +398,9 @@ def _cdl(od: dict, bits: int, placed: dict[str, Placed], row0, row1) -> str:
                   m(f"Minvp{k}", f"osb{k}", f"os{k}", "vdd", nw, pm, ip),
                   m(f"Minvn{k}", f"osb{k}", f"os{k}", "vss", "sub!", n, inn)]
     # dummies: gate on the ring net; grouped by terminals (what LVS combines)
-    nd = 2 * 2 * DPR["dac"]
-    lines.append(m("MDdac", "vss", "vss", "vss", "sub!", n, u, ng=nd, w=u["w"] * nd))
-    lines.append(m("MDdac0", "dn0", "vss", "vss", "sub!", n, u))
+    wf = u["w"] / u["ng"]
+    nd = 2 * DPR["dac"] * len(grid) + 2 * sum(row.count(-1) for row in grid)
+    lines.append(m("MDdac", "vss", "vss", "vss", "sub!", n, u, ng=nd, w=wf * nd))
     ds = DPR["sw"]
     sw_end = sw_plan(bits).strip_nets[-1]
     lines.append(m("MDswp", "outp", "vss", "outp", "sub!", n, sw, ng=ds, w=sw["w"] * ds))

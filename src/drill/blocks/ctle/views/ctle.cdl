@@ -37,27 +37,27 @@ Mswpk2_1 cb2_1 pk2 vss sub! sg13_lv_nmos w=24u l=0.13u ng=6 m=4
 Cpk2_2 s2 cb2_2 cap_cmim w=12u l=12u m=4
 Mswpk2_2 cb2_2 pk2 vss sub! sg13_lv_nmos w=24u l=0.13u ng=6 m=4
 * offset trim: bit k sinks 2^k unit currents from outp (os_k=1) or outn (os_k=0)
-Mdac0 dn0 iref vss sub! sg13_lv_nmos w=0.7u l=6u ng=1 m=1
+Mdac0 dn0 iref vss sub! sg13_lv_nmos w=0.7u l=6u ng=2 m=1
 Mswp0 outp os0 dn0 sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Mswn0 outn osb0 dn0 sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Minvp0 osb0 os0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 Minvn0 osb0 os0 vss sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Mdac1 dn1 iref vss sub! sg13_lv_nmos w=0.7u l=6u ng=1 m=2
+Mdac1 dn1 iref vss sub! sg13_lv_nmos w=0.7u l=6u ng=2 m=2
 Mswp1 outp os1 dn1 sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=2
 Mswn1 outn osb1 dn1 sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=2
 Minvp1 osb1 os1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 Minvn1 osb1 os1 vss sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Mdac2 dn2 iref vss sub! sg13_lv_nmos w=0.7u l=6u ng=1 m=4
+Mdac2 dn2 iref vss sub! sg13_lv_nmos w=0.7u l=6u ng=2 m=4
 Mswp2 outp os2 dn2 sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=4
 Mswn2 outn osb2 dn2 sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=4
 Minvp2 osb2 os2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 Minvn2 osb2 os2 vss sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Mdac3 dn3 iref vss sub! sg13_lv_nmos w=0.7u l=6u ng=1 m=8
+Mdac3 dn3 iref vss sub! sg13_lv_nmos w=0.7u l=6u ng=2 m=8
 Mswp3 outp os3 dn3 sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=8
 Mswn3 outn osb3 dn3 sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=8
 Minvp3 osb3 os3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 Minvn3 osb3 os3 vss sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Mdac4 dn4 iref vss sub! sg13_lv_nmos w=0.7u l=6u ng=1 m=16
+Mdac4 dn4 iref vss sub! sg13_lv_nmos w=0.7u l=6u ng=2 m=16
 Mswp4 outp os4 dn4 sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=16
 Mswn4 outn osb4 dn4 sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=16
 Minvp4 osb4 os4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1

@@ -139,7 +139,7 @@ C {lab_pin.sym} 1060 630 0 0 {name=l82 lab=cb2_2}
 C {lab_pin.sym} 1020 660 0 1 {name=l83 lab=pk2}
 C {lab_pin.sym} 1060 690 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 1060 660 0 0 {name=l85 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 660 0 0 {name=dac0 l=6u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 660 0 0 {name=dac0 l=6u w=0.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 630 0 0 {name=l86 lab=dn0}
 C {lab_pin.sym} 1280 660 0 1 {name=l87 lab=iref}
 C {lab_pin.sym} 1320 690 0 0 {name=l88 lab=vss}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 280 830 0 0 {name=l102 lab=osb0}
 C {lab_pin.sym} 240 860 0 1 {name=l103 lab=os0}
 C {lab_pin.sym} 280 890 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 280 860 0 0 {name=l105 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 860 0 0 {name=dac1 l=6u w=0.7u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 860 0 0 {name=dac1 l=6u w=0.7u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 830 0 0 {name=l106 lab=dn1}
 C {lab_pin.sym} 500 860 0 1 {name=l107 lab=iref}
 C {lab_pin.sym} 540 890 0 0 {name=l108 lab=vss}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 1580 830 0 0 {name=l122 lab=osb1}
 C {lab_pin.sym} 1540 860 0 1 {name=l123 lab=os1}
 C {lab_pin.sym} 1580 890 0 0 {name=l124 lab=vss}
 C {lab_pin.sym} 1580 860 0 0 {name=l125 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 860 0 0 {name=dac2 l=6u w=0.7u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 860 0 0 {name=dac2 l=6u w=0.7u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 830 0 0 {name=l126 lab=dn2}
 C {lab_pin.sym} 1800 860 0 1 {name=l127 lab=iref}
 C {lab_pin.sym} 1840 890 0 0 {name=l128 lab=vss}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 800 1030 0 0 {name=l142 lab=osb2}
 C {lab_pin.sym} 760 1060 0 1 {name=l143 lab=os2}
 C {lab_pin.sym} 800 1090 0 0 {name=l144 lab=vss}
 C {lab_pin.sym} 800 1060 0 0 {name=l145 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1060 0 0 {name=dac3 l=6u w=0.7u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1060 0 0 {name=dac3 l=6u w=0.7u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1030 0 0 {name=l146 lab=dn3}
 C {lab_pin.sym} 1020 1060 0 1 {name=l147 lab=iref}
 C {lab_pin.sym} 1060 1090 0 0 {name=l148 lab=vss}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 20 1230 0 0 {name=l162 lab=osb3}
 C {lab_pin.sym} -20 1260 0 1 {name=l163 lab=os3}
 C {lab_pin.sym} 20 1290 0 0 {name=l164 lab=vss}
 C {lab_pin.sym} 20 1260 0 0 {name=l165 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1260 0 0 {name=dac4 l=6u w=0.7u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1260 0 0 {name=dac4 l=6u w=0.7u ng=2 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1230 0 0 {name=l166 lab=dn4}
 C {lab_pin.sym} 240 1260 0 1 {name=l167 lab=iref}
 C {lab_pin.sym} 280 1290 0 0 {name=l168 lab=vss}

@@ -37,27 +37,27 @@ Xswpk2_1 cb2_1 pk2 vss vss sg13_lv_nmos w=24u l=0.13u ng=6 m=4
 Xpk2_2 s2 cb2_2 cap_cmim w=12u l=12u m=4
 Xswpk2_2 cb2_2 pk2 vss vss sg13_lv_nmos w=24u l=0.13u ng=6 m=4
 * offset trim: bit k sinks 2^k unit currents from outp (os_k=1) or outn (os_k=0)
-Xdac0 dn0 iref vss vss sg13_lv_nmos w=0.7u l=6u ng=1 m=1
+Xdac0 dn0 iref vss vss sg13_lv_nmos w=0.7u l=6u ng=2 m=1
 Xswp0 outp os0 dn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Xswn0 outn osb0 dn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Xinvp0 osb0 os0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 Xinvn0 osb0 os0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xdac1 dn1 iref vss vss sg13_lv_nmos w=0.7u l=6u ng=1 m=2
+Xdac1 dn1 iref vss vss sg13_lv_nmos w=0.7u l=6u ng=2 m=2
 Xswp1 outp os1 dn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
 Xswn1 outn osb1 dn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
 Xinvp1 osb1 os1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 Xinvn1 osb1 os1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xdac2 dn2 iref vss vss sg13_lv_nmos w=0.7u l=6u ng=1 m=4
+Xdac2 dn2 iref vss vss sg13_lv_nmos w=0.7u l=6u ng=2 m=4
 Xswp2 outp os2 dn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
 Xswn2 outn osb2 dn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
 Xinvp2 osb2 os2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 Xinvn2 osb2 os2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xdac3 dn3 iref vss vss sg13_lv_nmos w=0.7u l=6u ng=1 m=8
+Xdac3 dn3 iref vss vss sg13_lv_nmos w=0.7u l=6u ng=2 m=8
 Xswp3 outp os3 dn3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
 Xswn3 outn osb3 dn3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
 Xinvp3 osb3 os3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 Xinvn3 osb3 os3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xdac4 dn4 iref vss vss sg13_lv_nmos w=0.7u l=6u ng=1 m=16
+Xdac4 dn4 iref vss vss sg13_lv_nmos w=0.7u l=6u ng=2 m=16
 Xswp4 outp os4 dn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16
 Xswn4 outn osb4 dn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16
 Xinvp4 osb4 os4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
