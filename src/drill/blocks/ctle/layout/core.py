@@ -19,8 +19,7 @@ from ....geom import cut_array, via_stack
 from ....tech import layer, snap
 from ....tech.stack import cut_between
 from ....gen.mos import Dims, RowPlan, finger_width, load_row, um
-from ....gen.mos_array import ArrayInfo, ArraySpec, build_array, ring_gap
-from ....gen.ring import ring_width
+from ....gen.mos_array import ArrayInfo, ArraySpec, build_array
 from .. import design
 from .block import Block, Escape, draw_escape
 
