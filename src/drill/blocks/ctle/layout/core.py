@@ -309,7 +309,8 @@ def build_bias(p: dict | None = None, fault: str | None = None) -> Block:
         f"Mtail2 s2 iref vss sub! {DEV} w={um(wt)} {lw} ng={t['ng']} m=1",
         f"MD1 vss vss vss sub! {DEV} w={um(wf * ndum)} {lw} ng={ndum} m=1",
         _tap_line(info), ".ENDS", ""])
-    b = Block(name, lib, cdl, ports, esc)
+    i = design.side_current_ma()            # each tail's current, both to vss
+    b = Block(name, lib, cdl, ports, esc, currents={"s1": i, "s2": i, "vss": 2 * i})
     x0, y0, x1, y1 = b.bbox
     pitch = info.rows[0].pitch * 2
     b.notes = {"size_um": (round(x1 - x0, 3), round(y1 - y0, 3)), "wf": wf, "orders": orders,
