@@ -31,15 +31,22 @@ views, benches, calibration and datasheet (`datasheet/`).
 make ctle CODE=5 CORNER=ss   # benches at one code and corner, figures printed
 make mc N=400                # offset Monte Carlo before/after trim (SEED=1)
 make ctle-spec               # every row against its limit at every corner; non-zero on a failure
-make signoff                 # layout: kit DRC, LVS (KLayout + netgen), own rules, bank extraction,
-                             # kpex of the whole block and post-layout benches at tt and two extremes
+make signoff                 # layout: kit DRC, LVS (KLayout + netgen), own rules, electromigration,
+                             # extraction and every bench on the extracted view at typical and four
+                             # extreme corners (FORM=full: Monte Carlo N=400 instead of 100)
 ```
 
 The layout (`blocks/ctle/layout/`) is one cell per function, each drawn by the library's
 generators: cross-quad input pair, common-centroid tail mirror, interleaved rppd loads, the
-degeneration with its gain trim, the 3-bit peaking bank placed by `cc_array`, the offset DAC;
-two rows face one routing channel. `make signoff` rewrites `blocks/ctle/layout/signoff.md`
-and `layout.png` from the measured results.
+degeneration with its gain trim, the 3-bit peaking bank placed by `cc_array` (floating between
+the two sources), the offset DAC. They stack on one vertical axis of symmetry (`stack.py`):
+bank, tails, degeneration, pair, DAC, loads, facing in pairs across three routing bands, with
+the fast nets in mirror-image vertical trunks. `make signoff` leaves `build/ctle/signoff/ctle.gds`
+(top cell `ctle`) and `build/ctle/signoff/ctle_pex.spice`, the extracted view: a subcircuit
+`ctle` with the schematic's pins in the schematic's order, simulatable with the kit models, to
+drop into a bench in place of the schematic. It rewrites `blocks/ctle/layout/signoff.md` (per
+corner: schematic, extracted, limit, margin; the parasitic budget against extraction) and
+`layout.png` from the measured results.
 
 ## Sign-off checks
 
