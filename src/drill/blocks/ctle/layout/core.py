@@ -72,11 +72,13 @@ def _cluster(nets: list[str], xc: float, w: dict[str, float]) -> list[tuple[str,
     return out
 
 
-def _ring_vss(info: ArrayInfo, x_in_lo: float, x_in_hi: float) -> list[tuple[float, float]]:
-    """One vss escape at each end of the ring's top side, outside [x_in_lo, x_in_hi]."""
+def _ring_vss(info: ArrayInfo, x_in_lo: float, x_in_hi: float,
+              at_ends: bool = False) -> list[tuple[float, float]]:
+    """One vss escape at each end of the ring's top side, outside [x_in_lo, x_in_hi]: next
+    to that span, or (at_ends) at the ring's corners."""
     r = info.ring
-    lo = snap(max(r.outer[0], x_in_lo - ESC_SPACE - WIDE))
-    hi = snap(min(r.outer[2], x_in_hi + ESC_SPACE + WIDE))
+    lo = snap(r.outer[0] if at_ends else max(r.outer[0], x_in_lo - ESC_SPACE - WIDE))
+    hi = snap(r.outer[2] if at_ends else min(r.outer[2], x_in_hi + ESC_SPACE + WIDE))
     return [(lo, snap(lo + WIDE)), (snap(hi - WIDE), hi)]
 
 
@@ -151,7 +153,8 @@ def build_pair(p: dict | None = None, fault: str | None = None) -> Block:
     plan = _cluster(["s1", "outn", "inp", "inn", "outp", "s2"], xc, width)
     if plan[0][1] < xs[0] or plan[-1][2] > xs[2]:
         raise ValueError("pair escapes do not fit over the array")
-    esc = _escapes(top, info, plan, _ring_vss(info, plan[0][1], plan[-1][2]), set())
+    # vss at the ring's corners: the degeneration's vss escapes face the pair's sources
+    esc = _escapes(top, info, plan, _ring_vss(info, plan[0][1], plan[-1][2], at_ends=True), set())
     nd = 2 * END_DUMMIES * 2           # end dummies: per row 2 ends x END_DUMMIES
     w2 = float(s["w"]) + (1.0 if fault == "cdl_w" else 0.0)
     ports = ["inp", "inn", "outp", "outn", "s1", "s2", "vss"]
@@ -222,8 +225,9 @@ def bias_orders(n_rows: int, units: int, ref_units: int, tail_units: int) -> lis
 
 def bias_rows(orders: list[str], nd: int = END_DUMMIES) -> list[RowPlan]:
     """Units side by side sharing their vss sources, end dummies; every row has gate
-    tracks iref and vss (the dummies' gates, walled in between rows); the channel order
-    of s1/s2 alternates row by row so neither is always nearer the devices."""
+    tracks iref and vss (the dummies' gates, walled in between rows); vss's track between
+    s1's and s2's, whose order alternates row by row so neither is always nearer the
+    devices."""
     drain = {"A": "s1", "B": "s2", "R": "iref", "D": "vss"}
     dev = {"A": "Mtail1", "B": "Mtail2", "R": "Mref", "D": "MD"}
     plans = []
@@ -236,7 +240,9 @@ def bias_rows(orders: list[str], nd: int = END_DUMMIES) -> list[RowPlan]:
         gates += ["vss"] * nd
         devs += ["MD"] * nd
         strips += ["vss"] * nd
-        sd = ["vss", "s1", "s2"] if k % 2 == 0 else ["vss", "s2", "s1"]
+        # vss between the two drain tracks: a coupling between s1 and s2 counts twice in the
+        # differential half circuit (it is a floating capacitor), one to vss once
+        sd = ["s1", "vss", "s2"] if k % 2 == 0 else ["s2", "vss", "s1"]
         if "R" in order:
             sd.append("iref")
         plans.append(RowPlan(gates, devs, strips, sd, ["iref", "vss"], "vss"))

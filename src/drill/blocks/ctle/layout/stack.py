@@ -225,6 +225,7 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
             _risers(fp, top, tracks, below[k], y_lo, None, k, fault)
             _risers(fp, top, tracks, above[k], None, y_hi, k, fault)
             _check_meet(tracks, below[k], above[k], k)
+            _join_close(top, below[k], above[k], y_lo, y_hi, k)
             y = y_hi
         band_tracks.append(tracks)
         if k == n:
@@ -297,6 +298,28 @@ def _check_meet(tracks, lower, upper, k):
                     if a0 < b1 + sp and b0 < a1 + sp:
                         raise DrillError(f"band {k}: riser of {na} from below meets riser of "
                                          f"{nb} from above at x={a0:g}")
+
+
+def _join_close(top, lower, upper, y_lo, y_hi, k):
+    """A riser from below and one from above of the same net closer than the Metal3 space
+    would leave a notch: fill the box spanning both over the band's height, after checking
+    that the box keeps the space from every other net's riser in the band."""
+    sp = rule("Mn_b")
+    boxes = []
+    for net in set(lower) & set(upper):
+        for a0, a1, _ in lower[net]:
+            for b0, b1, _ in upper[net]:
+                if a0 < b1 + sp and b0 < a1 + sp:
+                    boxes.append((net, min(a0, b0), max(a1, b1)))
+    for net, x0, x1 in boxes:
+        for other, xs in list(lower.items()) + list(upper.items()):
+            if other == net:
+                continue
+            for c0, c1, _ in xs:
+                if c0 < x1 + sp and x0 < c1 + sp:
+                    raise DrillError(f"band {k}: joining the {net} risers at x={x0:g} comes "
+                                     f"too close to {other}")
+        rect(top, "Metal3", x0, y_lo, x1, y_hi)
 
 
 def _trunks(fp, top, bands, band_tracks, trunks, tw, spans):
