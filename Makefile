@@ -47,7 +47,7 @@ capbank: setup
 	$(VENV)/bin/drill capbank --ratios 1.2,5.8,7,7,8 --unit cmim_u1 -o build/capbank.gds
 
 capbank-signoff: setup
-	$(PY) -m drill.gen.capbank.signoff --field --out build/capbank_signoff --md src/drill/gen/capbank/signoff.md
+	$(PY) -m drill.signoff.capbank --field --out build/capbank_signoff --md src/drill/gen/capbank/signoff.md
 
 test: setup
 	$(PY) -m pytest -q -p no:cacheprovider -n auto $(PYTEST_ARGS)

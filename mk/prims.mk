@@ -1,5 +1,5 @@
 # Matched primitives (issue 4): the full sign-off set with its report -> build/prims/report.md
 prims: setup
-	$(PY) -m drill.check.prims_report -o build/prims
+	$(PY) -m drill.signoff.prims -o build/prims
 
 .PHONY: prims

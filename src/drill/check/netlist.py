@@ -51,12 +51,15 @@ class Subckt:
     lines: list[str] = field(default_factory=list)  # body, continuation lines joined
 
 
-def parse(text: str) -> dict[str, Subckt]:
-    """Subcircuits of a SPICE/CDL text, keyed by upper-cased name (SPICE is case-blind)."""
+def parse(text: str, keep_netgen: bool = False, exact_case: bool = False) -> dict[str, Subckt]:
+    """Subcircuits of a SPICE/CDL text, keyed by upper-cased name (SPICE is case-blind).
+
+    keep_netgen: keep "*netgen: <device>" lines in the bodies, prefix and all (the other
+    comments are dropped); exact_case: key by the name as written."""
     joined: list[str] = []
     for raw in text.splitlines():
         line = raw.strip()
-        if not line or line.startswith("*"):
+        if not line or (line.startswith("*") and not (keep_netgen and NETGEN_ONLY.match(line))):
             continue
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
@@ -69,7 +72,7 @@ def parse(text: str) -> dict[str, Subckt]:
         if low.startswith(".subckt"):
             parts = line.split()
             cur = Subckt(parts[1], [p for p in parts[2:] if "=" not in p])
-            subs[cur.name.upper()] = cur
+            subs[cur.name if exact_case else cur.name.upper()] = cur
         elif low.startswith(".ends"):
             cur = None
         elif cur is not None and not low.startswith("."):

@@ -25,7 +25,7 @@ def cell_name_for(path: Path) -> str:
 def _run(a) -> int:
     from ..files import check_writable
     from ..gen.capbank import cc_array
-    from ..gen.capbank.signoff import signoff
+    from ..signoff.capbank import signoff
 
     out = Path(a.output)
     if out.suffix.lower() != ".gds":

@@ -1,6 +1,8 @@
-"""Sign-off of capacitor arrays: kit DRC (one batched run), kit LVS, extracted ratios.
+"""Sign-off of capacitor arrays through drill.signoff: kit DRC (one batched run), kit LVS,
+own rules, extracted ratios. Each bank is a `Cell` of block "capbank" (`bank_cell`);
+the set is registered as `drill signoff capbank`.
 
-    python -m drill.gen.capbank.signoff [--out build/capbank_signoff] [--field] [--md FILE]
+    python -m drill.signoff.capbank [--out build/capbank_signoff] [--field] [--md FILE]
 
 runs the four banks of issue 3 (the statement's 1.2:5.8:7:7:8, binary 1:2:4 and
 1:2:4:8:16:32, and one with R = 1.05) and prints a table generated from the measurements,
@@ -16,11 +18,12 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ...check.drc import run_drc_batch
-from ...check.lvs import run_lvs
-from ...files import write_atomic
-from .bench import BenchResult, measure
-from .views import drawn_capacitance, pairwise_errors
+from ..files import write_atomic
+from ..gen.capbank.views import drawn_capacitance, pairwise_errors
+from .capbank_bench import lvsdb_of, measure_extracted
+from .cell import Bench, Cell, Spec
+from .flow import Flow
+from .registry import register
 
 LIMIT_PCT = 0.5     # extracted ratio error, statement of work
 
@@ -40,8 +43,8 @@ class BankResult:
     units: int
     unit: str
     drawn_worst: float
-    model: BenchResult | None
-    field: BenchResult | None
+    model: dict | None          # figures of the ratio bench (kit model MIM)
+    field: dict | None          # the same with kpex's field-solver MIM
     centroid_worst: float
     rules_ok: bool
     rules_failed: list
@@ -55,21 +58,53 @@ def write_bank(bank, folder: Path) -> dict:
     return bank.write(folder / f"{bank.name}.gds")
 
 
-def _one(label, bank, paths, drc, folder: Path, field: bool) -> BankResult:
+def ratio_bench(flow: Flow, cell: Cell, mim: str = "model") -> dict:
+    """Extracted capacitances and Error% of one bank (drill.signoff.capbank_bench)."""
+    ext = flow.extract(cell, blackbox=mim == "model")
+    r = measure_extracted(ext.netlist, lvsdb_of(ext.folder, cell.top), cell.top,
+                          cell.info["ratios"], flow.folder(cell, f"bench_{mim}"), mim)
+    figs = {"worst_err_pct": r.errors["worst"], "worst_total_err_pct": r.errors_total["worst"],
+            "resized": float(r.resized), "resized_short": float(cell.info["nonunits"] - r.resized),
+            "pex_s": ext.seconds}
+    return figs | {f"c{i + 1}_ff": v for i, v in r.c_tb.items()}
+
+
+def _own_rules(cell: Cell) -> list[str]:
+    from ..check.rules_capbank import check_capbank
+    c = check_capbank(cell.gds, cell.top)
+    return [f"{r.name}: {r.detail}" for r in c.results if not r.ok]
+
+
+def bank_cell(bank, paths: dict, name: str | None = None, field: bool = False) -> Cell:
+    """One written bank as a sign-off cell: LVS on its CDL, the own capbank rules, and the
+    extracted-ratio bench against the statement's limit (plus the field-solver cross-check)."""
     ratios = [s.ratio for s in bank.placement.specs]
-    lvs = run_lvs(paths["gds"], paths["cdl"], bank.name)
-    model = measure(paths["gds"], bank.name, paths["cdl"], ratios, folder / "bench", "model")
-    fld = measure(paths["gds"], bank.name, paths["cdl"], ratios, folder / "bench", "field") \
-        if field else None
+    benches = [Bench("ratio", ratio_bench, (Spec("worst_err_pct", f"<= {LIMIT_PCT}"),
+                                             Spec("resized_short", "== 0")))]
+    if field:
+        benches.append(Bench("ratio_field", lambda f, c: ratio_bench(f, c, "field"),
+                             (Spec("worst_err_pct", f"<= {LIMIT_PCT}", f"{name or bank.name} field"),)))
+    return Cell(name or bank.name, "capbank", paths["gds"], bank.name, lvs_netlist=paths["cdl"],
+                sim_netlist=paths.get("spice"), rules=_own_rules, benches=tuple(benches),
+                info={"bank": bank, "paths": paths, "ratios": ratios,
+                      "nonunits": sum(1 for s in bank.placement.specs if s.nonunit is not None)})
+
+
+def _one(label, cell: Cell, rep, seconds) -> BankResult:
+    bank = cell.info["bank"]
+    ratios = cell.info["ratios"]
+    figs = (rep.post or {}).get("figures", {})
+    model, fld = figs.get("ratio"), figs.get("ratio_field")
     drawn = pairwise_errors(drawn_capacitance(bank.drawn), dict(enumerate(ratios)))["worst"]
     c = bank.check
     worst = max((math.hypot(x - c.centre[0], y - c.centre[1]) for x, y in c.centroids.values()),
                 default=0.0)
     return BankResult(label, bank.name, sum(s.units for s in bank.placement.specs)
                       + sum(1 for s in bank.placement.specs if s.nonunit), bank.unit.name,
-                      drawn, model, fld, worst, c.ok, c.failed(),
-                      "0 errors" if drc.clean else f"FAIL {dict(drc.counts)}",
-                      "match" if lvs.ok else "FAIL " + "; ".join(lvs.problems[:2]), bank.seconds)
+                      drawn, model, fld, worst, not rep.rules, rep.rules,
+                      "0 errors" if not sum(rep.drc.values()) else f"FAIL {rep.drc}",
+                      "match" if rep.lvs["match"] else "FAIL " + "; ".join(rep.lvs["problems"][:2]),
+                      bank.seconds)
 
 
 def table(results: list[BankResult]) -> str:
@@ -78,11 +113,11 @@ def table(results: list[BankResult]) -> str:
             "DRC | LVS | generation (s) |")
     lines = [head, "|" + "---|" * 12]
     for r in results:
-        m = f"{r.model.errors['worst']:.4f}" if r.model else "-"
+        m = f"{r.model['worst_err_pct']:.4f}" if r.model else "-"
         if r.model:
-            m += " pass" if r.model.errors["worst"] <= LIMIT_PCT else " FAIL"
-        f = f"{r.field.errors['worst']:.4f}" if r.field else "-"
-        t = f"{r.model.errors_total['worst']:.2f}" if r.model else "-"
+            m += " pass" if r.model["worst_err_pct"] <= LIMIT_PCT else " FAIL"
+        f = f"{r.field['worst_err_pct']:.4f}" if r.field else "-"
+        t = f"{r.model['worst_total_err_pct']:.2f}" if r.model else "-"
         rules = "pass" if r.rules_ok else "FAIL " + ",".join(r.rules_failed)
         lines.append(f"| {r.label} | {r.unit} | {r.units} | {r.drawn_worst:.4f} | {m} | {f} | {t} | "
                      f"{r.centroid_worst:.3f} | {rules} | {r.drc} | {r.lvs} | {r.seconds:.3f} |")
@@ -98,7 +133,7 @@ def table(results: list[BankResult]) -> str:
                  "(cornerCAP.lib, area + perimeter terms) gives each plate's capacitance; the "
                  "kit's MIM extractor sizes a plate from its edge lengths and returns w=l=0 for "
                  "the slotted and stub plates, so those devices are given the rectangle with the "
-                 "area and perimeter of their own extracted geometry (drill.gen.capbank.bench). "
+                 "area and perimeter of their own extracted geometry (drill.signoff.capbank_bench). "
                  "Field-solver MIM: kpex computes the plates itself from the drawn shapes (no kit "
                  "model, no resizing): an independent cross-check. LVS: the kit's KLayout deck "
                  "extracts non-rectangular plates as w=l=0 and no device for a dummy whose plates "
@@ -106,7 +141,8 @@ def table(results: list[BankResult]) -> str:
                  "comments) and the plate areas and perimeters are held by the own rule 'plates'.")
     for r in results:
         if r.model:
-            vals = ", ".join(f"C{i + 1}={v:.3f}" for i, v in r.model.c_tb.items())
+            vals = ", ".join(f"C{k[1:-3]}={v:.3f}" for k, v in r.model.items()
+                             if k.startswith("c") and k.endswith("_ff"))
             lines.append(f"- {r.label}: extracted (kit model) fF: {vals}")
     return "\n".join(lines)
 
@@ -114,20 +150,21 @@ def table(results: list[BankResult]) -> str:
 def signoff(bank, folder: Path, field: bool = True) -> str:
     """DRC, LVS and extracted ratios of one bank; a markdown summary (before it is written
     to its final place, it is written and checked in `folder`)."""
-    from ...check.rules_capbank import check_capbank
+    from ..check.rules_capbank import check_capbank
 
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     paths = write_bank(bank, folder)
     bank.check = check_capbank(paths["gds"], bank.name)
-    drc = run_drc_batch({bank.name: (paths["gds"], bank.name)})[bank.name]
-    return table([_one(bank.name, bank, paths, drc, folder, field)])
+    cell = bank_cell(bank, paths, field=field)
+    report = Flow(folder / "signoff").run([cell])
+    return table([_one(bank.name, cell, report.cells[0], report.seconds)])
 
 
 def generation_time(units: int) -> float:
     """Seconds to place, draw and serialise a bank of `units` unit capacitors."""
-    from . import cc_array
+    from ..gen.capbank import cc_array
 
     bits = [2 ** k for k in range(int(math.log2(units)))]
     ratios = bits + [units - sum(bits)] if units > sum(bits) else bits
@@ -139,38 +176,54 @@ def generation_time(units: int) -> float:
     return time.perf_counter() - t0
 
 
-def run_banks(out: Path, field: bool) -> str:
-    from . import cc_array
-    from ...check.rules_capbank import check_capbank
+def bank_cells(out: Path, field: bool = False) -> list[tuple[str, Cell]]:
+    """The banks of BANKS written under out/, as (label, cell)."""
+    from ..gen.capbank import cc_array
+    from ..check.rules_capbank import check_capbank
 
     out = Path(out)
-    if out.exists():
-        shutil.rmtree(out)
-    banks = []
+    cells = []
     for k, (label, ratios, unit, shield) in enumerate(BANKS):
         bank = cc_array(ratios, unit, name=f"bank{k}")
         bank.place()
         bank.route(shield=shield)
         paths = write_bank(bank, out / bank.name)
         bank.check = check_capbank(paths["gds"], bank.name)
-        banks.append((label, bank, paths))
-    drc = run_drc_batch({b.name: (p["gds"], b.name) for _, b, p in banks})
-    results = [_one(label, b, p, drc[b.name], out / b.name, field) for label, b, p in banks]
+        cells.append((label, bank_cell(bank, paths, field=field)))
+    return cells
+
+
+register("capbank", lambda out: [c for _, c in bank_cells(out)],
+         tuple(f"bank{k}" for k in range(len(BANKS))))
+
+
+def run_banks(out: Path, field: bool, jobs: int = 2) -> str:
+    out = Path(out)
+    if out.exists():
+        shutil.rmtree(out)
+    labelled = bank_cells(out / "cells", field)
+    report = Flow(out, jobs=jobs).run([c for _, c in labelled])
+    report.write(out, "Capacitor arrays: sign-off")
+    results = [_one(label, c, rep, report.seconds) for (label, c), rep in zip(labelled, report.cells)]
     lines = ["# Capacitor arrays: sign-off of the banks of issue 3", "",
-             "Generated by `make capbank-signoff` (python -m drill.gen.capbank.signoff) from "
+             "Generated by `make capbank-signoff` (python -m drill.signoff.capbank) from "
              "measured results; do not edit.", "", table(results), "",
              "| units | generation time (s): place + draw + GDS |", "|---|---|"]
     for n in (64, 1024):
         lines.append(f"| {n} | {generation_time(n):.3f} |")
-    for label, b, paths in banks:
+    for label, c in labelled:
+        b, paths = c.info["bank"], c.info["paths"]
         body = paths["report"].read_text().splitlines()[1:]
         lines += ["", f"## {label} ({b.name})"] + [("#" + ln if ln.startswith("##") else ln)
                                                     for ln in body]
+    problems = report.problems()
+    lines += ["", "## Against the open-figures list", ""]
+    lines += [f"- FAIL {p}" for p in problems] or ["nothing open: every figure meets its limit"]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m drill.gen.capbank.signoff")
+    ap = argparse.ArgumentParser(prog="python -m drill.signoff.capbank")
     ap.add_argument("--out", default="build/capbank_signoff")
     ap.add_argument("--field", action="store_true", help="also the field-solver MIM cross-check")
     ap.add_argument("--md", help="also write the summary to this markdown file")

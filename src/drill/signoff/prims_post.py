@@ -8,8 +8,9 @@
     route:   coupling capacitance from an aggressor line to the shielded net, with and
              without the shields (kpex C).
 
-Each function returns a dict of plain numbers (for reports and assertions). Every deck
-runs with the kit models at the given corner (default typical, 27 C).
+Each function takes the cell's extraction (drill.signoff.flow.Extraction: computed once per
+cell by Flow.extract and shared) and returns a dict of plain numbers (for reports and
+assertions). Every deck runs with the kit models at the given corner (default typical, 27 C).
 """
 from __future__ import annotations
 
@@ -18,7 +19,8 @@ from pathlib import Path
 
 from ..errors import DrillError
 from ..sim.ngspice import Corner, Job, run
-from .pex import run_pex, subckt_ports
+from ..check.netlist import si
+from ..check.pex import subckt_ports
 
 F_AC = 1e6      # drain capacitance read at 1 MHz: well below every pole of the cells
 
@@ -31,11 +33,6 @@ def _instance(ports: list[str], conn: dict[str, str], name: str, inst: str = "X1
             raise DrillError(f"extracted {name} has an unexpected port {p}")
         nodes.append(conn[key])
     return f"{inst} {' '.join(nodes)} {name}"
-
-
-def _extract(gds: Path, cdl: Path, top: str, out: Path):
-    pex = run_pex(gds, top, cdl, out / "pex", magic=False)
-    return pex, subckt_ports(pex.netlist, top)
 
 
 def _pair_body(inst: str, pol: str, vdd: float, vg: float, vd: float) -> str:
@@ -61,7 +58,7 @@ echo "@@ cd2 $&c2"
 """
 
 
-def pair_post(gds, cdl, spice, top: str, pol: str, out, vdd=1.2, vov=0.15, vd=0.6,
+def pair_post(pex, spice, top: str, pol: str, out, vdd=1.2, vov=0.15, vd=0.6,
               corner: Corner | None = None, extra: dict[str, str] | None = None,
               pre_top: str | None = None) -> dict:
     """Drain currents and drain capacitances, schematic (pre) and extracted (post).
@@ -71,7 +68,7 @@ def pair_post(gds, cdl, spice, top: str, pol: str, out, vdd=1.2, vov=0.15, vd=0.
     pre_top names the schematic subcircuit in `spice` when it is not `top`."""
     out = Path(out)
     corner = corner or Corner()
-    pex, ports = _extract(Path(gds), Path(cdl), top, out)
+    ports = pex.ports
     vg = 0.45 + vov if pol == "n" else vdd - 0.45 - vov
     vdn = vd if pol == "n" else vdd - vd
     conn = {"D1": "d1", "D2": "d2", "G1": "g", "G2": "g", "S": "s", "B": "b", "SUB!": "0"}
@@ -100,7 +97,7 @@ def pair_post(gds, cdl, spice, top: str, pol: str, out, vdd=1.2, vov=0.15, vd=0.
     return r
 
 
-def mirror_post(gds, cdl, spice, top: str, pol: str, ratio: int, i_ref: float, out,
+def mirror_post(pex, spice, top: str, pol: str, ratio: int, i_ref: float, out,
                 vdd=1.2, vd=None, diode=True, corner: Corner | None = None) -> dict:
     """Output/reference current ratio at i_ref, schematic vs extracted. The output drain
     is held at the reference's own drain voltage (from the schematic run) unless vd is
@@ -109,7 +106,7 @@ def mirror_post(gds, cdl, spice, top: str, pol: str, ratio: int, i_ref: float, o
         raise DrillError("mirror_post expects the diode-connected mirror")
     out = Path(out)
     corner = corner or Corner()
-    pex, ports = _extract(Path(gds), Path(cdl), top, out)
+    ports = pex.ports
     rail = 0 if pol == "n" else vdd
     src = f"Iref 0 d1 dc {i_ref:g}" if pol == "n" else f"Iref d1 0 dc {i_ref:g}"
     conn = {"D1": "d1", "D2": "d2", "S": "s", "B": "b", "SUB!": "0"}
@@ -146,11 +143,11 @@ echo "@@ v1 $&v(d1)"
     return r
 
 
-def rstring_post(gds, cdl, spice, top: str, n_res: int, out, corner: Corner | None = None) -> dict:
+def rstring_post(pex, spice, top: str, n_res: int, out, corner: Corner | None = None) -> dict:
     """Each resistor's value (1 V across it, every other end at 0 V), pre and post."""
     out = Path(out)
     corner = corner or Corner()
-    pex, ports = _extract(Path(gds), Path(cdl), top, out)
+    ports = pex.ports
     pins = [p for i in range(n_res) for p in (f"R{i + 1}A", f"R{i + 1}B")]
     conn = {p.upper(): p.lower() for p in pins} | {"B": "0", "SUB!": "0"}
 
@@ -183,8 +180,6 @@ def rstring_post(gds, cdl, spice, top: str, n_res: int, out, corner: Corner | No
 
 def coupling_ff(netlist: Path, a: str, b: str) -> float:
     """Total capacitance between two nets in a kpex netlist (fF), sub-nodes included."""
-    from .netlist import si
-
     total = 0.0
     for line in Path(netlist).read_text().splitlines():
         tok = line.split()
@@ -195,15 +190,15 @@ def coupling_ff(netlist: Path, a: str, b: str) -> float:
     return total
 
 
-def ring_post(ring_top: str, ring_paths, inner_paths, inner_top: str, pol: str, out, **kw) -> dict:
+def ring_post(ring_pex, inner_pex, inner_spice, ring_top: str, inner_top: str, pol: str, out,
+              **kw) -> dict:
     """A pair inside a guard ring against the pair alone, both extracted: the ring must
     not change the block (drain current and drain capacitance)."""
     out = Path(out)
     extra = {"GRP": "0", "GRN": "vdd"}
-    inner = pair_post(inner_paths["gds"], inner_paths["cdl"], inner_paths["spice"], inner_top, pol,
-                      out / "inner", **kw)
-    ringed = pair_post(ring_paths["gds"], ring_paths["cdl"], inner_paths["spice"], ring_top,
-                       pol, out / "ring", extra=extra, pre_top=inner_top, **kw)
+    inner = pair_post(inner_pex, inner_spice, inner_top, pol, out / "inner", **kw)
+    ringed = pair_post(ring_pex, inner_spice, ring_top, pol, out / "ring", extra=extra,
+                       pre_top=inner_top, **kw)
     return {"id_inner": inner["id1_post"], "id_ring": ringed["id1_post"],
             "id_change": abs(ringed["id1_post"] / inner["id1_post"] - 1),
             "cd_inner_ff": inner["cd1_post_ff"], "cd_ring_ff": ringed["cd1_post_ff"],
@@ -211,11 +206,8 @@ def ring_post(ring_top: str, ring_paths, inner_paths, inner_top: str, pol: str, 
             "cd_mismatch_ring": ringed["cd_mismatch_post"]}
 
 
-def route_post(shielded_gds, plain_gds, top_shielded: str, top_plain: str, net: str, out) -> dict:
-    """Aggressor-to-net coupling capacitance with the shields and without (kpex C)."""
-    out = Path(out)
-    a = run_pex(Path(shielded_gds), top_shielded, None, out / "shielded", magic=False)
-    b = run_pex(Path(plain_gds), top_plain, None, out / "plain", magic=False)
+def route_post(a, b, net: str) -> dict:
+    """Aggressor-to-net coupling capacitance with the shields (extraction a) and without (b)."""
     c_sh = coupling_ff(a.netlist, net, "AGG")
     c_pl = coupling_ff(b.netlist, net, "AGG")
     return {"c_agg_shielded_ff": c_sh, "c_agg_plain_ff": c_pl,
