@@ -13,7 +13,7 @@ def _have_tools() -> bool:
 
 
 def pytest_collection_modifyitems(config, items):
-    # The kit tools are part of this machine kind; their absence is a failure, not a skip.
+    # The kit tools are part of this machine kind; their absence fails the run.
     if not _have_tools():
         missing = [t for t in ("klayout", "magic", "netgen", "ngspice") if not shutil.which(t)]
         raise pytest.UsageError(f"EDA tools missing from PATH: {', '.join(missing)}")

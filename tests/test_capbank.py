@@ -1,49 +1,49 @@
-"""Capacitor arrays signed off with the kit's tools, and every check shown to catch a fault.
+"""Capacitor arrays signed off through drill.signoff, and every check shown to catch a fault.
 
-The four banks of issue 3 are generated once per test worker (cheap); the kit DRC runs once
-for all of them and the DRC fault; LVS and the extracted-ratio bench run per bank.
+The banks of issue 3 are the session's capbank cells (tests/cases/signoff_session.py); the
+kit DRC runs once for every cell of the session, the MIM-space fault among them; LVS, own
+rules and the extracted-ratio bench run through the same Flow the report uses.
 """
-import os
 from pathlib import Path
 
 import pytest
 
+import signoff_session as session
 from capbank_cases import BANKS, bank, fill_slots, stretch_channel, swapped
-from drill.check.drc import run_drc_batch
-from drill.check.lvs import run_lvs
 from drill.check.rules_capbank import check_capbank
-from drill.gen.capbank.bench import measure
 from drill.place.baselines import row_by_row
+from drill.signoff import Cell, capbank
+from drill.signoff.openfigs import hold
 
-ROOT = Path(__file__).resolve().parents[1]
-LIMIT = 0.5     # extracted ratio error, %, statement of work
+LIMIT = capbank.LIMIT_PCT     # extracted ratio error, %, statement of work
 
 
 @pytest.fixture(scope="session")
 def work() -> Path:
-    d = ROOT / "build" / "tests" / f"capbank_{os.environ.get('PYTEST_XDIST_WORKER', 'main')}"
-    d.mkdir(parents=True, exist_ok=True)
-    return d
+    return session.worker_dir() / "capbank_faults"
 
 
 @pytest.fixture(scope="session")
-def banks(work):
-    out = {name: bank(work, name) for name in BANKS}
-    out["cb_stmt_sh"] = bank(work, "cb_stmt_sh", *BANKS["cb_stmt"], shield=True)
-    return out
+def banks():
+    return session.capbank_cells()
 
 
-def _ratios(b):
-    return [s.ratio for s in b.placement.specs]
+def _rules(gds, name) -> list[str]:
+    """Failed own-rule names of a layout, through the flow's own-rule stage."""
+    cell = Cell(name, "capbank", Path(gds), name, rules=capbank.own_rules)
+    return [v.split(":")[0] for v in session.flow().rules(cell)]
+
+
+def _fault_cell(paths, name, cdl=None) -> Cell:
+    return Cell(f"{name}_fault", "capbank", paths["gds"], name, lvs_netlist=cdl or paths["cdl"])
 
 
 # --------------------------------------------------------------------- own rules
 
 def test_own_rules_pass_on_the_banks(banks):
-    for name, (b, paths) in banks.items():
-        c = check_capbank(paths["gds"], name)
-        assert c.ok, (name, c.table())
-        assert b.check.ok            # the same check, run by write() for the report
+    for name, cell in banks.items():
+        assert session.flow().rules(cell) == [], name
+        assert cell.info["bank"].check.ok      # the same check, run by write() for the report
 
 
 @pytest.mark.parametrize("fault, rule", [("no_ring", "ring"), ("swap", "equal"),
@@ -81,36 +81,32 @@ def test_own_rules_catch_planted_faults(work, fault, rule):
     else:                           # the slot of every slotted non-unit filled in
         _, paths = bank(d, name)
         gds = fill_slots(paths["gds"], d / "noslot.gds")
-    c = check_capbank(gds, name)
-    assert rule in c.failed(), c.table()
+    failed = _rules(gds, name)
+    assert rule in failed, failed
     if fault != "unit_size":        # a unit drawn larger also moves its capacitor's centroid
-        assert c.failed() == [rule], c.table()
+        assert failed == [rule], failed
 
 
 # --------------------------------------------------------------------- kit DRC (one run)
 
-def test_kit_drc_clean_and_mim_space_cut_caught(banks, work):
-    _, fault = bank(work / "drc_fault", "cb_bin3", faults=("mim_space",))
-    cells = {name: (paths["gds"], name) for name, (_, paths) in banks.items()}
-    cells["fault"] = (fault["gds"], "cb_bin3")
-    res = run_drc_batch(cells)
+def test_kit_drc_clean_and_mim_space_cut_caught(banks):
+    res = session.drc()             # the session's one batched run
     for name in banks:
         assert res[name].clean, res[name].table()
-    assert res["fault"].counts.get("MIM.b", 0) >= 1, res["fault"].table()
+    assert res["cb_bin3_mim_space"].counts.get("MIM.b", 0) >= 1, res["cb_bin3_mim_space"].table()
 
 
 # --------------------------------------------------------------------- kit LVS
 
 @pytest.mark.parametrize("name", list(BANKS) + ["cb_stmt_sh"])
 def test_lvs_matches(banks, name):
-    _, paths = banks[name]
-    r = run_lvs(paths["gds"], paths["cdl"], name)
+    r = session.flow().lvs(banks[name])
     assert r.ok, r.summary()
 
 
 def test_lvs_catches_top_plate_shorted_to_bottom_plate(work):
     _, paths = bank(work / "lvs_short", "cb_bin3", faults=("short",))
-    r = run_lvs(paths["gds"], paths["cdl"], "cb_bin3")
+    r = session.flow().lvs(_fault_cell(paths, "cb_bin3"))
     assert not r.ok and not r.klayout_ok and not r.netgen_ok, r.summary()
 
 
@@ -119,40 +115,41 @@ def test_lvs_catches_a_missing_dummy_ring(work):
     _, paths = bank(work / "lvs_ring", "cb_bin3", faults=("no_ring",))
     good = paths["cdl"].read_text()
     _, ref = bank(work / "lvs_ring_ref", "cb_bin3")
-    r = run_lvs(paths["gds"], ref["cdl"], "cb_bin3")
+    r = session.flow().lvs(_fault_cell(paths, "cb_bin3", ref["cdl"]))
     assert "*netgen:" in good and not r.netgen_ok, r.summary()
 
 
 # --------------------------------------------------------------------- extracted ratios
 
 @pytest.mark.parametrize("name", list(BANKS))
-def test_extracted_ratio_error_within_limit(banks, work, name):
-    b, paths = banks[name]
-    r = measure(paths["gds"], name, paths["cdl"], _ratios(b), work / f"bench_{name}", "model")
-    print(f"{name}: extracted C (fF) {r.c_tb}, worst Error% {r.errors['worst']:.4f}, "
-          f"non-rectangular plates resized from their extracted geometry: {r.resized}")
-    assert r.errors["worst"] <= LIMIT, r.errors
-    n_nonunits = sum(1 for s in b.placement.specs if s.nonunit is not None)
-    assert r.resized == n_nonunits
+def test_extracted_ratio_error_within_limit(banks, name):
+    cell = banks[name]
+    rep = session.post(cell)
+    figs = rep.post["figures"]["ratio"]
+    print(f"{name}: {figs}")
+    assert session.rows(rep)[("ratio", "worst_err_pct")]["passed"], figs
+    assert figs["resized"] == cell.info["nonunits"]     # every non-rectangular plate resized
     # the extraction sees every unit: within 2 % of the kit model on the drawn plates
-    drawn = b.unit.cap_ff() * b.placement.specs[0].ratio
-    assert r.c_tb[0] == pytest.approx(drawn, rel=0.02)
+    b = cell.info["bank"]
+    assert figs["c1_ff"] == pytest.approx(b.unit.cap_ff() * b.placement.specs[0].ratio, rel=0.02)
+    assert hold("capbank", rep.measured()) == []
 
 
 def test_one_unit_at_the_wrong_size_leaves_the_limit(work):
     b, paths = bank(work / "bench_fault", "cb_bin3", faults=("unit_size",))
-    r = measure(paths["gds"], "cb_bin3", paths["cdl"], _ratios(b), work / "bench_fault", "model")
-    assert r.errors["worst"] > LIMIT, r.errors
+    cell = capbank.bank_cell(b, paths, "cb_bin3_unit_size")
+    row = session.rows(session.post(cell))[("ratio", "worst_err_pct")]
+    assert not row["passed"] and row["value"] > LIMIT, row
 
 
-def test_field_solver_mim_agrees_with_the_kit_model(banks, work):
+def test_field_solver_mim_agrees_with_the_kit_model(banks):
     # the R = 1.05 bank: a stub non-unit, which the kit model sees only through the resizing
-    b, paths = banks["cb_r105"]
-    model = measure(paths["gds"], "cb_r105", paths["cdl"], _ratios(b), work / "bench_x", "model")
-    field = measure(paths["gds"], "cb_r105", paths["cdl"], _ratios(b), work / "bench_x", "field")
-    assert field.resized == 0 and field.errors["worst"] <= LIMIT
-    for i in model.c_tb:
-        assert field.c_tb[i] == pytest.approx(model.c_tb[i], rel=0.005)
+    cell = banks["cb_r105"]
+    model = capbank.ratio_bench(session.flow(), cell, "model")
+    field = capbank.ratio_bench(session.flow(), cell, "field")
+    assert field["resized"] == 0 and field["worst_err_pct"] <= LIMIT
+    for k in ("c1_ff", "c2_ff"):
+        assert field[k] == pytest.approx(model[k], rel=0.005)
 
 
 def test_single_unit_equal_caps_sit_symmetric_about_the_centre(work):

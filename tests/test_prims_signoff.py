@@ -1,67 +1,65 @@
-"""Every primitive at three or more sizes (drill.check.prims_report.CASES): kit DRC with
-zero errors (one batch run for all), LVS match in both comparisons, own rules clean; and
-planted faults caught: one finger mis-sized (LVS), a shield shorted or a signal opened."""
+"""Every primitive at three or more sizes (drill.signoff.prims.CASES) through the sign-off
+flow: kit DRC with zero errors (the session's one batched run), LVS match in both
+comparisons, own rules clean; and planted faults caught: one finger mis-sized (LVS), a
+shield shorted or a signal opened."""
 import pytest
 
-from drill.check.drc import run_drc_batch
-from drill.check.lvs import run_lvs
-from drill.check.prims_report import MIRRORS, PAIRS, RINGS, ROUTES, RSTRINGS, build_all
+import signoff_session as session
 from drill.gen.mirror import mirror
-from drill.gen.pair import pair
-from drill.gen.route import ShieldStyle
-from route_case import make_case as route_case
-
-CASES = [*PAIRS, *MIRRORS, *RSTRINGS, *RINGS, *ROUTES]
+from drill.signoff import Cell
+from drill.signoff.openfigs import hold
+from drill.signoff.prims import CASES, pair_cell, route_case_cell
 
 
 @pytest.fixture(scope="session")
-def cells(tmp_path_factory):
-    """All cases built once per test process (generation is cheap; PCells are cached)."""
-    return build_all(tmp_path_factory.mktemp("prims"))
+def cells():
+    return session.prims_cells()
 
 
 def test_drc_all_primitives_one_batch(cells):
-    """One kit DRC run for every case (the deck's start-up dominates its cost)."""
-    res = run_drc_batch({n: (b.paths["gds"], b.cell) for n, b in cells.items()})
-    dirty = {n: r.table() for n, r in res.items() if not r.clean}
+    """One kit DRC run for every cell of the session (the deck's start-up dominates)."""
+    res = session.drc()
+    dirty = {n: res[n].table() for n in cells if not res[n].clean}
     assert not dirty, "\n".join(dirty.values())
-    assert len(res) == len(CASES) and len({b.kind for b in cells.values()}) == 5
+    assert list(cells) == CASES and len({c.info["kind"] for c in cells.values()}) == 5
     for kind in ("pair", "mirror", "rstring", "ring", "route"):
-        assert sum(b.kind == kind for b in cells.values()) >= 3
+        assert sum(c.info["kind"] == kind for c in cells.values()) >= 3
+    assert len({res[n].run_dir for n in cells}) == 1       # one run held them all
 
 
 @pytest.mark.parametrize("case", CASES)
 def test_lvs_and_own_rules(cells, case):
-    b = cells[case]
-    r = run_lvs(b.paths["gds"], b.paths["cdl"], b.cell)
-    assert r.ok, r.summary()
-    assert not b.rules, b.rules
+    rep = session.flow().run([cells[case]], ("lvs", "rules")).cells[0]
+    assert rep.lvs["match"], rep.lvs["problems"]
+    assert rep.rules == [], rep.rules
+    assert hold("prims", rep.measured()) == []
 
 
 def test_statement_pair_is_in_the_set(cells):
-    b = cells["pair_stmt"]
-    assert b.params == dict(dev="sg13_lv_nmos", w="4u", l="0.13u", fingers=8, style="crossquad",
-                            dummies=2)
-    assert b.info["rows"] == ["DD AABB DD", "DD BBAA DD"]
+    c = cells["pair_stmt"]
+    assert c.info["params"] == dict(dev="sg13_lv_nmos", w="4u", l="0.13u", fingers=8,
+                                    style="crossquad", dummies=2)
+    assert c.info["rows"] == ["DD AABB DD", "DD BBAA DD"]
 
 
-@pytest.mark.parametrize("make", [
-    lambda: pair("sg13_lv_nmos", "4u", "0.13u", 8, "crossquad", 2, fault="finger_w"),
-    lambda: mirror("sg13_lv_pmos", "1u", "0.5u", 2, 4, 1, fault="finger_w"),
-])
-def test_lvs_catches_one_missized_finger(out, make):
-    v = make()
+def _mirror_finger_w(out):
+    v = mirror("sg13_lv_pmos", "1u", "0.5u", 2, 4, 1, fault="finger_w")
     p = v.write(out / f"{v.name}.gds")
-    r = run_lvs(p["gds"], p["cdl"], v.name)
+    return Cell(v.name, "prims", p["gds"], v.name, lvs_netlist=p["cdl"])
+
+
+@pytest.mark.parametrize("make", [lambda out: pair_cell(out, "pair_stmt", fault="finger_w"),
+                                  _mirror_finger_w], ids=["pair", "mirror"])
+def test_lvs_catches_one_missized_finger(out, make):
+    r = session.flow().lvs(make(out))
     assert not r.klayout_ok and not r.netgen_ok, r.summary()
 
 
 @pytest.mark.parametrize("fault", ["short", "open"])
 def test_lvs_catches_route_faults(out, fault):
-    kw = ROUTES["route_m3"]
-    gds, cdl, _ = route_case(out, kw["points"], kw["nets"], ShieldStyle(kw["layer"], below=True),
-                             fault=fault, name=f"route_{fault}")
-    r = run_lvs(gds, cdl)
-    assert not r.ok, r.summary()
+    rep = session.flow().run([route_case_cell(out, "route_m3", fault=fault)], ("lvs",)).cells[0]
+    assert not rep.lvs["match"], rep.lvs
     if fault == "short":
-        assert not r.klayout_ok and not r.netgen_ok, r.summary()
+        assert not rep.lvs["klayout"] and not rep.lvs["netgen"], rep.lvs
+    # through the open-figures list: an unlisted LVS failure is a problem
+    assert any("LVS" in p for p in hold("prims", rep.measured()))

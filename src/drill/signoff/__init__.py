@@ -10,10 +10,19 @@ extraction (kpex, once per cell content) and the benches, and returns a `Report`
 (report.md + report.json; every figure held against signoff/open-figures.toml).
 `drill signoff NAME` does the same from the command line.
 """
-from .cell import Bench, Cell, PexOptions, Spec
-from .flow import STAGES, Extraction, Flow
-from .registry import register
-from .report import CellReport, Report
+import importlib
 
-__all__ = ["Bench", "Cell", "CellReport", "Extraction", "Flow", "PexOptions", "Report",
-           "STAGES", "Spec", "register"]
+# cheap import of the package (CI prints the open-figures list with a bare python):
+# the flow and its checkers load only when asked for
+_WHERE = {"Bench": "cell", "Cell": "cell", "PexOptions": "cell", "Spec": "cell",
+          "STAGES": "flow", "Extraction": "flow", "Flow": "flow", "register": "registry",
+          "CellReport": "report", "Report": "report"}
+
+
+def __getattr__(name):
+    if name in _WHERE:
+        return getattr(importlib.import_module(f".{_WHERE[name]}", __name__), name)
+    raise AttributeError(f"module 'drill.signoff' has no attribute {name!r}")
+
+
+__all__ = sorted(_WHERE)

@@ -69,7 +69,7 @@ def ratio_bench(flow: Flow, cell: Cell, mim: str = "model") -> dict:
     return figs | {f"c{i + 1}_ff": v for i, v in r.c_tb.items()}
 
 
-def _own_rules(cell: Cell) -> list[str]:
+def own_rules(cell: Cell) -> list[str]:
     from ..check.rules_capbank import check_capbank
     c = check_capbank(cell.gds, cell.top)
     return [f"{r.name}: {r.detail}" for r in c.results if not r.ok]
@@ -85,7 +85,7 @@ def bank_cell(bank, paths: dict, name: str | None = None, field: bool = False) -
         benches.append(Bench("ratio_field", lambda f, c: ratio_bench(f, c, "field"),
                              (Spec("worst_err_pct", f"<= {LIMIT_PCT}", f"{name or bank.name} field"),)))
     return Cell(name or bank.name, "capbank", paths["gds"], bank.name, lvs_netlist=paths["cdl"],
-                sim_netlist=paths.get("spice"), rules=_own_rules, benches=tuple(benches),
+                sim_netlist=paths.get("spice"), rules=own_rules, benches=tuple(benches),
                 info={"bank": bank, "paths": paths, "ratios": ratios,
                       "nonunits": sum(1 for s in bank.placement.specs if s.nonunit is not None)})
 

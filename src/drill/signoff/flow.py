@@ -166,10 +166,10 @@ class Flow:
         if "pex" in stages:
             timed("pex", lambda c: _pex_dict(self.extract(c), c), with_benches)
         if "post" in stages:
-            timed("post", lambda c: self._post_rows(c), with_benches)
+            timed("post", lambda c: self.post_rows(c), with_benches)
         return Report(list(reps.values()), seconds, jobs=self.jobs)
 
-    def _post_rows(self, cell: Cell) -> dict:
+    def post_rows(self, cell: Cell) -> dict:
         figs = self.post(cell)
         rows = []
         for b in cell.benches:

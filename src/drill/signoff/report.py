@@ -17,6 +17,10 @@ from . import openfigs
 from .openfigs import Measured
 
 
+def _fmt(v) -> str:
+    return f"{v:.4g}" if isinstance(v, float) else str(v)
+
+
 @dataclass
 class CellReport:
     name: str
@@ -90,6 +94,11 @@ class Report:
             for c, r in specs:
                 lines.append(f"| {c.name} | {r['bench']} | {r['figure']} | {r['corner']} | "
                              f"{r['limit']} | {r['value']:.4g} | {'pass' if r['passed'] else 'FAIL'} |")
+        info = [(c, b, f) for c in self.cells for b, f in (c.post or {}).get("figures", {}).items()]
+        if info:
+            lines += ["", "## Every bench figure", ""]
+            lines += [f"- **{c.name} / {b}**: " + ", ".join(f"{k} = {_fmt(v)}" for k, v in f.items())
+                      for c, b, f in info]
         lines += ["", "## Stage times (wall, s)", "",
                   "| " + " | ".join(self.seconds) + " | total |",
                   "|" + "---|" * (len(self.seconds) + 1),

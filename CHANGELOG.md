@@ -1,0 +1,27 @@
+# Changelog
+
+Every release has an entry headed `## <version>` (the version in pyproject.toml);
+`make release` refuses without it, and while signoff/open-figures.toml holds a row.
+
+## 0.2.0
+
+- One sign-off flow, `drill.signoff`: a cell is described once (`Cell`: GDS, top cell, LVS
+  and simulation netlists, ports, own rules, post-layout benches with their spec rows) and
+  one runner (`Flow`) takes it through kit DRC, LVS (KLayout and netgen), own rules,
+  extraction and the benches, writing one report format (report.md + report.json).
+  Capacitor banks and primitives sign off through it; blocks register their cells
+  (`drill.signoff.register`); `drill signoff <set-or-cell>` runs it.
+- Kit DRC runs once over all the cells of a test session side by side, split per cell;
+  DRC, LVS and extraction results are shared between tests through a content-keyed cache.
+- `check/` holds checkers only: the primitives' report and post-layout benches moved to
+  `drill.signoff.prims` / `prims_post`, the capacitor-bank sign-off and its ratio bench to
+  `drill.signoff.capbank` / `capbank_bench`.
+- One list of open figures (signoff/open-figures.toml), read by the tests and printed by CI;
+  no skipped or expected-to-fail test remains (a test scans for them).
+- `make release` gate; `make bench-signoff` prints the time of each sign-off stage.
+
+## 0.1.0
+
+- Matched layout primitives (pairs, mirrors, resistor strings, guard rings, shielded routes),
+  common-centroid capacitor arrays (`cc_array`, `drill capbank`), the kit DRC/LVS/PEX runners,
+  and the trimmable 1.2 V CTLE (design, benches, datasheet, layout).
