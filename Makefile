@@ -20,6 +20,8 @@ help:
 	@echo "make capbank          the statement's example capacitor bank -> build/"
 	@echo "make capbank-signoff  DRC, LVS, extracted ratios of the issue-3 banks -> src/drill/gen/capbank/signoff.md"
 	@echo "make test             all tests (what CI runs)"
+	@echo "make bench-signoff    stage times of the one sign-off flow (CPUS=0,1 to pin 2 cores)"
+	@echo "make release          release gate: empty open-figures list, CHANGELOG entry, datasheets"
 	@echo "make pcells           export the kit PCell cores the generators use -> build/pcells/"
 	@echo "make venv kpex        set up the Python environments"
 

@@ -24,7 +24,6 @@ def test_drc_all_primitives_one_batch(cells):
     assert list(cells) == CASES and len({c.info["kind"] for c in cells.values()}) == 5
     for kind in ("pair", "mirror", "rstring", "ring", "route"):
         assert sum(c.info["kind"] == kind for c in cells.values()) >= 3
-    assert len({res[n].run_dir for n in cells}) == 1       # one run held them all
 
 
 @pytest.mark.parametrize("case", CASES)

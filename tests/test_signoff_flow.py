@@ -23,7 +23,10 @@ def test_batched_drc_puts_each_planted_spacing_fault_in_its_own_cell():
         assert res[host].clean, res[host].table()          # the clean original beside it
     others = set(session.all_cells()) - set(faults) - {"cb_bin3_mim_space"}
     assert all(res[n].clean for n in others), [res[n].table() for n in others if not res[n].clean]
-    assert len({r.run_dir for r in res.values()}) == 1     # one deck run for the session
+    # side by side: each fault was checked in one deck run together with other cells (in a
+    # fresh session, all of them; cells unchanged since an earlier run come from the cache)
+    for name in [*faults, "cb_bin3_mim_space"]:
+        assert sum(r.run_dir == res[name].run_dir for r in res.values()) >= len(faults) + 1
     assert len(res) >= 25
 
 

@@ -79,7 +79,7 @@ def _cell(name: str, paths: dict, top: str, kind: str, params: dict, info: dict,
           dummies=None, rings=(), benches=()) -> Cell:
     return Cell(name, "prims", paths["gds"], top, lvs_netlist=paths["cdl"],
                 sim_netlist=paths.get("spice"), rules=partial(_own_rules, dummies, tuple(rings)),
-                benches=tuple(benches), info={"kind": kind, "params": params, **info})
+                benches=tuple(benches), info={**info, "kind": kind, "params": params})
 
 
 # ------------------------------------------------------------------- benches

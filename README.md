@@ -19,7 +19,8 @@ ngspice, xschem) and the kit (`$PDK_ROOT/ihp-sg13g2`) are those of this machine 
 `bank = cc_array(ratios=[1,2,4], unit="cmim_u1"); bank.place(); bank.route(shield=True);
 bank.write("build/")`) writes the GDS, CDL, simulation subcircuit, xschem symbol and a report
 with the library's own layout-rule check and gradient table; `--signoff` adds kit DRC, LVS and
-the extracted-ratio bench. `make capbank-signoff` regenerates `src/drill/gen/capbank/signoff.md`.
+the extracted-ratio bench. `make capbank-signoff` regenerates `src/drill/gen/capbank/signoff.md`
+(through `drill.signoff.capbank`).
 
 ## The CTLE
 
@@ -57,12 +58,23 @@ expanded to fingers, parallel merging off for MOS). Magic needs every sub-cell f
 (`gds flatglob`) or it leaves black boxes. The PDK variable of this machine points at sky130A,
 so every tool is run with `PDK=ihp-sg13g2`.
 
+## One sign-off flow
+
+`drill signoff NAME` (a set: `capbank`, `prims`, or a block that registered itself; or one
+cell of a set, e.g. `pair_stmt`) takes every cell through kit DRC (one batched run for all
+cells, split per cell), LVS (KLayout and netgen), own rules, kpex extraction (once per cell
+content, shared) and the post-layout benches, and writes `report.md` + `report.json`.
+Every figure is held against `signoff/open-figures.toml`, the one list of figures not yet
+met (CI prints it at the end of every run); `make release` refuses while it holds a row.
+`make bench-signoff CPUS=0,1` prints the time of each stage. A block describes its cells
+with `drill.signoff.Cell` and registers them: see `src/drill/signoff/registry.py`.
+
 ## Matched primitives
 
 `drill pair | mirror | rstring | ring | route` write GDS, LVS netlist (.cdl), simulation
 subcircuit (.spice) and xschem symbol (.sym) side by side; `drill primcheck` runs the
 library's own rules (closed guard ring, end dummies, shared orientation). `make prims` runs
-every size through DRC, LVS and post-layout and writes `build/prims/report.md`.
+every size through the sign-off flow and writes `build/prims/report.md`.
 
 ## Layout of the code
 
@@ -70,10 +82,11 @@ every size through DRC, LVS and post-layout and writes `build/prims/report.md`.
 src/drill/
   tech/     layer numbers and rule values read from the kit by name
   pcell/    kit SG13_dev PCells run under `klayout -zz`, exported per cell to build/pcells/
-  check/    DRC, LVS, PEX runners and the reference-netlist reader
+  check/    DRC, LVS, PEX runners, own-rule checkers and the reference-netlist reader
   sim/      ngspice runner: corners by name, reproducible mismatch Monte Carlo, parallel jobs
   place/    the common-centroid placer (pure, no I/O)
   gen/      generators: capacitor arrays, MOS rows/pairs/mirrors, rppd strings, rings, routes
+  signoff/  the one sign-off flow (cells, runner, report, registry), open figures, release gate
   blocks/   circuit blocks, each in its own folder (ctle/: design, benches, layout, datasheet)
   cli/      the `drill` command
 tests/      tests; tests/cases/ holds inputs the project writes itself
