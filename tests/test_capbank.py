@@ -18,6 +18,11 @@ from drill.signoff.openfigs import hold
 LIMIT = capbank.LIMIT_PCT     # extracted ratio error, %, statement of work
 
 
+@pytest.fixture(scope="session", autouse=True)
+def _session_drc_in_background():
+    session.drc_started()
+
+
 @pytest.fixture(scope="session")
 def work() -> Path:
     return session.worker_dir() / "capbank_faults"

@@ -8,6 +8,11 @@ from drill.signoff.openfigs import hold
 from drill.signoff.prims import mirror_cell, pair_cell, rstring_cell
 
 
+@pytest.fixture(scope="session", autouse=True)
+def _session_drc_in_background():
+    session.drc_started()
+
+
 def _checked(cell):
     """The cell's benches through the flow; every spec row of a good cell must pass and
     hold against the open-figures list."""

@@ -11,6 +11,11 @@ from drill.signoff.openfigs import hold
 from drill.signoff.prims import CASES, pair_cell, route_case_cell
 
 
+@pytest.fixture(scope="session", autouse=True)
+def _session_drc_in_background():
+    session.drc_started()
+
+
 @pytest.fixture(scope="session")
 def cells():
     return session.prims_cells()

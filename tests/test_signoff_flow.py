@@ -15,6 +15,11 @@ from drill.signoff.openfigs import Row
 from drill.signoff.prims import route_case_cell
 
 
+@pytest.fixture(scope="session", autouse=True)
+def _session_drc_in_background():
+    session.drc_started()
+
+
 def test_batched_drc_puts_each_planted_spacing_fault_in_its_own_cell():
     res = session.drc()
     faults = session.SPACING_FAULTS

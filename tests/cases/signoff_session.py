@@ -1,7 +1,8 @@
 """The cells one test session signs off, and the shared runner.
 
 Every test worker draws the same cells (generation is deterministic and cheap) into its
-own folder; kit DRC runs once for all of them, side by side (drill.signoff.Flow.drc), and
+own folder; kit DRC runs once for all of them, side by side (drill.signoff.Flow.drc), in
+the background from the first test of a module that asks for it (drc_started), and
 DRC, LVS and extraction results are shared between workers through the content-keyed
 cache: whichever worker asks first computes, the others wait and read.
 
@@ -12,6 +13,7 @@ kinds on three metals, each of which must land in its own cell only.
 from __future__ import annotations
 
 import os
+from concurrent.futures import Future, ThreadPoolExecutor
 from functools import lru_cache
 from pathlib import Path
 
@@ -90,10 +92,20 @@ def all_cells() -> dict[str, Cell]:
     return capbank_cells() | prims_cells() | drc_fault_cells()
 
 
+_BACKGROUND = ThreadPoolExecutor(1)
+
+
 @lru_cache(maxsize=None)
+def drc_started() -> Future:
+    """Start the session's kit DRC in a background thread: the worker that runs it, and the
+    one that waits for its result, go on with their other tests meanwhile."""
+    cells = list(all_cells().values())
+    return _BACKGROUND.submit(flow().drc, cells)
+
+
 def drc():
     """Kit DRC of every cell of the session: one deck run (or the cache's answer)."""
-    return flow().drc(list(all_cells().values()))
+    return drc_started().result()
 
 
 def post(cell: Cell):
