@@ -132,3 +132,22 @@ def test_cli_runs_one_cell(out):
     (cell,) = data["cells"]
     assert cell["name"] == "route_m3" and cell["drc"] == {} and cell["lvs"]["match"]
     assert Path(out / "so" / "report.md").read_text().startswith("# Sign-off: route_m3")
+
+
+def test_the_cli_finds_a_block_registration(tmp_path, monkeypatch):
+    """A block's drill/blocks/<block>/signoff_cells.py is imported by `drill signoff`."""
+    import drill.blocks
+    from drill.cli.signoff import discover_blocks
+    pkg = tmp_path / "demo_blk"
+    pkg.mkdir()
+    (pkg / "__init__.py").write_text("")
+    (pkg / "signoff_cells.py").write_text(
+        "from drill.signoff import register\nregister('demo_blk', lambda out: [])\n")
+    monkeypatch.setattr(drill.blocks, "__path__", [*drill.blocks.__path__, str(tmp_path)])
+    try:
+        assert "demo_blk" in discover_blocks()
+        with pytest.raises(DrillError, match="no cells"):
+            registry.cells("demo_blk", tmp_path / "out")
+    finally:
+        registry._SETS.pop("demo_blk", None)
+        registry._CELL_NAMES.pop("demo_blk", None)

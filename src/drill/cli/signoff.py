@@ -13,12 +13,31 @@ from __future__ import annotations
 from pathlib import Path
 
 
+def discover_blocks() -> list[str]:
+    """Every block's sign-off registration (drill/blocks/<block>/signoff_cells.py), then the
+    built-in sets: the names `drill signoff` knows."""
+    import importlib
+    import pkgutil
+
+    from .. import blocks
+    from ..signoff import registry
+
+    for info in pkgutil.iter_modules(blocks.__path__):
+        name = f"{blocks.__name__}.{info.name}.signoff_cells"
+        try:
+            importlib.import_module(name)
+        except ModuleNotFoundError as e:
+            if e.name != name:          # the module exists but something it imports is missing
+                raise
+    return registry.discover()
+
+
 def _run(a) -> int:
     from ..errors import DrillError
     from ..files import build_dir
     from ..signoff import STAGES, Flow, registry
 
-    known = registry.discover()
+    known = discover_blocks()
     if a.list:
         print("\n".join(known))
         return 0

@@ -17,15 +17,15 @@ registers a factory under the block's name:
 
     register("ctle", cells)
 
-`discover()` (called by the `drill signoff` command) imports the built-in sets
-(drill.signoff.capbank, drill.signoff.prims) and every `drill.blocks.*.signoff_cells`,
-so a registration needs no edit here. A name may also be one cell of a set:
+`discover()` imports the built-in sets (drill.signoff.capbank, drill.signoff.prims); the
+`drill signoff` command (cli/, above blocks/) also imports every
+`drill.blocks.*.signoff_cells`, so a registration needs no edit here or there. In Python,
+import the block's signoff_cells module before asking the registry for its name. A name may also be one cell of a set:
 `drill signoff pair_stmt` builds the set that holds it and runs that cell alone.
 """
 from __future__ import annotations
 
 import importlib
-import pkgutil
 from pathlib import Path
 from typing import Callable
 
@@ -52,20 +52,9 @@ def names() -> list[str]:
 
 
 def discover() -> list[str]:
-    """Import the built-in sets and every block's signoff_cells module; the known names."""
+    """Import the built-in sets; the known names."""
     for mod in BUILTIN:
         importlib.import_module(mod)
-    try:
-        blocks = importlib.import_module("drill.blocks")
-    except ImportError:
-        return names()
-    for info in pkgutil.iter_modules(blocks.__path__):
-        name = f"drill.blocks.{info.name}.signoff_cells"
-        try:
-            importlib.import_module(name)
-        except ModuleNotFoundError as e:
-            if e.name != name:          # the module exists but something it imports is missing
-                raise
     return names()
 
 
