@@ -53,6 +53,7 @@ class PexOptions:
     blackbox: bool = True           # MIM kept as the kit's cap_cmim
     reduce_tau: str | None = None   # TICER reduction for big blocks, e.g. "0.1p"
     schematic: bool = True          # give kpex the LVS netlist (False: kpex's dummy schematic)
+    mode: str = "RC"                # "CC": capacitances only (a whole block in minutes)
 
 
 @dataclass

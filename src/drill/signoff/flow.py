@@ -120,7 +120,7 @@ class Flow:
                 (d / "kpex").mkdir(parents=True)
                 t0 = time.time()
                 raw = pex_mod.run_kpex(gds, cell.top, cdl, d / "kpex", blackbox=opt.blackbox,
-                                       reduce_tau=opt.reduce_tau)
+                                       reduce_tau=opt.reduce_tau, mode=opt.mode)
                 final = d / f"{cell.top}_pex.spice"
                 shutil.copyfile(raw, final)
                 m = {"netlist": final.name, "seconds": time.time() - t0,
