@@ -20,6 +20,8 @@ help:
 	@echo "make capbank          the statement's example capacitor bank -> build/"
 	@echo "make capbank-signoff  DRC, LVS, extracted ratios of the issue-3 banks -> src/drill/gen/capbank/signoff.md"
 	@echo "make test             all tests (what CI runs)"
+	@echo "make bench-signoff    stage times of the one sign-off flow (CPUS=0,1 to pin 2 cores)"
+	@echo "make release          release gate: empty open-figures list, CHANGELOG entry, datasheets"
 	@echo "make pcells           export the kit PCell cores the generators use -> build/pcells/"
 	@echo "make venv kpex        set up the Python environments"
 
@@ -47,7 +49,7 @@ capbank: setup
 	$(VENV)/bin/drill capbank --ratios 1.2,5.8,7,7,8 --unit cmim_u1 -o build/capbank.gds
 
 capbank-signoff: setup
-	$(PY) -m drill.gen.capbank.signoff --field --out build/capbank_signoff --md src/drill/gen/capbank/signoff.md
+	$(PY) -m drill.signoff.capbank --field --out build/capbank_signoff --md src/drill/gen/capbank/signoff.md
 
 test: setup
 	$(PY) -m pytest -q -p no:cacheprovider -n auto $(PYTEST_ARGS)
