@@ -1,9 +1,9 @@
 # One sign-off flow (drill.signoff): a set or cell by name, and the stage times of the sets.
 #   make signoff-set NAME=prims        -> build/signoff/<NAME>/report.md + report.json
-#   make bench-signoff [SETS=capbank,prims] [CPUS=0,1]
-SETS ?= capbank,prims
+#   make bench-signoff [SETS=capbank,prims,ctle] [CPUS=0,1]
+SETS ?= capbank,prims,ctle
 bench-signoff: setup
-	$(if $(CPUS),taskset -c $(CPUS)) $(PY) -m drill.signoff.bench --sets $(SETS)
+	$(if $(CPUS),taskset -c $(CPUS)) $(PY) -m drill.signoff.bench --sets $(SETS) --register drill.blocks.ctle.signoff_cells
 
 signoff-set: setup
 	$(VENV)/bin/drill signoff $(NAME)

@@ -16,15 +16,27 @@ import uuid
 import pytest
 
 from drill.blocks.ctle.layout import post, report, rules, signoff, stack
-from drill.check.drc import run_drc_batch
-from drill.check.lvs import run_lvs
 from drill.check.rules_prims import check_prims
 from drill.files import build_dir
+from drill.blocks.ctle import design
+from drill.signoff import Flow
 from drill.signoff.openfigs import Measured, hold
 
 # The sign-off runs once per test session even when xdist spreads this module over several
 # workers: the first worker computes it under a file lock, the others read its result.
 RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or uuid.uuid4().hex
+
+
+def _cell(b, name):
+    """A planted-fault build as a sign-off cell (checked through the one flow)."""
+    c = signoff.ctle_cell(b, design.load())
+    c.name = name
+    return c
+
+
+@pytest.fixture(scope="module")
+def flow(work):
+    return Flow(work / "flow", jobs=2)
 
 
 @pytest.fixture(scope="module")
@@ -105,29 +117,29 @@ def test_extracted_view_has_the_schematic_pins_in_order(signed):
 # ------------------------------------------------------------------ planted faults
 
 @pytest.mark.parametrize("fault", ["short", "open"])
-def test_lvs_catches_a_net_shorted_or_opened_in_the_channel(work, fault):
+def test_lvs_catches_a_net_shorted_or_opened_in_a_band(work, flow, fault):
     b = signoff.build(work / f"fault_{fault}", top_fault=fault)
-    assert not run_lvs(b.flat_gds, b.cdl, "ctle").ok
+    assert not flow.lvs(_cell(b, f"ctle_{fault}")).ok
 
 
-def test_lvs_catches_a_mis_sized_key_device(work):
+def test_lvs_catches_a_mis_sized_key_device(work, flow):
     b = signoff.build(work / "fault_pair_w", faults={"pair": "finger_w"})
     assert b.equivalence == []          # the reference is right; the drawing is not
-    assert not run_lvs(b.flat_gds, b.cdl, "ctle").ok
+    assert not flow.lvs(_cell(b, "ctle_pair_w")).ok
 
 
-def test_lvs_catches_top_plate_shorted_to_bottom_plate(work):
+def test_lvs_catches_top_plate_shorted_to_bottom_plate(work, flow):
     b = signoff.build(work / "fault_bank_short", faults={"bank": "plate_short"})
-    assert not run_lvs(b.flat_gds, b.cdl, "ctle").ok
+    assert not flow.lvs(_cell(b, "ctle_bank_short")).ok
 
 
-def test_drc_catches_spacing_cuts(work):
-    """A channel track and a bank MIM plate each moved under their spacing rule."""
-    space = signoff.build(work / "fault_space", top_fault="space")
-    mim = signoff.build(work / "fault_mim", faults={"bank": "mim_space"})
-    res = run_drc_batch({"space": (space.gds, "ctle"), "mim": (mim.gds, "ctle")})
-    assert any(r.startswith("M4.") for r in res["space"].counts), res["space"].counts
-    assert any(r.lower().startswith("mim") for r in res["mim"].counts), res["mim"].counts
+def test_drc_catches_spacing_cuts(work, flow):
+    """A band track and a bank MIM plate each moved under their spacing rule."""
+    space = _cell(signoff.build(work / "fault_space", top_fault="space"), "ctle_space")
+    mim = _cell(signoff.build(work / "fault_mim", faults={"bank": "mim_space"}), "ctle_mim")
+    res = flow.drc([space, mim])
+    assert any(r.startswith("M4.") for r in res["ctle_space"].counts), res["ctle_space"].counts
+    assert any(r.lower().startswith("mim") for r in res["ctle_mim"].counts), res["ctle_mim"].counts
 
 
 def test_code_step_catches_a_bank_unit_of_the_wrong_value(work):

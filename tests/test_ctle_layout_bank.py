@@ -1,26 +1,14 @@
-"""CTLE layout block ctle_bank: contract, kit DRC, LVS on both tools, a planted fault."""
-import tempfile
+"""CTLE layout block ctle_bank: contract and netlist (kit DRC, LVS and the planted switch
+fault: test_ctle_layout_blocks.py)."""
 from pathlib import Path
 
 import pytest
 
 from drill.blocks.ctle import netlist
 from drill.blocks.ctle.layout.bank import build
-from drill.check.drc import run_drc
-from drill.check.lvs import run_lvs
 from drill.check.netlist import parse
-from drill.files import write_atomic, write_gds_atomic
 from drill.tech import layer
 
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def _write(block, tag: str):
-    base = ROOT / "build" / "ctle_layout"
-    base.mkdir(parents=True, exist_ok=True)
-    d = Path(tempfile.mkdtemp(prefix=f"bank_{tag}_", dir=base))
-    return (write_gds_atomic(block.lib, d / f"{block.name}.gds"),
-            write_atomic(d / f"{block.name}.cdl", block.cdl))
 
 
 def _devices(text: str, sub: str) -> set[str]:
@@ -52,19 +40,3 @@ def test_contract_and_netlist(block):
     tops = [p for p in block.cell.get_polygons(layer=m3[0], datatype=m3[1])
             if p.bounding_box()[1][1] > y1 - 0.21 + 1e-9]
     assert len(tops) == len(block.escapes)
-
-
-def test_drc_and_lvs_clean(block):
-    gds, cdl = _write(block, "ok")
-    drc = run_drc(gds, block.name)
-    assert drc.total == 0, dict(drc.counts)
-    lvs = run_lvs(gds, cdl, block.name)
-    assert lvs.ok, lvs.summary()
-
-
-def test_planted_mis_sized_switch_fails_lvs():
-    # one finger of switch Mswpk2_1 drawn 50 nm wider: both KLayout and netgen must object
-    b = build(fault="switch_w")
-    gds, cdl = _write(b, "fault")
-    lvs = run_lvs(gds, cdl, b.name)
-    assert not lvs.klayout_ok and not lvs.netgen_ok, lvs.summary()

@@ -1,14 +1,12 @@
-"""CTLE core cells (ctle_pair, ctle_bias): block contract, kit DRC, LVS, own rules, planted faults."""
-import tempfile
+"""CTLE core cells (ctle_pair, ctle_bias): block contract, own rules, planted faults (kit DRC
+and LVS of every block: test_ctle_layout_blocks.py)."""
 from pathlib import Path
 
 import pytest
 
 from drill.blocks.ctle.layout.core import ESC_SPACE, MAX_W, bias_orders, build_bias, build_pair
 from drill.check.rules_prims import check_prims
-from drill.check.drc import run_drc_batch
-from drill.check.lvs import run_lvs
-from drill.files import write_atomic, write_gds_atomic
+from ctle_blocks import write
 from drill.gen.mos import Dims
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,17 +14,9 @@ CTLE_CDL = ROOT / "src/drill/blocks/ctle/views/ctle.cdl"
 WIDE_NETS = {"vdd", "vss", "s1", "s2", "outp", "outn"}
 
 
-def _write(b, d: Path) -> tuple[Path, Path]:
-    return write_gds_atomic(b.lib, d / f"{b.name}.gds"), write_atomic(d / f"{b.name}.cdl", b.cdl)
-
-
 @pytest.fixture(scope="module")
 def cells():
-    base = ROOT / "build" / "ctle_layout"
-    base.mkdir(parents=True, exist_ok=True)
-    d = Path(tempfile.mkdtemp(prefix="core_", dir=base))
-    blocks = [build_pair(), build_bias()]
-    return {b.name: (b, *_write(b, d)) for b in blocks}
+    return {b.name: (b, *write(b)) for b in (build_pair(), build_bias())}
 
 
 def test_contract_and_devices(cells):
@@ -45,28 +35,6 @@ def test_contract_and_devices(cells):
         devs = [ln.split() for ln in b.cdl.splitlines() if ln[:1] in "MRC"]
         own = [t for t in devs if not t[0].startswith(("MD", "R1"))]
         assert own and all(design[t[0]] == t for t in own)
-
-
-def test_drc_both_cells(cells):
-    res = run_drc_batch({n: (g, n) for n, (_, g, _) in cells.items()})
-    for r in res.values():
-        assert r.clean, r.table()
-
-
-@pytest.mark.parametrize("name", ["ctle_pair", "ctle_bias"])
-def test_lvs(cells, name):
-    _, g, c = cells[name]
-    r = run_lvs(g, c, name)
-    assert r.ok, r.summary()
-
-
-def test_planted_wide_finger_fails_lvs(cells):
-    """One Min1 finger drawn 50 nm wider than the rest: LVS must see the size mismatch."""
-    b = build_pair(fault="finger_w")
-    d = Path(tempfile.mkdtemp(prefix="core_fault_", dir=ROOT / "build" / "ctle_layout"))
-    g, c = _write(b, d)
-    r = run_lvs(g, c, b.name)
-    assert not r.ok
 
 
 def test_bias_orders_share_one_centroid():
@@ -104,15 +72,8 @@ def test_bias_fits_and_s1_s2_mirror(cells):
     assert r.clean, r.table()
 
 
-def test_bias_planted_faults():
-    """A tail finger 50 nm wider (drawn) and Mtail2 1 um wider in the CDL only: LVS fails;
-    the rows drawn without end dummies: PRIM.dummy fails."""
-    base = Path(tempfile.mkdtemp(prefix="bias_fault_", dir=ROOT / "build" / "ctle_layout"))
-    for fault in ("finger_w", "cdl_w", "no_dummies"):
-        (base / fault).mkdir()
-    for fault in ("finger_w", "cdl_w"):
-        g, c = _write(build_bias(fault=fault), base / fault)
-        assert not run_lvs(g, c, "ctle_bias").ok, fault
-    g, _ = _write(build_bias(fault="no_dummies"), base / "no_dummies")
+def test_bias_planted_dummies_fault():
+    """The rows drawn without end dummies: PRIM.dummy fails."""
+    g, _ = write(build_bias(fault="no_dummies"), "no_dummies")
     r = check_prims(g, "ctle_bias", dummies=1, rings=("ptap",), orientation=True)
     assert any(v.rule == "PRIM.dummy" for v in r.violations), r.table()

@@ -1,6 +1,5 @@
 """ctle_dac layout block: contract, device list against ctle.cdl, unit centroids, own rules,
 kit DRC, LVS, planted faults (a wide unit finger: LVS; the old LSB-with-dummy pairing: PRIM.orient)."""
-import tempfile
 from pathlib import Path
 
 import pytest
@@ -10,21 +9,11 @@ from drill.blocks.ctle import design
 from drill.check.rules_prims import check_prims
 from drill.gen.mos import RowPlan
 from drill.gen.mos_array import ArraySpec, build_array
-from drill.check.drc import run_drc
-from drill.check.lvs import run_lvs
 from drill.check.netlist import parse
-from drill.files import build_dir, write_atomic, write_gds_atomic
+from drill.files import write_gds_atomic
+from ctle_blocks import write
 
 CTLE_CDL = Path(__file__).parents[1] / "src/drill/blocks/ctle/views/ctle.cdl"
-
-
-def _write(block) -> tuple[Path, Path]:
-    base = build_dir() / "ctle_layout"
-    base.mkdir(parents=True, exist_ok=True)
-    out = Path(tempfile.mkdtemp(prefix="dac-", dir=base))
-    gds = write_gds_atomic(block.lib, out / f"{block.name}.gds")
-    cdl = write_atomic(out / f"{block.name}.cdl", block.cdl)
-    return gds, cdl
 
 
 @pytest.fixture(scope="module")
@@ -93,22 +82,9 @@ def _units_with_old_lsb(out: Path) -> Path:
 
 
 def test_own_rules_and_planted_pairing(block):
-    gds, _ = _write(block)
+    gds, _ = write(block)
     r = check_prims(gds, "ctle_dac_units", dummies=1, rings=("ptap",), orientation=True)
     assert r.clean, r.table()
     bad = check_prims(_units_with_old_lsb(gds.parent), "old_lsb", dummies=1, rings=("ptap",),
                       orientation=True)
     assert [v.rule for v in bad.violations] == ["PRIM.orient"], bad.table()
-
-
-def test_drc_lvs_and_fault(block):
-    gds, cdl = _write(block)
-    drc = run_drc(gds, block.name)
-    assert drc.total == 0, drc.table()
-    lvs = run_lvs(gds, cdl, block.name)
-    assert lvs.ok, lvs.summary()
-    # planted: one Mdac unit finger drawn 50 nm wide -> both comparisons must fail
-    bad = build(fault="dac_unit_w")
-    gds_b, _ = _write(bad)
-    res = run_lvs(gds_b, cdl, bad.name)
-    assert not res.klayout_ok and not res.netgen_ok, res.summary()

@@ -1,6 +1,7 @@
 """Stage times of the sign-off flow, so the CI budget can be watched (`make bench-signoff`).
 
-    python -m drill.signoff.bench [--sets capbank,prims] [--jobs 2] [--out build/bench_signoff]
+    python -m drill.signoff.bench [--sets capbank,prims,ctle] [--jobs 2] [--out build/bench_signoff]
+                                  [--register drill.blocks.ctle.signoff_cells]
 
 Runs every named set through every stage with an empty cache (nothing reused from an
 earlier run) and prints the wall time of each stage: kit DRC (one batched run over all the
@@ -25,7 +26,12 @@ def main(argv=None) -> int:
     ap.add_argument("--sets", default="capbank,prims")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--out", default="build/bench_signoff")
+    ap.add_argument("--register", action="append", default=[], metavar="MODULE",
+                    help="a block's module that registers its cells (drill.blocks.ctle.signoff_cells)")
     a = ap.parse_args(argv)
+    import importlib
+    for mod in a.register:
+        importlib.import_module(mod)
     out = Path(a.out).resolve()
     shutil.rmtree(out, ignore_errors=True)
     registry.discover()

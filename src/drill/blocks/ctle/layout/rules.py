@@ -4,7 +4,7 @@
     (drill.check.rules_prims), on each block cell as placed in ctle.gds;
   * the peaking bank: the capacitor-array rules (dummy ring, equal capacitors sharing a
     centroid, channel widths; drill.check.rules_capbank) and its extracted ratio error
-    (kpex + AC bench, drill.gen.capbank.bench), on the library cell the block instantiates,
+    (kpex + AC bench, drill.signoff.capbank_bench), on the library cell the block instantiates,
     rebuilt with its T<i>/B<i> labels (the block removes them to name its own nets).
 """
 from __future__ import annotations
@@ -14,7 +14,7 @@ from pathlib import Path
 from ....check.rules_capbank import check_capbank
 from ....check.rules_prims import check_prims
 from ....gen.capbank import cc_array
-from ....gen.capbank.bench import measure
+from ....signoff.capbank_bench import measure
 from .. import design
 from .bank import unit_name
 

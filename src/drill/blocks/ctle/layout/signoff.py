@@ -131,13 +131,12 @@ def summary(b: Built) -> dict:
             "em_pieces": len(b.fp.pieces)}
 
 
-def bank_rc(out: Path, p: dict) -> dict:
-    """RC extraction of the bank block (escapes joined as the top level joins them): the
-    wiring resistance in series with each capacitor."""
-    from ....check.pex import run_kpex
+def bank_cell(out: Path, p: dict):
+    """The bank block with its escapes joined as the top level joins them, as a sign-off
+    cell extracted in RC mode: the wiring resistance in series with each capacitor."""
+    from ....signoff import Cell, PexOptions
     from . import bank
     from .block import joined
-    from .parasitics import bank_path
     blk = bank.build(p)
     fp = joined(blk)
     folder = out / "bank_rc"
@@ -146,22 +145,48 @@ def bank_rc(out: Path, p: dict) -> dict:
     cdl = write_atomic(folder / f"{fp.top.name}.cdl",
                        blk.cdl.replace(f".SUBCKT {blk.name} ", f".SUBCKT {fp.top.name} ")
                        .replace(f".ENDS {blk.name}", f".ENDS {fp.top.name}"))
-    (folder / "pex").mkdir(exist_ok=True)
-    netlist = run_kpex(gds, fp.top.name, cdl, folder / "pex", blackbox=True, mode="RC")
-    return bank_path(netlist)
+    return Cell(fp.top.name, "ctle", gds, fp.top.name, lvs_netlist=cdl, pex=PexOptions(mode="RC"))
+
+
+def ctle_cell(b: Built, p: dict):
+    """The drawn CTLE as a sign-off cell: kit DRC on the hierarchical GDS, LVS and
+    capacitance extraction on the flat copy (only the top's port labels)."""
+    from ....signoff import Cell, PexOptions
+    return Cell("ctle", "ctle", b.gds, "ctle", lvs_netlist=b.cdl, ports=tuple(design.pins(p)),
+                lvs_gds=b.flat_gds, pex=PexOptions(mode="CC"), info={"built": b})
+
+
+def extracted_view(flow, cell, bank, p: dict, out: Path) -> tuple[str, dict]:
+    """The extracted view (schematic pins, fingers merged, the bank path's resistance put
+    back from the bank's RC extraction) and the parasitics measured on the way."""
+    from . import parasitics
+    from . import post as post_mod
+    cc = flow.extract(cell).netlist
+    path = parasitics.bank_path(flow.extract(bank).netlist)
+    core = write_atomic(out / "ctle_pex_core.spice", post_mod.merge_fingers(
+        parasitics.annotate(cc.read_text(), parasitics.worst_by_size(path))))
+    dut = post_mod.wrap(core, "ctle", design.pins(p))
+    write_atomic(out / "ctle_pex.spice", dut)
+    return dut, {"wiring_ff": parasitics.wiring(cc), "bank_path": path,
+                 "budget": parasitics.BUDGET}
 
 
 def signoff(out: Path | None = None, post: bool = True, form: str = "short",
-            report: Path | None = None, picture: Path | None = None) -> dict:
-    """Every check on the drawn CTLE; returns the figures (and writes the report if asked)."""
-    from ....check.drc import run_drc
-    from ....check.lvs import run_lvs
-    from . import parasitics, rules
+            report: Path | None = None, picture: Path | None = None, jobs: int = 2) -> dict:
+    """Every check on the drawn CTLE through the one sign-off flow (drill.signoff.Flow: kit
+    DRC, LVS on both tools, extraction, each cached by content so tests and `make signoff`
+    share them), plus the CTLE's own rules, electromigration and its post-layout benches on
+    both views; returns the figures (and writes the report if asked)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from ....signoff import Flow
+    from . import rules
     from . import post as post_mod
     t0 = time.time()
     p = design.load()
     b = build(out, p)
     out = b.gds.parent
+    flow = Flow(out / "flow", jobs=jobs)
+    cell, bank = ctle_cell(b, p), bank_cell(out, p)
     res: dict = {"layout": summary(b), "seconds": {}, "form": form}
 
     def stage(name, fn):
@@ -170,21 +195,24 @@ def signoff(out: Path | None = None, post: bool = True, form: str = "short",
         res["seconds"][name] = round(time.time() - t, 1)
         print(f"[signoff] {name}: {res['seconds'][name]} s", flush=True)
         return value
-    drc = stage("drc", lambda: run_drc(b.gds, "ctle"))
-    res["drc"] = dict(drc.counts)
-    lvs = stage("lvs", lambda: run_lvs(b.flat_gds, b.cdl, "ctle"))
-    res["lvs"] = {"match": lvs.ok, "klayout": lvs.klayout_ok, "netgen": lvs.netgen_ok,
-                  "problems": lvs.problems[:20]}
-    res["rules"] = stage("rules", lambda: rules.check_all(b, out))
+    # the checks and both extractions are independent: run them side by side
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        f_drc = pool.submit(stage, "drc", lambda: flow.drc([cell])["ctle"])
+        f_lvs = pool.submit(stage, "lvs", lambda: flow.lvs(cell))
+        f_rules = pool.submit(stage, "rules", lambda: rules.check_all(b, out))
+        if post:
+            f_pex = pool.submit(stage, "pex", lambda: flow.extract(cell))
+            f_bank = pool.submit(stage, "pex_bank_rc", lambda: flow.extract(bank))
+        res["drc"] = dict(f_drc.result().counts)
+        lvs = f_lvs.result()
+        res["lvs"] = {"match": lvs.ok, "klayout": lvs.klayout_ok, "netgen": lvs.netgen_ok,
+                      "problems": lvs.problems[:20]}
+        res["rules"] = f_rules.result()
+        if post:
+            f_pex.result()
+            f_bank.result()
     if post:
-        cc = stage("pex", lambda: post_mod.extract(b.flat_gds, b.cdl, out))
-        path = stage("pex_bank_rc", lambda: bank_rc(out, p))
-        annotated = write_atomic(out / "ctle_pex_core.spice", post_mod.merge_fingers(
-            parasitics.annotate(cc.read_text(), parasitics.worst_by_size(path))))
-        dut = post_mod.wrap(annotated, "ctle", design.pins(p))
-        write_atomic(out / "ctle_pex.spice", dut)
-        res["parasitics"] = {"wiring_ff": parasitics.wiring(cc), "bank_path": path,
-                             "budget": parasitics.BUDGET}
+        dut, res["parasitics"] = extracted_view(flow, cell, bank, p, out)
         res["post"] = stage("post", lambda: post_mod.run_post(p, dut, form))
     res["seconds"]["total"] = round(time.time() - t0, 1)
     write_atomic(out / "signoff.json", json.dumps(res, indent=1))
@@ -212,9 +240,10 @@ def main(argv=None) -> int:
                     help="post-layout Monte Carlo N=100 (short) or 400 (full)")
     ap.add_argument("--commit-report", action="store_true",
                     help="rewrite the committed report and layout picture beside this module")
+    ap.add_argument("-j", "--jobs", type=int, default=2, help="checks run side by side")
     a = ap.parse_args(argv)
     here = signoff_dir()
-    res = signoff(post=not a.no_post, form=a.form,
+    res = signoff(post=not a.no_post, form=a.form, jobs=a.jobs,
                   report=HERE / "signoff.md" if a.commit_report else here / "signoff.md",
                   picture=HERE / "layout.png" if a.commit_report else here / "layout.png")
     from .report import print_summary

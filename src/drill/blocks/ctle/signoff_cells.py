@@ -1,0 +1,50 @@
+"""The CTLE as drill.signoff cells, so `drill signoff ctle` runs it through the one flow.
+
+The cell is the drawn CTLE (kit DRC on the hierarchical GDS, LVS and capacitance extraction
+on the flat copy); its bench is the post-layout set of `make signoff` (layout/post.py) on
+the extracted view, and its spec rows are spec.json's at every post-layout corner. `make
+signoff` calls the same pieces (layout/signoff.py) and adds the CTLE's own report.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ...signoff import Bench, Spec, register
+from . import design
+from .layout import post, report, signoff
+
+def _views(flow, cell) -> dict:
+    """The post-layout benches on both views, run once per cell (every corner's bench reads
+    them)."""
+    if "views" not in cell.info:
+        p = design.load()
+        dut, _ = signoff.extracted_view(flow, cell, cell.info["bank"], p, Path(cell.gds).parent)
+        cell.info["views"] = post.run_post(p, dut)
+    return cell.info["views"]
+
+
+def _bench(corner: str, mc: bool) -> Bench:
+    """One corner's extracted figures, each held against spec.json's limit."""
+    lim = report.limits()
+    metrics = report.CORNER_METRICS + (report.MC_METRICS if mc else ())
+
+    def run(flow, cell):
+        v = _views(flow, cell)["pex"]
+        figs = dict(v["corners"][corner]["metrics"])
+        if mc:
+            figs.update({m: v["mc"][corner][m] for m in report.MC_METRICS})
+        return figs
+    specs = tuple(Spec(m, f"{lim[m][0]} {lim[m][1]!r}", corner) for m in metrics)
+    return Bench(f"post {corner}", run, specs)
+
+
+def cells(out: Path):
+    p = design.load()
+    b = signoff.build(Path(out), p)
+    cell = signoff.ctle_cell(b, p)
+    cell.info["bank"] = signoff.bank_cell(Path(out), p)
+    cell.benches = tuple(_bench(c.name, k == 0) for k, c in enumerate(post.CORNERS))
+    return [cell]
+
+
+register("ctle", cells, cell_names=("ctle",))
