@@ -30,8 +30,9 @@ def test_contract_and_netlist(block):
         assert e.width >= (1.0 if wide else 0.29) - 1e-9
     es = sorted(block.escapes, key=lambda e: e.x0)
     assert all(b.x0 - a.x1 >= 0.6 - 1e-9 for a, b in zip(es, es[1:]))
-    # dummies (*netgen comments) and taps removed: exactly the CTLE netlist's bank devices
-    mine = {l for l in _devices(block.cdl, block.name) if "ptap1" not in l}
+    # dummies (*netgen comments, the MD gate parting s2 | s1) and taps removed: exactly the
+    # CTLE netlist's bank devices
+    mine = {l for l in _devices(block.cdl, block.name) if "ptap1" not in l and not l.startswith("md")}
     ctle = {l for l in _devices(netlist.render(lvs=True), "ctle")
             if l.startswith(("cpk", "mswpk"))}
     assert mine == ctle
