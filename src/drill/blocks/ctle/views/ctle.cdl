@@ -9,8 +9,8 @@ Mtail2 s2 iref vss sub! sg13_lv_nmos w=330u l=1.5u ng=88 m=1
 * input pair and loads (outp is the drain of the inn device: outp-outn = +A (inp-inn))
 Min1 outn inp s1 sub! sg13_lv_nmos w=120u l=0.25u ng=24 m=1
 Min2 outp inn s2 sub! sg13_lv_nmos w=120u l=0.25u ng=24 m=1
-Rload1 vdd outn 178.9 $SUB=sub! $[rppd] w=10u l=13.5u b=0 m=2
-Rload2 vdd outp 178.9 $SUB=sub! $[rppd] w=10u l=13.5u b=0 m=2
+Rload1 vdd outn 126.9 $SUB=sub! $[rppd] w=10u l=9.5u b=0 m=2
+Rload2 vdd outp 126.9 $SUB=sub! $[rppd] w=10u l=9.5u b=0 m=2
 * degeneration: base resistor and the gain trim (branch k: two halves and a middle switch)
 Rrs0 s1 s2 452.3 $SUB=sub! $[rppd] w=4u l=6.7u b=0 m=1
 Rrg0a s1 rg0a 6563 $SUB=sub! $[rppd] w=0.5u l=12.5u b=0 m=1
@@ -22,20 +22,22 @@ Rrg1b rg1b s2 3274 $SUB=sub! $[rppd] w=0.5u l=6.1u b=0 m=1
 Rrg2a s1 rg2a 1630 $SUB=sub! $[rppd] w=0.5u l=2.9u b=0 m=1
 Mswg2 rg2a g2 rg2b sub! sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 Rrg2b rg2b s2 1630 $SUB=sub! $[rppd] w=0.5u l=2.9u b=0 m=1
-* peaking bank: per side, bit k = ratios[k] cap_cmim units (top plate on the source),
-* bottom plates grounded by a switch scaled with the capacitance
-Cpk0_1 s1 cb0_1 cap_cmim w=12u l=12u m=1
-Mswpk0_1 cb0_1 pk0 vss sub! sg13_lv_nmos w=24u l=0.13u ng=6 m=1
-Cpk0_2 s2 cb0_2 cap_cmim w=12u l=12u m=1
-Mswpk0_2 cb0_2 pk0 vss sub! sg13_lv_nmos w=24u l=0.13u ng=6 m=1
-Cpk1_1 s1 cb1_1 cap_cmim w=12u l=12u m=2
-Mswpk1_1 cb1_1 pk1 vss sub! sg13_lv_nmos w=24u l=0.13u ng=6 m=2
-Cpk1_2 s2 cb1_2 cap_cmim w=12u l=12u m=2
-Mswpk1_2 cb1_2 pk1 vss sub! sg13_lv_nmos w=24u l=0.13u ng=6 m=2
-Cpk2_1 s1 cb2_1 cap_cmim w=12u l=12u m=4
-Mswpk2_1 cb2_1 pk2 vss sub! sg13_lv_nmos w=24u l=0.13u ng=6 m=4
-Cpk2_2 s2 cb2_2 cap_cmim w=12u l=12u m=4
-Mswpk2_2 cb2_2 pk2 vss sub! sg13_lv_nmos w=24u l=0.13u ng=6 m=4
+* peaking bank, floating between the sources: bit k is ratios[k] cap_cmim units from s1
+* to cb{k}_1, switched onto s2, and its mirror image from s2 to cb{k}_2 switched onto s1
+* (a floating C is 2C per side in the differential half circuit: a quarter of the MIM of
+* a grounded bank; hand_analysis.md section 3)
+Cpk0_1 s1 cb0_1 cap_cmim w=5.5u l=5.5u m=1
+Mswpk0_1 cb0_1 pk0 s2 sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+Cpk0_2 s2 cb0_2 cap_cmim w=5.5u l=5.5u m=1
+Mswpk0_2 cb0_2 pk0 s1 sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+Cpk1_1 s1 cb1_1 cap_cmim w=5.5u l=5.5u m=2
+Mswpk1_1 cb1_1 pk1 s2 sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=2
+Cpk1_2 s2 cb1_2 cap_cmim w=5.5u l=5.5u m=2
+Mswpk1_2 cb1_2 pk1 s1 sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=2
+Cpk2_1 s1 cb2_1 cap_cmim w=5.5u l=5.5u m=4
+Mswpk2_1 cb2_1 pk2 s2 sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=4
+Cpk2_2 s2 cb2_2 cap_cmim w=5.5u l=5.5u m=4
+Mswpk2_2 cb2_2 pk2 s1 sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=4
 * offset trim: bit k sinks 2^k unit currents from outp (os_k=1) or outn (os_k=0)
 Mdac0 dn0 iref vss sub! sg13_lv_nmos w=0.7u l=6u ng=2 m=1
 Mswp0 outp os0 dn0 sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=1

@@ -49,10 +49,10 @@ C {lab_pin.sym} 1060 30 0 0 {name=l16 lab=outp}
 C {lab_pin.sym} 1020 60 0 1 {name=l17 lab=inn}
 C {lab_pin.sym} 1060 90 0 0 {name=l18 lab=s2}
 C {lab_pin.sym} 1060 60 0 0 {name=l19 lab=sub!}
-C {sg13g2_pr/rppd.sym} 1300 60 0 0 {name=load1 w=1e-05 l=1.35e-05 model=rppd body=sub! spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 1300 60 0 0 {name=load1 w=1e-05 l=9.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1300 30 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 1300 90 0 0 {name=l21 lab=outn}
-C {sg13g2_pr/rppd.sym} 1560 60 0 0 {name=load2 w=1e-05 l=1.35e-05 model=rppd body=sub! spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 1560 60 0 0 {name=load2 w=1e-05 l=9.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1560 30 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1560 90 0 0 {name=l23 lab=outp}
 C {sg13g2_pr/rppd.sym} 1820 60 0 0 {name=rs0 w=4e-06 l=6.7e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
@@ -91,53 +91,53 @@ C {lab_pin.sym} 1840 260 0 0 {name=l47 lab=sub!}
 C {sg13g2_pr/rppd.sym} 0 460 0 0 {name=rg2b w=5e-07 l=2.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 430 0 0 {name=l48 lab=rg2b}
 C {lab_pin.sym} 0 490 0 0 {name=l49 lab=s2}
-C {sg13g2_pr/cap_cmim.sym} 260 460 0 0 {name=pk0_1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 460 0 0 {name=pk0_1 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 430 0 0 {name=l50 lab=s1}
 C {lab_pin.sym} 260 490 0 0 {name=l51 lab=cb0_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 460 0 0 {name=swpk0_1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 460 0 0 {name=swpk0_1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 0 {name=l52 lab=cb0_1}
 C {lab_pin.sym} 500 460 0 1 {name=l53 lab=pk0}
-C {lab_pin.sym} 540 490 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 540 490 0 0 {name=l54 lab=s2}
 C {lab_pin.sym} 540 460 0 0 {name=l55 lab=sub!}
-C {sg13g2_pr/cap_cmim.sym} 780 460 0 0 {name=pk0_2 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 460 0 0 {name=pk0_2 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 430 0 0 {name=l56 lab=s2}
 C {lab_pin.sym} 780 490 0 0 {name=l57 lab=cb0_2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 460 0 0 {name=swpk0_2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 460 0 0 {name=swpk0_2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 430 0 0 {name=l58 lab=cb0_2}
 C {lab_pin.sym} 1020 460 0 1 {name=l59 lab=pk0}
-C {lab_pin.sym} 1060 490 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 1060 490 0 0 {name=l60 lab=s1}
 C {lab_pin.sym} 1060 460 0 0 {name=l61 lab=sub!}
-C {sg13g2_pr/cap_cmim.sym} 1300 460 0 0 {name=pk1_1 model=cap_cmim w=12u l=12u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 460 0 0 {name=pk1_1 model=cap_cmim w=5.5u l=5.5u m=2 spiceprefix=X}
 C {lab_pin.sym} 1300 430 0 0 {name=l62 lab=s1}
 C {lab_pin.sym} 1300 490 0 0 {name=l63 lab=cb1_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 460 0 0 {name=swpk1_1 l=0.13u w=24u ng=6 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 460 0 0 {name=swpk1_1 l=0.13u w=8u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 430 0 0 {name=l64 lab=cb1_1}
 C {lab_pin.sym} 1540 460 0 1 {name=l65 lab=pk1}
-C {lab_pin.sym} 1580 490 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 1580 490 0 0 {name=l66 lab=s2}
 C {lab_pin.sym} 1580 460 0 0 {name=l67 lab=sub!}
-C {sg13g2_pr/cap_cmim.sym} 1820 460 0 0 {name=pk1_2 model=cap_cmim w=12u l=12u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 460 0 0 {name=pk1_2 model=cap_cmim w=5.5u l=5.5u m=2 spiceprefix=X}
 C {lab_pin.sym} 1820 430 0 0 {name=l68 lab=s2}
 C {lab_pin.sym} 1820 490 0 0 {name=l69 lab=cb1_2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=swpk1_2 l=0.13u w=24u ng=6 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=swpk1_2 l=0.13u w=8u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l70 lab=cb1_2}
 C {lab_pin.sym} -20 660 0 1 {name=l71 lab=pk1}
-C {lab_pin.sym} 20 690 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 20 690 0 0 {name=l72 lab=s1}
 C {lab_pin.sym} 20 660 0 0 {name=l73 lab=sub!}
-C {sg13g2_pr/cap_cmim.sym} 260 660 0 0 {name=pk2_1 model=cap_cmim w=12u l=12u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 660 0 0 {name=pk2_1 model=cap_cmim w=5.5u l=5.5u m=4 spiceprefix=X}
 C {lab_pin.sym} 260 630 0 0 {name=l74 lab=s1}
 C {lab_pin.sym} 260 690 0 0 {name=l75 lab=cb2_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=swpk2_1 l=0.13u w=24u ng=6 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=swpk2_1 l=0.13u w=8u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 0 {name=l76 lab=cb2_1}
 C {lab_pin.sym} 500 660 0 1 {name=l77 lab=pk2}
-C {lab_pin.sym} 540 690 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 540 690 0 0 {name=l78 lab=s2}
 C {lab_pin.sym} 540 660 0 0 {name=l79 lab=sub!}
-C {sg13g2_pr/cap_cmim.sym} 780 660 0 0 {name=pk2_2 model=cap_cmim w=12u l=12u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 660 0 0 {name=pk2_2 model=cap_cmim w=5.5u l=5.5u m=4 spiceprefix=X}
 C {lab_pin.sym} 780 630 0 0 {name=l80 lab=s2}
 C {lab_pin.sym} 780 690 0 0 {name=l81 lab=cb2_2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=swpk2_2 l=0.13u w=24u ng=6 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=swpk2_2 l=0.13u w=8u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 630 0 0 {name=l82 lab=cb2_2}
 C {lab_pin.sym} 1020 660 0 1 {name=l83 lab=pk2}
-C {lab_pin.sym} 1060 690 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 1060 690 0 0 {name=l84 lab=s1}
 C {lab_pin.sym} 1060 660 0 0 {name=l85 lab=sub!}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 660 0 0 {name=dac0 l=6u w=0.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 630 0 0 {name=l86 lab=dn0}

@@ -9,8 +9,8 @@ Xtail2 s2 iref vss vss sg13_lv_nmos w=330u l=1.5u ng=88 m=1
 * input pair and loads (outp is the drain of the inn device: outp-outn = +A (inp-inn))
 Xin1 outn inp s1 vss sg13_lv_nmos w=120u l=0.25u ng=24 m=1
 Xin2 outp inn s2 vss sg13_lv_nmos w=120u l=0.25u ng=24 m=1
-Xload1 vdd outn vss rppd w=10u l=13.5u m=2 b=0
-Xload2 vdd outp vss rppd w=10u l=13.5u m=2 b=0
+Xload1 vdd outn vss rppd w=10u l=9.5u m=2 b=0
+Xload2 vdd outp vss rppd w=10u l=9.5u m=2 b=0
 * degeneration: base resistor and the gain trim (branch k: two halves and a middle switch)
 Xrs0 s1 s2 vss rppd w=4u l=6.7u m=1 b=0
 Xrg0a s1 rg0a vss rppd w=0.5u l=12.5u m=1 b=0
@@ -22,20 +22,22 @@ Xrg1b rg1b s2 vss rppd w=0.5u l=6.1u m=1 b=0
 Xrg2a s1 rg2a vss rppd w=0.5u l=2.9u m=1 b=0
 Xswg2 rg2a g2 rg2b vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 Xrg2b rg2b s2 vss rppd w=0.5u l=2.9u m=1 b=0
-* peaking bank: per side, bit k = ratios[k] cap_cmim units (top plate on the source),
-* bottom plates grounded by a switch scaled with the capacitance
-Xpk0_1 s1 cb0_1 cap_cmim w=12u l=12u m=1
-Xswpk0_1 cb0_1 pk0 vss vss sg13_lv_nmos w=24u l=0.13u ng=6 m=1
-Xpk0_2 s2 cb0_2 cap_cmim w=12u l=12u m=1
-Xswpk0_2 cb0_2 pk0 vss vss sg13_lv_nmos w=24u l=0.13u ng=6 m=1
-Xpk1_1 s1 cb1_1 cap_cmim w=12u l=12u m=2
-Xswpk1_1 cb1_1 pk1 vss vss sg13_lv_nmos w=24u l=0.13u ng=6 m=2
-Xpk1_2 s2 cb1_2 cap_cmim w=12u l=12u m=2
-Xswpk1_2 cb1_2 pk1 vss vss sg13_lv_nmos w=24u l=0.13u ng=6 m=2
-Xpk2_1 s1 cb2_1 cap_cmim w=12u l=12u m=4
-Xswpk2_1 cb2_1 pk2 vss vss sg13_lv_nmos w=24u l=0.13u ng=6 m=4
-Xpk2_2 s2 cb2_2 cap_cmim w=12u l=12u m=4
-Xswpk2_2 cb2_2 pk2 vss vss sg13_lv_nmos w=24u l=0.13u ng=6 m=4
+* peaking bank, floating between the sources: bit k is ratios[k] cap_cmim units from s1
+* to cb{k}_1, switched onto s2, and its mirror image from s2 to cb{k}_2 switched onto s1
+* (a floating C is 2C per side in the differential half circuit: a quarter of the MIM of
+* a grounded bank; hand_analysis.md section 3)
+Xpk0_1 s1 cb0_1 cap_cmim w=5.5u l=5.5u m=1
+Xswpk0_1 cb0_1 pk0 s2 vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+Xpk0_2 s2 cb0_2 cap_cmim w=5.5u l=5.5u m=1
+Xswpk0_2 cb0_2 pk0 s1 vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+Xpk1_1 s1 cb1_1 cap_cmim w=5.5u l=5.5u m=2
+Xswpk1_1 cb1_1 pk1 s2 vss sg13_lv_nmos w=8u l=0.13u ng=2 m=2
+Xpk1_2 s2 cb1_2 cap_cmim w=5.5u l=5.5u m=2
+Xswpk1_2 cb1_2 pk1 s1 vss sg13_lv_nmos w=8u l=0.13u ng=2 m=2
+Xpk2_1 s1 cb2_1 cap_cmim w=5.5u l=5.5u m=4
+Xswpk2_1 cb2_1 pk2 s2 vss sg13_lv_nmos w=8u l=0.13u ng=2 m=4
+Xpk2_2 s2 cb2_2 cap_cmim w=5.5u l=5.5u m=4
+Xswpk2_2 cb2_2 pk2 s1 vss sg13_lv_nmos w=8u l=0.13u ng=2 m=4
 * offset trim: bit k sinks 2^k unit currents from outp (os_k=1) or outn (os_k=0)
 Xdac0 dn0 iref vss vss sg13_lv_nmos w=0.7u l=6u ng=2 m=1
 Xswp0 outp os0 dn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
