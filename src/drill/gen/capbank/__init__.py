@@ -53,11 +53,13 @@ class CapArray:
         self.seconds += time.perf_counter() - t0
         return self.placement
 
-    def route(self, shield: bool = False) -> Drawn:
+    def route(self, shield: bool | str = False) -> Drawn:
+        """shield: True (VSS between all routes), False, or "bottom" (between the bottom-plate
+        bus lines only)."""
         if self.placement is None:
             self.place()
         t0 = time.perf_counter()
-        self.shield = bool(shield)
+        self.shield = shield if shield == "bottom" else bool(shield)
         self.drawn = draw(self.placement, self.unit, self.name, self.shield, self.faults)
         self.seconds += time.perf_counter() - t0
         return self.drawn

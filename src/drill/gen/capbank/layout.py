@@ -353,16 +353,21 @@ def _plant(cell, fr: Frame, items, geos, faults):
 
 # --------------------------------------------------------------------- entry point
 
-def draw(p: Placement, unit: UnitCap, name: str, shield: bool = False,
+def draw(p: Placement, unit: UnitCap, name: str, shield: bool | str = False,
          faults: tuple[str, ...] = ()) -> Drawn:
+    """shield: True puts a VSS line between every two signal routes (channels and buses);
+    "bottom" only between the bottom-plate bus lines (a bank whose bottom plates float
+    while a bit is off: their coupling to each other would make the bits interact)."""
+    if shield not in (True, False, "bottom"):
+        raise ValueError(f"shield must be True, False or 'bottom', got {shield!r}")
     for f in faults:
         if f not in FAULTS:
             raise ValueError(f"unknown planted fault {f!r}")
     items = _items(p, unit, faults)
     ncaps = len(p.specs)
-    tracks = _channel_nets(items, p.cols + 2, shield)
-    top_lines = _bus_lines("T", ncaps, shield)
-    bottom_lines = _bus_lines("B", ncaps, shield)
+    tracks = _channel_nets(items, p.cols + 2, shield is True)
+    top_lines = _bus_lines("T", ncaps, shield is True)
+    bottom_lines = _bus_lines("B", ncaps, bool(shield))
     fr = Frame(unit, p.rows, p.cols, max(len(t) for t in tracks.values()),
                len(top_lines), len(bottom_lines))
     lib = gdstk.Library(unit=1e-6, precision=1e-9)

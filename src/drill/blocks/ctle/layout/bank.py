@@ -102,7 +102,10 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
     elif fault == "mim_space":
         bank.faults = ("mim_space",)       # one MIM plate grown under MIM.b to the next row
     bank.place()
-    drawn = bank.route(shield=False)
+    # VSS between the bottom-plate bus lines: an off bit's bottom plate floats, and its
+    # coupling to a neighbour's (on: tied to a source) made the bits interact (extracted
+    # code step 0.41 LSB; hand_analysis.md section 11)
+    drawn = bank.route(shield="bottom")
     fr = drawn.frame
     bt = fr.unit.track_width
     m3t = layer("Metal3", "text")

@@ -65,7 +65,7 @@ def check_bank(out_dir: Path, p: dict | None = None, extract: bool = True,
     if fault:
         bank.faults = (fault,)
     bank.place()
-    bank.route(shield=False)
+    bank.route(shield="bottom")     # as the block draws it (bank.py)
     folder = Path(out_dir) / f"bank_rules{'_' + fault if fault else ''}"
     paths = bank.write(folder / "ctle_bank_caps.gds")
     c = check_capbank(paths["gds"], "ctle_bank_caps")
