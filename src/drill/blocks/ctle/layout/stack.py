@@ -94,9 +94,10 @@ def track_width(net: str) -> float:
     return WIDE.get(net, snap(max(d.track_w, CUTS["Via3"].size + 2 * rule("Mn_c1")), up=True))
 
 
-# Track order in a band, bottom up: vss between the two source nets (a coupling between s1
-# and s2 counts twice in the half circuit, one to vss once), the outputs side by side
-ORDER = ["s1", "vss", "s2", "outn", "outp", "inp", "inn", "iref", "pk0", "pk1", "pk2",
+# Track order in a band, bottom up: vss between the two source nets and the two outputs
+# apart (a coupling between the two sides counts twice in the differential half circuit,
+# one to vss once); each output beside its own side's input and source
+ORDER = ["outn", "inp", "s1", "vss", "s2", "inn", "outp", "iref", "pk0", "pk1", "pk2",
          "g0", "g1", "g2", "os0", "os1", "os2", "os3", "os4", "vdd"]
 UPPER_METALS = ("Metal4", "Metal5")
 
