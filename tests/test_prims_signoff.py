@@ -65,3 +65,21 @@ def test_lvs_catches_route_faults(out, fault):
     assert not r.ok, r.summary()
     if fault == "short":
         assert not r.klayout_ok and not r.netgen_ok, r.summary()
+
+
+def test_ring_as_the_statement_types_it_matches_lvs(out):
+    """`drill ring --around pair.gds --kind ptap`, no --netlist: kit LVS on the CDL it wrote."""
+    import subprocess
+    import sys
+
+    drill = [sys.executable, "-m", "drill.cli"]
+    r = subprocess.run(drill + ["pair", "--dev", "sg13_lv_nmos", "--w", "4u", "--l", "0.13u",
+                                "--fingers", "8", "--style", "crossquad", "--dummies", "2",
+                                "-o", str(out / "pair.gds")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(drill + ["ring", "--around", str(out / "pair.gds"), "--kind", "ptap",
+                                "--name", "pair_ptapring", "-o", str(out / "ring.gds")],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    lvs = run_lvs(out / "ring.gds", out / "ring.cdl", "pair_ptapring")
+    assert lvs.ok, lvs.summary()

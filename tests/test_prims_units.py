@@ -144,6 +144,25 @@ def test_cli_ring_rejects_non_gds(out):
     assert sorted(p.name for p in out.iterdir()) == ["core.gds"]
 
 
+def test_ring_takes_the_cdl_beside_the_gds_or_refuses(out):
+    """`drill ring --around X.gds` alone: the block's CDL beside its GDS is inlined (the
+    ring's CDL defines every cell it uses); without one, a one-line error and no file."""
+    v = pair("sg13_lv_nmos", "4u", "0.13u", 8, "crossquad", 2)
+    p = v.write(out / "pair.gds")
+    r = subprocess.run(DRILL + ["ring", "--around", str(p["gds"]), "--kind", "ptap",
+                                "-o", str(out / "ring.gds")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    cdl = (out / "ring.cdl").read_text()
+    assert f" {v.name}\n" not in cdl and "inlined" in cdl          # no undefined instance
+    assert "M1 D1 G1 S sub! sg13_lv_nmos" in cdl and "RGR1 GRP sub! ptap1" in cdl
+    p["cdl"].unlink()
+    r = subprocess.run(DRILL + ["ring", "--around", str(p["gds"]), "-o", str(out / "r2.gds")],
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and len(r.stderr.strip().splitlines()) == 1, r.stderr
+    assert "pair.cdl not found" in r.stderr and "--netlist" in r.stderr
+    assert not (out / "r2.gds").exists()
+
+
 def test_cli_pair_statement_example(out):
     r = subprocess.run(DRILL + ["pair", "--dev", "sg13_lv_nmos", "--w", "4u", "--l", "0.13u",
                                 "--fingers", "8", "--style", "crossquad", "--dummies", "2",

@@ -16,7 +16,8 @@ same netlist and nearly the same capacitances, yet loses matching on silicon.
   channels   all routing channels are equally wide, all row streets equal, and the two
              equal (the same space between units in x and y);
   plates     every rectangular MIM plate is the unit square, and every non-rectangular
-             (non-unit) plate keeps the unit's perimeter-to-area ratio (paper, III.C).
+             (non-unit) plate keeps the unit's perimeter-to-area ratio (paper, III.C); a
+             plain rectangle larger than the unit with its P/A is a non-unit (R near 1).
 
 Which plate belongs to which capacitor is read from the GDS itself: MIM plates are joined to
 their top-plate routing through Vmim and TopMetal1 and named by the pin labels (T<i>, VSS).
@@ -173,13 +174,19 @@ def check_capbank(gds: Path | str, top: str | None = None,
 
     # plates: unit squares and perimeter-compensated non-units
     bad = []
+    def same_pa(p):          # a non-unit keeps the unit's perimeter-to-area ratio
+        return abs(p.perimeter / p.area * side / 4 - 1) <= 1e-3
+
+    # a plain rectangle of the unit's P/A and more than its area is a non-unit (R near 1)
+    nonunit = [p for p in plates if not p.rect or (p not in units and p.area > side * side
+                                                   and same_pa(p))]
     for p in plates:
-        if p.rect and p not in units:
+        if p.rect and p not in units and p not in nonunit:
             bad.append(f"{p.net} plate {p.bbox[2] - p.bbox[0]:.3f} x {p.bbox[3] - p.bbox[1]:.3f} um "
                        f"at ({p.centroid[0]:.2f}, {p.centroid[1]:.2f}) is not the {side:g} um unit")
-        if not p.rect:
+        if p in nonunit:
             ratio = p.perimeter / p.area * side / 4
-            if abs(ratio - 1) > 1e-3:
+            if not same_pa(p):
                 bad.append(f"{p.net} non-unit plate at ({p.centroid[0]:.2f}, {p.centroid[1]:.2f}): "
                            f"P/A is {ratio:.4f} x the unit's")
     if any(p.net == "?" for p in plates):
@@ -190,7 +197,7 @@ def check_capbank(gds: Path | str, top: str | None = None,
                        f"plate on {p.bottom}")
     res.results.append(RuleResult("plates", not bad, "; ".join(bad[:4]) or
                                   f"{len(units)} unit squares of {side:g} um, "
-                                  f"{sum(not p.rect for p in plates)} non-unit plate(s) with the unit's P/A"))
+                                  f"{len(nonunit)} non-unit plate(s) with the unit's P/A"))
 
     # ring: eight neighbours of every active plate are bottom plates of the array; a
     # non-unit holds two slots (a domino), anchored at a row's MIM edge at one end
@@ -316,6 +323,7 @@ def _uncovered(spots, m5, side):
     region, dbu = m5
     big = region.with_area(int(0.25 * side * side / dbu / dbu), None, False)
     probes = kdb.Region()
+    probes.merged_semantics = False      # probes of two plates may touch: keep each one
     for _, x, y in spots:
         ix, iy = round(x / dbu), round(y / dbu)
         probes.insert(kdb.Box(ix - 1, iy - 1, ix + 1, iy + 1))

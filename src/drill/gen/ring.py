@@ -160,14 +160,6 @@ def _double_spacing() -> float:
     return snap(rule("pSD_c1") + rule("NW_f") + rule("NW_e"), up=True)
 
 
-def _inner_pins(lib_cell: gdstk.Cell) -> list[str]:
-    names = []
-    for lb in lib_cell.get_labels(apply_repetitions=True, depth=0):
-        if lb.texttype == 25 and lb.text not in names:
-            names.append(lb.text)
-    return names
-
-
 def guard_ring(around: Path | str, kind: str = "ptap", clearance=None, netlist=None,
                top: str | None = None, name: str | None = None, sub_pin: str | None = None,
                fault: str | None = None):
@@ -192,15 +184,12 @@ def guard_ring(around: Path | str, kind: str = "ptap", clearance=None, netlist=N
     name = name or f"{inner_name}_{kind}ring"
     if name in cells:
         raise DrillError(f"cell name {name} already used in {around}")
-    inner_text = None
-    if netlist is not None:
-        inner_text = require_file(netlist, "--netlist").read_text()
-        subs = parse(inner_text)
-        if inner_name.upper() not in subs:
-            raise DrillError(f"{netlist} has no .SUBCKT {inner_name}")
-        pins = subs[inner_name.upper()].pins
-    else:
-        pins = _inner_pins(inner)
+    netlist = _block_netlist(around, netlist)
+    inner_text = require_file(netlist, "--netlist").read_text()
+    subs = parse(inner_text)
+    if inner_name.upper() not in subs:
+        raise DrillError(f"{netlist} has no .SUBCKT {inner_name}")
+    pins = subs[inner_name.upper()].pins
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     for c in inner.dependencies(True):
         lib.add(c)
@@ -235,6 +224,19 @@ def guard_ring(around: Path | str, kind: str = "ptap", clearance=None, netlist=N
                   pins + ring_pins, {"kind": kind, "rings": rings, "inner": inner_name,
                                      "inner_bbox": (x0, y0, x1, y1), "clearance": clearance})
     return views
+
+
+def _block_netlist(around: Path, netlist) -> Path:
+    """The block's CDL: the one given, else the .cdl beside its GDS (every generator writes
+    one there). Without it the ring's CDL could only reference an undefined cell, which no
+    LVS can match, so that is refused."""
+    if netlist is not None:
+        return Path(netlist)
+    beside = Path(around).with_suffix(".cdl")
+    if not beside.is_file():
+        raise DrillError(f"no netlist for {around}: {beside} not found; give the block's CDL "
+                         "with --netlist")
+    return beside
 
 
 def _inline(text: str, inner: str) -> list[str]:

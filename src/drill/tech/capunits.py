@@ -138,7 +138,8 @@ class UnitCap:
 
 
 def min_side() -> float:
-    """Smallest side that admits every non-unit R < 2: the strip of a non-unit (R x TM1.a)
+    """Smallest side that admits every non-unit R < 2 (by one of the slotted rectangle, the
+    stub or the plain rectangle, drill.gen.capbank.cells): the strip of a non-unit (R x TM1.a)
     and the opposite column's unit strip share a row of the routing channel, TM1.b apart."""
     w = rule("TM1_a")
     return 2 * STRIP_INSET + 3 * w + rule("TM1_b")
@@ -147,10 +148,14 @@ def min_side() -> float:
 def _units() -> dict[str, UnitCap]:
     u1 = math.ceil(min_side() * 2) / 2          # to the half micron
     return {
-        "cmim_u1": UnitCap("cmim_u1", u1, "smallest rule-clean unit for every R < 2"),
-        "cmim_u2": UnitCap("cmim_u2", 10.0, "10 um unit"),
-        "cmim_u3": UnitCap("cmim_u3", 14.0, "14 um unit: admits stubs down to R = 1.041"),
-        "cmim_u4": UnitCap("cmim_u4", 12.0, "12 um unit (CTLE peaking bank)"),
+        "cmim_u1": UnitCap("cmim_u1", u1, "smallest unit whose strips fit every R in (1, 2): "
+                           "slotted from R = 1.18, stub 1.08-1.18, rectangle below"),
+        "cmim_u2": UnitCap("cmim_u2", 10.0, "10 um unit: slotted from R = 1.12, stub 1.06-1.12, "
+                           "rectangle below"),
+        "cmim_u3": UnitCap("cmim_u3", 14.0, "14 um unit: slotted from R = 1.09, stub "
+                           "1.04-1.09, rectangle below"),
+        "cmim_u4": UnitCap("cmim_u4", 12.0, "12 um unit (CTLE peaking bank): slotted from "
+                           "R = 1.10, stub 1.05-1.10, rectangle below"),
     }
 
 

@@ -5,7 +5,10 @@ footprint of two units (../shared/reference/000_7d2c6d6403d922a6.txt, section II
   slotted rectangle, equations (1) and (2):  A/W + B/W + AB/W^2 = R - 1,  L/W = AB/W^2 + R
       a W x L plate with an A x B slot (A across, B along);
   stub, equation (3), when the slot would break a rule:  S/W = 2(R - 1)
-      the unit square with a W/2-wide stub of length S on the edge away from the strip.
+      the unit square with a W/2-wide stub of length S on the edge away from the strip;
+  plain rectangle, when neither is rule-clean (R near 1 on a small unit):
+      a x b with a b = R W^2 and a + b = 2 R W (the unit's P/A), so
+      a, b = W (R +- sqrt(R^2 - R)); b (<= W) across, centred on the unit's x centre.
 Shapes are drawn with the contact strip at the bottom (y from 0); the array mirrors them
 for columns whose strip is on top. The slot is as narrow as the MIM space rule allows
 (A = MIM.b), which keeps L, and so the footprint, smallest.
@@ -23,14 +26,20 @@ from ...tech.capunits import UnitCap
 @dataclass(frozen=True)
 class Shape:
     """A MIM plate outline with its contact strip; coordinates in um, origin bottom-left."""
-    style: str                                  # "unit", "slotted" or "stub"
+    style: str                                  # "unit", "slotted", "stub" or "rectangle"
     R: float                                    # requested ratio to the unit
     width: float                                # W (x extent of the body)
     length: float                               # y extent of the outline
     outline: tuple[tuple[float, float], ...]    # outer boundary
     hole: tuple[float, float, float, float] | None = None   # slot box x0, y0, x1, y1
     strip: tuple[float, float] = (0.0, 0.0)     # y range of the contact strip
-    dims: tuple[tuple[str, float], ...] = ()    # A, B, L or S as drawn
+    dims: tuple[tuple[str, float], ...] = ()    # A, B, L, S or a, b as drawn
+
+    @property
+    def x_range(self) -> tuple[float, float]:
+        """x extent of the plate (a rectangle is narrower than the unit, centred on it)."""
+        xs = [x for x, _ in self.outline]
+        return min(xs), max(xs)
 
     @property
     def area(self) -> float:
@@ -144,8 +153,44 @@ def stub(unit: UnitCap, R: float) -> Shape | str:
     return Shape("stub", R, w, w + s, outline, strip=strip, dims=(("S", s),))
 
 
+def rectangle_sides(unit: UnitCap, R: float) -> tuple[float, float]:
+    """Exact (a, b): a b = R W^2, a + b = 2 R W, a >= b (real for every R >= 1)."""
+    w = unit.side
+    root = w * math.sqrt(R * R - R)
+    return R * w + root, R * w - root
+
+
+def rectangle(unit: UnitCap, R: float) -> Shape | str:
+    """The plain rectangle of the unit's P/A: b across (centred on the unit to half a grid
+    step), a along the footprint; both on the grid, nearest the exact solution."""
+    w, g = unit.side, rule("grid")
+    a0, b0 = rectangle_sides(unit, R)
+    best = None
+    for i in range(-3, 4):
+        b = round(snap(b0) + i * g, 6)
+        for j in range(-3, 4):
+            a = round(snap(a0) + j * g, 6)
+            if b <= 0 or a <= 0:
+                continue
+            err = abs(a * b / w ** 2 / R - 1) + abs(2 * (a + b) / (a * b) * w / 4 - 1)
+            if best is None or err < best[0]:
+                best = (err, a, b)
+    _, a, b = best
+    strip = (unit.inset, unit.inset + strip_height(unit, R))
+    if b < rule("Mim_a"):
+        return f"rectangle {b:.3f} um wide, under MIM.a {rule('Mim_a')} um"
+    if a > 2 * w + unit.street:
+        return f"rectangle {a:.3f} um long, longer than two unit footprints"
+    if strip[1] > w:
+        return "contact strip wider than the unit"
+    x0 = snap((w - b) / 2)
+    outline = ((x0, 0), (x0 + b, 0), (x0 + b, a), (x0, a))
+    return Shape("rectangle", R, w, a, outline, strip=strip, dims=(("a", a), ("b", b)))
+
+
 def nonunit_shape(unit: UnitCap, R: float) -> Shape:
-    """Slotted rectangle where it is rule-clean, else the stub (the paper's order)."""
+    """Slotted rectangle where it is rule-clean, else the stub (the paper's order), else
+    the plain rectangle (R near 1 on a unit too small for a stub)."""
     if not 1.0 < R < 2.0:
         raise DrillError(f"non-unit ratio {R:g} outside (1, 2)")
     shape = slotted(unit, R)
@@ -155,6 +200,9 @@ def nonunit_shape(unit: UnitCap, R: float) -> Shape:
     shape = stub(unit, R)
     if isinstance(shape, Shape):
         return shape
-    need = rule("Mim_a") / (2 * (R - 1))
+    why_stub = shape
+    shape = rectangle(unit, R)
+    if isinstance(shape, Shape):
+        return shape
     raise DrillError(f"non-unit R={R:.4g} cannot be drawn rule-clean with unit {unit.name} "
-                     f"(W={unit.side:g} um): {why_slot}; {shape}; a stub needs W >= {need:.2f} um")
+                     f"(W={unit.side:g} um): {why_slot}; {why_stub}; {shape}")

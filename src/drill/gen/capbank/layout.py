@@ -59,7 +59,7 @@ class Device:
     l: float
     area: float
     perimeter: float
-    style: str               # unit, slotted, stub, dummy
+    style: str               # unit, slotted, stub, rectangle, dummy
     bbox: tuple[float, float] = (0.0, 0.0)
 
 
@@ -148,7 +148,7 @@ def _draw_plate(cell, fr: Frame, it: Item, grow: float = 0.0) -> dict:
     ym = _y_map(fr, it)
     side = u.side + grow
     # MIM top plate
-    if shp.style == "stub":
+    if shp.style in ("stub", "rectangle"):
         pts = [(x0 + x, ym(y)) for x, y in shp.outline]
         mim = gdstk.Polygon(pts, *layer("MIM"))
     else:
@@ -174,9 +174,11 @@ def _draw_plate(cell, fr: Frame, it: Item, grow: float = 0.0) -> dict:
     cell.add(plate)
     # contact strip: TopMetal1 across the plate past both edges, Vmim under it
     sy0, sy1 = sorted((ym(shp.strip[0]), ym(shp.strip[1])))
-    px0, px1 = x0 - e, x0 + side + e
+    mx0, mx1 = (x0, x0 + side) if shp.style != "rectangle" else \
+        (x0 + shp.x_range[0], x0 + shp.x_range[1])
+    px0, px1 = mx0 - e, mx1 + e
     rect(cell, "TopMetal1", px0 - u.overhang, sy0, px1 + u.overhang, sy1)
-    _vmim(cell, u, x0, x0 + side, sy0, sy1)
+    _vmim(cell, u, mx0, mx1, sy0, sy1)
     # bottom-plate stub band: the other side of the unit from the strip
     hb = snap(u.bottom_stub * shp.R, up=True)
     by0, by1 = sorted((ym(u.side - u.inset - hb), ym(u.side - u.inset)))
@@ -420,6 +422,10 @@ def _record(drawn: Drawn, it: Item, mim, grow: float):
         drawn.devices.append(Device(f"C{n}", it.t_net, it.b_net, side, side, side * side,
                                     4 * side, "unit" if it.cap is not None else "dummy",
                                     (side, side)))
+    elif shp.style == "rectangle":      # a real rectangle: both extractors size it
+        b, a = shp.x_range[1] - shp.x_range[0], shp.length
+        drawn.devices.append(Device(f"C{n}", it.t_net, it.b_net, round(b, 6), a, shp.area,
+                                    shp.perimeter, shp.style, (b, a)))
     else:
         drawn.devices.append(Device(f"C{n}", it.t_net, it.b_net, 0.0, 0.0, shp.area,
                                     shp.perimeter, shp.style, (shp.width, shp.length)))

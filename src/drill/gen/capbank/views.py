@@ -107,7 +107,7 @@ def _common(d: Drawn, name: str, ratios_text: str) -> dict:
 
 
 def cdl(d: Drawn, name: str, ratios_text: str) -> str:
-    units = [x for x in d.devices if x.style == "unit"]
+    units = [x for x in d.devices if x.style in ("unit", "rectangle")]
     nonunits = [x for x in d.devices if x.style in ("slotted", "stub")]
     dummies = [x for x in d.devices if x.style == "dummy"]
     return _ENV.get_template("capbank.cdl.j2").render(

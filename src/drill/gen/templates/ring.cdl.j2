@@ -3,14 +3,10 @@
 {{ others }}
 {% endif %}
 .SUBCKT {{ name }} {{ (pins + ring_pins) | join(' ') }}
-{% if inner_body is not none %}
 * {{ inner }}, inlined: the substrate is one net with the ring
 {% for line in inner_body %}
 {{ line }}
 {% endfor %}
-{% else %}
-X1 {{ pins | join(' ') }} {{ inner }}
-{% endif %}
 {% for r in rings %}
 {% if r.kind == 'ptap' %}
 RGR{{ r.n }} {{ r.pin }} sub! ptap1 {{ r.params }}
