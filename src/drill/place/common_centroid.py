@@ -23,6 +23,7 @@ import numpy as np
 from ..errors import DrillError
 from .placement import DUMMY, Part, Placement
 from .ratios import MAX_SLOTS, CapSpec, decompose
+from .refine import refine
 from .shape import check_shape, ranked_shapes
 
 FREE = -2
@@ -393,13 +394,33 @@ def place(ratios, shape: tuple[int, int] | None = None, aspect: float = 1.0,
         worst = max(math.hypot(x * aspect, y) for x, y in p.centroids()) / tol
         key = (not _balanced(g, specs), worst > 1 + 1e-9, rank)
         if best_key is None or key < best_key:
-            best, best_key = p, key
+            best, best_key, best_grid = p, key, g
         if key[:2] == (False, False):
             break
     if best is not None:
-        return best
+        _refine(best_grid, specs)
+        return _to_placement(best_grid, specs, scale, "common-centroid")
     raise DrillError(f"non-unit parts do not fit the array shape {shapes[0][0]}x{shapes[0][1]}"
                      if shape is not None else "no array shape fits the non-unit parts")
+
+
+def _refine(g: _Grid, specs: list[CapSpec]):
+    """Centroid-keeping swaps for the bowl and the correlation (drill.place.refine)."""
+    n = len(specs)
+    slots = [tuple(map(int, s)) for s in np.argwhere(g.kind != "nonunit")]
+    X = [int(g.X[s]) for s in slots] + [int(g.X[r, c]) for _, r, c in g.dominos]
+    Y = [int(g.Y[s]) for s in slots] + [int(g.Y[r, c]) + 1 for _, r, c in g.dominos]
+    own = [int(g.owner[s]) if g.kind[s] == "unit" else n for s in slots]
+    own += [cap for cap, _, _ in g.dominos]
+    by_cap = {x.index: x for x in specs}
+    w = [1.0 if o < n else 0.0 for o in own[:len(slots)]] + \
+        [by_cap[cap].nonunit for cap, _, _ in g.dominos]
+    movable = [True] * len(slots) + [False] * len(g.dominos)
+    new = refine(X, Y, own, w, movable, n, g.aspect)
+    for k, s in enumerate(slots):
+        o = int(new[k])
+        g.owner[s] = DUMMY if o == n else o
+        g.kind[s] = "dummy" if o == n else "unit"
 
 
 class _NoRoom(Exception):
