@@ -18,7 +18,7 @@ help:
 	@echo "make ctle CODE=5 CORNER=ss   CTLE benches at one code/corner; make mc N=400; make ctle-spec"
 	@echo "make signoff          CTLE layout: DRC, LVS, own rules, extraction, post-layout -> blocks/ctle/layout/signoff.md"
 	@echo "make capbank          the statement's example capacitor bank -> build/"
-	@echo "make capbank-signoff  DRC, LVS, extracted ratios of the issue-3 banks -> src/drill/gen/capbank/signoff.md"
+	@echo "make capbank-signoff  DRC, LVS, extracted ratios, placement quality of the issue-3 and issue-11 banks -> src/drill/gen/capbank/signoff.md"
 	@echo "make test             all tests (what CI runs)"
 	@echo "make pcells           export the kit PCell cores the generators use -> build/pcells/"
 	@echo "make venv kpex        set up the Python environments"

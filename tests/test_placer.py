@@ -126,3 +126,92 @@ def test_common_centroid_beats_row_by_row_under_a_linear_gradient():
     for q in (chessboard(ratios, shape), spiral(ratios, shape)):
         q.check()
         assert bowl_error(q, px, py) >= 0
+    # the spiral deals units out by distance: every capacitor near every radius
+    assert bowl_error(spiral(ratios, shape), px, py) < 0.5 * bowl_error(row_by_row(ratios, shape), px, py)
+
+
+# --------------------------------------------------------------------------- curved gradients
+
+def _unrefined(monkeypatch, ratios):
+    import drill.place.common_centroid as cc
+
+    monkeypatch.setattr(cc, "_refine", lambda g, specs: None)
+    return place(ratios)
+
+
+@pytest.mark.parametrize("ratios", [[1, 2, 4, 8, 16, 32], [4, 8, 16], [1.2, 5.8, 7, 7, 8],
+                                    [3, 5, 8, 8], [6, 6, 8, 12]])
+def test_refinement_keeps_every_centroid_and_improves(monkeypatch, ratios):
+    from drill.place.metrics import figures
+
+    p = place(ratios)
+    q = _unrefined(monkeypatch, ratios)
+    for s in p.specs:
+        assert p.centroid(s.index) == pytest.approx(q.centroid(s.index), abs=1e-12)
+    a, b = figures(p, 12.0, 12.0), figures(q, 12.0, 12.0)
+    assert a.linear == pytest.approx(b.linear, abs=1e-9)
+    assert a.bowl <= b.bowl + 1e-9 and a.rho_min >= b.rho_min - 1e-9
+    assert a.bowl < b.bowl - 1e-6 or a.rho_min > b.rho_min + 1e-6, (a, b)
+
+
+def test_refinement_sums_stay_exact():
+    """The state is updated move by move; it must equal a fresh computation."""
+    import numpy as np
+
+    from drill.place.refine import _candidates, _State
+
+    p = place([2, 4, 8, 16])
+    X = np.array([2 * q.col - (p.cols - 1) for q in p.parts if q.kind != "nonunit"])
+    Y = np.array([2 * q.row - (p.rows - 1) for q in p.parts if q.kind != "nonunit"])
+    own = np.array([q.cap if q.cap >= 0 else 4 for q in p.parts if q.kind != "nonunit"])
+    w = np.array([1.0 if q.cap >= 0 else 0.0 for q in p.parts if q.kind != "nonunit"])
+    st = _State(X, Y, own, w, np.ones(len(X), bool), 4, 1.0)
+    for k in range(5):
+        P, Q = _candidates(st)
+        s_pred, r_pred = st.evaluate(P[k:k + 1], Q[k:k + 1])
+        st.apply(P[k], Q[k])
+        S, KH, M2 = st.S.copy(), st.KH.copy(), st.M2.copy()
+        st.restore(st.owner.copy(), st.w.copy())
+        assert np.allclose(S, st.S) and np.allclose(KH, st.KH) and np.allclose(M2, st.M2)
+        assert s_pred[0] == pytest.approx(st.spread()) and r_pred[0] == pytest.approx(st.rho_min())
+
+
+def _worse(p, px=12.0, py=12.0):
+    from drill.place.baselines import BASELINES
+    from drill.place.metrics import bowl_bound, figures
+
+    ratios, shape = [s.ratio for s in p.specs], (p.rows, p.cols)
+    ours, floor = figures(p, px, py), bowl_bound(p, px, py)
+    return {n: ours.no_worse_than(figures(f(ratios, shape), px, py), floor)
+            for n, f in BASELINES.items()}
+
+
+@pytest.mark.parametrize("ratios", [[4, 8, 16], [3, 5, 8, 8], [2, 3, 4, 6, 9], [2, 4, 8, 16],
+                                    [6, 6, 8, 12], [5, 7, 9, 11], [1, 2, 4, 8], [1, 1, 2, 4, 8, 16]])
+def test_beats_both_baselines_on_every_figure_it_can_meet(ratios):
+    assert _worse(place(ratios)) == {"row-by-row": [], "spiral": []}
+
+
+def test_baseline_check_fails_on_planted_bad_placements():
+    from capbank_cases import swapped
+
+    # the centre unit of capacitor 1 swapped with one of capacitor 6: linear and correlation
+    assert _worse(swapped([1, 2, 4, 8, 16, 32], 0, 5))["spiral"] == ["linear", "rho"]
+    # a baseline offered as the placement is worse than the other baseline
+    ratios = [4, 8, 16]
+    shape = (place(ratios).rows, place(ratios).cols)
+    assert "linear" in _worse(row_by_row(ratios, shape))["spiral"]
+
+
+def test_bowl_floor_of_the_paper_rules():
+    """1:2:4 in 3 x 3: capacitor 1 on the centre, 2 on an edge pair, 4 then has mean r^2 of
+    at least 1.5 pitch^2 against r_max^2 = 2: three quarters of the bowl depth."""
+    from drill.place.metrics import SLOPE, bowl_bound, bowl_error
+
+    p = place([1, 2, 4])
+    depth = SLOPE * math.hypot(12.0, 12.0)
+    floor = bowl_bound(p, 12.0, 12.0)
+    b = 0.75 * depth
+    assert floor == pytest.approx(100 * b / (1 + b), rel=1e-9)
+    assert bowl_error(p, 12.0, 12.0) == pytest.approx(floor, rel=1e-9)   # on the floor
+    assert bowl_bound(place([4, 8, 16]), 12.0, 12.0) == 0.0             # nothing pinned

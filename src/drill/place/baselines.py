@@ -3,8 +3,9 @@
   row-by-row:  each capacitor fills consecutive slots, row after row (no interleave);
   chessboard:  slots in row order, each given to the capacitor furthest behind its share
                (a fine, regular interleave without point symmetry);
-  spiral:      slots in order of distance from the centre, capacitors one after another,
-               smallest first (centred, but not interleaved).
+  spiral:      slots in order of distance from the centre, units dealt out to the
+               capacitor furthest behind its share (every capacitor at every radius, so
+               nearly immune to a bowl, but with no centroid rule).
 Non-unit dominos go first, at the first free vertical pair in the slot order.
 """
 from __future__ import annotations
@@ -27,7 +28,7 @@ def _order_spiral(rows, cols):
                                  math.atan2(s[0] - cy, s[1] - cx) % (2 * math.pi)))
 
 
-def _build(ratios, shape, order_fn, interleave: bool, caps_order=None, name="") -> Placement:
+def _build(ratios, shape, order_fn, interleave: bool, name="") -> Placement:
     specs, scale = decompose(ratios)
     slots = sum(s.slots for s in specs)
     min_rows = 2 if any(s.nonunit is not None for s in specs) else 1
@@ -35,7 +36,7 @@ def _build(ratios, shape, order_fn, interleave: bool, caps_order=None, name="") 
     order = order_fn(rows, cols)
     used = set()
     parts = []
-    caps = caps_order(specs) if caps_order else specs
+    caps = specs
     for s in caps:
         if s.nonunit is None:
             continue
@@ -78,6 +79,7 @@ def chessboard(ratios, shape) -> Placement:
 
 
 def spiral(ratios, shape) -> Placement:
-    return _build(ratios, shape, _order_spiral, False,
-                  caps_order=lambda specs: sorted(specs, key=lambda s: (s.ratio, s.index)),
-                  name="spiral")
+    return _build(ratios, shape, _order_spiral, True, name="spiral")
+
+
+BASELINES = {"row-by-row": row_by_row, "spiral": spiral}   # the ones a placement must beat

@@ -2,14 +2,14 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import jinja2
 
 from ...place import Placement
-from ...place.baselines import chessboard, row_by_row, spiral
-from ...place.metrics import RHO_U, SLOPE, bowl_error, correlation, half_extent, linear_error
+from ...place.baselines import BASELINES, chessboard
+from ...place.metrics import RHO_U, SLOPE, bowl_bound, figures, half_extent
 from .layout import Drawn, tap_area_perimeter
 
 _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).with_name("templates")),
@@ -132,26 +132,29 @@ def symbol(d: Drawn, name: str) -> str:
                                                       pins=pins(n), name=name)
 
 
-@dataclass
-class GradientRow:
-    name: str
-    linear: float
-    bowl: float
-    rho_min: float
-    rho_mean: float
+def drawn_weights(d: Drawn) -> dict[float, float]:
+    """Each non-unit R -> its kit-model drawn capacitance in units of the drawn unit."""
+    unit = d.frame.unit
+    cu = unit.cap_ff()
+    return {it.shape.R: unit.cap_ff(it.shape.area, it.shape.perimeter) / cu
+            for it in d.items if it.span == 2}
 
 
-def gradient_table(p: Placement, col_pitch: float, row_pitch: float) -> dict:
+def gradient_table(p: Placement, col_pitch: float, row_pitch: float, weights=None) -> dict:
+    """The three quality figures of the placement, of the two baselines it must beat, and
+    of the chessboard (for information); the bowl floor of the paper's rules."""
     px, py = col_pitch, row_pitch
     shape = (p.rows, p.cols)
     ratios = [s.ratio for s in p.specs]
-    rows = []
-    for name, q in (("common-centroid (this array)", p), ("row-by-row", row_by_row(ratios, shape)),
-                    ("chessboard", chessboard(ratios, shape)), ("spiral", spiral(ratios, shape))):
-        rmin, rmean = correlation(q, px, py)
-        rows.append(GradientRow(name, linear_error(q, px, py), bowl_error(q, px, py), rmin, rmean))
-    return {"rows": rows, "slope_pct": SLOPE * 100 * 100, "rho_u": RHO_U,
-            "depth_pct": SLOPE * half_extent(p, px, py) * 100}
+    ours = replace(figures(p, px, py, weights), method="common-centroid (this array)")
+    base = [figures(f(ratios, shape), px, py, weights) for f in BASELINES.values()]
+    info = replace(figures(chessboard(ratios, shape), px, py, weights),
+                   method="chessboard (information)")
+    floor = bowl_bound(p, px, py, weights=weights)
+    worse = {b.method: ours.no_worse_than(b, floor) for b in base}
+    return {"rows": [ours, *base, info], "slope_pct": SLOPE * 100 * 100, "rho_u": RHO_U,
+            "depth_pct": SLOPE * half_extent(p, px, py) * 100, "floor": floor,
+            "worse": worse, "ours": ours, "baselines": base}
 
 
 def report(d: Drawn, name: str, ratios_text: str, seconds: float, shield: bool,
@@ -166,5 +169,6 @@ def report(d: Drawn, name: str, ratios_text: str, seconds: float, shield: bool,
         frame=d.frame, size=size, shield=shield, seconds=seconds,
         text_map=d.placement.text_map(), drawn_worst=errs["worst"], tolerance=tolerance,
         rules_table=rules_table, signoff=signoff,
-        gradient=gradient_table(d.placement, d.frame.col_pitch, d.frame.row_pitch),
+        gradient=gradient_table(d.placement, d.frame.col_pitch, d.frame.row_pitch,
+                                drawn_weights(d)),
         **_common(d, name, ratios_text))
