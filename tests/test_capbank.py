@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from capbank_cases import BANKS, bank, fill_slots, stretch_channel, swapped
+from capbank_cases import BANKS, NEW_BANKS, bank, fill_slots, stretch_channel, swapped
 from drill.check.drc import run_drc_batch
 from drill.check.lvs import run_lvs
 from drill.check.rules_capbank import check_capbank
@@ -28,7 +28,7 @@ def work() -> Path:
 
 @pytest.fixture(scope="session")
 def banks(work):
-    out = {name: bank(work, name) for name in BANKS}
+    out = {name: bank(work, name) for name in {**BANKS, **NEW_BANKS}}
     out["cb_stmt_sh"] = bank(work, "cb_stmt_sh", *BANKS["cb_stmt"], shield=True)
     return out
 
@@ -101,7 +101,7 @@ def test_kit_drc_clean_and_mim_space_cut_caught(banks, work):
 
 # --------------------------------------------------------------------- kit LVS
 
-@pytest.mark.parametrize("name", list(BANKS) + ["cb_stmt_sh"])
+@pytest.mark.parametrize("name", list(BANKS) + list(NEW_BANKS) + ["cb_stmt_sh"])
 def test_lvs_matches(banks, name):
     _, paths = banks[name]
     r = run_lvs(paths["gds"], paths["cdl"], name)
@@ -137,6 +137,29 @@ def test_extracted_ratio_error_within_limit(banks, work, name):
     # the extraction sees every unit: within 2 % of the kit model on the drawn plates
     drawn = b.unit.cap_ff() * b.placement.specs[0].ratio
     assert r.c_tb[0] == pytest.approx(drawn, rel=0.02)
+
+
+@pytest.mark.parametrize("name", list(NEW_BANKS))
+def test_every_R_near_one_and_two_draws_within_the_drawn_limit(banks, name):
+    """Drawn (kit model on the drawn plates) ratio error under 0.05 %; R near 1 is the plain
+    rectangle, which both kit extractors size as drawn."""
+    from drill.gen.capbank.views import drawn_capacitance, pairwise_errors
+
+    b, paths = banks[name]
+    drawn = pairwise_errors(drawn_capacitance(b.drawn), dict(enumerate(_ratios(b))))
+    assert drawn["worst"] < 0.05, drawn
+    (R,) = [s.nonunit for s in b.placement.specs if s.nonunit]
+    styles = {it.shape.style for it in b.drawn.items if it.span == 2}
+    assert styles == ({"rectangle"} if R < 1.06 else {"slotted"}), (R, styles)
+
+
+def test_extracted_ratio_of_the_plain_rectangle(banks, work):
+    """Extraction for the one new shape only (the slotted and stub plates are extracted
+    above): the rectangle at the smallest unit, sized by the kit extractor itself."""
+    b, paths = banks["cb_u1_r105"]
+    r = measure(paths["gds"], "cb_u1_r105", paths["cdl"], _ratios(b), work / "bench_rect",
+                "model")
+    assert r.errors["worst"] <= LIMIT and r.resized == 0, (r.errors, r.resized)
 
 
 def test_one_unit_at_the_wrong_size_leaves_the_limit(work):

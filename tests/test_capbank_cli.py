@@ -72,7 +72,7 @@ def test_cli_writes_the_statement_bank(out):
     (["--ratios", "1,2", "--unit", "cmim_u9"], "unknown unit"),
     (["--ratios", "5000"], "maximum of 4096"),
     (["--ratios", "1,2", "--shape", "1x1"], "slots"),
-    (["--ratios", "1.05,1", "--unit", "cmim_u1"], "stub needs W"),
+    (["--ratios", "1.5,1", "--shape", "1x3"], "need at least 2 rows"),
 ])
 def test_cli_bad_input_one_line_no_file(out, args, message):
     gds = out / "bad.gds"

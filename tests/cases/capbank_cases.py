@@ -21,12 +21,20 @@ BANKS = {  # name: (ratios, unit)  -- the four banks of issue 3
     "cb_bin6": ([1, 2, 4, 8, 16, 32], "cmim_u1"),
     "cb_r105": ([1, 1.05], "cmim_u3"),
 }
+NEW_BANKS = {  # issue 11: R near 1 (the plain rectangle) and near 2 at the two smallest units
+    "cb_u1_r105": ([1, 1.05], "cmim_u1"),
+    "cb_u1_r101": ([1.01, 2], "cmim_u1"),
+    "cb_u1_r199": ([1.99, 2], "cmim_u1"),
+    "cb_u2_r105": ([1, 1.05], "cmim_u2"),
+    "cb_u2_r101": ([1.01, 2], "cmim_u2"),
+    "cb_u2_r199": ([1.99, 2], "cmim_u2"),
+}
 
 
 def bank(out: Path, name: str, ratios=None, unit=None, faults=(), shield=False,
          placement: Placement | None = None):
-    ratios = ratios or BANKS[name][0]
-    unit = unit or BANKS[name][1]
+    ratios = ratios or {**BANKS, **NEW_BANKS}[name][0]
+    unit = unit or {**BANKS, **NEW_BANKS}[name][1]
     b = cc_array(ratios, unit, name=name)
     b.faults = tuple(faults)
     if placement is not None:

@@ -9,7 +9,9 @@ Implements the placement of ../shared/reference/000_7d2c6d6403d922a6.txt, sectio
      deficits, so they take turns: the same interleave);
   4. give equal integer capacitors exactly the same centroid: their odd units sit on slots
      congruent modulo two (so the moment difference is an even lattice vector), then unit
-     swaps between them cancel the difference exactly.
+     swaps between them cancel the difference exactly;
+  5. beyond the paper: swaps of slot pairs that keep every centroid lower the error under a
+     bowl-shaped gradient and raise the worst correlation (drill.place.refine).
 Everything runs in doubled integer coordinates (X = 2c - (C-1)), so "same centroid" is exact.
 Equal non-integer capacitors cannot share a centroid exactly (each has one non-unit at its
 own place); they get mirrored places and their offset is reported, not hidden.

@@ -20,6 +20,10 @@ ngspice, xschem) and the kit (`$PDK_ROOT/ihp-sg13g2`) are those of this machine 
 bank.write("build/")`) writes the GDS, CDL, simulation subcircuit, xschem symbol and a report
 with the library's own layout-rule check and gradient table; `--signoff` adds kit DRC, LVS and
 the extracted-ratio bench. `make capbank-signoff` regenerates `src/drill/gen/capbank/signoff.md`.
+A non-unit part (1 < R < 2) is the paper's slotted rectangle, else its stub, else (R near 1
+on a small unit) a plain rectangle with the unit's perimeter-to-area ratio, so every R draws
+at every named unit. Reports give the linear-gradient and bowl error and the worst
+correlation of the placement beside a row-by-row fill and a spiral (`drill.place.baselines`).
 
 ## The CTLE
 
