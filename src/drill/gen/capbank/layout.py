@@ -109,10 +109,20 @@ def _channel_nets(items: list[Item], cols: int, shield: bool) -> dict[int, list[
     for it in items:
         t_nets.setdefault(Frame.t_channel(it.col), set()).add(it.t_net)
         b_nets.setdefault(Frame.b_channel(it.col), set()).add(it.b_net)
+    # plate rows of each top-plate net per column: the last track of a channel runs along
+    # the plates of the column to its right, so it goes to the capacitor with the fewest
+    # plates there (a track beside its own bottom plates adds to its own C_TB, a track
+    # beside another's only to the total)
+    rows_in: dict[tuple[int, str], int] = {}
+    for it in items:
+        rows_in[(it.col, it.t_net)] = rows_in.get((it.col, it.t_net), 0) + it.span
     tracks = {}
     for k in range(cols + 1):
         nets = (t_nets if k % 2 == 0 else b_nets).get(k, set()) | {"VSS"}
         signals = sorted((n for n in nets if n != "VSS"), key=lambda n: int(n[1:]))
+        if k % 2 == 0 and len(signals) > 1:
+            last = min(reversed(signals), key=lambda n: rows_in.get((k, n), 0))
+            signals = [n for n in signals if n != last] + [last]
         order = ["VSS"]
         for i, n in enumerate(signals):
             if shield and i > 0:
