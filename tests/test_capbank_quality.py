@@ -38,3 +38,24 @@ def test_drawn_weights_are_the_kit_model_ratio_of_the_drawn_plates():
     b.route()
     (w,) = drawn_weights(b.drawn).values()
     assert w == pytest.approx(1.05, rel=5e-4) and w != 1.05
+
+
+@pytest.mark.parametrize("ratios", [[1.99, 2], [1, 2, 4], [1, 2, 4, 8, 16, 32]])
+def test_last_track_of_a_channel_avoids_its_own_plates(ratios):
+    """The last track of a top-plate channel runs beside the plates of the column to its
+    right: it belongs to the capacitor with the fewest plates there."""
+    b = cc_array(ratios, "cmim_u1")
+    b.route()
+    d = b.drawn
+    plates = {}
+    for it in d.items:
+        plates[(it.col, it.t_net)] = plates.get((it.col, it.t_net), 0) + it.span
+    checked = 0
+    for k, nets in d.tracks.items():
+        signals = [n for n in nets if n != "VSS"]
+        if k % 2 == 0 and len(signals) > 1:
+            assert plates.get((k, nets[-1]), 0) == min(plates.get((k, n), 0) for n in signals)
+            checked += 1
+    assert checked
+    if ratios == [1.99, 2]:
+        assert d.tracks[2] == ["VSS", "T2", "T1"]       # T2's units are in column 2
