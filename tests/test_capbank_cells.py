@@ -24,7 +24,11 @@ def _pa_error(shape, w):
 @pytest.mark.parametrize("name", list(UNITS))
 def test_units_are_rule_clean_by_construction(name):
     u = unit(name)
-    assert u.side >= min_side()                       # every non-unit R < 2 fits its strips
+    if u.side < min_side():                           # integer ratios only, and it says so
+        assert "integer ratios only" in u.note
+        with pytest.raises(DrillError, match=r"integer ratios only; .* W >= \d"):
+            nonunit_shape(u, 1.5)
+        return
     assert u.side >= rule("Mim_a") and u.side ** 2 >= rule("Mim_f")
     assert u.enclosure == rule("Mim_c") and u.strip >= rule("TM1_a")
     assert u.street - 2 * u.enclosure >= rule("Mn_f")  # bottom plates one wide-metal space apart
@@ -88,8 +92,12 @@ def test_stub_perimeter_equation_exactly():
 @pytest.mark.parametrize("name", list(UNITS))
 def test_every_R_in_one_to_two_draws_at_every_unit(name):
     """R on a fine grid over (1, 2) and at both ends: always a shape, always the unit's P/A,
-    and the unit's description names the R where the shape changes."""
+    and the unit's description names the R where the shape changes (every unit but one
+    described as for integer ratios only, which refuses non-units: test above)."""
     u = unit(name)
+    if "integer ratios only" in u.note:
+        assert u.side < min_side()
+        return
     first = {}
     for k in range(1, 2000):
         R = 1 + k / 2000

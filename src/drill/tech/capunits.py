@@ -154,8 +154,9 @@ def _units() -> dict[str, UnitCap]:
                            "rectangle below"),
         "cmim_u3": UnitCap("cmim_u3", 14.0, "14 um unit: slotted from R = 1.09, stub "
                            "1.04-1.09, rectangle below"),
-        "cmim_u4": UnitCap("cmim_u4", 12.0, "12 um unit (CTLE peaking bank): slotted from "
-                           "R = 1.10, stub 1.05-1.10, rectangle below"),
+        "cmim_u4": UnitCap("cmim_u4", 12.0, "12 um unit: slotted from R = 1.10, stub 1.05-1.10, "
+                           "rectangle below"),
+        "cmim_u5": UnitCap("cmim_u5", 5.5, "5.5 um unit for integer ratios only (CTLE floating peaking bank)"),
     }
 
 

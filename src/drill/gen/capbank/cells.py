@@ -20,7 +20,7 @@ from dataclasses import dataclass
 
 from ...errors import DrillError
 from ...tech import rule, snap
-from ...tech.capunits import UnitCap
+from ...tech.capunits import UnitCap, min_side
 
 
 @dataclass(frozen=True)
@@ -193,6 +193,9 @@ def nonunit_shape(unit: UnitCap, R: float) -> Shape:
     the plain rectangle (R near 1 on a unit too small for a stub)."""
     if not 1.0 < R < 2.0:
         raise DrillError(f"non-unit ratio {R:g} outside (1, 2)")
+    if unit.side < min_side():
+        raise DrillError(f"non-unit R={R:.4g}: unit {unit.name} (W={unit.side:g} um) is for "
+                         f"integer ratios only; the contact strips need W >= {min_side():.2f} um")
     shape = slotted(unit, R)
     if isinstance(shape, Shape):
         return shape
