@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 import signoff_session as session
-from capbank_cases import BANKS, bank, fill_slots, stretch_channel, swapped
+from capbank_cases import BANKS, NEW_BANKS, bank, fill_slots, stretch_channel, swapped
 from drill.check.rules_capbank import check_capbank
 from drill.place.baselines import row_by_row
 from drill.signoff import Cell, capbank
@@ -103,7 +103,7 @@ def test_kit_drc_clean_and_mim_space_cut_caught(banks):
 
 # --------------------------------------------------------------------- kit LVS
 
-@pytest.mark.parametrize("name", list(BANKS) + ["cb_stmt_sh"])
+@pytest.mark.parametrize("name", list(BANKS) + list(NEW_BANKS) + ["cb_stmt_sh"])
 def test_lvs_matches(banks, name):
     r = session.flow().lvs(banks[name])
     assert r.ok, r.summary()
@@ -168,3 +168,30 @@ def test_single_unit_equal_caps_sit_symmetric_about_the_centre(work):
     _, paths = bank(d / "bad", "cb_11", ratios=ratios, unit="cmim_u1", placement=swapped(ratios, 0, 2))
     bad = check_capbank(paths["gds"], "cb_11")
     assert not {r.name: r.ok for r in bad.results}["equal"], bad.table()
+
+
+@pytest.mark.parametrize("name", list(NEW_BANKS))
+def test_every_R_near_one_and_two_draws_within_the_drawn_limit(banks, name):
+    """Drawn (kit model on the drawn plates) ratio error under 0.05 %; R near 1 is the plain
+    rectangle, which both kit extractors size as drawn."""
+    from drill.gen.capbank.views import drawn_capacitance, pairwise_errors
+
+    b = banks[name].info["bank"]
+    ratios = [s.ratio for s in b.placement.specs]
+    drawn = pairwise_errors(drawn_capacitance(b.drawn), dict(enumerate(ratios)))
+    assert drawn["worst"] < 0.05, drawn
+    (R,) = [s.nonunit for s in b.placement.specs if s.nonunit]
+    styles = {it.shape.style for it in b.drawn.items if it.span == 2}
+    assert styles == ({"rectangle"} if R < 1.06 else {"slotted"}), (R, styles)
+
+
+def test_extracted_ratio_of_the_plain_rectangle(banks, work):
+    """Extraction for the one new shape only (the slotted and stub plates are extracted
+    above): the rectangle at the smallest unit, sized by the kit extractor itself."""
+    from drill.signoff.capbank_bench import measure
+
+    cell = banks["cb_u1_r105"]
+    b, paths = cell.info["bank"], cell.info["paths"]
+    r = measure(paths["gds"], "cb_u1_r105", paths["cdl"], [s.ratio for s in b.placement.specs],
+                work / "bench_rect", "model")
+    assert r.errors["worst"] <= LIMIT and r.resized == 0, (r.errors, r.resized)

@@ -67,3 +67,23 @@ def test_lvs_catches_route_faults(out, fault):
         assert not rep.lvs["klayout"] and not rep.lvs["netgen"], rep.lvs
     # through the open-figures list: an unlisted LVS failure is a problem
     assert any("LVS" in p for p in hold("prims", rep.measured()))
+
+
+def test_ring_as_the_statement_types_it_matches_lvs(out):
+    """`drill ring --around pair.gds --kind ptap`, no --netlist: kit LVS on the CDL it wrote."""
+    import subprocess
+    import sys
+
+    drill = [sys.executable, "-m", "drill.cli"]
+    r = subprocess.run(drill + ["pair", "--dev", "sg13_lv_nmos", "--w", "4u", "--l", "0.13u",
+                                "--fingers", "8", "--style", "crossquad", "--dummies", "2",
+                                "-o", str(out / "pair.gds")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(drill + ["ring", "--around", str(out / "pair.gds"), "--kind", "ptap",
+                                "--name", "pair_ptapring", "-o", str(out / "ring.gds")],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    cell = Cell("ring_statement", "prims", out / "ring.gds", "pair_ptapring",
+                lvs_netlist=out / "ring.cdl")
+    lvs = session.flow().lvs(cell)
+    assert lvs.ok, lvs.summary()

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import gdstk
 
-from capbank_cases import BANKS, bank
+from capbank_cases import BANKS, NEW_BANKS, bank
 from drill.signoff import Cell, Flow, capbank, prims
 from drill.tech import layer, rule
 
@@ -47,7 +47,7 @@ def flow() -> Flow:
 def capbank_cells() -> dict[str, Cell]:
     out = worker_dir() / "capbank"
     cells = {}
-    for name in BANKS:
+    for name in {**BANKS, **NEW_BANKS}:
         b, paths = bank(out, name)
         cells[name] = capbank.bank_cell(b, paths)
     b, paths = bank(out, "cb_stmt_sh", *BANKS["cb_stmt"], shield=True)

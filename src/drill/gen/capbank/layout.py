@@ -59,7 +59,7 @@ class Device:
     l: float
     area: float
     perimeter: float
-    style: str               # unit, slotted, stub, dummy
+    style: str               # unit, slotted, stub, rectangle, dummy
     bbox: tuple[float, float] = (0.0, 0.0)
 
 
@@ -109,10 +109,20 @@ def _channel_nets(items: list[Item], cols: int, shield: bool) -> dict[int, list[
     for it in items:
         t_nets.setdefault(Frame.t_channel(it.col), set()).add(it.t_net)
         b_nets.setdefault(Frame.b_channel(it.col), set()).add(it.b_net)
+    # plate rows of each top-plate net per column: the last track of a channel runs along
+    # the plates of the column to its right, so it goes to the capacitor with the fewest
+    # plates there (a track beside its own bottom plates adds to its own C_TB, a track
+    # beside another's only to the total)
+    rows_in: dict[tuple[int, str], int] = {}
+    for it in items:
+        rows_in[(it.col, it.t_net)] = rows_in.get((it.col, it.t_net), 0) + it.span
     tracks = {}
     for k in range(cols + 1):
         nets = (t_nets if k % 2 == 0 else b_nets).get(k, set()) | {"VSS"}
         signals = sorted((n for n in nets if n != "VSS"), key=lambda n: int(n[1:]))
+        if k % 2 == 0 and len(signals) > 1:
+            last = min(reversed(signals), key=lambda n: rows_in.get((k, n), 0))
+            signals = [n for n in signals if n != last] + [last]
         order = ["VSS"]
         for i, n in enumerate(signals):
             if shield and i > 0:
@@ -148,7 +158,7 @@ def _draw_plate(cell, fr: Frame, it: Item, grow: float = 0.0) -> dict:
     ym = _y_map(fr, it)
     side = u.side + grow
     # MIM top plate
-    if shp.style == "stub":
+    if shp.style in ("stub", "rectangle"):
         pts = [(x0 + x, ym(y)) for x, y in shp.outline]
         mim = gdstk.Polygon(pts, *layer("MIM"))
     else:
@@ -174,9 +184,11 @@ def _draw_plate(cell, fr: Frame, it: Item, grow: float = 0.0) -> dict:
     cell.add(plate)
     # contact strip: TopMetal1 across the plate past both edges, Vmim under it
     sy0, sy1 = sorted((ym(shp.strip[0]), ym(shp.strip[1])))
-    px0, px1 = x0 - e, x0 + side + e
+    mx0, mx1 = (x0, x0 + side) if shp.style != "rectangle" else \
+        (x0 + shp.x_range[0], x0 + shp.x_range[1])
+    px0, px1 = mx0 - e, mx1 + e
     rect(cell, "TopMetal1", px0 - u.overhang, sy0, px1 + u.overhang, sy1)
-    _vmim(cell, u, x0, x0 + side, sy0, sy1)
+    _vmim(cell, u, mx0, mx1, sy0, sy1)
     # bottom-plate stub band: the other side of the unit from the strip
     hb = snap(u.bottom_stub * shp.R, up=True)
     by0, by1 = sorted((ym(u.side - u.inset - hb), ym(u.side - u.inset)))
@@ -425,6 +437,10 @@ def _record(drawn: Drawn, it: Item, mim, grow: float):
         drawn.devices.append(Device(f"C{n}", it.t_net, it.b_net, side, side, side * side,
                                     4 * side, "unit" if it.cap is not None else "dummy",
                                     (side, side)))
+    elif shp.style == "rectangle":      # a real rectangle: both extractors size it
+        b, a = shp.x_range[1] - shp.x_range[0], shp.length
+        drawn.devices.append(Device(f"C{n}", it.t_net, it.b_net, round(b, 6), a, shp.area,
+                                    shp.perimeter, shp.style, (b, a)))
     else:
         drawn.devices.append(Device(f"C{n}", it.t_net, it.b_net, 0.0, 0.0, shp.area,
                                     shp.perimeter, shp.style, (shp.width, shp.length)))
