@@ -1,11 +1,11 @@
-"""The three quality figures of every bank in the sign-off set (drill.gen.capbank.signoff):
+"""The three quality figures of every bank in the sign-off set (drill.signoff.capbank):
 linear-gradient and bowl error on the kit-model drawn capacitances, worst correlation; the
 placement is no worse than either baseline on any figure the paper's rules let it meet."""
 import pytest
 
 from capbank_cases import swapped
 from drill.gen.capbank import cc_array
-from drill.gen.capbank.signoff import BANKS
+from drill.signoff.capbank import BANKS
 from drill.gen.capbank.views import drawn_weights, gradient_table
 
 
