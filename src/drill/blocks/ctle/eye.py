@@ -13,35 +13,14 @@ from dataclasses import dataclass
 import numpy as np
 
 from ...sim.ngspice import Corner, Job, SimResult
+from ...sim.prbs import nrz_pwl as _pwl, prbs7  # noqa: F401  (prbs7: part of this module's API)
 from . import benches, design
-
-
-def prbs7(n: int, seed: int = 0x7F) -> list[int]:
-    """x^7 + x^6 + 1 maximal-length sequence (period 127)."""
-    state, out = seed & 0x7F, []
-    for _ in range(n):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        out.append(bit)
-    return out
 
 
 def channel_fc(p: dict) -> float:
     b = p["bench"]
     f_n = b["data_rate_bps"] / 2
     return f_n / math.sqrt(10 ** (b["channel_loss_db"] / 10) - 1)
-
-
-def _pwl(bits: list[int], ui: float, rise: float, amp: float) -> str:
-    pts, prev = [(0.0, -amp if bits[0] == 0 else amp)], None
-    for k, b in enumerate(bits):
-        v = amp if b else -amp
-        if prev is not None and v != prev:
-            pts.append((k * ui, prev))
-            pts.append((k * ui + rise, v))
-        prev = v
-    pts.append((len(bits) * ui, prev))
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
 
 
 def eye_job(p: dict, corner: Corner, code: int, gain: int = design.DEFAULT_GAIN,
