@@ -42,14 +42,17 @@ def parse_cdl(text: str) -> list[dict]:
     return devs
 
 
-def symbol(p: dict) -> str:
-    pins = design.pins(p)
-    left = [n for n in pins if n in ("vdd", "vss", "inp", "inn", "iref")]
+def symbol(p: dict, pins: list[str] | None = None,
+           left_names=("vdd", "vss", "inp", "inn", "iref"), title: str = "ctle") -> str:
+    """The block symbol; pins, left-side pins and title default to the CTLE's (the BBPD
+    draws its own symbol with them)."""
+    pins = pins or design.pins(p)
+    left = [n for n in pins if n in left_names]
     right = [n for n in pins if n not in left]
     h = 20 * max(len(left), len(right)) + 20
     out = [HEADER.rstrip(), 'K {type=subcircuit\nformat="@name @pinlist @symname"\n'
            'template="name=x1"\n}', "V {}", "S {}", "E {}",
-           f"B 4 -80 -20 80 {h - 20} {{}}", "T {ctle} -20 -40 0 0 0.3 0.3 {}"]
+           f"B 4 -80 -20 80 {h - 20} {{}}", f"T {{{title}}} -20 -40 0 0 0.3 0.3 {{}}"]
     # pins in subcircuit order (xschem orders them as they appear)
     for n in pins:
         if n in left:
@@ -63,11 +66,14 @@ def symbol(p: dict) -> str:
     return "\n".join(out) + "\n"
 
 
-def schematic(p: dict) -> str:
-    devs = parse_cdl(netlist.render(p, lvs=True))
+def schematic(p: dict, cdl: str | None = None, pins: list[str] | None = None,
+               title: str = "ctle: rendered from params.json by drill.blocks.ctle.views; do not edit") -> str:
+    """The CDL drawn as kit symbols with net labels; cdl, pins and title default to the
+    CTLE's (the BBPD passes its own)."""
+    devs = parse_cdl(cdl if cdl is not None else netlist.render(p, lvs=True))
     out = [HEADER.rstrip(), "K {}", "V {}", "S {}", "E {}",
-           "T {ctle: rendered from params.json by drill.blocks.ctle.views; do not edit} 0 -160 0 0 0.4 0.4 {}"]
-    for i, n in enumerate(design.pins(p)):
+           f"T {{{title}}} 0 -160 0 0 0.4 0.4 {{}}"]
+    for i, n in enumerate(pins or design.pins(p)):
         out.append(f"C {{iopin.sym}} {i * 120} -80 0 0 {{name=p{i} lab={n}}}")
     # the kit's substrate label: drives the global sub! net (NMOS bulks, rppd bodies)
     out.append("C {sg13g2_pr/sub.sym} -200 -80 0 0 {name=lsub lab=sub!}")
