@@ -1,0 +1,222 @@
+"""ngspice benches of the phase detector (through drill.sim.ngspice).
+
+Every bench wraps the block's rendered subcircuit with ideal stimulus only: supply, the
+iref current, the clock (clkp/clkn, trapezoids at the datasheet's common mode and swing),
+the data (dp/dn: a +-1 PWL pattern scaled by a VCVS to the datasheet's swing around its
+common mode) and a load capacitance on every output.
+
+Phase convention: phi = 0 puts the clock's rising 50 % crossing at the centre of a data bit,
+so its falling crossing (the edge sampler) sits on the data transition's midpoint; phi > 0
+is a late clock. The lock point is the phi where the average of up - dn crosses zero.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from ...sim.ngspice import Corner, Job
+from ...sim.prbs import nrz_pwl, prbs7
+from ..ctle.benches import CONTROL            # one solver thread per deck (see there)
+from . import design, netlist
+
+TYPICAL = Corner()
+# the extremes CI checks beside typical: slow/hot/high-R and fast/cold/low-R
+EXTREMES = (Corner("ss", "wcs", "typ", 125.0), Corner("ff", "bcs", "typ", -40.0))
+OUTPUTS = ("upp", "upn", "dnp", "dnn", "qp", "qn")
+
+
+def all_corners(p: dict) -> list[Corner]:
+    """cornerMOSlv x cornerRES x temperature (the block has no capacitor)."""
+    return [Corner(m, r, "typ", float(t)) for m in ("tt", "ss", "ff", "sf", "fs")
+            for r in ("typ", "bcs", "wcs") for t in p["bench"]["temps_c"]]
+
+
+def clock_delay(p: dict, phi: float) -> float:
+    """Pulse delay putting the rising 50 % crossing at the centre of bit 0 plus phi UI."""
+    b, ui = p["bench"], design.ui(p)
+    rise_d, rise_c = b["data_rise_ui"] * ui, b["clk_rise_ui"] * ui
+    return ui / 2 + rise_d / 2 + phi * ui - rise_c / 2
+
+
+def bench(p: dict, pattern: str, amp: float | None = None, phi: float = 0.0,
+          dut: str | None = None) -> str:
+    """The block with its stimulus. `pattern` is the PWL text of the +-1 data pattern;
+    parameters `amp` (differential peak, V) and `tdc` (clock delay, s) can be moved
+    with alterparam + reset."""
+    b, ui = p["bench"], design.ui(p)
+    amp = b["data_swing_vppd"] / 2 if amp is None else amp
+    ca, tr = b["clk_swing_vppd"] / 4, b["clk_rise_ui"] * ui
+    lo, hi = b["clk_cm_v"] - ca, b["clk_cm_v"] + ca
+    loads = "\n".join(f"C{o} {o} 0 {b['cload_f']:g}" for o in OUTPUTS)
+    return f"""{dut or netlist.render(p)}
+.param amp={amp:g} tdc={clock_delay(p, phi):g}
+Vdd vdd 0 dc {p['supply_v']:g}
+Vss vss 0 dc 0
+Iref vdd iref dc {p['iref_a']:g}
+Vpat pat 0 pwl({pattern})
+Vcmd cmd 0 dc {b['data_cm_v']:g}
+Edp dp cmd pat 0 {{amp/2}}
+Edn dn cmd pat 0 {{-amp/2}}
+Vckp clkp 0 pulse({lo:g} {hi:g} {{tdc}} {tr:g} {tr:g} {ui / 2 - tr:g} {ui:g})
+Vckn clkn 0 pulse({hi:g} {lo:g} {{tdc}} {tr:g} {tr:g} {ui / 2 - tr:g} {ui:g})
+Xdut {' '.join(design.PINS)} bbpd
+{loads}
+"""
+
+
+def prbs_pattern(p: dict, nbits: int, jitter_ui: float = 0.0) -> tuple[str, list[int]]:
+    """PRBS7 as a +-1 PWL, optionally with Gaussian edge jitter (fixed seed)."""
+    b, ui = p["bench"], design.ui(p)
+    bits = prbs7(nbits)
+    jit = None
+    if jitter_ui > 0:
+        jit = np.random.default_rng(b["jitter_seed"]).normal(0.0, jitter_ui * ui, nbits)
+    return nrz_pwl(bits, ui, b["data_rise_ui"] * ui, 1.0, jit), bits
+
+
+def _set_phase(p: dict, phi_vec: str) -> str:
+    """.control lines moving the clock to phase `phi_vec` (a vector name) and re-parsing."""
+    b, ui = p["bench"], design.ui(p)
+    base = ui / 2 + b["data_rise_ui"] * ui / 2 - b["clk_rise_ui"] * ui / 2
+    return (f"let tdv = {base:g} + {phi_vec} * {ui:g}\n"
+            "alterparam tdc=$&tdv\nreset")
+
+
+# ---------------------------------------------------------------- PD characteristic
+def pd_job(p: dict, corner: Corner, phases, nbits: int, jitter_ui: float = 0.0,
+           lock_steps: int = 8, tag: str = "", dut: str | None = None) -> Job:
+    """Average up - dn (V, differential) at each clock phase over a PRBS7 pattern, the
+    supply current averaged over the pattern, and the lock point by bisection of the phase
+    within +-0.25 UI (lock_steps halvings)."""
+    b, ui = p["bench"], design.ui(p)
+    pattern, _ = prbs_pattern(p, nbits, jitter_ui)
+    t_end, t_avg = nbits * ui, b["warmup_bits"] * ui
+    step = ui / 40
+    measure = (f"tran {step:g} {t_end:g}\n"
+               "let vpd = v(upp) - v(upn) - v(dnp) + v(dnn)\n"
+               f"meas tran pd avg vpd from={t_avg:g} to={t_end:g}\n"
+               f"meas tran idd avg i(vdd) from={t_avg:g} to={t_end:g}")
+    lines = [bench(p, pattern, dut=dut), CONTROL,
+             "let k = 0", "let lo = -0.25", "let hi = 0.25", "let phi = 0", "let mid = 0",
+             # one block per phase: a negative number in a `compose` list is read as a
+             # subtraction (see the toolchain note), so the list is unrolled here
+             *[f"let phi = {x:g}\n{_set_phase(p, 'phi')}\n{measure}\n"
+               f'echo "@@ pd[{i}] $&pd"\necho "@@ idd[{i}] $&idd"\ndestroy all'
+               for i, x in enumerate(phases)],
+             "let k = 0",
+             f"dowhile k < {lock_steps}",
+             "  let mid = (lo + hi) / 2", _set_phase(p, "mid"), measure,
+             "  if pd > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
+             "  destroy all", "  let k = k + 1", "end",
+             "let lock = (lo + hi) / 2", 'echo "@@ lock_ui $&lock"', ".endc"]
+    jt = f"_j{jitter_ui:g}" if jitter_ui else ""
+    return Job(f"bbpd_pd_{corner.name}{jt}{tag}", "\n".join(lines), corner, timeout=1800)
+
+
+def parse_pd(res, phases) -> dict:
+    pd = res.vector("pd")
+    return {"phi_ui": list(phases), "pd_v": pd, "lock_ui": res["lock_ui"],
+            "idd_a": float(-np.mean(res.vector("idd")))}
+
+
+# ---------------------------------------------------------------- data decisions
+def data_job(p: dict, corner: Corner, amps, nbits: int, tag: str = "",
+             dut: str | None = None) -> Job:
+    """PRBS7 at each differential amplitude (V peak), clock at phi = 0: the retimed data
+    qp - qn written per amplitude (decided in Python, decisions.py)."""
+    ui = design.ui(p)
+    pattern, _ = prbs_pattern(p, nbits)
+    lines = [bench(p, pattern, dut=dut), CONTROL, "set wr_singlescale", "set wr_vecnames",
+             *[f"alterparam amp={a:g}\nreset\ntran {ui / 40:g} {nbits * ui:g}\n"
+               f"linearize v(qp) v(qn)\nlet vq = v(qp) - v(qn)\nwrdata q_{k}.txt vq\ndestroy all"
+               for k, a in enumerate(amps)], ".endc"]
+    return Job(f"bbpd_data_{corner.name}{tag}", "\n".join(lines), corner, timeout=1800)
+
+
+def read_q(res, k: int) -> tuple[np.ndarray, np.ndarray]:
+    d = np.loadtxt(res.folder / f"q_{k}.txt", skiprows=1)
+    return d[:, 0], d[:, 1]
+
+
+# ---------------------------------------------------------------- sampler latch
+def step_pattern(p: dict, t_x: float) -> str:
+    """-1 until the data transition centred at t_x, +1 after (the data edge's rise time)."""
+    r = p["bench"]["data_rise_ui"] * design.ui(p)
+    return f"0 -1 {t_x - r / 2:g} -1 {t_x + r / 2:g} 1"
+
+
+T_X_UI = 1.0        # the single data transition of the latch benches, in UI from t=0
+
+
+def latch_job(p: dict, corner: Corner, steps: int = 10, span_ps: float = 80.0,
+              tag: str = "", dut: str | None = None) -> Job:
+    """The data sampler (latch d1m: tracks while clk is low, holds from the rising edge).
+    The clock starts low (the sampler tracks from t = 0); its first rising edge, at
+    t_x + delta, is the one under test; the output is read half a UI after it.
+
+    1. tau: a settled input of bench.tau_input_v, sampled 0.5 UI after the transition;
+       the output's growth after the edge is written out and fitted (fit_tau).
+    2. full level: the output half a UI after the edge with the full data swing.
+    3. metastability window: a transition of small_input_v (differential, -half to +half)
+       sampled at delta around its midpoint; the output half a UI after the edge is
+       monotonic in delta, so bisection (steps halvings within +-span_ps) finds the deltas
+       where it reaches -0.9 and +0.9 of the full level; window = their distance. The delta
+       where it crosses zero is the sampler's aperture offset: where, relative to its clock
+       crossing, it effectively samples (the lock point is judged against it).
+    """
+    b, ui = p["bench"], design.ui(p)
+    t_x = T_X_UI * ui
+    tr = b["clk_rise_ui"] * ui
+    step = ui / 100
+    vd = "let vd = v(xdut.d1mp) - v(xdut.d1mn)"
+
+    def edge_at(delta_vec: str) -> str:
+        return f"let tdv = {t_x - tr / 2:g} + {delta_vec}\nalterparam tdc=$&tdv\nreset"
+
+    def tran(delta_vec: str) -> str:
+        return (f"tran {step:g} {t_x + 1.05 * ui:g}\n{vd}\n"
+                f"let tobs = {t_x + 0.5 * ui:g} + {delta_vec}\nmeas tran vo find vd at=$&tobs")
+    lines = [bench(p, step_pattern(p, t_x), amp=b["tau_input_v"], dut=dut), CONTROL,
+             "let k = 0", f"let d = {0.5 * ui:g}", "let lo = 0", "let hi = 0", "let thr = 0",
+             # 1. tau, settled small input
+             edge_at("d"), tran("d"),
+             "set wr_singlescale", "linearize vd", "wrdata tau.txt vd", "destroy all",
+             # 2. full level
+             f"alterparam amp={b['data_swing_vppd'] / 2:g}", edge_at("d"), tran("d"),
+             'echo "@@ vfull $&vo"', "let thr = 0.9 * vo", "destroy all",
+             f"alterparam amp={b['small_input_v']:g}"]
+    for side, sign in (("lo", "-1"), ("ap", "0"), ("hi", "1")):
+        lines += [f"let lo = {-span_ps * 1e-12:g}", f"let hi = {span_ps * 1e-12:g}", "let k = 0",
+                  f"dowhile k < {steps}",
+                  "  let d = (lo + hi) / 2", edge_at("d"), tran("d"),
+                  f"  if vo > {sign} * thr", "    let hi = d", "  else", "    let lo = d", "  end",
+                  "  destroy all", "  let k = k + 1", "end",
+                  f"let m_{side} = (lo + hi) / 2", f'echo "@@ meta_{side}_s $&m_{side}"']
+    lines.append(".endc")
+    return Job(f"bbpd_latch_{corner.name}{tag}", "\n".join(lines), corner, timeout=1800)
+
+
+TAU_FIT_V = (0.01, 0.1)     # the exponential part: above the tracked value, below saturation
+
+
+def fit_tau(t: np.ndarray, v: np.ndarray, t_edge: float, t_end: float) -> float:
+    """Time constant of the growth |v| = v0 exp(t / tau) between TAU_FIT_V after the edge;
+    NaN when the output does not pass through that range (it fails the spec row)."""
+    sel = (t > t_edge) & (t < t_end) & (np.abs(v) > TAU_FIT_V[0]) & (np.abs(v) < TAU_FIT_V[1])
+    if sel.sum() < 4:
+        return float("nan")
+    slope = np.polyfit(t[sel], np.log(np.abs(v[sel])), 1)[0]
+    return float(1.0 / slope) if slope > 0 else float("nan")
+
+
+def parse_latch(p: dict, res, span_ps: float = 80.0) -> dict:
+    """A bisection that ends at its bracket found no delta resolving the small input:
+    the window is then wider than the search, reported as infinite (it fails its row)."""
+    ui = design.ui(p)
+    d = np.loadtxt(res.folder / "tau.txt")
+    t_edge = (T_X_UI + 0.5) * ui
+    tau = fit_tau(d[:, 0], d[:, 1], t_edge, t_edge + 0.5 * ui)
+    lo, hi = res["meta_lo_s"], res["meta_hi_s"]
+    edge = 0.999 * span_ps * 1e-12
+    window = hi - lo if abs(lo) < edge and abs(hi) < edge else float("inf")
+    return {"tau_s": tau, "vfull_v": res["vfull"], "meta_lo_s": lo, "meta_hi_s": hi,
+            "meta_window_s": window, "aperture_s": res["meta_ap_s"]}

@@ -1,0 +1,92 @@
+"""Numbers behind hand_analysis.md (`make bbpd-hand`): the sampler latch at its
+metastable point and the kit devices' real capacitances.
+
+1. Operating point of the whole block with the data sampler (d1m) holding (clkp high)
+   and dp = dn: the latch sits at its metastable point, so gm and gds of its cross pair and
+   its tail current are the small-signal values of regeneration.
+2. Capacitance per um of gate width (Cgg) and of drain (Cdd) of sg13_lv_nmos from AC
+   (imag(i)/omega), since the OSDI instance caps leave out the overlap and fringe parts.
+3. tau = C_node / (gm - 1/R - gds), the tracking gain gm_track R and the smallest settled
+   input that resolves to 90 % of the full level within half a UI.
+"""
+from __future__ import annotations
+
+import math
+
+from ...sim.ngspice import Corner, Job, run
+from ..ctle.benches import CONTROL
+from . import design, netlist
+
+
+def op_metastable(p: dict, corner: Corner = Corner(), hold: bool = True) -> dict:
+    """The block's operating point with dp = dn and the clock static: hold=True puts the
+    data sampler in its hold phase (metastable point), False in its tracking phase."""
+    b = p["bench"]
+    ca = b["clk_swing_vppd"] / 4 * (1 if hold else -1)
+    lines = [netlist.render(p), f"Vdd vdd 0 {p['supply_v']:g}", f"Iref vdd iref {p['iref_a']:g}",
+             f"Vdp dp 0 {b['data_cm_v']:g}", f"Vdn dn 0 {b['data_cm_v']:g}",
+             f"Vckp clkp 0 {b['clk_cm_v'] + ca:g}", f"Vckn clkn 0 {b['clk_cm_v'] - ca:g}",
+             f"Xdut {' '.join(design.PINS)} bbpd".replace(" vss ", " 0 ", 1), CONTROL, "op"]
+    for dev in ("cx1", "tr1", "tl", "ck2"):
+        for q in ("ids", "gm", "gds"):
+            lines += [f"let {q}_{dev} = @n.xdut.xd1m_{dev}.nsg13_lv_nmos[{q}]", f"print {q}_{dev}"]
+    lines += ["let vout = v(xdut.d1mp)", "print vout", ".endc"]
+    return dict(run(Job(f"bbpd_hand_op_{'hold' if hold else 'track'}", "\n".join(lines), corner)))
+
+
+def caps_per_um(l: float, vgs: float, vds: float, corner: Corner = Corner()) -> dict:
+    """Cgg and Cdd per um of width of an ng=4, 8 um sg13_lv_nmos at its bias, from AC."""
+    body = f"""Vd d 0 {vds:g}
+Vg g 0 dc {vgs:g} ac 1
+XM1 d g 0 0 sg13_lv_nmos w=8u l={l:g}u ng=4
+Vd2 d2 0 dc {vds:g} ac 1
+Vg2 g2 0 {vgs:g}
+XM2 d2 g2 0 0 sg13_lv_nmos w=8u l={l:g}u ng=4
+{CONTROL}
+ac lin 1 1e9 1e9
+let cg = imag(-i(vg)) / (2 * pi * 1e9) / 8
+let cd = imag(-i(vd2)) / (2 * pi * 1e9) / 8
+print cg cd
+.endc"""
+    r = run(Job(f"bbpd_hand_caps_l{l:g}", body, corner))
+    return {"cgg_f_per_um": r["cg"], "cdd_f_per_um": r["cd"]}
+
+
+def analysis(p: dict | None = None) -> dict:
+    p = p or design.load()
+    ui = design.ui(p)
+    op = op_metastable(p)
+    c13 = caps_per_um(0.13, 0.65, 0.6)
+    c18 = caps_per_um(0.18, 0.65, 0.6)
+    r_load = design.rppd_ohm(**p["sampler_load"])
+    st, sx, tr = p["sampler_track"], p["sampler_cross"], p["track"]
+    # output node: cross pair drain + the other cross device's gate (its Cgd counts twice
+    # more: the two outputs swing in opposite directions), tracking drain, the slave's gate
+    c_node = (sx["w"] * (c13["cdd_f_per_um"] + c13["cgg_f_per_um"]) + st["w"] * c18["cdd_f_per_um"]
+              + tr["w"] * c13["cgg_f_per_um"])
+    g_net = op["gm_cx1"] - 1 / r_load - op["gds_cx1"]
+    tau = c_node / g_net
+    vfull = op["ids_tl"] * r_load                       # all of the tail in one load
+    trk = op_metastable(p, hold=False)
+    a_track = trk["gm_tr1"] * r_load / (1 + trk["gds_tr1"] * r_load)
+    tau_track = r_load * c_node
+    # smallest settled input reaching 90 % of the full level half a UI after the edge
+    v_min = 0.9 * vfull * math.exp(-0.5 * ui / tau) / a_track
+    b = p["bench"]
+    small, rise = b["small_input_v"], b["data_rise_ui"] * ui
+    window = 2 * v_min / (2 * small) * rise if v_min < small else ui   # linear edge -small..+small
+    return {"op_hold": op, "op_track": trk, "caps_l013": c13, "caps_l018": c18, "r_load": r_load,
+            "c_node": c_node, "g_net": g_net, "gm_r": op["gm_cx1"] * r_load, "tau": tau,
+            "vfull": vfull, "a_track": a_track, "tau_track": tau_track, "v_min": v_min,
+            "window": window, "ui": ui}
+
+
+def main() -> int:
+    a = analysis()
+    for k, v in a.items():
+        print(f"{k}: {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

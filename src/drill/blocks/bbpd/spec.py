@@ -1,0 +1,35 @@
+"""The BBPD specification table (spec.json) held against measured results, through the
+CTLE's evaluator (drill.blocks.ctle.spec: per check the value at typical, at each extreme,
+the worst with its corner, the margin and PASS/FAIL)."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from ...errors import DrillError
+from ..ctle.spec import TYPICAL, evaluate, failed, print_table, table  # noqa: F401
+from . import design
+
+SPEC_FILE = design.HERE / "spec.json"
+STATEMENT_ROWS = ("supply", "rate", "tau", "metastability", "sensitivity", "offset",
+                  "pd_characteristic", "current", "area")
+
+
+def load_spec(path: Path | None = None) -> dict:
+    p = Path(path or SPEC_FILE)
+    try:
+        spec = json.loads(p.read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise DrillError(f"cannot read spec table {p}: {e}") from None
+    missing = [r for r in STATEMENT_ROWS if r not in [row["id"] for row in spec["rows"]]]
+    if missing:
+        raise DrillError(f"spec table drops statement rows: {', '.join(missing)}")
+    for r in spec["rows"]:
+        if r.get("revised") and not (r.get("reason") and r.get("proposed")):
+            raise DrillError(f"spec row {r['id']}: a revised limit needs its written reason "
+                             "and the proposed figure beside it")
+    return spec
+
+
+def check(results: dict, extremes: list[str], spec: dict | None = None):
+    return evaluate(results, spec or load_spec(), extremes=extremes)
