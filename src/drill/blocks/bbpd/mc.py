@@ -35,14 +35,17 @@ def _bisect(name: str, node: str, t_obs: float, t_stop: float, ui: float) -> str
 
 def mc_job(p: dict, corner: Corner, seed: int, first: int, n: int, dut: str | None = None) -> Job:
     ui = design.ui(p)
-    # clock at phi = 0: first rising 50 % crossing at (0.5 + rise/2) UI (the sampler tracks
-    # from t = 0), the first falling one half a UI later (the edge sampler tracks before it)
-    t_rise = ui / 2 + p["bench"]["data_rise_ui"] * ui / 2           # first rising edge
+    # clock at phi = 0: rising 50 % crossings at (0.5 + rise/2) UI + k UI, falling ones half a
+    # UI later. Each sampler is read after its SECOND decision: the first one starts from the
+    # operating point's arbitrary latch state, whose residue would bias the flip point; the
+    # second one follows a decision on the same input, which is symmetric about the flip.
+    t_rise = ui / 2 + p["bench"]["data_rise_ui"] * ui / 2
+    t_stop = t_rise + 2.1 * ui
     text = (benches.bench(p, "0 0 1 0", amp=2.0, dut=dut)
             .replace("Vpat pat 0 pwl(0 0 1 0)", "Vpat pat 0 dc 0")
             + benches.CONTROL + "\nlet lo = 0\nlet hi = 0\nlet j = 0\nlet mid = 0\n"
-            + mc_loop(n, seed, _bisect("vos_d", "d1m", t_rise + ui / 2, t_rise + 1.2 * ui, ui) + "\n"
-                      + _bisect("vos_e", "e1m", t_rise + ui, t_rise + 1.2 * ui, ui), first)
+            + mc_loop(n, seed, _bisect("vos_d", "d1m", t_rise + 1.5 * ui, t_stop, ui) + "\n"
+                      + _bisect("vos_e", "e1m", t_rise + 2.0 * ui, t_stop, ui), first)
             + ".endc\n")
     mm = Corner(corner.mos, corner.res, corner.cap, corner.temp, mismatch=True)
     return Job(f"bbpd_mc_{corner.name}_{seed}_{first}", text, mm, timeout=3600)

@@ -21,7 +21,7 @@ from . import benches, design, mc
 SHORT_CORNERS = (benches.TYPICAL, *benches.EXTREMES)
 MC_CORNERS_SHORT = (benches.TYPICAL,)
 MC_CORNERS_FULL = SHORT_CORNERS
-LOCK_STEPS = {"short": 6, "full": 8}
+LOCK_STEPS = {"short": 5, "full": 7}     # 0.016 and 0.004 UI resolution
 
 
 def forms(p: dict, form: str) -> dict:
@@ -89,7 +89,7 @@ def run_corners(p: dict, corners, form: str, jitter_corners=None, progress: bool
             keys.append((c.name, "pd_jitter"))
         jobs.append(benches.data_job(p, c, f["amps"], f["nbits"], dut=dut))
         keys.append((c.name, "data"))
-        jobs.append(benches.latch_job(p, c, dut=dut))
+        jobs.append(benches.latch_job(p, c, steps=10 if form == "full" else 8, dut=dut))
         keys.append((c.name, "latch"))
     res = dict(zip(keys, run_many(jobs, progress=progress, label="bbpd corners")))
     _, bits = benches.prbs_pattern(p, f["nbits"])

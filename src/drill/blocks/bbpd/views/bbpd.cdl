@@ -14,8 +14,8 @@ Md1m_ck1 d1m_st clkn d1m_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Md1m_ck2 d1m_sx clkp d1m_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Md1m_tr1 d1mn dp d1m_st sub! sg13_lv_nmos w=20u l=0.18u ng=8 m=1
 Md1m_tr2 d1mp dn d1m_st sub! sg13_lv_nmos w=20u l=0.18u ng=8 m=1
-Md1m_cx1 d1mn d1mp d1m_sx sub! sg13_lv_nmos w=24u l=0.13u ng=8 m=1
-Md1m_cx2 d1mp d1mn d1m_sx sub! sg13_lv_nmos w=24u l=0.13u ng=8 m=1
+Md1m_cx1 d1mn d1mp d1m_sx sub! sg13_lv_nmos w=12u l=0.13u ng=4 m=1
+Md1m_cx2 d1mp d1mn d1m_sx sub! sg13_lv_nmos w=12u l=0.13u ng=4 m=1
 Rd1m_rl1 vdd d1mn 618.3 $SUB=sub! $[rppd] w=2u l=4.5u b=0 m=1
 Rd1m_rl2 vdd d1mp 618.3 $SUB=sub! $[rppd] w=2u l=4.5u b=0 m=1
 * latch d1s: transparent while clkp is high
@@ -54,8 +54,8 @@ Me1m_ck1 e1m_st clkp e1m_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Me1m_ck2 e1m_sx clkn e1m_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Me1m_tr1 e1mn dp e1m_st sub! sg13_lv_nmos w=20u l=0.18u ng=8 m=1
 Me1m_tr2 e1mp dn e1m_st sub! sg13_lv_nmos w=20u l=0.18u ng=8 m=1
-Me1m_cx1 e1mn e1mp e1m_sx sub! sg13_lv_nmos w=24u l=0.13u ng=8 m=1
-Me1m_cx2 e1mp e1mn e1m_sx sub! sg13_lv_nmos w=24u l=0.13u ng=8 m=1
+Me1m_cx1 e1mn e1mp e1m_sx sub! sg13_lv_nmos w=12u l=0.13u ng=4 m=1
+Me1m_cx2 e1mp e1mn e1m_sx sub! sg13_lv_nmos w=12u l=0.13u ng=4 m=1
 Re1m_rl1 vdd e1mn 618.3 $SUB=sub! $[rppd] w=2u l=4.5u b=0 m=1
 Re1m_rl2 vdd e1mp 618.3 $SUB=sub! $[rppd] w=2u l=4.5u b=0 m=1
 * latch e1s: transparent while clkn is high

@@ -49,12 +49,12 @@ C {lab_pin.sym} 1320 30 0 0 {name=l20 lab=d1mp}
 C {lab_pin.sym} 1280 60 0 1 {name=l21 lab=dn}
 C {lab_pin.sym} 1320 90 0 0 {name=l22 lab=d1m_st}
 C {lab_pin.sym} 1320 60 0 0 {name=l23 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 60 0 0 {name=d1m_cx1 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 60 0 0 {name=d1m_cx1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 30 0 0 {name=l24 lab=d1mn}
 C {lab_pin.sym} 1540 60 0 1 {name=l25 lab=d1mp}
 C {lab_pin.sym} 1580 90 0 0 {name=l26 lab=d1m_sx}
 C {lab_pin.sym} 1580 60 0 0 {name=l27 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 60 0 0 {name=d1m_cx2 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 60 0 0 {name=d1m_cx2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 30 0 0 {name=l28 lab=d1mp}
 C {lab_pin.sym} 1800 60 0 1 {name=l29 lab=d1mn}
 C {lab_pin.sym} 1840 90 0 0 {name=l30 lab=d1m_sx}
@@ -213,12 +213,12 @@ C {lab_pin.sym} 280 1030 0 0 {name=l148 lab=e1mp}
 C {lab_pin.sym} 240 1060 0 1 {name=l149 lab=dn}
 C {lab_pin.sym} 280 1090 0 0 {name=l150 lab=e1m_st}
 C {lab_pin.sym} 280 1060 0 0 {name=l151 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1060 0 0 {name=e1m_cx1 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1060 0 0 {name=e1m_cx1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1030 0 0 {name=l152 lab=e1mn}
 C {lab_pin.sym} 500 1060 0 1 {name=l153 lab=e1mp}
 C {lab_pin.sym} 540 1090 0 0 {name=l154 lab=e1m_sx}
 C {lab_pin.sym} 540 1060 0 0 {name=l155 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1060 0 0 {name=e1m_cx2 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1060 0 0 {name=e1m_cx2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1030 0 0 {name=l156 lab=e1mp}
 C {lab_pin.sym} 760 1060 0 1 {name=l157 lab=e1mn}
 C {lab_pin.sym} 800 1090 0 0 {name=l158 lab=e1m_sx}
