@@ -22,6 +22,7 @@ TYPICAL = Corner()
 # the extremes CI checks beside typical: slow/hot/high-R and fast/cold/low-R
 EXTREMES = (Corner("ss", "wcs", "typ", 125.0), Corner("ff", "bcs", "typ", -40.0))
 OUTPUTS = ("upp", "upn", "dnp", "dnn", "qp", "qn")
+TRAN_DIV = 20       # PD transients: largest time step UI / TRAN_DIV
 
 
 def all_corners(p: dict) -> list[Corner]:
@@ -83,26 +84,29 @@ def _set_phase(p: dict, phi_vec: str) -> str:
 
 # ---------------------------------------------------------------- PD characteristic
 def pd_job(p: dict, corner: Corner, phases, nbits: int, jitter_ui: float = 0.0,
-           lock_steps: int = 8, tag: str = "", dut: str | None = None) -> Job:
-    """Average up - dn (V, differential) at each clock phase over a PRBS7 pattern, the
-    supply current averaged over the pattern, and the lock point by bisection of the phase
-    within +-0.25 UI (lock_steps halvings)."""
+           lock_steps: int = 4, tag: str = "", dut: str | None = None) -> Job:
+    """Average up - dn (V, differential) at each clock phase over a PRBS7 pattern and the
+    supply current averaged over it; then the lock point: bisection (lock_steps halvings)
+    inside the two neighbouring phases where the average changes sign (the whole +-0.5 UI
+    when it never does, which the monotonic check then fails)."""
     b, ui = p["bench"], design.ui(p)
     pattern, _ = prbs_pattern(p, nbits, jitter_ui)
     t_end, t_avg = nbits * ui, b["warmup_bits"] * ui
-    step = ui / 40
-    measure = (f"tran {step:g} {t_end:g}\n"
+    phases = [float(x) for x in phases]
+    measure = (f"tran {ui / TRAN_DIV:g} {t_end:g}\n"
                "let vpd = v(upp) - v(upn) - v(dnp) + v(dnn)\n"
                f"meas tran pd avg vpd from={t_avg:g} to={t_end:g}\n"
                f"meas tran idd avg i(vdd) from={t_avg:g} to={t_end:g}")
     lines = [bench(p, pattern, dut=dut), CONTROL,
-             "let k = 0", "let lo = -0.25", "let hi = 0.25", "let phi = 0", "let mid = 0",
+             "let lo = -0.5", "let hi = 0.5", "let phi = 0", "let mid = 0", "let k = 0",
+             f"let g = vector({len(phases)})",
              # one block per phase: a negative number in a `compose` list is read as a
              # subtraction (see the toolchain note), so the list is unrolled here
-             *[f"let phi = {x:g}\n{_set_phase(p, 'phi')}\n{measure}\n"
+             *[f"let phi = {x:g}\n{_set_phase(p, 'phi')}\n{measure}\nlet g[{i}] = pd\n"
                f'echo "@@ pd[{i}] $&pd"\necho "@@ idd[{i}] $&idd"\ndestroy all'
                for i, x in enumerate(phases)],
-             "let k = 0",
+             *[f"if g[{i}] > 0\n  if g[{i - 1}] <= 0\n    let lo = {phases[i - 1]:g}\n"
+               f"    let hi = {phases[i]:g}\n  end\nend" for i in range(1, len(phases))],
              f"dowhile k < {lock_steps}",
              "  let mid = (lo + hi) / 2", _set_phase(p, "mid"), measure,
              "  if pd > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
@@ -208,7 +212,7 @@ def fit_tau(t: np.ndarray, v: np.ndarray, t_edge: float, t_end: float) -> float:
     return float(1.0 / slope) if slope > 0 else float("nan")
 
 
-def parse_latch(p: dict, res, span_ps: float = 80.0) -> dict:
+def parse_latch(p: dict, res, steps: int, span_ps: float = 80.0) -> dict:
     """A bisection that ends at its bracket found no delta resolving the small input:
     the window is then wider than the search, reported as infinite (it fails its row)."""
     ui = design.ui(p)
@@ -216,7 +220,8 @@ def parse_latch(p: dict, res, span_ps: float = 80.0) -> dict:
     t_edge = (T_X_UI + 0.5) * ui
     tau = fit_tau(d[:, 0], d[:, 1], t_edge, t_edge + 0.5 * ui)
     lo, hi = res["meta_lo_s"], res["meta_hi_s"]
-    edge = 0.999 * span_ps * 1e-12
+    # a bisection pushed to its bracket ends at span (1 - 2^-steps): count that as unresolved
+    edge = span_ps * 1e-12 * (1 - 1.5 * 2.0 ** -steps)
     window = hi - lo if abs(lo) < edge and abs(hi) < edge else float("inf")
     return {"tau_s": tau, "vfull_v": res["vfull"], "meta_lo_s": lo, "meta_hi_s": hi,
             "meta_window_s": window, "aperture_s": res["meta_ap_s"]}

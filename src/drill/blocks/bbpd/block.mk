@@ -5,6 +5,7 @@
 #                                           exits non-zero on a failing row
 #   make bbpd-datasheet                     regenerates the committed datasheet from bbpd-spec's results
 #   make bbpd-views                         netlists, xschem symbol and schematic from params.json
+#   make bbpd-hand                          the numbers behind hand_analysis.md
 CORNER ?= tt
 RES    ?= typ
 TEMP   ?= 27
@@ -30,3 +31,7 @@ bbpd-views: venv
 	$(VENV)/bin/drill bbpd views
 
 .PHONY: bbpd bbpd-mc bbpd-spec bbpd-datasheet bbpd-views
+
+bbpd-hand: venv
+	$(PY) -m drill.blocks.bbpd.characterize
+.PHONY: bbpd-hand

@@ -31,11 +31,12 @@ def op_metastable(p: dict, corner: Corner = Corner(), hold: bool = True) -> dict
         for q in ("ids", "gm", "gds"):
             lines += [f"let {q}_{dev} = @n.xdut.xd1m_{dev}.nsg13_lv_nmos[{q}]", f"print {q}_{dev}"]
     lines += ["let vout = v(xdut.d1mp)", "print vout", ".endc"]
-    return dict(run(Job(f"bbpd_hand_op_{'hold' if hold else 'track'}", "\n".join(lines), corner)))
+    return dict(run(Job(f"bbpd_hand_op_{'hold' if hold else 'track'}_{corner.name}", "\n".join(lines), corner)))
 
 
 def caps_per_um(l: float, vgs: float, vds: float, corner: Corner = Corner()) -> dict:
-    """Cgg and Cdd per um of width of an ng=4, 8 um sg13_lv_nmos at its bias, from AC."""
+    """Cgg, Cdd and Cgd per um of width of an ng=4, 8 um sg13_lv_nmos at its bias, from AC
+    (Cgd: current into the AC-grounded gate from an AC drain)."""
     body = f"""Vd d 0 {vds:g}
 Vg g 0 dc {vgs:g} ac 1
 XM1 d g 0 0 sg13_lv_nmos w=8u l={l:g}u ng=4
@@ -46,28 +47,30 @@ XM2 d2 g2 0 0 sg13_lv_nmos w=8u l={l:g}u ng=4
 ac lin 1 1e9 1e9
 let cg = imag(-i(vg)) / (2 * pi * 1e9) / 8
 let cd = imag(-i(vd2)) / (2 * pi * 1e9) / 8
-print cg cd
+let cgd = imag(i(vg2)) / (2 * pi * 1e9) / 8
+print cg cd cgd
 .endc"""
-    r = run(Job(f"bbpd_hand_caps_l{l:g}", body, corner))
-    return {"cgg_f_per_um": r["cg"], "cdd_f_per_um": r["cd"]}
+    r = run(Job(f"bbpd_hand_caps_l{l:g}_{corner.name}", body, corner))
+    return {"cgg_f_per_um": r["cg"], "cdd_f_per_um": r["cd"], "cgd_f_per_um": r["cgd"]}
 
 
-def analysis(p: dict | None = None) -> dict:
+def analysis(p: dict | None = None, corner: Corner = Corner()) -> dict:
     p = p or design.load()
     ui = design.ui(p)
-    op = op_metastable(p)
-    c13 = caps_per_um(0.13, 0.65, 0.6)
-    c18 = caps_per_um(0.18, 0.65, 0.6)
+    op = op_metastable(p, corner)
+    c13 = caps_per_um(0.13, 0.65, 0.6, corner)
+    c18 = caps_per_um(0.18, 0.65, 0.6, corner)
     r_load = design.rppd_ohm(**p["sampler_load"])
     st, sx, tr = p["sampler_track"], p["sampler_cross"], p["track"]
-    # output node: cross pair drain + the other cross device's gate (its Cgd counts twice
-    # more: the two outputs swing in opposite directions), tracking drain, the slave's gate
-    c_node = (sx["w"] * (c13["cdd_f_per_um"] + c13["cgg_f_per_um"]) + st["w"] * c18["cdd_f_per_um"]
-              + tr["w"] * c13["cgg_f_per_um"])
+    # output node: cross pair drain and the other cross device's gate, whose gate-drain part
+    # counts twice more (the two outputs swing in opposite directions: Miller), the tracking
+    # pair's drain and the slave's tracking gate
+    c_node = (sx["w"] * (c13["cdd_f_per_um"] + c13["cgg_f_per_um"] + 2 * c13["cgd_f_per_um"])
+              + st["w"] * c18["cdd_f_per_um"] + tr["w"] * c13["cgg_f_per_um"])
     g_net = op["gm_cx1"] - 1 / r_load - op["gds_cx1"]
     tau = c_node / g_net
     vfull = op["ids_tl"] * r_load                       # all of the tail in one load
-    trk = op_metastable(p, hold=False)
+    trk = op_metastable(p, corner, hold=False)
     a_track = trk["gm_tr1"] * r_load / (1 + trk["gds_tr1"] * r_load)
     tau_track = r_load * c_node
     # smallest settled input reaching 90 % of the full level half a UI after the edge
@@ -81,10 +84,20 @@ def analysis(p: dict | None = None) -> dict:
             "window": window, "ui": ui}
 
 
+HAND_CORNERS = (Corner(), Corner("ss", "wcs", "typ", 125.0), Corner("ff", "bcs", "typ", -40.0))
+
+
 def main() -> int:
-    a = analysis()
-    for k, v in a.items():
-        print(f"{k}: {v}")
+    for c in HAND_CORNERS:
+        a = analysis(corner=c)
+        print(f"== {c.name}")
+        for k in ("r_load", "c_node", "gm_r", "g_net", "tau", "vfull", "a_track", "tau_track",
+                  "v_min", "window"):
+            print(f"  {k}: {a[k]:.4g}")
+        print(f"  caps L=0.13 (F/um): {a['caps_l013']}")
+        print(f"  cross pair at the metastable point: Id {a['op_hold']['ids_cx1']:.4g} A, "
+              f"gm {a['op_hold']['gm_cx1']:.4g} S, gds {a['op_hold']['gds_cx1']:.4g} S; tail "
+              f"{a['op_hold']['ids_tl']:.4g} A; tracking gm {a['op_track']['gm_tr1']:.4g} S")
     return 0
 
 

@@ -21,7 +21,8 @@ from . import benches, design, mc
 SHORT_CORNERS = (benches.TYPICAL, *benches.EXTREMES)
 MC_CORNERS_SHORT = (benches.TYPICAL,)
 MC_CORNERS_FULL = SHORT_CORNERS
-LOCK_STEPS = {"short": 5, "full": 7}     # 0.016 and 0.004 UI resolution
+LOCK_STEPS = {"short": 3, "full": 4}     # within a grid step: 0.019 and 0.004 UI
+LATCH_STEPS = {"short": 8, "full": 10}   # 0.6 and 0.16 ps
 
 
 def forms(p: dict, form: str) -> dict:
@@ -34,7 +35,7 @@ def forms(p: dict, form: str) -> dict:
         return {"nbits": b["prbs_bits_short"], "phases": np.linspace(-0.3, 0.3, b["phases_short"]),
                 "amps": [nominal, 0.02, 0.01, 0.005]}
     return {"nbits": b["prbs_bits_full"] + b["warmup_bits"], "phases": np.linspace(-0.4, 0.4, b["phases_full"]),
-            "amps": [nominal, 0.04, 0.02, 0.01, 0.005, 0.0025]}
+            "amps": [nominal, 0.02, 0.01, 0.005]}
 
 
 # ---------------------------------------------------------------- reductions
@@ -89,14 +90,14 @@ def run_corners(p: dict, corners, form: str, jitter_corners=None, progress: bool
             keys.append((c.name, "pd_jitter"))
         jobs.append(benches.data_job(p, c, f["amps"], f["nbits"], dut=dut))
         keys.append((c.name, "data"))
-        jobs.append(benches.latch_job(p, c, steps=10 if form == "full" else 8, dut=dut))
+        jobs.append(benches.latch_job(p, c, steps=LATCH_STEPS[form], dut=dut))
         keys.append((c.name, "latch"))
     res = dict(zip(keys, run_many(jobs, progress=progress, label="bbpd corners")))
     _, bits = benches.prbs_pattern(p, f["nbits"])
     ui = design.ui(p)
     out = {}
     for c in corners:
-        latch = benches.parse_latch(p, res[(c.name, "latch")])
+        latch = benches.parse_latch(p, res[(c.name, "latch")], LATCH_STEPS[form])
         aperture_ui = latch["aperture_s"] / ui
         entry = {"latch": latch, "aperture_ui": aperture_ui}
         m = {"tau_ps": latch["tau_s"] * 1e12, "meta_window_ui": latch["meta_window_s"] / ui}

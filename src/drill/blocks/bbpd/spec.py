@@ -7,7 +7,9 @@ import json
 from pathlib import Path
 
 from ...errors import DrillError
-from ..ctle.spec import TYPICAL, evaluate, failed, print_table, table  # noqa: F401
+from ..ctle.spec import (TYPICAL, _ok, evaluate, failed, per_corner_values,  # noqa: F401
+                         print_table, table)
+from ...signoff.openfigs import Measured
 from . import design
 
 SPEC_FILE = design.HERE / "spec.json"
@@ -33,3 +35,17 @@ def load_spec(path: Path | None = None) -> dict:
 
 def check(results: dict, extremes: list[str], spec: dict | None = None):
     return evaluate(results, spec or load_spec(), extremes=extremes)
+
+
+def passes(value, chk: dict) -> bool:
+    return _ok(value, chk["op"], chk["limit"])
+
+
+def measured(results: dict, lines) -> list[Measured]:
+    """Every check at every corner it was measured at (and the estimate), each with its own
+    pass/fail: what tests hold against signoff/open-figures.toml."""
+    out = []
+    for ln in lines:
+        for corner, v in per_corner_values(results, ln.check["metric"]).items():
+            out.append(Measured(ln.check["metric"], corner, float(v), passes(v, ln.check)))
+    return out

@@ -41,6 +41,23 @@ degeneration with its gain trim, the 3-bit peaking bank placed by `cc_array`, th
 two rows face one routing channel. `make signoff` rewrites `blocks/ctle/layout/signoff.md`
 and `layout.png` from the measured results.
 
+## The bang-bang phase detector (schematic level)
+
+`src/drill/blocks/bbpd/` holds a 5 Gb/s full-rate Alexander phase detector from CML latches
+(issue 13): parameter set, hand analysis, specification (`spec.json`, the issue's figure
+beside ours), Jinja2 netlists, xschem views, benches and datasheet (`datasheet/`). Pins
+`vdd vss dp dn clkp clkn upp upn dnp dnn qp qn iref`; input levels in the datasheet.
+
+```bash
+make bbpd CORNER=ss RES=wcs TEMP=125  # PD characteristic, lock point, latch tau and metastability
+                                      # window, data decisions and sensitivity at one corner
+make bbpd-mc N=100                    # sampler offsets (SEED=1) and the lock point's spread
+make bbpd-spec                        # full form over cornerMOSlv x cornerRES x temperature;
+                                      # non-zero while a row fails (unmet rows: signoff/open-figures.toml)
+```
+
+The link bench (driver, channel, CTLE, PD) waits for the CML driver; the layout is not drawn yet.
+
 ## Sign-off checks
 
 | command | what it runs | passes when |

@@ -1,0 +1,131 @@
+# BBPD hand analysis (milestone one, issue 13)
+
+Numbers come from our own runs of the kit models: `make bbpd-hand` (runs `characterize.py`:
+the block's operating point with the data sampler held at its metastable point, and the
+real capacitances of `sg13_lv_nmos` from AC), and are checked against the benches
+(`make bbpd-spec`, datasheet in `datasheet/`). Parameters: `params.json`. Kit references:
+the model files under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/` (not retyped here).
+
+## 1. Circuit
+
+Full-rate Alexander phase detector, four CML master-slave flip-flops and two CML XORs:
+
+```
+ dp/dn ─┬─ d1m ─ d1s ─┬───────────── qp/qn = q1 = D(n)          (rising edge)
+        │  (FF d1)    └─ d2m ─ d2s ── q3 = D(n-1)                (rising edge)
+        └─ e1m ─ e1s ─── e2m ─ e2s ── q4 = E(n-1/2)              (falling, retimed rising)
+                                     up = q3 xor q4 (clock late), dn = q1 xor q4 (clock early)
+```
+
+* Latch: tail from the mirror (reference diode on `iref`), clock pair (transparent side,
+  hold side), tracking pair, cross-coupled regenerative pair, two rppd loads. Master latches
+  of rising-edge flip-flops are transparent while `clkn` is high.
+* XOR: Gilbert cell; q4 drives the bottom pair, q1/q3 the top pairs. The bottom pair needs a
+  lower common mode than the top: the last edge latch (e2s) takes its loads from one rppd
+  (`shift`, 165 ohm) that carries its tail current, which puts q4 about 0.08 V lower; the
+  XOR's bottom devices then switch fully with their drains about 0.1 V above their sources.
+* The two samplers (d1m, e1m; the only latches on the line) have larger tracking pairs for
+  offset and twice the tail current at a correspondingly lower load.
+* Pins: `vdd vss dp dn clkp clkn upp upn dnp dnn qp qn iref`; iref = 100 uA into the block.
+
+## 2. Input levels and headroom (1.2 V)
+
+Three stacked devices and a load: tail (Vds about 0.15-0.25 V), clock pair, tracking or
+cross pair, rppd. With dp/dn at 1.0 V common mode the tracking pair's sources sit near
+0.45 V; the clock pair below them needs its gates at 0.8 V common mode. So:
+
+* dp/dn: 1.0 V common mode, 300 mVppd differential (a CTLE output level), 0.2 UI edges;
+* clkp/clkn: 0.8 V common mode, 600 mVppd differential (300 mV per side): the off clock
+  device then carries under 10 % of the tail (operating point: 47 uA of 0.96 mA);
+* internal CML levels: 0.5 mA x 750 ohm = 0.37 V per side (latches), 1 mA x 620 ohm
+  = 0.58 V (samplers).
+
+The tails sit at 0.14-0.24 V, below the PSP Vdsat of 0.25 V: the mirror gives 0.85-0.96 mA
+instead of 1.2 mA (samplers) and about 0.45 instead of 0.5 mA (latches). Accepted: the
+stack has no room for more; the current and every level are measured at every corner.
+
+## 3. Supply current
+
+Tails 8 x 0.5 mA (six latches, two XORs) + 2 x 1.2 mA (samplers) + 0.1 mA reference =
+6.5 mA nominal; measured 5.4-5.9 mA (tails in the knee, section 2). Limit 8 mA: kept.
+
+## 4. Regeneration time constant
+
+At the metastable point (dp = dn, sampler holding) the differential half circuit has
+G = 1/R + gds - gm (negative) and the output node's C:
+
+    tau = C_node / (gm - 1/R - gds)
+
+The OSDI instance capacitances leave out overlap and fringe parts (the reported Cgg of a
+16 um device is 6 fF, its AC gate current says 20 fF), so C comes from AC per um of width:
+Cgg 1.35 fF/um, Cdd 0.66 fF/um, Cgd 0.46 fF/um (L = 0.13 um, tt). The node carries the
+cross device's drain, the other cross device's gate with its Cgd twice more (the outputs
+move in opposite directions), the tracking pair's drain and the slave's tracking gate:
+
+| corner | R (ohm) | gm cross (mS) | gm R | C_node (fF) | tau hand (ps) |
+|---|---|---|---|---|---|
+| tt 27 C | 618 | 3.56 | 2.20 | 55 | 31.6 |
+| ss wcs 125 C | 618 | 2.85 | 1.76 | 53 | 50.9 |
+| ff bcs -40 C | 618 | 4.04 | 2.50 | 58 | 26.0 |
+
+(R at its typical value; wcs adds 10 %, which raises gm R and shortens tau a little.)
+Limit: tau <= 55 ps at every corner (the worst hand value plus 10 %). A faster latch is
+not available in this stack: tau scales as C/gm of the cross pair times 1/(1 - 1/(gm R)),
+and gm R = (I R / 2)(gm/Id) is capped by the swing the 1.2 V stack allows (section 2);
+scaling the current scales C and gm together. In a static hold test (clock frozen, a 2 mV
+initial imbalance) with every tracking device shrunk to 2 um (no offset budget left) tau
+still only fell to 25 ps.
+
+## 5. Metastability window (5 mV input)
+
+Half a UI after the sampling edge the output is A_track * v_in * exp(T/2 / tau), with the
+tracking gain A_track = gm_track R = 2.34 (tt). A settled input resolves to 90 % of the
+full level (0.58 V) only above
+
+    v_min = 0.9 * V_full * exp(-T/(2 tau)) / A_track = 9.5 mV (tt), 36 mV (ss 125 C), 4.5 mV (ff -40 C).
+
+A 5 mV input is below v_min at tt and ss: it does not resolve within half a UI at any
+clock phase, so the window (span of phase where it fails) is the whole UI; at ff it is
+2 v_min / (slope of the 5 mV edge) = 0.18 UI. The PD needs a window well inside its
++-0.05 UI lock tolerance: limit 0.05 UI, expected to FAIL (open figure). What would fix it:
+a preamplifier before each sampler (gain about 4) or a sampler with a separate regeneration
+current; both change the architecture the issue fixes, so they wait for a decision.
+
+## 6. Offsets, sensitivity and the lock point
+
+* Offset (Pelgrom, AVt = 3.9 mV um for lv nmos from the kit's mismatch library): tracking
+  pair 20/0.18 um: 3.9 sqrt(2)/sqrt(3.6) = 2.9 mV; cross pair 12/0.13 um: 4.4 mV divided
+  by A_track = 1.9 mV; total about 3.5 mV per sampler. Limit 5 mV: kept.
+* Sensitivity: the tracking phase lasts half a UI with tau_track = R C_node = 34 ps, so 5 %
+  of the previous decision (0.58 V) is left at the next edge: about 13 mV referred to the
+  input after a run of opposite bits. Inputs above about 15 mV are decided correctly; 20 mV
+  limit: kept (it needs the fast tracking of the 12 um cross pair: with 24 um the tracking
+  slowed and 20 mV failed at tt).
+* Lock point. Each latch samples its input some time before its clock crossing (the
+  tracking lag; "aperture offset", about 0.1 UI here), the same for data and edge
+  samplers. The clock therefore locks about 0.1 UI late at the pins while the edge sampler
+  sits on the transition and the data sampler on the eye centre. The lock point is judged
+  where it matters, at the edge sampler's effective instant: clock lock point less the
+  aperture offset (measured by the latch bench at the same corner). Mismatch moves it by
+  the edge sampler's offset over the data slope (300 mV / 0.2 UI = 1.5 V/UI): 3.5 mV gives
+  0.0023 UI, so 3 sigma adds under 0.01 UI. Limit +-0.05 UI: kept.
+
+## 7. Area
+
+Device footprints (the CTLE's footprint model) times its routing factor of 2:
+about 0.004 mm2 (`report.area_breakdown_um2`); limit 0.01 mm2: kept. The layout is not
+part of this milestone.
+
+## 8. Limits, proposed and ours
+
+| figure | proposed (issue 13) | ours | why |
+|---|---|---|---|
+| supply | 1.2 V | 1.2 V; retimed data >= 200 mV | - |
+| rate | 5 Gb/s, 5 GHz clock, every corner | same, qp/qn error-free | - |
+| tau | stated from hand analysis | <= 55 ps | section 4 |
+| metastability window | stated from hand analysis | <= 0.05 UI (expected to fail) | section 5 |
+| sensitivity | <= 20 mV | <= 20 mV | - |
+| offset sigma | <= 5 mV | <= 5 mV | - |
+| PD characteristic | monotonic, lock +-0.05 UI, 3 sigma | same, lock at the sampler's effective instant | section 6 |
+| current | <= 8 mA | <= 8 mA | - |
+| area | <= 0.01 mm2 | <= 0.01 mm2 (estimate until the layout) | section 7 |
