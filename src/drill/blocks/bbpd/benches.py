@@ -126,7 +126,7 @@ def parse_pd(res, phases) -> dict:
 def data_job(p: dict, corner: Corner, amps, nbits: int, tag: str = "",
              dut: str | None = None) -> Job:
     """PRBS7 at each differential amplitude (V peak), clock at phi = 0: the retimed data
-    qp - qn written per amplitude (decided in Python, decisions.py)."""
+    qp - qn written per amplitude (decided in Python: report.decisions)."""
     ui = design.ui(p)
     pattern, _ = prbs_pattern(p, nbits)
     lines = [bench(p, pattern, dut=dut), CONTROL, "set wr_singlescale", "set wr_vecnames",
