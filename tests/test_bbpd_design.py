@@ -130,7 +130,7 @@ def _fake(**bad_metrics):
 
 def test_spec_check_fails_on_each_bad_number():
     assert not spec.failed(spec.check(_fake(), []))
-    for metric, value in (("q_swing_min_v", 0.1), ("data_errors", 1), ("tau_ps", 45.0),
+    for metric, value in (("q_swing_min_v", 0.1), ("data_errors", 1), ("tau_ps", 56.0),
                           ("meta_window_ui", math.inf), ("sensitivity_mv", math.inf),
                           ("pd_reversal_max", 1.0), ("lock_err_max_ui", 0.06),
                           ("current_max_a", 8.1e-3), ("tau_ps", math.nan)):
