@@ -8,6 +8,7 @@ metastable point and the kit devices' real capacitances.
    (imag(i)/omega), since the OSDI instance caps leave out the overlap and fringe parts.
 3. tau = C_node / (gm - 1/R - gds), the tracking gain gm_track R and the smallest settled
    input that resolves to 90 % of the full level within half a UI.
+4. `--lock-seeds 0 4 5`: the lock point under single mismatch draws (a check of section 6).
 """
 from __future__ import annotations
 
@@ -84,10 +85,31 @@ def analysis(p: dict | None = None, corner: Corner = Corner()) -> dict:
             "window": window, "ui": ui}
 
 
+def lock_under_mismatch(seeds, p: dict | None = None) -> dict[int, float]:
+    """Check of the offset-based lock spread: the PD's lock point (short-form pattern, 7
+    bisection steps) with one mismatch draw held through every re-parse (setseed before each
+    reset, the draw mc_loop gives sample seed+idx). Seed 0: no mismatch."""
+    from . import benches, report
+    p = p or design.load()
+    f = report.forms(p, "short")
+    out = {}
+    for sd in seeds:
+        j = benches.pd_job(p, Corner(), f["phases"], f["nbits"], lock_steps=7, tag=f"_seed{sd}")
+        body = j.body.replace("\nreset", f"\nsetseed {sd}\nreset")
+        out[sd] = run(Job(j.name, body, Corner(mismatch=sd > 0), timeout=1800))["lock_ui"]
+    return out
+
+
 HAND_CORNERS = (Corner(), Corner("ss", "wcs", "typ", 125.0), Corner("ff", "bcs", "typ", -40.0))
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    import sys
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--lock-seeds"]:
+        for sd, lock in lock_under_mismatch([int(x) for x in argv[1:]]).items():
+            print(f"seed {sd}: lock point {lock:+.4f} UI")
+        return 0
     for c in HAND_CORNERS:
         a = analysis(corner=c)
         print(f"== {c.name}")

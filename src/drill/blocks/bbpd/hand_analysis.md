@@ -109,6 +109,13 @@ current; both change the architecture the issue fixes, so they wait for a decisi
   aperture offset (measured by the latch bench at the same corner). Mismatch moves it by
   the edge sampler's offset over the data slope (300 mV / 0.2 UI = 1.5 V/UI): 3.5 mV gives
   0.0023 UI, so 3 sigma adds under 0.01 UI. Limit +-0.05 UI: kept.
+  Check (`python -m drill.blocks.bbpd.characterize --lock-seeds 0 4 5`, the PD itself under
+  the mismatch draws of Monte Carlo samples 3 and 4 of seed 1, whose edge offsets were
+  -4.25 and +7.25 mV): lock point +0.0439 UI without mismatch, +0.0475 and +0.0510 UI with
+  them, i.e. shifts of 0.0035 and 0.0070 UI against 0.0028 and 0.0048 UI from the offset
+  alone, both to the same side: the other latches' and the XORs' mismatch moves the lock
+  too, about as much again. The spec row keeps the offset-based 3 sigma; with twice that
+  spread the lock at 3 sigma would still sit within 0.02 UI.
 
 ## 7. Area
 
