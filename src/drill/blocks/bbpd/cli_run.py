@@ -1,6 +1,7 @@
 """What `make bbpd`, `make bbpd-mc` and `make bbpd-spec` run and print."""
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 from ...errors import DrillError
@@ -37,7 +38,7 @@ def mc(n: int, seed: int, corner: Corner, out) -> int:
         raise DrillError(f"N must be > 0 Monte Carlo samples, got {n}")
     r = mc_mod.run_mc(design.load(), n, seed, corner)
     path = write_atomic(build_dir() / "bbpd" / f"mc_{corner.name}_n{n}_s{seed}.json",
-                        __import__("json").dumps(r.metrics(), indent=1))
+                        json.dumps(r.metrics(), indent=1))
     print(f"sampler offset Monte Carlo, {corner.name}, N={n}, seed={seed}", file=out)
     print(f"  data sampler sigma (rms about 0) {r.sigma_data_mv:.2f} mV; edge sampler {r.sigma_edge_mv:.2f} mV",
           file=out)
