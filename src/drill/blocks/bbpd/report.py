@@ -21,7 +21,7 @@ from . import benches, design, mc
 SHORT_CORNERS = (benches.TYPICAL, *benches.EXTREMES)
 MC_CORNERS_SHORT = (benches.TYPICAL,)
 MC_CORNERS_FULL = SHORT_CORNERS
-LOCK_STEPS = {"short": 3, "full": 4}     # within a grid step: 0.019 and 0.004 UI
+LOCK_STEPS = {"short": 3, "full": 4}     # within a grid step: 0.019 and 0.008 UI
 LATCH_STEPS = {"short": 8, "full": 10}   # 0.6 and 0.16 ps
 
 
