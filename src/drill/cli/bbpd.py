@@ -24,6 +24,8 @@ def register(sub):
     s.add_argument("--mc-n", type=int, default=100)
     s.add_argument("--seed", type=int, default=1)
     s.add_argument("--results", type=Path, help="check a saved results file instead of running")
+    s.add_argument("--refresh-latch", action="store_true",
+                   help="with --results: re-run only the latch bench, update the file, then check")
     s.set_defaults(func=_spec)
     d = cs.add_parser("datasheet", help="generate the datasheet from saved full results")
     d.add_argument("--results", type=Path, help="default: build/bbpd/results_full.json")
@@ -46,7 +48,7 @@ def _mc(a):
 
 def _spec(a):
     from ..blocks.bbpd import cli_run
-    return cli_run.spec(a.form, a.mc_n, a.seed, a.results, sys.stdout)
+    return cli_run.spec(a.form, a.mc_n, a.seed, a.results, sys.stdout, a.refresh_latch)
 
 
 def _datasheet(a):

@@ -163,9 +163,10 @@ def latch_job(p: dict, corner: Corner, steps: int = 10, span_ps: float = 80.0,
     3. metastability window: a transition of small_input_v (differential, -half to +half)
        sampled at delta around its midpoint; the output half a UI after the edge is
        monotonic in delta, so bisection (steps halvings within +-span_ps) finds the deltas
-       where it reaches -0.9 and +0.9 of the full level; window = their distance. The delta
-       where it crosses zero is the sampler's aperture offset: where, relative to its clock
-       crossing, it effectively samples (the lock point is judged against it).
+       where it reaches -0.9 and +0.9 of the full level; window = their distance.
+    4. aperture offset: the delta where the output for a full-swing transition crosses zero:
+       where, relative to its clock crossing, the sampler effectively samples the data the
+       PD sees (the lock point is judged against it).
     """
     b, ui = p["bench"], design.ui(p)
     t_x = T_X_UI * ui
@@ -186,10 +187,12 @@ def latch_job(p: dict, corner: Corner, steps: int = 10, span_ps: float = 80.0,
              "set wr_singlescale", "linearize vd", "wrdata tau.txt vd", "destroy all",
              # 2. full level
              f"alterparam amp={b['data_swing_vppd'] / 2:g}", edge_at("d"), tran("d"),
-             'echo "@@ vfull $&vo"', "let thr = 0.9 * vo", "destroy all",
-             f"alterparam amp={b['small_input_v']:g}"]
-    for side, sign in (("lo", "-1"), ("ap", "0"), ("hi", "1")):
-        lines += [f"let lo = {-span_ps * 1e-12:g}", f"let hi = {span_ps * 1e-12:g}", "let k = 0",
+             'echo "@@ vfull $&vo"', "let thr = 0.9 * vo", "destroy all"]
+    # aperture with the full data swing (what the PD sees), the window with the small input
+    for side, sign, amp in (("ap", "0", b["data_swing_vppd"] / 2), ("lo", "-1", b["small_input_v"]),
+                            ("hi", "1", b["small_input_v"])):
+        lines += [f"alterparam amp={amp:g}",
+                  f"let lo = {-span_ps * 1e-12:g}", f"let hi = {span_ps * 1e-12:g}", "let k = 0",
                   f"dowhile k < {steps}",
                   "  let d = (lo + hi) / 2", edge_at("d"), tran("d"),
                   f"  if vo > {sign} * thr", "    let hi = d", "  else", "    let lo = d", "  end",
@@ -199,13 +202,15 @@ def latch_job(p: dict, corner: Corner, steps: int = 10, span_ps: float = 80.0,
     return Job(f"bbpd_latch_{corner.name}{tag}", "\n".join(lines), corner, timeout=1800)
 
 
-TAU_FIT_V = (0.01, 0.1)     # the exponential part: above the tracked value, below saturation
+TAU_FIT_V = 0.1             # upper end of the exponential part (well below saturation)
 
 
 def fit_tau(t: np.ndarray, v: np.ndarray, t_edge: float, t_end: float) -> float:
-    """Time constant of the growth |v| = v0 exp(t / tau) between TAU_FIT_V after the edge;
-    NaN when the output does not pass through that range (it fails the spec row)."""
-    sel = (t > t_edge) & (t < t_end) & (np.abs(v) > TAU_FIT_V[0]) & (np.abs(v) < TAU_FIT_V[1])
+    """Time constant of the growth |v| = v0 exp(t / tau) after the edge, fitted from three
+    times the tracked value at the edge up to TAU_FIT_V; NaN when fewer than four samples
+    lie in that range (it fails the spec row)."""
+    lo = 3 * abs(float(np.interp(t_edge, t, v)))
+    sel = (t > t_edge) & (t < t_end) & (np.abs(v) > lo) & (np.abs(v) < TAU_FIT_V)
     if sel.sum() < 4:
         return float("nan")
     slope = np.polyfit(t[sel], np.log(np.abs(v[sel])), 1)[0]

@@ -47,9 +47,14 @@ def mc(n: int, seed: int, corner: Corner, out) -> int:
     return 0
 
 
-def spec(form: str, mc_n: int, seed: int, results_file: Path | None, out) -> int:
+def spec(form: str, mc_n: int, seed: int, results_file: Path | None, out,
+         refresh_latch: bool = False) -> int:
+    if refresh_latch and not results_file:
+        raise DrillError("--refresh-latch needs --results (a saved results file)")
     if results_file:
         res = report.load_results(results_file)
+        if refresh_latch:
+            print(f"results: {report.save(report.refresh_latch(res), results_file)}", file=out)
     else:
         if mc_n <= 0:
             raise DrillError(f"N must be > 0 Monte Carlo samples, got {mc_n}")

@@ -94,27 +94,19 @@ def run_corners(p: dict, corners, form: str, jitter_corners=None, progress: bool
         keys.append((c.name, "latch"))
     res = dict(zip(keys, run_many(jobs, progress=progress, label="bbpd corners")))
     _, bits = benches.prbs_pattern(p, f["nbits"])
-    ui = design.ui(p)
     out = {}
     for c in corners:
-        latch = benches.parse_latch(p, res[(c.name, "latch")], LATCH_STEPS[form])
-        aperture_ui = latch["aperture_s"] / ui
-        entry = {"latch": latch, "aperture_ui": aperture_ui}
-        m = {"tau_ps": latch["tau_s"] * 1e12, "meta_window_ui": latch["meta_window_s"] / ui}
-        lock_err, reversal, idd = [], [], []
+        entry = {}
         for kind in ("pd", "pd_jitter"):
-            if (c.name, kind) not in res:
-                continue
-            pd = benches.parse_pd(res[(c.name, kind)], f["phases"])
-            pd["phi_ui"] = [float(x) for x in pd["phi_ui"]]
-            pd["lock_err_ui"] = pd["lock_ui"] - aperture_ui
-            entry[kind] = pd
-            lock_err.append(abs(pd["lock_err_ui"]))
-            reversal.append(pd_reversal(pd["phi_ui"], pd["pd_v"]))
-            idd.append(pd["idd_a"])
-        m["lock_err_max_ui"] = max(lock_err)
-        m["pd_reversal_max"] = max(reversal)
-        m["current_max_a"] = max(idd)
+            if (c.name, kind) in res:
+                pd = benches.parse_pd(res[(c.name, kind)], f["phases"])
+                pd["phi_ui"] = [float(x) for x in pd["phi_ui"]]
+                entry[kind] = pd
+        m = entry["metrics"] = {}
+        apply_latch(p, entry, benches.parse_latch(p, res[(c.name, "latch")], LATCH_STEPS[form]))
+        pds = [entry[k] for k in ("pd", "pd_jitter") if k in entry]
+        m["pd_reversal_max"] = max(pd_reversal(d["phi_ui"], d["pd_v"]) for d in pds)
+        m["current_max_a"] = max(d["idd_a"] for d in pds)
         dres = res[(c.name, "data")]
         errs, swings = [], []
         for k, a in enumerate(f["amps"]):
@@ -126,9 +118,42 @@ def run_corners(p: dict, corners, form: str, jitter_corners=None, progress: bool
         m["data_errors"] = errs[0]
         m["q_swing_min_v"] = swings[0]
         m["sensitivity_mv"] = sensitivity(f["amps"], errs) * 1e3
-        entry["metrics"] = m
         out[c.name] = entry
     return out
+
+
+def apply_latch(p: dict, entry: dict, latch: dict) -> None:
+    """A corner's latch-bench figures, and the lock errors judged against its aperture."""
+    ui = design.ui(p)
+    entry["latch"], entry["aperture_ui"] = latch, latch["aperture_s"] / ui
+    m = entry["metrics"]
+    m["tau_ps"] = latch["tau_s"] * 1e12
+    m["meta_window_ui"] = latch["meta_window_s"] / ui
+    for kind in ("pd", "pd_jitter"):
+        if kind in entry:
+            entry[kind]["lock_err_ui"] = entry[kind]["lock_ui"] - entry["aperture_ui"]
+    m["lock_err_max_ui"] = max(abs(entry[k]["lock_err_ui"]) for k in ("pd", "pd_jitter") if k in entry)
+
+
+def refresh_latch(res: dict, progress: bool = True) -> dict:
+    """Re-run only the latch bench at every corner of saved results (after a change to that
+    bench alone) and update what depends on it: tau, window, aperture, lock errors, the lock
+    point at 3 sigma. The other benches' figures stay as measured."""
+    p, form = res["params"], res["form"]
+    corners = [corner_from_name(n) for n in res["corners"]]
+    runs = run_many([benches.latch_job(p, c, steps=LATCH_STEPS[form]) for c in corners],
+                    progress=progress, label="bbpd latch")
+    for c, r in zip(corners, runs):
+        apply_latch(p, res["corners"][c.name], benches.parse_latch(p, r, LATCH_STEPS[form]))
+    for name, m in res["mc"].items():
+        m["lock_3sigma_ui"] = res["corners"][name]["metrics"]["lock_err_max_ui"] + 3 * m["lock_sigma_ui"]
+    res["latch_refreshed"] = True
+    return res
+
+
+def corner_from_name(name: str) -> Corner:
+    mos, r, cap, t = name.split("_")[:4]
+    return Corner(mos, r, cap, float(t.rstrip("C").replace("m", "-")))
 
 
 def run_mc_corners(p: dict, n: int, seed: int, corners, nominal: dict, progress=True,
