@@ -69,7 +69,9 @@ move in opposite directions), the tracking pair's drain and the slave's tracking
 | ff bcs -40 C | 618 | 4.04 | 2.50 | 58 | 26.0 |
 
 (R at its typical value; wcs adds 10 %, which raises gm R and shortens tau a little.)
-Limit: tau <= 55 ps at every corner (the worst hand value plus 10 %). A faster latch is
+Limit: tau <= 55 ps at every corner (the worst hand value plus 10 %). Measured (full
+form): 30-55 ps; the slowest corner is ss with LOW rppd resistance at 125 C (55.0 ps, an
+open figure): gm R falls with R, which the table above, at typical R, does not show. A faster latch is
 not available in this stack: tau scales as C/gm of the cross pair times 1/(1 - 1/(gm R)),
 and gm R = (I R / 2)(gm/Id) is capped by the swing the 1.2 V stack allows (section 2);
 scaling the current scales C and gm together. In a static hold test (clock frozen, a 2 mV
@@ -102,8 +104,8 @@ current; both change the architecture the issue fixes, so they wait for a decisi
   limit: kept (it needs the fast tracking of the 12 um cross pair: with 24 um the tracking
   slowed and 20 mV failed at tt).
 * Lock point. Each latch samples its input some time before its clock crossing (the
-  tracking lag; "aperture offset", about 0.1 UI here), the same for data and edge
-  samplers. The clock therefore locks about 0.1 UI late at the pins while the edge sampler
+  tracking lag; "aperture offset", 0.02-0.05 UI here, datasheet), the same for data and
+  edge samplers. The clock therefore locks that much late at the pins while the edge sampler
   sits on the transition and the data sampler on the eye centre. The lock point is judged
   where it matters, at the edge sampler's effective instant: clock lock point less the
   aperture offset (measured by the latch bench at the same corner). Mismatch moves it by
