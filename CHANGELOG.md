@@ -19,6 +19,18 @@ Every release has an entry headed `## <version>` (the version in pyproject.toml)
 - One list of open figures (signoff/open-figures.toml), read by the tests and printed by CI;
   no skipped or expected-to-fail test remains (a test scans for them).
 - `make release` gate; `make bench-signoff` prints the time of each sign-off stage.
+- CTLE laid out anew as a stack on one axis of symmetry (`blocks/ctle/layout/stack.py`):
+  floating peaking bank between the sources (a quarter of the MIM), re-centred with the
+  extraction in the loop (hand_analysis.md section 11), folded tails and offset DAC, the fast
+  nets in mirror-image trunks, electromigration checked against the kit's limits
+  (`drill.tech.em`). `make signoff` leaves the extracted view `build/ctle/signoff/ctle_pex.spice`
+  and runs every bench on it at five corners; the CTLE signs off through `drill.signoff`.
+- Capacitor arrays: every R in [1, 2] at every unit (plain rectangle beside the slot and the
+  stub), a centroid-keeping refinement against curved gradients with row-by-row and spiral
+  baselines in every report, `drill ring --around` with the inner cell's CDL.
+- Next release's blocks at schematic level: the 5 Gb/s CML driver with two-tap de-emphasis
+  (`blocks/cml_driver`) and the bang-bang phase detector (`blocks/bbpd`), each with its
+  hand analysis, specification, benches over corners and mismatch, views and datasheet.
 
 ## 0.1.0
 
