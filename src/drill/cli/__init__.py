@@ -9,7 +9,8 @@ from ..errors import DrillError
 from ..tech import KitError
 
 # Each module defines register(subparsers); add a module here to add its commands.
-COMMAND_MODULES = ["checks", "cells", "prims", "capbank", "ctle"]
+COMMAND_MODULES = ["checks", "cells", "prims", "capbank", "ctle",
+                   "driver"]
 
 
 class _Parser(argparse.ArgumentParser):

@@ -1,0 +1,128 @@
+"""The CML driver's one parameter set (params.json), its de-emphasis code and its pins.
+
+CODE is the de-emphasis code 0..7 on the CMOS pins de2..de0: bit k switches in a post-tap
+tail leg of tail_units[k] unit devices (binary 1:2:4). CODE 0 = post tap off (0 dB).
+"""
+from __future__ import annotations
+
+import copy
+import json
+import math
+from pathlib import Path
+
+from ...errors import DrillError
+from ..ctle.design import bits, rppd_ohm  # noqa: F401  (kit formula, shared with the CTLE)
+
+HERE = Path(__file__).resolve().parent
+PARAMS_FILE = HERE / "params.json"
+CODES = range(8)
+PINS = ["vdd", "vss", "dp", "dn", "clkp", "clkn", "outp", "outn", "iref", "de0", "de1", "de2"]
+UNIT_A = 50e-6               # current of one unit mirror device (iref / ref_units)
+
+
+def check_code(code: int) -> int:
+    if code not in CODES:
+        raise DrillError(f"CODE (de-emphasis) must be 0..7, got {code}")
+    return code
+
+
+def load(path: Path | str | None = None) -> dict:
+    p = Path(path or PARAMS_FILE)
+    try:
+        data = json.loads(p.read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise DrillError(f"cannot read CML driver parameter file {p}: {e}") from None
+    validate(data)
+    return data
+
+
+def _devices(p):
+    yield "unit", p["unit"]
+    for s in ("latch", "pre_main", "pre_post"):
+        for k, v in p[s].items():
+            if isinstance(v, dict):
+                yield f"{s}.{k}", v
+    yield "main.pair", p["main"]["pair"]
+    yield "post.pair", p["post"]["pair"]
+    for i, sw in enumerate(p["post"]["switch"]):
+        yield f"post.switch.{i}", sw
+    yield "term", p["term"]
+
+
+def validate(p: dict):
+    for key in ("unit", "ref_units", "latch", "pre_main", "pre_post", "main", "post", "term", "bench"):
+        if key not in p:
+            raise DrillError(f"CML driver parameters: missing section {key!r}")
+    post = p["post"]
+    if post["bits"] != 3 or len(post["tail_units"]) != 3 or len(post["switch"]) != 3:
+        raise DrillError("CML driver parameters: the post tap has 3 bits")
+    for name, dev in _devices(p):
+        for k in ("w", "l"):
+            if not dev[k] > 0:
+                raise DrillError(f"CML driver parameters: {name}.{k} must be > 0, got {dev[k]}")
+
+
+def mutate(p: dict, path: str, value) -> dict:
+    """A copy with one entry changed ('post.pair.w' = 20): planted faults, what-ifs."""
+    q = copy.deepcopy(p)
+    node, keys = q, path.split(".")
+    for k in keys[:-1]:
+        node = node[int(k)] if isinstance(node, list) else node[k]
+    last = keys[-1]
+    if isinstance(node, list):
+        node[int(last)] = value
+    elif last not in node:
+        raise DrillError(f"CML driver parameters: no entry {path!r}")
+    else:
+        node[last] = value
+    validate(q)
+    return q
+
+
+def post_units(p: dict, code: int) -> int:
+    return sum(u for u, b in zip(p["post"]["tail_units"], bits(code, 3)) if b)
+
+
+def ideal_de_db(p: dict, code: int) -> float:
+    """De-emphasis of ideal current steering: 20 log10((Im + Ip) / (Im - Ip))."""
+    y = post_units(p, code) / p["main"]["tail_units"]
+    return 20 * math.log10((1 + y) / (1 - y))
+
+
+def summary(p: dict) -> dict:
+    """Nominal values (typical kit formula) the hand analysis and datasheet quote."""
+    r_bt = rppd_ohm(**p["term"])
+    r_far = p["bench"]["rterm_ohm"]
+    im = p["main"]["tail_units"] * UNIT_A
+    return {"r_backterm_ohm": r_bt, "i_main_a": im,
+            "i_post_max_a": post_units(p, 7) * UNIT_A,
+            "swing_code0_vppd": 2 * im * r_bt * r_far / (r_bt + r_far),
+            "de_ideal_db": [ideal_de_db(p, c) for c in CODES],
+            "r_latch_ohm": rppd_ohm(**p["latch"]["load"]),
+            "r_pre_main_ohm": rppd_ohm(**p["pre_main"]["load"]),
+            "r_pre_post_ohm": rppd_ohm(**p["pre_post"]["load"])}
+
+
+# ---------------------------------------------------------------- area estimate
+# The CTLE's footprint model (ctle.design): MOS finger (L + 0.62) x (W/ng + 1), resistor
+# (w + 1) x (l + 2), devices x the routing factor for wiring, guard rings and taps.
+def area_breakdown_um2(p: dict) -> dict[str, float]:
+    from ..ctle.design import ROUTING_FACTOR, _mos_area, _res_area  # noqa: F401
+    u = p["unit"]
+    la, post = p["latch"], p["post"]
+    latch = (_mos_area(u, la["tail_units"]) + 2 * sum(_mos_area(la[k]) for k in ("clk", "pair", "hold"))
+             + 2 * _res_area(la["load"]))
+    pre = sum(_mos_area(u, p[s]["tail_units"]) + 2 * _mos_area(p[s]["pair"]) + 2 * _res_area(p[s]["load"])
+              for s in ("pre_main", "pre_post"))
+    return {"bias reference": _mos_area(u, p["ref_units"]),
+            "two CML flip-flops (4 latches)": 4 * latch,
+            "pre-drivers": pre,
+            "main tap (tail + pair)": _mos_area(u, p["main"]["tail_units"]) + 2 * _mos_area(p["main"]["pair"]),
+            "post tap (3 legs + switches + pair)": sum(_mos_area(u, n) for n in post["tail_units"])
+            + sum(_mos_area(s) for s in post["switch"]) + 2 * _mos_area(post["pair"]),
+            "back-terminations": 2 * _res_area(p["term"])}
+
+
+def area_estimate_mm2(p: dict) -> float:
+    from ..ctle.design import ROUTING_FACTOR
+    return sum(area_breakdown_um2(p).values()) * ROUTING_FACTOR * 1e-6
