@@ -108,26 +108,21 @@ def _inst(d: str) -> str:
     return f"@n.xdut.x{d}.nsg13_lv_nmos"
 
 
-def swing_job(p: dict, corner: Corner, codes=design.CODES, tag: str = "",
-              dut: str | None = None) -> Job:
-    """One transient per code of the run pattern; far-end waveform, supply current and
-    headroom vectors written per code for swing_metrics."""
+def swing_job(p: dict, corner: Corner, code: int, tag: str = "", dut: str | None = None) -> Job:
+    """One transient of the run pattern at one code (one deck per code: ngspice 45 crashed
+    when one deck re-ran tran after `alter` with saved OSDI device vectors); far-end
+    waveform, supply current and headroom vectors written for swing_metrics."""
     bits, _ = run_pattern(p)
     t_end = (len(bits) + 3) * ui(p) + 2 * p["bench"]["line_td_s"]
-    step = ui(p) / 50
-    saves = " ".join(f"{_inst(d)}[vds] {_inst(d)}[vdss] {_inst(d)}[ids]" for d in TAILS + OUT_PAIR)
-    body = [bench(p, 0, bits + [0, 0, 0], dut=dut), f".save v(farp) v(farn) v(outp) v(outn) i(vdd) {saves}",
-            CONTROL, "set wr_singlescale", "set wr_vecnames"]
-    for c in codes:
-        hr = [f"let hr_{d} = {_inst(d)}[vds] - {_inst(d)}[vdss]" for d in TAILS + OUT_PAIR]
-        body += [alter_code(p, c), f"tran {step:g} {t_end:g}",
-                 "let vfar = v(farp)-v(farn)", "let vcm = 0.5*(v(outp)+v(outn))", "let idd = -i(vdd)",
-                 *hr,
-                 f"wrdata swing_{c}.txt vfar vcm idd " + " ".join(f"hr_{d}" for d in TAILS + OUT_PAIR)]
-    # no `destroy all` between runs: with saved OSDI device vectors it made ngspice 45
-    # crash on exit (free(): invalid size) after writing every result
-    body.append(".endc")
-    return Job(f"drv_swing_{corner.name}{tag}", "\n".join(body), corner, timeout=900)
+    saves = " ".join(f"{_inst(d)}[vds] {_inst(d)}[vdss]" for d in TAILS + OUT_PAIR)
+    hr = [f"let hr_{d} = {_inst(d)}[vds] - {_inst(d)}[vdss]" for d in TAILS + OUT_PAIR]
+    body = [bench(p, code, bits + [0, 0, 0], dut=dut),
+            f".save v(farp) v(farn) v(outp) v(outn) i(vdd) {saves}",
+            CONTROL, "set wr_singlescale", "set wr_vecnames", f"tran {ui(p) / 50:g} {t_end:g}",
+            "let vfar = v(farp)-v(farn)", "let vcm = 0.5*(v(outp)+v(outn))", "let idd = -i(vdd)",
+            *hr, f"wrdata swing_{code}.txt vfar vcm idd " + " ".join(f"hr_{d}" for d in TAILS + OUT_PAIR),
+            ".endc"]
+    return Job(f"drv_swing_{corner.name}_c{code}{tag}", "\n".join(body), corner, timeout=900)
 
 
 def read_swing(res: SimResult, code: int) -> dict[str, np.ndarray]:

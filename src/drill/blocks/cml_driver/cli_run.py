@@ -13,10 +13,12 @@ def run(code: int, corner: Corner, out) -> int:
     p = design.load()
     ej, bits = eye.eye_job(p, corner, code)
     e0, bits0 = eye.eye_job(p, corner, 0, tag="_ref") if code else (None, None)
-    jobs = [benches.swing_job(p, corner), benches.term_job(p, corner, code), ej] + ([e0] if e0 else [])
+    jobs = ([benches.term_job(p, corner, code), ej] + ([e0] if e0 else [])
+            + [benches.swing_job(p, corner, k) for k in design.CODES])
     res = run_many(jobs, label="driver benches")
-    per = {k: benches.swing_metrics(p, res[0], k) for k in design.CODES}
-    m, t = per[code], res[1]
+    t, res_eye = res[0], res[1:3 if e0 else 2]
+    per = {k: benches.swing_metrics(p, r, k) for k, r in zip(design.CODES, res[-8:])}
+    m = per[code]
     b = p["bench"]
     print(f"CML driver at CODE={code} (de-emphasis), corner {corner.name}, supply {p['supply_v']:g} V, "
           f"iref {p['iref_a'] * 1e6:g} uA, {b['data_rate_bps'] / 1e9:g} Gb/s", file=out)
@@ -33,7 +35,7 @@ def run(code: int, corner: Corner, out) -> int:
     worst = min(hr, key=hr.get)
     print(f"  headroom       min Vds-Vdsat {hr[worst] * 1e3:.0f} mV ({worst}); output CM min "
           f"{m['vcm_min_v']:.3f} V", file=out)
-    for label, r, bb in ((f"CODE {code}", res[2], bits),) + (((("CODE 0", res[3], bits0)),) if e0 else ()):
+    for label, r, bb in ((f"CODE {code}", res_eye[0], bits),) + ((("CODE 0", res_eye[1], bits0),) if e0 else ()):
         far, ch = eye.eye_of(p, r, bb, "vfar"), eye.eye_of(p, r, bb, "vrx")
         print(f"  PRBS7 eye {label}: far end {far.height_v * 1e3:.0f} mV / {far.width_ui:.2f} UI; after the "
               f"{b['channel_loss_db']:g} dB channel {ch.height_v * 1e3:.0f} mV / {ch.width_ui:.2f} UI", file=out)

@@ -42,12 +42,13 @@ def corner_metrics(per_code: dict[int, dict], term: dict) -> dict[str, float]:
 def run_corners(p: dict, corners, progress: bool = True) -> dict[str, dict]:
     jobs = []
     for c in corners:
-        jobs += [benches.swing_job(p, c), benches.term_job(p, c)]
+        jobs += [benches.swing_job(p, c, k) for k in design.CODES] + [benches.term_job(p, c)]
     res = run_many(jobs, progress=progress, label="driver corners")
     out = {}
+    n = len(design.CODES) + 1
     for i, c in enumerate(corners):
-        sw, term = res[2 * i], res[2 * i + 1]
-        per_code = {k: benches.swing_metrics(p, sw, k) for k in design.CODES}
+        *sw, term = res[n * i:n * (i + 1)]
+        per_code = {k: benches.swing_metrics(p, sw[k], k) for k in design.CODES}
         out[c.name] = {"codes": {str(k): v for k, v in per_code.items()},
                        "metrics": corner_metrics(per_code, dict(term))}
     return out
