@@ -69,18 +69,19 @@ def _de_only(p, corners):
 
 def test_planted_fault_tap_device_missized_fails_the_spec(out, monkeypatch):
     """The post tap's largest leg drawn at half its width: de-emphasis falls at the top codes
-    and is no longer monotonic; the spec check must say so where the good block passes."""
+    and is no longer monotonic; the spec check must say so (the good block passes these
+    checks at typical in the short-form test above)."""
     monkeypatch.setenv("DRILL_BUILD", str(out))
     p = design.load()
     bad = dict(p, _faults={"ptail2": {"w": p["unit"]["w"] / 2}})
-    assert "Xptail2 pl2 iref vss vss sg13_lv_nmos w=4u" in benches.bench(bad, 0, [0, 1])
-    good_res = _de_only(p, [benches.TYPICAL])
+    half = f"Xptail2 pl2 iref vss vss sg13_lv_nmos w={p['unit']['w'] / 2:g}u"
+    assert half in benches.bench(bad, 0, [0, 1]) and half not in benches.bench(p, 0, [0, 1])
     bad_res = _de_only(bad, [benches.TYPICAL])
-    metrics = {"de_top_db", "de_step_min_db"}
-    good = {ln.check["metric"] for ln in spec.failed(spec.check(good_res))}
     failed = {ln.check["metric"] for ln in spec.failed(spec.check(bad_res))}
-    assert not metrics & good, good
-    assert metrics <= failed, failed
+    assert {"de_top_db", "de_step_min_db"} <= failed, failed
+    # and only the de-emphasis row: swing, termination and headroom stay as they were
+    assert {ln.row["id"] for ln in spec.failed(spec.check(bad_res))
+            if ln.row["id"] in ("swing", "termination", "saturation", "supply")} == set()
     f = out / "bad.json"
     f.write_text(json.dumps(bad_res, default=float))
     cli = subprocess.run([sys.executable, "-m", "drill.cli", "driver", "spec", "--results", str(f)],

@@ -108,7 +108,11 @@ def _inst(d: str) -> str:
     return f"@n.xdut.x{d}.nsg13_lv_nmos"
 
 
-def swing_job(p: dict, corner: Corner, code: int, tag: str = "", dut: str | None = None) -> Job:
+STEPS_PER_UI = 25          # largest time step: 8 ps, against edges of about 40 ps
+
+
+def swing_job(p: dict, corner: Corner, code: int, tag: str = "", dut: str | None = None,
+              steps_per_ui: int = STEPS_PER_UI) -> Job:
     """One transient of the run pattern at one code (one deck per code: ngspice 45 crashed
     when one deck re-ran tran after `alter` with saved OSDI device vectors); far-end
     waveform, supply current and headroom vectors written for swing_metrics."""
@@ -118,7 +122,7 @@ def swing_job(p: dict, corner: Corner, code: int, tag: str = "", dut: str | None
     hr = [f"let hr_{d} = {_inst(d)}[vds] - {_inst(d)}[vdss]" for d in TAILS + OUT_PAIR]
     body = [bench(p, code, bits + [0, 0, 0], dut=dut),
             f".save v(farp) v(farn) v(outp) v(outn) i(vdd) {saves}",
-            CONTROL, "set wr_singlescale", "set wr_vecnames", f"tran {ui(p) / 50:g} {t_end:g}",
+            CONTROL, "set wr_singlescale", "set wr_vecnames", f"tran {ui(p) / steps_per_ui:g} {t_end:g} 0 {ui(p) / steps_per_ui:g}",
             "let vfar = v(farp)-v(farn)", "let vcm = 0.5*(v(outp)+v(outn))", "let idd = -i(vdd)",
             *hr, f"wrdata swing_{code}.txt vfar vcm idd " + " ".join(f"hr_{d}" for d in TAILS + OUT_PAIR),
             ".endc"]

@@ -120,10 +120,12 @@ def link_job(p: dict, corner: Corner, code: int, peak: int, ctle_netlist: str, f
 
 
 def pick_pair(p: dict, ctle_netlist: str, de_codes, peak_codes, start_code: int,
-              corner: Corner = benches.TYPICAL, full: bool = False) -> dict:
+              corner: Corner = benches.TYPICAL, full: bool = False, keep_wave: bool = False) -> dict:
     """Coordinate search: best CTLE peaking code at the starting de-emphasis code, then
-    the best de-emphasis code at that peaking code. Every evaluated pair is kept."""
+    the best de-emphasis code at that peaking code. Every evaluated pair is kept; with
+    keep_wave, the chosen pair's CTLE output waveform too (for the datasheet's eye)."""
     tried: dict[str, dict] = {}
+    runs: dict[str, SimResult] = {}
 
     def evaluate(pairs):
         todo = [(c, k) for c, k in pairs if f"{c}_{k}" not in tried]
@@ -133,6 +135,7 @@ def pick_pair(p: dict, ctle_netlist: str, de_codes, peak_codes, start_code: int,
         for (c, k), r, b in zip(todo, run_many(list(jobs), label="link"), bits):
             tried[f"{c}_{k}"] = asdict(eye_of(p, r, b, "vctle"))
             tried[f"{c}_{k}"]["channel"] = asdict(eye_of(p, r, b, "vrx"))
+            runs[f"{c}_{k}"] = r
 
     def score(key):
         e = tried[key]
@@ -141,4 +144,8 @@ def pick_pair(p: dict, ctle_netlist: str, de_codes, peak_codes, start_code: int,
     peak = max((k for k in peak_codes), key=lambda k: score(f"{start_code}_{k}"))
     evaluate([(c, peak) for c in de_codes])
     code = max((c for c in de_codes), key=lambda c: score(f"{c}_{peak}"))
-    return {"code": code, "peak": peak, "eye": tried[f"{code}_{peak}"], "tried": tried}
+    out = {"code": code, "peak": peak, "eye": tried[f"{code}_{peak}"], "tried": tried}
+    if keep_wave:
+        w = read(runs[f"{code}_{peak}"])
+        out["wave"] = {"t": w["time"].tolist(), "v": w["vctle"].tolist(), "delay": out["eye"]["delay_s"]}
+    return out

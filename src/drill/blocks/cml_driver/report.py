@@ -92,7 +92,8 @@ def collect(p: dict, form: str, mc_n: int, seed: int = 1, corners=None, progress
     best = eye.best_code(res["eye"])
     ctle = eye.ctle_dut(ctle_netlist)
     res["link"] = eye.pick_pair(p, ctle, list(design.CODES) if full else sorted({0, best}),
-                                list(range(8)) if full else LINK_PEAKS_SHORT, best, full=False)
+                                list(range(8)) if full else LINK_PEAKS_SHORT, best, full=False,
+                                keep_wave=full)
     res["link"]["ctle_netlist"] = str(ctle_netlist or eye.CTLE_SCHEMATIC)
     typ = res["corners"].setdefault(benches.TYPICAL.name, {"metrics": {}})
     typ["metrics"].update(eye_metrics(res["eye"], res["link"]))

@@ -41,6 +41,22 @@ degeneration with its gain trim, the 3-bit peaking bank placed by `cc_array`, th
 two rows face one routing channel. `make signoff` rewrites `blocks/ctle/layout/signoff.md`
 and `layout.png` from the measured results.
 
+## The CML driver (issue 12, schematic level)
+
+`src/drill/blocks/cml_driver/` holds a 5 Gb/s CML driver with two-tap de-emphasis (pins
+`vdd vss dp dn clkp clkn outp outn iref de0 de1 de2`): a CML flip-flop pair retimes the data
+and makes the one-UI-delayed copy, main and post-cursor current-steering stages share 2 x 50 ohm
+rppd back-terminations. Same layout of files as the CTLE: `params.json`, `hand_analysis.md`,
+`spec.json` (the issue's figure beside ours; supply current revised to 21 mA there, with its
+reason), Jinja2 netlists, xschem views, benches and a generated datasheet (`datasheet/`).
+
+```bash
+make driver CODE=5 CORNER=ss RES=wcs TEMP=125   # swing, de-emphasis per code, termination, current, eyes
+make driver-link [CTLE_NETLIST=build/ctle/signoff/ctle_pex.spice]   # driver -> channel -> CTLE
+make driver-spec [DRIVER_MC_N=100]               # full form; non-zero on a failing row
+make driver-datasheet                            # datasheet/ from driver-spec's results
+```
+
 ## Sign-off checks
 
 | command | what it runs | passes when |

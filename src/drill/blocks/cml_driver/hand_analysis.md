@@ -1,0 +1,131 @@
+# CML driver hand analysis (milestone one, issue 12)
+
+Sizes: `params.json` (the one parameter set). Model constants from the kit's model files
+(`cornerMOSlv`, `cornerRES` and their `_mismatch` sections under
+`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/`) and the sweeps noted in
+`../shared/sg13g2-toolchain.md`; they are not retyped here. Numbers marked *sim* come from
+the benches of this block (`make driver CODE=n CORNER=c`, `make driver-spec`).
+
+## 1. Circuit and codes
+
+```
+                 VDD ─────┬─────────────┬──────────── (2 x 50 ohm rppd back-terminations)
+                        Rbt            Rbt
+               outn ─────┤             ├───── outp
+   gmp ─┤ Mmain_p        Mmain_n ├─ gmn        gpp ─┤ Mpost_p (drain outp)  Mpost_n ├─ gpn
+        └──── sm ────┘                                └────────── sp ──────────┘
+          Mtail: 180 units (9 mA)              legs k = 0..2: 11, 22, 44 units, each
+                                               through a switch gated by de_k (CMOS)
+
+ dp/dn ─► [latch m1 | latch s1] = FF1 ─ q1 = d[n] ─► pre-driver (48 units, 200 ohm) ─► gmp/gmn
+                                 └─► [latch m2 | latch s2] = FF2 ─ q2 = d[n-1] ─► pre-driver (16 units, 600 ohm) ─► gpp/gpn
+ clkp/clkn: masters track while clkn is high, slaves while clkp is high (capture on the
+ rising clkp edge); every tail is a multiple of one 50 uA unit device (10/0.5 um) mirrored
+ from the iref pin (100 uA into 2 units).
+```
+
+* Output: `outp - outn = (Rbt ∥ Rline) (Im s[n] - Ip s[n-1])`, s = ±1. The main tap steers
+  Im into outn for d[n] = 1; the post tap steers Ip into outp for d[n-1] = 1, i.e. it
+  subtracts the delayed bit.
+* **CODE** = de-emphasis code 0..7 on de2..de0 (binary legs, 1:2:4 x 11 units). CODE 0:
+  post tap off. The post pair and its pre-driver keep running at CODE 0 (their current is
+  in every supply figure).
+* Pins in order: `vdd vss dp dn clkp clkn outp outn iref de0 de1 de2` (`design.PINS`).
+
+## 2. Input levels (every bench, stated in the datasheet)
+
+| input | level |
+|---|---|
+| dp/dn | CML, each side 0.9 V low / 1.2 V high (CM 1.05 V, 0.6 Vppd differential), edges 20 % UI, bit k in [k, k+1) UI |
+| clkp/clkn | CML 5 GHz, trapezoid, each side 0.8 / 1.2 V (CM 1.0 V, 0.8 Vppd differential), edges 15 % of the period, rising clkp crossing at mid-bit |
+| de2..de0 | CMOS 0 / 1.2 V |
+| iref | 100 uA into the pin from VDD (ideal source, counted in the supply current) |
+
+Load per side: 150 fF pad at the pin, a lossless 50 ohm line (100 ps) and 50 ohm to VDD at
+the far end.
+
+## 3. Swing and back-termination
+
+The far end sees `Vppd = 2 Im (Rbt ∥ 50)` for a long run. The rppd back-termination
+(w 10, l 1.7 um): kit formula `2 x 35/w + Rsh l/(w + 6 nm)` = 7 + 44.2 = 51.2 ohm typical;
+Rsh 234 / 286 ohm/sq at bcs / wcs gives 46.8 / 55.6 ohm. The conducting switch's drain
+resistance (about 0.6 kohm at 9 mA, L = 0.13 um) sits in parallel: *sim* 47.5 ohm at
+typical, 43.8 ohm at ff/bcs/-40 C, 51.6 ohm at ss/wcs/125 C — inside 42.5 .. 57.5 ohm at every
+corner, the thinnest margin 3 % at bcs (the limit is confirmed).
+
+400 mVppd at the bcs back-termination needs Im >= 0.4 / (2 x 23.5 ohm) = 8.5 mA with ideal
+steering; the pair (120 um, driven with 0.48 V per side) leaves about 3 % in the off device,
+so Im = 180 units = 9 mA. *sim*: 463 mVppd typical, 454 mVppd at ff/bcs/-40 C (limit
+400 mVppd confirmed).
+
+## 4. De-emphasis
+
+Ideal steering: `DE = 20 log10((Im + Ip)/(Im - Ip)) = 20 log10((1 + y)/(1 - y))`, y = Ip/Im.
+Adding the post current (rather than taking it from the main tap) keeps the steps nearly
+equal in dB, since the function is close to 17.4 y: with a constant total current the top
+step grows to 1.15-1.25 dB at 6 dB and the window between ">= 6 dB" and "<= 1.2 dB per step"
+closes. 6 dB needs y = 1/3 ideally.
+
+The transition bit is measured at its centre, so finite edges cost it amplitude: with an
+equivalent single pole τ, the bit centre (half a UI after the crossing) reaches
+`1 - 0.5 exp(-UI/(2τ))` of the step; for |DE(0)| <= 0.5 dB τ must stay under 45 ps.
+The post tap arrives at the same edge but its pre-driver is lighter, and the measured DE
+rises about 0.89 of the ideal per code (*sim* typical, CODE 7: 7.08 dB for 7.94 dB ideal).
+So y7 = 77/180 = 0.43 (legs 11, 22, 44 units): *sim* DE(7) = 7.08 dB typical, 6.17 dB at
+ss/wcs/125 C; steps 0.84 .. 1.07 dB (limits: CODE 0 within ±0.5 dB, CODE 7 >= 6 dB, steps
+0.1 .. 1.2 dB, all confirmed).
+
+## 5. Flip-flops, pre-drivers and headroom
+
+Latch (tail 18 units = 0.9 mA, rppd 458 ohm, 0.41 V per side): the output node carries its
+own pair and cross-coupled drains and the next stage's gates, about 60 fF: τ = 28 ps. The
+first three designs with 250-600 uA latches (R 0.6-1.3 kohm) measured transition bits 1.2-2 dB
+below the steady bits at CODE 0 (τ 70-90 ps); the clock pair had to grow to 16 um so that
+the latch tail keeps >= 40 mV of Vds - Vdsat at ss/125 C.
+Main pre-driver: 2.4 mA into 200 ohm (0.48 V per side) on the 120 um pair's gate (about
+60 fF plus Miller and its own drains, about 110 fF): τ = 22 ps. Post pre-driver 0.8 mA into
+600 ohm on the 50 um post pair.
+
+Stack at the output (typical): out low 1.2 - 0.31 = 0.89 V (CODE 7 transition); the pair's
+source sits at gate high (1.2 V) minus Vgs at 9 mA ≈ 0.39 V; the main tail (180 x 10/0.5 um)
+keeps 0.17 V over Vdsat, the pair 0.23 V. Every tail and conducting output device is checked
+by the swing bench over the whole pattern (Vds - Vdsat >= 20 mV).
+
+## 6. The limits: confirmed, one revised
+
+| figure | issue's proposal | ours | why |
+|---|---|---|---|
+| supply | 1.2 V | 1.2 V, every biased device saturated | confirmed |
+| rate | 5 Gb/s NRZ | far-end eye at CODE 0 >= 0.7 UI | confirmed; made measurable |
+| swing | >= 400 mVppd at CODE 0 | same | confirmed (section 3) |
+| de-emphasis | 0 .. >= 6 dB, 8 monotonic codes, steps <= 1.2 dB | CODE 0 within ±0.5 dB, CODE 7 >= 6 dB, steps 0.1 .. 1.2 dB | confirmed (section 4) |
+| termination | 50 ohm ±15 % at every RES corner | same, every corner and MC sample | confirmed (section 3) |
+| **supply current** | **<= 16 mA** | **<= 21 mA** | **revised**, below |
+| saturation | output CM keeps every device saturated | output stage Vds - Vdsat >= 20 mV | confirmed |
+| area | <= 0.02 mm2 | same | confirmed (estimate 0.0115 mm2, section 8) |
+
+**Supply current, revised from 16 mA to 21 mA.** The output stage alone draws
+`Im (1 + y7)` = 9 mA x 1.43 = 12.9 mA at CODE 7: Im is fixed by the swing at the bcs
+back-termination (section 3) and y7 by 6 dB after the edge loss (section 4); with the ideal
+y = 1/3 it would still be 12.0 mA. Sixteen milliamps then leave 3-4 mA for two full-rate
+flip-flops and two pre-drivers, against 6.8 mA that section 5 needs for time constants under
+45 ps (4 latches x 0.9 mA, pre-drivers 2.4 + 0.8 mA) with resistive loads (no inductors in
+this library). Sum with the 100 uA reference: 19.8 mA nominal; *sim* 19.3 mA typical and
+20.4 mA at fs/wcs/125 C (the mirrors' channel-length modulation). 21 mA keeps 3 % over the
+worst corner. The 16 mA figure is printed beside ours in `spec.json` and every spec check.
+
+## 7. Mismatch figures (ours; the issue names the bench, not a limit)
+
+* Far-end differential offset: the output pairs are switched fully, so offset comes from the
+  termination and leg currents: σ(ΔR/R) of the 10 x 1.7 um rppd pair and the tail's current
+  mismatch are well under 1 %, i.e. under 2 mV of a 460 mVppd swing; limit **σ <= 5 mV**.
+* Duty-cycle distortion (half the difference of the mean high and low pulse widths of a 1010
+  pattern at the far end): latch and pre-driver offsets (σ ≈ 3.9 mV·um / sqrt(WL) per
+  device, 8 um x 0.13 um pairs: 12 mV) shift the crossing by offset / slope, with slopes of
+  about 0.4 V per 50 ps: 1.5 ps per σ; limit **<= 0.05 UI (10 ps) in every sample**.
+
+## 8. Area estimate
+
+The CTLE's footprint model (`design.area_breakdown_um2`, device footprints x routing factor
+2): 0.0115 mm2, most of it the main tail (180 units) and the 120 um pair. The layout is not
+part of this milestone.
