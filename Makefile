@@ -17,6 +17,7 @@ export OMP_NUM_THREADS := 1
 help:
 	@echo "make ctle CODE=5 CORNER=ss   CTLE benches at one code/corner; make mc N=400; make ctle-spec"
 	@echo "make signoff          CTLE layout: DRC, LVS, own rules, extraction, post-layout -> blocks/ctle/layout/signoff.md"
+	@echo "make driver CODE=n CORNER=c   CML driver benches; make driver-spec; make driver-link; make driver-datasheet"
 	@echo "make capbank          the statement's example capacitor bank -> build/"
 	@echo "make capbank-signoff  DRC, LVS, extracted ratios of the issue-3 banks -> src/drill/gen/capbank/signoff.md"
 	@echo "make test             all tests (what CI runs)"

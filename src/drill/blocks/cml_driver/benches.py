@@ -10,7 +10,6 @@ crossing upwards) sits at (k + 1/2) UI, mid-eye, where FF1 captures it.
 """
 from __future__ import annotations
 
-import math
 
 import numpy as np
 
@@ -20,7 +19,9 @@ from ..ctle.eye import _pwl
 from . import design, netlist
 
 TYPICAL = Corner()
-EXTREMES = (Corner("ss", "wcs", "typ", 125.0), Corner("ff", "bcs", "typ", -40.0))
+# the extremes CI checks beside typical, found by the full sweep (make driver-spec): slow/hot/
+# low-R bounds swing and de-emphasis, fast/cold/high-R the supply current
+EXTREMES = (Corner("ss", "bcs", "typ", 125.0), Corner("ff", "wcs", "typ", -40.0))
 
 
 def all_corners(temps=(-40.0, 27.0, 125.0)) -> list[Corner]:
@@ -171,6 +172,11 @@ def swing_metrics(p: dict, res: SimResult, code: int) -> dict[str, float]:
     lo_s = np.mean([x for x, r in zip(steady, runs) if not bits[r]])
     t = w["time"]
     settled = t > first * ui(p)
+    # supply current: mean over whole periods of the run pattern at the output's latency, so
+    # the pads and the line end as they began (a window cut mid-edge biased it by ~1 mA)
+    from ..ctle.eye import measure_eye
+    d = measure_eye(t, w["vfar"], bits, ui(p), first).delay_s - p["bench"]["line_td_s"]
+    period = (t >= first * ui(p) + d) & (t < len(bits) * ui(p) + d)
     off = {f"ptail{k}" for k, b in enumerate(design.bits(code, 3)) if not b}
     if code == 0:
         off |= {"postp", "postn"}
@@ -178,7 +184,7 @@ def swing_metrics(p: dict, res: SimResult, code: int) -> dict[str, float]:
     return {"swing_vppd": float(hi_s - lo_s), "trans_vppd": float(hi_t - lo_t),
             "de_db": float(20 * np.log10((hi_t - lo_t) / (hi_s - lo_s))),
             "offset_v": float((hi_s + lo_s) / 2),
-            "idd_a": float(np.mean(w["idd"][settled])),
+            "idd_a": float(np.mean(w["idd"][period])),
             "vcm_min_v": float(np.min(w["vcm"][settled])),
             "headroom": hr}
 
@@ -200,7 +206,3 @@ def term_job(p: dict, corner: Corner, code: int = 7, dut: str | None = None, tag
              "let itot = -i(vdd)", "print itot", *zout_lines(), ".endc"]
     return Job(f"drv_term_{corner.name}{tag}", "\n".join(lines), corner, timeout=300)
 
-
-def check_corner_name(name: str) -> Corner:
-    mos, res, cap, t = name.split("_")[:4]
-    return Corner(mos, res, cap, float(t.rstrip("C").replace("m", "-")))

@@ -28,8 +28,8 @@ def run(code: int, corner: Corner, out) -> int:
           file=out)
     print("  per code:      " + "  ".join(f"{k}:{per[k]['de_db']:.2f}" for k in design.CODES) + "  (dB)",
           file=out)
-    print(f"  supply current {max(m['idd_a'], t['itot'] if code == 7 else 0) * 1e3:.2f} mA "
-          f"(transient mean; op {t['itot'] * 1e3:.2f} mA) incl. iref", file=out)
+    print(f"  supply current {m['idd_a'] * 1e3:.2f} mA transient mean, {t['itot'] * 1e3:.2f} mA operating "
+          "point, incl. iref", file=out)
     print(f"  back-termination {t['zp']:.1f} / {t['zn']:.1f} ohm (outp / outn)", file=out)
     hr = m["headroom"]
     worst = min(hr, key=hr.get)

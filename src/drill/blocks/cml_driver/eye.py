@@ -17,7 +17,7 @@ from ...errors import DrillError
 from ...sim.ngspice import Corner, Job, SimResult, run_many
 from ..ctle import benches as ctle_benches, design as ctle_design
 from ..ctle.eye import Eye, channel_fc, measure_eye, prbs7
-from . import benches, design
+from . import benches
 
 CTLE_SCHEMATIC = ctle_design.HERE / "views" / "ctle.spice"
 CTLE_EXTRACTED = Path("build/ctle/signoff/ctle_pex.spice")   # `make signoff` writes it

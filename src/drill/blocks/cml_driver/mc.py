@@ -7,8 +7,8 @@ from __future__ import annotations
 
 import numpy as np
 
-from ...sim.ngspice import Corner, Job, SimResult, chunks, mc_loop, run_many
-from . import benches, design
+from ...sim.ngspice import Corner, Job, chunks, mc_loop, run_many
+from . import benches
 
 TOGGLES = 12
 

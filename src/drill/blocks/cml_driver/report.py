@@ -11,7 +11,7 @@ from pathlib import Path
 
 from ...errors import DrillError
 from ...files import build_dir, write_atomic
-from ...sim.ngspice import Corner, run_many
+from ...sim.ngspice import run_many
 from . import benches, design, eye, mc
 
 SHORT_CORNERS = (benches.TYPICAL,) + benches.EXTREMES

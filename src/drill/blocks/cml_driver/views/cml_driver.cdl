@@ -12,8 +12,8 @@ Mm1_inp m1n dp m1_a sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Mm1_inn m1p dn m1_a sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Mm1_hp m1n m1p m1_b sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Mm1_hn m1p m1n m1_b sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-Rm1_rp vdd m1p 457.7 $SUB=sub! $[rppd] w=1u l=1.5u b=0 m=1
-Rm1_rn vdd m1n 457.7 $SUB=sub! $[rppd] w=1u l=1.5u b=0 m=1
+Rm1_rp vdd m1p 612.7 $SUB=sub! $[rppd] w=1u l=2.1u b=0 m=1
+Rm1_rn vdd m1n 612.7 $SUB=sub! $[rppd] w=1u l=2.1u b=0 m=1
 * latch s1: tracks m1p/m1n while clkp is high, holds while clkn is high
 Ms1_tail s1_s iref vss sub! sg13_lv_nmos w=10u l=0.5u ng=1 m=18
 Ms1_ckt s1_a clkp s1_s sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
@@ -22,8 +22,8 @@ Ms1_inp q1n m1p s1_a sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Ms1_inn q1p m1n s1_a sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Ms1_hp q1n q1p s1_b sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Ms1_hn q1p q1n s1_b sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-Rs1_rp vdd q1p 457.7 $SUB=sub! $[rppd] w=1u l=1.5u b=0 m=1
-Rs1_rn vdd q1n 457.7 $SUB=sub! $[rppd] w=1u l=1.5u b=0 m=1
+Rs1_rp vdd q1p 612.7 $SUB=sub! $[rppd] w=1u l=2.1u b=0 m=1
+Rs1_rn vdd q1n 612.7 $SUB=sub! $[rppd] w=1u l=2.1u b=0 m=1
 * FF2 delays q1 by one UI: q2 = d[n-1]
 * latch m2: tracks q1p/q1n while clkn is high, holds while clkp is high
 Mm2_tail m2_s iref vss sub! sg13_lv_nmos w=10u l=0.5u ng=1 m=18
@@ -33,8 +33,8 @@ Mm2_inp m2n q1p m2_a sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Mm2_inn m2p q1n m2_a sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Mm2_hp m2n m2p m2_b sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Mm2_hn m2p m2n m2_b sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-Rm2_rp vdd m2p 457.7 $SUB=sub! $[rppd] w=1u l=1.5u b=0 m=1
-Rm2_rn vdd m2n 457.7 $SUB=sub! $[rppd] w=1u l=1.5u b=0 m=1
+Rm2_rp vdd m2p 612.7 $SUB=sub! $[rppd] w=1u l=2.1u b=0 m=1
+Rm2_rn vdd m2n 612.7 $SUB=sub! $[rppd] w=1u l=2.1u b=0 m=1
 * latch s2: tracks m2p/m2n while clkp is high, holds while clkn is high
 Ms2_tail s2_s iref vss sub! sg13_lv_nmos w=10u l=0.5u ng=1 m=18
 Ms2_ckt s2_a clkp s2_s sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
@@ -43,14 +43,14 @@ Ms2_inp q2n m2p s2_a sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Ms2_inn q2p m2n s2_a sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Ms2_hp q2n q2p s2_b sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Ms2_hn q2p q2n s2_b sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-Rs2_rp vdd q2p 457.7 $SUB=sub! $[rppd] w=1u l=1.5u b=0 m=1
-Rs2_rn vdd q2n 457.7 $SUB=sub! $[rppd] w=1u l=1.5u b=0 m=1
+Rs2_rp vdd q2p 612.7 $SUB=sub! $[rppd] w=1u l=2.1u b=0 m=1
+Rs2_rn vdd q2n 612.7 $SUB=sub! $[rppd] w=1u l=2.1u b=0 m=1
 * pre-drivers: CML buffers sized for the output pairs' gate load
 Mpm_tail pm_s iref vss sub! sg13_lv_nmos w=10u l=0.5u ng=1 m=48
 Mpm_inp gmn q1p pm_s sub! sg13_lv_nmos w=24u l=0.13u ng=4 m=1
 Mpm_inn gmp q1n pm_s sub! sg13_lv_nmos w=24u l=0.13u ng=4 m=1
-Rpm_rp vdd gmp 199.2 $SUB=sub! $[rppd] w=4u l=2.8u b=0 m=1
-Rpm_rn vdd gmn 199.2 $SUB=sub! $[rppd] w=4u l=2.8u b=0 m=1
+Rpm_rp vdd gmp 179.8 $SUB=sub! $[rppd] w=4u l=2.5u b=0 m=1
+Rpm_rn vdd gmn 179.8 $SUB=sub! $[rppd] w=4u l=2.5u b=0 m=1
 Mpp_tail pp_s iref vss sub! sg13_lv_nmos w=10u l=0.5u ng=1 m=16
 Mpp_inp gpn q2p pp_s sub! sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 Mpp_inn gpp q2n pp_s sub! sg13_lv_nmos w=10u l=0.13u ng=2 m=1

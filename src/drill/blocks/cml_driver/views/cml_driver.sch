@@ -58,10 +58,10 @@ C {lab_pin.sym} 1840 30 0 0 {name=l28 lab=m1p}
 C {lab_pin.sym} 1800 60 0 1 {name=l29 lab=m1n}
 C {lab_pin.sym} 1840 90 0 0 {name=l30 lab=m1_b}
 C {lab_pin.sym} 1840 60 0 0 {name=l31 lab=sub!}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=m1_rp w=1e-06 l=1.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=m1_rp w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 230 0 0 {name=l32 lab=vdd}
 C {lab_pin.sym} 0 290 0 0 {name=l33 lab=m1p}
-C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=m1_rn w=1e-06 l=1.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=m1_rn w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 230 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 260 290 0 0 {name=l35 lab=m1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=s1_tail l=0.5u w=10u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
@@ -99,10 +99,10 @@ C {lab_pin.sym} 20 430 0 0 {name=l60 lab=q1p}
 C {lab_pin.sym} -20 460 0 1 {name=l61 lab=q1n}
 C {lab_pin.sym} 20 490 0 0 {name=l62 lab=s1_b}
 C {lab_pin.sym} 20 460 0 0 {name=l63 lab=sub!}
-C {sg13g2_pr/rppd.sym} 260 460 0 0 {name=s1_rp w=1e-06 l=1.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 460 0 0 {name=s1_rp w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 430 0 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 260 490 0 0 {name=l65 lab=q1p}
-C {sg13g2_pr/rppd.sym} 520 460 0 0 {name=s1_rn w=1e-06 l=1.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 460 0 0 {name=s1_rn w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 430 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 520 490 0 0 {name=l67 lab=q1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 460 0 0 {name=m2_tail l=0.5u w=10u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
@@ -140,10 +140,10 @@ C {lab_pin.sym} 280 630 0 0 {name=l92 lab=m2p}
 C {lab_pin.sym} 240 660 0 1 {name=l93 lab=m2n}
 C {lab_pin.sym} 280 690 0 0 {name=l94 lab=m2_b}
 C {lab_pin.sym} 280 660 0 0 {name=l95 lab=sub!}
-C {sg13g2_pr/rppd.sym} 520 660 0 0 {name=m2_rp w=1e-06 l=1.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 660 0 0 {name=m2_rp w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 630 0 0 {name=l96 lab=vdd}
 C {lab_pin.sym} 520 690 0 0 {name=l97 lab=m2p}
-C {sg13g2_pr/rppd.sym} 780 660 0 0 {name=m2_rn w=1e-06 l=1.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 660 0 0 {name=m2_rn w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 630 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 780 690 0 0 {name=l99 lab=m2n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=s2_tail l=0.5u w=10u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
@@ -181,10 +181,10 @@ C {lab_pin.sym} 540 830 0 0 {name=l124 lab=q2p}
 C {lab_pin.sym} 500 860 0 1 {name=l125 lab=q2n}
 C {lab_pin.sym} 540 890 0 0 {name=l126 lab=s2_b}
 C {lab_pin.sym} 540 860 0 0 {name=l127 lab=sub!}
-C {sg13g2_pr/rppd.sym} 780 860 0 0 {name=s2_rp w=1e-06 l=1.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 860 0 0 {name=s2_rp w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 830 0 0 {name=l128 lab=vdd}
 C {lab_pin.sym} 780 890 0 0 {name=l129 lab=q2p}
-C {sg13g2_pr/rppd.sym} 1040 860 0 0 {name=s2_rn w=1e-06 l=1.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 860 0 0 {name=s2_rn w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 830 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 1040 890 0 0 {name=l131 lab=q2n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 860 0 0 {name=pm_tail l=0.5u w=10u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
@@ -202,10 +202,10 @@ C {lab_pin.sym} 1840 830 0 0 {name=l140 lab=gmp}
 C {lab_pin.sym} 1800 860 0 1 {name=l141 lab=q1n}
 C {lab_pin.sym} 1840 890 0 0 {name=l142 lab=pm_s}
 C {lab_pin.sym} 1840 860 0 0 {name=l143 lab=sub!}
-C {sg13g2_pr/rppd.sym} 0 1060 0 0 {name=pm_rp w=4e-06 l=2.8e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1060 0 0 {name=pm_rp w=4e-06 l=2.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1030 0 0 {name=l144 lab=vdd}
 C {lab_pin.sym} 0 1090 0 0 {name=l145 lab=gmp}
-C {sg13g2_pr/rppd.sym} 260 1060 0 0 {name=pm_rn w=4e-06 l=2.8e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 1060 0 0 {name=pm_rn w=4e-06 l=2.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1030 0 0 {name=l146 lab=vdd}
 C {lab_pin.sym} 260 1090 0 0 {name=l147 lab=gmn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1060 0 0 {name=pp_tail l=0.5u w=10u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}

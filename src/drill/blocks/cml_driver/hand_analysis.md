@@ -49,13 +49,13 @@ the far end.
 The far end sees `Vppd = 2 Im (Rbt ∥ 50)` for a long run. The rppd back-termination
 (w 10, l 1.7 um): kit formula `2 x 35/w + Rsh l/(w + 6 nm)` = 7 + 44.2 = 51.2 ohm typical;
 Rsh 234 / 286 ohm/sq at bcs / wcs gives 46.8 / 55.6 ohm. The conducting switch's drain
-resistance (about 0.6 kohm at 9 mA, L = 0.13 um) sits in parallel: *sim* 47.5 ohm at
-typical, 43.8 ohm at ff/bcs/-40 C, 51.6 ohm at ss/wcs/125 C — inside 42.5 .. 57.5 ohm at every
-corner, the thinnest margin 3 % at bcs (the limit is confirmed).
+resistance (a few kohm at 9 mA, L = 0.13 um) sits in parallel: *sim* 49.8 .. 50.8 ohm at
+typical, 45.7 ohm at ff/bcs/-40 C, 55.3 ohm at ss/wcs/125 C — inside 42.5 .. 57.5 ohm at every
+corner of the short form, the thinnest margin 2.2 ohm at wcs (the limit is confirmed).
 
 400 mVppd at the bcs back-termination needs Im >= 0.4 / (2 x 23.5 ohm) = 8.5 mA with ideal
 steering; the pair (120 um, driven with 0.48 V per side) leaves about 3 % in the off device,
-so Im = 180 units = 9 mA. *sim*: 463 mVppd typical, 454 mVppd at ff/bcs/-40 C (limit
+so Im = 180 units = 9 mA. *sim*: 463 mVppd typical, 456 mVppd at ff/bcs/-40 C (limit
 400 mVppd confirmed).
 
 ## 4. De-emphasis
