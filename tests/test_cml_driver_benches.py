@@ -79,9 +79,10 @@ def test_planted_fault_tap_device_missized_fails_the_spec(out, monkeypatch):
     bad_res = _de_only(bad, [benches.TYPICAL])
     failed = {ln.check["metric"] for ln in spec.failed(spec.check(bad_res))}
     assert {"de_top_db", "de_step_min_db"} <= failed, failed
-    # and only the de-emphasis row: swing, termination and headroom stay as they were
+    # and only the de-emphasis row among those this run measured: swing, termination and
+    # headroom stay as they were
     assert {ln.row["id"] for ln in spec.failed(spec.check(bad_res))
-            if ln.row["id"] in ("swing", "termination", "saturation", "supply")} == set()
+            if ln.worst_corner != "no measurement"} == {"deemphasis"}
     f = out / "bad.json"
     f.write_text(json.dumps(bad_res, default=float))
     cli = subprocess.run([sys.executable, "-m", "drill.cli", "driver", "spec", "--results", str(f)],

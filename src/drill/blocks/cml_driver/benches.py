@@ -20,8 +20,8 @@ from . import design, netlist
 
 TYPICAL = Corner()
 # the extremes CI checks beside typical, found by the full sweep (make driver-spec): slow/hot/
-# low-R bounds swing and de-emphasis, fast/cold/high-R the supply current
-EXTREMES = (Corner("ss", "bcs", "typ", 125.0), Corner("ff", "wcs", "typ", -40.0))
+# low-R bounds de-emphasis at CODE 7, fast/cold/low-R the supply current and termination
+EXTREMES = (Corner("ss", "bcs", "typ", 125.0), Corner("ff", "bcs", "typ", -40.0))
 
 
 def all_corners(temps=(-40.0, 27.0, 125.0)) -> list[Corner]:

@@ -17,7 +17,7 @@ the benches of this block (`make driver CODE=n CORNER=c`, `make driver-spec`).
           Mtail: 180 units (9 mA)              legs k = 0..2: 11, 22, 44 units, each
                                                through a switch gated by de_k (CMOS)
 
- dp/dn ─► [latch m1 | latch s1] = FF1 ─ q1 = d[n] ─► pre-driver (48 units, 200 ohm) ─► gmp/gmn
+ dp/dn ─► [latch m1 | latch s1] = FF1 ─ q1 = d[n] ─► pre-driver (48 units, 180 ohm) ─► gmp/gmn
                                  └─► [latch m2 | latch s2] = FF2 ─ q2 = d[n-1] ─► pre-driver (16 units, 600 ohm) ─► gpp/gpn
  clkp/clkn: masters track while clkn is high, slaves while clkp is high (capture on the
  rising clkp edge); every tail is a multiple of one 50 uA unit device (10/0.5 um) mirrored
@@ -49,13 +49,15 @@ the far end.
 The far end sees `Vppd = 2 Im (Rbt ∥ 50)` for a long run. The rppd back-termination
 (w 10, l 1.7 um): kit formula `2 x 35/w + Rsh l/(w + 6 nm)` = 7 + 44.2 = 51.2 ohm typical;
 Rsh 234 / 286 ohm/sq at bcs / wcs gives 46.8 / 55.6 ohm. The conducting switch's drain
-resistance (a few kohm at 9 mA, L = 0.13 um) sits in parallel: *sim* 49.8 .. 50.8 ohm at
-typical, 45.7 ohm at ff/bcs/-40 C, 55.3 ohm at ss/wcs/125 C — inside 42.5 .. 57.5 ohm at every
-corner of the short form, the thinnest margin 2.2 ohm at wcs (the limit is confirmed).
+resistance (a few kohm at 9 mA, L = 0.13 um) sits in parallel: *sim* (full sweep) 49.7 .. 50.8
+ohm at typical, 55.4 ohm at ss/wcs/125 C and 42.3 ohm at ff/bcs/-40 C: 0.2 ohm under the
+42.5 ohm limit at that one corner (open-figures row). The limit is confirmed; the cure is a
+longer rppd (w 10, l 1.8 um: +2.6 ohm, +5 % at wcs, still inside 57.5 ohm) or a longer output
+pair (higher drain resistance), for the next milestone.
 
 400 mVppd at the bcs back-termination needs Im >= 0.4 / (2 x 23.5 ohm) = 8.5 mA with ideal
 steering; the pair (120 um, driven with 0.48 V per side) leaves about 3 % in the off device,
-so Im = 180 units = 9 mA. *sim*: 463 mVppd typical, 456 mVppd at ff/bcs/-40 C (limit
+so Im = 180 units = 9 mA. *sim*: 468 mVppd typical, 410 mVppd worst (ss/bcs/-40 C; limit
 400 mVppd confirmed).
 
 ## 4. De-emphasis
@@ -70,21 +72,26 @@ The transition bit is measured at its centre, so finite edges cost it amplitude:
 equivalent single pole τ, the bit centre (half a UI after the crossing) reaches
 `1 - 0.5 exp(-UI/(2τ))` of the step; for |DE(0)| <= 0.5 dB τ must stay under 45 ps.
 The post tap arrives at the same edge but its pre-driver is lighter, and the measured DE
-rises about 0.89 of the ideal per code (*sim* typical, CODE 7: 7.08 dB for 7.94 dB ideal).
-So y7 = 77/180 = 0.43 (legs 11, 22, 44 units): *sim* DE(7) = 7.08 dB typical, 6.17 dB at
-ss/wcs/125 C; steps 0.84 .. 1.07 dB (limits: CODE 0 within ±0.5 dB, CODE 7 >= 6 dB, steps
-0.1 .. 1.2 dB, all confirmed).
+rises about 0.95 of the ideal per code (*sim* typical, CODE 7: 7.51 dB for 7.94 dB ideal).
+So y7 = 77/180 = 0.43 (legs 11, 22, 44 units): *sim* (full sweep) DE(7) = 7.51 dB typical,
+6.95 dB worst (ss/bcs/125 C); steps 0.90 .. 1.196 dB (ss/bcs/-40 C); CODE 0 within ±0.498 dB
+(ss/wcs/-40 C). Limits (CODE 0 within ±0.5 dB, CODE 7 >= 6 dB, steps 0.1 .. 1.2 dB) confirmed;
+the step and CODE 0 margins are thin, a fourth bit or a non-binary leg set would widen them.
 
 ## 5. Flip-flops, pre-drivers and headroom
 
-Latch (tail 18 units = 0.9 mA, rppd 458 ohm, 0.41 V per side): the output node carries its
-own pair and cross-coupled drains and the next stage's gates, about 60 fF: τ = 28 ps. The
-first three designs with 250-600 uA latches (R 0.6-1.3 kohm) measured transition bits 1.2-2 dB
-below the steady bits at CODE 0 (τ 70-90 ps); the clock pair had to grow to 16 um so that
-the latch tail keeps >= 40 mV of Vds - Vdsat at ss/125 C.
-Main pre-driver: 2.4 mA into 200 ohm (0.48 V per side) on the 120 um pair's gate (about
-60 fF plus Miller and its own drains, about 110 fF): τ = 22 ps. Post pre-driver 0.8 mA into
-600 ohm on the 50 um post pair.
+Latch (tail 18 units = 0.9 mA, rppd 613 ohm, 0.55 V per side): the output node carries its
+own pair and cross-coupled drains and the next stage's gates, about 50 fF: τ = 31 ps. The
+first designs with 250-600 uA latches (R 0.6-1.3 kohm, 0.3-0.4 V) measured transition bits
+1.2-2 dB below the steady bits at CODE 0 (τ 70-90 ps), and the full sweep showed the hot
+corners losing 1.5-2.5 dB of de-emphasis with 0.41 V latches: the pre-driver then no longer
+limits, and every stage's slower edge reaches the output. With 0.55 V the pre-driver switches
+fully at ss/125 C. The clock pair is 16 um so that the latch tail keeps >= 40 mV of
+Vds - Vdsat at ss/125 C. Main pre-driver: 2.4 mA into 180 ohm (0.43 V per side) on the
+120 um pair's gate (about 60 fF plus Miller and its own drains, about 110 fF): τ = 20 ps; a
+larger swing (0.5 V) drove the cold fast corners' transition bit above the steady one at
+CODE 0 (gate-drain feed-through of the 120 um pair). Post pre-driver 0.8 mA into 600 ohm on
+the 50 um post pair.
 
 Stack at the output (typical): out low 1.2 - 0.31 = 0.89 V (CODE 7 transition); the pair's
 source sits at gate high (1.2 V) minus Vgs at 9 mA ≈ 0.39 V; the main tail (180 x 10/0.5 um)
@@ -110,9 +117,11 @@ back-termination (section 3) and y7 by 6 dB after the edge loss (section 4); wit
 y = 1/3 it would still be 12.0 mA. Sixteen milliamps then leave 3-4 mA for two full-rate
 flip-flops and two pre-drivers, against 6.8 mA that section 5 needs for time constants under
 45 ps (4 latches x 0.9 mA, pre-drivers 2.4 + 0.8 mA) with resistive loads (no inductors in
-this library). Sum with the 100 uA reference: 19.8 mA nominal; *sim* 19.3 mA typical and
-20.4 mA at fs/wcs/125 C (the mirrors' channel-length modulation). 21 mA keeps 3 % over the
-worst corner. The 16 mA figure is printed beside ours in `spec.json` and every spec check.
+this library). Sum with the 100 uA reference: 19.75 mA nominal, which 21 mA covers with 6 %
+for the mirrors' spread. *sim*: 19.7 mA typical (transient mean over whole pattern periods);
+the operating point stays near 19 mA at every corner, but the transient mean reaches 21.5 mA
+at ff/bcs/-40 C and exceeds 21 mA at eight fast corners (open-figures rows): a dynamic share
+not yet isolated. The 16 mA figure is printed beside ours in `spec.json` and every spec check.
 
 ## 7. Mismatch figures (ours; the issue names the bench, not a limit)
 
@@ -123,6 +132,9 @@ worst corner. The 16 mA figure is printed beside ours in `spec.json` and every s
   pattern at the far end): latch and pre-driver offsets (σ ≈ 3.9 mV·um / sqrt(WL) per
   device, 8 um x 0.13 um pairs: 12 mV) shift the crossing by offset / slope, with slopes of
   about 0.4 V per 50 ps: 1.5 ps per σ; limit **<= 0.05 UI (10 ps) in every sample**.
+  *sim* (N = 100, seed 1): 0.021 UI worst at typical but 0.046 UI at ss/bcs/125 C, about three
+  times the estimate per σ: the slower hot edges and the post tap's own mismatch count too.
+  Offset σ 0.6 .. 0.9 mV.
 
 ## 8. Area estimate
 
