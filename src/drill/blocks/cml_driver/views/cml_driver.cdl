@@ -70,6 +70,6 @@ Mpsw2 sp de2 pl2 sub! sg13_lv_nmos w=48u l=0.13u ng=8 m=1
 Mpostp outp gpp sp sub! sg13_lv_nmos w=50u l=0.13u ng=10 m=1
 Mpostn outn gpn sp sub! sg13_lv_nmos w=50u l=0.13u ng=10 m=1
 * on-chip back-terminations to vdd
-Rrtp vdd outp 51.17 $SUB=sub! $[rppd] w=10u l=1.7u b=0 m=1
-Rrtn vdd outn 51.17 $SUB=sub! $[rppd] w=10u l=1.7u b=0 m=1
+Rrtp vdd outp 52.21 $SUB=sub! $[rppd] w=10u l=1.74u b=0 m=1
+Rrtn vdd outn 52.21 $SUB=sub! $[rppd] w=10u l=1.74u b=0 m=1
 .ends cml_driver

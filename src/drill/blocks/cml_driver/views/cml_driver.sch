@@ -284,9 +284,9 @@ C {lab_pin.sym} 280 1430 0 0 {name=l204 lab=outn}
 C {lab_pin.sym} 240 1460 0 1 {name=l205 lab=gpn}
 C {lab_pin.sym} 280 1490 0 0 {name=l206 lab=sp}
 C {lab_pin.sym} 280 1460 0 0 {name=l207 lab=sub!}
-C {sg13g2_pr/rppd.sym} 520 1460 0 0 {name=rtp w=1e-05 l=1.7e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1460 0 0 {name=rtp w=1e-05 l=1.74e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1430 0 0 {name=l208 lab=vdd}
 C {lab_pin.sym} 520 1490 0 0 {name=l209 lab=outp}
-C {sg13g2_pr/rppd.sym} 780 1460 0 0 {name=rtn w=1e-05 l=1.7e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 1460 0 0 {name=rtn w=1e-05 l=1.74e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 1430 0 0 {name=l210 lab=vdd}
 C {lab_pin.sym} 780 1490 0 0 {name=l211 lab=outn}

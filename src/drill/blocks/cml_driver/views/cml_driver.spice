@@ -70,6 +70,6 @@ Xpsw2 sp de2 pl2 vss sg13_lv_nmos w=48u l=0.13u ng=8 m=1
 Xpostp outp gpp sp vss sg13_lv_nmos w=50u l=0.13u ng=10 m=1
 Xpostn outn gpn sp vss sg13_lv_nmos w=50u l=0.13u ng=10 m=1
 * on-chip back-terminations to vdd
-Xrtp vdd outp vss rppd w=10u l=1.7u m=1 b=0
-Xrtn vdd outn vss rppd w=10u l=1.7u m=1 b=0
+Xrtp vdd outp vss rppd w=10u l=1.74u m=1 b=0
+Xrtn vdd outn vss rppd w=10u l=1.74u m=1 b=0
 .ends cml_driver

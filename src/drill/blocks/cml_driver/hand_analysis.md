@@ -47,17 +47,19 @@ the far end.
 ## 3. Swing and back-termination
 
 The far end sees `Vppd = 2 Im (Rbt ∥ 50)` for a long run. The rppd back-termination
-(w 10, l 1.7 um): kit formula `2 x 35/w + Rsh l/(w + 6 nm)` = 7 + 44.2 = 51.2 ohm typical;
-Rsh 234 / 286 ohm/sq at bcs / wcs gives 46.8 / 55.6 ohm. The conducting switch's drain
-resistance (a few kohm at 9 mA, L = 0.13 um) sits in parallel: *sim* (full sweep) 49.7 .. 50.8
-ohm at typical, 55.4 ohm at ss/wcs/125 C and 42.3 ohm at ff/bcs/-40 C: 0.2 ohm under the
-42.5 ohm limit at that one corner (open-figures row). The limit is confirmed; the cure is a
-longer rppd (w 10, l 1.8 um: +2.6 ohm, +5 % at wcs, still inside 57.5 ohm) or a longer output
-pair (higher drain resistance), for the next milestone.
+(w 10, l 1.74 um): kit formula `2 x 35/w + Rsh l/(w + 6 nm)` = 7 + 45.2 = 52.2 ohm typical;
+Rsh 234 / 286 ohm/sq at bcs / wcs gives 47.7 / 56.7 ohm. The conducting switch's drain
+resistance (a few kohm at 9 mA, L = 0.13 um) sits in parallel and pulls the side that carries
+the current down, most at fast/cold corners. The first sweep with l = 1.7 um measured 42.3 ..
+55.4 ohm: 0.2 ohm under the limit at ff/bcs/-40 C while 2.1 ohm inside it at ss/wcs/125 C,
+so the window was off centre by about 2 %; l = 1.74 um centres it: *sim* (full sweep) 50.6 ..
+51.8 ohm typical, 42.9 ohm at ff/bcs/-40 C, 56.5 ohm at ss/wcs/125 C, every Monte Carlo sample
+44.8 .. 52.5 ohm. The limit is confirmed, with thin margins at both ends (0.4 and 1.0 ohm);
+a longer output pair (higher drain resistance) would narrow the spread.
 
 400 mVppd at the bcs back-termination needs Im >= 0.4 / (2 x 23.5 ohm) = 8.5 mA with ideal
 steering; the pair (120 um, driven with 0.48 V per side) leaves about 3 % in the off device,
-so Im = 180 units = 9 mA. *sim*: 468 mVppd typical, 410 mVppd worst (ss/bcs/-40 C; limit
+so Im = 180 units = 9 mA. *sim*: 473 mVppd typical, 415 mVppd worst (ss/bcs/125 C; limit
 400 mVppd confirmed).
 
 ## 4. De-emphasis
@@ -72,9 +74,9 @@ The transition bit is measured at its centre, so finite edges cost it amplitude:
 equivalent single pole τ, the bit centre (half a UI after the crossing) reaches
 `1 - 0.5 exp(-UI/(2τ))` of the step; for |DE(0)| <= 0.5 dB τ must stay under 45 ps.
 The post tap arrives at the same edge but its pre-driver is lighter, and the measured DE
-rises about 0.95 of the ideal per code (*sim* typical, CODE 7: 7.51 dB for 7.94 dB ideal).
-So y7 = 77/180 = 0.43 (legs 11, 22, 44 units): *sim* (full sweep) DE(7) = 7.51 dB typical,
-6.95 dB worst (ss/bcs/125 C); steps 0.90 .. 1.196 dB (ss/bcs/-40 C); CODE 0 within ±0.498 dB
+rises about 0.95 of the ideal per code (*sim* typical, CODE 7: 7.50 dB for 7.94 dB ideal).
+So y7 = 77/180 = 0.43 (legs 11, 22, 44 units): *sim* (full sweep) DE(7) = 7.50 dB typical,
+6.94 dB worst (ss/bcs/125 C); largest step 1.18 dB (sf/typ/-40 C); CODE 0 within ±0.497 dB
 (ss/wcs/-40 C). Limits (CODE 0 within ±0.5 dB, CODE 7 >= 6 dB, steps 0.1 .. 1.2 dB) confirmed;
 the step and CODE 0 margins are thin, a fourth bit or a non-binary leg set would widen them.
 
@@ -110,6 +112,8 @@ by the swing bench over the whole pattern (Vds - Vdsat >= 20 mV).
 | **supply current** | **<= 16 mA** | **<= 21 mA** | **revised**, below |
 | saturation | output CM keeps every device saturated | output stage Vds - Vdsat >= 20 mV | confirmed |
 | area | <= 0.02 mm2 | same | confirmed (estimate 0.0115 mm2, section 8) |
+| eye | best code opens the eye CODE 0 leaves closed or smaller; link bench | best code's eye after the channel >= CODE 0's + 50 mV; CTLE-output eye >= 50 mV | ours: a margin over noise of the eye routine (2 % phase steps) |
+| mismatch | offset / DCD under Monte Carlo | offset σ <= 5 mV, DCD <= 0.05 UI per sample | ours (section 7) |
 
 **Supply current, revised from 16 mA to 21 mA.** The output stage alone draws
 `Im (1 + y7)` = 9 mA x 1.43 = 12.9 mA at CODE 7: Im is fixed by the swing at the bcs
@@ -120,13 +124,13 @@ flip-flops and two pre-drivers, against 6.8 mA that section 5 needs for time con
 this library). Sum with the 100 uA reference: 19.75 mA nominal, which 21 mA covers with 6 %
 for the mirrors' spread. *sim*: 19.7 mA typical (transient mean over whole pattern periods);
 the operating point stays near 19 mA at every corner, but the transient mean reaches 21.5 mA
-at ff/bcs/-40 C and exceeds 21 mA at eight fast corners (open-figures rows): a dynamic share
-not yet isolated. The 16 mA figure is printed beside ours in `spec.json` and every spec check.
+at ff/bcs/-40 C and exceeds 21 mA at seven fast corners and in the Monte Carlo at ff/bcs/-40 C
+(open-figures rows): a dynamic share not yet isolated. The 16 mA figure is printed beside ours in `spec.json` and every spec check.
 
 ## 7. Mismatch figures (ours; the issue names the bench, not a limit)
 
 * Far-end differential offset: the output pairs are switched fully, so offset comes from the
-  termination and leg currents: σ(ΔR/R) of the 10 x 1.7 um rppd pair and the tail's current
+  termination and leg currents: σ(ΔR/R) of the 10 x 1.74 um rppd pair and the tail's current
   mismatch are well under 1 %, i.e. under 2 mV of a 460 mVppd swing; limit **σ <= 5 mV**.
 * Duty-cycle distortion (half the difference of the mean high and low pulse widths of a 1010
   pattern at the far end): latch and pre-driver offsets (σ ≈ 3.9 mV·um / sqrt(WL) per
