@@ -33,6 +33,8 @@ PORTS = ["s1", "s2", "pk0", "pk1", "pk2", "vss"]
 FAULTS = ("cap_size", "switch_w", "plate_short", "mim_space")
 WIDE = 1.0          # um: supply / high-current escapes and risers (contract minimum)
 RISER_W = 1.0       # um: bottom-plate risers to the switches, wide for a low series R
+RISER_GAP = 1.4     # um between them (over the wide-metal space): bottom plates must hardly
+                    # couple, an off bit's floats (hand_analysis.md section 11)
 PIN_H = 0.5         # um: pin shape height at the top of each escape
 
 
@@ -120,7 +122,7 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
     alib, info = build_array(spec)
     ax0, ay0, ax1, ay1 = info.bbox
     # B risers: B1 (highest drain track) nearest the row
-    rpitch = snap(RISER_W + rule("Mn_e"), up=True)
+    rpitch = snap(RISER_W + RISER_GAP, up=True)
     xr0 = fr.plate_x0(0) + 1.0
     x_riser = {cb_nets[i]: snap(xr0 + (5 - i) * rpitch) for i in range(6)}
     dx = snap(max(x_riser.values()) + RISER_W / 2 + sp - ax0)

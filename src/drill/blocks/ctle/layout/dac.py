@@ -108,7 +108,9 @@ def sw_plan(bits: int) -> RowPlan:
     dev += ["MD"] * d
     strips += [end] * d
     gt = [n for k in range(bits) for n in (f"os{k}", f"osb{k}")]
-    return RowPlan(gates, dev, strips, ["outp", "outn"] + [f"dn{k}" for k in range(bits)], gt)
+    # the dn tracks between the two outputs' tracks: outp-outn coupling counts twice in the
+    # differential half circuit
+    return RowPlan(gates, dev, strips, ["outp"] + [f"dn{k}" for k in range(bits)] + ["outn"], gt)
 
 
 def inv_plan(bits: int, pol: str) -> RowPlan:
