@@ -70,7 +70,10 @@ def _switch_plan(ratios: list[int], ng: int) -> tuple[RowPlan, list[str]]:
                     devs.append(f"Mswpk{k}_{side}")
                     strips.append(f"cb{k}_{side}" if f % 2 == 0 else src)
     cb = [f"cb{k}_{s}" for s in (1, 2) for k in range(3)]   # B1..B6 order
-    return RowPlan(gates, devs, strips, ["s2", "s1"] + cb, ["pk0", "pk1", "pk2"], "vss"), cb
+    # the drain tracks (and their risers) with a bit's two bottom plates side by side: those
+    # two switch together, so their coupling never makes one bit depend on another's state
+    depth = [f"cb{k}_{s}" for k in range(3) for s in (1, 2)]
+    return RowPlan(gates, devs, strips, ["s2", "s1"] + depth, ["pk0", "pk1", "pk2"], "vss"), cb
 
 
 def _v2(cell, x0, y0, x1, y1):
@@ -124,7 +127,9 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
     # B risers: B1 (highest drain track) nearest the row
     rpitch = snap(RISER_W + RISER_GAP, up=True)
     xr0 = fr.plate_x0(0) + 1.0
-    x_riser = {cb_nets[i]: snap(xr0 + (5 - i) * rpitch) for i in range(6)}
+    # the deeper the drain track, the further its riser from the row: no two legs cross
+    order = plan.sd_tracks[2:]
+    x_riser = {net: snap(xr0 + (5 - order.index(net)) * rpitch) for net in cb_nets}
     dx = snap(max(x_riser.values()) + RISER_W / 2 + sp - ax0)
     dy = snap(by0 - sp - 1.0 - ay1)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
