@@ -256,11 +256,14 @@ rule-clean for integer ratios (`cmim_u5`; non-unit ratios need `cmim_u1`'s 7 um)
 unit, 1.30 pF per side at CODE 7 (against milestone one's 1.53 pF): the zero moves up, the
 peak frequency rises and the peaking falls, which the peaking margin affords.
 
-**Load.** RL from 179 to 128 ohm (load rppd l 13.5 -> 9.5 um): the output pole
-1 / (2 pi RL C_out) sets the peak frequency, and the layout adds output capacitance. The DC
-gain falls 1.6 dB (no row holds it) while the peaking rises, because the peak is less
-attenuated by the output pole. The output common mode rises to 0.92 V, which widens the
-pair's headroom.
+**Load.** RL from 179 to 114 ohm (load rppd l 13.5 -> 8.5 um): the output pole
+1 / (2 pi RL C_out) sets the peak frequency, and the layout adds output capacitance. Taken in
+two steps: 128 ohm (l 9.5 um) from the sweep below, then 114 ohm when the extracted view of
+the drawn stack peaked at 2.52 GHz at ss/wcs/wcs/125 C (1 % margin): on that same extracted
+view l = 8.5 um gave 2.70 GHz and l = 8.0 um 2.76 GHz (peaking 8.8 and 9.0 dB). The DC gain
+falls (-8 dB at CODE 7, no row holds it) while the peaking rises, because the peak is less
+attenuated by the output pole; the output common mode rises, which widens the pair's
+headroom.
 
 Schematic sweep over the post-layout corners (typical, ss/wcs/wcs/125 C, ff/bcs/bcs/-40 C,
 sf and fs at typical R, C, 27 C; gain codes 0 and 7; `make ctle-hand`):
@@ -282,6 +285,17 @@ shrinks) together leave the worst corner at 3.03 GHz, 21 % over the 2.5 GHz limi
 10 % aim leaves room for the rest of the wiring. The outputs matter most (50 fF alone costs
 17 % of the peak frequency), so the layout gives them the shortest routes. `layout/signoff.md`
 holds the extracted values against this budget (`layout/parasitics.py`).
+
+**Code step after extraction.** The first extractions of the stack put the bank's code step
+at 0.41 LSB against the schematic's 0.04, although lumped parasitics on the schematic
+(outputs, sources, s1-s2, bank path) leave it under 0.05 (`make ctle-hand`). The cause is
+the bottom plates' coupling to each other: an off bit's bottom plate floats, so a coupling
+C_c to an on bit's (tied to the other source) puts C_u C_c / (C_u + C_c) in parallel with
+the bank only while the two bits differ, and the bits stop adding up. Removing those
+couplings from the extracted netlist gave 0.05 LSB; turning them into couplings to VSS gave
+0.15. So the layout keeps them small: VSS lines between the bottom-plate bus lines (the
+capacitor-array generator's `shield="bottom"`), and each bit's two bottom-plate tracks and
+risers side by side (those two always switch together): 0.41 -> 0.18 LSB on the bank.
 
 **Floorplan.** One vertical axis; bottom up: the bank (it draws Metal4 and Metal5 of its own,
 so no trunk crosses it), the tails facing it across a shared routing band, the degeneration,
