@@ -10,31 +10,31 @@ Result (schematic): all rows pass (LATER rows are measured on the layout). The l
 
 | row | statement | our limit | check | TT | ss_wcs_wcs_125C | ff_wcs_wcs_125C | ff_wcs_bcs_125C | ff_bcs_bcs_m40C | worst (corner) | margin | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| supply | supply 1.2 V | every bench at 1.2 V; every biased device saturated (Vds - Vdsat >= 20 mV) in every corner | headroom_min_v >= 20 mV | 170 mV | 76.4 mV | 46.5 mV | 46.5 mV | 239 mV | 46.5 mV (ff_wcs_typ_125C) | 26.5 mV | PASS |
-| current | current <= 5 mA | I(VDD) including the 100 uA reference <= 5 mA, any code, every corner | current_max_a <= 5 mA | 4.46 mA | 4.4 mA | 4.58 mA | 4.58 mA | 4.55 mA | 4.59 mA (ff_bcs_typ_125C) | 0.413 mA | PASS |
-| peaking | peaking >= 6 dB at the top code | >= 6 dB at CODE 7, at EVERY gain code (the gain trim costs peaking), every corner | peaking_top_min_db >= 6 dB | 8.98 dB | 8.48 dB | 7.82 dB | 7.36 dB | 8.99 dB | 7.36 dB (ff_wcs_bcs_125C) | 1.36 dB | PASS |
-| peak_freq | peak frequency >= 2.5 GHz | >= 2.5 GHz at every CODE with >= 1 dB of peaking (CODE 7 is the lowest), every gain code and corner | f_peak_min_hz >= 2.5 GHz | 4 GHz | 3.25 GHz | 3.1 GHz | 3.4 GHz | 4.7 GHz | 3.1 GHz (ff_wcs_wcs_125C) | 0.601 GHz | PASS |
-| monotonic | gain monotonic in code | peaking rises >= 0.1 dB per CODE step; DC gain rises >= 0.05 dB per gain-code step; bank code step (1/f_zero vs CODE) within +-0.25 LSB of its straight line | peaking_step_min_db >= 0.1 dB | 0.359 dB | 0.319 dB | 0.359 dB | 0.375 dB | 0.381 dB | 0.294 dB (ss_bcs_wcs_125C) | 0.194 dB | PASS |
-| monotonic | gain monotonic in code | peaking rises >= 0.1 dB per CODE step; DC gain rises >= 0.05 dB per gain-code step; bank code step (1/f_zero vs CODE) within +-0.25 LSB of its straight line | gain_step_min_db >= 0.05 dB | 0.149 dB | 0.142 dB | 0.145 dB | 0.145 dB | 0.151 dB | 0.137 dB (ss_bcs_wcs_125C) | 0.0871 dB | PASS |
-| monotonic | gain monotonic in code | peaking rises >= 0.1 dB per CODE step; DC gain rises >= 0.05 dB per gain-code step; bank code step (1/f_zero vs CODE) within +-0.25 LSB of its straight line | bank_dnl_max_lsb <= 0.25 LSB | 0.0512 LSB | 0.0498 LSB | 0.0962 LSB | 0.12 LSB | 0.0539 LSB | 0.12 LSB (ff_wcs_bcs_125C) | 0.13 LSB | PASS |
-| offset | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | input-referred sigma over the kit mismatch Monte Carlo: <= 3 mV at the mid trim code, <= 0.5 mV after the calibration routine; no sample trimmed at a DAC end code | sigma_raw_mv <= 3 mV | 1.84 mV | 1.83 mV | - | - | 1.88 mV | 1.88 mV (ff_bcs_bcs_m40C) | 1.12 mV | PASS |
-| offset | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | input-referred sigma over the kit mismatch Monte Carlo: <= 3 mV at the mid trim code, <= 0.5 mV after the calibration routine; no sample trimmed at a DAC end code | sigma_trim_mv <= 0.5 mV | 0.214 mV | 0.24 mV | - | - | 0.195 mV | 0.24 mV (ss_wcs_wcs_125C) | 0.26 mV | PASS |
+| supply | supply 1.2 V | every bench at 1.2 V; every biased device saturated (Vds - Vdsat >= 20 mV) in every corner | headroom_min_v >= 20 mV | 177 mV | 85.7 mV | 133 mV | 133 mV | 243 mV | 85.7 mV (ss_wcs_typ_125C) | 65.7 mV | PASS |
+| current | current <= 5 mA | I(VDD) including the 100 uA reference <= 5 mA, any code, every corner | current_max_a <= 5 mA | 4.47 mA | 4.41 mA | 4.59 mA | 4.59 mA | 4.55 mA | 4.6 mA (ff_bcs_typ_125C) | 0.405 mA | PASS |
+| peaking | peaking >= 6 dB at the top code | >= 6 dB at CODE 7, at EVERY gain code (the gain trim costs peaking), every corner | peaking_top_min_db >= 6 dB | 9.86 dB | 9.45 dB | 9.57 dB | 9.3 dB | 9.88 dB | 8.51 dB (ss_bcs_bcs_125C) | 2.51 dB | PASS |
+| peak_freq | peak frequency >= 2.5 GHz | >= 2.5 GHz at every CODE with >= 1 dB of peaking (CODE 7 is the lowest), every gain code and corner | f_peak_min_hz >= 2.5 GHz | 5.27 GHz | 4.28 GHz | 4.48 GHz | 4.92 GHz | 6.19 GHz | 4.28 GHz (ss_wcs_wcs_125C) | 1.78 GHz | PASS |
+| monotonic | gain monotonic in code | peaking rises >= 0.1 dB per CODE step; DC gain rises >= 0.05 dB per gain-code step; bank code step (1/f_zero vs CODE) within +-0.25 LSB of its straight line | peaking_step_min_db >= 0.1 dB | 0.317 dB | 0.283 dB | 0.304 dB | 0.312 dB | 0.334 dB | 0.259 dB (ss_bcs_wcs_125C) | 0.159 dB | PASS |
+| monotonic | gain monotonic in code | peaking rises >= 0.1 dB per CODE step; DC gain rises >= 0.05 dB per gain-code step; bank code step (1/f_zero vs CODE) within +-0.25 LSB of its straight line | gain_step_min_db >= 0.05 dB | 0.151 dB | 0.145 dB | 0.151 dB | 0.151 dB | 0.153 dB | 0.139 dB (ss_bcs_typ_125C) | 0.0894 dB | PASS |
+| monotonic | gain monotonic in code | peaking rises >= 0.1 dB per CODE step; DC gain rises >= 0.05 dB per gain-code step; bank code step (1/f_zero vs CODE) within +-0.25 LSB of its straight line | bank_dnl_max_lsb <= 0.25 LSB | 0.0388 LSB | 0.0378 LSB | 0.0383 LSB | 0.04 LSB | 0.0404 LSB | 0.042 LSB (fs_bcs_bcs_125C) | 0.208 LSB | PASS |
+| offset | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | input-referred sigma over the kit mismatch Monte Carlo: <= 3 mV at the mid trim code, <= 0.5 mV after the calibration routine; no sample trimmed at a DAC end code | sigma_raw_mv <= 3 mV | 1.93 mV | 1.95 mV | - | - | 1.95 mV | 1.95 mV (ff_bcs_bcs_m40C) | 1.05 mV | PASS |
+| offset | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | input-referred sigma over the kit mismatch Monte Carlo: <= 3 mV at the mid trim code, <= 0.5 mV after the calibration routine; no sample trimmed at a DAC end code | sigma_trim_mv <= 0.5 mV | 0.232 mV | 0.248 mV | - | - | 0.22 mV | 0.248 mV (ss_wcs_wcs_125C) | 0.252 mV | PASS |
 | offset | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | input-referred sigma over the kit mismatch Monte Carlo: <= 3 mV at the mid trim code, <= 0.5 mV after the calibration routine; no sample trimmed at a DAC end code | trim_rail_hits <= 0 | 0 | 0 | - | - | 0 | 0 (tt_typ_typ_27C) | 0 | PASS |
 | bank_ratio | extracted bank ratio error <= 0.5 % | <= 0.5 % (unchanged) | <= 0.5 % | - | - | - | - | - | measured by make signoff on the extracted bank of the layout (blocks/ctle/layout/signoff.md); the schematic bank is exact by construction | - | LATER |
-| area | area <= 0.02 mm2 | <= 0.02 mm2 (unchanged) | area_est_mm2 <= 0.02 mm2 | 0.0172 mm2 | - | - | - | - | 0.0172 mm2 (estimate) | 0.00277 mm2 | PASS |
+| area | area <= 0.02 mm2 | <= 0.02 mm2 (unchanged) | area_est_mm2 <= 0.02 mm2 | 0.0101 mm2 | - | - | - | - | 0.0101 mm2 (estimate) | 0.00991 mm2 | PASS |
 
 ## AC at typical, per peaking code (gain code 0)
 
 | CODE | DC gain (dB) | peak gain (dB) | peaking (dB) | f peak (GHz) | f zero +1 dB (GHz) |
 |---|---|---|---|---|---|
-| 0 | -4.25 | -1.09 | 3.17 | 8.95 | 2.037 |
-| 1 | -4.25 | 1.37 | 5.63 | 6.79 | 0.951 |
-| 2 | -4.25 | 2.85 | 7.10 | 5.91 | 0.640 |
-| 3 | -4.25 | 3.85 | 8.10 | 5.27 | 0.485 |
-| 4 | -4.25 | 4.58 | 8.83 | 4.80 | 0.392 |
-| 5 | -4.25 | 5.13 | 9.39 | 4.48 | 0.329 |
-| 6 | -4.25 | 5.57 | 9.83 | 4.18 | 0.283 |
-| 7 | -4.25 | 5.93 | 10.19 | 4.00 | 0.249 |
+| 0 | -7.96 | -2.33 | 5.62 | 15.56 | 1.816 |
+| 1 | -7.96 | -0.75 | 7.21 | 9.37 | 0.937 |
+| 2 | -7.96 | 0.45 | 8.40 | 7.79 | 0.645 |
+| 3 | -7.96 | 1.29 | 9.25 | 6.95 | 0.495 |
+| 4 | -7.96 | 1.92 | 9.88 | 6.33 | 0.402 |
+| 5 | -7.96 | 2.41 | 10.36 | 5.91 | 0.339 |
+| 6 | -7.96 | 2.80 | 10.75 | 5.52 | 0.293 |
+| 7 | -7.96 | 3.11 | 11.07 | 5.27 | 0.258 |
 
 ![Bode per code](bode.png)
 
@@ -42,33 +42,33 @@ Result (schematic): all rows pass (LATER rows are measured on the layout). The l
 
 | GAIN | DC gain (dB) | peaking at CODE 7 (dB) |
 |---|---|---|
-| 0 | -4.25 | 10.19 |
-| 1 | -4.08 | 10.00 |
-| 2 | -3.90 | 9.82 |
-| 3 | -3.73 | 9.65 |
-| 4 | -3.55 | 9.46 |
-| 5 | -3.39 | 9.30 |
-| 6 | -3.23 | 9.13 |
-| 7 | -3.09 | 8.98 |
+| 0 | -7.96 | 11.07 |
+| 1 | -7.78 | 10.88 |
+| 2 | -7.59 | 10.70 |
+| 3 | -7.42 | 10.53 |
+| 4 | -7.24 | 10.34 |
+| 5 | -7.08 | 10.18 |
+| 6 | -6.92 | 10.02 |
+| 7 | -6.77 | 9.86 |
 
 ## Spread over all corners run
 
 | figure | min | max |
 |---|---|---|
-| peaking, CODE 7, worst gain code (dB) | 7.36 | 9.88 |
-| lowest peak frequency (GHz) | 3.10 | 4.70 |
-| DC gain, CODE 7, gain 0 (dB) | -5.20 | -3.59 |
-| supply current (mA) | 4.312 | 4.587 |
-| headroom, min Vds-Vdsat (mV) | 47 | 239 |
+| peaking, CODE 7, worst gain code (dB) | 8.51 | 10.89 |
+| lowest peak frequency (GHz) | 4.28 | 6.19 |
+| DC gain, CODE 7, gain 0 (dB) | -8.77 | -7.33 |
+| supply current (mA) | 4.313 | 4.595 |
+| headroom, min Vds-Vdsat (mV) | 86 | 243 |
 
 ## PRBS7 eye, 5 Gb/s, 400 mVppd, RC channel 10 dB at 2.5 GHz (tt_typ_typ_27C)
 
 | CODE | eye height without (mV) | width without (UI) | eye height with (mV) | width with (UI) |
 |---|---|---|---|---|
-| 0 | 100.5 | 0.59 | 82.4 | 0.67 |
-| 3 | 100.5 | 0.59 | 205.0 | 0.97 |
-| 5 | 100.5 | 0.59 | 245.2 | 0.95 |
-| 7 | 100.5 | 0.59 | 246.0 | 0.89 |
+| 0 | 100.5 | 0.59 | 57.8 | 0.68 |
+| 3 | 100.5 | 0.59 | 135.8 | 0.97 |
+| 5 | 100.5 | 0.59 | 160.5 | 0.95 |
+| 7 | 100.5 | 0.59 | 161.1 | 0.90 |
 
 ![Eye without and with the CTLE](eye.png)
 
@@ -78,41 +78,41 @@ Supply ripple reaches the output common mode through the resistive loads; it tur
 
 | corner | CODE | PSRR at DC (dB) | supply to diff out at DC (dB) | supply to diff out, max over f (dB) |
 |---|---|---|---|---|
-| tt_typ_typ_27C | 0 | 60.5 | -64.8 | -25.2 |
-| tt_typ_typ_27C | 1 | 60.5 | -64.8 | -25.3 |
-| tt_typ_typ_27C | 2 | 60.5 | -64.8 | -25.3 |
-| tt_typ_typ_27C | 3 | 60.5 | -64.8 | -25.3 |
-| tt_typ_typ_27C | 4 | 60.5 | -64.8 | -25.3 |
-| tt_typ_typ_27C | 5 | 60.5 | -64.8 | -25.3 |
-| tt_typ_typ_27C | 6 | 60.5 | -64.8 | -25.3 |
-| tt_typ_typ_27C | 7 | 60.5 | -64.8 | -25.3 |
-| ss_wcs_wcs_125C | 0 | 58.5 | -63.1 | -26.1 |
-| ss_wcs_wcs_125C | 1 | 58.5 | -63.1 | -26.1 |
-| ss_wcs_wcs_125C | 2 | 58.5 | -63.1 | -26.1 |
-| ss_wcs_wcs_125C | 3 | 58.5 | -63.1 | -26.1 |
-| ss_wcs_wcs_125C | 4 | 58.5 | -63.1 | -26.1 |
-| ss_wcs_wcs_125C | 5 | 58.5 | -63.1 | -26.1 |
-| ss_wcs_wcs_125C | 6 | 58.5 | -63.1 | -26.0 |
-| ss_wcs_wcs_125C | 7 | 58.5 | -63.1 | -26.0 |
+| tt_typ_typ_27C | 0 | 62.6 | -70.6 | -25.4 |
+| tt_typ_typ_27C | 1 | 62.6 | -70.6 | -25.4 |
+| tt_typ_typ_27C | 2 | 62.6 | -70.6 | -25.4 |
+| tt_typ_typ_27C | 3 | 62.6 | -70.6 | -25.4 |
+| tt_typ_typ_27C | 4 | 62.6 | -70.6 | -25.3 |
+| tt_typ_typ_27C | 5 | 62.6 | -70.6 | -25.3 |
+| tt_typ_typ_27C | 6 | 62.6 | -70.6 | -25.3 |
+| tt_typ_typ_27C | 7 | 62.6 | -70.6 | -25.3 |
+| ss_wcs_wcs_125C | 0 | 62.3 | -70.5 | -26.1 |
+| ss_wcs_wcs_125C | 1 | 62.3 | -70.5 | -26.0 |
+| ss_wcs_wcs_125C | 2 | 62.3 | -70.5 | -26.0 |
+| ss_wcs_wcs_125C | 3 | 62.3 | -70.5 | -26.0 |
+| ss_wcs_wcs_125C | 4 | 62.3 | -70.5 | -26.0 |
+| ss_wcs_wcs_125C | 5 | 62.3 | -70.5 | -26.0 |
+| ss_wcs_wcs_125C | 6 | 62.3 | -70.5 | -26.0 |
+| ss_wcs_wcs_125C | 7 | 62.3 | -70.5 | -26.0 |
 
 ## Offset Monte Carlo (kit mismatch sections), before and after trim
 
 | corner | N | seed | sigma untrimmed, rms about 0 (mV) | sigma trimmed, rms about 0 (mV) | max trimmed (mV) | codes used |
 |---|---|---|---|---|---|---|
-| tt_typ_typ_27C | 400 | 1 | 1.836 | 0.214 | 0.399 | 9..23 |
-| ss_wcs_wcs_125C | 400 | 1 | 1.827 | 0.240 | 0.477 | 9..21 |
-| ff_bcs_bcs_m40C | 400 | 1 | 1.877 | 0.195 | 0.372 | 8..24 |
+| tt_typ_typ_27C | 400 | 1 | 1.928 | 0.232 | 0.451 | 9..22 |
+| ss_wcs_wcs_125C | 400 | 1 | 1.948 | 0.248 | 0.493 | 9..22 |
+| ff_bcs_bcs_m40C | 400 | 1 | 1.952 | 0.220 | 0.496 | 9..23 |
 
 ![Offset before and after trim](mc_hist.png)
 
-## Area estimate: 0.0172 mm2 (layout measures it later)
+## Area estimate: 0.0101 mm2 (layout measures it later)
 
 | part | um2 |
 |---|---|
-| cap bank (with dummy ring) | 8100 |
-| bank switches | 315 |
+| cap bank (with dummy ring) | 2601 |
+| bank switches | 105 |
 | input pair | 251 |
-| tails and reference | 1717 |
-| loads | 682 |
+| tails and reference | 1813 |
+| loads | 462 |
 | degeneration and gain trim | 134 |
-| offset DAC | 453 |
+| offset DAC | 658 |
