@@ -111,7 +111,9 @@ content, shared) and the post-layout benches, and writes `report.md` + `report.j
 Every figure is held against `signoff/open-figures.toml`, the one list of figures not yet
 met (CI prints it at the end of every run); `make release` refuses while it holds a row.
 `make bench-signoff CPUS=0,1` prints the time of each stage. A block describes its cells
-with `drill.signoff.Cell` and registers them: see `src/drill/signoff/registry.py`.
+with `drill.signoff.Cell` and registers them: see `src/drill/signoff/registry.py`. The CTLE
+does (`blocks/ctle/signoff_cells.py`), and `make signoff` runs its checks and extractions
+through the same flow, adding the CTLE's own report.
 
 ## Matched primitives
 
@@ -142,4 +144,5 @@ Build products (GDS, reports, extraction, waveforms) go to `build/`, which is ne
 
 All Python packages the statement names are served by PyPI and pinned in `pyproject.toml`
 (gdstk, klayout, numpy, scipy, jinja2, spicelib, pytest); klayout-pex is pinned in the
-`Makefile`.
+`Makefile`. pypdf reads the kit's electromigration limits from its process specification
+(`drill.tech.em`).
