@@ -390,11 +390,16 @@ def draw(p: Placement, unit: UnitCap, name: str, shield: bool | str = False,
     geos = []
     wrong = None
     if "unit_size" in faults or "unit_wrong" in faults:
-        biggest = max(range(ncaps), key=lambda i: p.specs[i].units)
-        wrong = next(i for i, it in enumerate(items) if it.cap == biggest and it.shape.style == "unit")
-    # unit_size: one unit 0.1 um larger (a drawing slip); unit_wrong: one unit drawn with the
-    # smallest named unit's side instead of its own (the wrong unit capacitor)
-    slip = snap(0.1) if "unit_size" in faults else snap(min(UNITS.values(), key=lambda v: v.side).side - unit.side)
+        # a slip in the largest capacitor; the wrong unit in the smallest (its ratio moves most)
+        pick = max if "unit_size" in faults else min
+        cap = pick((i for i in range(ncaps) if p.specs[i].units), key=lambda i: p.specs[i].units)
+        wrong = next(i for i, it in enumerate(items) if it.cap == cap and it.shape.style == "unit")
+    # unit_size: one unit 0.1 um larger (a drawing slip); unit_wrong: one unit drawn with
+    # another named unit's side instead of its own (the wrong unit capacitor): the smallest,
+    # or the next larger when the bank's own unit is the smallest
+    others = sorted(u.side for u in UNITS.values() if abs(u.side - unit.side) > 1e-9)
+    wrong_side = others[0] if others[0] < unit.side else min(others)
+    slip = snap(0.1) if "unit_size" in faults else snap(wrong_side - unit.side)
     sums: dict[int, list[float]] = {}
     for i, it in enumerate(items):
         grow = slip if i == wrong else 0.0
