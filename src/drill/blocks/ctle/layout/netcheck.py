@@ -20,35 +20,16 @@ from __future__ import annotations
 from collections import defaultdict
 
 from ....errors import DrillError
-from ....check.netlist import MIM_MODELS, MOS_MODELS, POLY_RES, TAPS, si
+from ....check.netlist import MIM_MODELS, MOS_MODELS, POLY_RES, TAPS, parse, si
 
 RAILS = {"vss", "vdd", "sub!"}
 
 
 def _subckts(text: str) -> dict[str, tuple[list[str], list[str]]]:
-    """name -> (pins, device lines), `*netgen:` lines kept with their prefix."""
-    lines: list[str] = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or (s.startswith("*") and not s.lower().startswith("*netgen:")):
-            continue
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:].strip()
-        else:
-            lines.append(s)
-    subs: dict[str, tuple[list[str], list[str]]] = {}
-    cur = None
-    for s in lines:
-        low = s.lower()
-        if low.startswith(".subckt"):
-            parts = s.split()
-            cur = parts[1]
-            subs[cur] = ([p for p in parts[2:] if "=" not in p], [])
-        elif low.startswith(".ends"):
-            cur = None
-        elif cur is not None and not low.startswith("."):
-            subs[cur][1].append(s)
-    return subs
+    """name -> (pins, device lines), `*netgen:` lines kept with their prefix (the one CDL
+    reader, drill.check.netlist.parse)."""
+    return {name: (sub.pins, sub.lines) for name, sub in
+            parse(text, keep_netgen=True, exact_case=True).items()}
 
 
 def flatten(text: str, top: str) -> str:
