@@ -167,3 +167,15 @@ def test_floorplan_is_symmetric_with_short_fast_nets(work):
         if key.split("@")[0] in ("s1", "s2", "outp", "outn"):
             assert t.x1 - t.x0 <= widest and t.x1 - t.x0 < (x1 - x0), key
     assert stack.block_gap() > 0
+
+
+def test_ctle_signs_off_through_the_one_flow(work):
+    """`drill signoff ctle`: the block registers its cell, with its own rules (clean on the
+    drawn layout) and one bench per post-layout corner holding spec.json's rows."""
+    import drill.blocks.ctle.signoff_cells  # noqa: F401  (registers "ctle")
+    from drill.signoff import registry
+    (cell,) = registry.cells("ctle", work / "registry")
+    assert cell.top == "ctle" and cell.pex.mode == "CC" and cell.lvs_gds is not None
+    assert [b.name for b in cell.benches] == [f"post {c.name}" for c in post.CORNERS]
+    assert all(s.corner for b in cell.benches for s in b.specs)
+    assert cell.rules(cell) == []

@@ -38,10 +38,24 @@ def _bench(corner: str, mc: bool) -> Bench:
     return Bench(f"post {corner}", run, specs)
 
 
+def _own_rules(b, out: Path):
+    """The CTLE's own rules (matched blocks, the bank's array rules), its electromigration
+    check and the layout netlist's equivalence with the design, as violation texts."""
+    from .layout import rules
+
+    def run(cell) -> list[str]:
+        res = rules.check_all(b, out, extract=False)
+        texts = [f"{name}: {v}" for name, r in res.items() for v in r["violations"]]
+        return texts + [f"EM: {v}" for v in b.fp.em_violations()] + \
+            [f"equivalence: {v}" for v in b.equivalence]
+    return run
+
+
 def cells(out: Path):
     p = design.load()
     b = signoff.build(Path(out), p)
     cell = signoff.ctle_cell(b, p)
+    cell.rules = _own_rules(b, Path(out))
     cell.info["bank"] = signoff.bank_cell(Path(out), p)
     cell.benches = tuple(_bench(c.name, k == 0) for k, c in enumerate(post.CORNERS))
     return [cell]
