@@ -111,7 +111,7 @@ kpex 2.5D capacitances of the whole block with the bank path's resistance from a
 | \$I5 (s2) | 1 | 29.7 | 49.5 | 79 | 200 | yes |
 | \$I6 (s1) | 1 | 35.3 | 45.0 | 80 | 200 | yes |
 
-Run times (s): lvs 8.9, drc 24.0, rules 22.9, pex_bank_rc 48.3, pex 168.1, post 62.0, total 256.3
+Run times (s): lvs 8.4, drc 26.3, rules 26.1, pex_bank_rc 48.8, pex 173.5, post 207.8, total 409.7
 
 Blocks (bounding boxes, um): ctle_bank 71.1 x 90.3; ctle_bias 66.2 x 44.1; ctle_degen 18.2 x 22.3; ctle_pair 23.7 x 18.7; ctle_dac 65.8 x 47.6; ctle_load 64.2 x 12.7
 
