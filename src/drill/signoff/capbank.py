@@ -95,8 +95,11 @@ def bank_cell(bank, paths: dict, name: str | None = None, field: bool = False) -
                              (Spec("worst_err_pct", f"<= {LIMIT_PCT}", f"{name or bank.name} field"),)))
     return Cell(name or bank.name, "capbank", paths["gds"], bank.name, lvs_netlist=paths["cdl"],
                 sim_netlist=paths.get("spice"), rules=own_rules, benches=tuple(benches),
+                # the non-unit plates the bench must resize: slots and stubs (the kit extracts
+                # them as w = l = 0); a plain rectangle is extracted as drawn
                 info={"bank": bank, "paths": paths, "ratios": ratios,
-                      "nonunits": sum(1 for s in bank.placement.specs if s.nonunit is not None)})
+                      "nonunits": sum(1 for it in bank.drawn.items
+                                      if it.span == 2 and it.shape.style != "rectangle")})
 
 
 def _one(label, cell: Cell, rep, seconds) -> BankResult:
