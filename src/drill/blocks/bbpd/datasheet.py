@@ -1,24 +1,20 @@
 """BBPD datasheet (Markdown + PNGs) generated from measured full-form results only."""
 from __future__ import annotations
 
-import io
 from pathlib import Path
 
 import numpy as np
 
 from ...errors import DrillError
 from ...files import write_atomic
-from ..ctle.datasheet import _md_table
+from ..common import md_table, png
 from . import design, report, spec as spec_mod
 
 OUT_DIR = design.HERE / "datasheet"
 TYP = spec_mod.TYPICAL
 
 
-def _png(fig, dpi: int = 80) -> bytes:
-    buf = io.BytesIO()
-    fig.savefig(buf, format="png", dpi=dpi)
-    return buf.getvalue()
+
 
 
 def _plots(res: dict) -> dict[str, bytes]:
@@ -42,7 +38,7 @@ def _plots(res: dict) -> dict[str, bytes]:
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    out["pd_characteristic.png"] = _png(fig)
+    out["pd_characteristic.png"] = png(fig)
     plt.close(fig)
     if TYP in res["mc"]:
         m = res["mc"][TYP]
@@ -53,7 +49,7 @@ def _plots(res: dict) -> dict[str, bytes]:
                    title=f"sigma {report.mc.rms(m[key]):.2f} mV")
         fig.suptitle(f"sampler offset MC, {TYP}, N={m['n']}, seed={m['seed']}", fontsize=9)
         fig.tight_layout()
-        out["mc_hist.png"] = _png(fig)
+        out["mc_hist.png"] = png(fig)
         plt.close(fig)
     return out
 
@@ -75,7 +71,7 @@ def markdown(res: dict, figures: list[str]) -> str:
              if res.get("latch_refreshed") else ""), "",
           "## Pins and input levels (used by every bench)", "",
           "`vdd vss dp dn clkp clkn upp upn dnp dnn qp qn iref`", "",
-          _md_table([["pin", "level"],
+          md_table([["pin", "level"],
                      ["vdd", f"{p['supply_v']:g} V"],
                      ["iref", f"{p['iref_a'] * 1e6:g} uA into the pin (reference diode to vss)"],
                      ["dp/dn", f"common mode {b['data_cm_v']:g} V, {b['data_swing_vppd'] * 1e3:g} mVppd "
@@ -88,7 +84,7 @@ def markdown(res: dict, figures: list[str]) -> str:
           "## Specification", "",
           f"Result: {'all rows pass' if n_fail == 0 else f'{n_fail} check(s) FAIL'}; every failing "
           "figure is a row of `signoff/open-figures.toml`.", "",
-          _md_table(spec_mod.table(lines, extremes)), ""]
+          md_table(spec_mod.table(lines, extremes)), ""]
     if "pd_characteristic.png" in figures:
         md += ["## PD characteristic", "", "![PD characteristic](pd_characteristic.png)", ""]
     rows = [["corner", "lock, clock (UI)", "sampler aperture (UI)", "lock error (UI)",
@@ -104,18 +100,18 @@ def markdown(res: dict, figures: list[str]) -> str:
     md += ["## Per corner", "",
            f"Lock error = the clock's lock point less the sampler's aperture offset (where, from "
            f"its clock crossing, the latch effectively samples), 1 UI = {ui_ps:g} ps.", "",
-           _md_table(rows), ""]
+           md_table(rows), ""]
     rows = [["corner", "N", "seed", "data sampler sigma (mV)", "edge sampler sigma (mV)",
              "lock spread sigma (UI)", "lock at 3 sigma (UI)"]]
     for name, m in res["mc"].items():
         rows.append([name, str(m["n"]), str(m["seed"]), f"{m['sigma_data_mv']:.2f}",
                      f"{m['sigma_edge_mv']:.2f}", f"{m['lock_sigma_ui']:.4f}", f"{m['lock_3sigma_ui']:.3f}"])
-    md += ["## Sampler offsets (kit mismatch sections)", "", _md_table(rows), ""]
+    md += ["## Sampler offsets (kit mismatch sections)", "", md_table(rows), ""]
     if "mc_hist.png" in figures:
         md += ["![Sampler offsets](mc_hist.png)", ""]
     rows = [["part", "um2"]] + [[k, f"{v:.0f}"] for k, v in res["area_breakdown_um2"].items()]
     md += [f"## Area estimate: {res['area_est_mm2']:.4f} mm2 (the layout measures it later)", "",
-           _md_table(rows), "",
+           md_table(rows), "",
            "Not measured yet: the link bench (driver -> channel -> CTLE -> PD) waits for the CML "
            "driver (blocks/cml_driver).", ""]
     return "\n".join(md)

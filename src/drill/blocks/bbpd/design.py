@@ -6,6 +6,7 @@ import json
 from pathlib import Path
 
 from ...errors import DrillError
+from ..common import with_entry
 from ..ctle.design import rppd_ohm  # noqa: F401  (the kit's rppd formula, one copy)
 
 HERE = Path(__file__).resolve().parent
@@ -40,13 +41,7 @@ def validate(p: dict):
 
 def mutate(p: dict, path: str, value) -> dict:
     """A copy with one entry changed ('track.w' = 2.0): what-ifs."""
-    q = copy.deepcopy(p)
-    node, keys = q, path.split(".")
-    for k in keys[:-1]:
-        node = node[k]
-    if keys[-1] not in node:
-        raise DrillError(f"BBPD parameters: no entry {path!r}")
-    node[keys[-1]] = value
+    q = with_entry(p, path, value, "BBPD")
     validate(q)
     return q
 

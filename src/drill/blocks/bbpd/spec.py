@@ -3,10 +3,9 @@ CTLE's evaluator (drill.blocks.ctle.spec: per check the value at typical, at eac
 the worst with its corner, the margin and PASS/FAIL)."""
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
-from ...errors import DrillError
+from ..common import load_spec_table
 from ..ctle.spec import (TYPICAL, _ok, evaluate, failed, per_corner_values,  # noqa: F401
                          print_table, table)
 from ...signoff.openfigs import Measured
@@ -18,19 +17,7 @@ STATEMENT_ROWS = ("supply", "rate", "tau", "metastability", "sensitivity", "offs
 
 
 def load_spec(path: Path | None = None) -> dict:
-    p = Path(path or SPEC_FILE)
-    try:
-        spec = json.loads(p.read_text())
-    except (OSError, json.JSONDecodeError) as e:
-        raise DrillError(f"cannot read spec table {p}: {e}") from None
-    missing = [r for r in STATEMENT_ROWS if r not in [row["id"] for row in spec["rows"]]]
-    if missing:
-        raise DrillError(f"spec table drops statement rows: {', '.join(missing)}")
-    for r in spec["rows"]:
-        if r.get("revised") and not (r.get("reason") and r.get("proposed")):
-            raise DrillError(f"spec row {r['id']}: a revised limit needs its written reason "
-                             "and the proposed figure beside it")
-    return spec
+    return load_spec_table(path or SPEC_FILE, STATEMENT_ROWS, need_proposed=True)
 
 
 def check(results: dict, extremes: list[str], spec: dict | None = None):

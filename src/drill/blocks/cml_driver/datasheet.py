@@ -7,7 +7,7 @@ import numpy as np
 
 from ...errors import DrillError
 from ...files import write_atomic
-from ..ctle.datasheet import _md_table, _png
+from ..common import md_table, png
 from . import benches, design, spec as spec_mod
 
 OUT_DIR = design.HERE / "datasheet"
@@ -40,14 +40,14 @@ def _plots(res: dict) -> dict[str, bytes]:
         _eye_axes(axes[0], waves["0"], ui, start, "after the channel, CODE 0")
         _eye_axes(axes[1], waves[best], ui, start, f"after the channel, CODE {best} (best)")
         fig.tight_layout()
-        out["eye_channel.png"] = _png(fig, dpi=64)
+        out["eye_channel.png"] = png(fig, dpi=64)
         plt.close(fig)
     link = res.get("link", {})
     if "wave" in link:
         fig, ax = plt.subplots(figsize=(4, 3.0))
         _eye_axes(ax, link["wave"], ui, start, f"CTLE output: de {link['code']}, peaking {link['peak']}")
         fig.tight_layout()
-        out["eye_link.png"] = _png(fig, dpi=64)
+        out["eye_link.png"] = png(fig, dpi=64)
         plt.close(fig)
     de = {c: v["metrics"]["de_db"] for c, v in res["corners"].items()}
     fig, ax = plt.subplots(figsize=(6, 3.4))
@@ -59,7 +59,7 @@ def _plots(res: dict) -> dict[str, bytes]:
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    out["deemphasis.png"] = _png(fig)
+    out["deemphasis.png"] = png(fig)
     plt.close(fig)
     return out
 
@@ -79,7 +79,7 @@ def markdown(res: dict, figures: list[str]) -> str:
           f"(`make driver-spec`: {len(res['corners'])} corners of cornerMOSlv x cornerRES x "
           f"-40/27/125 C, {res['seconds'] / 60:.0f} min). Schematic level; the layout comes later.", "",
           "## Pins and input levels (every bench)", "",
-          _md_table([["pin", "function / level"],
+          md_table([["pin", "function / level"],
                      ["vdd, vss", f"{p['supply_v']:g} V supply"],
                      ["dp, dn", f"CML data {b['data_rate_bps'] / 1e9:g} Gb/s, each side {b['data_low_v']:g} / "
                                 f"{b['data_high_v']:g} V (CM {(b['data_low_v'] + b['data_high_v']) / 2:g} V), edges "
@@ -93,7 +93,7 @@ def markdown(res: dict, figures: list[str]) -> str:
                      ["iref", f"{p['iref_a'] * 1e6:g} uA into the pin"],
                      ["de0..de2", "CMOS de-emphasis code 0..7 (0 / 1.2 V); CODE 0 = post tap off"]]), "",
           "## Specification (statement figure beside ours)", "",
-          _md_table(spec_mod.table(lines, extremes)), "",
+          md_table(spec_mod.table(lines, extremes)), "",
           "## Per code at typical (far end)", ""]
     rows = [["CODE", "steady (mVppd)", "transition (mVppd)", "de-emphasis (dB)", "ideal (dB)",
              "de-emphasis over corners (dB)", "supply (mA)"]]
@@ -103,11 +103,11 @@ def markdown(res: dict, figures: list[str]) -> str:
         rows.append([str(c), f"{m['swing_vppd'] * 1e3:.0f}", f"{m['trans_vppd'] * 1e3:.0f}", f"{m['de_db']:.2f}",
                      f"{design.ideal_de_db(p, c):.2f}", f"{min(over):.2f} .. {max(over):.2f}",
                      f"{m['idd_a'] * 1e3:.2f}"])
-    md += [_md_table(rows), ""]
+    md += [md_table(rows), ""]
     if "deemphasis.png" in figures:
         md += ["![De-emphasis per code](deemphasis.png)", ""]
     md += ["## Over all corners", "",
-           _md_table([["figure", "min .. max"],
+           md_table([["figure", "min .. max"],
                       ["swing at CODE 0 (mVppd)", _rng(res, "swing_code0_vppd", 1e3, "{:.0f}")],
                       ["de-emphasis at CODE 7 (dB)", _rng(res, "de_top_db", 1, "{:.2f}")],
                       ["largest step (dB)", _rng(res, "de_step_max_db", 1, "{:.2f}")],
@@ -121,7 +121,7 @@ def markdown(res: dict, figures: list[str]) -> str:
         rows.append([c, f"{e['far']['height_v'] * 1e3:.0f}", f"{e['far']['width_ui']:.2f}",
                      f"{e['channel']['height_v'] * 1e3:.1f}", f"{e['channel']['width_ui']:.2f}"])
     md += [f"## PRBS7 eye, {b['data_rate_bps'] / 1e9:g} Gb/s, RC channel {b['channel_loss_db']:g} dB at "
-           f"{b['data_rate_bps'] / 2e9:g} GHz ({TYP}); best CODE {typ['eye_best_code']}", "", _md_table(rows), ""]
+           f"{b['data_rate_bps'] / 2e9:g} GHz ({TYP}); best CODE {typ['eye_best_code']}", "", md_table(rows), ""]
     if "eye_channel.png" in figures:
         md += ["![Eyes after the channel](eye_channel.png)", ""]
     link = res["link"]
@@ -133,7 +133,7 @@ def markdown(res: dict, figures: list[str]) -> str:
            f"CTLE netlist: `{link['ctle_netlist']}`. The routine (eye.pick_pair) takes the best CTLE peaking "
            "code at the best driver code, then the best driver code at that peaking code. Chosen: "
            f"de-emphasis CODE {link['code']}, peaking CODE {link['peak']}, eye {link['eye']['height_v'] * 1e3:.0f} mV / "
-           f"{link['eye']['width_ui']:.2f} UI.", "", _md_table(rows), ""]
+           f"{link['eye']['width_ui']:.2f} UI.", "", md_table(rows), ""]
     if "eye_link.png" in figures:
         md += ["![Eye at the CTLE output](eye_link.png)", ""]
     rows = [["corner", "N", "seed", "CODE", "supply max (mA)", "Rbt min .. max (ohm)", "offset sigma (mV)",
@@ -142,10 +142,10 @@ def markdown(res: dict, figures: list[str]) -> str:
         rows.append([cn, str(m["n"]), str(m["seed"]), str(m["code"]), f"{m['current_mc_max_a'] * 1e3:.2f}",
                      f"{m['rbt_mc_min_ohm']:.1f} .. {m['rbt_mc_max_ohm']:.1f}", f"{m['offset_sigma_mv']:.2f}",
                      f"{m['dcd_max_ui']:.3f}"])
-    md += ["## Mismatch Monte Carlo (kit _mismatch sections)", "", _md_table(rows), ""]
+    md += ["## Mismatch Monte Carlo (kit _mismatch sections)", "", md_table(rows), ""]
     rows = [["part", "um2"]] + [[k, f"{v:.0f}"] for k, v in res["area_breakdown_um2"].items()]
     md += [f"## Area estimate: {res['area_est_mm2']:.4f} mm2 (the layout measures it later)", "",
-           _md_table(rows), ""]
+           md_table(rows), ""]
     return "\n".join(md)
 
 

@@ -5,12 +5,12 @@ tail leg of tail_units[k] unit devices (binary 1:2:4). CODE 0 = post tap off (0 
 """
 from __future__ import annotations
 
-import copy
 import json
 import math
 from pathlib import Path
 
 from ...errors import DrillError
+from ..common import with_entry
 from ..ctle.design import bits, rppd_ohm  # noqa: F401  (kit formula, shared with the CTLE)
 
 HERE = Path(__file__).resolve().parent
@@ -64,17 +64,7 @@ def validate(p: dict):
 
 def mutate(p: dict, path: str, value) -> dict:
     """A copy with one entry changed ('post.pair.w' = 20): planted faults, what-ifs."""
-    q = copy.deepcopy(p)
-    node, keys = q, path.split(".")
-    for k in keys[:-1]:
-        node = node[int(k)] if isinstance(node, list) else node[k]
-    last = keys[-1]
-    if isinstance(node, list):
-        node[int(last)] = value
-    elif last not in node:
-        raise DrillError(f"CML driver parameters: no entry {path!r}")
-    else:
-        node[last] = value
+    q = with_entry(p, path, value, "CML driver")
     validate(q)
     return q
 

@@ -5,10 +5,9 @@ figure, TT, the extreme corners, the worst corner, the margin and PASS/FAIL.
 """
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
-from ...errors import DrillError
+from ..common import load_spec_table
 from ..ctle.spec import Line, evaluate, failed, print_table, table  # noqa: F401
 from . import design
 
@@ -19,19 +18,7 @@ TYPICAL = "tt_typ_typ_27C"
 
 
 def load_spec(path: Path | None = None) -> dict:
-    p = Path(path or SPEC_FILE)
-    try:
-        spec = json.loads(p.read_text())
-    except (OSError, json.JSONDecodeError) as e:
-        raise DrillError(f"cannot read spec table {p}: {e}") from None
-    ids = [r["id"] for r in spec["rows"]]
-    missing = [r for r in STATEMENT_ROWS if r not in ids]
-    if missing:
-        raise DrillError(f"spec table drops statement rows: {', '.join(missing)}")
-    for r in spec["rows"]:
-        if r.get("revised") and not r.get("reason"):
-            raise DrillError(f"spec row {r['id']}: a revised limit needs its written reason")
-    return spec
+    return load_spec_table(path or SPEC_FILE, STATEMENT_ROWS)
 
 
 def check(results: dict, extremes: list[str] | None = None) -> list[Line]:

@@ -1,13 +1,13 @@
 """CTLE datasheet (Markdown + small PNGs) generated from measured results only."""
 from __future__ import annotations
 
-import io
 from pathlib import Path
 
 import numpy as np
 
 from ...errors import DrillError
 from ...files import write_atomic
+from ..common import md_table, png
 from . import design, spec as spec_mod
 from .report import SHORT_CORNERS
 
@@ -15,10 +15,7 @@ OUT_DIR = design.HERE / "datasheet"
 TYP = spec_mod.TYPICAL
 
 
-def _png(fig, dpi: int = 80) -> bytes:
-    buf = io.BytesIO()
-    fig.savefig(buf, format="png", dpi=dpi)
-    return buf.getvalue()
+
 
 
 def _plots(res: dict) -> dict[str, bytes]:
@@ -36,7 +33,7 @@ def _plots(res: dict) -> dict[str, bytes]:
         ax.grid(True, which="both", lw=0.3)
         ax.legend(fontsize=7, ncol=2)
         fig.tight_layout()
-        out["bode.png"] = _png(fig)
+        out["bode.png"] = png(fig)
         plt.close(fig)
     waves = {c: e["wave"] for c, e in res["eye"].items() if "wave" in e}
     if waves:
@@ -58,7 +55,7 @@ def _plots(res: dict) -> dict[str, bytes]:
             ax.set(xlabel="time (UI)", ylabel="differential (mV)", title=title)
             ax.grid(True, lw=0.3)
         fig.tight_layout()
-        out["eye.png"] = _png(fig, dpi=64)
+        out["eye.png"] = png(fig, dpi=64)
         plt.close(fig)
     if TYP in res["mc"]:
         m = res["mc"][TYP]
@@ -71,16 +68,12 @@ def _plots(res: dict) -> dict[str, bytes]:
                     title=f"sigma {m['sigma_trim_mv']:.3f} mV")
         fig.suptitle(f"offset MC, {TYP}, N={m['n']}, seed={m['seed']}", fontsize=9)
         fig.tight_layout()
-        out["mc_hist.png"] = _png(fig)
+        out["mc_hist.png"] = png(fig)
         plt.close(fig)
     return out
 
 
-def _md_table(rows: list[list[str]]) -> str:
-    esc = [[str(c).replace("|", "\\|") for c in r] for r in rows]
-    lines = ["| " + " | ".join(esc[0]) + " |", "|" + "---|" * len(esc[0])]
-    lines += ["| " + " | ".join(r) + " |" for r in esc[1:]]
-    return "\n".join(lines)
+
 
 
 def markdown(res: dict, figures: list[str]) -> str:
@@ -107,7 +100,7 @@ def markdown(res: dict, figures: list[str]) -> str:
         "(LATER rows are measured on the layout). The layout's figures, after extraction, and "
         "its measured area are in [../layout/signoff.md](../layout/signoff.md) (`make signoff`).",
         "",
-        _md_table(spec_mod.table(lines, extremes)),
+        md_table(spec_mod.table(lines, extremes)),
         "",
     ]
     typ = res["corners"][TYP]["ac"]
@@ -118,18 +111,18 @@ def markdown(res: dict, figures: list[str]) -> str:
         rows.append([str(c), f"{a['dc']:.2f}", f"{a['pk']:.2f}", f"{a['pk'] - a['dc']:.2f}",
                      f"{a['fpk'] / 1e9:.2f}" if a["pk"] - a["dc"] > 0.5 else "-",
                      f"{fz / 1e9:.3f}" if fz and np.isfinite(fz) else "-"])
-    md += ["## AC at typical, per peaking code (gain code 0)", "", _md_table(rows), ""]
+    md += ["## AC at typical, per peaking code (gain code 0)", "", md_table(rows), ""]
     if "bode.png" in figures:
         md += ["![Bode per code](bode.png)", ""]
     rows = [["GAIN", "DC gain (dB)", "peaking at CODE 7 (dB)"]]
     for g in design.GAIN_CODES:
         a = typ[f"7_{g}"]
         rows.append([str(g), f"{a['dc']:.2f}", f"{a['pk'] - a['dc']:.2f}"])
-    md += ["## Gain trim at typical", "", _md_table(rows), ""]
+    md += ["## Gain trim at typical", "", md_table(rows), ""]
     met = {k: [c["metrics"][k] for c in res["corners"].values()] for k in
            ("peaking_top_min_db", "f_peak_min_hz", "dc_gain_top_db", "current_max_a", "headroom_min_v")}
     md += ["## Spread over all corners run", "",
-           _md_table([["figure", "min", "max"],
+           md_table([["figure", "min", "max"],
                       ["peaking, CODE 7, worst gain code (dB)", f"{min(met['peaking_top_min_db']):.2f}", f"{max(met['peaking_top_min_db']):.2f}"],
                       ["lowest peak frequency (GHz)", f"{min(met['f_peak_min_hz']) / 1e9:.2f}", f"{max(met['f_peak_min_hz']) / 1e9:.2f}"],
                       ["DC gain, CODE 7, gain 0 (dB)", f"{min(met['dc_gain_top_db']):.2f}", f"{max(met['dc_gain_top_db']):.2f}"],
@@ -141,7 +134,7 @@ def markdown(res: dict, figures: list[str]) -> str:
                      f"{e['with']['height_v'] * 1e3:.1f}", f"{e['with']['width_ui']:.2f}"])
     md += [f"## PRBS7 eye, {b['data_rate_bps'] / 1e9:g} Gb/s, {b['tx_swing_vppd'] * 1e3:g} mVppd, "
            f"RC channel {b['channel_loss_db']:g} dB at {b['data_rate_bps'] / 2e9:g} GHz ({TYP})", "",
-           _md_table(rows), ""]
+           md_table(rows), ""]
     if "eye.png" in figures:
         md += ["![Eye without and with the CTLE](eye.png)", ""]
     rows = [["corner", "CODE", "PSRR at DC (dB)", "supply to diff out at DC (dB)", "supply to diff out, max over f (dB)"]]
@@ -152,17 +145,17 @@ def markdown(res: dict, figures: list[str]) -> str:
            "Supply ripple reaches the output common mode through the resistive loads; it turns "
            "differential through mismatch and, at high frequency, through the trim DAC's unequal "
            "output capacitance at a given OS code (hand_analysis.md, section 7).", "",
-           _md_table(rows), ""]
+           md_table(rows), ""]
     rows = [["corner", "N", "seed", "sigma untrimmed, rms about 0 (mV)", "sigma trimmed, rms about 0 (mV)", "max trimmed (mV)", "codes used"]]
     for cn, m in res["mc"].items():
         rows.append([cn, str(m["n"]), str(m["seed"]), f"{m['sigma_raw_mv']:.3f}", f"{m['sigma_trim_mv']:.3f}",
                      f"{np.max(np.abs(m['vos_trim_mv'])):.3f}", f"{min(m['codes'])}..{max(m['codes'])}"])
-    md += ["## Offset Monte Carlo (kit mismatch sections), before and after trim", "", _md_table(rows), ""]
+    md += ["## Offset Monte Carlo (kit mismatch sections), before and after trim", "", md_table(rows), ""]
     if "mc_hist.png" in figures:
         md += ["![Offset before and after trim](mc_hist.png)", ""]
     rows = [["part", "um2"]] + [[k, f"{v:.0f}"] for k, v in res["area_breakdown_um2"].items()]
     md += [f"## Area estimate: {res['area_est_mm2']:.4f} mm2 (layout measures it later)", "",
-           _md_table(rows), ""]
+           md_table(rows), ""]
     return "\n".join(md)
 
 

@@ -9,13 +9,13 @@ OS_MID = 16 is the untrimmed (reset) code.
 """
 from __future__ import annotations
 
-import copy
 import math
 import json
 from dataclasses import dataclass
 from pathlib import Path
 
 from ...errors import DrillError
+from ..common import with_entry
 
 HERE = Path(__file__).resolve().parent
 PARAMS_FILE = HERE / "params.json"
@@ -120,17 +120,7 @@ def bits(value: int, n: int) -> list[int]:
 
 def mutate(p: dict, path: str, value) -> dict:
     """A copy with one entry changed ('cap_bank.ratios.2' = 2): planted faults, what-ifs."""
-    q = copy.deepcopy(p)
-    node, keys = q, path.split(".")
-    for k in keys[:-1]:
-        node = node[int(k)] if isinstance(node, list) else node[k]
-    last = keys[-1]
-    if isinstance(node, list):
-        node[int(last)] = value
-    else:
-        if last not in node:
-            raise DrillError(f"CTLE parameters: no entry {path!r}")
-        node[last] = value
+    q = with_entry(p, path, value, "CTLE")
     validate(q)
     return q
 

@@ -7,12 +7,11 @@ with their source; they are not failures, and not passes.
 """
 from __future__ import annotations
 
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ...errors import DrillError
+from ..common import load_spec_table
 from . import design
 
 SPEC_FILE = design.HERE / "spec.json"
@@ -23,19 +22,7 @@ SCALE = {"V": (1e3, "mV"), "A": (1e3, "mA"), "Hz": (1e-9, "GHz")}
 
 
 def load_spec(path: Path | None = None) -> dict:
-    p = Path(path or SPEC_FILE)
-    try:
-        spec = json.loads(p.read_text())
-    except (OSError, json.JSONDecodeError) as e:
-        raise DrillError(f"cannot read spec table {p}: {e}") from None
-    ids = [r["id"] for r in spec["rows"]]
-    missing = [r for r in STATEMENT_ROWS if r not in ids]
-    if missing:
-        raise DrillError(f"spec table drops statement rows: {', '.join(missing)}")
-    for r in spec["rows"]:
-        if r.get("revised") and not r.get("reason"):
-            raise DrillError(f"spec row {r['id']}: a revised limit needs its written reason")
-    return spec
+    return load_spec_table(path or SPEC_FILE, STATEMENT_ROWS)
 
 
 @dataclass
