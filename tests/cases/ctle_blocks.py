@@ -4,7 +4,8 @@ them, ports labelled), its CDL beside it, and checked through the one sign-off f
 (drill.signoff.Flow: one kit DRC batch, LVS on both tools, results cached by content)."""
 from pathlib import Path
 
-from drill.blocks.ctle.layout.block import Block, joined
+from drill.blocks.ctle.layout.block import Block
+from drill.blocks.ctle.layout.signoff import block_cell
 from drill.files import build_dir, write_atomic, write_gds_atomic
 from drill.signoff import Cell, Flow
 
@@ -22,13 +23,7 @@ def write(block: Block, tag: str = "ok") -> tuple[Path, Path]:
 def cell(block: Block, tag: str = "ok") -> Cell:
     """The block under its band as a sign-off cell named <block>_<tag>."""
     d = build_dir() / "tests" / "ctle_blocks" / f"{block.name}_{tag}"
-    d.mkdir(parents=True, exist_ok=True)
-    fp = joined(block)
-    top = fp.top.name
-    gds = write_gds_atomic(fp.lib, d / f"{top}.gds")
-    cdl = write_atomic(d / f"{top}.cdl", block.cdl.replace(f".SUBCKT {block.name} ", f".SUBCKT {top} ")
-                       .replace(f".ENDS {block.name}", f".ENDS {top}"))
-    return Cell(f"{block.name}_{tag}", "ctle", gds, top, lvs_netlist=cdl)
+    return block_cell(block, d, name=f"{block.name}_{tag}")
 
 
 def drc(blocks: list[Block]) -> dict:

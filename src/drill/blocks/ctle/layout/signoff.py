@@ -131,21 +131,26 @@ def summary(b: Built) -> dict:
             "em_pieces": len(b.fp.pieces)}
 
 
-def bank_cell(out: Path, p: dict):
-    """The bank block with its escapes joined as the top level joins them, as a sign-off
-    cell extracted in RC mode: the wiring resistance in series with each capacitor."""
+def block_cell(blk: Block, folder: Path, name: str | None = None, mode: str = "RC"):
+    """A layout block under its routing band (block.joined: a net's escapes joined as the top
+    level joins them, ports labelled), written with its renamed CDL, as a sign-off cell."""
     from ....signoff import Cell, PexOptions
-    from . import bank
     from .block import joined
-    blk = bank.build(p)
     fp = joined(blk)
-    folder = out / "bank_rc"
+    top = fp.top.name
     folder.mkdir(parents=True, exist_ok=True)
-    gds = write_gds_atomic(fp.lib, folder / f"{fp.top.name}.gds")
-    cdl = write_atomic(folder / f"{fp.top.name}.cdl",
-                       blk.cdl.replace(f".SUBCKT {blk.name} ", f".SUBCKT {fp.top.name} ")
-                       .replace(f".ENDS {blk.name}", f".ENDS {fp.top.name}"))
-    return Cell(fp.top.name, "ctle", gds, fp.top.name, lvs_netlist=cdl, pex=PexOptions(mode="RC"))
+    gds = write_gds_atomic(fp.lib, folder / f"{top}.gds")
+    cdl = write_atomic(folder / f"{top}.cdl",
+                       blk.cdl.replace(f".SUBCKT {blk.name} ", f".SUBCKT {top} ")
+                       .replace(f".ENDS {blk.name}", f".ENDS {top}"))
+    return Cell(name or top, "ctle", gds, top, lvs_netlist=cdl, pex=PexOptions(mode=mode))
+
+
+def bank_cell(out: Path, p: dict):
+    """The bank block as a sign-off cell extracted in RC mode: the wiring resistance in
+    series with each capacitor."""
+    from . import bank
+    return block_cell(bank.build(p), out / "bank_rc")
 
 
 def ctle_cell(b: Built, p: dict):
