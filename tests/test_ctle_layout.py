@@ -15,7 +15,8 @@ import uuid
 
 import pytest
 
-from drill.blocks.ctle.layout import post, report, rules, signoff, stack
+from drill.blocks.ctle.layout import post, report, rules, signoff
+from drill.gen.floorplan import block_gap
 from drill.check.rules_prims import check_prims
 from drill.files import build_dir
 from drill.blocks.ctle import design
@@ -166,7 +167,7 @@ def test_floorplan_is_symmetric_with_short_fast_nets(work):
     for key, t in b.fp.tracks.items():
         if key.split("@")[0] in ("s1", "s2", "outp", "outn"):
             assert t.x1 - t.x0 <= widest and t.x1 - t.x0 < (x1 - x0), key
-    assert stack.block_gap() > 0
+    assert block_gap() > 0
 
 
 def test_ctle_signs_off_through_the_one_flow(work):

@@ -4,7 +4,7 @@ them, ports labelled), its CDL beside it, and checked through the one sign-off f
 (drill.signoff.Flow: one kit DRC batch, LVS on both tools, results cached by content)."""
 from pathlib import Path
 
-from drill.blocks.ctle.layout.block import Block
+from drill.gen.floorplan import Block
 from drill.blocks.ctle.layout.signoff import block_cell
 from drill.files import build_dir, write_atomic, write_gds_atomic
 from drill.signoff import Cell, Flow

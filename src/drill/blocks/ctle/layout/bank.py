@@ -26,7 +26,7 @@ from ....geom import rect, via_stack
 from ....tech import layer, rule, snap
 from ....tech.capunits import UNITS
 from .. import design
-from .block import Block, Escape, draw_escape
+from ....gen.floorplan import Block, Escape, draw_escape
 
 NAME = "ctle_bank"
 PORTS = ["s1", "s2", "pk0", "pk1", "pk2", "vss"]

@@ -21,7 +21,7 @@ from ....tech.stack import cut_between
 from ....gen.mos import Dims, RowPlan, finger_width, load_row, um
 from ....gen.mos_array import ArrayInfo, ArraySpec, build_array
 from .. import design
-from .block import Block, Escape, draw_escape, em_width
+from ....gen.floorplan import Block, Escape, draw_escape, em_width
 
 DEV = "sg13_lv_nmos"
 END_DUMMIES = 2

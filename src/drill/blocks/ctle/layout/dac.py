@@ -30,7 +30,7 @@ from ....gen.mos_array import ArraySpec, build_array
 from ....geom import rect
 from ....tech import layer, rule, snap
 from .. import design
-from .block import Block, draw_escape
+from ....gen.floorplan import Block, draw_escape
 
 NAME = "ctle_dac"
 FAULTS = ("dac_unit_w",)          # one Mdac finger drawn 50 nm wide (LVS must fail)

@@ -27,7 +27,7 @@ from ....tech import rule, snap
 from ....tech.stack import cut_between
 from .. import design
 from ..netlist import render as render_netlist
-from .block import Block, Escape, draw_escape, em_width
+from ....gen.floorplan import Block, Escape, draw_escape, em_width
 
 W_SUPPLY = 1.0      # contract: supply / high-current escapes at least 1 um wide
 ESC_GAP = 0.6       # contract: escapes at least this far apart (router Via3 pads)

@@ -17,8 +17,7 @@ import gdstk
 from ....files import build_dir, write_atomic, write_gds_atomic
 from ....tech import layer, rule, snap
 from .. import design
-from .block import Block
-from .stack import Floorplan, Tier, block_gap, stack, track_width
+from ....gen.floorplan import Block, Floorplan, Routing, Tier, block_gap, joined, stack, track_width
 from .netcheck import compare_with_design, flatten
 
 HERE = Path(__file__).resolve().parent
@@ -26,6 +25,20 @@ HERE = Path(__file__).resolve().parent
 
 def signoff_dir() -> Path:
     return build_dir() / "ctle" / "signoff"
+
+
+# Track widths (um): supplies and the high-current nets wide, signals at the via pad size.
+# Currents the wiring is sized for (mA): the specification's 5 mA supply limit for the
+# supplies, half of it for each side's source and output net (the pair's and tails' current).
+# Track order in a band, bottom up: vss between the two source nets and the two outputs
+# apart (a coupling between the two sides counts twice in the differential half circuit,
+# one to vss once); each output beside its own side's input and source.
+ROUTING = Routing(
+    wide={"vdd": 3.0, "vss": 3.0, "s1": 1.5, "s2": 1.5, "outp": 1.5, "outn": 1.5},
+    em_ma={"vdd": 5.0, "vss": 5.0, "s1": 2.5, "s2": 2.5, "outp": 2.5, "outn": 2.5},
+    order=("outn", "inp", "s1", "vss", "s2", "inn", "outp", "iref", "pk0", "pk1", "pk2",
+           "g0", "g1", "g2", "os0", "os1", "os2", "os3", "os4", "vdd"))
+
 # tiers bottom-up on the axis of symmetry, in facing pairs that share a band: the bank
 # (Metal4/5 of its own: no trunk may cross it) under the tails; the degeneration under the
 # pair, whose sources and drains face it; the offset DAC under the loads
@@ -58,7 +71,7 @@ def trunk_plan(blocks: list[Block]) -> dict[str, list[float]]:
     space = rule("Mn_e")
     side = {}
     for net in ("vss", "vdd", "iref"):
-        w = track_width(net)
+        w = track_width(net, ROUTING)
         side[net] = snap(x - w / 2, up=False)
         x = snap(x - w - space, up=False)
     load = next(b for b in blocks if b.name == "ctle_load")
@@ -95,7 +108,7 @@ def build(out: Path | None = None, p: dict | None = None, faults: dict[str, str]
     ports = design.pins(p)
     blocks = build_blocks(p, faults)
     tiers = [Tier([b], down=k in DOWN) for k, b in zip(ORDER, blocks)]
-    fp = stack(tiers, ports, trunk_plan(blocks), fault=top_fault)
+    fp = stack(tiers, ports, trunk_plan(blocks), "ctle", ROUTING, fault=top_fault)
     gds = write_gds_atomic(fp.lib, out / "ctle.gds")
     flat_lib = gdstk.Library(unit=1e-6, precision=1e-9)
     flat_lib.add(_ports_only(fp.top.copy("ctle").flatten()))
@@ -135,8 +148,7 @@ def block_cell(blk: Block, folder: Path, name: str | None = None, mode: str = "R
     """A layout block under its routing band (block.joined: a net's escapes joined as the top
     level joins them, ports labelled), written with its renamed CDL, as a sign-off cell."""
     from ....signoff import Cell, PexOptions
-    from .block import joined
-    fp = joined(blk)
+    fp = joined(blk, ROUTING)
     top = fp.top.name
     folder.mkdir(parents=True, exist_ok=True)
     gds = write_gds_atomic(fp.lib, folder / f"{top}.gds")

@@ -1,4 +1,4 @@
-"""The CTLE top level: blocks stacked on one vertical axis, routing bands between tiers.
+"""A block's top level: blocks stacked on one vertical axis, routing bands between tiers.
 
     tiers, bottom up:  each a row of blocks centred on x = 0 that faces up (escapes on its
                        top edge, block.py) or down (drawn mirrored: escapes on its bottom)
@@ -23,22 +23,27 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from ....errors import DrillError
-from ....geom import cut_array, label, rect
-from ....gen.mos import Dims
-from ....tech import em, layer, rule, snap
-from ....tech.stack import CUTS
+from ...errors import DrillError
+from ...geom import cut_array, label, rect
+from ..mos import Dims
+from ...tech import em, layer, rule, snap
+from ...tech.stack import CUTS
 from .block import Block
 
 # Project choices (not rules). Blocks stand this far apart: it clears the largest spacing
 # between any two block edges (NWell to NWell, NW_b), checked in block_gap().
 GAP_OVER_NWELL = 2.0
-# Track widths (um): supplies and the high-current nets wide, signals at the via pad size.
-WIDE = {"vdd": 3.0, "vss": 3.0, "s1": 1.5, "s2": 1.5, "outp": 1.5, "outn": 1.5}
-# Currents the wiring is sized for (mA): the specification's 5 mA supply limit for the
-# supplies, half of it for each side's source and output net (the pair's and tails' current).
-EM_MA = {"vdd": 5.0, "vss": 5.0, "s1": 2.5, "s2": 2.5, "outp": 2.5, "outn": 2.5}
-# (a block's risers carry what the block declares through that port: Block.currents)
+
+
+@dataclass(frozen=True)
+class Routing:
+    """A block's routing choices: track widths (um) of its wide nets (others at the via pad
+    size), the currents (mA) its tracks and trunks are sized and EM-checked for, and the
+    track order in a band, bottom up (nets not named go last, by name). A block's risers
+    carry what the block declares through that port (Block.currents)."""
+    wide: dict[str, float] = field(default_factory=dict)
+    em_ma: dict[str, float] = field(default_factory=dict)
+    order: tuple[str, ...] = ()
 
 
 def block_gap() -> float:
@@ -89,16 +94,12 @@ class Floorplan:
         return (x0, y0, x1, y1)
 
 
-def track_width(net: str) -> float:
+def track_width(net: str, routing: Routing = Routing()) -> float:
     d = Dims()
-    return WIDE.get(net, snap(max(d.track_w, CUTS["Via3"].size + 2 * rule("Mn_c1")), up=True))
+    return routing.wide.get(net, snap(max(d.track_w, CUTS["Via3"].size + 2 * rule("Mn_c1")),
+                                      up=True))
 
 
-# Track order in a band, bottom up: vss between the two source nets and the two outputs
-# apart (a coupling between the two sides counts twice in the differential half circuit,
-# one to vss once); each output beside its own side's input and source
-ORDER = ["outn", "inp", "s1", "vss", "s2", "inn", "outp", "iref", "pk0", "pk1", "pk2",
-         "g0", "g1", "g2", "os0", "os1", "os2", "os3", "os4", "vdd"]
 UPPER_METALS = ("Metal4", "Metal5")
 
 
@@ -124,10 +125,10 @@ class Tier:
     down: bool = False          # mirrored: its escapes face the band below it
 
 
-def _band_order(lower: dict, upper: dict) -> list[str]:
-    """Lower-tier nets first, shared ones next, upper-tier nets last (each in ORDER); the
+def _band_order(lower: dict, upper: dict, order: tuple[str, ...]) -> list[str]:
+    """Lower-tier nets first, shared ones next, upper-tier nets last (each in the routing order); the
     shared nets in the first order in which no riser from below meets one from above."""
-    key = lambda n: (ORDER.index(n) if n in ORDER else len(ORDER), n)
+    key = lambda n: (order.index(n) if n in order else len(order), n)
     lo, up = set(lower), set(upper)
     first, last = sorted(lo - up, key=key), sorted(up - lo, key=key)
     shared = sorted(lo & up, key=key)
@@ -143,7 +144,7 @@ def _band_order(lower: dict, upper: dict) -> list[str]:
 
 
 def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
-          name: str = "ctle", fault: str | None = None) -> Floorplan:
+          name: str, routing: Routing = Routing(), fault: str | None = None) -> Floorplan:
     """Place `tiers` bottom-up and route them. `trunks[net]` gives the x of each trunk of a
     net that has tracks in more than one band.
 
@@ -197,14 +198,14 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
     for net, idx in bands.items():
         if len(idx) > 1 and not trunks.get(net):
             raise DrillError(f"net {net} has tracks in bands {idx} but no trunk")
-    tw = {m: max(track_width(m), snap(via4.size + 2 * max(via4.below_enc, via4.above_enc)
+    tw = {m: max(track_width(m, routing), snap(via4.size + 2 * max(via4.below_enc, via4.above_enc)
                                       + 2 * rule("grid"), up=True)) for m in bands}
     y = 0.0
     band_tracks: list[dict[str, Track]] = []
     spans: list[tuple[Block, float, float, float]] = []      # block, ox, y0, y1 in top
     for k in range(n + 1):
         tracks: dict[str, Track] = {}
-        nets = _band_order(below[k], above[k])
+        nets = _band_order(below[k], above[k], routing.order)
         if nets:
             y_lo = y                      # the lower tier's escape edge (or the bottom)
             yt = snap(y_lo + space, up=True)
@@ -219,8 +220,8 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
                 t = Track(net, snap(x0 - grow, up=False), snap(x1 + grow, up=True), yt, snap(yt + w))
                 tracks[net] = t
                 rect(top, "Metal4", t.x0, t.y0, t.x1, t.y1)
-                if net in EM_MA:
-                    fp.pieces.append((net, f"track in band {k}", "Metal4", w, EM_MA[net]))
+                if net in routing.em_ma:
+                    fp.pieces.append((net, f"track in band {k}", "Metal4", w, routing.em_ma[net]))
                 yt = snap(t.y1 + space, up=True)
             y_hi = yt                     # the upper tier's escape edge
             _risers(fp, top, tracks, below[k], y_lo, None, k, fault)
@@ -246,7 +247,7 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
                 spans.append((b, ox, y + h - (b.bbox[3] - b.bbox[1]), y + h))
             fp.origins[b.name] = origin
         y = snap(y + h)
-    _trunks(fp, top, bands, band_tracks, trunks, tw, spans)
+    _trunks(fp, top, bands, band_tracks, trunks, tw, spans, routing.em_ma)
     for k, tracks in enumerate(band_tracks):
         for net, t in tracks.items():
             fp.tracks[f"{net}@{k}"] = t
@@ -323,7 +324,7 @@ def _join_close(top, lower, upper, y_lo, y_hi, k):
         rect(top, "Metal3", x0, y_lo, x1, y_hi)
 
 
-def _trunks(fp, top, bands, band_tracks, trunks, tw, spans):
+def _trunks(fp, top, bands, band_tracks, trunks, tw, spans, em_ma):
     """Metal5 from the lowest to the highest track of a net, Via4 on each; never over a
     block that draws Metal4/Metal5."""
     via4 = CUTS["Via4"]
@@ -341,9 +342,9 @@ def _trunks(fp, top, bands, band_tracks, trunks, tw, spans):
                     raise DrillError(f"trunk of {net} at x={x} crosses {blk.name}, "
                                      f"which draws Metal4/Metal5")
             rect(top, "Metal5", a, ts[0].y0, b_, ts[-1].y1)
-            if net in EM_MA:
-                fp.pieces.append((net, f"trunk at x={x:g}", "Metal5", w, EM_MA[net]))
+            if net in em_ma:
+                fp.pieces.append((net, f"trunk at x={x:g}", "Metal5", w, em_ma[net]))
             for t in ts:
                 n = _cuts(top, via4, a, b_, t.y0, t.y1, net)
-                if net in EM_MA:
-                    fp.pieces.append((net, f"trunk at x={x:g} landing", via4.layer, n, EM_MA[net]))
+                if net in em_ma:
+                    fp.pieces.append((net, f"trunk at x={x:g} landing", via4.layer, n, em_ma[net]))

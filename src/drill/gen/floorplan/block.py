@@ -1,11 +1,11 @@
-"""The contract between a CTLE layout block and the top-level channel router.
+"""The contract between a layout block and the top-level stacker (stack.py).
 
 A block is a cell whose every port leaves it as a vertical Metal3 "escape" ending exactly
 on the cell's top edge; the router continues each escape upward into the channel above the
 row and drops a Via3 onto that net's Metal4 track. So a block must keep, within the Metal3
 spacing of its top edge, no Metal3 but its escapes, and draw nothing outside its bbox.
 
-Net names are the CTLE netlist's (vdd vss inp inn outp outn iref pk0.. g0.. os0.. s1 s2);
+Net names are the block netlist's;
 nets internal to one block carry the block's name as a prefix so blocks never collide.
 Bulks are as the primitives draw them: nmos bodies on the substrate (sub!) tied by a ptap
 ring whose metal is vss (one ptap1 device vss-sub! per ring); pmos bodies on an NWell net
@@ -17,8 +17,8 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from ....geom import label, rect
-from ....tech import em, layer, snap
+from ...geom import label, rect
+from ...tech import em, layer, snap
 
 # Escapes are drawn for 20 % more than their design current (electromigration margin)
 EM_MARGIN = 1.2
@@ -87,10 +87,11 @@ def draw_escape(cell: gdstk.Cell, net: str, x0: float, x1: float, y_from: float,
     return Escape(net, x0, x1)
 
 
-def joined(block: Block):
+def joined(block: Block, routing=None):
     """The block under a top cell whose one routing band joins the escapes of each net and
     labels the ports (as the CTLE's top level does): what a block-level LVS or extraction
     checks, since a net with several escapes is one net only through the band."""
-    from .stack import Tier, stack
+    from .stack import Routing, Tier, stack
+    routing = routing or Routing()
     return stack([Tier([block])], [p for p in block.ports if p != "sub!"], {},
-                 name=f"{block.name}_joined")
+                 name=f"{block.name}_joined", routing=routing)

@@ -303,7 +303,7 @@ the pair facing the degeneration (sources and drains into one band), the offset 
 facing it. The fast nets run in vertical Metal5 trunks, mirror images about the axis: s1/s2
 on the pair's source escapes down to the tails and the bank, outn/outp at the loads' escapes,
 31 um apart, from the pair's band up to the DAC and the loads. No fast-net track is wider
-than the widest block (`layout/stack.py`, tested).
+than the widest block (`drill/gen/floorplan/stack.py`, tested).
 
 **Electromigration.** The kit's limits are read from its process specification
 (`drill.tech.em`: Metal2-5 2 mA/um above 0.3 um width, 0.4 mA per Via1-4 cut, 11 years at
