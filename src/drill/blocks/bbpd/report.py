@@ -187,7 +187,7 @@ def collect(p: dict, form: str, mc_n: int, seed: int = 1, corners=None, progress
 # ---------------------------------------------------------------- area estimate
 def area_breakdown_um2(p: dict) -> dict[str, float]:
     """Device footprints (the CTLE's footprint model, ctle/design.py), per part."""
-    mos, res = ctle_design._mos_area, ctle_design._res_area
+    mos, res = ctle_design.mos_area, ctle_design.res_area
     latch = lambda tr, cx, tl, rl: (2 * mos(tr) + 2 * mos(cx) + 2 * mos(p["clock"]) + mos(tl)
                                     + 2 * res(rl))
     return {"samplers (2 latches)": 2 * latch(p["sampler_track"], p["sampler_cross"],

@@ -15,7 +15,7 @@ import numpy as np
 
 from ...sim.ngspice import Corner, Job, SimResult
 from ..ctle.benches import CONTROL  # one ngspice thread per deck (see there)
-from ..ctle.eye import _pwl
+from ...sim.prbs import nrz_pwl as pwl
 from . import design, netlist
 
 TYPICAL = Corner()
@@ -49,7 +49,7 @@ def data_sources(p: dict, bits: list[int]) -> str:
     b = p["bench"]
     hi, lo = b["data_high_v"], b["data_low_v"]
     cm, amp = (hi + lo) / 2, (hi - lo) / 2
-    wave = _pwl(bits, ui(p), b["rise_ui"] * ui(p), amp)
+    wave = pwl(bits, ui(p), b["rise_ui"] * ui(p), amp)
     return (f"Vdcm dcm 0 dc {cm:g}\nVdd_ dd 0 pwl({wave})\n"
             "Edp dp dcm dd 0 1\nEdn dn dcm dd 0 -1")
 

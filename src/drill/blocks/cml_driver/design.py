@@ -97,20 +97,20 @@ def summary(p: dict) -> dict:
 # The CTLE's footprint model (ctle.design): MOS finger (L + 0.62) x (W/ng + 1), resistor
 # (w + 1) x (l + 2), devices x the routing factor for wiring, guard rings and taps.
 def area_breakdown_um2(p: dict) -> dict[str, float]:
-    from ..ctle.design import ROUTING_FACTOR, _mos_area, _res_area  # noqa: F401
+    from ..ctle.design import ROUTING_FACTOR, mos_area, res_area  # noqa: F401
     u = p["unit"]
     la, post = p["latch"], p["post"]
-    latch = (_mos_area(u, la["tail_units"]) + 2 * sum(_mos_area(la[k]) for k in ("clk", "pair", "hold"))
-             + 2 * _res_area(la["load"]))
-    pre = sum(_mos_area(u, p[s]["tail_units"]) + 2 * _mos_area(p[s]["pair"]) + 2 * _res_area(p[s]["load"])
+    latch = (mos_area(u, la["tail_units"]) + 2 * sum(mos_area(la[k]) for k in ("clk", "pair", "hold"))
+             + 2 * res_area(la["load"]))
+    pre = sum(mos_area(u, p[s]["tail_units"]) + 2 * mos_area(p[s]["pair"]) + 2 * res_area(p[s]["load"])
               for s in ("pre_main", "pre_post"))
-    return {"bias reference": _mos_area(u, p["ref_units"]),
+    return {"bias reference": mos_area(u, p["ref_units"]),
             "two CML flip-flops (4 latches)": 4 * latch,
             "pre-drivers": pre,
-            "main tap (tail + pair)": _mos_area(u, p["main"]["tail_units"]) + 2 * _mos_area(p["main"]["pair"]),
-            "post tap (3 legs + switches + pair)": sum(_mos_area(u, n) for n in post["tail_units"])
-            + sum(_mos_area(s) for s in post["switch"]) + 2 * _mos_area(post["pair"]),
-            "back-terminations": 2 * _res_area(p["term"])}
+            "main tap (tail + pair)": mos_area(u, p["main"]["tail_units"]) + 2 * mos_area(p["main"]["pair"]),
+            "post tap (3 legs + switches + pair)": sum(mos_area(u, n) for n in post["tail_units"])
+            + sum(mos_area(s) for s in post["switch"]) + 2 * mos_area(post["pair"]),
+            "back-terminations": 2 * res_area(p["term"])}
 
 
 def area_estimate_mm2(p: dict) -> float:

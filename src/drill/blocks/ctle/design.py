@@ -151,12 +151,12 @@ ARRAY_FACTOR = 1.25
 ARRAY_PART = "cap bank (with dummy ring)"
 
 
-def _mos_area(dev: dict, m: int = 1) -> float:
+def mos_area(dev: dict, m: int = 1) -> float:
     ng = dev.get("ng", 1)
     return m * ng * (dev["l"] + MOS_PITCH_ADD_UM) * (dev["w"] / ng + MOS_WIDTH_ADD_UM)
 
 
-def _res_area(dev: dict) -> float:
+def res_area(dev: dict) -> float:
     return dev.get("m", 1) * (dev["w"] + RES_W_ADD_UM) * (dev["l"] + RES_L_ADD_UM)
 
 
@@ -169,14 +169,14 @@ def area_breakdown_um2(p: dict) -> dict[str, float]:
     nb = dac["bits"]
     parts = {
         ARRAY_PART: ring * pitch,
-        "bank switches": 2 * sum(_mos_area(cb["switch_per_unit"], r) for r in cb["ratios"]),
-        "input pair": 2 * _mos_area(p["pair"]),
-        "tails and reference": 2 * _mos_area(p["tail"]) + _mos_area(p["ref"]),
-        "loads": 2 * _res_area(p["load"]),
-        "degeneration and gain trim": _res_area(p["rs_base"]) + sum(
-            2 * _res_area(h) + _mos_area(s) for h, s in zip(p["rs_trim"]["half"], p["rs_trim"]["switch"])),
-        "offset DAC": sum(_mos_area(dac["unit"], 2 ** k) + 2 * _mos_area(dac["switch"], 2 ** k)
-                          + _mos_area(dac["inv_p"]) + _mos_area(dac["inv_n"]) for k in range(nb)),
+        "bank switches": 2 * sum(mos_area(cb["switch_per_unit"], r) for r in cb["ratios"]),
+        "input pair": 2 * mos_area(p["pair"]),
+        "tails and reference": 2 * mos_area(p["tail"]) + mos_area(p["ref"]),
+        "loads": 2 * res_area(p["load"]),
+        "degeneration and gain trim": res_area(p["rs_base"]) + sum(
+            2 * res_area(h) + mos_area(s) for h, s in zip(p["rs_trim"]["half"], p["rs_trim"]["switch"])),
+        "offset DAC": sum(mos_area(dac["unit"], 2 ** k) + 2 * mos_area(dac["switch"], 2 ** k)
+                          + mos_area(dac["inv_p"]) + mos_area(dac["inv_n"]) for k in range(nb)),
     }
     return parts
 

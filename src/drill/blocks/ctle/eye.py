@@ -13,7 +13,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ...sim.ngspice import Corner, Job, SimResult
-from ...sim.prbs import nrz_pwl as _pwl, prbs7  # noqa: F401  (prbs7: part of this module's API)
+from ...sim.prbs import nrz_pwl as pwl, prbs7  # noqa: F401  (prbs7: part of this module's API)
 from . import benches, design
 
 
@@ -32,7 +32,7 @@ def eye_job(p: dict, corner: Corner, code: int, gain: int = design.DEFAULT_GAIN,
     amp = b["tx_swing_vppd"] / 2
     r_ch, fc = 1e3, channel_fc(p)
     c_ch = 1 / (2 * math.pi * r_ch * fc)
-    inputs = f"""Vtx tx 0 pwl({_pwl(bits, ui, b['rise_ui'] * ui, amp)})
+    inputs = f"""Vtx tx 0 pwl({pwl(bits, ui, b['rise_ui'] * ui, amp)})
 Rch tx rx {r_ch:g}
 Cch rx 0 {c_ch:.6g}
 Vcm cm 0 dc {b['vicm_v']:g}
