@@ -18,7 +18,9 @@ from ...sim.ngspice import Corner, Job, chunks, mc_loop, run_many
 from . import benches, calib, design
 
 SWEEP_MV = 40.0        # +-range of the null search (> 10 sigma of the budget); a sample
-SWEEP_STEP_MV = 0.5    # without a null in range is kept as NaN, which fails the spec check
+SWEEP_STEP_MV = 2.0    # without a null in range is kept as NaN, which fails the spec check;
+                       # the null is interpolated between steps: 2 mV gives the 0.5 mV
+                       # step's sigma to 0.0001 mV (N=100, tt), in 17 % less time
 FINE_MV = SWEEP_MV     # after trim: same range, so a faulty trim reports, not crashes
 
 

@@ -106,22 +106,43 @@ def dc_view(dut: str | None) -> str | None:
     return "\n".join(ln for ln in dut.splitlines() if not ln[:1] in ("C", "c")) + "\n"
 
 
+def schematic_mc(p: dict, form: str, seed: int) -> dict:
+    """The schematic's offset Monte Carlo at typical as the schematic spec run (make ctle-spec,
+    CI) measured it, when that run used these parameters, N and seed; else {} (the report
+    shows no schematic figure). Sign-off spends its time on the extracted view."""
+    import json
+    path = report.results_path(form)
+    try:
+        r = json.loads(path.read_text())
+        mc = r["mc"][benches.TYPICAL.name]
+    except (OSError, ValueError, KeyError):
+        return {}
+    if r.get("params") != p or mc.get("n") != MC_N[form] or mc.get("seed") != seed:
+        return {}
+    return {benches.TYPICAL.name: mc}
+
+
 def run_view(p: dict, dut: str | None, form: str = "short", seed: int = 1) -> dict:
-    """Every post-layout bench on one view (None: the schematic)."""
+    """Every post-layout bench on one view (None: the schematic, whose offset Monte Carlo
+    is read from the schematic spec run when it matches, see schematic_mc)."""
+    mc = (schematic_mc(p, form, seed) if dut is None else
+          report.run_mc_corners(p, MC_N[form], seed, corners=(benches.TYPICAL,),
+                                progress=False, dut=dc_view(dut)))
     return {
         "corners": report.run_corners(p, CORNERS, dut=dut, points=report.POST_POINTS,
                                       progress=False),
-        "mc": report.run_mc_corners(p, MC_N[form], seed, corners=(benches.TYPICAL,),
-                                    progress=False, dut=dc_view(dut)),
+        "mc": mc,
         "eye": report.run_eyes(p, codes=(0, 7), dut=dut),
         "psrr": report.run_psrr(p, [benches.TYPICAL], samples=2, seed=seed, peak=(0, 7), dut=dut),
     }
 
 
-def run_post(p: dict, dut: str, form: str = "short", seed: int = 1) -> dict:
-    """Both views: {'sch': ..., 'pex': ...}; the headroom row is the schematic's (no wiring
-    resistance in the extraction, so the same DC operating point)."""
-    views = {"sch": run_view(p, None, form, seed), "pex": run_view(p, dut, form, seed)}
+def run_post(p: dict, dut: str, form: str = "short", seed: int = 1,
+             sch: dict | None = None) -> dict:
+    """Both views: {'sch': ..., 'pex': ...} (`sch`: the schematic view when already run);
+    the headroom row is the schematic's (no wiring resistance in the extraction, so the
+    same DC operating point)."""
+    views = {"sch": sch or run_view(p, None, form, seed), "pex": run_view(p, dut, form, seed)}
     for name, c in views["pex"]["corners"].items():
         c["metrics"]["headroom_min_v"] = views["sch"]["corners"][name]["metrics"]["headroom_min_v"]
     return views

@@ -49,7 +49,7 @@ def post_rows(res: dict) -> list[dict]:
                 add(corner, m, views["sch"]["corners"][corner]["metrics"].get(m), c["metrics"][m])
     for corner, c in views["pex"]["mc"].items():
         for m in MC_METRICS:
-            add(corner, m, views["sch"]["mc"][corner][m], c[m])
+            add(corner, m, views["sch"]["mc"].get(corner, {}).get(m), c[m])
     return rows
 
 
@@ -177,7 +177,9 @@ def write_report(res: dict, path: Path | str) -> Path:
                   "Corner = MOS/RES/CAP/temperature; every peaking code at gain codes 0 and 7 and "
                   "every gain code at CODE 7; offset Monte Carlo with the kit's mismatch models "
                   f"on the extracted devices, N = {res['post']['pex']['mc'][next(iter(res['post']['pex']['mc']))]['n']}, "
-                  "seed 1. The headroom row is the schematic's: the extraction adds no wiring "
+                  "seed 1 (the schematic column of the offset rows is the schematic spec run's, "
+                  "make ctle-spec, when it used these parameters, else -). "
+                  "The headroom row is the schematic's: the extraction adds no wiring "
                   "resistance outside the bank, so the DC operating point is the same.", ""]
         lines += _table(post_rows(res))
         lines += ["", "## Eye and PSRR (typical)", ""] + _eye_psrr(res)

@@ -220,6 +220,8 @@ def signoff(out: Path | None = None, post: bool = True, form: str = "short",
         if post:
             f_pex = pool.submit(stage, "pex", lambda: flow.extract(cell))
             f_bank = pool.submit(stage, "pex_bank_rc", lambda: flow.extract(bank))
+            # the schematic view needs no extraction: it fills the wait for kpex
+            f_sch = pool.submit(stage, "post_sch", lambda: post_mod.run_view(p, None, form))
         res["drc"] = dict(f_drc.result().counts)
         lvs = f_lvs.result()
         res["lvs"] = {"match": lvs.ok, "klayout": lvs.klayout_ok, "netgen": lvs.netgen_ok,
@@ -230,7 +232,7 @@ def signoff(out: Path | None = None, post: bool = True, form: str = "short",
             f_bank.result()
     if post:
         dut, res["parasitics"] = extracted_view(flow, cell, bank, p, out)
-        res["post"] = stage("post", lambda: post_mod.run_post(p, dut, form))
+        res["post"] = stage("post", lambda: post_mod.run_post(p, dut, form, sch=f_sch.result()))
     res["seconds"]["total"] = round(time.time() - t0, 1)
     write_atomic(out / "signoff.json", json.dumps(res, indent=1))
     if picture:

@@ -33,7 +33,7 @@ Layout 71.2 x 273.9 um = 0.0195 mm2 (statement: area <= 0.02 mm2).
 
 ## Post-layout figures
 
-kpex 2.5D capacitances of the whole block with the bank path's resistance from an RC extraction of the bank put back (layout/post.py); MIM kept as cap_cmim. Corner = MOS/RES/CAP/temperature; every peaking code at gain codes 0 and 7 and every gain code at CODE 7; offset Monte Carlo with the kit's mismatch models on the extracted devices, N = 100, seed 1. The headroom row is the schematic's: the extraction adds no wiring resistance outside the bank, so the DC operating point is the same.
+kpex 2.5D capacitances of the whole block with the bank path's resistance from an RC extraction of the bank put back (layout/post.py); MIM kept as cap_cmim. Corner = MOS/RES/CAP/temperature; every peaking code at gain codes 0 and 7 and every gain code at CODE 7; offset Monte Carlo with the kit's mismatch models on the extracted devices, N = 100, seed 1 (the schematic column of the offset rows is the schematic spec run's, make ctle-spec, when it used these parameters, else -). The headroom row is the schematic's: the extraction adds no wiring resistance outside the bank, so the DC operating point is the same.
 
 | corner | statement | figure | schematic | extracted | limit | margin | result |
 |---|---|---|---|---|---|---|---|
@@ -72,9 +72,9 @@ kpex 2.5D capacitances of the whole block with the bank path's resistance from a
 | fs_typ_typ_27C | gain monotonic in code | gain_step_min_db | 0.1527 dB | 0.1527 dB | >= 0.05 dB | 0.1027 dB | pass |
 | fs_typ_typ_27C | gain monotonic in code | bank_dnl_max_lsb | 0.03871 LSB | 0.142 LSB | <= 0.25 LSB | 0.108 LSB | pass |
 | fs_typ_typ_27C | supply 1.2 V | headroom_min_v | 199.9 mV | 199.9 mV | >= 20 mV | 179.9 mV | pass |
-| tt_typ_typ_27C | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | sigma_raw_mv | 1.946 mV | 2.043 mV | <= 3 mV | 0.9569 mV | pass |
-| tt_typ_typ_27C | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | sigma_trim_mv | 0.2462 mV | 0.2306 mV | <= 0.5 mV | 0.2694 mV | pass |
-| tt_typ_typ_27C | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | trim_rail_hits | 0 | 0 | <= 0 | 0 | pass |
+| tt_typ_typ_27C | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | sigma_raw_mv | - | 2.043 mV | <= 3 mV | 0.9569 mV | pass |
+| tt_typ_typ_27C | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | sigma_trim_mv | - | 0.2306 mV | <= 0.5 mV | 0.2694 mV | pass |
+| tt_typ_typ_27C | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | trim_rail_hits | - | 0 | <= 0 | 0 | pass |
 
 ## Eye and PSRR (typical)
 
@@ -111,7 +111,7 @@ kpex 2.5D capacitances of the whole block with the bank path's resistance from a
 | \$I5 (s2) | 1 | 29.7 | 49.5 | 79 | 200 | yes |
 | \$I6 (s1) | 1 | 35.3 | 45.0 | 80 | 200 | yes |
 
-Run times (s): lvs 8.4, drc 26.3, rules 26.1, pex_bank_rc 48.8, pex 173.5, post 207.8, total 409.7
+Run times (s): lvs 9.9, drc 30.7, rules 30.7, pex_bank_rc 59.0, post_sch 21.2, pex 212.9, post 96.8, total 342.8
 
 Blocks (bounding boxes, um): ctle_bank 71.1 x 90.3; ctle_bias 66.2 x 44.1; ctle_degen 18.2 x 22.3; ctle_pair 23.7 x 18.7; ctle_dac 65.8 x 47.6; ctle_load 64.2 x 12.7
 
