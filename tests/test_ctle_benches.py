@@ -52,6 +52,28 @@ def test_short_form_spec_passes(out, monkeypatch):
     assert "supply 1.2 V" in cli.stdout and "0.02 mm2" in cli.stdout
 
 
+def test_code_sweep_visits_every_offset_code():
+    """Pass 1's one DC sweep over the codes (code_driven) gives, at each code, the output of
+    an operating point with that code on the offset pins (the bench's own sources)."""
+    from drill.sim.ngspice import Job, run_many
+    p = design.load()
+    nb, vdd = p["os_dac"]["bits"], p["supply_v"]
+    codes = (0, 5, design.os_mid(p), len(design.os_codes(p)) - 1)
+    bench = benches.bench(p, design.Codes(7, design.DEFAULT_GAIN))
+    sweep = (mc.code_driven(bench, p, design.os_mid(p)) + benches.CONTROL
+             + f"\ndc vcode 0 {len(design.os_codes(p)) - 1} 1\nlet vds = v(outp)-v(outn)\n"
+             + "".join(f"let vv = vds[{c}]\necho \"@@ sw{c} $&vv\"\n" for c in codes) + ".endc\n")
+    ops = bench + benches.CONTROL + "\n" + "".join(
+        "".join(f"alter vos{k} dc={vdd * b:g}\n" for k, b in enumerate(design.bits(c, nb)))
+        + f"op\nlet vv = v(outp)-v(outn)\necho \"@@ op{c} $&vv\"\ndestroy all\n" for c in codes) + ".endc\n"
+    a, b = run_many([Job("code_sweep", sweep, benches.TYPICAL), Job("code_ops", ops, benches.TYPICAL)],
+                    progress=False)
+    vals = [a[f"sw{c}"] for c in codes]
+    assert len(set(vals)) == len(vals)                       # the codes really differ
+    for c in codes:
+        assert abs(a[f"sw{c}"] - b[f"op{c}"]) < 1e-6, c
+
+
 def test_monte_carlo_reproducible_and_chunk_invariant():
     p = design.load()
     a = mc.run_mc(p, 6, seed=5, parts=1, progress=False)

@@ -1,7 +1,8 @@
 """Offset Monte Carlo with the kit's mismatch sections, before and after trim.
 
 Pass 1 (per sample): the input-referred offset at the untrimmed (mid) code, found as the
-differential input that nulls the output (DC sweep), and Vout,diff at every offset code;
+differential input that nulls the output (DC sweep), and Vout,diff at every offset code
+(one DC sweep over the codes, code_driven);
 the calibration routine (calib.pick_code) picks each sample's code in Python.
 Pass 2 (same seeds, so the same mismatch draws): the input-referred offset with each
 sample's picked code applied. Samples run in chunks in parallel (drill.sim.ngspice).
@@ -9,6 +10,7 @@ sample's picked code applied. Samples run in chunks in parallel (drill.sim.ngspi
 from __future__ import annotations
 
 import json
+import re
 from dataclasses import asdict, dataclass, field
 
 import numpy as np
@@ -32,17 +34,37 @@ def _null_search(span_mv: float, name: str) -> str:
             "destroy all")
 
 
+def code_driven(bench_text: str, p: dict, mid: int) -> str:
+    """The bench with its offset-code pins driven from one node, `code` (an ideal source at
+    the code number, bench stimulus only): bit k is vdd while bit k of v(code) is set. A DC
+    sweep of vcode over the codes then visits every code from the previous code's solution,
+    which converges many times faster than a fresh operating point per code."""
+    vdd, nb = p["supply_v"], p["os_dac"]["bits"]
+    out = []
+    for ln in bench_text.splitlines():
+        m = re.match(r"Vos(\d+) (os\d+) 0 ", ln)
+        if m:
+            k = int(m.group(1))
+            ln = (f"Bos{k} {m.group(2)} 0 V = {vdd:g} * (floor(v(code) / {2 ** k} + 0.01)"
+                  f" - 2 * floor(v(code) / {2 ** (k + 1)} + 0.01))")
+        out.append(ln)
+    if not any(ln.startswith("Bos") for ln in out) or len([1 for ln in out if ln.startswith("Bos")]) != nb:
+        raise DrillError(f"offset Monte Carlo: bench has not the {nb} offset-code sources")
+    return "\n".join(out) + f"\nVcode code 0 dc {mid}\n"
+
+
 def _pass1(p: dict, corner: Corner, gain: int, peak: int, seed: int, first: int, n: int,
            dut: str | None = None) -> Job:
-    vdd = p["supply_v"]
-    nb = p["os_dac"]["bits"]
-    per = [benches.alter_codes(p, design.Codes(peak, gain, design.os_mid(p))),
-           _null_search(SWEEP_MV, "vos_raw")]
-    for c in design.os_codes(p):
-        per += [f"alter vos{k} dc={vdd * b:g}" for k, b in enumerate(design.bits(c, nb))]
-        per += ["op", "let vd = v(outp)-v(outn)", f'echo "@@ vod{c}[$&idx] $&vd"', "destroy all"]
-    text = (benches.bench(p, design.Codes(peak, gain), dut=dut) + benches.CONTROL + "\n"
-            + mc_loop(n, seed, "\n".join(per), first) + ".endc\n")
+    ncode = len(design.os_codes(p))
+    per = [benches.alter_codes(p, design.Codes(peak, gain)),
+           _null_search(SWEEP_MV, "vos_raw"),
+           f"dc vcode 0 {ncode - 1} 1",
+           "let vds = v(outp)-v(outn)"]
+    for c in range(ncode):
+        per += [f"let vv = vds[{c}]", f'echo "@@ vod{c}[$&idx] $&vv"']
+    per += ["destroy all"]
+    text = (code_driven(benches.bench(p, design.Codes(peak, gain), dut=dut), p, design.os_mid(p))
+            + benches.CONTROL + "\n" + mc_loop(n, seed, "\n".join(per), first) + ".endc\n")
     return Job(f"ctle_mc1_{corner.name}_{seed}_{first}{_view(dut)}", text, corner, timeout=3600)
 
 
