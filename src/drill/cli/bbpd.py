@@ -5,61 +5,37 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .ctle import _corner, _corner_args
+from .blockcmd import corner, corner_args, datasheet_and_views, spec_parser
 
 
 def register(sub):
     ap = sub.add_parser("bbpd", help="bang-bang phase detector benches, Monte Carlo, spec check")
     cs = ap.add_subparsers(dest="bbpd_cmd", required=True)
     r = cs.add_parser("run", help="every bench at one corner (short form), figures printed")
-    _corner_args(r)
+    corner_args(r)
     r.set_defaults(func=_run)
     m = cs.add_parser("mc", help="sampler offset Monte Carlo and the lock point's spread")
     m.add_argument("--n", type=int, default=100)
     m.add_argument("--seed", type=int, default=1)
-    _corner_args(m)
+    corner_args(m)
     m.set_defaults(func=_mc)
-    s = cs.add_parser("spec", help="hold measured figures against the spec table")
-    s.add_argument("--form", choices=("short", "full"), default="full")
-    s.add_argument("--mc-n", type=int, default=100)
-    s.add_argument("--seed", type=int, default=1)
-    s.add_argument("--results", type=Path, help="check a saved results file instead of running")
+    s = spec_parser(cs, mc_n=100)
     s.add_argument("--refresh-latch", action="store_true",
                    help="with --results: re-run only the latch bench, update the file, then check")
     s.set_defaults(func=_spec)
-    d = cs.add_parser("datasheet", help="generate the datasheet from saved full results")
-    d.add_argument("--results", type=Path, help="default: build/bbpd/results_full.json")
-    d.add_argument("-o", "--out", type=Path, help="default: the block's datasheet/ folder")
-    d.set_defaults(func=_datasheet)
-    v = cs.add_parser("views", help="write netlists (sim, CDL) and the xschem symbol/schematic")
-    v.add_argument("-o", "--out", type=Path, help="default: the block's views/ folder")
-    v.set_defaults(func=_views)
+    datasheet_and_views(cs, "bbpd")
 
 
 def _run(a):
     from ..blocks.bbpd import cli_run
-    return cli_run.run(_corner(a), sys.stdout)
+    return cli_run.run(corner(a), sys.stdout)
 
 
 def _mc(a):
     from ..blocks.bbpd import cli_run
-    return cli_run.mc(a.n, a.seed, _corner(a), sys.stdout)
+    return cli_run.mc(a.n, a.seed, corner(a), sys.stdout)
 
 
 def _spec(a):
     from ..blocks.bbpd import cli_run
     return cli_run.spec(a.form, a.mc_n, a.seed, a.results, sys.stdout, a.refresh_latch)
-
-
-def _datasheet(a):
-    from ..blocks.bbpd import datasheet, report
-    out = datasheet.write(report.load_results(a.results or report.results_path("full")), a.out)
-    print(f"datasheet written: {out}")
-    return 0
-
-
-def _views(a):
-    from ..blocks.bbpd import views
-    for path in views.write_all(a.out):
-        print(f"wrote {path}")
-    return 0

@@ -4,7 +4,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .ctle import _corner
+from .blockcmd import corner, corner_args, datasheet_and_views, spec_parser
 
 
 def register(sub):
@@ -13,7 +13,7 @@ def register(sub):
 
     r = cs.add_parser("run", help="benches at one de-emphasis code and corner, figures printed")
     r.add_argument("--code", type=int, default=0, help="de-emphasis code 0..7")
-    _corner_args(r)
+    corner_args(r, cap=False)
     r.set_defaults(func=_run)
 
     k = cs.add_parser("link", help="driver -> channel -> CTLE: best pair of codes")
@@ -22,40 +22,17 @@ def register(sub):
     k.add_argument("--full", action="store_true", help="search every code pair's axis")
     k.set_defaults(func=_link)
 
-    s = cs.add_parser("spec", help="hold measured figures against the spec table")
-    s.add_argument("--form", choices=("short", "full"), default="full")
-    s.add_argument("--mc-n", type=int, default=100)
-    s.add_argument("--seed", type=int, default=1)
-    s.add_argument("--results", type=Path, help="check a saved results file instead of running")
+    s = spec_parser(cs, mc_n=100)
     s.add_argument("--params", type=Path, help="parameter file (default: the block's)")
     s.add_argument("--ctle", type=Path, help="CTLE netlist for the link bench")
     s.set_defaults(func=_spec)
 
-    d = cs.add_parser("datasheet", help="generate the datasheet from saved full results")
-    d.add_argument("--results", type=Path, help="default: build/cml_driver/results_full.json")
-    d.add_argument("-o", "--out", type=Path, help="default: the block's datasheet/ folder")
-    d.set_defaults(func=_datasheet)
-
-    v = cs.add_parser("views", help="write netlists (sim, CDL) and the xschem symbol/schematic")
-    v.add_argument("-o", "--out", type=Path, help="default: the block's views/ folder")
-    v.set_defaults(func=_views)
-
-
-def _corner_args(p):
-    p.add_argument("--corner", default="tt", help="cornerMOSlv: tt ss ff sf fs")
-    p.add_argument("--res", default="typ", help="cornerRES: typ bcs wcs")
-    p.add_argument("--cap", default="typ", help=argparse_suppress())
-    p.add_argument("--temp", type=float, default=27.0, help="temperature, C (-40..125)")
-
-
-def argparse_suppress():
-    import argparse
-    return argparse.SUPPRESS
+    datasheet_and_views(cs, "cml_driver")
 
 
 def _run(a):
     from ..blocks.cml_driver import cli_run
-    return cli_run.run(a.code, _corner(a), sys.stdout)
+    return cli_run.run(a.code, corner(a), sys.stdout)
 
 
 def _link(a):
@@ -66,17 +43,3 @@ def _link(a):
 def _spec(a):
     from ..blocks.cml_driver import cli_run
     return cli_run.spec(a.form, a.mc_n, a.seed, a.results, a.params, a.ctle, sys.stdout)
-
-
-def _datasheet(a):
-    from ..blocks.cml_driver import datasheet, report
-    res = report.load_results(a.results or report.results_path("full"))
-    print(f"datasheet written: {datasheet.write(res, a.out)}")
-    return 0
-
-
-def _views(a):
-    from ..blocks.cml_driver import views
-    for path in views.write_all(a.out):
-        print(f"wrote {path}")
-    return 0
