@@ -44,7 +44,7 @@ make signoff                 # layout: kit DRC, LVS (KLayout + netgen), own rule
 The layout (`blocks/ctle/layout/`) is one cell per function, each drawn by the library's
 generators: cross-quad input pair, common-centroid tail mirror, interleaved rppd loads, the
 degeneration with its gain trim, the 3-bit peaking bank placed by `cc_array` (floating between
-the two sources), the offset DAC. They stack on one vertical axis of symmetry (`stack.py`):
+the two sources), the offset DAC. They stack on one vertical axis of symmetry (`drill/gen/floorplan`, shared by every block):
 bank, tails, degeneration, pair, DAC, loads, facing in pairs across three routing bands, with
 the fast nets in mirror-image vertical trunks. `make signoff` leaves `build/ctle/signoff/ctle.gds`
 (top cell `ctle`) and `build/ctle/signoff/ctle_pex.spice`, the extracted view: a subcircuit
@@ -131,7 +131,8 @@ src/drill/
   check/    DRC, LVS, PEX runners, own-rule checkers and the reference-netlist reader
   sim/      ngspice runner: corners by name, reproducible mismatch Monte Carlo, parallel jobs
   place/    the common-centroid placer (pure, no I/O)
-  gen/      generators: capacitor arrays, MOS rows/pairs/mirrors, rppd strings, rings, routes
+  gen/      generators: capacitor arrays, MOS rows/pairs/mirrors, rppd strings, rings, routes,
+            block floorplans (floorplan/: blocks with escapes stacked on one axis, bands, trunks)
   signoff/  the one sign-off flow (cells, runner, report, registry), open figures, release gate
   blocks/   circuit blocks, each in its own folder (ctle/: design, benches, layout, datasheet)
   cli/      the `drill` command
