@@ -25,6 +25,10 @@ Every release has an entry headed `## <version>` (the version in pyproject.toml)
   nets in mirror-image trunks, electromigration checked against the kit's limits
   (`drill.tech.em`). `make signoff` leaves the extracted view `build/ctle/signoff/ctle_pex.spice`
   and runs every bench on it at five corners; the CTLE signs off through `drill.signoff`.
+- The floorplan stacker and the block contract are the library's (`drill.gen.floorplan`,
+  routing choices as a `Routing`), shared by the CTLE, the CML driver and the phase detector.
+- `make signoff` of the CTLE in under 6 min on 2 cores: the schematic view runs while kpex
+  extracts, the offset Monte Carlo visits the 32 offset codes in one DC sweep.
 - Capacitor arrays: every R in [1, 2] at every unit (plain rectangle beside the slot and the
   stub), a centroid-keeping refinement against curved gradients with row-by-row and spiral
   baselines in every report, `drill ring --around` with the inner cell's CDL.
