@@ -111,7 +111,7 @@ kpex 2.5D capacitances of the whole block with the bank path's resistance from a
 | \$I5 (s2) | 1 | 29.7 | 49.5 | 79 | 200 | yes |
 | \$I6 (s1) | 1 | 35.3 | 45.0 | 80 | 200 | yes |
 
-Run times (s): lvs 9.9, drc 30.7, rules 30.7, pex_bank_rc 59.0, post_sch 21.2, pex 212.9, post 96.8, total 342.8
+Run times (s): lvs 10.8, drc 32.6, rules 31.6, pex_bank_rc 57.9, post_sch 27.1, pex 220.3, post 62.8, total 318.2
 
 Blocks (bounding boxes, um): ctle_bank 71.1 x 90.3; ctle_bias 66.2 x 44.1; ctle_degen 18.2 x 22.3; ctle_pair 23.7 x 18.7; ctle_dac 65.8 x 47.6; ctle_load 64.2 x 12.7
 
