@@ -34,4 +34,5 @@ bbpd-views: venv
 
 bbpd-hand: venv
 	$(PY) -m drill.blocks.bbpd.characterize
+	$(PY) -m drill.blocks.bbpd.characterize --what-if
 .PHONY: bbpd-hand

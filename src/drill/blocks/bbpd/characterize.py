@@ -100,6 +100,31 @@ def lock_under_mismatch(seeds, p: dict | None = None) -> dict[int, float]:
     return out
 
 
+# sampler what-ifs of section 5 (one parameter change each): can sizing alone resolve 5 mV?
+WHAT_IFS = {
+    "as drawn": [],
+    "cross 8 um (ng 4)": [("sampler_cross.w", 8.0)],
+    "cross 6 um (ng 2)": [("sampler_cross.w", 6.0), ("sampler_cross.ng", 2)],
+    "track 10 um, L 0.13": [("sampler_track.w", 10.0), ("sampler_track.l", 0.13), ("sampler_track.ng", 4)],
+    "load 6 um long (R +30 %)": [("sampler_load.l", 6.0)],
+    "tail x1.5, load 3 um": [("sampler_tail.w", 144.0), ("sampler_tail.ng", 36), ("sampler_load.l", 3.0)],
+}
+WHAT_IF_CORNERS = (Corner(), Corner("ss", "bcs", "typ", 125.0))
+
+
+def what_ifs(p: dict | None = None) -> list[tuple[str, str, dict]]:
+    """The sampler's tau, full level, tracking gain and smallest resolving input per what-if."""
+    p = p or design.load()
+    out = []
+    for name, changes in WHAT_IFS.items():
+        q = p
+        for path, v in changes:
+            q = design.mutate(q, path, v)
+        for c in WHAT_IF_CORNERS:
+            out.append((name, c.name, analysis(q, c)))
+    return out
+
+
 HAND_CORNERS = (Corner(), Corner("ss", "wcs", "typ", 125.0), Corner("ff", "bcs", "typ", -40.0))
 
 
@@ -109,6 +134,11 @@ def main(argv=None) -> int:
     if argv[:1] == ["--lock-seeds"]:
         for sd, lock in lock_under_mismatch([int(x) for x in argv[1:]]).items():
             print(f"seed {sd}: lock point {lock:+.4f} UI")
+        return 0
+    if argv[:1] == ["--what-if"]:
+        for name, corner, a in what_ifs():
+            print(f"{name:26s} {corner:17s} tau {a['tau'] * 1e12:5.1f} ps  gmR {a['gm_r']:.2f}  "
+                  f"Vfull {a['vfull']:.3f} V  A_track {a['a_track']:.2f}  v_min {a['v_min'] * 1e3:5.1f} mV")
         return 0
     for c in HAND_CORNERS:
         a = analysis(corner=c)

@@ -93,6 +93,44 @@ clock phase, so the window (span of phase where it fails) is the whole UI; at ff
 a preamplifier before each sampler (gain about 4) or a sampler with a separate regeneration
 current; both change the architecture the issue fixes, so they wait for a decision.
 
+### 5a. Review after milestone one (layout session): does a change fix it? (no limit changed)
+
+*Definition.* The bench (`benches.latch_job`) applies a 5 mV differential transition
+(-5 to +5 mV) to the data sampler, moves its sampling edge across it in bisection, reads
+d1m's output half a UI after the edge and calls it resolved at 90 % of the full level
+(the same latch's output for the full data swing at that corner). That is the issue's
+"span of clock phase over which a 5 mV input fails to resolve to a full CML level within
+half a UI"; the window is reported infinite when no phase resolves. Kept as it is.
+
+*Sizing.* `make bbpd-hand` (`characterize --what-if`) recomputes section 4 and 5's
+numbers for one change of the sampler at a time, at tt and at the slowest corner
+(ss, low rppd, 125 C):
+
+| what-if | tau tt / ss-bcs-125 (ps) | v_min tt / ss-bcs-125 (mV) |
+|---|---|---|
+| as drawn (cross 12 um, track 20/0.18, load 4.5 um) | 31.6 / 46.6 | 9.5 / 30.6 |
+| cross pair 8 um | 39.2 / 69.8 | 16.7 / 59.5 |
+| cross pair 6 um (ng 2) | 48.5 / 119.8 | 26.7 / 105 |
+| tracking pair 10 um, L 0.13 | 27.6 / 40.4 | 7.3 / 26.5 (offset 4.8 mV: no budget left) |
+| load 6 um (R +30 %) | 29.4 / 38.6 | 7.5 / 19.6 (swing 0.72 V: tracking pair into triode) |
+| tail x 1.5, load 3 um | 33.6 / 63.1 | 12.5 / 58.6 |
+
+A smaller cross pair loses more gm than C (gm R falls towards 1); more current at the
+same swing scales C and gm together; a larger load helps most but takes the swing past
+what the 1.2 V stack holds (section 2). No sizing brings v_min to 5 mV at tt, let alone
+at ss/125 C, where resolving 5 mV in 100 ps needs a loop gain A_track exp(T/2 tau) of
+0.9 x 0.54 V / 5 mV = 97, i.e. tau <= 25 ps against 39 ps at best.
+
+*Preamplifier.* A CML preamp in front of both samplers would need a gain of 6 at ss/125 C
+(30.6 / 5 mV). At 1.2 V one CML stage gives gm R = (I R / 2)(gm/Id) of about 2 for the
+same swing reason, so two stages, each about 1 mA per side for the 5 GHz bandwidth of the
+sampler's input load: about 4 mA more against the 2.1-2.6 mA of supply margin (section 3,
+8 mA limit), and the sensitivity, offset and lock benches all change. That is an
+architecture change outside this layout session; it waits for a decision (issue 13).
+
+So the design and the limit stay; the window stays open at every corner
+(signoff/open-figures.toml), and the layout below is of the circuit as designed.
+
 ## 6. Offsets, sensitivity and the lock point
 
 * Offset (Pelgrom, AVt = 3.9 mV um for lv nmos from the kit's mismatch library): tracking
