@@ -187,6 +187,10 @@ class RowPlan:
     sd_tracks: list[str]
     gate_tracks: list[str]
     dummy_tie: str = "B"
+    # this row's own finger width / length (um); None: the array's. Rows of one array may
+    # then hold different devices (a CML latch: tail, clock, tracking and cross pairs)
+    wf: float | None = None
+    l: float | None = None
 
     def check(self):
         if len(self.strip_nets) != len(self.gate_nets) + 1:
@@ -311,8 +315,8 @@ def place(top: gdstk.Cell, shapes: gdstk.Cell, dy: float, mirror: bool):
         top.add(q)
 
 
-def place_row_cell(top: gdstk.Cell, row: Row, dy: float, mirror: bool):
-    top.add(gdstk.Reference(row.cell, (0, dy), x_reflection=mirror))
+def place_row_cell(top: gdstk.Cell, row: Row, dy: float, mirror: bool, dx: float = 0.0):
+    top.add(gdstk.Reference(row.cell, (dx, dy), x_reflection=mirror))
 
 
 def to_top(y: float, dy: float, mirror: bool) -> float:

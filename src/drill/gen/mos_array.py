@@ -15,7 +15,7 @@ Every track of every net spans the same x range (spine to spine): equal Metal2 l
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import gdstk
 
@@ -84,9 +84,10 @@ def build_array(spec: ArraySpec) -> tuple[gdstk.Library, ArrayInfo]:
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     top = lib.new_cell(spec.name)
     plans = [_strip_dummies(p) if spec.fault == "no_dummies" else p for p in spec.rows]
-    rows = []
-    for p in plans:
-        rows.append(load_row(spec.dev, spec.wf, spec.l, len(p.gate_nets)))
+    rows = [load_row(spec.dev, p.wf or spec.wf, p.l or spec.l, len(p.gate_nets)) for p in plans]
+    # rows of different lengths are centred on the longest (equal rows: no shift)
+    dxs = _centring(rows)
+    rows = [_shifted(r, dx) for r, dx in zip(rows, dxs)]
     for r in rows:
         if r.cell.name not in {c.name for c in lib.cells}:
             lib.add(r.cell)
@@ -120,8 +121,8 @@ def build_array(spec: ArraySpec) -> tuple[gdstk.Library, ArrayInfo]:
             raise DrillError(f"{spec.name}: row {k} faces another row with its gates, so its "
                              "dummy gates need a gate track on their tie net")
     info = ArrayInfo(ring=None, rows=rows)  # type: ignore[arg-type]
-    for r, w, dy, m in zip(rows, wirings, offsets, mirrors):
-        place_row_cell(top, r, dy, m)
+    for r, w, dy, m, dx in zip(rows, wirings, offsets, mirrors, dxs):
+        place_row_cell(top, r, dy, m, dx)
         place(top, w.shapes, dy, m)
         for t in w.sd_tracks + w.gate_tracks:
             ya, yb = sorted((to_top(t.y0, dy, m), to_top(t.y1, dy, m)))
@@ -175,6 +176,23 @@ def build_array(spec: ArraySpec) -> tuple[gdstk.Library, ArrayInfo]:
     return lib, info
 
 
+def _centring(rows: list[Row]) -> list[float]:
+    """x shift of each row putting its gate centre on the longest row's (on the grid)."""
+    mid = [(r.gates_x[0] + r.gates_x[-1]) / 2 for r in rows]
+    ref = mid[max(range(len(rows)), key=lambda k: r_len(rows[k]))]
+    return [snap(ref - m) for m in mid]
+
+
+def r_len(r: Row) -> float:
+    return r.strips_x[-1] - r.strips_x[0]
+
+
+def _shifted(r: Row, dx: float) -> Row:
+    if not dx:
+        return r
+    return replace(r, gates_x=[g + dx for g in r.gates_x], strips_x=[x + dx for x in r.strips_x])
+
+
 def _stack(wirings, d: Dims) -> tuple[list[float], list[bool]]:
     """Row offsets downward: odd rows mirrored, sharing the channel side with the row
     above; even rows below an odd one face it with their gate sides, M2 space apart."""
@@ -204,4 +222,4 @@ def _strip_dummies(p: RowPlan) -> RowPlan:
     keep = [i for i, dev in enumerate(p.device) if dev != "MD"]
     lo, hi = keep[0], keep[-1]
     return RowPlan(p.gate_nets[lo:hi + 1], p.device[lo:hi + 1], p.strip_nets[lo:hi + 2],
-                   p.sd_tracks, p.gate_tracks, p.dummy_tie)
+                   p.sd_tracks, p.gate_tracks, p.dummy_tie, p.wf, p.l)
