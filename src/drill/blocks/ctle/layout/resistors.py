@@ -13,21 +13,20 @@ Device lines are taken verbatim from the CTLE's own LVS netlist (names, w/l/ng, 
 """
 from __future__ import annotations
 
-from types import SimpleNamespace
-
 import gdstk
 
 from ....errors import DrillError
 from ....gen.mos import Dims, Track, finger_width, gate_contact_y, load_row, um
 from ....gen.mos_array import ring_gap
-from ....gen.ring import ring_width, tap_ring
-from ....gen.rstring import _unit_geometry, rstring
-from ....geom import cut_array, rect, via_stack
+from ....gen.ring import tap_ring
+from ....gen.rstring import _unit_geometry
+from ....geom import rect, via_stack
 from ....tech import rule, snap
-from ....tech.stack import cut_between
 from .. import design
 from ..netlist import render as render_netlist
-from ....gen.floorplan import Block, Escape, draw_escape, em_width
+from ....gen.floorplan import Block, draw_escape, em_width
+from ....gen.floorplan.rload import RLoad, rload_block
+from ....gen.floorplan.rload import via2_on as _via2_on, check_gaps as _check_gaps, vss_escape as _vss_escape
 
 W_SUPPLY = 1.0      # contract: supply / high-current escapes at least 1 um wide
 ESC_GAP = 0.6       # contract: escapes at least this far apart (router Via3 pads)
@@ -43,13 +42,6 @@ def _ctle_lines(p: dict, names: list[str]) -> list[str]:
     return [lines[n] for n in names]
 
 
-def _via2_on(cell: gdstk.Cell, x0: float, x1: float, t: Track, d: Dims) -> None:
-    """Via2 cuts where a Metal3 escape [x0, x1] crosses a Metal2 track (end enclosure kept)."""
-    e = d.vn_end
-    if not cut_array(cell, cut_between("Metal2", "Metal3"), x0 + e, t.y0 + e, x1 - e, t.y1 - e):
-        raise DrillError(f"no Via2 fits on track {t.net}")
-
-
 def _stub(cell: gdstk.Cell, cx: float, pad, t: Track, d: Dims) -> None:
     """Metal1 from a resistor pad (box) to a Metal2 track, with one Via1 (as rstring does)."""
     y_pad = (pad[1] + pad[3]) / 2
@@ -59,87 +51,23 @@ def _stub(cell: gdstk.Cell, cx: float, pad, t: Track, d: Dims) -> None:
     rect(cell, "Via1", cx - d.v1 / 2, t.yc - d.v1 / 2, cx + d.v1 / 2, t.yc + d.v1 / 2)
 
 
-def _vss_escape(cell, ring, x0: float, x1: float, y_top: float) -> Escape:
-    """A vss escape standing on the ring's top side (Metal1 -> Metal3 stack); the top edge
-    y_top is the ring's pSD, beyond its metal."""
-    y0 = ring.inner[3]
-    via_stack(cell, "Metal1", "Metal3", x0, y0, x1, ring.outer[3])
-    return draw_escape(cell, "vss", x0, x1, y0, y_top, y_top - y0)
-
-
-def _check_gaps(escapes: list[Escape], name: str) -> None:
-    es = sorted(escapes, key=lambda e: e.x0)
-    for a, b in zip(es, es[1:]):
-        if b.x0 - a.x1 < ESC_GAP - 1e-9:
-            raise DrillError(f"{name}: escapes {a.net} and {b.net} only {b.x0 - a.x1:.3f} um apart")
-
-
 # ------------------------------------------------------------------------- loads
 
 def build_load(p: dict | None = None, fault: str | None = None) -> Block:
-    """Faults (tests): 'unit_l' draws one Rload2 segment 10 % long (rstring's own fault)."""
+    """Rload1 (vdd-outn) and Rload2 (vdd-outp), load.m parallel segments each, interleaved
+    (drill.gen.floorplan.rload). Faults (tests): 'unit_l' draws one Rload2 segment 10 % long
+    (rstring's own fault)."""
     p = p or design.load()
     ld = p["load"]
-    name = "ctle_load"
-    d = Dims()
-    v = rstring(ld["w"], ld["l"], [ld["m"], ld["m"]], connect="parallel", dummies=1,
-                name=f"{name}_core", fault=fault)
-    nets = {"R1A": "vdd", "R2A": "vdd", "R1B": "outn", "R2B": "outp", "B": "vss"}
-    core = v.lib[f"{name}_core"]
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    for c in v.lib.cells:
-        if c is not core:
-            lib.add(c)
-    top = lib.new_cell(name)
-    # flatten the string one level (PCells stay referenced), pins renamed to CTLE nets
-    for poly in core.polygons:
-        top.add(poly.copy())
-    for ref in core.references:
-        top.add(ref.copy())
-    tracks: dict[str, list[Track]] = {}
-    for lb in core.labels:
-        text = nets.get(lb.text, lb.text)
-        top.add(gdstk.Label(text, lb.origin, layer=lb.layer, texttype=lb.texttype))
-        if lb.text in nets and lb.text != "B":
-            y = lb.origin[1]
-            tracks.setdefault(text, []).append(Track(text, snap(y - d.track_w / 2), snap(y + d.track_w / 2)))
-    # the rstring's tracks span the row; its ring is the outermost shape
-    (X0, Y0), (X1, Y1) = core.bounding_box()
-    rw, pe = ring_width(), rule("pSD_c")     # the ring's pSD is the outermost shape
-    o = (X0 + pe, Y0 + pe, X1 - pe, Y1 - pe)
-    ring = SimpleNamespace(inner=(o[0] + rw, o[1] + rw, o[2] - rw, o[3] - rw), outer=o)
-    x_lo = snap(ring.inner[0] + ring_gap())  # track left end (rstring: x0 - track pitch)
-    x_hi = snap(ring.inner[2] - ring_gap())
-    xc = snap((X0 + X1) / 2)
     i = design.side_current_ma()
     w_out = em_width(i, W_SUPPLY)
     w_vdd = em_width(2 * i, 2 * W_SUPPLY)    # vdd carries both branches
-    q = snap((x_hi - x_lo) / 4)
-    escapes = []
-    for net, cx, wd in (("outn", x_lo + q, w_out), ("vdd", xc, w_vdd), ("outp", x_hi - q, w_out)):
-        x0, x1 = snap(cx - wd / 2), snap(cx + wd / 2)
-        for t in tracks[net]:
-            _via2_on(top, x0, x1, t, d)
-        y_from = min(t.y0 for t in tracks[net])
-        escapes.append(draw_escape(top, net, x0, x1, y_from, Y1, d.track_w))
-    for x0 in (x_lo, x_hi - W_SUPPLY):
-        escapes.append(_vss_escape(top, ring, snap(x0), snap(x0 + W_SUPPLY), Y1))
-    _check_gaps(escapes, name)
-    devs = _ctle_lines(p, ["Rload1", "Rload2"])
-    extra = [ln.replace(" B B ", " vss vss ", 1).replace("RDUM", f"RDUM_{name}", 1)
-             for ln in v.cdl.splitlines() if ln.startswith("RDUM")]
-    tap = [ln.replace("R1 B sub!", f"RTAP_{name} vss sub!", 1)
-           for ln in v.cdl.splitlines() if ln.startswith("R1 B sub!")]
-    if len(extra) != 1 or len(tap) != 1:
-        raise DrillError("rstring CDL: expected one RDUM and one ring line")
-    ports = ["vdd", "outp", "outn", "vss"]
-    cdl = (f"* {name}: rppd loads, row {v.info['row']} (D = dummy on vss)\n"
-           f".SUBCKT {name} {' '.join(ports)}\n" + "\n".join(devs + extra + tap) + "\n.ENDS\n")
-    (bx0, by0), (bx1, by1) = top.bounding_box()
-    return Block(name, lib, cdl, ports, escapes, currents={"vdd": 2 * i, "outn": i, "outp": i},
-                 notes={"row": v.info["row"], "order": v.info["order"], "r_unit": v.info["r_unit"],
-                  "centroids": v.info["centroids"], "size_um": (bx1 - bx0, by1 - by0),
-                  "area_um2": (bx1 - bx0) * (by1 - by0)})
+    spec = RLoad("ctle_load", ld["w"], ld["l"], (ld["m"], ld["m"]),
+                 {"R1A": "vdd", "R2A": "vdd", "R1B": "outn", "R2B": "outp", "B": "vss"},
+                 (("outn", w_out), ("vdd", w_vdd), ("outp", w_out)),
+                 tuple(_ctle_lines(p, ["Rload1", "Rload2"])),
+                 {"vdd": 2 * i, "outn": i, "outp": i}, ("vdd", "outp", "outn", "vss"))
+    return rload_block(spec, fault)
 
 
 # ------------------------------------------------------------------------- degeneration
