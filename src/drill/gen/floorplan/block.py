@@ -95,3 +95,20 @@ def joined(block: Block, routing=None):
     routing = routing or Routing()
     return stack([Tier([block])], [p for p in block.ports if p != "sub!"], {},
                  name=f"{block.name}_joined", routing=routing)
+
+
+def layout_cdl(blocks: list[Block], ports: list[str], top: str) -> str:
+    """Hierarchical reference netlist of a stacked drawing: the blocks' CDL under one top."""
+    inst = [f"X{b.name} {' '.join(b.ports)} {b.name}" for b in blocks]
+    return ("\n".join(b.cdl for b in blocks) + f"\n.SUBCKT {top} {' '.join(ports)}\n"
+            + "\n".join(inst) + "\n.ENDS\n")
+
+
+def ports_only(cell: gdstk.Cell) -> gdstk.Cell:
+    """A flattened top keeps only its own pin labels (Metal4, on the channel tracks): the
+    blocks' escape labels would name internal nets as ports and, worse, join by name a net
+    the channel left open. Other texts (the kit's 'sub!'/'well' tap markers) stay."""
+    m3 = layer("Metal3", "text")
+    for lab in [x for x in cell.labels if (x.layer, x.texttype) == m3]:
+        cell.remove(lab)
+    return cell

@@ -17,8 +17,9 @@ import gdstk
 from ....files import build_dir, write_atomic, write_gds_atomic
 from ....tech import layer, rule, snap
 from .. import design
-from ....gen.floorplan import Block, Floorplan, Routing, Tier, block_gap, joined, stack, track_width
-from .netcheck import compare_with_design, flatten
+from ....gen.floorplan import (Block, Floorplan, Routing, Tier, block_gap, joined, layout_cdl,
+                               ports_only, stack, track_width)
+from ....check.netcheck import compare_with_design, flatten
 
 HERE = Path(__file__).resolve().parent
 
@@ -82,13 +83,6 @@ def trunk_plan(blocks: list[Block]) -> dict[str, list[float]]:
             "iref": [-side["iref"]]}
 
 
-def layout_cdl(blocks: list[Block], ports: list[str], top: str = "ctle") -> str:
-    """Hierarchical reference netlist of the drawing: the blocks' CDL under one top."""
-    inst = [f"X{b.name} {' '.join(b.ports)} {b.name}" for b in blocks]
-    return ("\n".join(b.cdl for b in blocks) + f"\n.SUBCKT {top} {' '.join(ports)}\n"
-            + "\n".join(inst) + "\n.ENDS\n")
-
-
 @dataclass
 class Built:
     fp: Floorplan
@@ -111,23 +105,13 @@ def build(out: Path | None = None, p: dict | None = None, faults: dict[str, str]
     fp = stack(tiers, ports, trunk_plan(blocks), "ctle", ROUTING, fault=top_fault)
     gds = write_gds_atomic(fp.lib, out / "ctle.gds")
     flat_lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    flat_lib.add(_ports_only(fp.top.copy("ctle").flatten()))
+    flat_lib.add(ports_only(fp.top.copy("ctle").flatten()))
     flat_gds = write_gds_atomic(flat_lib, out / "ctle_flat.gds")
-    cdl_text = flatten(layout_cdl(blocks, ports), "ctle")
+    cdl_text = flatten(layout_cdl(blocks, ports, "ctle"), "ctle")
     cdl = write_atomic(out / "ctle_layout.cdl", cdl_text)
     from .. import netlist
     eq = compare_with_design(cdl_text, netlist.render(p, lvs=True))
     return Built(fp, blocks, gds, flat_gds, cdl, eq)
-
-
-def _ports_only(cell: gdstk.Cell) -> gdstk.Cell:
-    """The flat top keeps only its own pin labels (Metal4, on the channel tracks): the blocks'
-    escape labels would name internal nets (s1, s2) as ports and, worse, join by name a net
-    the channel left open. Other texts (the kit's 'sub!'/'well' tap markers) stay."""
-    m3 = layer("Metal3", "text")
-    for lab in [x for x in cell.labels if (x.layer, x.texttype) == m3]:
-        cell.remove(lab)
-    return cell
 
 
 def area_mm2(fp: Floorplan) -> float:
@@ -234,7 +218,7 @@ def signoff(out: Path | None = None, post: bool = True, form: str = "short",
     res["seconds"]["total"] = round(time.time() - t0, 1)
     write_atomic(out / "signoff.json", json.dumps(res, indent=1))
     if picture:
-        from .picture import render
+        from ....signoff.picture import render
         x0, y0, x1, y1 = b.fp.bbox
         render(b.fp.top, picture, f"ctle layout {x1 - x0:.1f} x {y1 - y0:.1f} um")
     if report:

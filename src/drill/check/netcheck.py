@@ -19,8 +19,8 @@ from __future__ import annotations
 
 from collections import defaultdict
 
-from ....errors import DrillError
-from ....check.netlist import MIM_MODELS, MOS_MODELS, POLY_RES, TAPS, parse, si
+from ..errors import DrillError
+from .netlist import MIM_MODELS, MOS_MODELS, POLY_RES, TAPS, parse, si
 
 RAILS = {"vss", "vdd", "sub!"}
 
@@ -35,7 +35,7 @@ def _subckts(text: str) -> dict[str, tuple[list[str], list[str]]]:
 def flatten(text: str, top: str) -> str:
     """One flat .SUBCKT `top` from a hierarchical CDL (X instances expanded). Device names
     get the instance path (joined by '_'); internal nets keep their names, which the block
-    contract makes unique to one block (checked here), so they read as in ctle.cdl."""
+    contract makes unique to one block (checked here), so they read as in the design netlist."""
     subs = _subckts(text)
     if top not in subs:
         raise DrillError(f"layout netlist has no .SUBCKT {top}")

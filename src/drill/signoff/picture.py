@@ -5,8 +5,8 @@ from pathlib import Path
 
 import gdstk
 
-from ....files import write_atomic
-from ....tech import layer
+from ..files import write_atomic
+from ..tech import layer
 
 # drawn bottom to top; colours follow the usual KLayout look, translucent
 LAYERS = [("NWell", "#b0b0ff"), ("Activ", "#40c040"), ("GatPoly", "#d04040"),
