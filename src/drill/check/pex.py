@@ -178,3 +178,74 @@ def subckt_ports(netlist: Path, name: str) -> list[str]:
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
             return [t for t in tok[2:] if "=" not in t]
     raise DrillError(f"no .SUBCKT {name} in {netlist}")
+
+
+# ----------------------------------------------------------------- extracted views
+
+def wrap(netlist: Path, top: str, pins: list[str], name: str = "ctle",
+         internal: tuple[str, ...] = ()) -> str:
+    """The extracted netlist with its top renamed, under `name` with the schematic's pins.
+    `internal`: labelled internal nets the extraction kept as ports (benches probe them),
+    left as local nodes of the wrapper (xdut.<net>)."""
+    ports = subckt_ports(netlist, top)
+    known = {p.lower() for p in list(pins) + list(internal)}
+    extra = [p for p in ports if p.lower() not in known and p.lower() != "sub!"]
+    if extra:
+        raise DrillError(f"extracted {top} has ports the schematic lacks: {', '.join(extra)}")
+    inner = f"{name}_pex_core"
+    text = []
+    for line in netlist.read_text().splitlines():
+        tok = line.split()
+        if tok[:1] and tok[0].lower() in (".subckt", ".ends") and len(tok) > 1 \
+                and tok[1].lower() == top.lower():
+            line = " ".join([tok[0], inner] + tok[2:])
+        text.append(line)
+    nodes = [("vss" if p.lower() == "sub!" else p.lower()) for p in ports]
+    return ("\n".join(text) + f"\n* the extracted view with the schematic's pins, in its order\n"
+            f".subckt {name} {' '.join(pins)}\nXpex {' '.join(nodes)} {inner}\n.ends {name}\n")
+
+
+MOS_FINGER_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def merge_fingers(netlist: str) -> str:
+    """The extraction lists every finger as its own transistor; fingers in parallel (same
+    terminals, drain and source either way round, same W and L) become one instance with
+    m = their count and their mean junction areas. Exact for DC and AC (the PSP model is
+    symmetric in drain and source) and, per the kit's mismatch model (sigma / sqrt(m w l)),
+    the same offset statistics as the separate fingers; the benches run several times faster."""
+    groups: dict[tuple, list[dict]] = {}
+    order: list[tuple] = []
+    out = []
+    for ln in netlist.splitlines():
+        tok = ln.split()
+        if len(tok) > 5 and tok[0][:1] in "Xx" and tok[5] in MOS_FINGER_MODELS:
+            par = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+            if set(par) - {"w", "l", "as", "ad", "ps", "pd"}:
+                out.append(ln)
+                continue
+            d, g, s_, b = tok[1:5]
+            swap = s_ < d
+            if swap:
+                d, s_ = s_, d
+                par["as"], par["ad"] = par.get("ad", "0"), par.get("as", "0")
+                par["ps"], par["pd"] = par.get("pd", "0"), par.get("ps", "0")
+            key = (tok[5], d, g, s_, b, par["w"], par["l"])
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+                out.append(key)
+            groups[key].append(par)
+        else:
+            out.append(ln)
+    text = []
+    for item in out:
+        if isinstance(item, tuple):
+            model, d, g, s_, b, w, l = item
+            fs = groups[item]
+            mean = {k: sum(float(f.get(k, 0)) for f in fs) / len(fs) for k in ("as", "ad", "ps", "pd")}
+            geo = " ".join(f"{k}={v:.6g}" for k, v in mean.items() if v)
+            text.append(f"Xm{order.index(item)} {d} {g} {s_} {b} {model} w={w} l={l} {geo} m={len(fs)}")
+        else:
+            text.append(item)
+    return "\n".join(text) + "\n"

@@ -104,11 +104,19 @@ def layout_cdl(blocks: list[Block], ports: list[str], top: str) -> str:
             + "\n".join(inst) + "\n.ENDS\n")
 
 
-def ports_only(cell: gdstk.Cell) -> gdstk.Cell:
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+
+
+def ports_only(cell: gdstk.Cell, keep: set[str] | None = None) -> gdstk.Cell:
     """A flattened top keeps only its own pin labels (Metal4, on the channel tracks): the
     blocks' escape labels would name internal nets as ports and, worse, join by name a net
-    the channel left open. Other texts (the kit's 'sub!'/'well' tap markers) stay."""
+    the channel left open. Other texts (the kit's 'sub!'/'well' tap markers) stay.
+    keep: also drop every metal label whose text is not in it (blocks that label their
+    internal tracks), keeping those that are (internal nets a bench probes)."""
     m3 = layer("Metal3", "text")
-    for lab in [x for x in cell.labels if (x.layer, x.texttype) == m3]:
-        cell.remove(lab)
+    metal = {layer(m, p) for m in METALS for p in ("text", "pin")}
+    for lab in list(cell.labels):
+        key = (lab.layer, lab.texttype)
+        if keep is None and key == m3 or keep is not None and key in metal and lab.text not in keep:
+            cell.remove(lab)
     return cell

@@ -100,6 +100,13 @@ def track_width(net: str, routing: Routing = Routing()) -> float:
                                       up=True))
 
 
+def trunk_width(net: str, routing: Routing = Routing()) -> float:
+    """Width of a net's tracks and trunks as drawn: its track width, at least a Via4 pad."""
+    via4 = CUTS["Via4"]
+    return max(track_width(net, routing), snap(via4.size + 2 * max(via4.below_enc, via4.above_enc)
+                                               + 2 * rule("grid"), up=True))
+
+
 UPPER_METALS = ("Metal4", "Metal5")
 
 
@@ -144,12 +151,13 @@ def _band_order(lower: dict, upper: dict, order: tuple[str, ...]) -> list[str]:
 
 
 def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
-          name: str, routing: Routing = Routing(), fault: str | None = None) -> Floorplan:
+          name: str, routing: Routing = Routing(), fault: str | None = None,
+          open_net: str = "inp") -> Floorplan:
     """Place `tiers` bottom-up and route them. `trunks[net]` gives the x of each trunk of a
     net that has tracks in more than one band.
 
     Faults (tests only): 'short' lands an outp riser on the outn track as well; 'open'
-    leaves out the Via3 of the inp riser; 'space' draws a Metal4 stub one grid step under
+    leaves out the Via3 of the `open_net` risers; 'space' draws a Metal4 stub one grid step under
     the Metal4 space from the first track.
     """
     blocks = [b for t in tiers for b in t.blocks]
@@ -198,8 +206,7 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
     for net, idx in bands.items():
         if len(idx) > 1 and not trunks.get(net):
             raise DrillError(f"net {net} has tracks in bands {idx} but no trunk")
-    tw = {m: max(track_width(m, routing), snap(via4.size + 2 * max(via4.below_enc, via4.above_enc)
-                                      + 2 * rule("grid"), up=True)) for m in bands}
+    tw = {m: trunk_width(m, routing) for m in bands}
     y = 0.0
     band_tracks: list[dict[str, Track]] = []
     spans: list[tuple[Block, float, float, float]] = []      # block, ox, y0, y1 in top
@@ -224,8 +231,8 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
                     fp.pieces.append((net, f"track in band {k}", "Metal4", w, routing.em_ma[net]))
                 yt = snap(t.y1 + space, up=True)
             y_hi = yt                     # the upper tier's escape edge
-            _risers(fp, top, tracks, below[k], y_lo, None, k, fault)
-            _risers(fp, top, tracks, above[k], None, y_hi, k, fault)
+            _risers(fp, top, tracks, below[k], y_lo, None, k, fault, open_net)
+            _risers(fp, top, tracks, above[k], None, y_hi, k, fault, open_net)
             _check_meet(tracks, below[k], above[k], k)
             _join_close(top, below[k], above[k], y_lo, y_hi, k)
             y = y_hi
@@ -264,7 +271,7 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
     return fp
 
 
-def _risers(fp, top, tracks, src, y_from, y_to, k, fault):
+def _risers(fp, top, tracks, src, y_from, y_to, k, fault, open_net="inp"):
     """Metal3 from a tier's escape edge to each net's track, Via3 on the track. From below
     (y_from given) or from above (y_to given)."""
     via3 = CUTS["Via3"]
@@ -273,7 +280,7 @@ def _risers(fp, top, tracks, src, y_from, y_to, k, fault):
         for a, b_, ma in xs:
             y0, y1 = (y_from, t.y1) if y_to is None else (t.y0, y_to)
             rect(top, "Metal3", a, y0, b_, y1)
-            if fault == "open" and net == "inp":
+            if fault == "open" and net == open_net:
                 continue
             n = _cuts(top, via3, a, b_, t.y0, t.y1, net)
             if ma:

@@ -1,0 +1,1 @@
+"""The phase detector laid out from the library (issue 13)."""
