@@ -217,7 +217,13 @@ def merge_fingers(netlist: str) -> str:
     groups: dict[tuple, list[dict]] = {}
     order: list[tuple] = []
     out = []
-    for ln in netlist.splitlines():
+    lines: list[str] = []
+    for raw in netlist.splitlines():        # '+' continuations joined (kpex wraps lines)
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    for ln in lines:
         tok = ln.split()
         if len(tok) > 5 and tok[0][:1] in "Xx" and tok[5] in MOS_FINGER_MODELS:
             par = dict(t.split("=", 1) for t in tok[6:] if "=" in t)

@@ -34,6 +34,13 @@ def register(sub):
     v = cs.add_parser("views", help="write netlists (sim, CDL) and the xschem symbol/schematic")
     v.add_argument("-o", "--out", type=Path, help="default: the block's views/ folder")
     v.set_defaults(func=_views)
+    so = cs.add_parser("signoff", help="layout: DRC, LVS, own rules, extraction, post-layout benches")
+    so.add_argument("--no-post", action="store_true", help="skip extraction and post-layout benches")
+    so.add_argument("--commit-report", action="store_true",
+                    help="rewrite the committed report and layout picture (blocks/bbpd/layout/)")
+    so.add_argument("--form", choices=("short", "full"), default="short",
+                    help="post-layout Monte Carlo N=6 (short, CI) or 40 (full)")
+    so.set_defaults(func=_signoff)
 
 
 def _run(a):
@@ -63,3 +70,10 @@ def _views(a):
     for path in views.write_all(a.out):
         print(f"wrote {path}")
     return 0
+
+
+def _signoff(a):
+    from ..blocks.bbpd.layout import signoff
+    argv = (["--no-post"] if a.no_post else []) + (["--commit-report"] if a.commit_report else []) \
+        + ["--form", a.form]
+    return signoff.main(argv)

@@ -6,6 +6,9 @@
 #   make bbpd-datasheet                     regenerates the committed datasheet from bbpd-spec's results
 #   make bbpd-views                         netlists, xschem symbol and schematic from params.json
 #   make bbpd-hand                          the numbers behind hand_analysis.md
+#   make bbpd-signoff [FORM=short|full]     layout: kit DRC, LVS (KLayout + netgen), own rules,
+#                                           extraction, post-layout benches at tt and two extremes;
+#                                           rewrites layout/signoff.md and layout/layout.png
 CORNER ?= tt
 RES    ?= typ
 TEMP   ?= 27
@@ -36,3 +39,8 @@ bbpd-hand: venv
 	$(PY) -m drill.blocks.bbpd.characterize
 	$(PY) -m drill.blocks.bbpd.characterize --what-if
 .PHONY: bbpd-hand
+
+FORM ?= short
+bbpd-signoff: venv
+	$(VENV)/bin/drill bbpd signoff --commit-report --form "$(FORM)"
+.PHONY: bbpd-signoff

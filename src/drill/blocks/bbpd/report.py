@@ -169,8 +169,10 @@ def run_mc_corners(p: dict, n: int, seed: int, corners, nominal: dict, progress=
 
 
 def collect(p: dict, form: str, mc_n: int, seed: int = 1, corners=None, progress: bool = True,
-            dut: str | None = None) -> dict:
-    """Everything the spec check and the datasheet need, measured."""
+            dut: str | None = None, mc_dut: str | None = None) -> dict:
+    """Everything the spec check and the datasheet need, measured (on `dut`, None: the
+    schematic; the Monte Carlo on `mc_dut` when given, e.g. an extracted view without its
+    capacitors)."""
     forms(p, form)
     t0 = time.time()
     full = form == "full"
@@ -179,7 +181,8 @@ def collect(p: dict, form: str, mc_n: int, seed: int = 1, corners=None, progress
     cres = run_corners(p, corners, form, jitter_corners=jitter, progress=progress, dut=dut)
     mc_corners = [c for c in (MC_CORNERS_FULL if full else MC_CORNERS_SHORT) if c.name in cres]
     return {"form": form, "params": p, "corners": cres,
-            "mc": run_mc_corners(p, mc_n, seed, mc_corners, cres, progress=progress, dut=dut),
+            "mc": run_mc_corners(p, mc_n, seed, mc_corners, cres, progress=progress,
+                                 dut=mc_dut if mc_dut is not None else dut),
             "area_est_mm2": area_estimate_mm2(p), "area_breakdown_um2": area_breakdown_um2(p),
             "seconds": time.time() - t0}
 

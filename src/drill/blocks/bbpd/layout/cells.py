@@ -1,7 +1,7 @@
 """The phase detector's layout blocks, drawn from its own LVS netlist (netlist.render(lvs=True)):
 
-    bbpd_<latch>   one drill.gen.mos_array per CML latch, four rows of kit PCells (each row
-                   its own W/L): tail | clock pair | tracking pair | cross-coupled pair.
+    bbpd_<latch>   one drill.gen.mos_array per CML latch, five rows of kit PCells (each row
+                   its own W/L): tail (two rows) | clock pair | tracking pair | cross pair.
                    Both pairs of a row are interleaved ABBA ABBA about the row's centre
                    (common centroid), end dummies, one orientation, ptap ring.
     bbpd_<xor>     the Gilbert XOR the same way: tail | bottom pair | four top devices
@@ -96,9 +96,21 @@ def quad(a1: Dev, a2: Dev, a3: Dev, a4: Dev) -> list[tuple[str, str, str, str]]:
     return out
 
 
-def tail(t: Dev) -> list[tuple[str, str, str, str]]:
+def tail(t: Dev, ng: int | None = None) -> list[tuple[str, str, str, str]]:
+    """`ng` fingers (default all) of a source-grounded device, sources at both row ends
+    for an even count."""
     d, g, s = t.nodes
-    return [(t.name, g, s, d) if k % 2 == 0 else (t.name, g, d, s) for k in range(t.ng)]
+    return [(t.name, g, s, d) if k % 2 == 0 else (t.name, g, d, s) for k in range(ng or t.ng)]
+
+
+def folded_tail(t: Dev, drawn: Dev) -> list[tuple]:
+    """The tail folded into two rows of half its fingers each (the arrays stay as narrow as
+    their pairs: every Metal2 track spans the widest row); rows as array_block takes them."""
+    if t.ng % 2:
+        raise DrillError(f"{t.name}: a folded tail needs an even finger count, got {t.ng}")
+    g = t.nodes[1]
+    half = tail(t, t.ng // 2)
+    return [(half, drawn, ["vss", t.nodes[0]], [g]), (half, drawn, ["vss", t.nodes[0]], [g, "vss"])]
 
 
 def row_plan(fingers, sd: list[str], gt: list[str], wf: float, l: float,
@@ -168,7 +180,8 @@ def array_block(name: str, rows: list[tuple[list, Dev, list[str], list[str]]], s
 
 
 def latch_block(devs: dict[str, Dev], n: str, tail_ma: float, fault: dict | None = None) -> Block:
-    """CML latch `n`: rows tail | clock pair | tracking pair | cross pair (top down).
+    """CML latch `n`: rows tail (folded in two) | clock pair | tracking pair | cross pair
+    (top down).
     fault {device: w}: that device drawn at another total width, fingers kept (the CDL
     keeps the design's; a row is one PCell, so a pair's row changes both its devices)."""
     f = fault or {}
@@ -178,26 +191,26 @@ def latch_block(devs: dict[str, Dev], n: str, tail_ma: float, fault: dict | None
     on, op = g["tr1"].nodes[0], g["tr2"].nodes[0]
     ck_t, ck_h, ip, in_ = g["ck1"].nodes[1], g["ck2"].nodes[1], g["tr1"].nodes[1], g["tr2"].nodes[1]
     iref = g["tl"].nodes[1]
-    rows = [(tail(g["tl"]), drawn["tl"], ["vss", t], [iref]),
-            (abba(g["ck1"], g["ck2"]), drawn["ck1"], [t, st, sx], [ck_t, ck_h, "vss"]),
-            (abba(g["tr1"], g["tr2"]), drawn["tr1"], [on, op, st], [ip, in_, "vss"]),
-            (abba(g["cx1"], g["cx2"]), drawn["cx1"], [sx, on, op], [op, on])]
+    rows = folded_tail(g["tl"], drawn["tl"]) + [
+        (abba(g["ck1"], g["ck2"]), drawn["ck1"], [t, st, sx], [ck_t, ck_h, "vss"]),
+        (abba(g["tr1"], g["tr2"]), drawn["tr1"], [on, op, st], [ip, in_, "vss"]),
+        (abba(g["cx1"], g["cx2"]), drawn["cx1"], [sx, on, op], [op, on, "vss"])]
     esc = [op, ip, ck_t, iref, "vss", ck_h, in_, on]
     return array_block(f"bbpd_{n}", rows, [t, st, sx], esc, list(g.values()),
                        {"vss": tail_ma, op: tail_ma / 2, on: tail_ma / 2})
 
 
 def xor_block(devs: dict[str, Dev], n: str, tail_ma: float) -> Block:
-    """Gilbert XOR `n`: rows tail | bottom pair | top quad (top down)."""
+    """Gilbert XOR `n`: rows tail (folded in two) | bottom pair | top quad (top down)."""
     g = {k: devs[f"{n}_{k}"] for k in ("tl", "b1", "b2", "a1", "a2", "a3", "a4")}
     t, x1, x2 = g["b1"].nodes[2], g["b1"].nodes[0], g["b2"].nodes[0]
     bp, bn = g["b1"].nodes[1], g["b2"].nodes[1]
     op, on = g["a1"].nodes[0], g["a2"].nodes[0]
     ap, an = g["a1"].nodes[1], g["a2"].nodes[1]
     iref = g["tl"].nodes[1]
-    rows = [(tail(g["tl"]), g["tl"], ["vss", t], [iref]),
-            (abba(g["b1"], g["b2"]), g["b1"], [t, x1, x2], [bp, bn, "vss"]),
-            (quad(g["a1"], g["a2"], g["a3"], g["a4"]), g["a1"], [x1, x2, op, on], [ap, an, "vss"])]
+    rows = folded_tail(g["tl"], g["tl"]) + [
+        (abba(g["b1"], g["b2"]), g["b1"], [t, x1, x2], [bp, bn, "vss"]),
+        (quad(g["a1"], g["a2"], g["a3"], g["a4"]), g["a1"], [x1, x2, op, on], [ap, an])]
     esc = [op, ap, bp, iref, "vss", bn, an, on]
     return array_block(f"bbpd_{n}", rows, [t, x1, x2], esc, list(g.values()),
                        {"vss": tail_ma, op: tail_ma / 2, on: tail_ma / 2})

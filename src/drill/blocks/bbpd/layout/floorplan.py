@@ -2,10 +2,10 @@
 
 Two tiers, mirror images about the horizontal axis between them:
 
-    band 2   (edge half's nets)                         Metal4 tracks
-    tier 1   shift  e1m_load e1m  e1s_load e1s ... xup_load xup    (escapes up)
+    band 2   (edge half's nets)                                  Metal4 tracks
+    tier 1   e1m e1m_load e1s e1s_load xup xup_load e2m ... e2s_load shift   (escapes up)
     ------   axis
-    tier 0   ref    d1m_load d1m  d1s_load d1s ... xdn_load xdn    (drawn mirrored: escapes down)
+    tier 0   d1m d1m_load d1s d1s_load xdn xdn_load d2m ... d2s_load ref     (mirrored: escapes down)
     band 0   (data half's nets)
 
 Each latch or XOR stands beside its loads and faces its own band, so a band's risers all
@@ -32,8 +32,10 @@ from ....tech import rule, snap
 from .. import design, netlist
 from . import cells
 
-DATA = ("d1m", "d1s", "d2m", "d2s", "xdn")
-EDGE = ("e1m", "e1s", "e2m", "e2s", "xup")
+# left to right; each core with its loads on its right. The XORs stand mid-chain, so q1
+# (d1s -> xdn, d2m), q3 (d2s -> xup) and q4 (e2s -> xup, xdn) all run about two blocks
+DATA = ("d1m", "d1s", "xdn", "d2m", "d2s")
+EDGE = ("e1m", "e1s", "xup", "e2m", "e2s")
 SAMPLERS = ("d1m", "e1m")
 # internal nets the benches probe (the samplers' outputs: tau, window, aperture, offsets);
 # labelled on the flat layout, so LVS names them and the extraction keeps them as nodes
@@ -79,11 +81,11 @@ def build_blocks(p: dict, fault: dict | None = None) -> tuple[list[Block], list[
         mis = {f"{n}_{f['device']}": f["w"]} if f.get("latch") == n else None
         return cells.latch_block(devs, n, tail_ma(p, n), mis)
 
-    def half(names, first):
-        out = [first]
+    def half(names, last):
+        out = []
         for n in names:
-            out += [cells.load_block(devs, n, tail_ma(p, n) / 2), core(n)]
-        return out
+            out += [core(n), cells.load_block(devs, n, tail_ma(p, n) / 2)]
+        return out + [last]
     return (half(DATA, cells.ref_block(devs)),
             half(EDGE, cells.shift_block(devs, tail_ma(p, "e2s"))))
 

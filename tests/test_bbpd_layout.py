@@ -1,0 +1,139 @@
+"""The phase detector laid out (blocks/bbpd/layout) and signed off through the one flow, and
+the planted faults that must fail it.
+
+One sign-off run (kit DRC, LVS on both tools, own rules, kpex extraction once, post-layout
+benches at typical and two extreme corners with a fixed-seed Monte Carlo, the clock-route
+mismatch) feeds the first tests, shared by xdist workers through a file lock; each figure is
+held against spec.json, a failing one only if it is a row of signoff/open-figures.toml.
+Each planted fault runs only the check that must catch it.
+"""
+from __future__ import annotations
+
+import fcntl
+import json
+import os
+import uuid
+
+import pytest
+
+from drill.blocks.bbpd import benches, design, spec
+from drill.blocks.bbpd.layout import floorplan, post, signoff
+from drill.check.pex import subckt_ports, wrap
+from drill.files import build_dir
+from drill.signoff import Flow
+from drill.signoff.openfigs import Measured, hold
+
+RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or uuid.uuid4().hex
+
+
+@pytest.fixture(scope="module")
+def work():
+    d = build_dir() / "tests" / "bbpd_layout"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+@pytest.fixture(scope="module")
+def flow(work):
+    return Flow(work / "flow", jobs=2)
+
+
+@pytest.fixture(scope="module")
+def signed(work):
+    result = work / f"signoff-{RUN_ID}.json"
+    with open(work / "signoff.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            return json.loads(result.read_text())
+        res = signoff.signoff(floorplan.signoff_dir(), report=work / "signoff.md",
+                              picture=work / "layout.png")
+        result.write_text(json.dumps(res, default=float))
+        return res
+
+
+def _cell(b, name):
+    c = signoff.bbpd_cell(b)
+    c.name = name
+    return c
+
+
+def test_drc_clean(signed):
+    assert sum(signed["drc"].values()) == 0, signed["drc"]
+
+
+def test_lvs_matches_on_both_tools(signed):
+    assert signed["lvs"]["klayout"] and signed["lvs"]["netgen"], signed["lvs"]["problems"]
+
+
+def test_own_rules_electromigration_and_design_equivalence_clean(signed):
+    rules = signed["rules"]
+    assert len(rules) == 2 * 11 + 2          # every block, EM, equivalence
+    assert signoff.rule_texts(rules) == []
+    assert signed["layout"]["em_pieces"] > 0
+
+
+def test_post_layout_figures_meet_the_spec_or_are_listed(signed):
+    figs = post.figures(signed["post"]["pex"])
+    assert set(figs) == {c.name for c in signoff.CORNERS}
+    m = signoff.measured(figs)
+    assert len(m) == 3 * len(signoff.CORNER_METRICS) + len(signoff.MC_METRICS)
+    assert hold("bbpd", m) == [], "\n".join(hold("bbpd", m))
+    # the extracted PD still works: early clock -> dn, late -> up, qp/qn error-free
+    for name, c in signed["post"]["pex"]["corners"].items():
+        assert c["pd"]["pd_v"][0] < 0 < c["pd"]["pd_v"][-1], name
+        assert c["metrics"]["data_errors"] == 0, name
+
+
+def test_area_within_the_limit_or_listed(signed):
+    area = signed["layout"]["area_mm2"]
+    m = [Measured("area_mm2", "layout", area, area <= signoff.limits()["area_est_mm2"][1])]
+    assert hold("bbpd", m) == [], hold("bbpd", m)
+
+
+def test_extracted_view_has_the_schematic_pins_in_order(signed):
+    view = floorplan.signoff_dir() / "bbpd_pex.spice"
+    assert subckt_ports(view, "bbpd") == design.PINS
+    text = view.read_text()
+    assert "bbpd_pex_core" in text and sum(ln.startswith("C") for ln in text.splitlines()) > 100
+
+
+def test_clock_routes_matched_between_the_samplers(signed):
+    """Data and edge samplers at the same x, mirrored; the stated skew (extracted C, drawn
+    trunk R) far below a ps, and non-zero (the trunk is counted)."""
+    b = floorplan.build(build_dir() / "tests" / "bbpd_layout" / "plain")
+    o = b.fp.origins
+    assert o["bbpd_d1m"][0] == o["bbpd_e1m"][0]
+    ck = signed["clock"]
+    for net in ("clkp", "clkn"):
+        assert 0 < ck[net]["skew_ps"] < 0.1, ck[net]
+        assert ck[net]["c_wire_ff"] > 0 and min(ck[net]["via4_cuts"]) >= 1
+
+
+# ------------------------------------------------------------------ planted faults
+
+def test_lvs_catches_a_clock_net_opened(work, flow):
+    b = floorplan.build(work / "fault_open", top_fault="open")
+    assert not flow.lvs(_cell(b, "bbpd_open")).ok
+
+
+def test_drc_catches_a_spacing_cut(work, flow):
+    b = floorplan.build(work / "fault_space", top_fault="space")
+    counts = flow.drc([_cell(b, "bbpd_space")])["bbpd_space"].counts
+    assert any(r.startswith("M4.") for r in counts), counts
+
+
+def test_spec_catches_a_mis_sized_latch_device(work, flow):
+    """The data sampler's tail drawn at a quarter of its width: LVS sees it, and the drawn
+    circuit (netgen's Magic extraction of the layout, simulated) fails the tau row."""
+    w = design.load()["sampler_tail"]["w"] / 4
+    b = floorplan.build(work / "fault_tail", fault={"latch": "d1m", "device": "tl", "w": w})
+    lvs = flow.lvs(_cell(b, "bbpd_tail"))
+    assert not lvs.ok
+    drawn = lvs.run_dir / "netgen" / "bbpd_magic.spice"
+    dut = wrap(drawn, "bbpd", list(design.PINS), "bbpd", internal=floorplan.PROBES)
+    p = design.load()
+    from drill.sim.ngspice import run
+    r = benches.parse_latch(p, run(benches.latch_job(p, benches.TYPICAL, steps=6, dut=dut,
+                                                     tag="_fault")), 6)
+    op, limit, _ = signoff.limits()["tau_ps"]
+    assert not spec._ok(r["tau_s"] * 1e12, op, limit), r          # NaN (no growth) fails too
