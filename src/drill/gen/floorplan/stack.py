@@ -39,11 +39,15 @@ GAP_OVER_NWELL = 2.0
 class Routing:
     """A block's routing choices: track widths (um) of its wide nets (others at the via pad
     size), the currents (mA) its tracks and trunks are sized and EM-checked for, and the
-    track order in a band, bottom up (nets not named go last, by name). A block's risers
+    track order in a band, bottom up (nets not named go last, by name; `outward`: from the
+    facing tier outward). A block's risers
     carry what the block declares through that port (Block.currents)."""
     wide: dict[str, float] = field(default_factory=dict)
     em_ma: dict[str, float] = field(default_factory=dict)
     order: tuple[str, ...] = ()
+    # read `order` from the facing tier outward in a band faced from above only (the bottom
+    # band of a downward tier), so mirrored tiers get mirrored bands
+    outward: bool = False
 
 
 def block_gap() -> float:
@@ -213,6 +217,8 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
     for k in range(n + 1):
         tracks: dict[str, Track] = {}
         nets = _band_order(below[k], above[k], routing.order)
+        if routing.outward and above[k] and not below[k]:
+            nets = nets[::-1]
         if nets:
             y_lo = y                      # the lower tier's escape edge (or the bottom)
             yt = snap(y_lo + space, up=True)

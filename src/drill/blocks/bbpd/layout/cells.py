@@ -1,7 +1,7 @@
 """The phase detector's layout blocks, drawn from its own LVS netlist (netlist.render(lvs=True)):
 
     bbpd_<latch>   one drill.gen.mos_array per CML latch, five rows of kit PCells (each row
-                   its own W/L): tail (two rows) | clock pair | tracking pair | cross pair.
+                   its own W/L): cross pair | tracking pair | clock pair | tail (two rows).
                    Both pairs of a row are interleaved ABBA ABBA about the row's centre
                    (common centroid), end dummies, one orientation, ptap ring.
     bbpd_<xor>     the Gilbert XOR the same way: tail | bottom pair | four top devices
@@ -110,7 +110,7 @@ def folded_tail(t: Dev, drawn: Dev) -> list[tuple]:
         raise DrillError(f"{t.name}: a folded tail needs an even finger count, got {t.ng}")
     g = t.nodes[1]
     half = tail(t, t.ng // 2)
-    return [(half, drawn, ["vss", t.nodes[0]], [g]), (half, drawn, ["vss", t.nodes[0]], [g, "vss"])]
+    return [(half, drawn, ["vss", t.nodes[0]], [g, "vss"])] * 2
 
 
 def row_plan(fingers, sd: list[str], gt: list[str], wf: float, l: float,
@@ -180,8 +180,10 @@ def array_block(name: str, rows: list[tuple[list, Dev, list[str], list[str]]], s
 
 
 def latch_block(devs: dict[str, Dev], n: str, tail_ma: float, fault: dict | None = None) -> Block:
-    """CML latch `n`: rows tail (folded in two) | clock pair | tracking pair | cross pair
-    (top down).
+    """CML latch `n`: rows cross pair | tracking pair | clock pair | tail (folded in two),
+    from the escape edge down: the outputs' escapes are the shortest. The two outputs' Metal2 tracks never neighbour each other (a coupling
+    between them counts twice in the differential half circuit) nor an input: a source or
+    vss track between, so both outputs see the same neighbours.
     fault {device: w}: that device drawn at another total width, fingers kept (the CDL
     keeps the design's; a row is one PCell, so a pair's row changes both its devices)."""
     f = fault or {}
@@ -191,26 +193,27 @@ def latch_block(devs: dict[str, Dev], n: str, tail_ma: float, fault: dict | None
     on, op = g["tr1"].nodes[0], g["tr2"].nodes[0]
     ck_t, ck_h, ip, in_ = g["ck1"].nodes[1], g["ck2"].nodes[1], g["tr1"].nodes[1], g["tr2"].nodes[1]
     iref = g["tl"].nodes[1]
-    rows = folded_tail(g["tl"], drawn["tl"]) + [
-        (abba(g["ck1"], g["ck2"]), drawn["ck1"], [t, st, sx], [ck_t, ck_h, "vss"]),
-        (abba(g["tr1"], g["tr2"]), drawn["tr1"], [on, op, st], [ip, in_, "vss"]),
-        (abba(g["cx1"], g["cx2"]), drawn["cx1"], [sx, on, op], [op, on, "vss"])]
+    rows = [(abba(g["cx1"], g["cx2"]), drawn["cx1"], [on, sx, op], [op, "vss", on]),
+            (abba(g["tr1"], g["tr2"]), drawn["tr1"], [on, st, op], [in_, ip, "vss"]),
+            (abba(g["ck1"], g["ck2"]), drawn["ck1"], [t, st, sx], [ck_t, ck_h, "vss"]),
+            ] + folded_tail(g["tl"], drawn["tl"])
     esc = [op, ip, ck_t, iref, "vss", ck_h, in_, on]
     return array_block(f"bbpd_{n}", rows, [t, st, sx], esc, list(g.values()),
                        {"vss": tail_ma, op: tail_ma / 2, on: tail_ma / 2})
 
 
 def xor_block(devs: dict[str, Dev], n: str, tail_ma: float) -> Block:
-    """Gilbert XOR `n`: rows tail (folded in two) | bottom pair | top quad (top down)."""
+    """Gilbert XOR `n`: rows top quad | bottom pair | tail (folded in two), from the escape
+    edge down."""
     g = {k: devs[f"{n}_{k}"] for k in ("tl", "b1", "b2", "a1", "a2", "a3", "a4")}
     t, x1, x2 = g["b1"].nodes[2], g["b1"].nodes[0], g["b2"].nodes[0]
     bp, bn = g["b1"].nodes[1], g["b2"].nodes[1]
     op, on = g["a1"].nodes[0], g["a2"].nodes[0]
     ap, an = g["a1"].nodes[1], g["a2"].nodes[1]
     iref = g["tl"].nodes[1]
-    rows = folded_tail(g["tl"], g["tl"]) + [
-        (abba(g["b1"], g["b2"]), g["b1"], [t, x1, x2], [bp, bn, "vss"]),
-        (quad(g["a1"], g["a2"], g["a3"], g["a4"]), g["a1"], [x1, x2, op, on], [ap, an])]
+    rows = [(quad(g["a1"], g["a2"], g["a3"], g["a4"]), g["a1"], [op, x1, x2, on], [ap, an]),
+            (abba(g["b1"], g["b2"]), g["b1"], [t, x1, x2], [bp, bn, "vss"]),
+            ] + folded_tail(g["tl"], g["tl"])
     esc = [op, ap, bp, iref, "vss", bn, an, on]
     return array_block(f"bbpd_{n}", rows, [t, x1, x2], esc, list(g.values()),
                        {"vss": tail_ma, op: tail_ma / 2, on: tail_ma / 2})

@@ -58,10 +58,20 @@ def routing(p: dict) -> Routing:
     total = 8.0
     wide = {"vdd": 4.0, "vss": 4.0}
     em = {"vdd": total, "vss": total}
+    pos, neg = [], []
     for n in DATA + EDGE:
-        for net in output_nets(p, n):
+        a, b = output_nets(p, n)
+        pos.append(a)
+        neg.append(b)
+        for net in (a, b):
             wide[net] = max(track_width(net), cells.esc_width(tail_ma(p, n) / 2))
-    return Routing(wide=wide, em_ma=em, order=("vss", "iref", "dp", "dn", "clkp", "clkn"))
+    # from the tier outward: one output of every latch (latch order), vdd, the clocks, data
+    # and reference, vss, the other outputs. Each output's neighbours are the same latch
+    # outputs of the other side's group or a quiet supply, never its complement, a clock or
+    # an input (an unequal coupling of the two outputs to a clock edge is an offset kicked
+    # in at every sampling instant); read outward in both bands, the halves are mirrored
+    order = (*pos, "vdd", "e2top", "clkp", "clkn", "dp", "dn", "iref", "vss", *neg)
+    return Routing(wide=wide, em_ma=em, order=order, outward=True)
 
 
 def output_nets(p: dict, n: str) -> tuple[str, str]:
@@ -114,7 +124,7 @@ def trunk_plan(data: list[Block], edge: list[Block], p: dict) -> dict[str, list[
     """x of each trunk joining a net's tracks in both bands. Clocks and data stand on the
     samplers' own escapes (d1m's clkp/clkn/dp/dn, which e1m mirrors at the same x);
     q3 (d2s -> xup) on xup's inputs, q4 (e2s -> xdn) on xdn's; vdd, vss and iref at the
-    left end of the block."""
+    right end of the block."""
     xd = tier_origins(data)
     plan = {}
     for net in ("clkp", "clkn", "dp", "dn"):
@@ -124,15 +134,15 @@ def trunk_plan(data: list[Block], edge: list[Block], p: dict) -> dict[str, list[
         plan[net] = [_escape_x(edge, xe, "bbpd_xup", net)]
     for net in ("q4p", "q4n"):
         plan[net] = [_escape_x(data, xd, "bbpd_xdn", net)]
-    # supplies and the reference just inside the left end of the wider tier (the XORs'
-    # q3/q4 trunks stand near the right end)
-    lo = min(xd[0] + data[0].bbox[0], xe[0] + edge[0].bbox[0])
+    # supplies and the reference just inside the right end of the wider tier (the clock and
+    # data trunks stand at the samplers on the left, q3/q4 mid-chain)
+    hi = max(xd[-1] + data[-1].bbox[2], xe[-1] + edge[-1].bbox[2])
     r = routing(p)
-    x = snap(lo, up=True)
+    x = snap(hi, up=False)
     for net in ("vss", "vdd", "iref"):
         w = trunk_width(net, r)
-        plan[net] = [x + w / 2]
-        x = snap(x + w + rule("Mn_e"), up=True)
+        plan[net] = [x - w / 2]
+        x = snap(x - w - rule("Mn_e"), up=False)
     return plan
 
 

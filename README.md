@@ -68,7 +68,21 @@ make bbpd-spec                        # full form over cornerMOSlv x cornerRES x
                                       # non-zero while a row fails (unmet rows: signoff/open-figures.toml)
 ```
 
-The link bench (driver, channel, CTLE, PD) waits for the CML driver; the layout is not drawn yet.
+The link bench (driver, channel, CTLE, PD) waits for the CML driver.
+
+```bash
+make bbpd-signoff                     # layout: kit DRC, LVS (KLayout + netgen), own rules, kpex
+                                      # extraction, post-layout benches at tt and two extremes,
+                                      # clock-route mismatch; rewrites blocks/bbpd/layout/signoff.md
+drill signoff bbpd                    # the same cell through the one sign-off flow
+```
+
+The layout (`blocks/bbpd/layout/`) is one `gen.mos_array` per CML latch and XOR (rows of
+their own W/L: folded tail, clock pair, tracking pair, cross pair, all ABBA), rppd loads
+(`gen.floorplan.rload`), in two tiers drawn by the shared stacker: the data half and the edge
+half are mirror images, the data and edge samplers at the same x. It leaves
+`build/bbpd/signoff/bbpd.gds` and the extracted view `build/bbpd/signoff/bbpd_pex.spice`
+(subcircuit `bbpd`, the schematic's pins in its order).
 
 ## The CML driver (issue 12, schematic level)
 
