@@ -98,14 +98,20 @@ def test_extracted_view_has_the_schematic_pins_in_order(signed):
 
 
 def test_clock_routes_matched_between_the_samplers(signed):
-    """Data and edge samplers at the same x, mirrored; the stated skew (extracted C, drawn
-    trunk R) far below a ps, and non-zero (the trunk is counted)."""
+    """Data and edge samplers at the same x, mirrored, each fed from its band's clock track;
+    the stated skew (extracted C, drawn trunk R) non-zero (the trunk is
+    counted) and within 0.01 UI (2 ps), a fifth of the lock tolerance."""
     b = floorplan.build(build_dir() / "tests" / "bbpd_layout" / "plain")
     o = b.fp.origins
-    assert o["bbpd_d1m"][0] == o["bbpd_e1m"][0]
+    d1m, e1m = next(k for k in b.blocks if k.name == "bbpd_d1m"), next(k for k in b.blocks if k.name == "bbpd_e1m")
+    assert o["bbpd_d1m"][0] == o["bbpd_e1m"][0] and d1m.bbox == e1m.bbox
+    for net in ("clkp", "clkn"):                          # the halves' clock tracks alike
+        t0, t2 = b.fp.tracks[f"{net}@0"], b.fp.tracks[f"{net}@2"]
+        assert abs((t0.x1 - t0.x0) - (t2.x1 - t2.x0)) < d1m.bbox[2] - d1m.bbox[0], net
     ck = signed["clock"]
-    for net in ("clkp", "clkn"):
-        assert 0 < ck[net]["skew_ps"] < 0.1, ck[net]
+    ui_ps = 1e12 / design.load()["bench"]["data_rate_bps"]
+    for net in ("clkp", "clkn", "dp", "dn"):
+        assert 0 < ck[net]["skew_ps"] < 0.01 * ui_ps, ck[net]
         assert ck[net]["c_wire_ff"] > 0 and min(ck[net]["via4_cuts"]) >= 1
 
 
@@ -122,18 +128,27 @@ def test_drc_catches_a_spacing_cut(work, flow):
     assert any(r.startswith("M4.") for r in counts), counts
 
 
+def _drawn_tau_ps(lvs, tag: str) -> float:
+    """tau of the data sampler in the drawn circuit: netgen's Magic extraction of the layout
+    (devices as drawn, wiring capacitance left out), through the latch bench at typical."""
+    from drill.sim.ngspice import run
+    p = design.load()
+    drawn = wrap(lvs.run_dir / "netgen" / "bbpd_magic.spice", "bbpd", list(design.PINS), "bbpd",
+                 internal=floorplan.PROBES)
+    job = benches.latch_job(p, benches.TYPICAL, steps=4, dut=post.dc_view(drawn), tag=tag)
+    return benches.parse_latch(p, run(job), 4)["tau_s"] * 1e12
+
+
 def test_spec_catches_a_mis_sized_latch_device(work, flow):
     """The data sampler's tail drawn at a quarter of its width: LVS sees it, and the drawn
-    circuit (netgen's Magic extraction of the layout, simulated) fails the tau row."""
+    circuit fails the tau row where the intact drawing meets it."""
+    op, limit, _ = signoff.limits()["tau_ps"]
+    intact = flow.lvs(_cell(floorplan.build(work / "plain"), "bbpd"))
+    assert intact.ok
+    assert spec._ok(_drawn_tau_ps(intact, "_intact"), op, limit)
     w = design.load()["sampler_tail"]["w"] / 4
     b = floorplan.build(work / "fault_tail", fault={"latch": "d1m", "device": "tl", "w": w})
     lvs = flow.lvs(_cell(b, "bbpd_tail"))
     assert not lvs.ok
-    drawn = lvs.run_dir / "netgen" / "bbpd_magic.spice"
-    dut = wrap(drawn, "bbpd", list(design.PINS), "bbpd", internal=floorplan.PROBES)
-    p = design.load()
-    from drill.sim.ngspice import run
-    r = benches.parse_latch(p, run(benches.latch_job(p, benches.TYPICAL, steps=6, dut=dut,
-                                                     tag="_fault")), 6)
-    op, limit, _ = signoff.limits()["tau_ps"]
-    assert not spec._ok(r["tau_s"] * 1e12, op, limit), r          # NaN (no growth) fails too
+    tau = _drawn_tau_ps(lvs, "_tail")
+    assert not spec._ok(tau, op, limit), tau          # NaN (no growth) fails too

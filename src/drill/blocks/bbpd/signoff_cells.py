@@ -30,7 +30,8 @@ def _bench(corner: str, mc: bool) -> Bench:
         figs = _views(flow, cell)[corner]
         return {m: figs[m] for m in metrics}
     return Bench(f"post {corner}", run,
-                 tuple(Spec(m, f"{lim[m][0]} {lim[m][1]!r}", corner) for m in metrics))
+                 tuple(Spec(m, f"{lim[m][0]} {lim[m][1]!r}", signoff.row_corner(corner))
+                       for m in metrics))
 
 
 def cells(out: Path):

@@ -25,6 +25,7 @@ from pathlib import Path
 import gdstk
 
 from ....check.netcheck import compare_with_design, flatten
+from ....errors import DrillError
 from ....files import build_dir, write_atomic, write_gds_atomic
 from ....gen.floorplan import (Block, Floorplan, Routing, Tier, layout_cdl, ports_only, stack,
                                track_width, trunk_width)
@@ -56,7 +57,9 @@ def routing(p: dict) -> Routing:
     """Supplies wide for the whole block's current (spec limit 8 mA, through one pin each);
     every latch output at least as wide as its average current needs (half the tail)."""
     total = 8.0
-    wide = {"vdd": 4.0, "vss": 4.0}
+    # clocks and data reach the edge half through one trunk each: wide, so its resistance
+    # (and the skew it makes, layout/clock.py) stays small
+    wide = {"vdd": 4.0, "vss": 4.0, "clkp": 1.5, "clkn": 1.5, "dp": 1.5, "dn": 1.5}
     em = {"vdd": total, "vss": total}
     pos, neg = [], []
     for n in DATA + EDGE:
@@ -121,14 +124,19 @@ def tier_origins(blocks: list[Block]) -> list[float]:
 
 
 def trunk_plan(data: list[Block], edge: list[Block], p: dict) -> dict[str, list[float]]:
-    """x of each trunk joining a net's tracks in both bands. Clocks and data stand on the
+    """x of each trunk joining a net's tracks in both bands. Clocks and data stand over the
     samplers' own escapes (d1m's clkp/clkn/dp/dn, which e1m mirrors at the same x);
     q3 (d2s -> xup) on xup's inputs, q4 (e2s -> xdn) on xdn's; vdd, vss and iref at the
     right end of the block."""
     xd = tier_origins(data)
     plan = {}
-    for net in ("clkp", "clkn", "dp", "dn"):
-        plan[net] = [_escape_x(data, xd, "bbpd_d1m", net)]
+    r = routing(p)
+    # the four wide trunks side by side over the sampler, in its escapes' order, centred on them
+    fast = sorted(("clkp", "clkn", "dp", "dn"), key=lambda n: _escape_x(data, xd, "bbpd_d1m", n))
+    xc = sum(_escape_x(data, xd, "bbpd_d1m", n) for n in fast) / len(fast)
+    pitch = snap(max(trunk_width(n, r) for n in fast) + rule("Mn_e"), up=True)
+    for k, net in enumerate(fast):
+        plan[net] = [snap(xc + (k - (len(fast) - 1) / 2) * pitch)]
     xe = tier_origins(edge)
     for net in ("q3p", "q3n"):
         plan[net] = [_escape_x(edge, xe, "bbpd_xup", net)]
@@ -137,13 +145,22 @@ def trunk_plan(data: list[Block], edge: list[Block], p: dict) -> dict[str, list[
     # supplies and the reference just inside the right end of the wider tier (the clock and
     # data trunks stand at the samplers on the left, q3/q4 mid-chain)
     hi = max(xd[-1] + data[-1].bbox[2], xe[-1] + edge[-1].bbox[2])
-    r = routing(p)
     x = snap(hi, up=False)
     for net in ("vss", "vdd", "iref"):
         w = trunk_width(net, r)
         plan[net] = [x - w / 2]
         x = snap(x - w - rule("Mn_e"), up=False)
+    _check_apart(plan, r)
     return plan
+
+
+def _check_apart(plan: dict[str, list[float]], r: Routing) -> None:
+    """Trunks of different nets at least the wide-metal space apart (Metal5)."""
+    xs = sorted((x, n) for n, v in plan.items() for x in v)
+    for (xa, a), (xb, b) in zip(xs, xs[1:]):
+        gap = (xb - trunk_width(b, r) / 2) - (xa + trunk_width(a, r) / 2)
+        if a != b and gap < rule("Mn_e") - 1e-9:
+            raise DrillError(f"trunks of {a} and {b} only {gap:.3f} um apart")
 
 
 @dataclass

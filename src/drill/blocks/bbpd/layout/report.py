@@ -61,9 +61,9 @@ def write_report(res: dict, path: Path | str) -> Path:
                   "The samplers are mirror images at the same x; the edge half's clock comes through "
                   "the one Metal5 trunk from the pin's band (layout/clock.py): "
                   "skew = (R_trunk + R_Via4) x (C_wire / 2 + 4 W Cgg).", "",
-                  "| clock | trunk (um) | R (ohm) | C wire, extracted (fF) | C edge half (fF) | skew (ps) |",
+                  "| net | trunk (um) | R (ohm) | C wire, extracted (fF) | C edge half (fF) | skew (ps) |",
                   "|---|---|---|---|---|---|"]
-        for net in ("clkp", "clkn"):
+        for net in ("clkp", "clkn", "dp", "dn"):
             c = ck[net]
             lines.append(f"| {net} | {c['trunk_um']} | {c['r_ohm']} | {c['c_wire_ff']} | "
                          f"{c['c_edge_half_ff']} | {c['skew_ps']:.4f} |")

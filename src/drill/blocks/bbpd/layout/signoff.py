@@ -60,6 +60,11 @@ def figures(views: dict) -> dict[str, dict[str, float]]:
     return post.figures(views)
 
 
+def row_corner(corner: str) -> str:
+    """The open-figures corner of an extracted figure (the schematic's rows keep theirs)."""
+    return f"{corner} extracted"
+
+
 def measured(figs: dict[str, dict[str, float]]) -> list[Measured]:
     """Every post-layout figure at every corner, with its own verdict."""
     lim = limits()
@@ -68,7 +73,7 @@ def measured(figs: dict[str, dict[str, float]]) -> list[Measured]:
         for m in CORNER_METRICS + MC_METRICS:
             if m in f:
                 op, limit, _ = lim[m]
-                out.append(Measured(m, corner, float(f[m]), spec._ok(f[m], op, limit)))
+                out.append(Measured(m, row_corner(corner), float(f[m]), spec._ok(f[m], op, limit)))
     return out
 
 

@@ -161,7 +161,7 @@ So the design and the limit stay; the window stays open at every corner
 
 Device footprints (the CTLE's footprint model) times its routing factor of 2:
 about 0.004 mm2 (`report.area_breakdown_um2`); limit 0.01 mm2: kept. The layout is not
-part of this milestone.
+part of this milestone (measured after layout: section 9).
 
 ## 8. Limits, proposed and ours
 
@@ -176,3 +176,41 @@ part of this milestone.
 | PD characteristic | monotonic, lock +-0.05 UI, 3 sigma | same, lock at the sampler's effective instant | section 6 |
 | current | <= 8 mA | <= 8 mA | - |
 | area | <= 0.01 mm2 | <= 0.01 mm2 (estimate until the layout) | section 7 |
+
+## 9. Layout and post-layout (after milestone one; no limit changed)
+
+Measured by `make bbpd-signoff` (figures in `layout/signoff.md`, generated). The layout is the
+library's: one `gen.mos_array` per latch and XOR (rows of their own W/L: cross pair, tracking
+pair, clock pair, tail folded in two; ABBA interleaving, end dummies, ptap ring), the rppd
+loads as interleaved strings, two mirrored tiers by the shared stacker. The only change to the
+circuit: the level-shift rppd is drawn as two parallel 1 x 1 um halves (`params.json`
+shift: w 1, l 1, m 2; 164.2 against 164.6 ohm, an interleaved string needs two resistors).
+
+*Area.* 161 x 110 um = 0.0177 mm2 against 0.01 mm2: 22 blocks in two tiers and two routing
+bands of about 20 tracks each; the section 7 estimate (footprints x 2) was optimistic by
+about 1.8 x. Open figure.
+
+*Wiring capacitance.* kpex (CC) puts 30-38 fF of wiring on each latch output (d1mp 35, qp 38
+fF) against about 55 fF of device capacitance (section 4): each output has three Metal2
+tracks across its array (drain rows and the cross pair's gate row), an escape, a band track
+and the load's tracks. The tracking time constant of a sampler becomes
+R C = 618 ohm x (55 + 35) fF = 56 ps instead of 34 ps, so half a UI leaves
+exp(-100/56) = 17 % of the previous decision instead of 5 % (section 6): about 100 mV at the
+input after a run of opposite bits, which is what the extracted sensitivity (150 mV) and the
+latches' small retimed swing (40 mV at tt) show; regeneration slows the same way
+(tau 76 ps at tt against 34 ps on the schematic). With the retimed words late and small, the
+XORs' average no longer changes sign once across the UI (PD characteristic and lock point
+fail). Offsets (2.6 / 3.0 mV) and current (5.7 mA) still meet their limits.
+
+*What would meet it.* The latch outputs need under about 10 fF of wiring each: a latch cell
+whose outputs are one short track each (the cross and tracking pairs' drains on one shared
+channel, the cross gates on the same track, the load directly above) rather than the
+array generator's full-width tracks per row; or a faster latch (lower R, more current: the
+6.5 mA design leaves 1.5 mA of the 8 mA limit). Both are a redesign beyond this session;
+the unmet figures are rows of `signoff/open-figures.toml` with their measured values.
+
+*Clock route.* The data and edge samplers are mirror images at the same x; the edge half's
+clock and data arrive through one Metal5 trunk each from the pins' band, drawn 1.5 um wide.
+Its Elmore delay into the edge half (extracted wiring C plus the gates it drives, the kit's
+sheet and via resistance) is the mismatch, stated in `layout/signoff.md`.
+
