@@ -90,7 +90,7 @@ Re2s_rl1 e2top q4n 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
 Re2s_rl2 e2top q4p 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
 * the edge word's level shift: one rppd carries e2s's tail current, lowering q4's common
 * mode so it can drive the XORs' bottom pairs under the top pairs
-Rshift vdd e2top 164.6 $SUB=sub! $[rppd] w=2u l=1u b=0 m=1
+Rshift vdd e2top 164.2 $SUB=sub! $[rppd] w=1u l=1u b=0 m=2
 * xor xup: upp = (q3p xor q4p)
 Mxup_tl xup_t iref vss sub! sg13_lv_nmos w=40u l=0.5u ng=10 m=1
 Mxup_b1 xup_x1 q4p xup_t sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1

@@ -352,7 +352,7 @@ C {lab_pin.sym} 1820 1690 0 0 {name=l257 lab=q4n}
 C {sg13g2_pr/rppd.sym} 0 1860 0 0 {name=e2s_rl2 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1830 0 0 {name=l258 lab=e2top}
 C {lab_pin.sym} 0 1890 0 0 {name=l259 lab=q4p}
-C {sg13g2_pr/rppd.sym} 260 1860 0 0 {name=shift w=2e-06 l=1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 1860 0 0 {name=shift w=1e-06 l=1e-06 model=rppd body=sub! spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 260 1830 0 0 {name=l260 lab=vdd}
 C {lab_pin.sym} 260 1890 0 0 {name=l261 lab=e2top}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1860 0 0 {name=xup_tl l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -90,7 +90,7 @@ Xe2s_rl1 e2top q4n vss rppd w=2u l=5.5u m=1 b=0
 Xe2s_rl2 e2top q4p vss rppd w=2u l=5.5u m=1 b=0
 * the edge word's level shift: one rppd carries e2s's tail current, lowering q4's common
 * mode so it can drive the XORs' bottom pairs under the top pairs
-Xshift vdd e2top vss rppd w=2u l=1u m=1 b=0
+Xshift vdd e2top vss rppd w=1u l=1u m=2 b=0
 * xor xup: upp = (q3p xor q4p)
 Xxup_tl xup_t iref vss vss sg13_lv_nmos w=40u l=0.5u ng=10 m=1
 Xxup_b1 xup_x1 q4p xup_t vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
