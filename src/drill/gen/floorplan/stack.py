@@ -134,6 +134,7 @@ def _cuts(top, cut, a, b, y0, y1, net) -> int:
 class Tier:
     blocks: list[Block]
     down: bool = False          # mirrored: its escapes face the band below it
+    x0: float | None = None     # the tier's left edge; None: centred on x = 0
 
 
 def _band_order(lower: dict, upper: dict, order: tuple[str, ...]) -> list[str]:
@@ -185,7 +186,7 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
     xs_of: list[list[float]] = []
     for t in tiers:
         total = sum(b.bbox[2] - b.bbox[0] for b in t.blocks) + gap * (len(t.blocks) - 1)
-        x = snap(-total / 2)
+        x = snap(-total / 2) if t.x0 is None else snap(t.x0)
         here: dict[str, list[tuple[float, float, float]]] = {}
         ox_list = []
         for b in t.blocks:

@@ -110,12 +110,19 @@ def _escape_x(fp_blocks: list[Block], xs: list[float], block: str, net: str) -> 
     return snap(ox + (e.x0 + e.x1) / 2)
 
 
-def tier_origins(blocks: list[Block]) -> list[float]:
-    """x offset of each block of a tier as the stacker places it (centred on x = 0)."""
+def tier_x0(*tiers: list[Block]) -> float:
+    """The common left edge of the tiers (the widest centred on x = 0): both halves start at
+    the same x, so every block stands exactly over its counterpart."""
     from ....gen.floorplan import block_gap
     gap = block_gap()
-    total = sum(b.bbox[2] - b.bbox[0] for b in blocks) + gap * (len(blocks) - 1)
-    x, out = snap(-total / 2), []
+    return snap(-max(sum(b.bbox[2] - b.bbox[0] for b in t) + gap * (len(t) - 1) for t in tiers) / 2)
+
+
+def tier_origins(blocks: list[Block], x0: float) -> list[float]:
+    """x offset of each block of a tier as the stacker places it (left edge x0)."""
+    from ....gen.floorplan import block_gap
+    gap = block_gap()
+    x, out = snap(x0), []
     for b in blocks:
         ox = snap(x - b.bbox[0])
         out.append(ox)
@@ -128,7 +135,8 @@ def trunk_plan(data: list[Block], edge: list[Block], p: dict) -> dict[str, list[
     samplers' own escapes (d1m's clkp/clkn/dp/dn, which e1m mirrors at the same x);
     q3 (d2s -> xup) on xup's inputs, q4 (e2s -> xdn) on xdn's; vdd, vss and iref at the
     right end of the block."""
-    xd = tier_origins(data)
+    x0 = tier_x0(data, edge)
+    xd = tier_origins(data, x0)
     plan = {}
     r = routing(p)
     # the four wide trunks side by side over the sampler, in its escapes' order, centred on them
@@ -137,7 +145,7 @@ def trunk_plan(data: list[Block], edge: list[Block], p: dict) -> dict[str, list[
     pitch = snap(max(trunk_width(n, r) for n in fast) + rule("Mn_e"), up=True)
     for k, net in enumerate(fast):
         plan[net] = [snap(xc + (k - (len(fast) - 1) / 2) * pitch)]
-    xe = tier_origins(edge)
+    xe = tier_origins(edge, x0)
     for net in ("q3p", "q3n"):
         plan[net] = [_escape_x(edge, xe, "bbpd_xup", net)]
     for net in ("q4p", "q4n"):
@@ -184,7 +192,8 @@ def build(out: Path | None = None, p: dict | None = None, fault: dict | None = N
     out.mkdir(parents=True, exist_ok=True)
     data, edge = build_blocks(p, fault)
     plan = trunk_plan(data, edge, p)
-    fp = stack([Tier(data, down=True), Tier(edge)], list(design.PINS), plan, "bbpd", routing(p),
+    x0 = tier_x0(data, edge)
+    fp = stack([Tier(data, down=True, x0=x0), Tier(edge, x0=x0)], list(design.PINS), plan, "bbpd", routing(p),
                fault=top_fault, open_net="clkp")
     gds = write_gds_atomic(fp.lib, out / "bbpd.gds")
     flat = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -6,7 +6,7 @@ Layout 161.02 x 119.39 um = 0.01922 mm2 (limit 0.01 mm2). Kit DRC (full deck, no
 
 | corner | figure | schematic | extracted | limit | pass |
 |---|---|---|---|---|---|
-| tt_typ_typ_27C | q_swing_min_v | 266.8 mV | 37.2 mV | >= 200 mV | NO |
+| tt_typ_typ_27C | q_swing_min_v | 266.8 mV | 37.21 mV | >= 200 mV | NO |
 | tt_typ_typ_27C | data_errors | 0 bits | 0 bits | <= 0 bits | yes |
 | tt_typ_typ_27C | tau_ps | 33.86 ps | 89.04 ps | <= 55 ps | NO |
 | tt_typ_typ_27C | meta_window_ui | inf | inf | <= 0.05 UI | NO |
@@ -14,7 +14,7 @@ Layout 161.02 x 119.39 um = 0.01922 mm2 (limit 0.01 mm2). Kit DRC (full deck, no
 | tt_typ_typ_27C | pd_reversal_max | 0.003001 | 1 | <= 0.05 | NO |
 | tt_typ_typ_27C | lock_err_max_ui | 0.01094 UI | 0.3266 UI | <= 0.05 UI | NO |
 | tt_typ_typ_27C | current_max_a | 5.728 mA | 5.716 mA | <= 8 mA | yes |
-| ss_wcs_typ_125C | q_swing_min_v | 265.6 mV | 17.66 mV | >= 200 mV | NO |
+| ss_wcs_typ_125C | q_swing_min_v | 265.6 mV | 17.67 mV | >= 200 mV | NO |
 | ss_wcs_typ_125C | data_errors | 0 bits | 3 bits | <= 0 bits | NO |
 | ss_wcs_typ_125C | tau_ps | 46.68 ps | 129.3 ps | <= 55 ps | NO |
 | ss_wcs_typ_125C | meta_window_ui | inf | inf | <= 0.05 UI | NO |
@@ -22,7 +22,7 @@ Layout 161.02 x 119.39 um = 0.01922 mm2 (limit 0.01 mm2). Kit DRC (full deck, no
 | ss_wcs_typ_125C | pd_reversal_max | 0.006539 | 1 | <= 0.05 | NO |
 | ss_wcs_typ_125C | lock_err_max_ui | 0.01719 UI | 0.3234 UI | <= 0.05 UI | NO |
 | ss_wcs_typ_125C | current_max_a | 5.432 mA | 5.429 mA | <= 8 mA | yes |
-| ff_bcs_typ_m40C | q_swing_min_v | 250.9 mV | 77.28 mV | >= 200 mV | NO |
+| ff_bcs_typ_m40C | q_swing_min_v | 250.9 mV | 77.29 mV | >= 200 mV | NO |
 | ff_bcs_typ_m40C | data_errors | 0 bits | 0 bits | <= 0 bits | yes |
 | ff_bcs_typ_m40C | tau_ps | 29.93 ps | nan ps | <= 55 ps | NO |
 | ff_bcs_typ_m40C | meta_window_ui | inf | inf | <= 0.05 UI | NO |
@@ -40,11 +40,11 @@ The samplers are mirror images at the same x; the edge half's clock comes throug
 
 | net | trunk (um) | R (ohm) | C wire, extracted (fF) | C edge half (fF) | skew (ps) |
 |---|---|---|---|---|---|
-| clkp | 90.61 | 7.316 | 142.28 | 157.16 | 1.1498 |
-| clkn | 94.09 | 7.52 | 136.82 | 154.43 | 1.1613 |
-| dp | 97.57 | 7.724 | 37.77 | 53.22 | 0.4111 |
-| dn | 101.05 | 7.928 | 35.27 | 51.97 | 0.4121 |
+| clkp | 90.61 | 7.316 | 142.25 | 157.15 | 1.1497 |
+| clkn | 94.09 | 7.52 | 136.81 | 154.43 | 1.1613 |
+| dp | 97.57 | 7.724 | 37.82 | 53.25 | 0.4113 |
+| dn | 101.05 | 7.928 | 35.29 | 51.99 | 0.4122 |
 
 Blocks (um): bbpd_d1m 21.2 x 35.5, bbpd_d1m_load 11.5 x 8.7, bbpd_d1s 15.0 x 34.6, bbpd_d1s_load 11.5 x 9.7, bbpd_xdn 17.6 x 27.3, bbpd_xdn_load 11.5 x 9.7, bbpd_d2m 15.0 x 34.6, bbpd_d2m_load 11.5 x 9.7, bbpd_d2s 15.0 x 34.6, bbpd_d2s_load 11.5 x 9.7, bbpd_ref 7.3 x 7.4, bbpd_e1m 21.2 x 35.5, bbpd_e1m_load 11.5 x 8.7, bbpd_e1s 15.0 x 34.6, bbpd_e1s_load 11.5 x 9.7, bbpd_xup 17.6 x 27.3, bbpd_xup_load 11.5 x 9.7, bbpd_e2m 15.0 x 34.6, bbpd_e2m_load 11.5 x 9.7, bbpd_e2s 15.0 x 34.6, bbpd_e2s_load 11.5 x 9.7, bbpd_shift 7.5 x 5.2
 
-Stage times (s): rules 1.6, lvs 10.4, drc 26.4, pex 230.9, post 88.4, post_sch 54.9, clock 0.8, total 387.1
+Stage times (s): rules 1.6, lvs 10.7, drc 28.3, pex 221.1, post 71.9, post_sch 50.9, clock 0.7, total 357.3
