@@ -129,31 +129,30 @@ def test_drc_catches_a_spacing_cut(work, flow):
     assert any(r.startswith("M4.") for r in counts), counts
 
 
-def _drawn_current_a(lvs, tag: str) -> float:
-    """Supply current of the drawn circuit: netgen's Magic extraction of the layout (devices
-    as drawn, wiring capacitance left out) through the PD bench at typical, clock at phi = 0."""
-    from drill.sim.ngspice import run
+def _drawn_offset_mv(lvs) -> float:
+    """Data-sampler offset (rms over a fixed-seed Monte Carlo of 3, seed 12) of the drawn circuit:
+    netgen's Magic extraction of the layout (devices as drawn, wiring capacitance left
+    out), the kit's mismatch models on its devices."""
+    from drill.blocks.bbpd import mc
     p = design.load()
     drawn = wrap(lvs.run_dir / "netgen" / "bbpd_magic.spice", "bbpd", list(design.PINS), "bbpd",
                  internal=floorplan.PROBES)
-    job = benches.pd_job(p, benches.TYPICAL, [0.0], p["bench"]["prbs_bits_short"], lock_steps=0,
-                         tag=tag, dut=post.dc_view(drawn))
-    return benches.parse_pd(run(job), [0.0])["idd_a"]
+    return mc.run_mc(p, 3, seed=12, progress=False, dut=post.dc_view(drawn)).metrics()["sigma_data_mv"]
 
 
 def test_spec_catches_a_mis_sized_latch_device(work, flow):
-    """The data sampler's tail drawn four times as wide: LVS sees it, and the drawn circuit
-    fails the supply-current row that the intact drawing meets."""
-    op, limit, _ = signoff.limits()["current_max_a"]
+    """Two of the data sampler's eight tracking fingers on one side drawn as dummies (that
+    device 25 % narrow): LVS sees it, and the drawn circuit fails the offset row that the
+    intact drawing meets."""
+    op, limit, _ = signoff.limits()["sigma_data_mv"]
     intact = flow.lvs(_cell(floorplan.build(work / "plain"), "bbpd"))
     assert intact.ok
-    assert spec._ok(_drawn_current_a(intact, "_intact"), op, limit)
-    w = design.load()["sampler_tail"]["w"] * 4
-    b = floorplan.build(work / "fault_tail", fault={"latch": "d1m", "device": "tl", "w": w})
-    lvs = flow.lvs(_cell(b, "bbpd_tail"))
+    assert spec._ok(_drawn_offset_mv(intact), op, limit)
+    b = floorplan.build(work / "fault_tr", fault={"latch": "d1m", "device": "tr1", "off": 2})
+    lvs = flow.lvs(_cell(b, "bbpd_tr"))
     assert not lvs.ok
-    i = _drawn_current_a(lvs, "_tail")
-    assert not spec._ok(i, op, limit), i
+    vos = _drawn_offset_mv(lvs)
+    assert not spec._ok(vos, op, limit), vos
 
 
 def test_bbpd_signs_off_through_the_one_flow(work):

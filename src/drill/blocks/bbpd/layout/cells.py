@@ -141,12 +141,19 @@ def _dummy_lines(plans: list[RowPlan], block: str) -> list[str]:
             for k, ((a, b, wf, l), n) in enumerate(sorted(count.items()))]
 
 
-def _sized(dev: Dev, fault: dict) -> Dev:
-    """A planted fault: one device drawn at other W (fingers kept)."""
-    if dev.name not in fault:
-        return dev
-    w = fault[dev.name]
-    return Dev(dev.name, dev.nodes, w, dev.l, dev.ng, dev.line)
+def _off(fingers: list[tuple], device: str, k: int) -> list[tuple]:
+    """A planted fault: the first k fingers of `device` drawn as dummies (gate on vss), so
+    the device is drawn k fingers narrower than the design's."""
+    out, left = [], k
+    for f in fingers:
+        if f[0] == device and left:
+            out.append(("MD", "vss", f[2], f[3]))
+            left -= 1
+        else:
+            out.append(f)
+    if left:
+        raise DrillError(f"fault: {device} has fewer than {k} fingers")
+    return out
 
 
 def array_block(name: str, rows: list[tuple[list, Dev, list[str], list[str]]], spines: list[str],
@@ -184,11 +191,11 @@ def latch_block(devs: dict[str, Dev], n: str, tail_ma: float, fault: dict | None
     from the escape edge down: the outputs' escapes are the shortest. The two outputs' Metal2 tracks never neighbour each other (a coupling
     between them counts twice in the differential half circuit) nor an input: a source or
     vss track between, so both outputs see the same neighbours.
-    fault {device: w}: that device drawn at another total width, fingers kept (the CDL
-    keeps the design's; a row is one PCell, so a pair's row changes both its devices)."""
+    fault {device: k}: k fingers of that device drawn as dummies (the CDL keeps the
+    design's: LVS and the drawn circuit's benches see it)."""
     f = fault or {}
     g = {k: devs[f"{n}_{k}"] for k in ("tl", "ck1", "ck2", "tr1", "tr2", "cx1", "cx2")}
-    drawn = {k: _sized(v, f) for k, v in g.items()}
+    drawn = dict(g)
     t, st, sx = g["ck1"].nodes[2], g["ck1"].nodes[0], g["ck2"].nodes[0]
     on, op = g["tr1"].nodes[0], g["tr2"].nodes[0]
     ck_t, ck_h, ip, in_ = g["ck1"].nodes[1], g["ck2"].nodes[1], g["tr1"].nodes[1], g["tr2"].nodes[1]
@@ -197,6 +204,9 @@ def latch_block(devs: dict[str, Dev], n: str, tail_ma: float, fault: dict | None
             (abba(g["tr1"], g["tr2"]), drawn["tr1"], [on, st, op], [in_, ip, "vss"]),
             (abba(g["ck1"], g["ck2"]), drawn["ck1"], [t, st, sx], [ck_t, ck_h, "vss"]),
             ] + folded_tail(g["tl"], drawn["tl"])
+    for dev, k in f.items():
+        rows = [(_off(fs, dev, k) if any(x[0] == dev for x in fs) else fs, d, sd, gt)
+                for fs, d, sd, gt in rows]
     esc = [op, ip, ck_t, iref, "vss", ck_h, in_, on]
     return array_block(f"bbpd_{n}", rows, [t, st, sx], esc, list(g.values()),
                        {"vss": tail_ma, op: tail_ma / 2, on: tail_ma / 2})

@@ -84,14 +84,15 @@ def output_nets(p: dict, n: str) -> tuple[str, str]:
 
 
 def build_blocks(p: dict, fault: dict | None = None) -> tuple[list[Block], list[Block]]:
-    """(data tier, edge tier) left to right. fault: {'latch': name, 'device': dev, 'w': um}."""
+    """(data tier, edge tier) left to right. fault: {'latch': name, 'device': dev, 'off': k}
+    draws k fingers of that latch device as dummies (a mis-sized device)."""
     devs = cells.design_devices(p)
     f = fault or {}
 
     def core(n):
         if n.startswith("x"):
             return cells.xor_block(devs, n, tail_ma(p, n))
-        mis = {f"{n}_{f['device']}": f["w"]} if f.get("latch") == n else None
+        mis = {f"{n}_{f['device']}": f["off"]} if f.get("latch") == n else None
         return cells.latch_block(devs, n, tail_ma(p, n), mis)
 
     def half(names, last):
