@@ -186,9 +186,9 @@ loads as interleaved strings, two mirrored tiers by the shared stacker. The only
 circuit: the level-shift rppd is drawn as two parallel 1 x 1 um halves (`params.json`
 shift: w 1, l 1, m 2; 164.2 against 164.6 ohm, an interleaved string needs two resistors).
 
-*Area.* 161 x 110 um = 0.0177 mm2 against 0.01 mm2: 22 blocks in two tiers and two routing
-bands of about 20 tracks each; the section 7 estimate (footprints x 2) was optimistic by
-about 1.8 x. Open figure.
+*Area.* 161 x 119 um = 0.0192 mm2 against 0.01 mm2: 22 blocks in two tiers and two routing
+bands of about 20 tracks each (the clock, data and supply tracks wide); the section 7
+estimate (footprints x 2) was optimistic by about 1.9 x. Open figure.
 
 *Wiring capacitance.* kpex (CC) puts 30-38 fF of wiring on each latch output (d1mp 35, qp 38
 fF) against about 55 fF of device capacitance (section 4): each output has three Metal2
@@ -197,8 +197,8 @@ and the load's tracks. The tracking time constant of a sampler becomes
 R C = 618 ohm x (55 + 35) fF = 56 ps instead of 34 ps, so half a UI leaves
 exp(-100/56) = 17 % of the previous decision instead of 5 % (section 6): about 100 mV at the
 input after a run of opposite bits, which is what the extracted sensitivity (150 mV) and the
-latches' small retimed swing (40 mV at tt) show; regeneration slows the same way
-(tau 76 ps at tt against 34 ps on the schematic). With the retimed words late and small, the
+latches' small retimed swing (37 mV at tt) show; regeneration slows the same way
+(tau 89 ps at tt against 34 ps on the schematic). With the retimed words late and small, the
 XORs' average no longer changes sign once across the UI (PD characteristic and lock point
 fail). Offsets (2.6 / 3.0 mV) and current (5.7 mA) still meet their limits.
 
@@ -212,5 +212,6 @@ the unmet figures are rows of `signoff/open-figures.toml` with their measured va
 *Clock route.* The data and edge samplers are mirror images at the same x; the edge half's
 clock and data arrive through one Metal5 trunk each from the pins' band, drawn 1.5 um wide.
 Its Elmore delay into the edge half (extracted wiring C plus the gates it drives, the kit's
-sheet and via resistance) is the mismatch, stated in `layout/signoff.md`.
+sheet and via resistance) is the mismatch: 1.16 ps for the clock (0.006 UI), 0.41 ps for
+the data (`layout/signoff.md`); with the first, 0.5 um wide trunks it was 6.3 ps.
 
