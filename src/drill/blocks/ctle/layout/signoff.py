@@ -15,7 +15,7 @@ from pathlib import Path
 import gdstk
 
 from ....files import build_dir, write_atomic, write_gds_atomic
-from ....tech import layer, rule, snap
+from ....tech import rule, snap
 from .. import design
 from ....gen.floorplan import (Block, Floorplan, Routing, Tier, block_gap, joined, layout_cdl,
                                ports_only, stack, track_width)
