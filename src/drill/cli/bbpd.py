@@ -5,7 +5,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .blockcmd import corner, corner_args, datasheet_and_views, spec_parser
+from .blockcmd import corner, corner_args, datasheet_and_views, signoff_parser, spec_parser
 
 
 def register(sub):
@@ -24,6 +24,7 @@ def register(sub):
                    help="with --results: re-run only the latch bench, update the file, then check")
     s.set_defaults(func=_spec)
     datasheet_and_views(cs, "bbpd")
+    signoff_parser(cs, "bbpd", "N=6 (short, CI) or 40 (full)")
 
 
 def _run(a):

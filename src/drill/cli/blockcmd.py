@@ -57,3 +57,22 @@ def _views(block: str, a) -> int:
     for path in views.write_all(a.out):
         print(f"wrote {path}")
     return 0
+
+
+def signoff_parser(cs, block: str, mc_forms: str) -> None:
+    """`signoff`: the block's layout through DRC, LVS, own rules, extraction and its
+    post-layout benches (blocks/<block>/layout/signoff.py)."""
+    so = cs.add_parser("signoff", help="layout: DRC, LVS, own rules, extraction, post-layout benches")
+    so.add_argument("--no-post", action="store_true", help="skip extraction and post-layout benches")
+    so.add_argument("--commit-report", action="store_true",
+                    help=f"rewrite the committed report and layout picture (blocks/{block}/layout/)")
+    so.add_argument("--form", choices=("short", "full"), default="short",
+                    help=f"post-layout Monte Carlo {mc_forms}")
+    so.set_defaults(func=lambda a: _signoff(block, a))
+
+
+def _signoff(block: str, a) -> int:
+    signoff = importlib.import_module(f"drill.blocks.{block}.layout.signoff")
+    argv = (["--no-post"] if a.no_post else []) + (["--commit-report"] if a.commit_report else []) \
+        + ["--form", a.form]
+    return signoff.main(argv)

@@ -4,7 +4,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .blockcmd import corner, corner_args, datasheet_and_views, spec_parser
+from .blockcmd import corner, corner_args, datasheet_and_views, signoff_parser, spec_parser
 
 
 def register(sub):
@@ -27,13 +27,7 @@ def register(sub):
     s.add_argument("--params", type=Path, help="parameter file (default: the block's)")
     s.set_defaults(func=_spec)
 
-    so = cs.add_parser("signoff", help="layout: DRC, LVS, own rules, extraction, post-layout benches")
-    so.add_argument("--no-post", action="store_true", help="skip extraction and post-layout benches")
-    so.add_argument("--commit-report", action="store_true",
-                    help="rewrite the committed report and layout picture (blocks/ctle/layout/)")
-    so.add_argument("--form", choices=("short", "full"), default="short",
-                    help="post-layout Monte Carlo N=100 (short, CI) or 400 (full)")
-    so.set_defaults(func=_signoff)
+    signoff_parser(cs, "ctle", "N=100 (short, CI) or 400 (full)")
     datasheet_and_views(cs, "ctle")
 
 
@@ -50,10 +44,3 @@ def _mc(a):
 def _spec(a):
     from ..blocks.ctle import cli_run
     return cli_run.spec(a.form, a.mc_n, a.seed, a.results, a.params, sys.stdout)
-
-
-def _signoff(a):
-    from ..blocks.ctle.layout import signoff
-    argv = (["--no-post"] if a.no_post else []) + (["--commit-report"] if a.commit_report else []) \
-        + ["--form", a.form]
-    return signoff.main(argv)

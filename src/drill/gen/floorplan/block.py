@@ -95,3 +95,28 @@ def joined(block: Block, routing=None):
     routing = routing or Routing()
     return stack([Tier([block])], [p for p in block.ports if p != "sub!"], {},
                  name=f"{block.name}_joined", routing=routing)
+
+
+def layout_cdl(blocks: list[Block], ports: list[str], top: str) -> str:
+    """Hierarchical reference netlist of a stacked drawing: the blocks' CDL under one top."""
+    inst = [f"X{b.name} {' '.join(b.ports)} {b.name}" for b in blocks]
+    return ("\n".join(b.cdl for b in blocks) + f"\n.SUBCKT {top} {' '.join(ports)}\n"
+            + "\n".join(inst) + "\n.ENDS\n")
+
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+
+
+def ports_only(cell: gdstk.Cell, keep: set[str] | None = None) -> gdstk.Cell:
+    """A flattened top keeps only its own pin labels (Metal4, on the channel tracks): the
+    blocks' escape labels would name internal nets as ports and, worse, join by name a net
+    the channel left open. Other texts (the kit's 'sub!'/'well' tap markers) stay.
+    keep: also drop every metal label whose text is not in it (blocks that label their
+    internal tracks), keeping those that are (internal nets a bench probes)."""
+    m3 = layer("Metal3", "text")
+    metal = {layer(m, p) for m in METALS for p in ("text", "pin")}
+    for lab in list(cell.labels):
+        key = (lab.layer, lab.texttype)
+        if keep is None and key == m3 or keep is not None and key in metal and lab.text not in keep:
+            cell.remove(lab)
+    return cell

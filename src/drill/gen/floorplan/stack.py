@@ -39,11 +39,15 @@ GAP_OVER_NWELL = 2.0
 class Routing:
     """A block's routing choices: track widths (um) of its wide nets (others at the via pad
     size), the currents (mA) its tracks and trunks are sized and EM-checked for, and the
-    track order in a band, bottom up (nets not named go last, by name). A block's risers
+    track order in a band, bottom up (nets not named go last, by name; `outward`: from the
+    facing tier outward). A block's risers
     carry what the block declares through that port (Block.currents)."""
     wide: dict[str, float] = field(default_factory=dict)
     em_ma: dict[str, float] = field(default_factory=dict)
     order: tuple[str, ...] = ()
+    # read `order` from the facing tier outward in a band faced from above only (the bottom
+    # band of a downward tier), so mirrored tiers get mirrored bands
+    outward: bool = False
 
 
 def block_gap() -> float:
@@ -100,6 +104,13 @@ def track_width(net: str, routing: Routing = Routing()) -> float:
                                       up=True))
 
 
+def trunk_width(net: str, routing: Routing = Routing()) -> float:
+    """Width of a net's tracks and trunks as drawn: its track width, at least a Via4 pad."""
+    via4 = CUTS["Via4"]
+    return max(track_width(net, routing), snap(via4.size + 2 * max(via4.below_enc, via4.above_enc)
+                                               + 2 * rule("grid"), up=True))
+
+
 UPPER_METALS = ("Metal4", "Metal5")
 
 
@@ -123,6 +134,7 @@ def _cuts(top, cut, a, b, y0, y1, net) -> int:
 class Tier:
     blocks: list[Block]
     down: bool = False          # mirrored: its escapes face the band below it
+    x0: float | None = None     # the tier's left edge; None: centred on x = 0
 
 
 def _band_order(lower: dict, upper: dict, order: tuple[str, ...]) -> list[str]:
@@ -144,12 +156,13 @@ def _band_order(lower: dict, upper: dict, order: tuple[str, ...]) -> list[str]:
 
 
 def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
-          name: str, routing: Routing = Routing(), fault: str | None = None) -> Floorplan:
+          name: str, routing: Routing = Routing(), fault: str | None = None,
+          open_net: str = "inp") -> Floorplan:
     """Place `tiers` bottom-up and route them. `trunks[net]` gives the x of each trunk of a
     net that has tracks in more than one band.
 
     Faults (tests only): 'short' lands an outp riser on the outn track as well; 'open'
-    leaves out the Via3 of the inp riser; 'space' draws a Metal4 stub one grid step under
+    leaves out the Via3 of the `open_net` risers; 'space' draws a Metal4 stub one grid step under
     the Metal4 space from the first track.
     """
     blocks = [b for t in tiers for b in t.blocks]
@@ -173,7 +186,7 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
     xs_of: list[list[float]] = []
     for t in tiers:
         total = sum(b.bbox[2] - b.bbox[0] for b in t.blocks) + gap * (len(t.blocks) - 1)
-        x = snap(-total / 2)
+        x = snap(-total / 2) if t.x0 is None else snap(t.x0)
         here: dict[str, list[tuple[float, float, float]]] = {}
         ox_list = []
         for b in t.blocks:
@@ -190,7 +203,7 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
     above = [esc[k] if k < n and tiers[k].down else {} for k in range(n + 1)]
     bands = {}
     for k in range(n + 1):
-        for net in set(below[k]) | set(above[k]):
+        for net in sorted(set(below[k]) | set(above[k])):     # sorted: the same GDS every run
             bands.setdefault(net, []).append(k)
     missing = [p for p in ports if p not in bands]
     if missing:
@@ -198,14 +211,15 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
     for net, idx in bands.items():
         if len(idx) > 1 and not trunks.get(net):
             raise DrillError(f"net {net} has tracks in bands {idx} but no trunk")
-    tw = {m: max(track_width(m, routing), snap(via4.size + 2 * max(via4.below_enc, via4.above_enc)
-                                      + 2 * rule("grid"), up=True)) for m in bands}
+    tw = {m: trunk_width(m, routing) for m in bands}
     y = 0.0
     band_tracks: list[dict[str, Track]] = []
     spans: list[tuple[Block, float, float, float]] = []      # block, ox, y0, y1 in top
     for k in range(n + 1):
         tracks: dict[str, Track] = {}
         nets = _band_order(below[k], above[k], routing.order)
+        if routing.outward and above[k] and not below[k]:
+            nets = nets[::-1]
         if nets:
             y_lo = y                      # the lower tier's escape edge (or the bottom)
             yt = snap(y_lo + space, up=True)
@@ -224,8 +238,8 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
                     fp.pieces.append((net, f"track in band {k}", "Metal4", w, routing.em_ma[net]))
                 yt = snap(t.y1 + space, up=True)
             y_hi = yt                     # the upper tier's escape edge
-            _risers(fp, top, tracks, below[k], y_lo, None, k, fault)
-            _risers(fp, top, tracks, above[k], None, y_hi, k, fault)
+            _risers(fp, top, tracks, below[k], y_lo, None, k, fault, open_net)
+            _risers(fp, top, tracks, above[k], None, y_hi, k, fault, open_net)
             _check_meet(tracks, below[k], above[k], k)
             _join_close(top, below[k], above[k], y_lo, y_hi, k)
             y = y_hi
@@ -264,7 +278,7 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
     return fp
 
 
-def _risers(fp, top, tracks, src, y_from, y_to, k, fault):
+def _risers(fp, top, tracks, src, y_from, y_to, k, fault, open_net="inp"):
     """Metal3 from a tier's escape edge to each net's track, Via3 on the track. From below
     (y_from given) or from above (y_to given)."""
     via3 = CUTS["Via3"]
@@ -273,7 +287,7 @@ def _risers(fp, top, tracks, src, y_from, y_to, k, fault):
         for a, b_, ma in xs:
             y0, y1 = (y_from, t.y1) if y_to is None else (t.y0, y_to)
             rect(top, "Metal3", a, y0, b_, y1)
-            if fault == "open" and net == "inp":
+            if fault == "open" and net == open_net:
                 continue
             n = _cuts(top, via3, a, b_, t.y0, t.y1, net)
             if ma:
@@ -308,7 +322,7 @@ def _join_close(top, lower, upper, y_lo, y_hi, k):
     that the box keeps the space from every other net's riser in the band."""
     sp = rule("Mn_b")
     boxes = []
-    for net in set(lower) & set(upper):
+    for net in sorted(set(lower) & set(upper)):
         for a0, a1, _ in lower[net]:
             for b0, b1, _ in upper[net]:
                 if a0 < b1 + sp and b0 < a1 + sp:

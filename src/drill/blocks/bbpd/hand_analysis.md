@@ -93,6 +93,44 @@ clock phase, so the window (span of phase where it fails) is the whole UI; at ff
 a preamplifier before each sampler (gain about 4) or a sampler with a separate regeneration
 current; both change the architecture the issue fixes, so they wait for a decision.
 
+### 5a. Review after milestone one (layout session): does a change fix it? (no limit changed)
+
+*Definition.* The bench (`benches.latch_job`) applies a 5 mV differential transition
+(-5 to +5 mV) to the data sampler, moves its sampling edge across it in bisection, reads
+d1m's output half a UI after the edge and calls it resolved at 90 % of the full level
+(the same latch's output for the full data swing at that corner). That is the issue's
+"span of clock phase over which a 5 mV input fails to resolve to a full CML level within
+half a UI"; the window is reported infinite when no phase resolves. Kept as it is.
+
+*Sizing.* `make bbpd-hand` (`characterize --what-if`) recomputes section 4 and 5's
+numbers for one change of the sampler at a time, at tt and at the slowest corner
+(ss, low rppd, 125 C):
+
+| what-if | tau tt / ss-bcs-125 (ps) | v_min tt / ss-bcs-125 (mV) |
+|---|---|---|
+| as drawn (cross 12 um, track 20/0.18, load 4.5 um) | 31.6 / 46.6 | 9.5 / 30.6 |
+| cross pair 8 um | 39.2 / 69.8 | 16.7 / 59.5 |
+| cross pair 6 um (ng 2) | 48.5 / 119.8 | 26.7 / 105 |
+| tracking pair 10 um, L 0.13 | 27.6 / 40.4 | 7.3 / 26.5 (offset 4.8 mV: no budget left) |
+| load 6 um (R +30 %) | 29.4 / 38.6 | 7.5 / 19.6 (swing 0.72 V: tracking pair into triode) |
+| tail x 1.5, load 3 um | 33.6 / 63.1 | 12.5 / 58.6 |
+
+A smaller cross pair loses more gm than C (gm R falls towards 1); more current at the
+same swing scales C and gm together; a larger load helps most but takes the swing past
+what the 1.2 V stack holds (section 2). No sizing brings v_min to 5 mV at tt, let alone
+at ss/125 C, where resolving 5 mV in 100 ps needs a loop gain A_track exp(T/2 tau) of
+0.9 x 0.54 V / 5 mV = 97, i.e. tau <= 25 ps against 39 ps at best.
+
+*Preamplifier.* A CML preamp in front of both samplers would need a gain of 6 at ss/125 C
+(30.6 / 5 mV). At 1.2 V one CML stage gives gm R = (I R / 2)(gm/Id) of about 2 for the
+same swing reason, so two stages, each about 1 mA per side for the 5 GHz bandwidth of the
+sampler's input load: about 4 mA more against the 2.1-2.6 mA of supply margin (section 3,
+8 mA limit), and the sensitivity, offset and lock benches all change. That is an
+architecture change outside this layout session; it waits for a decision (issue 13).
+
+So the design and the limit stay; the window stays open at every corner
+(signoff/open-figures.toml), and the layout below is of the circuit as designed.
+
 ## 6. Offsets, sensitivity and the lock point
 
 * Offset (Pelgrom, AVt = 3.9 mV um for lv nmos from the kit's mismatch library): tracking
@@ -123,7 +161,7 @@ current; both change the architecture the issue fixes, so they wait for a decisi
 
 Device footprints (the CTLE's footprint model) times its routing factor of 2:
 about 0.004 mm2 (`report.area_breakdown_um2`); limit 0.01 mm2: kept. The layout is not
-part of this milestone.
+part of this milestone (measured after layout: section 9).
 
 ## 8. Limits, proposed and ours
 
@@ -138,3 +176,42 @@ part of this milestone.
 | PD characteristic | monotonic, lock +-0.05 UI, 3 sigma | same, lock at the sampler's effective instant | section 6 |
 | current | <= 8 mA | <= 8 mA | - |
 | area | <= 0.01 mm2 | <= 0.01 mm2 (estimate until the layout) | section 7 |
+
+## 9. Layout and post-layout (after milestone one; no limit changed)
+
+Measured by `make bbpd-signoff` (figures in `layout/signoff.md`, generated). The layout is the
+library's: one `gen.mos_array` per latch and XOR (rows of their own W/L: cross pair, tracking
+pair, clock pair, tail folded in two; ABBA interleaving, end dummies, ptap ring), the rppd
+loads as interleaved strings, two mirrored tiers by the shared stacker. The only change to the
+circuit: the level-shift rppd is drawn as two parallel 1 x 1 um halves (`params.json`
+shift: w 1, l 1, m 2; 164.2 against 164.6 ohm, an interleaved string needs two resistors).
+
+*Area.* 161 x 119 um = 0.0192 mm2 against 0.01 mm2: 22 blocks in two tiers and two routing
+bands of about 20 tracks each (the clock, data and supply tracks wide); the section 7
+estimate (footprints x 2) was optimistic by about 1.9 x. Open figure.
+
+*Wiring capacitance.* kpex (CC) puts 30-38 fF of wiring on each latch output (d1mp 35, qp 38
+fF) against about 55 fF of device capacitance (section 4): each output has three Metal2
+tracks across its array (drain rows and the cross pair's gate row), an escape, a band track
+and the load's tracks. The tracking time constant of a sampler becomes
+R C = 618 ohm x (55 + 35) fF = 56 ps instead of 34 ps, so half a UI leaves
+exp(-100/56) = 17 % of the previous decision instead of 5 % (section 6): about 100 mV at the
+input after a run of opposite bits, which is what the extracted sensitivity (150 mV) and the
+latches' small retimed swing (37 mV at tt) show; regeneration slows the same way
+(tau 89 ps at tt against 34 ps on the schematic). With the retimed words late and small, the
+XORs' average no longer changes sign once across the UI (PD characteristic and lock point
+fail). Offsets (2.6 / 3.0 mV) and current (5.7 mA) still meet their limits.
+
+*What would meet it.* The latch outputs need under about 10 fF of wiring each: a latch cell
+whose outputs are one short track each (the cross and tracking pairs' drains on one shared
+channel, the cross gates on the same track, the load directly above) rather than the
+array generator's full-width tracks per row; or a faster latch (lower R, more current: the
+6.5 mA design leaves 1.5 mA of the 8 mA limit). Both are a redesign beyond this session;
+the unmet figures are rows of `signoff/open-figures.toml` with their measured values.
+
+*Clock route.* The data and edge samplers are mirror images at the same x; the edge half's
+clock and data arrive through one Metal5 trunk each from the pins' band, drawn 1.5 um wide.
+Its Elmore delay into the edge half (extracted wiring C plus the gates it drives, the kit's
+sheet and via resistance) is the mismatch: 1.16 ps for the clock (0.006 UI), 0.41 ps for
+the data (`layout/signoff.md`); with the first, 0.5 um wide trunks it was 6.3 ps.
+
