@@ -3,7 +3,6 @@ datasheet and views."""
 from __future__ import annotations
 
 import sys
-from pathlib import Path
 
 from .blockcmd import corner, corner_args, datasheet_and_views, signoff_parser, spec_parser
 
