@@ -2,4 +2,4 @@
 vertical axis and routed in bands and trunks (stack.py). The CTLE, the CML driver and the
 phase detector draw their top levels with it."""
 from .block import Block, Escape, draw_escape, em_width, joined
-from .stack import Floorplan, Routing, Tier, block_gap, stack, track_width
+from .stack import Floorplan, Routing, Tier, block_gap, metal_space, stack, tier_origins, track_width

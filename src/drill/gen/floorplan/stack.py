@@ -18,7 +18,6 @@ construction and LVS checks it anyway. Ports are labelled on their tracks.
 """
 from __future__ import annotations
 
-import itertools
 from dataclasses import dataclass, field
 
 import gdstk
@@ -94,6 +93,13 @@ class Floorplan:
         return (x0, y0, x1, y1)
 
 
+def metal_space(w_a: float, w_b: float) -> float:
+    """Space between two parallel Metal2-5 lines of widths w_a, w_b: the wide-metal space
+    (Mn.f) when one is wider than the deck's threshold (it compares with Mn_f_w / 2), else
+    Mn.e."""
+    return rule("Mn_f") if max(w_a, w_b) > rule("Mn_f_w") / 2 else rule("Mn_e")
+
+
 def track_width(net: str, routing: Routing = Routing()) -> float:
     d = Dims()
     return routing.wide.get(net, snap(max(d.track_w, CUTS["Via3"].size + 2 * rule("Mn_c1")),
@@ -119,6 +125,20 @@ def _cuts(top, cut, a, b, y0, y1, net) -> int:
     return n
 
 
+def tier_origins(bboxes: list[tuple[float, float, float, float]]) -> list[float]:
+    """x offsets of a tier's blocks (bounding boxes), side by side block_gap() apart and
+    centred on x = 0 as a row: what stack() places, for a caller that aligns escapes."""
+    gap = block_gap()
+    total = sum(b[2] - b[0] for b in bboxes) + gap * (len(bboxes) - 1)
+    x = snap(-total / 2)
+    out = []
+    for b in bboxes:
+        ox = snap(x - b[0])
+        out.append(ox)
+        x = snap(ox + b[2] + gap)
+    return out
+
+
 @dataclass
 class Tier:
     blocks: list[Block]
@@ -136,10 +156,23 @@ def _band_order(lower: dict, upper: dict, order: tuple[str, ...]) -> list[str]:
 
     def meet(a, b):
         return any(a0 < b1 + sp and b0 < a1 + sp for a0, a1, _ in lower[a] for b0, b1, _ in upper[b])
-    for perm in itertools.permutations(shared):
-        pos = {n: i for i, n in enumerate(perm)}
-        if not any(pos[a] > pos[b] and meet(a, b) for a in shared for b in shared if a != b):
-            return first + list(perm) + last
+    # the lexicographically first order (in the routing order) in which no riser from below
+    # meets one from above above its track: a min-key topological sort of "a before b"
+    # (what trying the permutations in order finds first, without their n! cost)
+    before = {a: {b for b in shared if b != a and meet(a, b)} for a in shared}
+    indeg = {n: sum(n in v for v in before.values()) for n in shared}
+    ready = [n for n in shared if indeg[n] == 0]
+    out: list[str] = []
+    while ready:
+        n = min(ready, key=key)
+        ready.remove(n)
+        out.append(n)
+        for m in sorted(before[n], key=key):
+            indeg[m] -= 1
+            if indeg[m] == 0:
+                ready.append(m)
+    if len(out) == len(shared):
+        return first + out + last
     return first + shared + last            # _check_meet names the clash
 
 
@@ -172,18 +205,13 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
     esc: list[dict[str, list[tuple[float, float, float]]]] = []
     xs_of: list[list[float]] = []
     for t in tiers:
-        total = sum(b.bbox[2] - b.bbox[0] for b in t.blocks) + gap * (len(t.blocks) - 1)
-        x = snap(-total / 2)
         here: dict[str, list[tuple[float, float, float]]] = {}
-        ox_list = []
-        for b in t.blocks:
-            ox = snap(x - b.bbox[0])
-            ox_list.append(ox)
+        ox_list = tier_origins([b.bbox for b in t.blocks])
+        for b, ox in zip(t.blocks, ox_list):
             count = {m: sum(e.net == m for e in b.escapes) for m in b.currents}
             for e in b.escapes:
                 ma = b.currents[e.net] / count[e.net] if e.net in b.currents else 0.0
                 here.setdefault(e.net, []).append((snap(e.x0 + ox), snap(e.x1 + ox), ma))
-            x = snap(ox + b.bbox[2] + gap)
         esc.append(here)
         xs_of.append(ox_list)
     below = [esc[k - 1] if k > 0 and not tiers[k - 1].down else {} for k in range(n + 1)]
@@ -209,8 +237,12 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
         if nets:
             y_lo = y                      # the lower tier's escape edge (or the bottom)
             yt = snap(y_lo + space, up=True)
+            prev_w = 0.0
             for net in nets:
                 w = tw[net]
+                if prev_w:
+                    yt = snap(yt - space + metal_space(prev_w, w), up=True)
+                prev_w = w
                 xs = [v for src in (below[k], above[k]) for a, b_, _ in src.get(net, [])
                       for v in (a, b_)]
                 if len(bands[net]) > 1:

@@ -1,0 +1,245 @@
+"""The CML driver's layout blocks, each one library array (drill.gen.floorplan.arrayblock
+on kit MOS PCells, resblock on kit rppd PCells) in a ptap ring, symmetric about its centre:
+
+  drv_bias   every tail and the reference: 395 unit fingers (10/0.5 um) in two-finger
+             units (vss | drain | vss), placed in mirror pairs about the array centre, the
+             reference and the small post legs nearest the centre, the main tail outside
+  drv_ff1/2  one flip-flop each, a row per latch: hold | clock-hold | input | clock-track |
+             input | clock-hold | hold, the p half the mirror image of the n half
+  drv_pre    the main pre-driver pair (common centroid ABBA) over the post-tap switches
+             (each split into mirror halves, sharing the sp strips)
+  drv_out    the main and post output pairs (cross-coupled rows) with the post pre-driver
+  drv_rlatch, drv_rpm, drv_rpp, drv_rterm   the rppd loads and back-terminations
+
+Device lines are the design's own LVS netlist lines (netlist.render(lvs=True)); the
+blocks add dummies and taps only, so the layout netlist is the design (netcheck).
+"""
+from __future__ import annotations
+
+import math
+
+from ....errors import DrillError
+from ....gen.floorplan.arrayblock import DUMMY, ArrayBlock, Finger, seg
+from ....gen.floorplan.block import em_width
+from ....gen.floorplan.escapes import WIDE
+from ....gen.floorplan.resblock import res_core
+from ....gen.mos import finger_width
+from .. import design, netlist
+
+MODEL = "sg13_lv_nmos"
+SIGNAL_W = 0.5               # escape width of a signal net (holds a Via3 with its enclosure)
+SWAP = {"p": "n", "n": "p"}
+
+
+def design_lines(p: dict, names: list[str], faults: dict | None = None) -> list[str]:
+    """The design's LVS lines for these instances (p may carry _faults: a mis-sized device)."""
+    q = dict(p, _faults=faults) if faults else p
+    lines = {ln.split()[0]: ln for ln in netlist.render(q, lvs=True).splitlines()
+             if ln and ln[0] in "MR" and len(ln.split()) > 3}
+    missing = [n for n in names if n not in lines]
+    if missing:
+        raise DrillError(f"cml_driver netlist has no {', '.join(missing)}")
+    return [lines[n] for n in names]
+
+
+def currents_ma(p: dict) -> dict[str, float]:
+    """Design DC current (mA) of every net that carries a bias current; the outputs carry
+    the main tail's current in a long run (the post tap's then flows in the other side)."""
+    u = design.UNIT_A * 1e3
+    la, post = p["latch"]["tail_units"] * u, p["post"]["tail_units"]
+    i = {f"{x}_s": la for x in ("m1", "s1", "m2", "s2")}
+    i |= {"pm_s": p["pre_main"]["tail_units"] * u, "pp_s": p["pre_post"]["tail_units"] * u,
+          "sm": p["main"]["tail_units"] * u, "sp": sum(post) * u,
+          **{f"pl{k}": n * u for k, n in enumerate(post)}}
+    total = sum(i.values()) + p["iref_a"] * 1e3
+    i |= {"vdd": total, "vss": total, "outp": i["sm"], "outn": i["sm"],
+          "gmp": i["pm_s"], "gmn": i["pm_s"], "gpp": i["pp_s"], "gpn": i["pp_s"]}
+    for x, (a, b) in {"m1": ("m1p", "m1n"), "s1": ("q1p", "q1n"), "m2": ("m2p", "m2n"),
+                      "s2": ("q2p", "q2n")}.items():
+        i[a] = i[b] = la
+    return i
+
+
+def esc_width(net: str, cur: dict[str, float], parts: int = 1) -> float:
+    """An escape's width: its share of the net's current within the Metal3 limit (plus the
+    block contract's margin), else a signal's."""
+    if net == "vss" and parts == 1:
+        return WIDE                 # a block's vss escapes carry no bias current (the tails' do)
+    if net in cur and cur[net] / parts > 0.4:
+        return em_width(cur[net] / parts, WIDE)
+    return SIGNAL_W
+
+
+def _wf(dev: dict) -> float:
+    return finger_width(float(dev["w"]), int(dev.get("ng", 1)))
+
+
+# ------------------------------------------------------------------ flip-flops
+
+def latch_row(x: str, inp: str, inn: str, qp: str, qn: str, ck_t: str, ck_h: str) -> list[Finger]:
+    """hold | clock-hold | input | clock-track | input | clock-hold | hold; the left half
+    drives qn, the right half qp, each the other's mirror image."""
+    a, b, s = f"{x}_a", f"{x}_b", f"{x}_s"
+    return (seg(f"M{x}_hp", qp, b, qn, 2) + seg(f"M{x}_ckh", ck_h, b, s, 2)
+            + seg(f"M{x}_inp", inp, a, qn, 2) + seg(f"M{x}_ckt", ck_t, a, s, 4)
+            + seg(f"M{x}_inn", inn, a, qp, 2) + seg(f"M{x}_ckh", ck_h, b, s, 2)
+            + seg(f"M{x}_hn", qn, b, qp, 2))
+
+
+FF = {"ff1": (("m1", "dp", "dn", "m1p", "m1n"), ("s1", "m1p", "m1n", "q1p", "q1n")),
+      "ff2": (("m2", "q1p", "q1n", "m2p", "m2n"), ("s2", "m2p", "m2n", "q2p", "q2n"))}
+
+
+def ff_array(p: dict, which: str, faults: dict | None = None) -> ArrayBlock:
+    (m, mi, mn_, mp, mn), (s, si, sn, sp, sn2) = FF[which]
+    rows = [latch_row(m, mi, mn_, mp, mn, "clkn", "clkp"), latch_row(s, si, sn, sp, sn2, "clkp", "clkn")]
+    la = p["latch"]
+    for k in ("clk", "pair", "hold"):
+        if _wf(la[k]) != _wf(la["pair"]):
+            raise DrillError("the latch array draws clock, pair and hold at one finger width")
+    names = [f"M{x}_{d}" for x in (m, s) for d in ("ckt", "ckh", "inp", "inn", "hp", "hn")]
+    ports = ["vss", mi, mn_, "clkp", "clkn", mp, mn, sp, sn2, f"{m}_s", f"{s}_s"]
+    return ArrayBlock(f"drv_{which}", MODEL, _wf(la["pair"]), float(la["pair"]["l"]), rows, ports,
+                      design_lines(p, names, faults), first=(f"{m}_s", f"{s}_s"))
+
+
+# ------------------------------------------------------------------ pre-driver and switches
+
+def pre_array(p: dict, faults: dict | None = None) -> ArrayBlock:
+    pm, sw = p["pre_main"]["pair"], p["post"]["switch"]
+    if any(_wf(s) != _wf(pm) for s in sw) or any(float(s["l"]) != float(pm["l"]) for s in sw):
+        raise DrillError("drv_pre draws the pre-driver pair and the switches at one finger size")
+    half = int(pm["ng"]) // 2                      # ABBA: A's halves outside B
+    r0 = (seg("Mpm_inp", "q1p", "pm_s", "gmn", half) + seg("Mpm_inn", "q1n", "pm_s", "gmp", 2 * half)
+          + seg("Mpm_inp", "q1p", "pm_s", "gmn", half))
+    r1: list[Finger] = []
+    ng = [int(s["ng"]) for s in sw]
+    for k in (2, 1):
+        r1 += seg(f"Mpsw{k}", f"de{k}", "sp", f"pl{k}", ng[k] // 2)
+    centre = seg("Mpsw0", "de0", "sp", "pl0", ng[0])
+    r1 = r1 + centre + [f for k in (1, 2) for f in seg(f"Mpsw{k}", f"de{k}", "sp", f"pl{k}", ng[k] // 2)]
+    names = ["Mpm_inp", "Mpm_inn", "Mpsw0", "Mpsw1", "Mpsw2"]
+    ports = ["vss", "q1p", "q1n", "gmp", "gmn", "pm_s", "sp", "pl0", "pl1", "pl2", "de0", "de1", "de2"]
+    return ArrayBlock("drv_pre", MODEL, _wf(pm), float(pm["l"]), [r0, r1], ports,
+                      design_lines(p, names, faults), first=("pm_s", "sp"))
+
+
+# ------------------------------------------------------------------ output stage
+
+def out_array(p: dict, faults: dict | None = None) -> ArrayBlock:
+    mp, pp, bp = p["main"]["pair"], p["post"]["pair"], p["pre_post"]["pair"]
+    wf = _wf(mp)
+    if _wf(pp) != wf or _wf(bp) != wf:
+        raise DrillError("drv_out draws the main, post and post pre-driver pairs at one finger width")
+    nm, npo, nb = int(mp["ng"]), int(pp["ng"]), int(bp["ng"])
+    a = (npo // 2 + 1) // 2 * 2                   # post fingers in row 0 (even), the rest in row 1
+    b = npo - a
+    r0 = (seg("Mpostp", "gpp", "sp", "outp", a) + seg("Mmainp", "gmp", "sm", "outn", nm // 2)
+          + seg("Mmainn", "gmn", "sm", "outp", nm // 2) + seg("Mpostn", "gpn", "sp", "outn", a))
+    r1 = (seg("Mpostn", "gpn", "sp", "outn", b) + seg("Mpp_inp", "q2p", "pp_s", "gpn", nb)
+          + seg("Mmainn", "gmn", "sm", "outp", nm // 2) + seg("Mmainp", "gmp", "sm", "outn", nm // 2)
+          + seg("Mpp_inn", "q2n", "pp_s", "gpp", nb) + seg("Mpostp", "gpp", "sp", "outp", b))
+    names = ["Mmainp", "Mmainn", "Mpostp", "Mpostn", "Mpp_inp", "Mpp_inn"]
+    ports = ["vss", "outp", "outn", "gmp", "gmn", "gpp", "gpn", "q2p", "q2n", "sm", "sp", "pp_s"]
+    return ArrayBlock("drv_out", MODEL, wf, float(mp["l"]), [r0, r1], ports,
+                      design_lines(p, names, faults), first=("sm", "sp", "pp_s"))
+
+
+# ------------------------------------------------------------------ tails and reference
+
+TAILS = [("Mref", "iref"), ("Mptail0", "pl0"), ("Mptail1", "pl1"), ("Mptail2", "pl2"),
+         ("Mpp_tail", "pp_s"), ("Mpm_tail", "pm_s"), ("Mm1_tail", "m1_s"), ("Ms1_tail", "s1_s"),
+         ("Mm2_tail", "m2_s"), ("Ms2_tail", "s2_s"), ("Mmtail", "sm")]
+
+
+def tail_units(p: dict) -> dict[str, int]:
+    """Fingers (unit devices) per tail instance."""
+    post = p["post"]["tail_units"]
+    n = {"Mref": p["ref_units"], "Mpp_tail": p["pre_post"]["tail_units"],
+         "Mpm_tail": p["pre_main"]["tail_units"], "Mmtail": p["main"]["tail_units"]}
+    n |= {f"Mptail{k}": u for k, u in enumerate(post)}
+    n |= {f"M{x}_tail": p["latch"]["tail_units"] for x in ("m1", "s1", "m2", "s2")}
+    return n
+
+
+def bias_grid(p: dict, n_rows: int) -> list[list[list[Finger]]]:
+    """Two-finger units on an n_rows x cols grid, in mirror pairs about the vertical centre
+    line, the pairs nearest the centre first: the reference, the post legs, the pre-driver
+    and latch tails, the main tail; a device of odd unit count shares its last pair with
+    another's; an odd finger count ends in a unit with one dummy finger."""
+    nf = tail_units(p)
+    units: list[list[Finger]] = []
+    for dev, drain in TAILS:
+        f = nf[dev]
+        units += [seg(dev, "iref", "vss", drain, 2) for _ in range(f // 2)]
+        if f % 2:
+            units.append([Finger(dev, "iref", "vss", drain), Finger(DUMMY, "vss", drain, "vss")])
+    cols = math.ceil(len(units) / n_rows)
+    cols += cols % 2
+    dummy = [Finger(DUMMY, "vss", "vss", "vss")] * 2
+    units += [dummy] * (cols * n_rows - len(units))
+    c = (cols - 1) / 2
+    pairs = sorted(((r, k) for r in range(n_rows) for k in range(cols // 2)),
+                   key=lambda q: (abs(q[1] - c), abs(q[0] - (n_rows - 1) / 2), q[0]))
+    grid: list[list[list[Finger] | None]] = [[None] * cols for _ in range(n_rows)]
+    it = iter(units)
+    for r, k in pairs:
+        a, b = next(it), next(it)
+        grid[r][k], grid[r][cols - 1 - k] = a, [Finger(f.dev, f.gate, f.right, f.left) for f in reversed(b)]
+    return grid  # type: ignore[return-value]
+
+
+def bias_array(p: dict, n_rows: int = 4, faults: dict | None = None) -> ArrayBlock:
+    u = p["unit"]
+    grid = bias_grid(p, n_rows)
+    rows = [[f for unit in row for f in unit] for row in grid]
+    names = [d for d, _ in TAILS]
+    ports = ["vss", "iref"] + [n for _, n in TAILS if n != "iref"]
+    return ArrayBlock("drv_bias", MODEL, _wf(u), float(u["l"]), rows, ports,
+                      design_lines(p, names, faults), first=("vss",))
+
+
+# ------------------------------------------------------------------ resistors
+
+RES = {   # block: (params key, [(instance, a net, b net)])
+    "drv_rlatch": ("latch", [(f"R{x}_r{s}", "vdd", f"{o}{s}") for x, o in
+                             (("m1", "m1"), ("s1", "q1"), ("m2", "m2"), ("s2", "q2")) for s in "pn"]),
+    "drv_rpm": ("pre_main", [("Rpm_rp", "vdd", "gmp"), ("Rpm_rn", "vdd", "gmn")]),
+    "drv_rpp": ("pre_post", [("Rpp_rp", "vdd", "gpp"), ("Rpp_rn", "vdd", "gpn")]),
+    "drv_rterm": ("term", [("Rrtp", "vdd", "outp"), ("Rrtn", "vdd", "outn")]),
+}
+
+
+def res_block_core(p: dict, name: str, fault: str | None = None, need_um: float = 0.0):
+    """The resistor string of block `name`, with as many end dummies (at least one) as
+    make its escape span at least need_um wide."""
+    key, items = RES[name]
+    dev = p[key]["load"] if key != "term" else p["term"]
+    if int(dev.get("m", 1)) != 1:
+        raise DrillError(f"{name}: drawn with one segment per resistor (m=1)")
+    for dummies in range(1, 20):
+        core = res_core(name, float(dev["w"]), float(dev["l"]), [(a, b) for _, a, b in items],
+                        fault=fault, dummies=dummies)
+        if core.x_span[1] - core.x_span[0] >= need_um:
+            return core
+    raise DrillError(f"{name}: no string up to 19 dummies is {need_um:.1f} um wide")
+
+
+def res_currents(p: dict, name: str) -> dict[str, float]:
+    """Design current (mA) of each port of a resistor block: vdd carries its branches'."""
+    cur = currents_ma(p)
+    src = {"drv_rlatch": 4 * cur["m1_s"], "drv_rpm": cur["pm_s"], "drv_rpp": cur["pp_s"],
+           "drv_rterm": cur["sm"] + cur["sp"]}
+    out = {b: cur[b] for _, _, b in RES[name][1]}
+    out["vdd"] = src[name]
+    return out
+
+
+def res_escapes(name: str) -> int:
+    """vdd escapes of a resistor block (the back-terminations' current split in two)."""
+    return 2 if name == "drv_rterm" else 1
+
+
+def res_ports(name: str) -> list[str]:
+    _, items = RES[name]
+    return ["vdd"] + [b for _, _, b in items] + ["vss"]
