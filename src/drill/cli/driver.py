@@ -36,6 +36,12 @@ def register(sub):
     d.add_argument("-o", "--out", type=Path, help="default: the block's datasheet/ folder")
     d.set_defaults(func=_datasheet)
 
+    so = cs.add_parser("signoff", help="layout: DRC, LVS, own rules, extraction, post-layout benches")
+    so.add_argument("--no-post", action="store_true", help="skip extraction and post-layout benches")
+    so.add_argument("--commit-report", action="store_true",
+                    help="rewrite the committed report and layout picture (blocks/cml_driver/layout/)")
+    so.set_defaults(func=_signoff)
+
     v = cs.add_parser("views", help="write netlists (sim, CDL) and the xschem symbol/schematic")
     v.add_argument("-o", "--out", type=Path, help="default: the block's views/ folder")
     v.set_defaults(func=_views)
@@ -73,6 +79,11 @@ def _datasheet(a):
     res = report.load_results(a.results or report.results_path("full"))
     print(f"datasheet written: {datasheet.write(res, a.out)}")
     return 0
+
+
+def _signoff(a):
+    from ..blocks.cml_driver.layout import signoff
+    return signoff.main((["--no-post"] if a.no_post else []) + (["--commit-report"] if a.commit_report else []))
 
 
 def _views(a):

@@ -4,6 +4,10 @@
 #   make driver-spec [DRIVER_MC_N=100]              full form; exits non-zero on a failing row
 #   make driver-datasheet                           regenerates datasheet/ from driver-spec's results
 #   make driver-views                               netlists, xschem symbol and schematic
+#   make driver-signoff                             layout: kit DRC, LVS (both tools), own rules,
+#                                                   electromigration, extraction, post-layout benches
+#                                                   at typical and two extreme corners; rewrites
+#                                                   blocks/cml_driver/layout/signoff.md and layout.png
 DRIVER_MC_N ?= 100
 CTLE_NETLIST ?=
 DRIVER_CTLE_ARG = $(if $(CTLE_NETLIST),--ctle "$(CTLE_NETLIST)",)
@@ -24,4 +28,7 @@ driver-datasheet: venv
 driver-views: venv
 	$(VENV)/bin/drill driver views
 
-.PHONY: driver driver-link driver-spec driver-datasheet driver-views
+driver-signoff: setup
+	DRILL_JOBS=$${DRILL_JOBS:-3} $(VENV)/bin/drill driver signoff --commit-report
+
+.PHONY: driver driver-link driver-spec driver-datasheet driver-views driver-signoff

@@ -60,8 +60,8 @@ def eye_of(p: dict, res: SimResult, bits: list[int], column: str, name: str = "e
 
 
 def run_eyes(p: dict, codes, corner: Corner = benches.TYPICAL, full: bool = False,
-             keep_waves: bool = False) -> dict:
-    jobs, bits = zip(*(eye_job(p, corner, c, full) for c in codes))
+             keep_waves: bool = False, dut: str | None = None) -> dict:
+    jobs, bits = zip(*(eye_job(p, corner, c, full, dut=dut) for c in codes))
     res = run_many(list(jobs), label="driver eye")
     out = {}
     for c, r, b in zip(codes, res, bits):

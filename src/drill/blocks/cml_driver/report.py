@@ -39,10 +39,12 @@ def corner_metrics(per_code: dict[int, dict], term: dict) -> dict[str, float]:
             "offset_code0_mv": per_code[0]["offset_v"] * 1e3}
 
 
-def run_corners(p: dict, corners, progress: bool = True) -> dict[str, dict]:
+def run_corners(p: dict, corners, progress: bool = True, dut: str | None = None) -> dict[str, dict]:
+    """Swing, de-emphasis, current, headroom and termination at each corner, on the
+    schematic or (dut) an extracted view."""
     jobs = []
     for c in corners:
-        jobs += [benches.swing_job(p, c, k) for k in design.CODES] + [benches.term_job(p, c)]
+        jobs += [benches.swing_job(p, c, k, dut=dut) for k in design.CODES] + [benches.term_job(p, c, dut=dut)]
     res = run_many(jobs, progress=progress, label="driver corners")
     out = {}
     n = len(design.CODES) + 1

@@ -43,10 +43,10 @@ class Built:
 
 
 def build(out: Path | None = None, p: dict | None = None, faults: dict | None = None,
-          top_fault: str | None = None, faulty_design: dict | None = None) -> Built:
+          top_fault: str | None = None, compare_to: dict | None = None) -> Built:
     """Draw the driver; write its GDS (hierarchical and flat, the flat one with the top's
     port labels only) and the flat layout netlist, and compare that with the design
-    (faulty_design: the design the comparison uses, e.g. a mis-sized tap device)."""
+    (compare_to: the design to compare with when p is a planted fault's drawing)."""
     p = p or design.load()
     out = Path(out or signoff_dir())
     out.mkdir(parents=True, exist_ok=True)
@@ -57,7 +57,7 @@ def build(out: Path | None = None, p: dict | None = None, faults: dict | None = 
     flat_gds = write_gds_atomic(flat_lib, out / f"{TOP}_flat.gds")
     cdl_text = flatten(layout_cdl(blocks, design.PINS, top=TOP), TOP)
     cdl = write_atomic(out / f"{TOP}_layout.cdl", cdl_text)
-    eq = compare_with_design(cdl_text, netlist.render(faulty_design or p, lvs=True), top=TOP)
+    eq = compare_with_design(cdl_text, netlist.render(compare_to or p, lvs=True), top=TOP)
     return Built(fp, blocks, gds, flat_gds, cdl, trunks, eq)
 
 
@@ -105,10 +105,13 @@ def extracted_view(flow, cell, out: Path) -> str:
 
 
 def signoff(out: Path | None = None, post: bool = True, report: Path | None = None,
-            picture: Path | None = None, jobs: int = 2) -> dict:
+            picture: Path | None = None, jobs: int = 2, schematic: bool = True,
+            extra_drc: list | None = None) -> dict:
     """Every check on the drawn driver through the one sign-off flow (drill.signoff.Flow:
     kit DRC, LVS on both tools, extraction, each cached by content), its own rules and
-    electromigration, and the post-layout benches on both views; returns the figures."""
+    electromigration, and the post-layout benches on the extracted view (and, with
+    `schematic`, the same benches on the schematic beside it); returns the figures.
+    `extra_drc` cells join the one DRC batch (the tests' planted faults)."""
     from concurrent.futures import ThreadPoolExecutor
     from ....signoff import Flow
     from . import post as post_mod, rules
@@ -127,7 +130,7 @@ def signoff(out: Path | None = None, post: bool = True, report: Path | None = No
         print(f"[signoff] {name}: {res['seconds'][name]} s", flush=True)
         return value
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        f_drc = pool.submit(stage, "drc", lambda: flow.drc([cell])[TOP])
+        f_drc = pool.submit(stage, "drc", lambda: flow.drc([cell] + list(extra_drc or []))[TOP])
         f_lvs = pool.submit(stage, "lvs", lambda: flow.lvs(cell))
         f_pex = pool.submit(stage, "pex", lambda: flow.extract(cell)) if post else None
         res["rules"] = stage("rules", lambda: rules.check_blocks(b.gds))
@@ -140,7 +143,7 @@ def signoff(out: Path | None = None, post: bool = True, report: Path | None = No
     if post:
         dut = extracted_view(flow, cell, out)
         res["parasitics"] = post_mod.wiring(flow.extract(cell).netlist)
-        res["post"] = stage("post", lambda: post_mod.run_post(p, dut))
+        res["post"] = stage("post", lambda: post_mod.run_post(p, dut, schematic))
     res["seconds"]["total"] = round(time.time() - t0, 1)
     write_atomic(out / "signoff.json", json.dumps(res, indent=1, default=float))
     if picture:

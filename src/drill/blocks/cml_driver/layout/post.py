@@ -1,0 +1,59 @@
+"""Post-layout benches: the driver's own benches (benches.py, eye.py) on the extracted view.
+
+The kpex netlist of the flat layout (CC mode: every wiring capacitance, couplings included,
+no wiring resistance) with its fingers merged, under `cml_driver` with the schematic's
+pins (signoff.extracted_view), runs the same benches as `make driver-spec` at typical and
+the two extreme corners the full sweep found (benches.EXTREMES: slow/hot/low-R bounds
+de-emphasis, fast/cold/low-R the current and the termination): swing and de-emphasis at
+every code, supply current, headroom, back-termination; the PRBS7 eyes at typical.
+"""
+from __future__ import annotations
+
+from collections import defaultdict
+from pathlib import Path
+
+from ....check.netlist import si
+from ....check.pex import net_capacitance
+from .. import benches, eye, report
+
+CORNERS = (benches.TYPICAL,) + benches.EXTREMES
+EYE_CODES = (0, 7)
+# the figures each corner holds against spec.json, and those measured at typical only
+CORNER_METRICS = ("swing_code0_vppd", "de0_abs_db", "de_top_db", "de_step_min_db",
+                  "de_step_max_db", "current_max_a", "headroom_min_v", "out_headroom_min_v",
+                  "rbt_min_ohm", "rbt_max_ohm")
+EYE_METRICS = ("eye_far_width_code0_ui", "eye_opening_gain_v")
+FAST = ("outp", "outn", "gmp", "gmn", "gpp", "gpn", "sm", "sp")
+
+
+def run_view(p: dict, dut: str | None) -> dict:
+    corners = report.run_corners(p, CORNERS, progress=False, dut=dut)
+    eyes = eye.run_eyes(p, EYE_CODES, dut=dut)
+    typ = corners[benches.TYPICAL.name]["metrics"]
+    typ.update({k: v for k, v in report.eye_metrics(eyes, None).items()})
+    return {"corners": corners, "eye": eyes}
+
+
+def run_post(p: dict, dut: str, schematic: bool = True) -> dict:
+    """Both views, {'sch': ..., 'pex': ...} (without `schematic`: the extracted one only)."""
+    return {"sch": run_view(p, None) if schematic else None, "pex": run_view(p, dut)}
+
+
+def de_only(p: dict, dut: str) -> dict:
+    """Swing and de-emphasis at every code, current and termination at typical: what a
+    mis-sized tap device must fail."""
+    return report.run_corners(p, (benches.TYPICAL,), progress=False, dut=dut)
+
+
+def wiring(netlist: Path) -> dict[str, float]:
+    """Extracted wiring capacitance (fF) of the fast nets, and the outp-outn coupling."""
+    c = net_capacitance(netlist)
+    cross = 0.0
+    for ln in Path(netlist).read_text().splitlines():
+        tok = ln.split()
+        if tok and tok[0][:1] in "Cc" and len(tok) >= 4:
+            if {tok[1].split(".")[0], tok[2].split(".")[0]} == {"outp", "outn"}:
+                cross += si(tok[3]) * 1e15
+    out = defaultdict(float, {f"{n}_ff": c.get(n, 0.0) for n in FAST})
+    out["outp_outn_ff"] = cross
+    return dict(out)

@@ -1,0 +1,147 @@
+"""The CML driver laid out whole and signed off (make driver-signoff), and the planted
+faults that must fail it.
+
+One sign-off run (kit DRC batched with the spacing fault, LVS on both tools, design
+equivalence, own rules, electromigration, CC extraction of the whole block and the
+post-layout benches on the extracted view at typical and the two extreme corners) feeds
+the first tests; every figure is held against spec.json, a failing one only if it is a row
+of signoff/open-figures.toml. Each other planted fault runs only the check that must catch
+it.
+"""
+from __future__ import annotations
+
+import fcntl
+import json
+import os
+import uuid
+
+import pytest
+
+from drill.blocks.cml_driver import design
+from drill.blocks.cml_driver.layout import post, report, rules, signoff
+from drill.check.pex import subckt_ports
+from drill.files import build_dir
+from drill.signoff import Flow
+from drill.signoff.openfigs import Measured, hold
+
+RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or uuid.uuid4().hex
+BLOCK = "cml_driver"
+
+
+@pytest.fixture(scope="module")
+def work():
+    d = build_dir() / "tests" / "cml_driver_layout"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+@pytest.fixture(scope="module")
+def flow(work):
+    return Flow(work / "flow", jobs=2)
+
+
+def _space_cell(work):
+    b = signoff.build(work / "fault_space", top_fault="space")
+    return signoff.driver_cell(b, "cml_driver_space")
+
+
+@pytest.fixture(scope="module")
+def signed(work):
+    """The sign-off, once per session (xdist workers share it through a file lock)."""
+    result = work / f"signoff-{RUN_ID}.json"
+    with open(work / "signoff.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            return json.loads(result.read_text())
+        res = signoff.signoff(signoff.signoff_dir(), post=True, report=work / "signoff.md",
+                              picture=work / "layout.png", schematic=False,
+                              extra_drc=[_space_cell(work)])
+        result.write_text(json.dumps(res, default=float))
+        return res
+
+
+def test_drc_clean(signed):
+    assert signed["drc"] == {}, signed["drc"]
+
+
+def test_lvs_matches_on_both_tools(signed):
+    assert signed["lvs"]["klayout"] and signed["lvs"]["netgen"], signed["lvs"]["problems"]
+
+
+def test_layout_netlist_is_the_designed_circuit(signed):
+    assert signed["layout"]["equivalence"] == []
+
+
+def test_electromigration_clean(signed):
+    lay = signed["layout"]
+    assert lay["em"] == [] and lay["em_pieces"] > 20
+
+
+def test_own_rules_clean_or_listed(signed):
+    assert set(signed["rules"]) == set(rules.PRIM_CELLS)
+    measured = [Measured("own rules", cell, len(v["violations"]), not v["violations"])
+                for cell, v in signed["rules"].items()]
+    assert not hold(BLOCK, measured), hold(BLOCK, measured)
+
+
+def test_post_layout_figures_meet_the_spec_or_are_listed(signed):
+    rows = report.post_rows(signed) + report.layout_rows(signed)
+    assert {r["corner"] for r in rows} >= {c.name for c in post.CORNERS}
+    assert {r["metric"] for r in rows} >= set(post.CORNER_METRICS + post.EYE_METRICS)
+    measured = [Measured(r["metric"], r["corner"], r["pex"], r["pass"]) for r in rows]
+    assert not hold(BLOCK, measured), hold(BLOCK, measured)
+    # the extraction loads the outputs: tens of fF of wiring on each
+    pz = signed["parasitics"]
+    assert 10 < pz["outp_ff"] < 1000 and 10 < pz["outn_ff"] < 1000, pz
+
+
+def test_extracted_view_has_the_schematic_pins_in_order(signed):
+    view = signoff.signoff_dir() / "cml_driver_pex.spice"
+    assert subckt_ports(view, BLOCK) == design.PINS
+    assert "sg13_lv_nmos" in view.read_text() and "rppd" in view.read_text()
+
+
+def test_floorplan_is_symmetric_about_the_axis(signed):
+    """Differential trunks are mirror images; the output stage and back-terminations sit on
+    the axis (their blocks centred within a grid step or a block gap)."""
+    tr = signed["layout"]["trunks"]
+    for a, b in (("q1p", "q1n"), ("m1p", "m1n"), ("m2p", "m2n"), ("q2p", "q2n"), ("gmp", "gmn")):
+        assert tr[a] == [-x for x in tr[b]], (a, tr[a], tr[b])
+    assert tr["sm"] == [0.0]
+    for name in ("drv_bias", "drv_out"):
+        x0, _, x1, _ = signed["layout"]["blocks"][name]
+        bx = signed["layout"]["width_um"]
+        assert abs((x0 + x1) / 2) < 0.02 * bx, name
+
+
+# ------------------------------------------------------------------ planted faults
+
+def test_drc_catches_a_spacing_cut(signed, work, flow):
+    """A Metal4 stub drawn one grid step under the Metal4 space from a band track (the DRC
+    result comes from the sign-off's batch, cached by content)."""
+    res = flow.drc([_space_cell(work)])["cml_driver_space"]
+    assert any(r.startswith("M4.") for r in res.counts), res.counts
+
+
+def test_lvs_catches_an_opened_termination_resistor(work, flow):
+    b = signoff.build(work / "fault_open", faults={"drv_rterm": "open:0"})
+    assert b.equivalence == []          # the reference is right; the drawing is not
+    r = flow.lvs(signoff.driver_cell(b, "cml_driver_open"))
+    assert not r.klayout_ok and not r.netgen_ok, r.problems
+
+
+def test_spec_catches_a_mis_sized_tap_device(work, flow):
+    """The post tap's largest leg drawn with half its unit fingers: LVS against the design
+    fails, and the drawn devices (Magic's extraction of the layout, the netgen side of LVS)
+    in the de-emphasis bench miss the spec: CODE 7 falls under 6 dB."""
+    p = design.load()
+    half = design.mutate(p, "post.tail_units", [u if k < 2 else u // 2 for k, u in
+                                                 enumerate(p["post"]["tail_units"])])
+    b = signoff.build(work / "fault_tap", p=half, compare_to=p)
+    assert b.equivalence, "the layout netlist must differ from the design"
+    r = flow.lvs(signoff.driver_cell(b, "cml_driver_tap"))
+    assert not r.ok
+    drawn = (r.run_dir / "netgen" / "cml_driver_magic.spice").read_text()
+    m = post.de_only(p, drawn)["tt_typ_typ_27C"]["metrics"]
+    lim = report.limits()
+    assert not report.ok(m["de_top_db"], *lim["de_top_db"][:2]), m["de_top_db"]

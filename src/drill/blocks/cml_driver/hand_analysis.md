@@ -125,7 +125,19 @@ this library). Sum with the 100 uA reference: 19.75 mA nominal, which 21 mA cove
 for the mirrors' spread. *sim*: 19.7 mA typical (transient mean over whole pattern periods);
 the operating point stays near 19 mA at every corner, but the transient mean reaches 21.5 mA
 at ff/bcs/-40 C and exceeds 21 mA at seven fast corners and in the Monte Carlo at ff/bcs/-40 C
-(open-figures rows): a dynamic share not yet isolated. The 16 mA figure is printed beside ours in `spec.json` and every spec check.
+(open-figures rows). **Why (measured, issue 12 layout work):** the excess is the bias node,
+not a dynamic supply current. Every tail's gate is the iref node, held only by the 2-unit
+reference diode: C(iref) = 395 unit gates (10 x 0.5 um) plus their Cgd, about 16-20 pF, over
+gm of the diode, about 1 mS, gives tau = 16-20 ns. When the run pattern starts, the tail
+drains (sm, the latch tails) step and their Cgd inject charge into that node: at ff/bcs/-40 C
+v(iref) rises 5.6 mV (reference current 100 -> 109.6 uA, the main tail 9.0 -> 10.05 mA) and
+decays with 15.5 ns (109.6 -> 107.8 uA over 3.2 ns), while the bench averages the supply
+current over a 4.8 ns window right after it: 21.5 mA in the window against 19.5 mA at the
+operating point; at tt the kick is 0.6 mV. So the figure overstates the steady current, and
+the design has a slow, kickable bias node (a mismatch-free but pattern-dependent tail current
+of up to 10 % at fast corners). Fix for the next revision: decouple iref (a MIM capacitor of
+a few pF to vss, bringing the kick under 1 mV) or split the reference per stage, and
+measure the current after the bias node settles (warm-up >= 5 tau). The 16 mA figure is printed beside ours in `spec.json` and every spec check.
 
 ## 7. Mismatch figures (ours; the issue names the bench, not a limit)
 
