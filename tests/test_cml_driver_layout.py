@@ -131,16 +131,18 @@ def test_lvs_catches_an_opened_termination_resistor(work, flow):
 
 
 def test_spec_catches_a_mis_sized_tap_device(work, flow):
-    """The post tap's largest leg drawn with half its unit fingers: LVS against the design
-    fails, and the drawn devices (Magic's extraction of the layout, the netgen side of LVS)
-    in the de-emphasis bench miss the spec: CODE 7 falls under 6 dB."""
+    """The post tap's largest leg drawn with half its unit fingers (and its layout netlist
+    alike, so LVS matches: the drawing is what its netlist says): the design equivalence
+    names the difference, and the drawn devices (Magic's extraction of the layout, the
+    netgen side of LVS) in the de-emphasis bench miss the spec: CODE 7 falls under 6 dB."""
     p = design.load()
     half = design.mutate(p, "post.tail_units", [u if k < 2 else u // 2 for k, u in
                                                  enumerate(p["post"]["tail_units"])])
     b = signoff.build(work / "fault_tap", p=half, compare_to=p)
     assert b.equivalence, "the layout netlist must differ from the design"
+    assert any("ptail2" in e or "pl2" in e for e in b.equivalence), b.equivalence
     r = flow.lvs(signoff.driver_cell(b, "cml_driver_tap"))
-    assert not r.ok
+    assert r.ok, r.problems
     drawn = (r.run_dir / "netgen" / "cml_driver_magic.spice").read_text()
     m = post.de_only(p, drawn)["tt_typ_typ_27C"]["metrics"]
     lim = report.limits()

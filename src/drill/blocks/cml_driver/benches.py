@@ -119,13 +119,15 @@ def swing_job(p: dict, corner: Corner, code: int, tag: str = "", dut: str | None
     waveform, supply current and headroom vectors written for swing_metrics."""
     bits, _ = run_pattern(p)
     t_end = (len(bits) + 3) * ui(p) + 2 * p["bench"]["line_td_s"]
-    saves = " ".join(f"{_inst(d)}[vds] {_inst(d)}[vdss]" for d in TAILS + OUT_PAIR)
-    hr = [f"let hr_{d} = {_inst(d)}[vds] - {_inst(d)}[vdss]" for d in TAILS + OUT_PAIR]
+    # headroom probes name the schematic's instances; an extracted view (dut) has its own
+    probed = () if dut else TAILS + OUT_PAIR
+    saves = " ".join(f"{_inst(d)}[vds] {_inst(d)}[vdss]" for d in probed)
+    hr = [f"let hr_{d} = {_inst(d)}[vds] - {_inst(d)}[vdss]" for d in probed]
     body = [bench(p, code, bits + [0, 0, 0], dut=dut),
             f".save v(farp) v(farn) v(outp) v(outn) i(vdd) {saves}",
             CONTROL, "set wr_singlescale", "set wr_vecnames", f"tran {ui(p) / steps_per_ui:g} {t_end:g} 0 {ui(p) / steps_per_ui:g}",
             "let vfar = v(farp)-v(farn)", "let vcm = 0.5*(v(outp)+v(outn))", "let idd = -i(vdd)",
-            *hr, f"wrdata swing_{code}.txt vfar vcm idd " + " ".join(f"hr_{d}" for d in TAILS + OUT_PAIR),
+            *hr, f"wrdata swing_{code}.txt vfar vcm idd " + " ".join(f"hr_{d}" for d in probed),
             ".endc"]
     return Job(f"drv_swing_{corner.name}_c{code}{tag}", "\n".join(body), corner, timeout=900)
 

@@ -26,14 +26,16 @@ def corner_metrics(per_code: dict[int, dict], term: dict) -> dict[str, float]:
     de = [per_code[c]["de_db"] for c in design.CODES]
     rel = [d - de[0] for d in de]
     steps = [b - a for a, b in zip(de, de[1:])]
-    hr = [min(m["headroom"].values()) for m in per_code.values()]
-    out_hr = [min(v for k, v in m["headroom"].items() if k in OUTPUT_STAGE) for m in per_code.values()]
+    probed = all(m["headroom"] for m in per_code.values())     # not on an extracted view
+    hr = [min(m["headroom"].values()) for m in per_code.values()] if probed else []
+    out_hr = [min(v for k, v in m["headroom"].items() if k in OUTPUT_STAGE)
+              for m in per_code.values()] if probed else []
     return {"swing_code0_vppd": per_code[0]["swing_vppd"],
             "de_db": de, "de_top_db": de[7], "de_top_rel_db": rel[7],
             "de0_abs_db": abs(de[0]),
             "de_step_max_db": max(steps), "de_step_min_db": min(steps),
             "current_max_a": max(max(m["idd_a"] for m in per_code.values()), term["itot"]),
-            "headroom_min_v": min(hr), "out_headroom_min_v": min(out_hr),
+            **({"headroom_min_v": min(hr), "out_headroom_min_v": min(out_hr)} if probed else {}),
             "rbt_min_ohm": min(term["zp"], term["zn"]), "rbt_max_ohm": max(term["zp"], term["zn"]),
             "vcm_min_v": min(m["vcm_min_v"] for m in per_code.values()),
             "offset_code0_mv": per_code[0]["offset_v"] * 1e3}

@@ -183,13 +183,19 @@ def spread_escapes(items: list[tuple[str, float]], x_lo: float, x_hi: float) -> 
 
 
 def place_free(fixed: list[tuple[str, float, float]], items: list[tuple[str, float]],
-               x_lo: float, x_hi: float) -> list[tuple[str, float, float]]:
-    """Escapes (net, width) placed near evenly spread targets over [x_lo, x_hi], each
-    ESC_SPACE clear of the fixed ones and of each other; fixed + placed."""
+               x_lo: float, x_hi: float, targets: list[float | None] | None = None
+               ) -> list[tuple[str, float, float]]:
+    """Escapes (net, width) placed as near their target centres as room allows (targets
+    given first; None or no targets: evenly spread over [x_lo, x_hi]), each ESC_SPACE
+    clear of the fixed ones and of each other; fixed + placed."""
     placed = list(fixed)
     step = (x_hi - x_lo) / (len(items) + 1)
-    for k, (net, w) in enumerate(items):
-        target = x_lo + (k + 1) * step - w / 2
+    targets = targets or [None] * len(items)
+    order = sorted(range(len(items)), key=lambda k: targets[k] is None)
+    for k in order:
+        net, w = items[k]
+        t = targets[k]
+        target = (x_lo + (k + 1) * step if t is None else min(max(t, x_lo + w / 2), x_hi - w / 2)) - w / 2
         fits = _candidates(placed, w, x_lo, x_hi, target)
         if not fits:
             raise DrillError(f"no room for the {net} escape ({w:.2f} um) over {x_lo:.2f}..{x_hi:.2f}")

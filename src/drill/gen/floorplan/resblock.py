@@ -46,9 +46,11 @@ class ResCore:
         return (x0, y0, x1, y1)
 
     def block(self, lines: list[str], escapes: list[tuple[str, float, float]],
-              ports: list[str], currents: dict[str, float] | None = None) -> Block:
+              ports: list[str], currents: dict[str, float] | None = None,
+              vss: list[tuple[float, float]] | None = None) -> Block:
         """Escapes (net, x0, x1) from each net's lowest track to the top edge (Via2 on every
-        track of the net), one vss escape at each end of the ring's top side."""
+        track of the net); vss escapes standing on the ring's top side at vss (x0, x1), by
+        default one at each end."""
         d = Dims()
         out: list[Escape] = []
         for net, x0, x1 in escapes:
@@ -63,8 +65,9 @@ class ResCore:
             out.append(draw_escape(self.top, net, x0, x1, min(t.y0 for t in self.tracks[net]),
                                    self.y_top, d.track_w))
         r = self.ring
-        for x0 in (r.outer[0], r.outer[2] - WIDE):
-            x0, x1 = snap(x0), snap(x0 + WIDE)
+        for x0, x1 in vss if vss is not None else [(r.outer[0], r.outer[0] + WIDE),
+                                                   (r.outer[2] - WIDE, r.outer[2])]:
+            x0, x1 = snap(x0), snap(x1)
             via_stack(self.top, "Metal1", "Metal3", x0, r.inner[3], x1, r.outer[3])
             out.append(draw_escape(self.top, "vss", x0, x1, r.inner[3], self.y_top,
                                    self.y_top - r.inner[3]))

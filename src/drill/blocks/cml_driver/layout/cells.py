@@ -9,7 +9,8 @@ on kit MOS PCells, resblock on kit rppd PCells) in a ptap ring, symmetric about 
   drv_pre    the main pre-driver pair (common centroid ABBA) over the post-tap switches
              (each split into mirror halves, sharing the sp strips)
   drv_out    the main and post output pairs (cross-coupled rows) with the post pre-driver
-  drv_rlatch, drv_rpm, drv_rpp, drv_rterm   the rppd loads and back-terminations
+  drv_rl1/2, drv_rpm, drv_rpp, drv_rterm   the rppd loads (each flip-flop's own) and
+             the back-terminations
 
 Device lines are the design's own LVS netlist lines (netlist.render(lvs=True)); the
 blocks add dummies and taps only, so the layout netlist is the design (netcheck).
@@ -201,9 +202,11 @@ def bias_array(p: dict, n_rows: int = 4, faults: dict | None = None) -> ArrayBlo
 
 # ------------------------------------------------------------------ resistors
 
-RES = {   # block: (params key, [(instance, a net, b net)])
-    "drv_rlatch": ("latch", [(f"R{x}_r{s}", "vdd", f"{o}{s}") for x, o in
-                             (("m1", "m1"), ("s1", "q1"), ("m2", "m2"), ("s2", "q2")) for s in "pn"]),
+RES = {   # block: (params key, [(instance, a net, b net)]); each flip-flop's loads beside it
+    "drv_rl1": ("latch", [(f"R{x}_r{s}", "vdd", f"{o}{s}") for x, o in (("m1", "m1"), ("s1", "q1"))
+                          for s in "pn"]),
+    "drv_rl2": ("latch", [(f"R{x}_r{s}", "vdd", f"{o}{s}") for x, o in (("m2", "m2"), ("s2", "q2"))
+                          for s in "pn"]),
     "drv_rpm": ("pre_main", [("Rpm_rp", "vdd", "gmp"), ("Rpm_rn", "vdd", "gmn")]),
     "drv_rpp": ("pre_post", [("Rpp_rp", "vdd", "gpp"), ("Rpp_rn", "vdd", "gpn")]),
     "drv_rterm": ("term", [("Rrtp", "vdd", "outp"), ("Rrtn", "vdd", "outn")]),
@@ -228,8 +231,8 @@ def res_block_core(p: dict, name: str, fault: str | None = None, need_um: float 
 def res_currents(p: dict, name: str) -> dict[str, float]:
     """Design current (mA) of each port of a resistor block: vdd carries its branches'."""
     cur = currents_ma(p)
-    src = {"drv_rlatch": 4 * cur["m1_s"], "drv_rpm": cur["pm_s"], "drv_rpp": cur["pp_s"],
-           "drv_rterm": cur["sm"] + cur["sp"]}
+    src = {"drv_rl1": 2 * cur["m1_s"], "drv_rl2": 2 * cur["m2_s"], "drv_rpm": cur["pm_s"],
+           "drv_rpp": cur["pp_s"], "drv_rterm": cur["sm"] + cur["sp"]}
     out = {b: cur[b] for _, _, b in RES[name][1]}
     out["vdd"] = src[name]
     return out

@@ -1,18 +1,19 @@
 """The CML driver's top level: its blocks stacked on one vertical axis (drill.gen.floorplan).
 
-    tiers, bottom up      band (Metal4 tracks)            faces
-    drv_bias        up    band 1: tails, iref, the        drv_ff1 drv_pre drv_ff2 (down)
-                          flip-flops' and pre-driver's nets
-    drv_out         up    band 3: outputs, gates,         drv_rlatch drv_rpm drv_rterm drv_rpp (down)
-                          vdd and the loads' nets
+    tiers, bottom up                               faces
+    drv_bias                                 up    band 1: the tails' drains, iref, vss
+    drv_pre drv_ff1 drv_ff2 drv_out          up    band 2: every fast net, vdd, vss
+    drv_rpm drv_rl1 drv_rl2 drv_rterm drv_rpp down band 2
 
-Each facing pair shares one band. A net with tracks in both bands (the tails of the output
-stage, the latch and pre-driver outputs, vss) climbs in vertical Metal5 trunks, mirror
-images about the axis for the differential pairs. Escapes of a net shared by the two tiers
-of a band are drawn one above the other (the bias block's under the flip-flops', the
-resistors' over the output stage's) so no riser from below meets one from above. Track and
-trunk widths come from each net's design current (cells.currents_ma) and the kit's
-electromigration limits (drill.tech.em), checked by Floorplan.em_violations.
+Every fast net (the latch outputs, the pre-drivers' outputs, the outputs) lives in band 2
+between the MOS tier and the resistor tier above it, each load over the block it loads: no
+fast net climbs a trunk. The tails' drains (bias currents) and vss climb from band 1 to
+band 2 in vertical Metal5 trunks, each standing on the escape of its net in the MOS tier.
+Escapes of a net in both tiers of band 2 are drawn one above the other where the resistor
+string spans them; every other resistor escape keeps off the MOS tier's escapes, so no
+riser from above meets one from below. Track and trunk widths come from each net's design
+current (cells.currents_ma) and the kit's electromigration limits (drill.tech.em),
+checked by Floorplan.em_violations.
 """
 from __future__ import annotations
 
@@ -25,9 +26,10 @@ from ....tech.stack import CUTS
 from .. import design
 from . import cells
 
-T1 = ("drv_ff1", "drv_pre", "drv_ff2")
-T3 = ("drv_rlatch", "drv_rterm", "drv_rpm", "drv_rpp")
-DIFF = [("q1p", "q1n"), ("m1p", "m1n"), ("m2p", "m2n"), ("q2p", "q2n"), ("gmp", "gmn")]
+T1 = ("drv_pre", "drv_ff1", "drv_ff2", "drv_out")
+T2 = ("drv_rpm", "drv_rl1", "drv_rl2", "drv_rterm", "drv_rpp")
+FAST = {"m1p", "m1n", "q1p", "q1n", "m2p", "m2n", "q2p", "q2n", "gmp", "gmn", "gpp", "gpn",
+        "outp", "outn"}
 
 
 def _cuts_per(w: float, h: float) -> int:
@@ -66,7 +68,7 @@ def _items(nets: list[str], cur: dict[str, float]) -> list[tuple[str, float]]:
     return [(n, cells.esc_width(n, cur)) for n in nets]
 
 
-# escape order over each block, left to right (the p half of the circuit on the left)
+# escape order over each block, left to right (mirror images about each block's centre)
 ESC = {
     "drv_ff1": ["vss", "m1_s", "dp", "m1n", "q1n", "clkn", "clkp", "q1p", "m1p", "dn", "s1_s", "vss"],
     "drv_ff2": ["vss", "m2_s", "q1p", "m2n", "q2n", "clkn", "clkp", "q2p", "m2p", "q1n", "s2_s", "vss"],
@@ -83,25 +85,17 @@ def _array(arr, cur, faults_fixed=None) -> Block:
                      currents={n: cur[n] for n in arr.ports if n in cur and n != "vss"})
 
 
-def build_blocks(p: dict, faults: dict | None = None) -> list[list[Block]]:
-    """The tiers bottom up: [bias], [ff1, pre, ff2], [out], [resistors]. `faults` maps a
-    block name to its planted fault ('device:<inst>:<w>' sizes one instance differently in
-    the drawing and its CDL alike; 'open:<k>' opens resistor k of a resistor block)."""
+def build_blocks(p: dict, faults: dict | None = None):
+    """The tiers bottom up ([bias], the MOS tier, the resistor tier) and the trunk plan.
+    `faults` maps a resistor block to its planted fault ('open:<k>' opens resistor k)."""
     f = faults or {}
     cur = cells.currents_ma(p)
-    dev = {k: _device_fault(v) for k, v in f.items() if v.startswith("device:")}
-    t1 = [_array(cells.ff_array(p, "ff1", dev.get("drv_ff1")), cur),
-          _array(cells.pre_array(p, dev.get("drv_pre")), cur),
-          _array(cells.ff_array(p, "ff2", dev.get("drv_ff2")), cur)]
-    out = _array(cells.out_array(p, dev.get("drv_out")), cur)
-    bias = _aligned_bias(p, t1, cur, dev.get("drv_bias"))
-    res = _aligned_res(p, out, cur, f)
-    return [[bias], t1, [out], res]
-
-
-def _device_fault(text: str) -> dict:
-    _, inst, w = text.split(":")
-    return {inst: {"w": float(w)}}
+    t1 = [_array(cells.pre_array(p), cur), _array(cells.ff_array(p, "ff1"), cur),
+          _array(cells.ff_array(p, "ff2"), cur), _array(cells.out_array(p), cur)]
+    t2 = _aligned_res(p, t1, cur, f)
+    trunks = trunk_plan(t1, routing(p, [t1, t2]))
+    bias = _bias(p, trunks, cur)
+    return [[bias], t1, t2], trunks
 
 
 def _top_escapes(blocks: list[Block]) -> list[tuple[str, float, float]]:
@@ -112,39 +106,41 @@ def _top_escapes(blocks: list[Block]) -> list[tuple[str, float, float]]:
     return out
 
 
-def _aligned_bias(p: dict, t1: list[Block], cur: dict, fault: dict | None) -> Block:
-    """The bias block with each escape of a net it shares with the flip-flops and the
-    pre-driver right under that block's escape; its other nets in the room left."""
-    arr = cells.bias_array(p, faults=fault)
-    above = _top_escapes(t1)
-    mine = set(arr.ports)
+def _bias(p: dict, trunks: dict[str, list[float]], cur: dict) -> Block:
+    """The bias block, each escape as near the trunk of its net as the others leave room
+    (the band-1 tracks then stay short); the tails' return current spread over vss escapes."""
+    arr = cells.bias_array(p)
 
     def choose(x_lo, x_hi, bbox):
         ox = tier_origins([bbox])[0]           # alone in its tier: centred on the axis
-        fixed = [(n, snap(a - ox), snap(b - ox)) for n, a, b in above
-                 if n in mine and x_lo <= a - ox and b - ox <= x_hi]
-        rest = [("iref", cells.SIGNAL_W), ("pp_s", cells.esc_width("pp_s", cur))]
-        rest += [("sm", cells.esc_width("sm", cur, 4))] * 4
-        rest += [("vss", cells.esc_width("vss", cur, 12))] * 6    # the tails' return current
-        missing = sorted(mine - {n for n, *_ in fixed} - {n for n, _ in rest})
-        rest += _items(missing, cur)
-        return place_free(fixed, rest, x_lo, x_hi)
+        items, targets = [], []
+        for n in arr.ports:
+            k = 4 if n == "sm" else 1
+            for x in (trunks.get(n) or [None]) * k:
+                items.append((n, cells.esc_width(n, cur, 10 if n == "vss" else k)))
+                targets.append(None if x is None else x - ox)
+        items += [("vss", cells.esc_width("vss", cur, 10))] * 8
+        targets += [None] * 8
+        return place_free([], items, x_lo, x_hi, targets)
     return arr.build(escapes=choose, currents={n: cur[n] for n in arr.ports if n in cur})
 
 
-def _aligned_res(p: dict, out: Block, cur: dict, faults: dict) -> list[Block]:
-    """The resistor tier, each escape of a net the output stage also escapes right over
-    that escape when the string spans it; the other nets placed in the room left, off the
-    output stage's escapes (no riser from above then meets one from below). A string too
-    narrow for its escapes gets more end dummies."""
-    below = _top_escapes([out])
+def _aligned_res(p: dict, t1: list[Block], cur: dict, faults: dict) -> list[Block]:
+    """The resistor tier, each escape of a net the MOS tier also escapes right over that
+    escape when the string spans it; the other nets placed in the room left (the band's
+    track order then keeps every riser from above clear of those from below: an aligned
+    riser stands on its own net's escape, so the order's constraints have no cycle, once the
+    free ones keep off the vss escapes below, vss being the one net whose escapes above
+    (the rings') cannot move). A
+    string too narrow for its escapes gets more end dummies."""
+    below = _top_escapes(t1)
     items = {}
-    for n in T3:
+    for n in T2:
         cb, k = cells.res_currents(p, n), cells.res_escapes(n)
         items[n] = [("vdd", cells.esc_width("vdd", cb, k))] * k + _items(cells.res_ports(n)[1:-1], cb)
     need = {n: sum(w for _, w in it) + ESC_SPACE * (len(it) + 3) + 2 * cells.WIDE for n, it in items.items()}
     for _ in range(40):
-        cores = [cells.res_block_core(p, n, faults.get(n), need[n]) for n in T3]
+        cores = [cells.res_block_core(p, n, faults.get(n), need[n]) for n in T2]
         try:
             return [_res_block(p, core, ox, below, items[core.name])
                     for core, ox in zip(cores, tier_origins([c.bbox for c in cores]))]
@@ -158,65 +154,74 @@ class _NoRoom(Exception):
 
 
 def _res_block(p, core, ox, below, items) -> Block:
+    """One resistor block: each escape over the MOS tier's escape of its net where the
+    string spans it (vss included: its escapes stand on the ring's top side, anywhere
+    along it), the rest placed in the room left; the free ones keep off the vss escapes
+    below, so the band's order has no cycle."""
+    items = items + [("vss", cells.WIDE)] * 2
     wid = dict(items)
     ports = cells.res_ports(core.name)
     lo, hi = core.x_span
-    nets = [n for n in ports if n != "vss"]
-    edge = [("_", core.ring.outer[0], snap(core.ring.outer[0] + cells.WIDE)),
-            ("_", snap(core.ring.outer[2] - cells.WIDE), core.ring.outer[2])]
-    fixed = []
+    fixed: list[tuple[str, float, float]] = []
     for n, a, b in below:
         a, b = snap(a - ox), snap(a - ox + wid.get(n, 0))
-        if n in nets and n not in {f[0] for f in fixed} and lo <= a and b <= hi and all(
-                b + ESC_SPACE <= x0 or a >= x1 + ESC_SPACE for _, x0, x1 in edge + fixed):
+        if n in wid and sum(f[0] == n for f in fixed) < sum(i[0] == n for i in items) \
+                and lo <= a and b <= hi and all(b + ESC_SPACE <= x0 or a >= x1 + ESC_SPACE
+                                                for _, x0, x1 in fixed):
             fixed.append((n, a, b))
-    rest = [(n, w) for n, w in items if n not in {f[0] for f in fixed}]
+    rest = list(items)
+    for f in fixed:
+        rest.remove((f[0], wid[f[0]]))
     keep_off = [("_", snap(a - ox - ESC_SPACE), snap(b - ox + ESC_SPACE)) for n, a, b in below
-                if (n, snap(a - ox), snap(a - ox + wid.get(n, 0))) not in fixed]
+                if n == "vss" and (n, snap(a - ox), snap(a - ox + wid["vss"])) not in fixed]
     try:
-        esc = [e for e in place_free(edge + fixed + keep_off, rest, lo, hi) if e[0] != "_"]
+        esc = [e for e in place_free(fixed + keep_off, rest, lo, hi) if e[0] != "_"]
     except DrillError:
         raise _NoRoom(core.name) from None
     lines = cells.design_lines(p, [i for i, _, _ in cells.RES[core.name][1]])
-    return core.block(lines, esc, ports, cells.res_currents(p, core.name))
+    return core.block(lines, [e for e in esc if e[0] != "vss"], ports, cells.res_currents(p, core.name),
+                      vss=[(a, b) for n, a, b in esc if n == "vss"])
 
 
-def trunk_plan(tiers: list[list[Block]], rt: Routing) -> dict[str, list[float]]:
-    """Trunks of the nets with escapes in both bands: the main tail's on the axis, the
-    differential pairs mirror images (p left), every other net a mirrored pair."""
-    band1 = {e.net for b in tiers[0] + tiers[1] for e in b.escapes}
-    band3 = {e.net for b in tiers[2] + tiers[3] for e in b.escapes}
-    both = band1 & band3
-    tw = {n: max(track_width(n, rt), snap(CUTS["Via4"].size + 2 * max(CUTS["Via4"].below_enc,
-                                                                        CUTS["Via4"].above_enc)
-                                           + 2 * rule("grid"), up=True)) for n in both}
+def _trunk_w(net: str, rt: Routing) -> float:
+    v4 = CUTS["Via4"]
+    return max(track_width(net, rt), snap(v4.size + 2 * max(v4.below_enc, v4.above_enc)
+                                          + 2 * rule("grid"), up=True))
+
+
+def trunk_plan(t1: list[Block], rt: Routing) -> dict[str, list[float]]:
+    """A trunk for each net with an escape in both bands (the bias block's ports: the tails'
+    drains and vss), standing on the net's first escape in the MOS tier, pushed aside only
+    as far as the wide-metal space from its neighbour asks; vss at both ends of the tier."""
+    above = _top_escapes(t1)
+    bias_nets = {n for _, n in cells.TAILS if n != "iref"}
+    want: list[tuple[str, float]] = []
+    for net in sorted(bias_nets):
+        xs = [(a + b) / 2 for n, a, b in above if n == net]
+        if xs:
+            want.append((net, snap(xs[0])))
+    lo = min(a for _, a, _ in above)
+    hi = max(b for _, _, b in above)
+    wv = _trunk_w("vss", rt)
+    want += [("vss", snap(lo + wv / 2)), ("vss", snap(hi - wv / 2))]
+    want.sort(key=lambda t: t[1])
     plan: dict[str, list[float]] = {}
-    x, last = 0.0, 0.0
-    if "sm" in both:
-        plan["sm"] = [0.0]
-        x, last = tw["sm"] / 2, tw["sm"]
-    pairs = [(a, b) for a, b in DIFF if a in both and b in both]
-    singles = sorted(both - {"sm"} - {n for pr in pairs for n in pr})
-    for a, b in [(n, n) for n in singles] + pairs:
-        w = max(tw[a], tw[b])
-        c = snap(x + metal_space(last, w) + w / 2, up=True)
-        last = w
-        plan.setdefault(a, []).append(-c)
-        plan.setdefault(b, []).append(c)
-        x = c + w / 2
+    prev = None
+    for net, x in want:
+        w = _trunk_w(net, rt)
+        if prev is not None:
+            px, pw = prev
+            x = max(x, snap(px + pw / 2 + metal_space(pw, w) + w / 2, up=True))
+        plan.setdefault(net, []).append(x)
+        prev = (x, w)
     return plan
 
 
 def build(p: dict | None = None, faults: dict | None = None, top_fault: str | None = None):
-    """(Floorplan, blocks) of the whole driver."""
+    """(Floorplan, blocks, trunks) of the whole driver."""
     p = p or design.load()
-    tiers = build_blocks(p, faults)
+    tiers, trunks = build_blocks(p, faults)
     rt = routing(p, tiers)
-    trunks = trunk_plan(tiers, rt)
-    down = [False, True, False, True]
-    fp = stack([Tier(t, down=d) for t, d in zip(tiers, down)],
-               [n for n in design.PINS], trunks, "cml_driver", rt, fault=top_fault)
+    fp = stack([Tier(t, down=d) for t, d in zip(tiers, (False, False, True))],
+               list(design.PINS), trunks, "cml_driver", rt, fault=top_fault)
     return fp, [b for t in tiers for b in t], trunks
-
-
-__all__ = ["build", "build_blocks", "routing", "trunk_plan", "DrillError"]

@@ -20,8 +20,10 @@ CORNERS = (benches.TYPICAL,) + benches.EXTREMES
 EYE_CODES = (0, 7)
 # the figures each corner holds against spec.json, and those measured at typical only
 CORNER_METRICS = ("swing_code0_vppd", "de0_abs_db", "de_top_db", "de_step_min_db",
-                  "de_step_max_db", "current_max_a", "headroom_min_v", "out_headroom_min_v",
-                  "rbt_min_ohm", "rbt_max_ohm")
+                  "de_step_max_db", "current_max_a", "rbt_min_ohm", "rbt_max_ohm")
+# the headroom probes name the schematic's devices; a CC extraction adds no wiring
+# resistance, so the DC operating point and these rows are the schematic's (carried over)
+HEADROOM = ("headroom_min_v", "out_headroom_min_v")
 EYE_METRICS = ("eye_far_width_code0_ui", "eye_opening_gain_v")
 FAST = ("outp", "outn", "gmp", "gmn", "gpp", "gpn", "sm", "sp")
 
@@ -35,8 +37,14 @@ def run_view(p: dict, dut: str | None) -> dict:
 
 
 def run_post(p: dict, dut: str, schematic: bool = True) -> dict:
-    """Both views, {'sch': ..., 'pex': ...} (without `schematic`: the extracted one only)."""
-    return {"sch": run_view(p, None) if schematic else None, "pex": run_view(p, dut)}
+    """Both views, {'sch': ..., 'pex': ...} (without `schematic`: the extracted one only);
+    the headroom rows carried from the schematic to the extracted view (see HEADROOM)."""
+    views = {"sch": run_view(p, None) if schematic else None, "pex": run_view(p, dut)}
+    if schematic:
+        for name, c in views["pex"]["corners"].items():
+            sch = views["sch"]["corners"][name]["metrics"]
+            c["metrics"].update({k: sch[k] for k in HEADROOM if k in sch})
+    return views
 
 
 def de_only(p: dict, dut: str) -> dict:

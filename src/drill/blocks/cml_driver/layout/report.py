@@ -38,7 +38,7 @@ def post_rows(res: dict) -> list[dict]:
     rows = []
     for corner, c in v["pex"]["corners"].items():
         sch = v["sch"]["corners"][corner]["metrics"] if v.get("sch") else {}
-        for m in post.CORNER_METRICS + post.EYE_METRICS:
+        for m in post.CORNER_METRICS + post.HEADROOM + post.EYE_METRICS:
             if m in c["metrics"]:
                 rows.append(_row(corner, m, sch.get(m), c["metrics"][m]))
     return rows
@@ -111,7 +111,8 @@ def write_report(res: dict, path: Path | str) -> Path:
         lines += ["", "## Post-layout figures", "",
                   "kpex 2.5D, CC mode (every wiring capacitance of the whole block, couplings "
                   "included, no wiring resistance), fingers merged; corner = MOS/RES/CAP/temperature; "
-                  "the eye figures at typical (PRBS7, 5 Gb/s, codes 0 and 7).", ""]
+                  "the eye figures at typical (PRBS7, 5 Gb/s, codes 0 and 7). The headroom rows are the "
+                  "schematic's: the extraction adds no wiring resistance, so the operating point is the same.", ""]
         lines += _table(post_rows(res))
         lines += ["", "## Extracted wiring capacitance (fF)", "",
                   "| net | C |", "|---|---|"]

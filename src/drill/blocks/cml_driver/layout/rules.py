@@ -9,7 +9,7 @@ from pathlib import Path
 from ....check.rules_prims import check_prims
 
 PRIM_CELLS = ("drv_bias", "drv_ff1", "drv_ff2", "drv_pre", "drv_out",
-              "drv_rlatch", "drv_rpm", "drv_rpp", "drv_rterm")
+              "drv_rl1", "drv_rl2", "drv_rpm", "drv_rpp", "drv_rterm")
 
 
 def check_blocks(gds: Path) -> dict:
