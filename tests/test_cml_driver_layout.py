@@ -101,17 +101,14 @@ def test_extracted_view_has_the_schematic_pins_in_order(signed):
     assert "sg13_lv_nmos" in view.read_text() and "rppd" in view.read_text()
 
 
-def test_floorplan_is_symmetric_about_the_axis(signed):
-    """Differential trunks are mirror images; the output stage and back-terminations sit on
-    the axis (their blocks centred within a grid step or a block gap)."""
+def test_floorplan_keeps_fast_nets_in_one_band(signed):
+    """Only the tails' drains and vss climb trunks (no fast net); the bias block, the
+    widest, stands on the axis."""
+    from drill.blocks.cml_driver.layout.cells import FAST
     tr = signed["layout"]["trunks"]
-    for a, b in (("q1p", "q1n"), ("m1p", "m1n"), ("m2p", "m2n"), ("q2p", "q2n"), ("gmp", "gmn")):
-        assert tr[a] == [-x for x in tr[b]], (a, tr[a], tr[b])
-    assert tr["sm"] == [0.0]
-    for name in ("drv_bias", "drv_out"):
-        x0, _, x1, _ = signed["layout"]["blocks"][name]
-        bx = signed["layout"]["width_um"]
-        assert abs((x0 + x1) / 2) < 0.02 * bx, name
+    assert tr and not set(tr) & FAST, tr
+    x0, _, x1, _ = signed["layout"]["blocks"]["drv_bias"]
+    assert abs((x0 + x1) / 2) < 0.5, (x0, x1)
 
 
 # ------------------------------------------------------------------ planted faults
@@ -143,7 +140,8 @@ def test_spec_catches_a_mis_sized_tap_device(work, flow):
     assert any("ptail2" in e or "pl2" in e for e in b.equivalence), b.equivalence
     r = flow.lvs(signoff.driver_cell(b, "cml_driver_tap"))
     assert r.ok, r.problems
-    drawn = (r.run_dir / "netgen" / "cml_driver_magic.spice").read_text()
+    from drill.blocks.ctle.layout.post import merge_fingers
+    drawn = merge_fingers((r.run_dir / "netgen" / "cml_driver_magic.spice").read_text())
     m = post.de_only(p, drawn)["tt_typ_typ_27C"]["metrics"]
     lim = report.limits()
     assert not report.ok(m["de_top_db"], *lim["de_top_db"][:2]), m["de_top_db"]

@@ -17,12 +17,16 @@ from __future__ import annotations
 from collections import Counter
 from dataclasses import dataclass
 
+import gdstk
+
 from ...errors import DrillError
-from ...tech import snap
-from ..mos import RowPlan, load_row, um
+from ...geom import rect, via_stack
+from ...tech import layer, snap
+from ..mos import Dims, RowPlan, load_row, um
 from ..mos_array import ArraySpec, build_array
-from .block import Block
-from .escapes import ESC_SPACE, array_escapes, ring_vss, tap_line
+from .block import Block, draw_escape
+from .escapes import ESC_SPACE, array_escapes, ring_vss, tap_line, via2_row
+from .stack import block_gap
 
 DUMMY = "MD"
 
@@ -128,9 +132,15 @@ class ArrayBlock:
             raise DrillError(f"{self.name}: rows of odd and even finger counts cannot share a length")
         return [pad(r, n + 2 * self.end_dummies, self.tie) for r in rows]
 
-    def build(self, escapes, currents: dict[str, float] | None = None) -> Block:
+    def build(self, escapes, currents: dict[str, float] | None = None, loads=()) -> Block:
         """Draw the array with its escapes: a list (net, x0, x1), or a function of the
-        array's escape span and bounding box (x_lo, x_hi, bbox) giving that list."""
+        array's escape span and bounding box (x_lo, x_hi, bbox) giving that list.
+
+        loads: (ResCore, CDL lines) of resistor strings drawn above the array inside the
+        block, centred on it (resblock.res_core), so a load sits next to the devices it
+        loads. An escape lands a Via2 on every track of its net in the array and in the
+        strings; a net that is not a port (a latch output with its load) is joined by a
+        Metal3 line from its lowest to its highest track that stops short of the top edge."""
         rows = self.planned_rows()
         plans = [row_plan(r, self.tie, self.first) for r in rows]
         count = Counter(n for p in plans for n in p.sd_tracks + p.gate_tracks)
@@ -141,32 +151,87 @@ class ArrayBlock:
         top = next(c for c in lib.cells if c.name == self.name)
         x_lo = min(r.gates_x[0] for r in info.rows)
         x_hi = max(r.gates_x[-1] for r in info.rows)
+        (bx0, by0), (bx1, by1) = top.bounding_box()
+        tracks = {n: [(t[1], t[3]) for t in ts] for n, ts in info.tracks.items()}
+        rings = []                     # (inner top, outer top) of each load's ring
+        spans = []
+        y = by1 + block_gap()
+        for core, _ in loads:
+            dx = snap((x_lo + x_hi) / 2 - (core.x_span[0] + core.x_span[1]) / 2)
+            dy = snap(y - core.bbox[1])
+            _place(lib, top, core, dx, dy)
+            for n, ts in core.tracks.items():
+                tracks.setdefault(n, []).extend((t.y0 + dy, t.y1 + dy) for t in ts)
+            rings.append((core.ring.inner[3] + dy, core.ring.outer[3] + dy))
+            spans.append((core.x_span[0] + dx, core.x_span[1] + dx, {n for n in core.tracks}))
+            y = core.bbox[3] + dy + block_gap()
+        (bx0, by0), (bx1, by1) = top.bounding_box()
         if callable(escapes):
-            (bx0, by0), (bx1, by1) = top.bounding_box()
             escapes = escapes(x_lo, x_hi, (bx0, by0, bx1, by1))
+        ports = set(self.ports)
         for net, x0, x1 in escapes:
             if x0 < x_lo - 1e-6 or x1 > x_hi + 1e-6:
                 raise DrillError(f"{self.name}: escape {net} at {x0:.3f}..{x1:.3f} leaves the "
                                  f"array {x_lo:.3f}..{x_hi:.3f}")
-            if net not in info.tracks:
+            if net not in tracks:
                 raise DrillError(f"{self.name}: escape of {net}, which has no track")
-        missing = [p for p in self.ports if p != self.tie and p not in {e[0] for e in escapes}]
+            for a, b, nets in spans:
+                if net in nets and (x0 < a - 1e-6 or x1 > b + 1e-6):
+                    raise DrillError(f"{self.name}: escape {net} leaves a load's tracks")
+        missing = [p for p in ports if p != self.tie and p not in {e[0] for e in escapes}]
         if missing:
-            raise DrillError(f"{self.name}: ports without an escape: {', '.join(missing)}")
-        vss_over = [e for e in escapes if e[0] == self.tie]
-        esc = array_escapes(top, info, escapes,
-                            [] if vss_over else ring_vss(info, x_lo, x_hi, at_ends=True),
-                            {self.tie})
+            raise DrillError(f"{self.name}: ports without an escape: {', '.join(sorted(missing))}")
+        y_top = snap(by1)
+        pin_h = Dims().track_w
+        esc = []
+        for net, x0, x1 in escapes:
+            for y0, y1 in tracks[net]:
+                via2_row(top, x0, x1, y0, y1)
+            if net == self.tie:
+                via_stack(top, "Metal1", "Metal3", x0, info.ring.inner[3], x1, info.ring.outer[3])
+                for r0, r1 in rings:
+                    via_stack(top, "Metal1", "Metal3", x0, r0, x1, r1)
+            y_from = min(y0 for y0, _ in tracks[net])
+            if net in ports:
+                esc.append(draw_escape(top, net, x0, x1, y_from, y_top, pin_h))
+            else:
+                rect(top, "Metal3", x0, y_from, x1, max(y1 for _, y1 in tracks[net]))
+        if not any(e[0] == self.tie for e in escapes):
+            esc += array_escapes(top, info, [], ring_vss(info, x_lo, x_hi, at_ends=True), set())
+        res_lines = [ln for core, lines in loads for ln in list(lines) + core.extra_cdl]
+        port_list = list(self.ports)
         cdl = "\n".join([f"* {self.name}: rows " + " / ".join(
-            "".join("d" if f.dev == DUMMY else "x" for f in r) for r in rows),
-            f".SUBCKT {self.name} {' '.join(self.ports)}", *self.lines,
-            *dummy_lines(rows, self.name, self.model, self.wf, self.l),
+            "".join("d" if f.dev == DUMMY else "x" for f in r) for r in rows)
+            + "".join(f"; load {core.info['row']}" for core, _ in loads),
+            f".SUBCKT {self.name} {' '.join(port_list)}", *self.lines,
+            *dummy_lines(rows, self.name, self.model, self.wf, self.l), *res_lines,
             tap_line(info, f"RTAP_{self.name}"), ".ENDS", ""])
-        b = Block(self.name, lib, cdl, list(self.ports), esc, currents=dict(currents or {}))
+        b = Block(self.name, lib, cdl, port_list, esc, currents=dict(currents or {}))
         x0, y0, x1, y1 = b.bbox
         b.notes = {"size_um": (round(x1 - x0, 3), round(y1 - y0, 3)), "fingers": len(rows[0]),
                    "rows": len(rows), "array_x": (x_lo, x_hi)}
         return b
+
+
+def _place(lib: gdstk.Library, top: gdstk.Cell, core, dx: float, dy: float) -> None:
+    """A resistor string's shapes and PCell references into `top`, moved by (dx, dy); of
+    its labels only the kit's tap markers (the block labels its own escapes)."""
+    have = {c.name for c in lib.cells}
+    for c in core.lib.cells:
+        if c.name not in have and c is not core.top:
+            lib.add(c)
+            have.add(c.name)
+    for poly in core.top.polygons:
+        top.add(poly.copy().translate(dx, dy))
+    for ref in core.top.references:
+        r = ref.copy()
+        r.origin = (ref.origin[0] + dx, ref.origin[1] + dy)
+        top.add(r)
+    text = layer("TEXT")
+    for lb in core.top.labels:
+        if (lb.layer, lb.texttype) == text:
+            top.add(gdstk.Label(lb.text, (lb.origin[0] + dx, lb.origin[1] + dy),
+                                layer=lb.layer, texttype=lb.texttype))
 
 
 def spread_escapes(items: list[tuple[str, float]], x_lo: float, x_hi: float) -> list[tuple[str, float, float]]:

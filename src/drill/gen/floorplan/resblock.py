@@ -45,6 +45,10 @@ class ResCore:
         (x0, y0), (x1, y1) = self.top.bounding_box()
         return (x0, y0, x1, y1)
 
+    def ports(self) -> list[str]:
+        """The nets of the string's terminals (vss is the ring's)."""
+        return list(self.tracks)
+
     def block(self, lines: list[str], escapes: list[tuple[str, float, float]],
               ports: list[str], currents: dict[str, float] | None = None,
               vss: list[tuple[float, float]] | None = None) -> Block:

@@ -43,6 +43,14 @@ class Routing:
     wide: dict[str, float] = field(default_factory=dict)
     em_ma: dict[str, float] = field(default_factory=dict)
     order: tuple[str, ...] = ()
+    # net -> the one band its design current flows in (e.g. vss from the tails to its pin):
+    # its tracks in the other bands and its trunks carry no bias current and are drawn at
+    # the via pad size, unchecked
+    current_band: dict[str, int] = field(default_factory=dict)
+
+    def carries(self, net: str, band: int | None) -> bool:
+        """Whether the net's route piece in `band` (None: a trunk) carries em_ma[net]."""
+        return net in self.em_ma and self.current_band.get(net, band) == band
 
 
 def block_gap() -> float:
@@ -226,8 +234,9 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
     for net, idx in bands.items():
         if len(idx) > 1 and not trunks.get(net):
             raise DrillError(f"net {net} has tracks in bands {idx} but no trunk")
-    tw = {m: max(track_width(m, routing), snap(via4.size + 2 * max(via4.below_enc, via4.above_enc)
-                                      + 2 * rule("grid"), up=True)) for m in bands}
+    pad4 = snap(via4.size + 2 * max(via4.below_enc, via4.above_enc) + 2 * rule("grid"), up=True)
+    tw = {m: max(track_width(m, routing), pad4) for m in bands}
+    quiet = {m: max(track_width(m), pad4) for m in routing.current_band}   # elsewhere
     y = 0.0
     band_tracks: list[dict[str, Track]] = []
     spans: list[tuple[Block, float, float, float]] = []      # block, ox, y0, y1 in top
@@ -239,7 +248,7 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
             yt = snap(y_lo + space, up=True)
             prev_w = 0.0
             for net in nets:
-                w = tw[net]
+                w = tw[net] if routing.current_band.get(net, k) == k else quiet[net]
                 if prev_w:
                     yt = snap(yt - space + metal_space(prev_w, w), up=True)
                 prev_w = w
@@ -252,7 +261,7 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
                 t = Track(net, snap(x0 - grow, up=False), snap(x1 + grow, up=True), yt, snap(yt + w))
                 tracks[net] = t
                 rect(top, "Metal4", t.x0, t.y0, t.x1, t.y1)
-                if net in routing.em_ma:
+                if routing.carries(net, k):
                     fp.pieces.append((net, f"track in band {k}", "Metal4", w, routing.em_ma[net]))
                 yt = snap(t.y1 + space, up=True)
             y_hi = yt                     # the upper tier's escape edge
@@ -279,7 +288,8 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
                 spans.append((b, ox, y + h - (b.bbox[3] - b.bbox[1]), y + h))
             fp.origins[b.name] = origin
         y = snap(y + h)
-    _trunks(fp, top, bands, band_tracks, trunks, tw, spans, routing.em_ma)
+    _trunks(fp, top, bands, band_tracks, trunks, {**tw, **quiet}, spans,
+            {m: i for m, i in routing.em_ma.items() if routing.carries(m, None)})
     for k, tracks in enumerate(band_tracks):
         for net, t in tracks.items():
             fp.tracks[f"{net}@{k}"] = t

@@ -9,8 +9,10 @@ on kit MOS PCells, resblock on kit rppd PCells) in a ptap ring, symmetric about 
   drv_pre    the main pre-driver pair (common centroid ABBA) over the post-tap switches
              (each split into mirror halves, sharing the sp strips)
   drv_out    the main and post output pairs (cross-coupled rows) with the post pre-driver
-  drv_rl1/2, drv_rpm, drv_rpp, drv_rterm   the rppd loads (each flip-flop's own) and
-             the back-terminations
+  loads      each block's rppd loads drawn inside it, above its array (resblock strings):
+             the latch loads in drv_ff1/2, the pre-driver's in drv_pre, the back-terminations
+             and the post pre-driver's loads in drv_out; so a fast node's wiring stays in
+             its block
 
 Device lines are the design's own LVS netlist lines (netlist.render(lvs=True)); the
 blocks add dummies and taps only, so the layout netlist is the design (netcheck).
@@ -30,6 +32,8 @@ from .. import design, netlist
 MODEL = "sg13_lv_nmos"
 SIGNAL_W = 0.5               # escape width of a signal net (holds a Via3 with its enclosure)
 SWAP = {"p": "n", "n": "p"}
+FAST = {"m1p", "m1n", "q1p", "q1n", "m2p", "m2n", "q2p", "q2n", "gmp", "gmn", "gpp", "gpn",
+        "outp", "outn"}
 
 
 def design_lines(p: dict, names: list[str], faults: dict | None = None) -> list[str]:
@@ -66,8 +70,9 @@ def esc_width(net: str, cur: dict[str, float], parts: int = 1) -> float:
     block contract's margin), else a signal's."""
     if net == "vss" and parts == 1:
         return WIDE                 # a block's vss escapes carry no bias current (the tails' do)
-    if net in cur and cur[net] / parts > 0.4:
-        return em_width(cur[net] / parts, WIDE)
+    if net in cur:
+        # a fast net's riser holds its Via3 cuts side by side, so its track stays thin
+        return em_width(cur[net] / parts, WIDE if net in FAST else SIGNAL_W)
     return SIGNAL_W
 
 
@@ -99,7 +104,7 @@ def ff_array(p: dict, which: str, faults: dict | None = None) -> ArrayBlock:
         if _wf(la[k]) != _wf(la["pair"]):
             raise DrillError("the latch array draws clock, pair and hold at one finger width")
     names = [f"M{x}_{d}" for x in (m, s) for d in ("ckt", "ckh", "inp", "inn", "hp", "hn")]
-    ports = ["vss", mi, mn_, "clkp", "clkn", mp, mn, sp, sn2, f"{m}_s", f"{s}_s"]
+    ports = ["vss", "vdd", mi, mn_, "clkp", "clkn", sp, sn2, f"{m}_s", f"{s}_s"]
     return ArrayBlock(f"drv_{which}", MODEL, _wf(la["pair"]), float(la["pair"]["l"]), rows, ports,
                       design_lines(p, names, faults), first=(f"{m}_s", f"{s}_s"))
 
@@ -120,7 +125,7 @@ def pre_array(p: dict, faults: dict | None = None) -> ArrayBlock:
     centre = seg("Mpsw0", "de0", "sp", "pl0", ng[0])
     r1 = r1 + centre + [f for k in (1, 2) for f in seg(f"Mpsw{k}", f"de{k}", "sp", f"pl{k}", ng[k] // 2)]
     names = ["Mpm_inp", "Mpm_inn", "Mpsw0", "Mpsw1", "Mpsw2"]
-    ports = ["vss", "q1p", "q1n", "gmp", "gmn", "pm_s", "sp", "pl0", "pl1", "pl2", "de0", "de1", "de2"]
+    ports = ["vss", "vdd", "q1p", "q1n", "gmp", "gmn", "pm_s", "sp", "pl0", "pl1", "pl2", "de0", "de1", "de2"]
     return ArrayBlock("drv_pre", MODEL, _wf(pm), float(pm["l"]), [r0, r1], ports,
                       design_lines(p, names, faults), first=("pm_s", "sp"))
 
@@ -141,7 +146,7 @@ def out_array(p: dict, faults: dict | None = None) -> ArrayBlock:
           + seg("Mmainn", "gmn", "sm", "outp", nm // 2) + seg("Mmainp", "gmp", "sm", "outn", nm // 2)
           + seg("Mpp_inn", "q2n", "pp_s", "gpp", nb) + seg("Mpostp", "gpp", "sp", "outp", b))
     names = ["Mmainp", "Mmainn", "Mpostp", "Mpostn", "Mpp_inp", "Mpp_inn"]
-    ports = ["vss", "outp", "outn", "gmp", "gmn", "gpp", "gpn", "q2p", "q2n", "sm", "sp", "pp_s"]
+    ports = ["vss", "vdd", "outp", "outn", "gmp", "gmn", "q2p", "q2n", "sm", "sp", "pp_s"]
     return ArrayBlock("drv_out", MODEL, wf, float(mp["l"]), [r0, r1], ports,
                       design_lines(p, names, faults), first=("sm", "sp", "pp_s"))
 
@@ -203,26 +208,26 @@ def bias_array(p: dict, n_rows: int = 4, faults: dict | None = None) -> ArrayBlo
 # ------------------------------------------------------------------ resistors
 
 RES = {   # block: (params key, [(instance, a net, b net)]); each flip-flop's loads beside it
-    "drv_rl1": ("latch", [(f"R{x}_r{s}", "vdd", f"{o}{s}") for x, o in (("m1", "m1"), ("s1", "q1"))
+    "drv_ff1": ("latch", [(f"R{x}_r{s}", "vdd", f"{o}{s}") for x, o in (("m1", "m1"), ("s1", "q1"))
                           for s in "pn"]),
-    "drv_rl2": ("latch", [(f"R{x}_r{s}", "vdd", f"{o}{s}") for x, o in (("m2", "m2"), ("s2", "q2"))
+    "drv_ff2": ("latch", [(f"R{x}_r{s}", "vdd", f"{o}{s}") for x, o in (("m2", "m2"), ("s2", "q2"))
                           for s in "pn"]),
-    "drv_rpm": ("pre_main", [("Rpm_rp", "vdd", "gmp"), ("Rpm_rn", "vdd", "gmn")]),
-    "drv_rpp": ("pre_post", [("Rpp_rp", "vdd", "gpp"), ("Rpp_rn", "vdd", "gpn")]),
-    "drv_rterm": ("term", [("Rrtp", "vdd", "outp"), ("Rrtn", "vdd", "outn")]),
+    "drv_pre": ("pre_main", [("Rpm_rp", "vdd", "gmp"), ("Rpm_rn", "vdd", "gmn")]),
+    "drv_out_rpp": ("pre_post", [("Rpp_rp", "vdd", "gpp"), ("Rpp_rn", "vdd", "gpn")]),
+    "drv_out_rterm": ("term", [("Rrtp", "vdd", "outp"), ("Rrtn", "vdd", "outn")]),
 }
 
 
 def res_block_core(p: dict, name: str, fault: str | None = None, need_um: float = 0.0):
-    """The resistor string of block `name`, with as many end dummies (at least one) as
-    make its escape span at least need_um wide."""
+    """The resistor string `name` (loads of the block it is named after), with as many end
+    dummies (at least one) as make its track span at least need_um wide."""
     key, items = RES[name]
     dev = p[key]["load"] if key != "term" else p["term"]
     if int(dev.get("m", 1)) != 1:
         raise DrillError(f"{name}: drawn with one segment per resistor (m=1)")
     for dummies in range(1, 20):
-        core = res_core(name, float(dev["w"]), float(dev["l"]), [(a, b) for _, a, b in items],
-                        fault=fault, dummies=dummies)
+        core = res_core(f"{name}_r" if not name.startswith("drv_out_") else name, float(dev["w"]),
+                        float(dev["l"]), [(a, b) for _, a, b in items], fault=fault, dummies=dummies)
         if core.x_span[1] - core.x_span[0] >= need_um:
             return core
     raise DrillError(f"{name}: no string up to 19 dummies is {need_um:.1f} um wide")
@@ -231,18 +236,16 @@ def res_block_core(p: dict, name: str, fault: str | None = None, need_um: float 
 def res_currents(p: dict, name: str) -> dict[str, float]:
     """Design current (mA) of each port of a resistor block: vdd carries its branches'."""
     cur = currents_ma(p)
-    src = {"drv_rl1": 2 * cur["m1_s"], "drv_rl2": 2 * cur["m2_s"], "drv_rpm": cur["pm_s"],
-           "drv_rpp": cur["pp_s"], "drv_rterm": cur["sm"] + cur["sp"]}
+    src = {"drv_ff1": 2 * cur["m1_s"], "drv_ff2": 2 * cur["m2_s"], "drv_pre": cur["pm_s"],
+           "drv_out_rpp": cur["pp_s"], "drv_out_rterm": cur["sm"] + cur["sp"]}
     out = {b: cur[b] for _, _, b in RES[name][1]}
     out["vdd"] = src[name]
     return out
 
 
-def res_escapes(name: str) -> int:
-    """vdd escapes of a resistor block (the back-terminations' current split in two)."""
-    return 2 if name == "drv_rterm" else 1
-
-
-def res_ports(name: str) -> list[str]:
-    _, items = RES[name]
-    return ["vdd"] + [b for _, _, b in items] + ["vss"]
+def loads_of(p: dict, block: str, faults: dict | None = None, need_um: float = 0.0):
+    """(ResCore, design lines) of every resistor string drawn inside `block`."""
+    f = faults or {}
+    names = [n for n in RES if n == block or n.startswith(block + "_")]
+    return [(res_block_core(p, n, f.get(n), need_um), design_lines(p, [i for i, _, _ in RES[n][1]]))
+            for n in names]
