@@ -23,7 +23,8 @@ from ...errors import DrillError
 from ...geom import rect, via_stack
 from ...tech import layer, snap
 from ..mos import Dims, RowPlan, load_row, um
-from ..mos_array import ArraySpec, build_array
+from ..mos_array import ArraySpec, build_array, ring_gap
+from ..ring import tap_ring
 from .block import Block, draw_escape
 from .escapes import ESC_SPACE, array_escapes, ring_vss, tap_line, via2_row
 from .stack import block_gap
@@ -165,6 +166,12 @@ class ArrayBlock:
             rings.append((core.ring.inner[3] + dy, core.ring.outer[3] + dy))
             spans.append((core.x_span[0] + dx, core.x_span[1] + dx, {n for n in core.tracks}))
             y = core.bbox[3] + dy + block_gap()
+        outer = None
+        if loads:                      # one guard ring around the array and its loads
+            (bx0, by0), (bx1, by1) = top.bounding_box()
+            g = ring_gap()
+            outer = tap_ring(top, "ptap", (bx0 - g, by0 - g, bx1 + g, by1 + g), own_well=False)
+            rings.append((outer.inner[3], outer.outer[3]))
         (bx0, by0), (bx1, by1) = top.bounding_box()
         if callable(escapes):
             escapes = escapes(x_lo, x_hi, (bx0, by0, bx1, by1))
@@ -205,7 +212,9 @@ class ArrayBlock:
             + "".join(f"; load {core.info['row']}" for core, _ in loads),
             f".SUBCKT {self.name} {' '.join(port_list)}", *self.lines,
             *dummy_lines(rows, self.name, self.model, self.wf, self.l), *res_lines,
-            tap_line(info, f"RTAP_{self.name}"), ".ENDS", ""])
+            tap_line(info, f"RTAP_{self.name}"),
+            *([f"RTAPO_{self.name} vss sub! {outer.device} {outer.cdl_params()}"] if outer else []),
+            ".ENDS", ""])
         b = Block(self.name, lib, cdl, port_list, esc, currents=dict(currents or {}))
         x0, y0, x1, y1 = b.bbox
         b.notes = {"size_um": (round(x1 - x0, 3), round(y1 - y0, 3)), "fingers": len(rows[0]),

@@ -1,15 +1,14 @@
 """Own layout rules on the drawn driver (what DRC and LVS cannot see): end dummies on every
 row, a closed tap ring, one orientation (drill.check.rules_prims), on each block cell as
 placed in cml_driver.gds. Every block is a matched array (the tails, the latches, the
-pairs, the loads and back-terminations), so each gets every rule."""
+pairs) with its matched loads (resistor strings) inside, so each gets every rule."""
 from __future__ import annotations
 
 from pathlib import Path
 
 from ....check.rules_prims import check_prims
 
-PRIM_CELLS = ("drv_bias", "drv_ff1", "drv_ff2", "drv_pre", "drv_out",
-              "drv_rl1", "drv_rl2", "drv_rpm", "drv_rpp", "drv_rterm")
+PRIM_CELLS = ("drv_bias", "drv_ff1", "drv_ff2", "drv_pre", "drv_out")
 
 
 def check_blocks(gds: Path) -> dict:

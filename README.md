@@ -84,7 +84,20 @@ make driver CODE=5 CORNER=ss RES=wcs TEMP=125   # swing, de-emphasis per code, t
 make driver-link [CTLE_NETLIST=build/ctle/signoff/ctle_pex.spice]   # driver -> channel -> CTLE
 make driver-spec [DRIVER_MC_N=100]               # full form; non-zero on a failing row
 make driver-datasheet                            # datasheet/ from driver-spec's results
+make driver-signoff                              # layout: kit DRC, LVS (both tools), own rules,
+                                                 # electromigration, CC extraction, post-layout
+                                                 # benches at typical and two extreme corners
 ```
+
+The layout (`blocks/cml_driver/layout/`, issue 12) is built from the library: every block is
+one `drill.gen.floorplan.arrayblock` array of kit MOS fingers (tails, flip-flops, pre-driver
+and switches, output pairs) with its own rppd loads (`resblock`, interleaved strings) above it
+inside one guard ring, stacked with the shared floorplan (`gen/floorplan`): the bias block on
+the axis, the MOS tier above it, the tails' drains and vss in Metal5 trunks, every fast net
+inside its block or on one short band track. `make driver-signoff` (or `drill signoff
+cml_driver`) leaves `build/cml_driver/signoff/cml_driver.gds` and
+`build/cml_driver/signoff/cml_driver_pex.spice` (subcircuit `cml_driver`, the schematic's
+pins in its order) and rewrites `layout/signoff.md` and `layout/layout.png`.
 
 ## Sign-off checks
 
