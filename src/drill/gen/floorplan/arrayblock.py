@@ -21,7 +21,7 @@ import gdstk
 
 from ...errors import DrillError
 from ...geom import rect, via_stack
-from ...tech import layer, snap
+from ...tech import layer, rule, snap
 from ..mos import Dims, RowPlan, load_row, um
 from ..mos_array import ArraySpec, build_array, ring_gap
 from ..ring import tap_ring
@@ -75,8 +75,12 @@ def pad(fingers: list[Finger], total: int, tie: str = "vss") -> list[Finger]:
             + [Finger(DUMMY, tie, b, b)] * (extra // 2))
 
 
-def row_plan(fingers: list[Finger], tie: str, first: tuple[str, ...] = ()) -> RowPlan:
-    """The RowPlan of one row: channel tracks in `first` order, then the others by name."""
+def row_plan(fingers: list[Finger], tie: str, first: tuple[str, ...] = (),
+             gate_first: tuple[str, ...] = ()) -> RowPlan:
+    """The RowPlan of one row: channel tracks in `first` order and gate tracks in
+    `gate_first` order (nearest the devices first; differential nets apart, so their
+    tracks hardly couple), then the others (channel: by name; gate: in finger order, the
+    dummies' tie last)."""
     strips = [fingers[0].left] + [f.right for f in fingers]
     for f, g in zip(fingers, fingers[1:]):
         if f.right != g.left:
@@ -84,7 +88,8 @@ def row_plan(fingers: list[Finger], tie: str, first: tuple[str, ...] = ()) -> Ro
     nets = set(strips)
     sd = [n for n in first if n in nets] + sorted(nets - set(first))
     gates = [n for n in dict.fromkeys(f.gate for f in fingers if f.dev != DUMMY)]
-    gate_tracks = gates + ([tie] if tie not in gates and any(f.dev == DUMMY for f in fingers) else [])
+    gates += [tie] if tie not in gates and any(f.dev == DUMMY for f in fingers) else []
+    gate_tracks = [n for n in gate_first if n in gates] + [n for n in gates if n not in gate_first]
     return RowPlan([f.gate for f in fingers], [f.dev for f in fingers], strips, sd, gate_tracks, tie)
 
 
@@ -122,6 +127,7 @@ class ArrayBlock:
     end_dummies: int = 2
     min_fingers: int = 0
     first: tuple[str, ...] = ()          # channel track order (nearest the devices first)
+    gate_first: tuple[str, ...] = ()     # gate track order
     fault: str | None = None             # build_array's planted faults
 
     def planned_rows(self) -> list[list[Finger]]:
@@ -143,7 +149,7 @@ class ArrayBlock:
         strings; a net that is not a port (a latch output with its load) is joined by a
         Metal3 line from its lowest to its highest track that stops short of the top edge."""
         rows = self.planned_rows()
-        plans = [row_plan(r, self.tie, self.first) for r in rows]
+        plans = [row_plan(r, self.tie, self.first, self.gate_first) for r in rows]
         count = Counter(n for p in plans for n in p.sd_tracks + p.gate_tracks)
         spines = [n for n in sorted(count) if count[n] > 1 and n not in self.ports]
         spec = ArraySpec(self.name, self.model, self.wf, self.l, plans, spines,
@@ -169,7 +175,8 @@ class ArrayBlock:
         outer = None
         if loads:                      # one guard ring around the array and its loads
             (bx0, by0), (bx1, by1) = top.bounding_box()
-            g = ring_gap()
+            # clear of the inner rings' pSD (the ring's own pSD reaches pSD.c inside it)
+            g = snap(max(ring_gap(), rule("pSD_b") + rule("pSD_c")), up=True)
             outer = tap_ring(top, "ptap", (bx0 - g, by0 - g, bx1 + g, by1 + g), own_well=False)
             rings.append((outer.inner[3], outer.outer[3]))
         (bx0, by0), (bx1, by1) = top.bounding_box()

@@ -106,7 +106,9 @@ def ff_array(p: dict, which: str, faults: dict | None = None) -> ArrayBlock:
     names = [f"M{x}_{d}" for x in (m, s) for d in ("ckt", "ckh", "inp", "inn", "hp", "hn")]
     ports = ["vss", "vdd", mi, mn_, "clkp", "clkn", sp, sn2, f"{m}_s", f"{s}_s"]
     return ArrayBlock(f"drv_{which}", MODEL, _wf(la["pair"]), float(la["pair"]["l"]), rows, ports,
-                      design_lines(p, names, faults), first=(f"{m}_s", f"{s}_s"))
+                      design_lines(p, names, faults),
+                      first=(mn, f"{m}_a", f"{m}_s", f"{m}_b", mp, sn2, f"{s}_a", f"{s}_s", f"{s}_b", sp),
+                      gate_first=(mp, sp, "clkp", mi, "vss", mn_, "clkn", sn2, mn))
 
 
 # ------------------------------------------------------------------ pre-driver and switches
@@ -127,7 +129,9 @@ def pre_array(p: dict, faults: dict | None = None) -> ArrayBlock:
     names = ["Mpm_inp", "Mpm_inn", "Mpsw0", "Mpsw1", "Mpsw2"]
     ports = ["vss", "vdd", "q1p", "q1n", "gmp", "gmn", "pm_s", "sp", "pl0", "pl1", "pl2", "de0", "de1", "de2"]
     return ArrayBlock("drv_pre", MODEL, _wf(pm), float(pm["l"]), [r0, r1], ports,
-                      design_lines(p, names, faults), first=("pm_s", "sp"))
+                      design_lines(p, names, faults),
+                      first=("gmn", "pm_s", "gmp", "pl2", "sp", "pl1", "pl0"),
+                      gate_first=("q1p", "vss", "q1n"))
 
 
 # ------------------------------------------------------------------ output stage
@@ -148,7 +152,9 @@ def out_array(p: dict, faults: dict | None = None) -> ArrayBlock:
     names = ["Mmainp", "Mmainn", "Mpostp", "Mpostn", "Mpp_inp", "Mpp_inn"]
     ports = ["vss", "vdd", "outp", "outn", "gmp", "gmn", "q2p", "q2n", "sm", "sp", "pp_s"]
     return ArrayBlock("drv_out", MODEL, wf, float(mp["l"]), [r0, r1], ports,
-                      design_lines(p, names, faults), first=("sm", "sp", "pp_s"))
+                      design_lines(p, names, faults),
+                      first=("outn", "sm", "gpn", "pp_s", "gpp", "sp", "outp"),
+                      gate_first=("gmp", "gpp", "q2p", "vss", "q2n", "gpn", "gmn"))
 
 
 # ------------------------------------------------------------------ tails and reference

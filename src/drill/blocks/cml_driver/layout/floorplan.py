@@ -53,7 +53,11 @@ def routing(p: dict, tiers: list[list[Block]]) -> Routing:
             w = snap(w + rule("grid") * 10)
         if w > track_width(net) + 1e-9:
             wide[net] = w
-    order = ("vss", "iref", "sm", "sp", "pp_s", "pm_s", "pl0", "pl1", "pl2", "outn", "outp", "vdd")
+    # band order bottom up: tails, the p side's fast nets, the slow signals, the n side's
+    # fast nets, vdd: a differential pair's tracks far apart (their coupling counts twice)
+    order = ("vss", "iref", "sm", "sp", "pp_s", "pm_s", "pl0", "pl1", "pl2", "m1_s", "s1_s",
+             "m2_s", "s2_s", "outp", "gmp", "q1p", "q2p", "dp", "clkp", "de0", "de1", "de2",
+             "clkn", "dn", "q2n", "q1n", "gmn", "outn", "vdd")
     # the tails' return current flows in band 1 only (the bias block to the vss pin): vss's
     # band-2 track and its trunks join the rings, which carry no bias current
     return Routing(wide=wide, em_ma=dict(cur), order=order, current_band={"vss": 1})

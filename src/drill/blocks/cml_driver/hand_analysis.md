@@ -157,3 +157,24 @@ measure the current after the bias node settles (warm-up >= 5 tau). The 16 mA fi
 The CTLE's footprint model (`design.area_breakdown_um2`, device footprints x routing factor
 2): 0.0115 mm2, most of it the main tail (180 units) and the 120 um pair. The layout is not
 part of this milestone.
+
+## 9. After extraction (issue 12 layout; measured, `make driver-signoff`)
+
+The layout (`layout/`, report `layout/signoff.md`) is DRC-clean and LVS-matched, and the
+extracted view keeps the swing, termination, current and headroom; de-emphasis and the
+far-end eye do not survive the wiring. Measured on the extraction (kpex CC) of the first
+complete floorplan, typical corner: wiring on the master-latch outputs 38-44 fF, on the
+flip-flop outputs q1/q2 65-75 fF, on the main pre-driver outputs gm 92-93 fF, each against
+the 50 fF (latch) and 110 fF (pre-driver) of device load section 5 sized for, plus p-n
+coupling of 10-31 fF, which counts twice in the differential half circuit. Lumped on the
+schematic, the wiring alone takes CODE 0 from +0.25 to -2.2 dB; with the couplings the
+extraction measures -7.2 dB (CODE 7: -1.8 dB against >= 6 dB) and a closed far-end eye at
+CODE 0. The latch output (613 ohm) reaches tau = 613 ohm x (50 + 75 + 2 x 15) fF = 95 ps
+on q1, twice the 45 ps of section 4: section 5 left no room for wiring.
+
+What closes it is a design change, not a routing one: the latches and the main pre-driver
+need about half their load resistance at the same swing (twice the current: +3.6 mA for the
+four latches, over the 21 mA limit unless the output stage gives some back), or a stage
+less between the flip-flop and the output pair. Layout measures taken here: every load
+inside its block, no fast net on a trunk, differential tracks apart in the arrays and the
+band. The unmet figures are rows of signoff/open-figures.toml with their measured values.
