@@ -226,7 +226,7 @@ def stack(tiers: list[Tier], ports: list[str], trunks: dict[str, list[float]],
     above = [esc[k] if k < n and tiers[k].down else {} for k in range(n + 1)]
     bands = {}
     for k in range(n + 1):
-        for net in set(below[k]) | set(above[k]):
+        for net in sorted(set(below[k]) | set(above[k])):   # sorted: the same GDS every run
             bands.setdefault(net, []).append(k)
     missing = [p for p in ports if p not in bands]
     if missing:
@@ -350,7 +350,7 @@ def _join_close(top, lower, upper, y_lo, y_hi, k):
     that the box keeps the space from every other net's riser in the band."""
     sp = rule("Mn_b")
     boxes = []
-    for net in set(lower) & set(upper):
+    for net in sorted(set(lower) & set(upper)):
         for a0, a1, _ in lower[net]:
             for b0, b1, _ in upper[net]:
                 if a0 < b1 + sp and b0 < a1 + sp:
