@@ -20,6 +20,8 @@ def register(sub):
     k.add_argument("--ctle", type=Path, help="CTLE netlist (default: its schematic view; "
                    "or build/ctle/signoff/ctle_pex.spice)")
     k.add_argument("--full", action="store_true", help="search every code pair's axis")
+    k.add_argument("--driver", type=Path, help="the driver's extracted view (default: its schematic; "
+                   "build/cml_driver/signoff/cml_driver_pex.spice)")
     k.set_defaults(func=_link)
 
     s = cs.add_parser("spec", help="hold measured figures against the spec table")
@@ -66,7 +68,7 @@ def _run(a):
 
 def _link(a):
     from ..blocks.cml_driver import cli_run
-    return cli_run.link(a.ctle, a.full, sys.stdout)
+    return cli_run.link(a.ctle, a.full, sys.stdout, a.driver)
 
 
 def _spec(a):

@@ -42,13 +42,17 @@ def run(code: int, corner: Corner, out) -> int:
     return 0
 
 
-def link(ctle_netlist: Path | None, full: bool, out) -> int:
+def link(ctle_netlist: Path | None, full: bool, out, driver: Path | None = None) -> int:
     p = design.load()
     dut = eye.ctle_dut(ctle_netlist)
     codes = list(design.CODES) if full else [0, 7]
     peaks = list(range(8)) if full else [0, 7]
-    r = eye.pick_pair(p, dut, codes, peaks, start_code=7)
-    print(f"link bench (CTLE: {ctle_netlist or eye.CTLE_SCHEMATIC}): best de-emphasis CODE {r['code']}, "
+    if driver is not None and not Path(driver).is_file():
+        raise DrillError(f"driver netlist not found: {driver}")
+    r = eye.pick_pair(p, dut, codes, peaks, start_code=7,
+                      dut=Path(driver).read_text() if driver else None)
+    print(f"link bench (driver: {driver or 'schematic'}; CTLE: {ctle_netlist or eye.CTLE_SCHEMATIC}): "
+          f"best de-emphasis CODE {r['code']}, "
           f"CTLE peaking CODE {r['peak']}: eye {r['eye']['height_v'] * 1e3:.0f} mV / "
           f"{r['eye']['width_ui']:.2f} UI at the CTLE output", file=out)
     for k, e in sorted(r["tried"].items()):

@@ -97,7 +97,7 @@ def ctle_dut(netlist: Path | None = None) -> str:
 
 
 def link_job(p: dict, corner: Corner, code: int, peak: int, ctle_netlist: str, full: bool = False,
-             tag: str = "") -> tuple[Job, list[int]]:
+             tag: str = "", dut: str | None = None) -> tuple[Job, list[int]]:
     pc = ctle_design.load()
     bits = prbs_bits(p, full)
     b = pc["bench"]
@@ -111,7 +111,7 @@ def link_job(p: dict, corner: Corner, code: int, peak: int, ctle_netlist: str, f
              f"{codes}\nCclp c_outp 0 {b['cload_f']:g}\nCcln c_outn 0 {b['cload_f']:g}\n"
              f"Xctle {ctle_pins} ctle\n")
     t_end = (len(bits) + 3) * benches.ui(p) + 2 * p["bench"]["line_td_s"]
-    body = (benches.bench(p, code, bits, extra=extra) + ".save v(rx) v(c_outp) v(c_outn)\n"
+    body = (benches.bench(p, code, bits, dut=dut, extra=extra) + ".save v(rx) v(c_outp) v(c_outn)\n"
             + benches.CONTROL + "\n"
             f"tran {benches.ui(p) / 25:g} {t_end:g}\n"
             "let vrx = v(rx)\nlet vctle = v(c_outp)-v(c_outn)\n"
@@ -120,10 +120,12 @@ def link_job(p: dict, corner: Corner, code: int, peak: int, ctle_netlist: str, f
 
 
 def pick_pair(p: dict, ctle_netlist: str, de_codes, peak_codes, start_code: int,
-              corner: Corner = benches.TYPICAL, full: bool = False, keep_wave: bool = False) -> dict:
+              corner: Corner = benches.TYPICAL, full: bool = False, keep_wave: bool = False,
+              dut: str | None = None) -> dict:
     """Coordinate search: best CTLE peaking code at the starting de-emphasis code, then
     the best de-emphasis code at that peaking code. Every evaluated pair is kept; with
-    keep_wave, the chosen pair's CTLE output waveform too (for the datasheet's eye)."""
+    keep_wave, the chosen pair's CTLE output waveform too (for the datasheet's eye). dut:
+    the driver's extracted view instead of its schematic."""
     tried: dict[str, dict] = {}
     runs: dict[str, SimResult] = {}
 
@@ -131,7 +133,7 @@ def pick_pair(p: dict, ctle_netlist: str, de_codes, peak_codes, start_code: int,
         todo = [(c, k) for c, k in pairs if f"{c}_{k}" not in tried]
         if not todo:
             return
-        jobs, bits = zip(*(link_job(p, corner, c, k, ctle_netlist, full) for c, k in todo))
+        jobs, bits = zip(*(link_job(p, corner, c, k, ctle_netlist, full, dut=dut) for c, k in todo))
         for (c, k), r, b in zip(todo, run_many(list(jobs), label="link"), bits):
             tried[f"{c}_{k}"] = asdict(eye_of(p, r, b, "vctle"))
             tried[f"{c}_{k}"]["channel"] = asdict(eye_of(p, r, b, "vrx"))

@@ -162,19 +162,20 @@ part of this milestone.
 
 The layout (`layout/`, report `layout/signoff.md`) is DRC-clean and LVS-matched, and the
 extracted view keeps the swing, termination, current and headroom; de-emphasis and the
-far-end eye do not survive the wiring. Measured on the extraction (kpex CC) of the first
-complete floorplan, typical corner: wiring on the master-latch outputs 38-44 fF, on the
-flip-flop outputs q1/q2 65-75 fF, on the main pre-driver outputs gm 92-93 fF, each against
-the 50 fF (latch) and 110 fF (pre-driver) of device load section 5 sized for, plus p-n
-coupling of 10-31 fF, which counts twice in the differential half circuit. Lumped on the
-schematic, the wiring alone takes CODE 0 from +0.25 to -2.2 dB; with the couplings the
-extraction measures -7.2 dB (CODE 7: -1.8 dB against >= 6 dB) and a closed far-end eye at
-CODE 0. The latch output (613 ohm) reaches tau = 613 ohm x (50 + 75 + 2 x 15) fF = 95 ps
-on q1, twice the 45 ps of section 4: section 5 left no room for wiring.
+far-end eye do not survive the wiring. Measured on the kpex CC extraction, typical corner:
+wiring on the master-latch outputs 36-39 fF, on the flip-flop outputs q1/q2 58-65 fF, on
+the main pre-driver outputs gm 76-80 fF and on the post pre-driver outputs gp 70 fF, against
+the 50 fF (latch) and 110 fF (pre-driver) of device load section 5 sized for. Lumped on the
+schematic, 40 / 70 / 90 fF alone take CODE 0 from +0.25 to -2.2 dB; the extraction measures
+-4.5 dB at CODE 0 and +0.8 dB at CODE 7 (limit >= 6 dB), and a far-end eye of 0.36 UI at
+CODE 0 (limit 0.7 UI). The first floorplan (latch loads in their own tier, the latch outputs
+on 100 um trunks, p and n tracks side by side with 10-31 fF between them, which counts twice)
+measured -7.2 dB; loads inside their blocks and the differential tracks apart brought it to
+-4.5 dB. The latch output (613 ohm) reaches tau = 613 ohm x (50 + 65) fF = 70 ps on q1
+against the 45 ps of section 4: section 5 left no room for wiring.
 
-What closes it is a design change, not a routing one: the latches and the main pre-driver
-need about half their load resistance at the same swing (twice the current: +3.6 mA for the
+What closes it is a design change, not a routing one: the latches and the pre-drivers need
+about half their load resistance at the same swing (twice the current: +3.6 mA for the
 four latches, over the 21 mA limit unless the output stage gives some back), or a stage
-less between the flip-flop and the output pair. Layout measures taken here: every load
-inside its block, no fast net on a trunk, differential tracks apart in the arrays and the
-band. The unmet figures are rows of signoff/open-figures.toml with their measured values.
+less between the flip-flop and the output pair. The unmet figures are rows of
+signoff/open-figures.toml with their measured values.
