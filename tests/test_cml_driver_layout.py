@@ -107,7 +107,7 @@ def test_floorplan_keeps_fast_nets_in_one_band(signed):
     from drill.blocks.cml_driver.layout.cells import FAST
     tr = signed["layout"]["trunks"]
     assert tr and not set(tr) & FAST, tr
-    x0, _, x1, _ = signed["layout"]["blocks"]["drv_bias"]
+    x0, _, x1, _ = signed["layout"]["placed"]["drv_bias"]
     assert abs((x0 + x1) / 2) < 0.5, (x0, x1)
 
 
@@ -121,7 +121,7 @@ def test_drc_catches_a_spacing_cut(signed, work, flow):
 
 
 def test_lvs_catches_an_opened_termination_resistor(work, flow):
-    b = signoff.build(work / "fault_open", faults={"drv_rterm": "open:0"})
+    b = signoff.build(work / "fault_open", faults={"drv_out_rterm": "open:0"})
     assert b.equivalence == []          # the reference is right; the drawing is not
     r = flow.lvs(signoff.driver_cell(b, "cml_driver_open"))
     assert not r.klayout_ok and not r.netgen_ok, r.problems
@@ -140,8 +140,7 @@ def test_spec_catches_a_mis_sized_tap_device(work, flow):
     assert any("ptail2" in e or "pl2" in e for e in b.equivalence), b.equivalence
     r = flow.lvs(signoff.driver_cell(b, "cml_driver_tap"))
     assert r.ok, r.problems
-    from drill.blocks.ctle.layout.post import merge_fingers
-    drawn = merge_fingers((r.run_dir / "netgen" / "cml_driver_magic.spice").read_text())
+    drawn = post.drawn_view((r.run_dir / "netgen" / "cml_driver_magic.spice").read_text())
     m = post.de_only(p, drawn)["tt_typ_typ_27C"]["metrics"]
     lim = report.limits()
     assert not report.ok(m["de_top_db"], *lim["de_top_db"][:2]), m["de_top_db"]

@@ -14,6 +14,7 @@ electromigration limits (drill.tech.em), checked by Floorplan.em_violations.
 """
 from __future__ import annotations
 
+from ....errors import DrillError
 from ....gen.floorplan import Block, Routing, Tier, metal_space, stack, tier_origins, track_width
 from ....gen.floorplan.arrayblock import place_free, spread_escapes, width_for
 from ....gen.floorplan.escapes import ESC_SPACE
@@ -104,6 +105,9 @@ def build_blocks(p: dict, faults: dict | None = None):
     """The tiers bottom up ([bias], the MOS tier with its loads) and the trunk plan.
     `faults` maps a resistor string to its planted fault ('open:<k>' opens resistor k)."""
     f = faults or {}
+    unknown = sorted(set(f) - set(cells.RES))
+    if unknown:
+        raise DrillError(f"no resistor string {', '.join(unknown)} (known: {', '.join(cells.RES)})")
     cur = cells.currents_ma(p)
     t1 = [_array(p, cells.pre_array(p), cur, f), _array(p, cells.ff_array(p, "ff1"), cur, f),
           _array(p, cells.ff_array(p, "ff2"), cur, f), _array(p, cells.out_array(p), cur, f)]

@@ -53,6 +53,20 @@ def de_only(p: dict, dut: str) -> dict:
     return report.run_corners(p, (benches.TYPICAL,), progress=False, dut=dut)
 
 
+def drawn_view(magic_spice: str) -> str:
+    """The devices as drawn (Magic's extraction of the layout, the netgen side of LVS), its
+    SI-suffixed sizes as plain numbers and its fingers merged (ctle post.merge_fingers):
+    a view without wiring for the benches."""
+    from ...ctle.layout.post import merge_fingers
+    out = []
+    for ln in magic_spice.splitlines():
+        tok = ln.split()
+        if tok and tok[0][:1] in "Xx":
+            tok = [t if "=" not in t else f"{t.split('=', 1)[0]}={si(t.split('=', 1)[1]):.6g}" for t in tok]
+        out.append(" ".join(tok))
+    return merge_fingers("\n".join(out))
+
+
 def wiring(netlist: Path) -> dict[str, float]:
     """Extracted wiring capacitance (fF) of the fast nets, and the outp-outn coupling."""
     c = net_capacitance(netlist)

@@ -81,6 +81,8 @@ def summary(b: Built) -> dict:
     return {"width_um": round(x1 - x0, 3), "height_um": round(y1 - y0, 3),
             "area_mm2": round(area_mm2(b.fp), 5),
             "blocks": {k.name: [round(v, 3) for v in k.bbox] for k in b.blocks},
+            "placed": {k.name: [round(v + b.fp.origins[k.name][i % 2], 3) for i, v in enumerate(k.bbox)]
+                       for k in b.blocks},
             "equivalence": b.equivalence, "em": b.fp.em_violations(),
             "em_pieces": len(b.fp.pieces), "trunks": b.trunks}
 
