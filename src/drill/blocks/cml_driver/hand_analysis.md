@@ -179,3 +179,10 @@ about half their load resistance at the same swing (twice the current: +3.6 mA f
 four latches, over the 21 mA limit unless the output stage gives some back), or a stage
 less between the flip-flop and the output pair. The unmet figures are rows of
 signoff/open-figures.toml with their measured values.
+
+Link bench on the extracted views (typical, PRBS7, short search over de-emphasis and
+peaking codes 0 and 7; `drill driver link --driver build/cml_driver/signoff/cml_driver_pex.spice
+--ctle build/ctle/signoff/ctle_pex.spice`): the pair DE 7 / peaking 7 opens 73 mV / 0.73 UI
+at the CTLE output (limit >= 50 mV); DE 0 / peaking 7 only 14 mV. With the driver's
+schematic and the CTLE's extraction the best pair is DE 0 / peaking 7 at 189 mV / 0.82 UI:
+the post tap now mostly makes up for the driver's own slow edges.
