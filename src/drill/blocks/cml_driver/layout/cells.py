@@ -31,7 +31,6 @@ from .. import design, netlist
 
 MODEL = "sg13_lv_nmos"
 SIGNAL_W = 0.5               # escape width of a signal net (holds a Via3 with its enclosure)
-SWAP = {"p": "n", "n": "p"}
 FAST = {"m1p", "m1n", "q1p", "q1n", "m2p", "m2n", "q2p", "q2n", "gmp", "gmn", "gpp", "gpn",
         "outp", "outn"}
 
