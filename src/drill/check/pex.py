@@ -9,6 +9,7 @@ Both netlists are written under build/ (never committed).
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import shutil
@@ -178,3 +179,66 @@ def subckt_ports(netlist: Path, name: str) -> list[str]:
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
             return [t for t in tok[2:] if "=" not in t]
     raise DrillError(f"no .SUBCKT {name} in {netlist}")
+
+
+def canonical(text: str) -> str:
+    """An extracted netlist in a form that depends only on its circuit: continuation lines
+    joined, ports sorted, unnamed nets renamed n1, n2, ... by their place in the circuit
+    (Weisfeiler-Lehman refinement from the named nets), MOS drain/source in name order,
+    elements sorted and renumbered. kpex numbers nets differently from run to run; the
+    simulator's node order, and with it an operating point that has several solutions
+    (a latch), then differ. Two extractions of one layout give the same text."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw.strip())
+    head = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
+    sub = lines[head].split()
+    elems = []                      # (kind, nodes, rest, is_mos)
+    for ln in lines[head + 1:]:
+        tok = ln.split()
+        if tok[0].lower().startswith(".ends"):
+            break
+        if tok[0][0] in "Xx":
+            k = next(i for i in range(len(tok) - 1, 0, -1) if "=" not in tok[i])
+            elems.append(("X", tok[1:k], tok[k:], "mos" in tok[k].lower()))
+        else:
+            elems.append((tok[0][0].upper(), tok[1:3], tok[3:], False))
+    named = lambda n: not n.lstrip("\\").startswith("$")
+    label = {n: (n if named(n) else "?") for _, ns, _, _ in elems for n in ns}
+
+    def roles(ns, mos):             # terminals that may be swapped share a role
+        if mos:
+            return ["ds", "g", "ds", "b"]
+        return ["t", "t"] + [f"x{i}" for i in range(2, len(ns))]
+    for _ in range(8):
+        inc: dict[str, list] = {n: [] for n in label}
+        for kind, ns, rest, mos in elems:
+            r = roles(ns, mos)
+            for i, n in enumerate(ns):
+                others = sorted((r[j], label[m]) for j, m in enumerate(ns) if j != i)
+                inc[n].append((kind, " ".join(rest), r[i], tuple(others)))
+        label = {n: label[n] if named(n) else
+                 hashlib.sha1(repr((label[n], sorted(inc[n]))).encode()).hexdigest() for n in label}
+    order = sorted((n for n in label if not named(n)), key=lambda n: label[n])
+    name = {n: n for n in label if named(n)} | {n: f"n{i + 1}" for i, n in enumerate(order)}
+    body = []
+    for kind, ns, rest, mos in elems:
+        ns = [name[n] for n in ns]
+        if mos and ns[2] < ns[0]:        # source and drain swapped: their junctions too
+            ns[0], ns[2] = ns[2], ns[0]
+            swap = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+            rest = [f"{swap.get(t.split('=')[0], t.split('=')[0])}={t.split('=', 1)[1]}" if "=" in t else t
+                    for t in rest]
+        elif not mos and ns[1] < ns[0]:  # a two-terminal element either way round
+            ns[0], ns[1] = ns[1], ns[0]
+        body.append((kind, " ".join(ns + rest)))
+    body.sort()
+    out = [f".subckt {sub[1]} {' '.join(sorted(sub[2:]))}"]
+    count: dict[str, int] = {}
+    for kind, rest in body:
+        count[kind] = count.get(kind, 0) + 1
+        out.append(f"{kind}{count[kind]} {rest}")
+    return "\n".join(out + [f".ends {sub[1]}", ""])

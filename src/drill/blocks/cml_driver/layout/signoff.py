@@ -96,11 +96,15 @@ def driver_cell(b: Built, name: str = TOP):
 
 
 def extracted_view(flow, cell, out: Path) -> str:
-    """The extracted view: the kpex netlist, fingers merged, under `cml_driver` with the
-    schematic's pins in the schematic's order; written to out/cml_driver_pex.spice."""
+    """The extracted view: the kpex netlist in canonical form (check.pex.canonical), fingers
+    merged, under `cml_driver` with the schematic's pins in the schematic's order; written
+    to out/cml_driver_pex.spice."""
+    from ....check.pex import canonical
     from ...ctle.layout.post import merge_fingers, wrap
     cc = flow.extract(cell).netlist
-    core = write_atomic(out / f"{TOP}_pex_core.spice", merge_fingers(cc.read_text()))
+    # canonical: kpex numbers nets differently from run to run, and the latches' operating
+    # point (several solutions) with them; this view is the same for the same layout
+    core = write_atomic(out / f"{TOP}_pex_core.spice", merge_fingers(canonical(cc.read_text())))
     dut = wrap(core, TOP, design.PINS, name=TOP)
     write_atomic(out / f"{TOP}_pex.spice", dut)
     return dut
