@@ -88,7 +88,7 @@ def test_post_layout_figures_meet_the_spec_or_are_listed(signed):
     rows = report.post_rows(signed) + report.layout_rows(signed)
     assert {r["corner"] for r in rows} >= {c.name for c in post.CORNERS}
     assert {r["metric"] for r in rows} >= set(post.CORNER_METRICS + post.EYE_METRICS)
-    measured = [Measured(r["metric"], r["corner"], r["pex"], r["pass"]) for r in rows]
+    measured = [Measured(r["metric"], report.row_key(r), r["pex"], r["pass"]) for r in rows]
     assert not hold(BLOCK, measured), hold(BLOCK, measured)
     # the extraction loads the outputs: tens of fF of wiring on each
     pz = signed["parasitics"]

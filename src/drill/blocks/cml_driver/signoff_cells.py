@@ -27,7 +27,7 @@ def _bench(corner: str, eyes: bool) -> Bench:
     def run(flow, cell):
         return dict(_views(flow, cell)["pex"]["corners"][corner]["metrics"])
     return Bench(f"post {corner}", run,
-                 tuple(Spec(m, f"{lim[m][0]} {lim[m][1]!r}", corner) for m in metrics))
+                 tuple(Spec(m, f"{lim[m][0]} {lim[m][1]!r}", f"{corner}_pex") for m in metrics))
 
 
 def _own_rules(b):

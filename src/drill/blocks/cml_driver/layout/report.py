@@ -44,6 +44,12 @@ def post_rows(res: dict) -> list[dict]:
     return rows
 
 
+def row_key(r: dict) -> str:
+    """The row's corner on signoff/open-figures.toml: a post-layout figure carries '_pex'
+    (the schematic's benches hold the same figure at the same corner)."""
+    return r["corner"] if r["corner"] == "layout" else f"{r['corner']}_pex"
+
+
 def layout_rows(res: dict) -> list[dict]:
     r = _row("layout", "area_est_mm2", None, res["layout"]["area_mm2"])
     r["metric"] = "area_mm2"

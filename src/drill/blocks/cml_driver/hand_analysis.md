@@ -167,11 +167,14 @@ wiring on the master-latch outputs 36-39 fF, on the flip-flop outputs q1/q2 58-6
 the main pre-driver outputs gm 76-80 fF and on the post pre-driver outputs gp 70 fF, against
 the 50 fF (latch) and 110 fF (pre-driver) of device load section 5 sized for. Lumped on the
 schematic, 40 / 70 / 90 fF alone take CODE 0 from +0.25 to -2.2 dB; the extraction measures
--4.5 dB at CODE 0 and +0.8 dB at CODE 7 (limit >= 6 dB), and a far-end eye of 0.36 UI at
+-4.9 dB at CODE 0 and +0.8 dB at CODE 7 (limit >= 6 dB), and a far-end eye of 0.36 UI at
 CODE 0 (limit 0.7 UI). The first floorplan (latch loads in their own tier, the latch outputs
 on 100 um trunks, p and n tracks side by side with 10-31 fF between them, which counts twice)
 measured -7.2 dB; loads inside their blocks and the differential tracks apart brought it to
--4.5 dB. The latch output (613 ohm) reaches tau = 613 ohm x (50 + 65) fF = 70 ps on q1
+-4.5 .. -4.9 dB (the last with the extraction in canonical form, check.pex.canonical: kpex
+numbers nets anew each run, and at ff/bcs/-40 C the latches' operating point, and with it
+two code steps and the supply current, moved by up to 0.8 dB and 1.1 mA between two
+extractions of the same layout). The latch output (613 ohm) reaches tau = 613 ohm x (50 + 65) fF = 70 ps on q1
 against the 45 ps of section 4: section 5 left no room for wiring.
 
 What closes it is a design change, not a routing one: the latches and the pre-drivers need

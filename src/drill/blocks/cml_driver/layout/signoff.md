@@ -30,11 +30,11 @@ kpex 2.5D, CC mode (every wiring capacitance of the whole block, couplings inclu
 
 | corner | figure | schematic | extracted | limit | margin | result |
 |---|---|---|---|---|---|---|
-| tt_typ_typ_27C | swing_code0_vppd | 472.7 mV | 472.1 mV | >= 400 mV | 72.08 mV | pass |
-| tt_typ_typ_27C | de0_abs_db | 0.2472 dB | 4.483 dB | <= 0.5 dB | -3.983 dB | FAIL |
-| tt_typ_typ_27C | de_top_db | 7.499 dB | 0.7567 dB | >= 6 dB | -5.243 dB | FAIL |
-| tt_typ_typ_27C | de_step_min_db | 1.007 dB | 0.4609 dB | >= 0.1 dB | 0.3609 dB | pass |
-| tt_typ_typ_27C | de_step_max_db | 1.079 dB | 1.102 dB | <= 1.2 dB | 0.09811 dB | pass |
+| tt_typ_typ_27C | swing_code0_vppd | 472.7 mV | 473.5 mV | >= 400 mV | 73.48 mV | pass |
+| tt_typ_typ_27C | de0_abs_db | 0.2472 dB | 4.94 dB | <= 0.5 dB | -4.44 dB | FAIL |
+| tt_typ_typ_27C | de_top_db | 7.499 dB | 0.7663 dB | >= 6 dB | -5.234 dB | FAIL |
+| tt_typ_typ_27C | de_step_min_db | 1.007 dB | 0.5159 dB | >= 0.1 dB | 0.4159 dB | pass |
+| tt_typ_typ_27C | de_step_max_db | 1.079 dB | 1.101 dB | <= 1.2 dB | 0.09862 dB | pass |
 | tt_typ_typ_27C | current_max_a | 19.68 mA | 19.68 mA | <= 21 mA | 1.321 mA | pass |
 | tt_typ_typ_27C | rbt_min_ohm | 50.57 ohm | 50.57 ohm | >= 42.5 ohm | 8.074 ohm | pass |
 | tt_typ_typ_27C | rbt_max_ohm | 51.82 ohm | 51.82 ohm | <= 57.5 ohm | 5.683 ohm | pass |
@@ -42,24 +42,24 @@ kpex 2.5D, CC mode (every wiring capacitance of the whole block, couplings inclu
 | tt_typ_typ_27C | out_headroom_min_v | 129.8 mV | 129.8 mV | >= 20 mV | 109.8 mV | pass |
 | tt_typ_typ_27C | eye_far_width_code0_ui | 0.98 UI | 0.36 UI | >= 0.7 UI | -0.34 UI | FAIL |
 | tt_typ_typ_27C | eye_opening_gain_v | 161.3 mV | 179.7 mV | >= 50 mV | 129.7 mV | pass |
-| ss_bcs_typ_125C | swing_code0_vppd | 415.1 mV | 397.6 mV | >= 400 mV | -2.398 mV | FAIL |
-| ss_bcs_typ_125C | de0_abs_db | 0.3565 dB | 6.051 dB | <= 0.5 dB | -5.551 dB | FAIL |
-| ss_bcs_typ_125C | de_top_db | 6.942 dB | 0.4317 dB | >= 6 dB | -5.568 dB | FAIL |
+| ss_bcs_typ_125C | swing_code0_vppd | 415.1 mV | 397.6 mV | >= 400 mV | -2.437 mV | FAIL |
+| ss_bcs_typ_125C | de0_abs_db | 0.3565 dB | 6.038 dB | <= 0.5 dB | -5.538 dB | FAIL |
+| ss_bcs_typ_125C | de_top_db | 6.942 dB | 0.4433 dB | >= 6 dB | -5.557 dB | FAIL |
 | ss_bcs_typ_125C | de_step_min_db | 0.9933 dB | 0.6459 dB | >= 0.1 dB | 0.5459 dB | pass |
-| ss_bcs_typ_125C | de_step_max_db | 1.099 dB | 1.29 dB | <= 1.2 dB | -0.08965 dB | FAIL |
+| ss_bcs_typ_125C | de_step_max_db | 1.099 dB | 1.289 dB | <= 1.2 dB | -0.08919 dB | FAIL |
 | ss_bcs_typ_125C | current_max_a | 19.33 mA | 19.33 mA | <= 21 mA | 1.674 mA | pass |
 | ss_bcs_typ_125C | rbt_min_ohm | 46.02 ohm | 46.01 ohm | >= 42.5 ohm | 3.515 ohm | pass |
 | ss_bcs_typ_125C | rbt_max_ohm | 46.91 ohm | 46.91 ohm | <= 57.5 ohm | 10.59 ohm | pass |
 | ss_bcs_typ_125C | headroom_min_v | 35.99 mV | 35.99 mV | >= 20 mV | 15.99 mV | pass |
 | ss_bcs_typ_125C | out_headroom_min_v | 67.21 mV | 67.21 mV | >= 20 mV | 47.21 mV | pass |
 | ff_bcs_typ_m40C | swing_code0_vppd | 492.8 mV | 467.5 mV | >= 400 mV | 67.49 mV | pass |
-| ff_bcs_typ_m40C | de0_abs_db | 0.3094 dB | 3.742 dB | <= 0.5 dB | -3.242 dB | FAIL |
-| ff_bcs_typ_m40C | de_top_db | 7.601 dB | 2.869 dB | >= 6 dB | -3.131 dB | FAIL |
-| ff_bcs_typ_m40C | de_step_min_db | 1.009 dB | -0.2444 dB | >= 0.1 dB | -0.3444 dB | FAIL |
-| ff_bcs_typ_m40C | de_step_max_db | 1.077 dB | 1.961 dB | <= 1.2 dB | -0.7612 dB | FAIL |
-| ff_bcs_typ_m40C | current_max_a | 21.51 mA | 21.43 mA | <= 21 mA | -0.4253 mA | FAIL |
-| ff_bcs_typ_m40C | rbt_min_ohm | 42.87 ohm | 46.39 ohm | >= 42.5 ohm | 3.892 ohm | pass |
-| ff_bcs_typ_m40C | rbt_max_ohm | 45.93 ohm | 47.42 ohm | <= 57.5 ohm | 10.08 ohm | pass |
+| ff_bcs_typ_m40C | de0_abs_db | 0.3094 dB | 3.735 dB | <= 0.5 dB | -3.235 dB | FAIL |
+| ff_bcs_typ_m40C | de_top_db | 7.601 dB | 2.045 dB | >= 6 dB | -3.955 dB | FAIL |
+| ff_bcs_typ_m40C | de_step_min_db | 1.009 dB | -0.2435 dB | >= 0.1 dB | -0.3435 dB | FAIL |
+| ff_bcs_typ_m40C | de_step_max_db | 1.077 dB | 1.575 dB | <= 1.2 dB | -0.3748 dB | FAIL |
+| ff_bcs_typ_m40C | current_max_a | 21.51 mA | 19.95 mA | <= 21 mA | 1.05 mA | pass |
+| ff_bcs_typ_m40C | rbt_min_ohm | 42.87 ohm | 42.86 ohm | >= 42.5 ohm | 0.3643 ohm | pass |
+| ff_bcs_typ_m40C | rbt_max_ohm | 45.93 ohm | 45.93 ohm | <= 57.5 ohm | 11.57 ohm | pass |
 | ff_bcs_typ_m40C | headroom_min_v | 138.6 mV | 138.6 mV | >= 20 mV | 118.6 mV | pass |
 | ff_bcs_typ_m40C | out_headroom_min_v | 138.6 mV | 138.6 mV | >= 20 mV | 118.6 mV | pass |
 
@@ -77,8 +77,8 @@ kpex 2.5D, CC mode (every wiring capacitance of the whole block, couplings inclu
 | sp | 0.0 |
 | outp_outn | 9.8 |
 
-Run times (s): rules 7.2, lvs 15.9, drc 37.8, pex 444.8, post 84.9, total 548.2
+Run times (s): drc 0.5, lvs 1.0, pex 0.5, rules 7.8, post 89.7, total 100.4
 
 Blocks (bounding boxes, um): drv_bias 93.5 x 70.6; drv_pre 38.8 x 31.7; drv_ff1 28.9 x 34.3; drv_ff2 29.9 x 34.3; drv_out 66.1 x 41.0
 
-Verdict: FAILED: own rules drv_bias: ['PRIM.orient matched devices differ in the share of fingers with source on the left/bottom (iref:0.50, iref:0.50, iref:0.50, iref:0.45, iref:0.50, iref:0.50, iref:0.50, iref:0.50, iref:0.50, iref:0.50, iref:0.50, vss:1.00)']; layout area_mm2: 0.03319 mm2 against <= 0.02 mm2; tt_typ_typ_27C de0_abs_db: 4.483 dB against <= 0.5 dB; tt_typ_typ_27C de_top_db: 0.7567 dB against >= 6 dB; tt_typ_typ_27C eye_far_width_code0_ui: 0.36 UI against >= 0.7 UI; ss_bcs_typ_125C swing_code0_vppd: 397.6 mV against >= 400 mV; ss_bcs_typ_125C de0_abs_db: 6.051 dB against <= 0.5 dB; ss_bcs_typ_125C de_top_db: 0.4317 dB against >= 6 dB; ss_bcs_typ_125C de_step_max_db: 1.29 dB against <= 1.2 dB; ff_bcs_typ_m40C de0_abs_db: 3.742 dB against <= 0.5 dB; ff_bcs_typ_m40C de_top_db: 2.869 dB against >= 6 dB; ff_bcs_typ_m40C de_step_min_db: -0.2444 dB against >= 0.1 dB; ff_bcs_typ_m40C de_step_max_db: 1.961 dB against <= 1.2 dB; ff_bcs_typ_m40C current_max_a: 21.43 mA against <= 21 mA
+Verdict: FAILED: own rules drv_bias: ['PRIM.orient matched devices differ in the share of fingers with source on the left/bottom (iref:0.50, iref:0.50, iref:0.50, iref:0.45, iref:0.50, iref:0.50, iref:0.50, iref:0.50, iref:0.50, iref:0.50, iref:0.50, vss:1.00)']; layout area_mm2: 0.03319 mm2 against <= 0.02 mm2; tt_typ_typ_27C de0_abs_db: 4.94 dB against <= 0.5 dB; tt_typ_typ_27C de_top_db: 0.7663 dB against >= 6 dB; tt_typ_typ_27C eye_far_width_code0_ui: 0.36 UI against >= 0.7 UI; ss_bcs_typ_125C swing_code0_vppd: 397.6 mV against >= 400 mV; ss_bcs_typ_125C de0_abs_db: 6.038 dB against <= 0.5 dB; ss_bcs_typ_125C de_top_db: 0.4433 dB against >= 6 dB; ss_bcs_typ_125C de_step_max_db: 1.289 dB against <= 1.2 dB; ff_bcs_typ_m40C de0_abs_db: 3.735 dB against <= 0.5 dB; ff_bcs_typ_m40C de_top_db: 2.045 dB against >= 6 dB; ff_bcs_typ_m40C de_step_min_db: -0.2435 dB against >= 0.1 dB; ff_bcs_typ_m40C de_step_max_db: 1.575 dB against <= 1.2 dB
