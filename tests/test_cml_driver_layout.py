@@ -90,9 +90,9 @@ def test_post_layout_figures_meet_the_spec_or_are_listed(signed):
     assert {r["metric"] for r in rows} >= set(post.CORNER_METRICS + post.EYE_METRICS)
     measured = [Measured(r["metric"], report.row_key(r), r["pex"], r["pass"]) for r in rows]
     assert not hold(BLOCK, measured), hold(BLOCK, measured)
-    # the extraction loads the outputs: tens of fF of wiring on each
+    # the extraction loads the outputs and the fast internal nets: tens of fF on each
     pz = signed["parasitics"]
-    assert 10 < pz["outp_ff"] < 1000 and 10 < pz["outn_ff"] < 1000, pz
+    assert all(10 < v < 1000 for k, v in pz.items() if k != "outp_outn_ff"), pz
 
 
 def test_extracted_view_has_the_schematic_pins_in_order(signed):

@@ -25,7 +25,6 @@ CORNER_METRICS = ("swing_code0_vppd", "de0_abs_db", "de_top_db", "de_step_min_db
 # resistance, so the DC operating point and these rows are the schematic's (carried over)
 HEADROOM = ("headroom_min_v", "out_headroom_min_v")
 EYE_METRICS = ("eye_far_width_code0_ui", "eye_opening_gain_v")
-FAST = ("outp", "outn", "gmp", "gmn", "gpp", "gpn", "sm", "sp")
 
 
 def run_view(p: dict, dut: str | None) -> dict:
@@ -67,8 +66,16 @@ def drawn_view(magic_spice: str) -> str:
     return merge_fingers("\n".join(out))
 
 
-def wiring(netlist: Path) -> dict[str, float]:
-    """Extracted wiring capacitance (fF) of the fast nets, and the outp-outn coupling."""
+# the fast nets the flat extraction leaves unnamed, found by the devices on them in the
+# extracted view (fingers merged): (label, device width um, fingers, terminal)
+FAST_BY_DEVICE = (("gm (main pair gates)", 5.0, "main", "g"), ("gp (post pair gates)", 5.0, "post", "g"),
+                  ("q1 (main pre-driver inputs)", 6.0, "pre_main", "g"),
+                  ("q2 (post pre-driver inputs)", 5.0, "pre_post", "g"))
+
+
+def wiring(netlist: Path, view: str, p: dict) -> dict[str, float]:
+    """Extracted wiring capacitance (fF): the named outputs and their coupling, and each
+    unnamed fast net (both sides) found by the devices on it in the extracted view."""
     c = net_capacitance(netlist)
     cross = 0.0
     for ln in Path(netlist).read_text().splitlines():
@@ -76,6 +83,32 @@ def wiring(netlist: Path) -> dict[str, float]:
         if tok and tok[0][:1] in "Cc" and len(tok) >= 4:
             if {tok[1].split(".")[0], tok[2].split(".")[0]} == {"outp", "outn"}:
                 cross += si(tok[3]) * 1e15
-    out = defaultdict(float, {f"{n}_ff": c.get(n, 0.0) for n in FAST})
-    out["outp_outn_ff"] = cross
-    return dict(out)
+    out = {"outp_ff": c.get("outp", 0.0), "outn_ff": c.get("outn", 0.0), "outp_outn_ff": cross}
+    view_c = _view_caps(view)
+    for label, w, key, term in FAST_BY_DEVICE:
+        dev = p[key]["pair"]
+        nets = _nets_of(view, w, int(dev["ng"]), term)
+        out[f"{label}_ff"] = max((view_c.get(n, 0.0) for n in nets), default=0.0)
+    return out
+
+
+def _view_caps(view: str) -> dict[str, float]:
+    caps: dict[str, float] = defaultdict(float)
+    for ln in view.splitlines():
+        tok = ln.split()
+        if tok and tok[0][:1] in "Cc" and len(tok) >= 4:
+            for n in tok[1:3]:
+                caps[n] += si(tok[3]) * 1e15
+    return caps
+
+
+def _nets_of(view: str, w_um: float, fingers: int, term: str) -> set[str]:
+    """Nets on terminal `term` of the merged devices of width w_um and `fingers` fingers."""
+    out = set()
+    for ln in view.splitlines():
+        tok = ln.split()
+        if len(tok) > 5 and tok[0][:1] in "Xx" and "nmos" in tok[5]:
+            par = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+            if abs(si(par.get("w", "0")) * 1e6 - w_um) < 1e-6 and int(par.get("m", 1)) == fingers:
+                out.add(tok[{"d": 1, "g": 2, "s": 3}[term]])
+    return {n for n in out if n.startswith("n")}

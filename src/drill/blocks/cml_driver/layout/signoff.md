@@ -69,15 +69,13 @@ kpex 2.5D, CC mode (every wiring capacitance of the whole block, couplings inclu
 |---|---|
 | outp | 65.6 |
 | outn | 79.2 |
-| gmp | 0.0 |
-| gmn | 0.0 |
-| gpp | 0.0 |
-| gpn | 0.0 |
-| sm | 0.0 |
-| sp | 0.0 |
 | outp_outn | 9.8 |
+| gm (main pair gates) | 79.9 |
+| gp (post pair gates) | 70.9 |
+| q1 (main pre-driver inputs) | 65.2 |
+| q2 (post pre-driver inputs) | 58.7 |
 
-Run times (s): drc 0.5, lvs 1.0, pex 0.5, rules 7.8, post 89.7, total 100.4
+Run times (s): drc 1.4, lvs 1.6, pex 0.7, rules 14.2, post 221.6, total 241.2
 
 Blocks (bounding boxes, um): drv_bias 93.5 x 70.6; drv_pre 38.8 x 31.7; drv_ff1 28.9 x 34.3; drv_ff2 29.9 x 34.3; drv_out 66.1 x 41.0
 
