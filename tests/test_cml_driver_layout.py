@@ -144,3 +144,17 @@ def test_spec_catches_a_mis_sized_tap_device(work, flow):
     m = post.de_only(p, drawn)["tt_typ_typ_27C"]["metrics"]
     lim = report.limits()
     assert not report.ok(m["de_top_db"], *lim["de_top_db"][:2]), m["de_top_db"]
+
+
+def test_driver_signs_off_through_the_one_flow(work):
+    """`drill signoff cml_driver`: the block registers its cell with its own rules (on the
+    drawn layout only the listed orientation row of drv_bias) and one bench per
+    post-layout corner holding spec.json's rows, keyed apart from the schematic's."""
+    import drill.blocks.cml_driver.signoff_cells  # noqa: F401  (registers "cml_driver")
+    from drill.signoff import registry
+    (cell,) = registry.cells("cml_driver", work / "registry")
+    assert cell.top == "cml_driver" and cell.pex.mode == "CC" and cell.lvs_gds is not None
+    assert [b.name for b in cell.benches] == [f"post {c.name}" for c in post.CORNERS]
+    assert all(s.corner.endswith("_pex") for b in cell.benches for s in b.specs)
+    problems = cell.rules(cell)
+    assert problems and all(p.startswith("drv_bias: PRIM.orient") for p in problems), problems
