@@ -20,12 +20,20 @@ def register(sub):
     k.add_argument("--ctle", type=Path, help="CTLE netlist (default: its schematic view; "
                    "or build/ctle/signoff/ctle_pex.spice)")
     k.add_argument("--full", action="store_true", help="search every code pair's axis")
+    k.add_argument("--driver", type=Path, help="the driver's extracted view (default: its schematic; "
+                   "build/cml_driver/signoff/cml_driver_pex.spice)")
     k.set_defaults(func=_link)
 
     s = spec_parser(cs, mc_n=100)
     s.add_argument("--params", type=Path, help="parameter file (default: the block's)")
     s.add_argument("--ctle", type=Path, help="CTLE netlist for the link bench")
     s.set_defaults(func=_spec)
+
+    so = cs.add_parser("signoff", help="layout: DRC, LVS, own rules, extraction, post-layout benches")
+    so.add_argument("--no-post", action="store_true", help="skip extraction and post-layout benches")
+    so.add_argument("--commit-report", action="store_true",
+                    help="rewrite the committed report and layout picture (blocks/cml_driver/layout/)")
+    so.set_defaults(func=_signoff)
 
     datasheet_and_views(cs, "cml_driver")
 
@@ -37,9 +45,14 @@ def _run(a):
 
 def _link(a):
     from ..blocks.cml_driver import cli_run
-    return cli_run.link(a.ctle, a.full, sys.stdout)
+    return cli_run.link(a.ctle, a.full, sys.stdout, a.driver)
 
 
 def _spec(a):
     from ..blocks.cml_driver import cli_run
     return cli_run.spec(a.form, a.mc_n, a.seed, a.results, a.params, a.ctle, sys.stdout)
+
+
+def _signoff(a):
+    from ..blocks.cml_driver.layout import signoff
+    return signoff.main((["--no-post"] if a.no_post else []) + (["--commit-report"] if a.commit_report else []))

@@ -125,7 +125,19 @@ this library). Sum with the 100 uA reference: 19.75 mA nominal, which 21 mA cove
 for the mirrors' spread. *sim*: 19.7 mA typical (transient mean over whole pattern periods);
 the operating point stays near 19 mA at every corner, but the transient mean reaches 21.5 mA
 at ff/bcs/-40 C and exceeds 21 mA at seven fast corners and in the Monte Carlo at ff/bcs/-40 C
-(open-figures rows): a dynamic share not yet isolated. The 16 mA figure is printed beside ours in `spec.json` and every spec check.
+(open-figures rows). **Why (measured, issue 12 layout work):** the excess is the bias node,
+not a dynamic supply current. Every tail's gate is the iref node, held only by the 2-unit
+reference diode: C(iref) = 395 unit gates (10 x 0.5 um) plus their Cgd, about 16-20 pF, over
+gm of the diode, about 1 mS, gives tau = 16-20 ns. When the run pattern starts, the tail
+drains (sm, the latch tails) step and their Cgd inject charge into that node: at ff/bcs/-40 C
+v(iref) rises 5.6 mV (reference current 100 -> 109.6 uA, the main tail 9.0 -> 10.05 mA) and
+decays with 15.5 ns (109.6 -> 107.8 uA over 3.2 ns), while the bench averages the supply
+current over a 4.8 ns window right after it: 21.5 mA in the window against 19.5 mA at the
+operating point; at tt the kick is 0.6 mV. So the figure overstates the steady current, and
+the design has a slow, kickable bias node (a mismatch-free but pattern-dependent tail current
+of up to 10 % at fast corners). Fix for the next revision: decouple iref (a MIM capacitor of
+a few pF to vss, bringing the kick under 1 mV) or split the reference per stage, and
+measure the current after the bias node settles (warm-up >= 5 tau). The 16 mA figure is printed beside ours in `spec.json` and every spec check.
 
 ## 7. Mismatch figures (ours; the issue names the bench, not a limit)
 
@@ -145,3 +157,35 @@ at ff/bcs/-40 C and exceeds 21 mA at seven fast corners and in the Monte Carlo a
 The CTLE's footprint model (`design.area_breakdown_um2`, device footprints x routing factor
 2): 0.0115 mm2, most of it the main tail (180 units) and the 120 um pair. The layout is not
 part of this milestone.
+
+## 9. After extraction (issue 12 layout; measured, `make driver-signoff`)
+
+The layout (`layout/`, report `layout/signoff.md`) is DRC-clean and LVS-matched, and the
+extracted view keeps the swing, termination, current and headroom; de-emphasis and the
+far-end eye do not survive the wiring. Measured on the kpex CC extraction, typical corner:
+wiring on the master-latch outputs 36-39 fF, on the flip-flop outputs q1/q2 58-65 fF, on
+the main pre-driver outputs gm 76-80 fF and on the post pre-driver outputs gp 70 fF, against
+the 50 fF (latch) and 110 fF (pre-driver) of device load section 5 sized for. Lumped on the
+schematic, 40 / 70 / 90 fF alone take CODE 0 from +0.25 to -2.2 dB; the extraction measures
+-4.9 dB at CODE 0 and +0.8 dB at CODE 7 (limit >= 6 dB), and a far-end eye of 0.36 UI at
+CODE 0 (limit 0.7 UI). The first floorplan (latch loads in their own tier, the latch outputs
+on 100 um trunks, p and n tracks side by side with 10-31 fF between them, which counts twice)
+measured -7.2 dB; loads inside their blocks and the differential tracks apart brought it to
+-4.5 .. -4.9 dB (the last with the extraction in canonical form, check.pex.canonical: kpex
+numbers nets anew each run, and at ff/bcs/-40 C the latches' operating point, and with it
+two code steps and the supply current, moved by up to 0.8 dB and 1.1 mA between two
+extractions of the same layout). The latch output (613 ohm) reaches tau = 613 ohm x (50 + 65) fF = 70 ps on q1
+against the 45 ps of section 4: section 5 left no room for wiring.
+
+What closes it is a design change, not a routing one: the latches and the pre-drivers need
+about half their load resistance at the same swing (twice the current: +3.6 mA for the
+four latches, over the 21 mA limit unless the output stage gives some back), or a stage
+less between the flip-flop and the output pair. The unmet figures are rows of
+signoff/open-figures.toml with their measured values.
+
+Link bench on the extracted views (typical, PRBS7, short search over de-emphasis and
+peaking codes 0 and 7; `drill driver link --driver build/cml_driver/signoff/cml_driver_pex.spice
+--ctle build/ctle/signoff/ctle_pex.spice`): the pair DE 7 / peaking 7 opens 73 mV / 0.73 UI
+at the CTLE output (limit >= 50 mV); DE 0 / peaking 7 only 14 mV. With the driver's
+schematic and the CTLE's extraction the best pair is DE 0 / peaking 7 at 189 mV / 0.82 UI:
+the post tap now mostly makes up for the driver's own slow edges.
