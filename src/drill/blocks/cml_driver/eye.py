@@ -92,7 +92,7 @@ def ctle_dut(netlist: Path | None = None) -> str:
     header = f".subckt ctle {' '.join(pins)}"
     if header in text:
         return text
-    from ..ctle.layout.post import wrap
+    from ...check.pex import wrap
     return wrap(path, "ctle", pins)
 
 

@@ -54,9 +54,9 @@ def de_only(p: dict, dut: str) -> dict:
 
 def drawn_view(magic_spice: str) -> str:
     """The devices as drawn (Magic's extraction of the layout, the netgen side of LVS), its
-    SI-suffixed sizes as plain numbers and its fingers merged (ctle post.merge_fingers):
+    SI-suffixed sizes as plain numbers and its fingers merged (check.pex.merge_fingers):
     a view without wiring for the benches."""
-    from ...ctle.layout.post import merge_fingers
+    from ....check.pex import merge_fingers
     out = []
     for ln in magic_spice.splitlines():
         tok = ln.split()

@@ -18,8 +18,8 @@ import gdstk
 from ....files import build_dir, write_atomic, write_gds_atomic
 from ....tech import layer
 from ....gen.floorplan import Block, Floorplan
-from ...ctle.layout.netcheck import compare_with_design, flatten
-from ...ctle.layout.signoff import layout_cdl
+from ....check.netcheck import compare_with_design, flatten
+from ....gen.floorplan import layout_cdl
 from .. import design, netlist
 from . import floorplan
 
@@ -100,7 +100,7 @@ def extracted_view(flow, cell, out: Path) -> str:
     merged, under `cml_driver` with the schematic's pins in the schematic's order; written
     to out/cml_driver_pex.spice."""
     from ....check.pex import canonical
-    from ...ctle.layout.post import merge_fingers, wrap
+    from ....check.pex import merge_fingers, wrap
     cc = flow.extract(cell).netlist
     # canonical: kpex numbers nets differently from run to run, and the latches' operating
     # point (several solutions) with them; this view is the same for the same layout
@@ -153,7 +153,7 @@ def signoff(out: Path | None = None, post: bool = True, report: Path | None = No
     res["seconds"]["total"] = round(time.time() - t0, 1)
     write_atomic(out / "signoff.json", json.dumps(res, indent=1, default=float))
     if picture:
-        from ...ctle.layout.picture import render
+        from ....signoff.picture import render
         x0, y0, x1, y1 = b.fp.bbox
         render(b.fp.top, picture, f"cml_driver layout {x1 - x0:.1f} x {y1 - y0:.1f} um")
     if report:
