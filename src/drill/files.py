@@ -41,37 +41,17 @@ def check_writable(path: Path | str) -> Path:
     return path
 
 
-def write_atomic(path: Path | str, data: bytes | str) -> Path:
-    """Write to a temporary file beside the target, then rename: never a half file."""
-    path = check_writable(path)
-    mode = "wb" if isinstance(data, bytes) else "w"
-    try:
-        fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    except OSError as e:
-        raise DrillError(f"cannot write {path}: {e.strerror}") from None
-    try:
-        with os.fdopen(fd, mode) as f:
-            f.write(data)
-        os.replace(tmp, path)
-    except OSError as e:
-        Path(tmp).unlink(missing_ok=True)
-        raise DrillError(f"cannot write {path}: {e.strerror}") from None
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-    return path
-
-
-def write_gds_atomic(lib, path: Path | str) -> Path:
-    """Write a gdstk Library atomically."""
+def _replace_atomically(path: Path | str, write, suffix: str = "") -> Path:
+    """Call write(tmp) on a temporary file beside the target, then rename it over the
+    target: a failure leaves the old file whole and no temporary behind."""
     path = check_writable(path)
     try:
-        fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".gds", dir=path.parent)
+        fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=suffix, dir=path.parent)
     except OSError as e:
         raise DrillError(f"cannot write {path}: {e.strerror}") from None
     os.close(fd)
     try:
-        lib.write_gds(tmp)
+        write(tmp)
         os.replace(tmp, path)
     except OSError as e:
         Path(tmp).unlink(missing_ok=True)
@@ -80,6 +60,21 @@ def write_gds_atomic(lib, path: Path | str) -> Path:
         Path(tmp).unlink(missing_ok=True)
         raise
     return path
+
+
+def write_atomic(path: Path | str, data: bytes | str) -> Path:
+    """Write to a temporary file beside the target, then rename: never a half file."""
+    mode = "wb" if isinstance(data, bytes) else "w"
+
+    def write(tmp: str) -> None:
+        with open(tmp, mode) as f:
+            f.write(data)
+    return _replace_atomically(path, write)
+
+
+def write_gds_atomic(lib, path: Path | str) -> Path:
+    """Write a gdstk Library atomically."""
+    return _replace_atomically(path, lib.write_gds, suffix=".gds")
 
 
 def require_file(path: Path | str, what: str = "file") -> Path:
