@@ -151,3 +151,16 @@ def test_the_cli_finds_a_block_registration(tmp_path, monkeypatch):
     finally:
         registry._SETS.pop("demo_blk", None)
         registry._CELL_NAMES.pop("demo_blk", None)
+
+
+def test_extra_extracted_ports_count_unless_declared_probes(tmp_path):
+    """An extracted port that is neither a pin nor a declared probe is a sign-off failure
+    (a label left on an internal net); a probe the benches read is not."""
+    from drill.signoff.flow import Extraction, _pex_dict
+    cdl = tmp_path / "c.cdl"
+    cdl.write_text(".SUBCKT c a b\n.ENDS c\n")
+    e = Extraction("c", tmp_path / "c.spice", tmp_path, ["a", "b", "q1", "stray", "sub!"])
+    cell = Cell("c", "t", tmp_path / "c.gds", "c", lvs_netlist=cdl, probes=("q1",))
+    assert _pex_dict(e, cell)["unknown_ports"] == ["stray"]
+    cell.probes = ()
+    assert _pex_dict(e, cell)["unknown_ports"] == ["q1", "stray"]

@@ -69,6 +69,9 @@ class Cell:
     rules        own-rule set: rules(cell) -> list of violation texts ([] = clean)
     benches      post-layout benches with their spec rows
     lvs_gds      a separate layout for LVS and extraction (e.g. a flat copy), else gds
+    probes       internal nets labelled on purpose so the benches can probe them (a latch's
+                 output for its regeneration time): the extraction keeps them as ports, and
+                 they are not counted as unknown ports
     pex          extraction options
     info         anything the block wants to carry along (the generator's object, ...)
     """
@@ -82,6 +85,7 @@ class Cell:
     rules: Callable[["Cell"], list[str]] | None = None
     benches: tuple[Bench, ...] = ()
     lvs_gds: Path | None = None
+    probes: tuple[str, ...] = ()
     pex: PexOptions = PexOptions()
     info: dict = field(default_factory=dict)
 

@@ -188,7 +188,7 @@ def _lvs_dict(r: LvsResult) -> dict:
 
 
 def _pex_dict(e: Extraction, cell: Cell) -> dict:
-    known = {p.upper() for p in cell.pins()} | {"SUB!"}
+    known = {p.upper() for p in list(cell.pins()) + list(cell.probes)} | {"SUB!"}
     extra = [p for p in e.ports if p.upper() not in known] if cell.lvs_netlist else []
     return {"netlist": str(e.netlist), "seconds": round(e.seconds, 1), "cached": e.cached,
             "ports": e.ports, "unknown_ports": extra}

@@ -37,6 +37,7 @@ def _bench(corner: str, mc: bool) -> Bench:
 def cells(out: Path):
     b = floorplan.build(Path(out), design.load())
     cell = signoff.bbpd_cell(b)
+    cell.probes = floorplan.PROBES        # labelled for the benches, kept as ports by kpex
     cell.rules = lambda c: signoff.rule_texts(signoff.own_rules(b))
     cell.benches = tuple(_bench(c.name, k == 0) for k, c in enumerate(signoff.CORNERS))
     return [cell]
