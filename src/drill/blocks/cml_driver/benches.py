@@ -55,13 +55,23 @@ def data_sources(p: dict, bits: list[int]) -> str:
 
 
 def clock_sources(p: dict) -> str:
-    """Trapezoidal CML clock, edges of clk_edge_ui; rising clkp - clkn crossing at UI/2."""
+    """Trapezoidal CML clock, edges of clk_edge_ui; rising clkp - clkn crossing at UI/2.
+
+    Start state: at t = 0 (the operating point every transient starts from) both clocks
+    are high, so every latch tracks its input and the flip-flops hold the logic state of
+    the first data bit; clkp falls to its low level over one clock edge and the clock runs
+    from there. With the clock's own t = 0 levels the slaves hold at the operating point,
+    and a latch holding with no history is solved at or near its metastable (balanced)
+    point: the output stage then starts half steered (its tail drain sm 40 mV under its
+    running level at ff/bcs/-40 C), and the step to the running level kicks the shared
+    tail-gate node iref through the tails' Cgd (hand_analysis.md section 6)."""
     b = p["bench"]
     t, tr = ui(p), b["clk_edge_ui"] * ui(p)
     hi, lo = b["clk_cm_v"] + b["clk_amp_v"], b["clk_cm_v"] - b["clk_amp_v"]
     pw = t / 2 - tr
     d = t / 2 - tr / 2
-    return (f"Vckp clkp 0 pulse({lo:g} {hi:g} {d:g} {tr:g} {tr:g} {pw:g} {t:g})\n"
+    return (f"Vckp clkp ckp0 pulse({lo:g} {hi:g} {d:g} {tr:g} {tr:g} {pw:g} {t:g})\n"
+            f"Vckst ckp0 0 pwl(0 {hi - lo:g} {tr:g} 0)\n"
             f"Vckn clkn 0 pulse({hi:g} {lo:g} {d:g} {tr:g} {tr:g} {pw:g} {t:g})")
 
 
@@ -208,3 +218,26 @@ def term_job(p: dict, corner: Corner, code: int = 7, dut: str | None = None, tag
              "let itot = -i(vdd)", "print itot", *zout_lines(), ".endc"]
     return Job(f"drv_term_{corner.name}{tag}", "\n".join(lines), corner, timeout=300)
 
+
+
+# ---------------------------------------------------------------- start state
+def start_state_job(p: dict, corner: Corner, start_step: bool = True) -> Job:
+    """The operating point every transient starts from (the first point of a short
+    transient: ngspice solves a transient's start by itself, and a circuit of several
+    stable states may land elsewhere than under `op`): the flip-flops' differential outputs
+    (schematic names), the main tail's drain sm and the tail-gate node iref. `start_step=False`
+    draws the clock without its start step (both clocks high at t = 0): what the benches did
+    before, the slaves then holding from no history."""
+    import re
+    bits, _ = run_pattern(p)
+    deck = bench(p, 7, bits)
+    if not start_step:
+        deck = re.sub(r"Vckst ckp0 0 pwl\([^)]*\)", "Vckst ckp0 0 dc 0", deck)
+    probes = {"q1": "v(xdut.q1p)-v(xdut.q1n)", "q2": "v(xdut.q2p)-v(xdut.q2n)",
+              "m1": "v(xdut.m1p)-v(xdut.m1n)", "m2": "v(xdut.m2p)-v(xdut.m2n)", "sm": "v(xdut.sm)",
+              "iref": "v(iref)"}
+    lines = [deck, CONTROL, f"tran {ui(p) / 25:g} {ui(p) / 10:g}",
+             *[f"let {k}0 = ({e})[0]" for k, e in probes.items()],
+             "print " + " ".join(f"{k}0" for k in probes), ".endc"]
+    return Job(f"drv_start_{corner.name}{'' if start_step else '_nostep'}", "\n".join(lines), corner,
+               timeout=120)
