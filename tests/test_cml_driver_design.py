@@ -189,3 +189,27 @@ def test_make_targets_reject_bad_input(args, message):
                        capture_output=True, text=True, timeout=120)
     assert r.returncode != 0
     assert message in r.stderr
+
+
+def test_benches_start_from_a_logic_state():
+    """Every transient starts from the operating point with both clocks high (the clock's
+    start step): each latch tracks, so the flip-flops hold the first data bit at full
+    level, master and slave alike (ff/bcs/-40 C). Without the step (planted fault: the
+    clock's own t = 0 levels) the slaves hold from no history and the operating point
+    leaves them in a state of their own: FF1's slave against its master here, the state
+    the old benches started from before the kick of the shared tail bias
+    (hand_analysis.md section 6)."""
+    from drill.blocks.cml_driver import benches
+    from drill.sim.ngspice import run_many
+    p = design.load()
+    ff = benches.EXTREMES[1]
+    good, bad = run_many([benches.start_state_job(p, ff), benches.start_state_job(p, ff, False)],
+                         progress=False)
+    swing = 0.5 * min(design.latch_ohm(p, x) * design.latch(p, x)["tail_units"] * design.UNIT_A
+                      for x in design.LATCHES)
+
+    def consistent(r):
+        chain = [r["m10"], r["q10"], r["m20"], r["q20"]]
+        return all(abs(v) > swing for v in chain) and len({v > 0 for v in chain}) == 1
+    assert consistent(good), dict(good)
+    assert not consistent(bad), dict(bad)

@@ -146,9 +146,21 @@ def test_spec_catches_a_mis_sized_tap_device(work, flow):
     assert not report.ok(m["de_top_db"], *lim["de_top_db"][:2]), m["de_top_db"]
 
 
+def test_own_rules_catch_an_odd_tail_leg(work):
+    """The post tap's legs of the first layout (11, 22, 44 units: an odd leg cannot have
+    half its fingers each way round): PRIM.orient on the bias block, and only there; the
+    legs drawn now (10, 20, 40) are clean (test_own_rules_clean_or_listed)."""
+    p = design.load()
+    odd = design.mutate(p, "post.tail_units", [11, 22, 44])
+    b = signoff.build(work / "fault_orient", p=odd)
+    res = rules.check_blocks(b.gds)
+    assert [v for v in res["drv_bias"]["violations"] if v.startswith("PRIM.orient")], res["drv_bias"]
+    assert all(not v["violations"] for k, v in res.items() if k != "drv_bias"), res
+
+
 def test_driver_signs_off_through_the_one_flow(work):
-    """`drill signoff cml_driver`: the block registers its cell with its own rules (on the
-    drawn layout only the listed orientation row of drv_bias) and one bench per
+    """`drill signoff cml_driver`: the block registers its cell with its own rules (clean
+    on the drawn layout) and one bench per
     post-layout corner holding spec.json's rows, keyed apart from the schematic's."""
     import drill.blocks.cml_driver.signoff_cells  # noqa: F401  (registers "cml_driver")
     from drill.signoff import registry
@@ -157,4 +169,4 @@ def test_driver_signs_off_through_the_one_flow(work):
     assert [b.name for b in cell.benches] == [f"post {c.name}" for c in post.CORNERS]
     assert all(s.corner.endswith("_pex") for b in cell.benches for s in b.specs)
     problems = cell.rules(cell)
-    assert problems and all(p.startswith("drv_bias: PRIM.orient") for p in problems), problems
+    assert problems == [], problems

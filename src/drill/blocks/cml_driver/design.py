@@ -18,6 +18,8 @@ PARAMS_FILE = HERE / "params.json"
 CODES = range(8)
 PINS = ["vdd", "vss", "dp", "dn", "clkp", "clkn", "outp", "outn", "iref", "de0", "de1", "de2"]
 UNIT_A = 50e-6               # current of one unit mirror device (iref / ref_units)
+LATCHES = ("m1", "s1", "m2", "s2")   # FF1 master and slave, FF2 master and slave
+LATCH_KEYS = ("tail_units", "clk", "pair", "hold", "load", "loads")
 
 
 def check_code(code: int) -> int:
@@ -36,12 +38,33 @@ def load(path: Path | str | None = None) -> dict:
     return data
 
 
+def latch(p: dict, x: str) -> dict:
+    """Latch x's sizes: `latch` with the departures of `latch_stages[x]`; `loads` resistors
+    of `load` in parallel per side (default 1)."""
+    if x not in LATCHES:
+        raise DrillError(f"no latch {x!r} (latches: {', '.join(LATCHES)})")
+    out = {"loads": 1, **{k: v for k, v in p["latch"].items() if k in LATCH_KEYS}}
+    out.update({k: v for k, v in p.get("latch_stages", {}).get(x, {}).items() if k in LATCH_KEYS})
+    return out
+
+
+def latch_ohm(p: dict, x: str) -> float:
+    """Load resistance per side of latch x (its parallel loads together)."""
+    la = latch(p, x)
+    return rppd_ohm(**la["load"]) / la["loads"]
+
+
 def _devices(p):
     yield "unit", p["unit"]
     for s in ("latch", "pre_main", "pre_post"):
         for k, v in p[s].items():
             if isinstance(v, dict):
                 yield f"{s}.{k}", v
+    for x, st in p.get("latch_stages", {}).items():
+        if isinstance(st, dict):
+            for k, v in st.items():
+                if isinstance(v, dict):
+                    yield f"latch_stages.{x}.{k}", v
     yield "main.pair", p["main"]["pair"]
     yield "post.pair", p["post"]["pair"]
     for i, sw in enumerate(p["post"]["switch"]):
@@ -53,6 +76,14 @@ def validate(p: dict):
     for key in ("unit", "ref_units", "latch", "pre_main", "pre_post", "main", "post", "term", "bench"):
         if key not in p:
             raise DrillError(f"CML driver parameters: missing section {key!r}")
+    for x, st in p.get("latch_stages", {}).items():
+        if x.startswith("_"):
+            continue
+        if x not in LATCHES or not isinstance(st, dict) or set(st) - set(LATCH_KEYS):
+            raise DrillError(f"CML driver parameters: latch_stages.{x} must be one of "
+                             f"{', '.join(LATCHES)} with entries of {', '.join(LATCH_KEYS)}")
+        if int(st.get("loads", 1)) < 1:
+            raise DrillError(f"CML driver parameters: latch_stages.{x}.loads must be >= 1")
     post = p["post"]
     if post["bits"] != 3 or len(post["tail_units"]) != 3 or len(post["switch"]) != 3:
         raise DrillError("CML driver parameters: the post tap has 3 bits")
@@ -88,7 +119,8 @@ def summary(p: dict) -> dict:
             "i_post_max_a": post_units(p, 7) * UNIT_A,
             "swing_code0_vppd": 2 * im * r_bt * r_far / (r_bt + r_far),
             "de_ideal_db": [ideal_de_db(p, c) for c in CODES],
-            "r_latch_ohm": rppd_ohm(**p["latch"]["load"]),
+            "r_latch_ohm": latch_ohm(p, "m1"),
+            "r_latch_ohms": {x: latch_ohm(p, x) for x in LATCHES},
             "r_pre_main_ohm": rppd_ohm(**p["pre_main"]["load"]),
             "r_pre_post_ohm": rppd_ohm(**p["pre_post"]["load"])}
 
@@ -99,13 +131,16 @@ def summary(p: dict) -> dict:
 def area_breakdown_um2(p: dict) -> dict[str, float]:
     from ..ctle.design import ROUTING_FACTOR, mos_area, res_area  # noqa: F401
     u = p["unit"]
-    la, post = p["latch"], p["post"]
-    latch = (mos_area(u, la["tail_units"]) + 2 * sum(mos_area(la[k]) for k in ("clk", "pair", "hold"))
-             + 2 * res_area(la["load"]))
+    post = p["post"]
+    latches = 0.0
+    for x in LATCHES:
+        la = latch(p, x)
+        latches += (mos_area(u, la["tail_units"]) + 2 * sum(mos_area(la[k]) for k in ("clk", "pair", "hold"))
+                    + 2 * la["loads"] * res_area(la["load"]))
     pre = sum(mos_area(u, p[s]["tail_units"]) + 2 * mos_area(p[s]["pair"]) + 2 * res_area(p[s]["load"])
               for s in ("pre_main", "pre_post"))
     return {"bias reference": mos_area(u, p["ref_units"]),
-            "two CML flip-flops (4 latches)": 4 * latch,
+            "two CML flip-flops (4 latches)": latches,
             "pre-drivers": pre,
             "main tap (tail + pair)": mos_area(u, p["main"]["tail_units"]) + 2 * mos_area(p["main"]["pair"]),
             "post tap (3 legs + switches + pair)": sum(mos_area(u, n) for n in post["tail_units"])

@@ -25,11 +25,13 @@ def render(p: dict | None = None, lvs: bool = False, name: str = "cml_driver") -
 
     def faulted(inst, dev):
         return _wrap({**dev, **faults[inst]}) if inst in faults else dev
-    ohm = {k: design.rppd_ohm(**p[s]["load"]) for k, s in
-           (("latch", "latch"), ("pm", "pre_main"), ("pp", "pre_post"))}
+    ohm = {k: design.rppd_ohm(**p[s]["load"]) for k, s in (("pm", "pre_main"), ("pp", "pre_post"))}
     ohm["term"] = design.rppd_ohm(**p["term"])
+    # one resistor of each latch's load (its `loads` of them in parallel per side)
+    ohm["latch"] = {x: design.rppd_ohm(**design.latch(p, x)["load"]) for x in design.LATCHES}
+    lat = {x: _wrap(design.latch(p, x)) for x in design.LATCHES}
     return _ENV.get_template("cml_driver.j2").render(p=_wrap(p), lvs=lvs, name=name, faulted=faulted,
-                                                      pins=design.PINS, ohm=ohm)
+                                                      pins=design.PINS, ohm=ohm, lat=lat)
 
 
 def write(folder: Path, p: dict | None = None, lvs: bool = False) -> Path:

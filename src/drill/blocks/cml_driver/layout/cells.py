@@ -50,8 +50,8 @@ def currents_ma(p: dict) -> dict[str, float]:
     """Design DC current (mA) of every net that carries a bias current; the outputs carry
     the main tail's current in a long run (the post tap's then flows in the other side)."""
     u = design.UNIT_A * 1e3
-    la, post = p["latch"]["tail_units"] * u, p["post"]["tail_units"]
-    i = {f"{x}_s": la for x in ("m1", "s1", "m2", "s2")}
+    post = p["post"]["tail_units"]
+    i = {f"{x}_s": design.latch(p, x)["tail_units"] * u for x in design.LATCHES}
     i |= {"pm_s": p["pre_main"]["tail_units"] * u, "pp_s": p["pre_post"]["tail_units"] * u,
           "sm": p["main"]["tail_units"] * u, "sp": sum(post) * u,
           **{f"pl{k}": n * u for k, n in enumerate(post)}}
@@ -60,7 +60,7 @@ def currents_ma(p: dict) -> dict[str, float]:
           "gmp": i["pm_s"], "gmn": i["pm_s"], "gpp": i["pp_s"], "gpn": i["pp_s"]}
     for x, (a, b) in {"m1": ("m1p", "m1n"), "s1": ("q1p", "q1n"), "m2": ("m2p", "m2n"),
                       "s2": ("q2p", "q2n")}.items():
-        i[a] = i[b] = la
+        i[a] = i[b] = i[f"{x}_s"]
     return i
 
 
@@ -81,14 +81,22 @@ def _wf(dev: dict) -> float:
 
 # ------------------------------------------------------------------ flip-flops
 
-def latch_row(x: str, inp: str, inn: str, qp: str, qn: str, ck_t: str, ck_h: str) -> list[Finger]:
+def latch_row(x: str, inp: str, inn: str, qp: str, qn: str, ck_t: str, ck_h: str,
+              la: dict | None = None) -> list[Finger]:
     """hold | clock-hold | input | clock-track | input | clock-hold | hold; the left half
-    drives qn, the right half qp, each the other's mirror image."""
+    drives qn, the right half qp, each the other's mirror image. Finger counts from the
+    latch's sizes (design.latch): each hold and input device its ng, the track clock its ng
+    in the centre, the hold clock its ng split over both halves."""
     a, b, s = f"{x}_a", f"{x}_b", f"{x}_s"
-    return (seg(f"M{x}_hp", qp, b, qn, 2) + seg(f"M{x}_ckh", ck_h, b, s, 2)
-            + seg(f"M{x}_inp", inp, a, qn, 2) + seg(f"M{x}_ckt", ck_t, a, s, 4)
-            + seg(f"M{x}_inn", inn, a, qp, 2) + seg(f"M{x}_ckh", ck_h, b, s, 2)
-            + seg(f"M{x}_hn", qn, b, qp, 2))
+    ng = {k: int((la or {}).get(k, {}).get("ng", {"hold": 2, "pair": 2, "clk": 4}[k]))
+          for k in ("hold", "pair", "clk")}
+    if ng["clk"] % 4 or ng["hold"] % 2 or ng["pair"] % 2:
+        raise DrillError(f"latch {x}: the row draws even hold/input fingers and a clock of 4k fingers")
+    h, c, i = ng["hold"], ng["clk"] // 2, ng["pair"]
+    return (seg(f"M{x}_hp", qp, b, qn, h) + seg(f"M{x}_ckh", ck_h, b, s, c)
+            + seg(f"M{x}_inp", inp, a, qn, i) + seg(f"M{x}_ckt", ck_t, a, s, 2 * c)
+            + seg(f"M{x}_inn", inn, a, qp, i) + seg(f"M{x}_ckh", ck_h, b, s, c)
+            + seg(f"M{x}_hn", qn, b, qp, h))
 
 
 FF = {"ff1": (("m1", "dp", "dn", "m1p", "m1n"), ("s1", "m1p", "m1n", "q1p", "q1n")),
@@ -97,17 +105,21 @@ FF = {"ff1": (("m1", "dp", "dn", "m1p", "m1n"), ("s1", "m1p", "m1n", "q1p", "q1n
 
 def ff_array(p: dict, which: str, faults: dict | None = None) -> ArrayBlock:
     (m, mi, mn_, mp, mn), (s, si, sn, sp, sn2) = FF[which]
-    rows = [latch_row(m, mi, mn_, mp, mn, "clkn", "clkp"), latch_row(s, si, sn, sp, sn2, "clkp", "clkn")]
-    la = p["latch"]
+    lm, ls = design.latch(p, m), design.latch(p, s)
+    rows = [latch_row(m, mi, mn_, mp, mn, "clkn", "clkp", lm), latch_row(s, si, sn, sp, sn2, "clkp", "clkn", ls)]
+    la = lm
     for k in ("clk", "pair", "hold"):
-        if _wf(la[k]) != _wf(la["pair"]):
-            raise DrillError("the latch array draws clock, pair and hold at one finger width")
+        if any(_wf(x[k]) != _wf(la["pair"]) or float(x[k]["l"]) != float(la["pair"]["l"]) for x in (lm, ls)):
+            raise DrillError("the latch array draws clock, pair and hold at one finger size")
     names = [f"M{x}_{d}" for x in (m, s) for d in ("ckt", "ckh", "inp", "inn", "hp", "hn")]
     ports = ["vss", "vdd", mi, mn_, "clkp", "clkn", sp, sn2, f"{m}_s", f"{s}_s"]
     return ArrayBlock(f"drv_{which}", MODEL, _wf(la["pair"]), float(la["pair"]["l"]), rows, ports,
                       design_lines(p, names, faults),
                       first=(mn, f"{m}_a", f"{m}_s", f"{m}_b", mp, sn2, f"{s}_a", f"{s}_s", f"{s}_b", sp),
-                      gate_first=(mp, sp, "clkp", mi, "vss", mn_, "clkn", sn2, mn))
+                      # clocks outermost, the p and n latch outputs apart with vss between:
+                      # master row clkp dp m1p vss m1n dn clkn, slave row clkp m1p q1p vss q1n
+                      # m1n clkn (q1 beside m1, which moves with it, and vss)
+                      gate_first=("clkp", mi, mp, sp, "vss", sn2, mn, mn_, "clkn"))
 
 
 # ------------------------------------------------------------------ pre-driver and switches
@@ -169,7 +181,7 @@ def tail_units(p: dict) -> dict[str, int]:
     n = {"Mref": p["ref_units"], "Mpp_tail": p["pre_post"]["tail_units"],
          "Mpm_tail": p["pre_main"]["tail_units"], "Mmtail": p["main"]["tail_units"]}
     n |= {f"Mptail{k}": u for k, u in enumerate(post)}
-    n |= {f"M{x}_tail": p["latch"]["tail_units"] for x in ("m1", "s1", "m2", "s2")}
+    n |= {f"M{x}_tail": design.latch(p, x)["tail_units"] for x in design.LATCHES}
     return n
 
 
@@ -212,22 +224,34 @@ def bias_array(p: dict, n_rows: int = 4, faults: dict | None = None) -> ArrayBlo
 
 # ------------------------------------------------------------------ resistors
 
-RES = {   # block: (params key, [(instance, a net, b net)]); each flip-flop's loads beside it
-    "drv_ff1": ("latch", [(f"R{x}_r{s}", "vdd", f"{o}{s}") for x, o in (("m1", "m1"), ("s1", "q1"))
-                          for s in "pn"]),
-    "drv_ff2": ("latch", [(f"R{x}_r{s}", "vdd", f"{o}{s}") for x, o in (("m2", "m2"), ("s2", "q2"))
-                          for s in "pn"]),
-    "drv_pre": ("pre_main", [("Rpm_rp", "vdd", "gmp"), ("Rpm_rn", "vdd", "gmn")]),
-    "drv_out_rpp": ("pre_post", [("Rpp_rp", "vdd", "gpp"), ("Rpp_rn", "vdd", "gpn")]),
-    "drv_out_rterm": ("term", [("Rrtp", "vdd", "outp"), ("Rrtn", "vdd", "outn")]),
-}
+def _latch_loads(p: dict, x: str, o: str) -> list[tuple[str, str, str]]:
+    n = int(design.latch(p, x)["loads"])
+    return [(f"R{x}_r{s}{'' if k == 0 else k + 1}", "vdd", f"{o}{s}") for k in range(n) for s in "pn"]
+
+
+def res_strings(p: dict) -> dict[str, tuple[dict, list[tuple[str, str, str]]]]:
+    """Resistor strings by name: (resistor sizes, [(instance, a net, b net)]); each
+    flip-flop's loads beside it (one string of one size per flip-flop: its two latches'
+    loads drawn alike, a stronger latch with more of them in parallel)."""
+    ff = {}
+    for blk, pairs in (("drv_ff1", (("m1", "m1"), ("s1", "q1"))), ("drv_ff2", (("m2", "m2"), ("s2", "q2")))):
+        sizes = [design.latch(p, x)["load"] for x, _ in pairs]
+        if any(float(a[k]) != float(sizes[0][k]) for a in sizes for k in ("w", "l")):
+            raise DrillError(f"{blk}: its latches' loads must share one size (a string of one resistor)")
+        ff[blk] = (sizes[0], [r for x, o in pairs for r in _latch_loads(p, x, o)])
+    return {**ff,
+            "drv_pre": (p["pre_main"]["load"], [("Rpm_rp", "vdd", "gmp"), ("Rpm_rn", "vdd", "gmn")]),
+            "drv_out_rpp": (p["pre_post"]["load"], [("Rpp_rp", "vdd", "gpp"), ("Rpp_rn", "vdd", "gpn")]),
+            "drv_out_rterm": (p["term"], [("Rrtp", "vdd", "outp"), ("Rrtn", "vdd", "outn")])}
+
+
+RES_NAMES = ("drv_ff1", "drv_ff2", "drv_pre", "drv_out_rpp", "drv_out_rterm")
 
 
 def res_block_core(p: dict, name: str, fault: str | None = None, need_um: float = 0.0):
     """The resistor string `name` (loads of the block it is named after), with as many end
     dummies (at least one) as make its track span at least need_um wide."""
-    key, items = RES[name]
-    dev = p[key]["load"] if key != "term" else p["term"]
+    dev, items = res_strings(p)[name]
     if int(dev.get("m", 1)) != 1:
         raise DrillError(f"{name}: drawn with one segment per resistor (m=1)")
     for dummies in range(1, 20):
@@ -241,9 +265,9 @@ def res_block_core(p: dict, name: str, fault: str | None = None, need_um: float 
 def res_currents(p: dict, name: str) -> dict[str, float]:
     """Design current (mA) of each port of a resistor block: vdd carries its branches'."""
     cur = currents_ma(p)
-    src = {"drv_ff1": 2 * cur["m1_s"], "drv_ff2": 2 * cur["m2_s"], "drv_pre": cur["pm_s"],
-           "drv_out_rpp": cur["pp_s"], "drv_out_rterm": cur["sm"] + cur["sp"]}
-    out = {b: cur[b] for _, _, b in RES[name][1]}
+    src = {"drv_ff1": cur["m1_s"] + cur["s1_s"], "drv_ff2": cur["m2_s"] + cur["s2_s"],
+           "drv_pre": cur["pm_s"], "drv_out_rpp": cur["pp_s"], "drv_out_rterm": cur["sm"] + cur["sp"]}
+    out = {b: cur[b] for _, _, b in res_strings(p)[name][1]}
     out["vdd"] = src[name]
     return out
 
@@ -251,6 +275,7 @@ def res_currents(p: dict, name: str) -> dict[str, float]:
 def loads_of(p: dict, block: str, faults: dict | None = None, need_um: float = 0.0):
     """(ResCore, design lines) of every resistor string drawn inside `block`."""
     f = faults or {}
-    names = [n for n in RES if n == block or n.startswith(block + "_")]
-    return [(res_block_core(p, n, f.get(n), need_um), design_lines(p, [i for i, _, _ in RES[n][1]]))
+    strings = res_strings(p)
+    names = [n for n in RES_NAMES if n == block or n.startswith(block + "_")]
+    return [(res_block_core(p, n, f.get(n), need_um), design_lines(p, [i for i, _, _ in strings[n][1]]))
             for n in names]

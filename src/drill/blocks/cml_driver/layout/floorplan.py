@@ -70,9 +70,12 @@ def _items(nets: list[str], cur: dict[str, float]) -> list[tuple[str, float]]:
 
 # escape order over each block, left to right (mirror images about each block's centre)
 ESC = {
-    "drv_ff1": ["vss", "m1_s", "dp", "m1n", "q1n", "clkn", "vdd", "clkp", "q1p", "m1p", "dn", "s1_s", "vss"],
+    # FF1's outputs (q1, the most sensitive net) at the block's ends beside vss, the clocks in
+    # the centre between two vdd escapes: no fast latch output beside a clock
+    "drv_ff1": ["vss", "q1n", "m1_s", "dp", "m1n", "vdd", "clkn", "clkp", "vdd", "m1p", "dn", "s1_s", "q1p", "vss"],
     "drv_ff2": ["vss", "m2_s", "q1p", "m2n", "q2n", "clkn", "vdd", "clkp", "q2p", "m2p", "q1n", "s2_s", "vss"],
-    "drv_pre": ["vss", "de2", "pl2", "gmn", "q1p", "de0", "pl0", "vdd", "sp", "pm_s", "pl1", "de1", "q1n", "gmp", "vss"],
+    # the pre-driver's inputs beside vss, apart from its outputs (q1p and gmn move apart)
+    "drv_pre": ["vss", "q1p", "de2", "pl2", "gmn", "de0", "pl0", "vdd", "sp", "pm_s", "pl1", "gmp", "de1", "q1n", "vss"],
     "drv_out": ["vss", "outn", "gpp", "q2p", "gmp", "vdd", "sp", "sm", "pp_s", "vdd", "gmn", "q2n", "gpn", "outp", "vss"],
 }
 
@@ -80,7 +83,7 @@ ESC = {
 def _array(p: dict, arr, cur: dict, faults: dict) -> Block:
     """An array block with its loads, escapes spread over it in ESC's order."""
     names = ESC[arr.name]
-    vdd_ma = sum(cells.res_currents(p, n)["vdd"] for n in cells.RES
+    vdd_ma = sum(cells.res_currents(p, n)["vdd"] for n in cells.RES_NAMES
                  if n == arr.name or n.startswith(arr.name + "_"))
     k = names.count("vdd")
     items = [(n, cells.esc_width("vdd", {"vdd": vdd_ma}, k) if n == "vdd" else cells.esc_width(n, cur))
@@ -105,9 +108,9 @@ def build_blocks(p: dict, faults: dict | None = None):
     """The tiers bottom up ([bias], the MOS tier with its loads) and the trunk plan.
     `faults` maps a resistor string to its planted fault ('open:<k>' opens resistor k)."""
     f = faults or {}
-    unknown = sorted(set(f) - set(cells.RES))
+    unknown = sorted(set(f) - set(cells.RES_NAMES))
     if unknown:
-        raise DrillError(f"no resistor string {', '.join(unknown)} (known: {', '.join(cells.RES)})")
+        raise DrillError(f"no resistor string {', '.join(unknown)} (known: {', '.join(cells.RES_NAMES)})")
     cur = cells.currents_ma(p)
     t1 = [_array(p, cells.pre_array(p), cur, f), _array(p, cells.ff_array(p, "ff1"), cur, f),
           _array(p, cells.ff_array(p, "ff2"), cur, f), _array(p, cells.out_array(p), cur, f)]

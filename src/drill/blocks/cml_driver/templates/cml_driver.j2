@@ -1,15 +1,18 @@
 {%- import 'devices.j2' as d with context -%}
 {%- macro latch(x, inp, inn, qp, qn, ck_track, ck_hold) -%}
+{%- set L = lat[x] -%}
 * latch {{ x }}: tracks {{ inp }}/{{ inn }} while {{ ck_track }} is high, holds while {{ ck_hold }} is high
-{{ d.nmos(x ~ '_tail', x ~ '_s', 'iref', 'vss', p.unit, lvs, m=p.latch.tail_units) }}
-{{ d.nmos(x ~ '_ckt', x ~ '_a', ck_track, x ~ '_s', p.latch.clk, lvs) }}
-{{ d.nmos(x ~ '_ckh', x ~ '_b', ck_hold, x ~ '_s', p.latch.clk, lvs) }}
-{{ d.nmos(x ~ '_inp', qn, inp, x ~ '_a', p.latch.pair, lvs) }}
-{{ d.nmos(x ~ '_inn', qp, inn, x ~ '_a', p.latch.pair, lvs) }}
-{{ d.nmos(x ~ '_hp', qn, qp, x ~ '_b', p.latch.hold, lvs) }}
-{{ d.nmos(x ~ '_hn', qp, qn, x ~ '_b', p.latch.hold, lvs) }}
-{{ d.rppd(x ~ '_rp', 'vdd', qp, p.latch.load, lvs, ohm.latch) }}
-{{ d.rppd(x ~ '_rn', 'vdd', qn, p.latch.load, lvs, ohm.latch) }}
+{{ d.nmos(x ~ '_tail', x ~ '_s', 'iref', 'vss', p.unit, lvs, m=L.tail_units) }}
+{{ d.nmos(x ~ '_ckt', x ~ '_a', ck_track, x ~ '_s', L.clk, lvs) }}
+{{ d.nmos(x ~ '_ckh', x ~ '_b', ck_hold, x ~ '_s', L.clk, lvs) }}
+{{ d.nmos(x ~ '_inp', qn, inp, x ~ '_a', L.pair, lvs) }}
+{{ d.nmos(x ~ '_inn', qp, inn, x ~ '_a', L.pair, lvs) }}
+{{ d.nmos(x ~ '_hp', qn, qp, x ~ '_b', L.hold, lvs) }}
+{{ d.nmos(x ~ '_hn', qp, qn, x ~ '_b', L.hold, lvs) }}
+{%- for k in range(L.loads) %}
+{{ d.rppd(x ~ '_rp' ~ ('' if k == 0 else k + 1), 'vdd', qp, L.load, lvs, ohm.latch[x]) }}
+{{ d.rppd(x ~ '_rn' ~ ('' if k == 0 else k + 1), 'vdd', qn, L.load, lvs, ohm.latch[x]) }}
+{%- endfor %}
 {%- endmacro -%}
 {%- macro buffer(x, inp, inn, op, on, s) -%}
 {{ d.nmos(x ~ '_tail', x ~ '_s', 'iref', 'vss', p.unit, lvs, m=s.tail_units) }}
