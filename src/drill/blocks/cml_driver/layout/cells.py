@@ -230,22 +230,25 @@ def _latch_loads(p: dict, x: str, o: str) -> list[tuple[str, str, str]]:
 
 
 def res_strings(p: dict) -> dict[str, tuple[dict, list[tuple[str, str, str]]]]:
-    """Resistor strings by name: (resistor sizes, [(instance, a net, b net)]); each
-    flip-flop's loads beside it (one string of one size per flip-flop: its two latches'
-    loads drawn alike, a stronger latch with more of them in parallel)."""
-    ff = {}
+    """Resistor strings by name: (resistor sizes, [(instance, a net, b net)]); each latch's
+    loads beside its flip-flop, one string per resistor size: a flip-flop whose two latches
+    share one load size draws one string, else one per latch (drv_ff1_m1, drv_ff1_s1)."""
+    out = {}
     for blk, pairs in (("drv_ff1", (("m1", "m1"), ("s1", "q1"))), ("drv_ff2", (("m2", "m2"), ("s2", "q2")))):
         sizes = [design.latch(p, x)["load"] for x, _ in pairs]
-        if any(float(a[k]) != float(sizes[0][k]) for a in sizes for k in ("w", "l")):
-            raise DrillError(f"{blk}: its latches' loads must share one size (a string of one resistor)")
-        ff[blk] = (sizes[0], [r for x, o in pairs for r in _latch_loads(p, x, o)])
-    return {**ff,
+        if all(float(a[k]) == float(sizes[0][k]) for a in sizes for k in ("w", "l")):
+            out[blk] = (sizes[0], [r for x, o in pairs for r in _latch_loads(p, x, o)])
+        else:
+            for (x, o), size in zip(pairs, sizes):
+                out[f"{blk}_{x}"] = (size, _latch_loads(p, x, o))
+    return {**out,
             "drv_pre": (p["pre_main"]["load"], [("Rpm_rp", "vdd", "gmp"), ("Rpm_rn", "vdd", "gmn")]),
             "drv_out_rpp": (p["pre_post"]["load"], [("Rpp_rp", "vdd", "gpp"), ("Rpp_rn", "vdd", "gpn")]),
             "drv_out_rterm": (p["term"], [("Rrtp", "vdd", "outp"), ("Rrtn", "vdd", "outn")])}
 
 
-RES_NAMES = ("drv_ff1", "drv_ff2", "drv_pre", "drv_out_rpp", "drv_out_rterm")
+def res_names(p: dict) -> tuple[str, ...]:
+    return tuple(res_strings(p))
 
 
 def res_block_core(p: dict, name: str, fault: str | None = None, need_um: float = 0.0):
@@ -265,10 +268,12 @@ def res_block_core(p: dict, name: str, fault: str | None = None, need_um: float 
 def res_currents(p: dict, name: str) -> dict[str, float]:
     """Design current (mA) of each port of a resistor block: vdd carries its branches'."""
     cur = currents_ma(p)
-    src = {"drv_ff1": cur["m1_s"] + cur["s1_s"], "drv_ff2": cur["m2_s"] + cur["s2_s"],
-           "drv_pre": cur["pm_s"], "drv_out_rpp": cur["pp_s"], "drv_out_rterm": cur["sm"] + cur["sp"]}
-    out = {b: cur[b] for _, _, b in res_strings(p)[name][1]}
-    out["vdd"] = src[name]
+    items = res_strings(p)[name][1]
+    out = {b: cur[b] for _, _, b in items}
+    # vdd carries the latch or stage currents of the nets this string loads
+    src = {"m1": "m1_s", "q1": "s1_s", "m2": "m2_s", "q2": "s2_s", "gm": "pm_s", "gp": "pp_s"}
+    stages = {src.get(b[:-1]) for _, _, b in items}
+    out["vdd"] = (cur["sm"] + cur["sp"]) if name == "drv_out_rterm" else sum(cur[s] for s in stages)
     return out
 
 
@@ -276,6 +281,6 @@ def loads_of(p: dict, block: str, faults: dict | None = None, need_um: float = 0
     """(ResCore, design lines) of every resistor string drawn inside `block`."""
     f = faults or {}
     strings = res_strings(p)
-    names = [n for n in RES_NAMES if n == block or n.startswith(block + "_")]
+    names = [n for n in strings if n == block or n.startswith(block + "_")]
     return [(res_block_core(p, n, f.get(n), need_um), design_lines(p, [i for i, _, _ in strings[n][1]]))
             for n in names]

@@ -83,7 +83,7 @@ ESC = {
 def _array(p: dict, arr, cur: dict, faults: dict) -> Block:
     """An array block with its loads, escapes spread over it in ESC's order."""
     names = ESC[arr.name]
-    vdd_ma = sum(cells.res_currents(p, n)["vdd"] for n in cells.RES_NAMES
+    vdd_ma = sum(cells.res_currents(p, n)["vdd"] for n in cells.res_names(p)
                  if n == arr.name or n.startswith(arr.name + "_"))
     k = names.count("vdd")
     items = [(n, cells.esc_width("vdd", {"vdd": vdd_ma}, k) if n == "vdd" else cells.esc_width(n, cur))
@@ -108,9 +108,9 @@ def build_blocks(p: dict, faults: dict | None = None):
     """The tiers bottom up ([bias], the MOS tier with its loads) and the trunk plan.
     `faults` maps a resistor string to its planted fault ('open:<k>' opens resistor k)."""
     f = faults or {}
-    unknown = sorted(set(f) - set(cells.RES_NAMES))
+    unknown = sorted(set(f) - set(cells.res_names(p)))
     if unknown:
-        raise DrillError(f"no resistor string {', '.join(unknown)} (known: {', '.join(cells.RES_NAMES)})")
+        raise DrillError(f"no resistor string {', '.join(unknown)} (known: {', '.join(cells.res_names(p))})")
     cur = cells.currents_ma(p)
     t1 = [_array(p, cells.pre_array(p), cur, f), _array(p, cells.ff_array(p, "ff1"), cur, f),
           _array(p, cells.ff_array(p, "ff2"), cur, f), _array(p, cells.out_array(p), cur, f)]

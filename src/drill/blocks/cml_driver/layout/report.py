@@ -123,6 +123,18 @@ def write_report(res: dict, path: Path | str) -> Path:
         lines += ["", "## Extracted wiring capacitance (fF)", "",
                   "| net | C |", "|---|---|"]
         lines += [f"| {k[:-3]} | {v:.1f} |" for k, v in res["parasitics"].items()]
+    if res.get("fast_nets"):
+        lines += ["", "## Fast nets against the parasitic budget (hand_analysis.md section 9)", "",
+                  "Wiring capacitance per side (every extracted capacitor on the net, couplings "
+                  "included), the larger side against the budget, the p-n coupling of the pair and "
+                  "the larger side's largest couplings (a/b: the two sides of a fast net; nN: an "
+                  "internal net of the extraction).", "",
+                  "| net | sides (fF) | budget (fF) | p-n (fF) | largest couplings (fF) | within |",
+                  "|---|---|---|---|---|---|"]
+        for k, v in res["fast_nets"].items():
+            nb = ", ".join(f"{n} {c:.1f}" for n, c in v["neighbours"])
+            lines.append(f"| {k} | {v['ff'][0]:.1f} / {v['ff'][1]:.1f} | {v['budget_ff']:.0f} | "
+                         f"{v['pair_ff']:.1f} | {nb} | {'yes' if v['ok'] else 'no'} |")
     lines += ["", "Run times (s): " + ", ".join(f"{k} {v}" for k, v in res["seconds"].items()), "",
               "Blocks (bounding boxes, um): " + "; ".join(
                   f"{k} {v[2] - v[0]:.1f} x {v[3] - v[1]:.1f}" for k, v in lay["blocks"].items()), ""]

@@ -149,6 +149,8 @@ def signoff(out: Path | None = None, post: bool = True, report: Path | None = No
     if post:
         dut = extracted_view(flow, cell, out)
         res["parasitics"] = post_mod.wiring(flow.extract(cell).netlist, dut, p)
+        from .parasitics import table as fast_table
+        res["fast_nets"] = fast_table(dut, p)
         res["post"] = stage("post", lambda: post_mod.run_post(p, dut, schematic))
     res["seconds"]["total"] = round(time.time() - t0, 1)
     write_atomic(out / "signoff.json", json.dumps(res, indent=1, default=float))

@@ -12,10 +12,8 @@ Mm1_inp m1n dp m1_a sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Mm1_inn m1p dn m1_a sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Mm1_hp m1n m1p m1_b sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Mm1_hn m1p m1n m1_b sub! sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-Rm1_rp vdd m1p 1225 $SUB=sub! $[rppd] w=1u l=4.47u b=0 m=1
-Rm1_rn vdd m1n 1225 $SUB=sub! $[rppd] w=1u l=4.47u b=0 m=1
-Rm1_rp2 vdd m1p 1225 $SUB=sub! $[rppd] w=1u l=4.47u b=0 m=1
-Rm1_rn2 vdd m1n 1225 $SUB=sub! $[rppd] w=1u l=4.47u b=0 m=1
+Rm1_rp vdd m1p 612.7 $SUB=sub! $[rppd] w=1u l=2.1u b=0 m=1
+Rm1_rn vdd m1n 612.7 $SUB=sub! $[rppd] w=1u l=2.1u b=0 m=1
 * latch s1: tracks m1p/m1n while clkp is high, holds while clkn is high
 Ms1_tail s1_s iref vss sub! sg13_lv_nmos w=10u l=0.5u ng=1 m=26
 Ms1_ckt s1_a clkp s1_s sub! sg13_lv_nmos w=32u l=0.13u ng=8 m=1
@@ -24,12 +22,8 @@ Ms1_inp q1n m1p s1_a sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Ms1_inn q1p m1n s1_a sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Ms1_hp q1n q1p s1_b sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Ms1_hn q1p q1n s1_b sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
-Rs1_rp vdd q1p 1225 $SUB=sub! $[rppd] w=1u l=4.47u b=0 m=1
-Rs1_rn vdd q1n 1225 $SUB=sub! $[rppd] w=1u l=4.47u b=0 m=1
-Rs1_rp2 vdd q1p 1225 $SUB=sub! $[rppd] w=1u l=4.47u b=0 m=1
-Rs1_rn2 vdd q1n 1225 $SUB=sub! $[rppd] w=1u l=4.47u b=0 m=1
-Rs1_rp3 vdd q1p 1225 $SUB=sub! $[rppd] w=1u l=4.47u b=0 m=1
-Rs1_rn3 vdd q1n 1225 $SUB=sub! $[rppd] w=1u l=4.47u b=0 m=1
+Rs1_rp vdd q1p 423 $SUB=sub! $[rppd] w=1.5u l=2.18u b=0 m=1
+Rs1_rn vdd q1n 423 $SUB=sub! $[rppd] w=1.5u l=2.18u b=0 m=1
 * FF2 delays q1 by one UI: q2 = d[n-1]
 * latch m2: tracks q1p/q1n while clkn is high, holds while clkp is high
 Mm2_tail m2_s iref vss sub! sg13_lv_nmos w=10u l=0.5u ng=1 m=12

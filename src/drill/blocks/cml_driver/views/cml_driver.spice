@@ -12,10 +12,8 @@ Xm1_inp m1n dp m1_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Xm1_inn m1p dn m1_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Xm1_hp m1n m1p m1_b vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Xm1_hn m1p m1n m1_b vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-Xm1_rp vdd m1p vss rppd w=1u l=4.47u m=1 b=0
-Xm1_rn vdd m1n vss rppd w=1u l=4.47u m=1 b=0
-Xm1_rp2 vdd m1p vss rppd w=1u l=4.47u m=1 b=0
-Xm1_rn2 vdd m1n vss rppd w=1u l=4.47u m=1 b=0
+Xm1_rp vdd m1p vss rppd w=1u l=2.1u m=1 b=0
+Xm1_rn vdd m1n vss rppd w=1u l=2.1u m=1 b=0
 * latch s1: tracks m1p/m1n while clkp is high, holds while clkn is high
 Xs1_tail s1_s iref vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=26
 Xs1_ckt s1_a clkp s1_s vss sg13_lv_nmos w=32u l=0.13u ng=8 m=1
@@ -24,12 +22,8 @@ Xs1_inp q1n m1p s1_a vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Xs1_inn q1p m1n s1_a vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Xs1_hp q1n q1p s1_b vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Xs1_hn q1p q1n s1_b vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
-Xs1_rp vdd q1p vss rppd w=1u l=4.47u m=1 b=0
-Xs1_rn vdd q1n vss rppd w=1u l=4.47u m=1 b=0
-Xs1_rp2 vdd q1p vss rppd w=1u l=4.47u m=1 b=0
-Xs1_rn2 vdd q1n vss rppd w=1u l=4.47u m=1 b=0
-Xs1_rp3 vdd q1p vss rppd w=1u l=4.47u m=1 b=0
-Xs1_rn3 vdd q1n vss rppd w=1u l=4.47u m=1 b=0
+Xs1_rp vdd q1p vss rppd w=1.5u l=2.18u m=1 b=0
+Xs1_rn vdd q1n vss rppd w=1.5u l=2.18u m=1 b=0
 * FF2 delays q1 by one UI: q2 = d[n-1]
 * latch m2: tracks q1p/q1n while clkn is high, holds while clkp is high
 Xm2_tail m2_s iref vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=12
