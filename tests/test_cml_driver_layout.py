@@ -93,6 +93,12 @@ def test_post_layout_figures_meet_the_spec_or_are_listed(signed):
     # the extraction loads the outputs and the fast internal nets: tens of fF on each
     pz = signed["parasitics"]
     assert all(10 < v < 1000 for k, v in pz.items() if k != "outp_outn_ff"), pz
+    # the six fast differential nets found in the extracted view by their devices, each
+    # side loaded, held against the budget (reported, hand_analysis.md section 9)
+    fast = signed["fast_nets"]
+    assert set(fast) == {"m1", "q1", "m2", "q2", "gm", "gp"}, fast
+    assert all(10 < c < 1000 for v in fast.values() for c in v["ff"]), fast
+    assert all(v["ok"] == (v["max_ff"] <= v["budget_ff"]) for v in fast.values()), fast
 
 
 def test_extracted_view_has_the_schematic_pins_in_order(signed):

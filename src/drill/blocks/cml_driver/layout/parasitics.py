@@ -21,12 +21,13 @@ from collections import defaultdict
 from ....check.netlist import si
 from .. import design
 
-# Budget (fF per side, wiring only: every extracted capacitor on the net) from the
-# what-if sweep of hand_analysis.md section 9: the extracted view with each fast net's
-# wiring scaled, de-emphasis at CODE 0 at typical and the two extreme corners. q1 (the
-# main path, FF1's slave output into the main pre-driver) and m1 (FF1's master) dominate;
-# the post path (m2, q2, gp) moves the figures by <= 0.15 dB at its full extracted value.
-BUDGET = {"m1": 15.0, "q1": 20.0, "m2": 40.0, "q2": 60.0, "gm": 60.0, "gp": 75.0}
+# Budget (fF per side, wiring only: every extracted capacitor on the net), from the
+# what-ifs of hand_analysis.md section 9 on the extracted view (each net's wiring scaled,
+# de-emphasis at CODE 0, typical corner): with no fast-net wiring at all CODE 0 sits at
+# -0.33 dB, so the six nets together may cost 0.17 dB; measured cost per fF: q1 0.022 dB,
+# m1 0.018 dB, gm 0.0016 dB, the post path (m2, q2, gp together) 0.05 dB at its whole
+# extracted value: q1, m1 and gm about 0.04 dB each, the post path its whole 0.05.
+BUDGET = {"m1": 3.0, "q1": 2.0, "m2": 40.0, "q2": 60.0, "gm": 30.0, "gp": 75.0}
 
 
 def _devices(view: str):

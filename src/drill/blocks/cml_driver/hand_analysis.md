@@ -14,11 +14,13 @@ the benches of this block (`make driver CODE=n CORNER=c`, `make driver-spec`).
                outn ─────┤             ├───── outp
    gmp ─┤ Mmain_p        Mmain_n ├─ gmn        gpp ─┤ Mpost_p (drain outp)  Mpost_n ├─ gpn
         └──── sm ────┘                                └────────── sp ──────────┘
-          Mtail: 180 units (9 mA)              legs k = 0..2: 11, 22, 44 units, each
+          Mtail: 180 units (9 mA)              legs k = 0..2: 10, 20, 40 units, each
                                                through a switch gated by de_k (CMOS)
 
  dp/dn ─► [latch m1 | latch s1] = FF1 ─ q1 = d[n] ─► pre-driver (48 units, 180 ohm) ─► gmp/gmn
+          18 u, 613 ohm  26 u, 408 ohm
                                  └─► [latch m2 | latch s2] = FF2 ─ q2 = d[n-1] ─► pre-driver (16 units, 600 ohm) ─► gpp/gpn
+                                      12 u, 923 ohm each
  clkp/clkn: masters track while clkn is high, slaves while clkp is high (capture on the
  rising clkp edge); every tail is a multiple of one 50 uA unit device (10/0.5 um) mirrored
  from the iref pin (100 uA into 2 units).
@@ -27,7 +29,7 @@ the benches of this block (`make driver CODE=n CORNER=c`, `make driver-spec`).
 * Output: `outp - outn = (Rbt ∥ Rline) (Im s[n] - Ip s[n-1])`, s = ±1. The main tap steers
   Im into outn for d[n] = 1; the post tap steers Ip into outp for d[n-1] = 1, i.e. it
   subtracts the delayed bit.
-* **CODE** = de-emphasis code 0..7 on de2..de0 (binary legs, 1:2:4 x 11 units). CODE 0:
+* **CODE** = de-emphasis code 0..7 on de2..de0 (binary legs, 1:2:4 x 10 units). CODE 0:
   post tap off. The post pair and its pre-driver keep running at CODE 0 (their current is
   in every supply figure).
 * Pins in order: `vdd vss dp dn clkp clkn outp outn iref de0 de1 de2` (`design.PINS`).
@@ -55,11 +57,15 @@ the current down, most at fast/cold corners. The first sweep with l = 1.7 um mea
 so the window was off centre by about 2 %; l = 1.74 um centres it: *sim* (full sweep) 50.6 ..
 51.8 ohm typical, 42.9 ohm at ff/bcs/-40 C, 56.5 ohm at ss/wcs/125 C, every Monte Carlo sample
 44.8 .. 52.5 ohm. The limit is confirmed, with thin margins at both ends (0.4 and 1.0 ohm);
-a longer output pair (higher drain resistance) would narrow the spread.
+a longer output pair (higher drain resistance) would narrow the spread. Since the benches
+start from a logic state (section 6) the operating point has one output device fully on and
+the other off, as when the driver runs, instead of both half on: *sim* (full sweep) 44.6 ohm
+worst low (ff/bcs/125 C), 46.4 ohm at ff/bcs/-40 C, 56.6 ohm worst high (ss/wcs/125 C),
+Monte Carlo 46.9 .. 52.6 ohm.
 
 400 mVppd at the bcs back-termination needs Im >= 0.4 / (2 x 23.5 ohm) = 8.5 mA with ideal
 steering; the pair (120 um, driven with 0.48 V per side) leaves about 3 % in the off device,
-so Im = 180 units = 9 mA. *sim*: 473 mVppd typical, 415 mVppd worst (ss/bcs/125 C; limit
+so Im = 180 units = 9 mA. *sim*: 473 mVppd typical, 415 mVppd worst (ss/bcs/125 C; now 464 / 405 mVppd at ss/bcs/-40 C; limit
 400 mVppd confirmed).
 
 ## 4. De-emphasis
@@ -75,10 +81,16 @@ equivalent single pole τ, the bit centre (half a UI after the crossing) reaches
 `1 - 0.5 exp(-UI/(2τ))` of the step; for |DE(0)| <= 0.5 dB τ must stay under 45 ps.
 The post tap arrives at the same edge but its pre-driver is lighter, and the measured DE
 rises about 0.95 of the ideal per code (*sim* typical, CODE 7: 7.50 dB for 7.94 dB ideal).
-So y7 = 77/180 = 0.43 (legs 11, 22, 44 units): *sim* (full sweep) DE(7) = 7.50 dB typical,
-6.94 dB worst (ss/bcs/125 C); largest step 1.18 dB (sf/typ/-40 C); CODE 0 within ±0.497 dB
-(ss/wcs/-40 C). Limits (CODE 0 within ±0.5 dB, CODE 7 >= 6 dB, steps 0.1 .. 1.2 dB) confirmed;
-the step and CODE 0 margins are thin, a fourth bit or a non-binary leg set would widen them.
+The first legs were 11, 22, 44 units (y7 = 77/180 = 0.43; *sim* full sweep DE(7) 7.50 dB
+typical, 6.94 dB worst at ss/bcs/125 C, largest step 1.18 dB). An odd leg cannot be drawn
+with half its fingers each way round (the library's PRIM.orient rule on the bias array), so
+the legs are now **10, 20, 40 units**: y7 = 70/180 = 0.39, ideal DE(7) = 7.13 dB, ideal step
+0.89-0.97 dB (the largest step, the first, shrinks from 1.05 to 0.96 dB ideal: more room under
+1.2 dB), at the cost of 0.8 dB at the top code, which the slow corner's 6.9 dB left.
+*sim* (full sweep, the sizes of section 5): DE(7) = 6.94 dB typical, 6.72 dB worst
+(ff/bcs/125 C); steps 0.88 .. 1.05 dB (smallest ff/wcs/125 C, largest ss/bcs/125 C); CODE 0
+within ±0.488 dB (ff/wcs/27 C): that margin stays thin (0.012 dB), the steps' widened.
+Limits (CODE 0 within ±0.5 dB, CODE 7 >= 6 dB, steps 0.1 .. 1.2 dB) confirmed.
 
 ## 5. Flip-flops, pre-drivers and headroom
 
@@ -88,7 +100,27 @@ first designs with 250-600 uA latches (R 0.6-1.3 kohm, 0.3-0.4 V) measured trans
 1.2-2 dB below the steady bits at CODE 0 (τ 70-90 ps), and the full sweep showed the hot
 corners losing 1.5-2.5 dB of de-emphasis with 0.41 V latches: the pre-driver then no longer
 limits, and every stage's slower edge reaches the output. With 0.55 V the pre-driver switches
-fully at ss/125 C. The clock pair is 16 um so that the latch tail keeps >= 40 mV of
+fully at ss/125 C.
+
+**The latches since the extraction (section 9).** The four latches were alike; the extracted
+view says they do not matter alike: FF1's slave output q1 (into the main pre-driver's 24 um
+pair and FF2's master) costs 3.7 dB of the CODE 0 loss at typical, FF1's master output m1
+1.3 dB, the whole post path (m2, q2, gp) at most 0.15 dB. So the current moved to where the
+edges count: FF1's slave runs **26 units (1.3 mA) into 423 ohm** (rppd w 1.5, l 2.18 um,
+0.55 V per side, a resistor string of its own) with its clock pair, tracking and cross pairs
+twice as wide (32 / 16 / 16 um: at ss/125 C the 8 um pair no longer steered 1.8 mA with the
+master's swing in a what-if, its tail went into triode and q1's swing fell to 0.28 V); FF1's
+master keeps 0.9 mA into 613 ohm; FF2's latches run **12 units (0.6 mA) into 923 ohm** (l 3.3
+um, 0.55 V). FF1's slave +0.4 mA, FF2 -0.6 mA. Twice the current in FF1's slave (two 613
+ohm loads in parallel) measured better still on the extracted view (CODE 0 -1.45 dB at
+typical), but drove the schematic's CODE 0 over +0.5 dB at five cold corners (0.51-0.60 dB
+at tt/ff/fs/ss -40 C: the faster edge overshoots through the 120 um pair's gate-drain
+capacitance); 1.44x keeps the worst of those at 0.46 dB. A first drawing of the 1.44x slave
+as three 1225 ohm resistors in parallel (the master two of them, one string per flip-flop)
+put 52 fF and 14 fF of p-n coupling on m1 and 85 fF on q1 (CODE 0 -4.8 dB): a latch load
+is one short resistor.
+
+The clock pair is 16 um so that the latch tail keeps >= 40 mV of
 Vds - Vdsat at ss/125 C. Main pre-driver: 2.4 mA into 180 ohm (0.43 V per side) on the
 120 um pair's gate (about 60 fF plus Miller and its own drains, about 110 fF): τ = 20 ps; a
 larger swing (0.5 V) drove the cold fast corners' transition bit above the steady one at
@@ -121,23 +153,50 @@ back-termination (section 3) and y7 by 6 dB after the edge loss (section 4); wit
 y = 1/3 it would still be 12.0 mA. Sixteen milliamps then leave 3-4 mA for two full-rate
 flip-flops and two pre-drivers, against 6.8 mA that section 5 needs for time constants under
 45 ps (4 latches x 0.9 mA, pre-drivers 2.4 + 0.8 mA) with resistive loads (no inductors in
-this library). Sum with the 100 uA reference: 19.75 mA nominal, which 21 mA covers with 6 %
-for the mirrors' spread. *sim*: 19.7 mA typical (transient mean over whole pattern periods);
-the operating point stays near 19 mA at every corner, but the transient mean reaches 21.5 mA
-at ff/bcs/-40 C and exceeds 21 mA at seven fast corners and in the Monte Carlo at ff/bcs/-40 C
-(open-figures rows). **Why (measured, issue 12 layout work):** the excess is the bias node,
-not a dynamic supply current. Every tail's gate is the iref node, held only by the 2-unit
-reference diode: C(iref) = 395 unit gates (10 x 0.5 um) plus their Cgd, about 16-20 pF, over
-gm of the diode, about 1 mS, gives tau = 16-20 ns. When the run pattern starts, the tail
-drains (sm, the latch tails) step and their Cgd inject charge into that node: at ff/bcs/-40 C
-v(iref) rises 5.6 mV (reference current 100 -> 109.6 uA, the main tail 9.0 -> 10.05 mA) and
-decays with 15.5 ns (109.6 -> 107.8 uA over 3.2 ns), while the bench averages the supply
-current over a 4.8 ns window right after it: 21.5 mA in the window against 19.5 mA at the
-operating point; at tt the kick is 0.6 mV. So the figure overstates the steady current, and
-the design has a slow, kickable bias node (a mismatch-free but pattern-dependent tail current
-of up to 10 % at fast corners). Fix for the next revision: decouple iref (a MIM capacitor of
-a few pF to vss, bringing the kick under 1 mV) or split the reference per stage, and
-measure the current after the bias node settles (warm-up >= 5 tau). The 16 mA figure is printed beside ours in `spec.json` and every spec check.
+this library). Sum with the 100 uA reference: 19.75 mA nominal with the first sizes; with
+the sizes of section 5 (legs 10/20/40, FF1's slave 1.3 mA, FF2's latches 0.6 mA) **19.2 mA
+nominal at CODE 7**, which 21 mA covers with 9 % for the mirrors' spread and the fast corners.
+*sim* (full sweep, benches started from a logic state, below): 19.4 mA typical, 20.9 mA
+worst (ff/bcs/125 C, 0.10 mA margin), Monte Carlo (N = 100) 20.8 mA worst (ff/bcs/-40 C);
+every corner within 21 mA.
+
+**The supply-current rows of the first sign-off were the bench's start, not the circuit
+(measured, issue 12).** The transient mean reached 21.5 mA at ff/bcs/-40 C and passed 21 mA at
+seven fast corners while the operating point stayed near 19.5 mA. Every tail's gate is the
+iref node, held only by the 2-unit reference diode: C(iref) = 395 unit gates (10 x 0.5 um)
+plus their Cgd, about 16-20 pF, over gm of the diode, about 1 mS: tau = 16-20 ns. The benches
+started every transient from the operating point with the clock's own t = 0 levels (clkp
+low): the slave latches then hold from no history, and the operating point ngspice finds for
+a transient leaves them part-resolved (q1 = +0.16 V, q2 = -0.15 V differential at ff/bcs/-40
+C against +-0.5 V running), the main pair half-steered and its common source sm at 0.383 V
+against 0.426 V running. The first bits steer the stage, sm steps up 43 mV, and the 180-unit
+main tail's Cgd (and the latch tails') carry that step into iref: +4 mV over the supply-
+current window (1.6 .. 4.8 ns), every tail about 5 % high, decaying with the 16 ns tau. The
+circuit never holds such a state when it runs; the bench put it there. **Fix:** every
+transient now starts with both clocks high (a step on clkp that falls to the clock's low level
+over one clock edge, `benches.clock_sources`): every latch tracks at the operating point, the
+flip-flops hold the first data bit at full level, the output stage stands steered and sm at
+its running level. Measured on the first sizes at ff/bcs/-40 C, CODE 7, the same transient
+(`benches.start_state_job`, the kick2 what-if of this section):
+
+| start | iref at t = 0 | iref, mean over the window | sm at t = 0 / running | supply current (window) |
+|---|---|---|---|---|
+| clock's own t = 0 levels (before) | 348.41 mV | 352.38 mV (+4.0 mV) | 0.383 / 0.426 V | 21.47 mA |
+| both clocks high (now) | 348.41 mV | 346.02 mV (-2.4 mV) | 0.435 / 0.436 V | 19.63 mA |
+
+What stays is real and smaller: with a logic start, the warm-up's single bits (0 1 0 1 1 0
+0 1) pull iref down by 8 mV at ff/bcs/-40 C (340.2 mV at the end of the warm-up), because
+the main pair's common source dips at every crossing and a pattern of many crossings lowers
+sm's mean; the window then starts 2.4 mV low, recovering with the 16 ns tau (the window
+current is about 1 % low against the operating point, which the figure also holds:
+current_max_a is the larger of the transient mean and the CODE 7 operating point). So the
+tail currents depend on the pattern's transition density by up to ~7 % at the fast cold
+corner over tens of ns. A MIM capacitor on iref scales that by C(iref) / (C(iref) + C): 5 pF
+(3300 um2 of cmim, a sixth of the area limit, already exceeded) would take 23 % off it; halving
+it needs about 18 pF. Not drawn: the stiffer answer is a per-stage reference (the main tail,
+whose drain does the kicking, on a gate of its own with a diode of proportionate current), a
+change of the bias scheme for the next revision. The 16 mA figure is printed beside ours in
+`spec.json` and every spec check.
 
 ## 7. Mismatch figures (ours; the issue names the bench, not a limit)
 
@@ -155,37 +214,109 @@ measure the current after the bias node settles (warm-up >= 5 tau). The 16 mA fi
 ## 8. Area estimate
 
 The CTLE's footprint model (`design.area_breakdown_um2`, device footprints x routing factor
-2): 0.0115 mm2, most of it the main tail (180 units) and the 120 um pair. The layout is not
-part of this milestone.
+2): 0.0114 mm2, most of it the main tail (180 units) and the 120 um pair. The drawn block
+(issue 12, `layout/signoff.md`) measures 167.6 x 192.4 um = 0.0323 mm2 against the 0.02 mm2
+limit: the 384-unit tail array (90 x 69 um), each block's loads inside its own guard ring and
+routing bands sized for 20 mA of vdd and vss at the kit's Metal4 limit; not shrunk in this
+round (an open-figures row).
 
 ## 9. After extraction (issue 12 layout; measured, `make driver-signoff`)
 
-The layout (`layout/`, report `layout/signoff.md`) is DRC-clean and LVS-matched, and the
-extracted view keeps the swing, termination, current and headroom; de-emphasis and the
-far-end eye do not survive the wiring. Measured on the kpex CC extraction, typical corner:
-wiring on the master-latch outputs 36-39 fF, on the flip-flop outputs q1/q2 58-65 fF, on
-the main pre-driver outputs gm 76-80 fF and on the post pre-driver outputs gp 70 fF, against
-the 50 fF (latch) and 110 fF (pre-driver) of device load section 5 sized for. Lumped on the
-schematic, 40 / 70 / 90 fF alone take CODE 0 from +0.25 to -2.2 dB; the extraction measures
--4.9 dB at CODE 0 and +0.8 dB at CODE 7 (limit >= 6 dB), and a far-end eye of 0.36 UI at
-CODE 0 (limit 0.7 UI). The first floorplan (latch loads in their own tier, the latch outputs
-on 100 um trunks, p and n tracks side by side with 10-31 fF between them, which counts twice)
-measured -7.2 dB; loads inside their blocks and the differential tracks apart brought it to
--4.5 .. -4.9 dB (the last with the extraction in canonical form, check.pex.canonical: kpex
-numbers nets anew each run, and at ff/bcs/-40 C the latches' operating point, and with it
-two code steps and the supply current, moved by up to 0.8 dB and 1.1 mA between two
-extractions of the same layout). The latch output (613 ohm) reaches tau = 613 ohm x (50 + 65) fF = 70 ps on q1
-against the 45 ps of section 4: section 5 left no room for wiring.
+The layout (`layout/`, report `layout/signoff.md`) is DRC-clean, LVS-matched on both tools,
+clean under the library's own rules (every tail leg now an even unit count, section 4) and
+under the kit's electromigration limits. The extracted view (kpex CC: every wiring
+capacitance, couplings included, no wiring resistance) keeps the swing, termination, current
+and headroom of the schematic; de-emphasis does not survive the wiring.
 
-What closes it is a design change, not a routing one: the latches and the pre-drivers need
-about half their load resistance at the same swing (twice the current: +3.6 mA for the
-four latches, over the 21 mA limit unless the output stage gives some back), or a stage
-less between the flip-flop and the output pair. The unmet figures are rows of
-signoff/open-figures.toml with their measured values.
+**The first layout** measured CODE 0 at -4.94 dB (typical), -6.04 dB (ss/bcs/125 C) and
+-3.74 dB (ff/bcs/-40 C), CODE 7 at 0.77 / 0.44 / 2.05 dB and a far-end eye of 0.36 UI at
+CODE 0: wiring of 36-39 fF on the master-latch outputs, 58-65 fF on q1/q2, 70-80 fF on
+gm/gp against the 50 fF (latch) and 110 fF (pre-driver) of device load section 5 sized for.
 
-Link bench on the extracted views (typical, PRBS7, short search over de-emphasis and
-peaking codes 0 and 7; `drill driver link --driver build/cml_driver/signoff/cml_driver_pex.spice
---ctle build/ctle/signoff/ctle_pex.spice`): the pair DE 7 / peaking 7 opens 73 mV / 0.73 UI
-at the CTLE output (limit >= 50 mV); DE 0 / peaking 7 only 14 mV. With the driver's
-schematic and the CTLE's extraction the best pair is DE 0 / peaking 7 at 189 mV / 0.82 UI:
-the post tap now mostly makes up for the driver's own slow edges.
+**Where the loss sits** (what-ifs on that extracted view: the same netlist with the wiring
+capacitors of one net scaled, every capacitor touching the net; typical corner, CODE 0):
+
+| wiring removed | CODE 0 (dB) |
+|---|---|
+| none (as extracted) | -4.94 |
+| m1 (FF1's master outputs) | -3.64 |
+| **q1** (FF1's slave outputs: main pre-driver, FF2's master) | **-1.26** |
+| m2 / q2 / gp (the post path), each | -4.88 / -4.75 / -4.75 |
+| gm (main pair's gates) | -4.69 |
+| only the gm-gp couplings | -4.78 |
+| half of every fast net's | -2.16 |
+| every fast net's | -0.80 (ss/bcs/125 C: -1.53, ff/bcs/-40 C: -0.63) |
+
+q1 carries three quarters of the loss and m1 a quarter; the post path and the main pair's
+gates hardly count (the post tap's timing moves CODE 0 only through its coupling). And even
+with no wiring on any fast net the slow corner misses ±0.5 dB: the latches' internal nodes
+(12-20 fF on each latch's a/b/s nodes) and the tails' drains (140-190 fF each: the bias block's
+tracks, coupled 43-48 fF pairwise) slow them as well. What dominated q1 (65 fF per side):
+vss 11-12 fF, the clock it ran beside 8.4-9.2 fF (the latch rows' gate tracks and the block's
+escapes put q1p next to clkp, q1n next to clkn), substrate 7.5-9, m1 4-7, gm 6-7 (the
+pre-driver's input escape beside its own output's), q1's other side 4.5. gm (76-80 fF):
+substrate 12-16, gp 13 (the output rows' gate tracks side by side), pm_s 6-7, q1 6-7.
+
+**What changed.** By design (section 5): FF1's slave at 1.44x current into 423 ohm with
+twice-wide devices, FF2 lighter. By layout: FF1's outputs escape at the block's ends beside
+vss and the clocks in its centre between two vdd escapes; the latch rows' gate tracks put
+the clocks outermost and vss between the p and n outputs; the pre-driver's inputs escape
+apart from its outputs; FF1's master and slave loads in strings of their own size.
+
+**Measured now** (`make driver-signoff`, kpex CC, the same benches as the schematic's):
+
+| corner | CODE 0 (dB) first layout / now | CODE 7 (dB) first / now | steps (dB) now | swing (mVppd) first / now | far-end eye CODE 0 (UI) first / now |
+|---|---|---|---|---|---|
+| tt/typ/27 C | -4.94 / -2.41 | 0.77 / 3.12 | 0.54 .. 0.95 | 474 / 469 | 0.36 / 0.65 |
+| ss/bcs/125 C | -6.04 / -3.85 | 0.44 / 2.07 | 0.57 .. 1.05 | 398 / 401 | - |
+| ff/bcs/-40 C | -3.74 / -1.66 | 2.05 / 3.80 | 0.56 .. 0.93 | 468 / 461 | - |
+
+Met now on the extracted view: the code steps at every corner (they were 1.29 / 1.57 dB over
+and -0.24 dB under), the swing at ss/bcs/125 C (401 mV), the supply current and termination.
+Still open: CODE 0, CODE 7 and the far-end eye (0.65 UI against 0.7).
+
+Wiring per side now (`layout/signoff.md`, fast-net table): m1 41 fF, q1 69 fF (p-n 5 fF, was
+11-15 fF in the two-string drafts), m2 40 fF, q2 57 fF, gm 77-80 fF, gp 70-71 fF; q1's
+clock coupling fell from 8.4-9.2 fF to 4.5 fF; what stays on q1 is vss 13 fF and substrate
+11 fF (the escapes and the resistor string), gm 7 fF, its other side 5 fF.
+
+**Parasitic budget.** The what-ifs again, on the extracted view as it is now (typical
+corner, CODE 0; each net's wiring capacitors scaled):
+
+| wiring kept | typical | ss/bcs/125 C | ff/bcs/-40 C |
+|---|---|---|---|
+| all, as extracted | -2.41 | -3.85 | -1.66 |
+| half of every fast net's | -1.04 | -2.35 | -0.80 |
+| none on any fast net | -0.33 | -1.08 | -0.22 |
+| all but q1 | -0.86 | -2.10 | -0.67 |
+| half of q1's | -1.42 | -3.01 | -1.05 |
+| all but m1 | -1.66 | -2.99 | -1.21 |
+| all but gm | -2.29 | -3.86 | -1.51 |
+| all but the post path (m2, q2, gp) | -2.36 | -3.83 | -1.66 |
+
+Cost per fF at typical: q1 0.022 dB, m1 0.018 dB, gm 0.0016 dB; the whole post path 0.05 dB.
+With no fast-net wiring CODE 0 sits at -0.33 dB, so all six nets together may cost 0.17 dB:
+**q1 <= 2 fF, m1 <= 3 fF, gm <= 30 fF per side** (about 0.04 dB each), the post path at what
+it has (m2 <= 40, q2 <= 60, gp <= 75 fF: 0.05 dB together). `layout/parasitics.py` holds the
+extraction against it in the sign-off report. q1 and m1 are over it by twenty times: a latch
+output cannot be wired in 2-3 fF (the latch's own cross-coupled drains and gates, its load's
+contacts and one escape are more). And the slow corner misses by 0.6 dB with no fast-net
+wiring at all: the latches' internal nodes and the tails' drains count there too.
+
+**What it needs.** Not a route: the latch time constant. The measured sensitivities say FF1's
+two latches must take their wiring (40-70 fF) with the time constant the schematic had
+without it, i.e. about half their load resistance at the same swing, twice their current
+(FF1 +1.8 mA over the first sizes; +1.4 mA over these) while the schematic's cold corners,
+whose CODE 0 already sits at +0.46 dB, need their edge overshoot taken down (a smaller main
+pair's gate-drain capacitance, or the main pre-driver's swing) so the faster latch does not
+take them over +0.5 dB as the twice-current slave did (0.51-0.60 dB). Within 21 mA that
+current has to come from the output stage's swing margin, which at ss/bcs/125 C is 1 mV;
+or a stage less between FF1 and the output pair (FF1's slave driving the main pair through
+a larger pre-driver merged with it). Both are the next design round; the unmet figures are
+rows of signoff/open-figures.toml with these measured values.
+
+Link bench (first layout, not re-run on this one): `drill driver link --driver
+build/cml_driver/signoff/cml_driver_pex.spice --ctle build/ctle/signoff/ctle_pex.spice` gave
+73 mV / 0.73 UI at the CTLE output with DE 7 / peaking 7 on the first extraction (limit
+>= 50 mV); with the driver's schematic and the CTLE's extraction DE 0 / peaking 7, 189 mV /
+0.82 UI.
