@@ -191,9 +191,11 @@ sm's mean; the window then starts 2.4 mV low, recovering with the 16 ns tau (the
 current is about 1 % low against the operating point, which the figure also holds:
 current_max_a is the larger of the transient mean and the CODE 7 operating point). So the
 tail currents depend on the pattern's transition density by up to ~7 % at the fast cold
-corner over tens of ns. A MIM capacitor on iref scales that by C(iref) / (C(iref) + C): 5 pF
-(3300 um2 of cmim, a sixth of the area limit, already exceeded) would take 23 % off it; halving
-it needs about 18 pF. Not drawn: the stiffer answer is a per-stage reference (the main tail,
+corner over tens of ns. A MIM capacitor on iref scales that by C(iref) / (C(iref) + C);
+measured with an ideal capacitor on iref in the bench (what-if, these sizes, ff/bcs/-40 C,
+CODE 7): the warm-up dip 8.1 mV with none, 6.5 mV with 5 pF (3300 um2 of cmim, a sixth of the
+area limit, already exceeded), 4.3 mV with 18 pF; the window current 19.25 / 19.33 / 19.47 mA.
+Not drawn: the stiffer answer is a per-stage reference (the main tail,
 whose drain does the kicking, on a gate of its own with a diode of proportionate current), a
 change of the bias scheme for the next revision. The 16 mA figure is printed beside ours in
 `spec.json` and every spec check.
