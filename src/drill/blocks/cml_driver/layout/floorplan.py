@@ -24,6 +24,10 @@ from .. import design
 from . import cells
 
 T1 = ("drv_pre", "drv_ff1", "drv_ff2", "drv_out")
+# the tail array in two rows: about as wide as the MOS tier above it (174 um against 168),
+# so the block's width is used and its height halves (0.0323 -> 0.0278 mm2); every tail's
+# drain track runs in both rows, about the length it had in four rows of half the width
+BIAS_ROWS = 2
 
 
 def _cuts_per(w: float, h: float) -> int:
@@ -130,7 +134,7 @@ def _top_escapes(blocks: list[Block]) -> list[tuple[str, float, float]]:
 def _bias(p: dict, trunks: dict[str, list[float]], cur: dict) -> Block:
     """The bias block, each escape as near the trunk of its net as the others leave room
     (the band-1 tracks then stay short); the tails' return current spread over vss escapes."""
-    arr = cells.bias_array(p)
+    arr = cells.bias_array(p, n_rows=BIAS_ROWS)
 
     def choose(x_lo, x_hi, bbox):
         ox = tier_origins([bbox])[0]           # alone in its tier: centred on the axis

@@ -217,10 +217,13 @@ change of the bias scheme for the next revision. The 16 mA figure is printed bes
 
 The CTLE's footprint model (`design.area_breakdown_um2`, device footprints x routing factor
 2): 0.0114 mm2, most of it the main tail (180 units) and the 120 um pair. The drawn block
-(issue 12, `layout/signoff.md`) measures 167.6 x 192.4 um = 0.0323 mm2 against the 0.02 mm2
-limit: the 384-unit tail array (90 x 69 um), each block's loads inside its own guard ring and
-routing bands sized for 20 mA of vdd and vss at the kit's Metal4 limit; not shrunk in this
-round (an open-figures row).
+(issue 12, `layout/signoff.md`) measured 167.6 x 192.4 um = 0.0323 mm2 with the 384-unit
+tail array in four rows (90 x 69 um); in two rows (174 x 36 um, as wide as the MOS tier above
+it) it measures 174.5 x 159.4 um = **0.0278 mm2**, every extracted figure within 0.01 dB /
+0.01 UI of the four-row drawing. Still over the 0.02 mm2 limit (an open-figures row): each
+block's loads inside its own guard ring, the routing bands sized for 20 mA of vdd and vss at
+the kit's Metal4 limit (two 13 um tracks the block's full width) and the MOS tier's blocks
+side by side on one axis take the rest.
 
 ## 9. After extraction (issue 12 layout; measured, `make driver-signoff`)
 
@@ -269,21 +272,23 @@ apart from its outputs; FF1's master and slave loads in strings of their own siz
 
 | corner | CODE 0 (dB) first layout / now | CODE 7 (dB) first / now | steps (dB) now | swing (mVppd) first / now | far-end eye CODE 0 (UI) first / now |
 |---|---|---|---|---|---|
-| tt/typ/27 C | -4.94 / -2.41 | 0.77 / 3.12 | 0.54 .. 0.95 | 474 / 469 | 0.36 / 0.65 |
-| ss/bcs/125 C | -6.04 / -3.85 | 0.44 / 2.07 | 0.57 .. 1.05 | 398 / 401 | - |
-| ff/bcs/-40 C | -3.74 / -1.66 | 2.05 / 3.80 | 0.56 .. 0.93 | 468 / 461 | - |
+| tt/typ/27 C | -4.94 / -2.40 | 0.77 / 3.14 | 0.54 .. 0.96 | 474 / 468 | 0.36 / 0.64 |
+| ss/bcs/125 C | -6.04 / -3.84 | 0.44 / 2.09 | 0.57 .. 1.05 | 398 / 401 | - |
+| ff/bcs/-40 C | -3.74 / -1.66 | 2.05 / 3.81 | 0.55 .. 0.93 | 468 / 461 | - |
 
 Met now on the extracted view: the code steps at every corner (they were 1.29 / 1.57 dB over
 and -0.24 dB under), the swing at ss/bcs/125 C (401 mV), the supply current and termination.
-Still open: CODE 0, CODE 7 and the far-end eye (0.65 UI against 0.7).
+Still open: CODE 0, CODE 7 and the far-end eye (0.64 UI against 0.7).
 
 Wiring per side now (`layout/signoff.md`, fast-net table): m1 41 fF, q1 69 fF (p-n 5 fF, was
 11-15 fF in the two-string drafts), m2 40 fF, q2 57 fF, gm 77-80 fF, gp 70-71 fF; q1's
 clock coupling fell from 8.4-9.2 fF to 4.5 fF; what stays on q1 is vss 13 fF and substrate
 11 fF (the escapes and the resistor string), gm 7 fF, its other side 5 fF.
 
-**Parasitic budget.** The what-ifs again, on the extracted view as it is now (typical
-corner, CODE 0; each net's wiring capacitors scaled):
+**Parasitic budget.** The what-ifs again, on the extracted view of these sizes (typical
+corner, CODE 0; each net's wiring capacitors scaled; drawn with the tail array in four rows,
+whose fast nets carry the same wiring to 0.1 fF as the final two-row drawing, which measures
+CODE 0 within 0.01 dB of it):
 
 | wiring kept | typical | ss/bcs/125 C | ff/bcs/-40 C |
 |---|---|---|---|
