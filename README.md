@@ -111,7 +111,10 @@ the axis, the MOS tier above it, the tails' drains and vss in Metal5 trunks, eve
 inside its block or on one short band track. `make driver-signoff` (or `drill signoff
 cml_driver`) leaves `build/cml_driver/signoff/cml_driver.gds` and
 `build/cml_driver/signoff/cml_driver_pex.spice` (subcircuit `cml_driver`, the schematic's
-pins in its order) and rewrites `layout/signoff.md` and `layout/layout.png`.
+pins in its order) and rewrites `layout/signoff.md` and `layout/layout.png`; the report holds
+each fast net's extracted wiring and largest couplings against the parasitic budget of the
+hand analysis (`layout/parasitics.py`). Every bench starts from a logic state (both clocks
+high at t = 0), not from a latch held with no history.
 
 ## Sign-off checks
 
