@@ -322,8 +322,11 @@ or a stage less between FF1 and the output pair (FF1's slave driving the main pa
 a larger pre-driver merged with it). Both are the next design round; the unmet figures are
 rows of signoff/open-figures.toml with these measured values.
 
-Link bench (first layout, not re-run on this one): `drill driver link --driver
-build/cml_driver/signoff/cml_driver_pex.spice --ctle build/ctle/signoff/ctle_pex.spice` gave
-73 mV / 0.73 UI at the CTLE output with DE 7 / peaking 7 on the first extraction (limit
->= 50 mV); with the driver's schematic and the CTLE's extraction DE 0 / peaking 7, 189 mV /
-0.82 UI.
+Link bench on both extracted views (typical, PRBS7, the short search over de-emphasis and
+peaking codes 0 and 7; `drill driver link --driver build/cml_driver/signoff/cml_driver_pex.spice
+--ctle build/ctle/signoff/ctle_pex.spice`, the CTLE's view from `drill ctle signoff` on this
+branch): the best pair is now DE 0 / peaking 7 at 78 mV / 0.64 UI at the CTLE output (DE 7 /
+peaking 7 65 mV / 0.62 UI, DE 7 / peaking 0 49 mV; limit >= 50 mV). On the first extraction
+DE 7 / peaking 7 opened 73 mV / 0.73 UI and DE 0 / peaking 7 only 14 mV: the driver's own
+edges no longer need the post tap to make up for them, as on its schematic (DE 0 / peaking 7,
+189 mV / 0.82 UI with the CTLE's extraction).
