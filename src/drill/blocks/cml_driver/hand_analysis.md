@@ -252,8 +252,8 @@ capacitors of one net scaled, every capacitor touching the net; typical corner, 
 | half of every fast net's | -2.16 |
 | every fast net's | -0.80 (ss/bcs/125 C: -1.53, ff/bcs/-40 C: -0.63) |
 
-q1 carries three quarters of the loss and m1 a quarter; the post path and the main pair's
-gates hardly count (the post tap's timing moves CODE 0 only through its coupling). And even
+q1 alone is worth 3.7 dB of the 4.1 dB the fast nets cost, m1 1.3 dB (the two overlap); the
+post path and the main pair's gates hardly count (the post tap's timing moves CODE 0 only through its coupling). And even
 with no wiring on any fast net the slow corner misses ±0.5 dB: the latches' internal nodes
 (12-20 fF on each latch's a/b/s nodes) and the tails' drains (140-190 fF each: the bias block's
 tracks, coupled 43-48 fF pairwise) slow them as well. What dominated q1 (65 fF per side):
@@ -266,7 +266,8 @@ substrate 12-16, gp 13 (the output rows' gate tracks side by side), pm_s 6-7, q1
 twice-wide devices, FF2 lighter. By layout: FF1's outputs escape at the block's ends beside
 vss and the clocks in its centre between two vdd escapes; the latch rows' gate tracks put
 the clocks outermost and vss between the p and n outputs; the pre-driver's inputs escape
-apart from its outputs; FF1's master and slave loads in strings of their own size.
+apart from its outputs; FF1's master and slave loads in strings of their own size; the tail
+array in two rows (section 8: area, no figure moved).
 
 **Measured now** (`make driver-signoff`, kpex CC, the same benches as the schematic's):
 
