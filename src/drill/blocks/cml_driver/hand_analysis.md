@@ -320,7 +320,10 @@ pair's gate-drain capacitance, or the main pre-driver's swing) so the faster lat
 take them over +0.5 dB as the twice-current slave did (0.51-0.60 dB). Within 21 mA that
 current has to come from the output stage's swing margin, which at ss/bcs/125 C is 1 mV;
 or a stage less between FF1 and the output pair (FF1's slave driving the main pair through
-a larger pre-driver merged with it). Both are the next design round; the unmet figures are
+a larger pre-driver merged with it). Tried and dropped in this round: the twice-current slave
+(36 units, 307 ohm) with the main pre-driver slowed to make up for its overshoot (2.0 mA into
+216 ohm, same swing) and FF2 at 0.5 mA: the schematic's CODE 0 still reached 0.57 dB at
+ff/wcs/27 C and 0.56 dB at ss/wcs/-40 C. Both are the next design round; the unmet figures are
 rows of signoff/open-figures.toml with these measured values.
 
 Link bench on both extracted views (typical, PRBS7, the short search over de-emphasis and
