@@ -93,6 +93,12 @@ def test_post_layout_figures_meet_the_spec_or_are_listed(signed):
     # the extraction loads the outputs and the fast internal nets: tens of fF on each
     pz = signed["parasitics"]
     assert all(10 < v < 1000 for k, v in pz.items() if k != "outp_outn_ff"), pz
+    # the six fast differential nets found in the extracted view by their devices, each
+    # side loaded, held against the budget (reported, hand_analysis.md section 9)
+    fast = signed["fast_nets"]
+    assert set(fast) == {"m1", "q1", "m2", "q2", "gm", "gp"}, fast
+    assert all(10 < c < 1000 for v in fast.values() for c in v["ff"]), fast
+    assert all(v["ok"] == (v["max_ff"] <= v["budget_ff"]) for v in fast.values()), fast
 
 
 def test_extracted_view_has_the_schematic_pins_in_order(signed):
@@ -146,9 +152,21 @@ def test_spec_catches_a_mis_sized_tap_device(work, flow):
     assert not report.ok(m["de_top_db"], *lim["de_top_db"][:2]), m["de_top_db"]
 
 
+def test_own_rules_catch_an_odd_tail_leg(work):
+    """The post tap's legs of the first layout (11, 22, 44 units: an odd leg cannot have
+    half its fingers each way round): PRIM.orient on the bias block, and only there; the
+    legs drawn now (10, 20, 40) are clean (test_own_rules_clean_or_listed)."""
+    p = design.load()
+    odd = design.mutate(p, "post.tail_units", [11, 22, 44])
+    b = signoff.build(work / "fault_orient", p=odd)
+    res = rules.check_blocks(b.gds)
+    assert [v for v in res["drv_bias"]["violations"] if v.startswith("PRIM.orient")], res["drv_bias"]
+    assert all(not v["violations"] for k, v in res.items() if k != "drv_bias"), res
+
+
 def test_driver_signs_off_through_the_one_flow(work):
-    """`drill signoff cml_driver`: the block registers its cell with its own rules (on the
-    drawn layout only the listed orientation row of drv_bias) and one bench per
+    """`drill signoff cml_driver`: the block registers its cell with its own rules (clean
+    on the drawn layout) and one bench per
     post-layout corner holding spec.json's rows, keyed apart from the schematic's."""
     import drill.blocks.cml_driver.signoff_cells  # noqa: F401  (registers "cml_driver")
     from drill.signoff import registry
@@ -157,4 +175,4 @@ def test_driver_signs_off_through_the_one_flow(work):
     assert [b.name for b in cell.benches] == [f"post {c.name}" for c in post.CORNERS]
     assert all(s.corner.endswith("_pex") for b in cell.benches for s in b.specs)
     problems = cell.rules(cell)
-    assert problems and all(p.startswith("drv_bias: PRIM.orient") for p in problems), problems
+    assert problems == [], problems

@@ -24,6 +24,10 @@ from .. import design
 from . import cells
 
 T1 = ("drv_pre", "drv_ff1", "drv_ff2", "drv_out")
+# the tail array in two rows: about as wide as the MOS tier above it (174 um against 168),
+# so the block's width is used and its height halves (0.0323 -> 0.0278 mm2); every tail's
+# drain track runs in both rows, about the length it had in four rows of half the width
+BIAS_ROWS = 2
 
 
 def _cuts_per(w: float, h: float) -> int:
@@ -70,9 +74,12 @@ def _items(nets: list[str], cur: dict[str, float]) -> list[tuple[str, float]]:
 
 # escape order over each block, left to right (mirror images about each block's centre)
 ESC = {
-    "drv_ff1": ["vss", "m1_s", "dp", "m1n", "q1n", "clkn", "vdd", "clkp", "q1p", "m1p", "dn", "s1_s", "vss"],
+    # FF1's outputs (q1, the most sensitive net) at the block's ends beside vss, the clocks in
+    # the centre between two vdd escapes: no fast latch output beside a clock
+    "drv_ff1": ["vss", "q1n", "m1_s", "dp", "m1n", "vdd", "clkn", "clkp", "vdd", "m1p", "dn", "s1_s", "q1p", "vss"],
     "drv_ff2": ["vss", "m2_s", "q1p", "m2n", "q2n", "clkn", "vdd", "clkp", "q2p", "m2p", "q1n", "s2_s", "vss"],
-    "drv_pre": ["vss", "de2", "pl2", "gmn", "q1p", "de0", "pl0", "vdd", "sp", "pm_s", "pl1", "de1", "q1n", "gmp", "vss"],
+    # the pre-driver's inputs beside vss, apart from its outputs (q1p and gmn move apart)
+    "drv_pre": ["vss", "q1p", "de2", "pl2", "gmn", "de0", "pl0", "vdd", "sp", "pm_s", "pl1", "gmp", "de1", "q1n", "vss"],
     "drv_out": ["vss", "outn", "gpp", "q2p", "gmp", "vdd", "sp", "sm", "pp_s", "vdd", "gmn", "q2n", "gpn", "outp", "vss"],
 }
 
@@ -80,7 +87,7 @@ ESC = {
 def _array(p: dict, arr, cur: dict, faults: dict) -> Block:
     """An array block with its loads, escapes spread over it in ESC's order."""
     names = ESC[arr.name]
-    vdd_ma = sum(cells.res_currents(p, n)["vdd"] for n in cells.RES
+    vdd_ma = sum(cells.res_currents(p, n)["vdd"] for n in cells.res_names(p)
                  if n == arr.name or n.startswith(arr.name + "_"))
     k = names.count("vdd")
     items = [(n, cells.esc_width("vdd", {"vdd": vdd_ma}, k) if n == "vdd" else cells.esc_width(n, cur))
@@ -105,9 +112,9 @@ def build_blocks(p: dict, faults: dict | None = None):
     """The tiers bottom up ([bias], the MOS tier with its loads) and the trunk plan.
     `faults` maps a resistor string to its planted fault ('open:<k>' opens resistor k)."""
     f = faults or {}
-    unknown = sorted(set(f) - set(cells.RES))
+    unknown = sorted(set(f) - set(cells.res_names(p)))
     if unknown:
-        raise DrillError(f"no resistor string {', '.join(unknown)} (known: {', '.join(cells.RES)})")
+        raise DrillError(f"no resistor string {', '.join(unknown)} (known: {', '.join(cells.res_names(p))})")
     cur = cells.currents_ma(p)
     t1 = [_array(p, cells.pre_array(p), cur, f), _array(p, cells.ff_array(p, "ff1"), cur, f),
           _array(p, cells.ff_array(p, "ff2"), cur, f), _array(p, cells.out_array(p), cur, f)]
@@ -127,7 +134,7 @@ def _top_escapes(blocks: list[Block]) -> list[tuple[str, float, float]]:
 def _bias(p: dict, trunks: dict[str, list[float]], cur: dict) -> Block:
     """The bias block, each escape as near the trunk of its net as the others leave room
     (the band-1 tracks then stay short); the tails' return current spread over vss escapes."""
-    arr = cells.bias_array(p)
+    arr = cells.bias_array(p, n_rows=BIAS_ROWS)
 
     def choose(x_lo, x_hi, bbox):
         ox = tier_origins([bbox])[0]           # alone in its tier: centred on the axis

@@ -64,48 +64,48 @@ C {lab_pin.sym} 0 290 0 0 {name=l33 lab=m1p}
 C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=m1_rn w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 230 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 260 290 0 0 {name=l35 lab=m1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=s1_tail l=0.5u w=10u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=s1_tail l=0.5u w=10u ng=1 m=26 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 230 0 0 {name=l36 lab=s1_s}
 C {lab_pin.sym} 500 260 0 1 {name=l37 lab=iref}
 C {lab_pin.sym} 540 290 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 540 260 0 0 {name=l39 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=s1_ckt l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=s1_ckt l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l40 lab=s1_a}
 C {lab_pin.sym} 760 260 0 1 {name=l41 lab=clkp}
 C {lab_pin.sym} 800 290 0 0 {name=l42 lab=s1_s}
 C {lab_pin.sym} 800 260 0 0 {name=l43 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=s1_ckh l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=s1_ckh l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l44 lab=s1_b}
 C {lab_pin.sym} 1020 260 0 1 {name=l45 lab=clkn}
 C {lab_pin.sym} 1060 290 0 0 {name=l46 lab=s1_s}
 C {lab_pin.sym} 1060 260 0 0 {name=l47 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=s1_inp l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=s1_inp l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l48 lab=q1n}
 C {lab_pin.sym} 1280 260 0 1 {name=l49 lab=m1p}
 C {lab_pin.sym} 1320 290 0 0 {name=l50 lab=s1_a}
 C {lab_pin.sym} 1320 260 0 0 {name=l51 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=s1_inn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=s1_inn l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 230 0 0 {name=l52 lab=q1p}
 C {lab_pin.sym} 1540 260 0 1 {name=l53 lab=m1n}
 C {lab_pin.sym} 1580 290 0 0 {name=l54 lab=s1_a}
 C {lab_pin.sym} 1580 260 0 0 {name=l55 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 260 0 0 {name=s1_hp l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 260 0 0 {name=s1_hp l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 230 0 0 {name=l56 lab=q1n}
 C {lab_pin.sym} 1800 260 0 1 {name=l57 lab=q1p}
 C {lab_pin.sym} 1840 290 0 0 {name=l58 lab=s1_b}
 C {lab_pin.sym} 1840 260 0 0 {name=l59 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=s1_hn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=s1_hn l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l60 lab=q1p}
 C {lab_pin.sym} -20 460 0 1 {name=l61 lab=q1n}
 C {lab_pin.sym} 20 490 0 0 {name=l62 lab=s1_b}
 C {lab_pin.sym} 20 460 0 0 {name=l63 lab=sub!}
-C {sg13g2_pr/rppd.sym} 260 460 0 0 {name=s1_rp w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 460 0 0 {name=s1_rp w=1.5e-06 l=2.18e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 430 0 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 260 490 0 0 {name=l65 lab=q1p}
-C {sg13g2_pr/rppd.sym} 520 460 0 0 {name=s1_rn w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 460 0 0 {name=s1_rn w=1.5e-06 l=2.18e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 430 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 520 490 0 0 {name=l67 lab=q1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 460 0 0 {name=m2_tail l=0.5u w=10u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 460 0 0 {name=m2_tail l=0.5u w=10u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 430 0 0 {name=l68 lab=m2_s}
 C {lab_pin.sym} 760 460 0 1 {name=l69 lab=iref}
 C {lab_pin.sym} 800 490 0 0 {name=l70 lab=vss}
@@ -140,13 +140,13 @@ C {lab_pin.sym} 280 630 0 0 {name=l92 lab=m2p}
 C {lab_pin.sym} 240 660 0 1 {name=l93 lab=m2n}
 C {lab_pin.sym} 280 690 0 0 {name=l94 lab=m2_b}
 C {lab_pin.sym} 280 660 0 0 {name=l95 lab=sub!}
-C {sg13g2_pr/rppd.sym} 520 660 0 0 {name=m2_rp w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 660 0 0 {name=m2_rp w=1e-06 l=3.3e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 630 0 0 {name=l96 lab=vdd}
 C {lab_pin.sym} 520 690 0 0 {name=l97 lab=m2p}
-C {sg13g2_pr/rppd.sym} 780 660 0 0 {name=m2_rn w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 660 0 0 {name=m2_rn w=1e-06 l=3.3e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 630 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 780 690 0 0 {name=l99 lab=m2n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=s2_tail l=0.5u w=10u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=s2_tail l=0.5u w=10u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 630 0 0 {name=l100 lab=s2_s}
 C {lab_pin.sym} 1020 660 0 1 {name=l101 lab=iref}
 C {lab_pin.sym} 1060 690 0 0 {name=l102 lab=vss}
@@ -181,10 +181,10 @@ C {lab_pin.sym} 540 830 0 0 {name=l124 lab=q2p}
 C {lab_pin.sym} 500 860 0 1 {name=l125 lab=q2n}
 C {lab_pin.sym} 540 890 0 0 {name=l126 lab=s2_b}
 C {lab_pin.sym} 540 860 0 0 {name=l127 lab=sub!}
-C {sg13g2_pr/rppd.sym} 780 860 0 0 {name=s2_rp w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 860 0 0 {name=s2_rp w=1e-06 l=3.3e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 830 0 0 {name=l128 lab=vdd}
 C {lab_pin.sym} 780 890 0 0 {name=l129 lab=q2p}
-C {sg13g2_pr/rppd.sym} 1040 860 0 0 {name=s2_rn w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 860 0 0 {name=s2_rn w=1e-06 l=3.3e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 830 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 1040 890 0 0 {name=l131 lab=q2n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 860 0 0 {name=pm_tail l=0.5u w=10u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 280 1230 0 0 {name=l172 lab=outp}
 C {lab_pin.sym} 240 1260 0 1 {name=l173 lab=gmn}
 C {lab_pin.sym} 280 1290 0 0 {name=l174 lab=sm}
 C {lab_pin.sym} 280 1260 0 0 {name=l175 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1260 0 0 {name=ptail0 l=0.5u w=10u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1260 0 0 {name=ptail0 l=0.5u w=10u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1230 0 0 {name=l176 lab=pl0}
 C {lab_pin.sym} 500 1260 0 1 {name=l177 lab=iref}
 C {lab_pin.sym} 540 1290 0 0 {name=l178 lab=vss}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 800 1230 0 0 {name=l180 lab=sp}
 C {lab_pin.sym} 760 1260 0 1 {name=l181 lab=de0}
 C {lab_pin.sym} 800 1290 0 0 {name=l182 lab=pl0}
 C {lab_pin.sym} 800 1260 0 0 {name=l183 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1260 0 0 {name=ptail1 l=0.5u w=10u ng=1 m=22 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1260 0 0 {name=ptail1 l=0.5u w=10u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1230 0 0 {name=l184 lab=pl1}
 C {lab_pin.sym} 1020 1260 0 1 {name=l185 lab=iref}
 C {lab_pin.sym} 1060 1290 0 0 {name=l186 lab=vss}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 1320 1230 0 0 {name=l188 lab=sp}
 C {lab_pin.sym} 1280 1260 0 1 {name=l189 lab=de1}
 C {lab_pin.sym} 1320 1290 0 0 {name=l190 lab=pl1}
 C {lab_pin.sym} 1320 1260 0 0 {name=l191 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1260 0 0 {name=ptail2 l=0.5u w=10u ng=1 m=44 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1260 0 0 {name=ptail2 l=0.5u w=10u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1230 0 0 {name=l192 lab=pl2}
 C {lab_pin.sym} 1540 1260 0 1 {name=l193 lab=iref}
 C {lab_pin.sym} 1580 1290 0 0 {name=l194 lab=vss}
