@@ -177,6 +177,16 @@ def test_tau_fit_recovers_a_known_growth():
     assert math.isnan(benches.fit_tau(t, 0.001 + 0 * t, 0, 100e-12))   # never grows: NaN
 
 
+def test_tau_bench_says_why_it_cannot_measure():
+    t = np.linspace(0, 100e-12, 500)
+    tau, why = benches.tau_why(t, 0.001 + 0 * t, 0, 100e-12)
+    assert math.isnan(tau) and "never grows" in why
+    tau, why = benches.tau_why(t, 0.05 * np.exp(t / 25e-12), 0, 100e-12)   # 50 mV at the edge
+    assert math.isnan(tau) and "already 50 mV" in why
+    tau, why = benches.tau_why(t, 2e-3 * np.exp(t / 25e-12), 0, 100e-12)
+    assert tau == pytest.approx(25e-12, rel=1e-3) and why == ""
+
+
 def test_clock_phase_convention():
     p = design.load()
     ui, b = design.ui(p), p["bench"]

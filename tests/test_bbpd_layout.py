@@ -67,7 +67,7 @@ def test_lvs_matches_on_both_tools(signed):
 
 def test_own_rules_electromigration_and_design_equivalence_clean(signed):
     rules = signed["rules"]
-    assert len(rules) == 2 * 11 + 2          # every block, EM, equivalence
+    assert len(rules) == 14 + 2              # every block (8 data-tier, 6 edge-tier), EM, equivalence
     assert signoff.rule_texts(rules) == []
     assert signed["layout"]["em_pieces"] > 0
 
@@ -99,21 +99,20 @@ def test_extracted_view_has_the_schematic_pins_in_order(signed):
 
 
 def test_clock_routes_matched_between_the_samplers(signed):
-    """Data and edge samplers at the same x, mirrored, each fed from its band's clock track;
-    the stated skew (extracted C, drawn trunk R) non-zero (the trunk is
-    counted) and within 0.01 UI (2 ps), a fifth of the lock tolerance."""
+    """Data and edge samplers at the same x, mirrored about the one band, both fed from one
+    clock track at the same x; the stated skew (the two risers' Elmore difference) within
+    0.01 UI (2 ps), a fifth of the lock tolerance, and every riser landed (Via3)."""
     b = floorplan.build(build_dir() / "tests" / "bbpd_layout" / "plain")
     o = b.fp.origins
     d1m, e1m = next(k for k in b.blocks if k.name == "bbpd_d1m"), next(k for k in b.blocks if k.name == "bbpd_e1m")
     assert o["bbpd_d1m"][0] == o["bbpd_e1m"][0] and d1m.bbox == e1m.bbox
-    for net in ("clkp", "clkn"):                          # the halves' clock tracks alike
-        t0, t2 = b.fp.tracks[f"{net}@0"], b.fp.tracks[f"{net}@2"]
-        assert abs((t0.x1 - t0.x0) - (t2.x1 - t2.x0)) < d1m.bbox[2] - d1m.bbox[0], net
+    assert not any(k.startswith("clk") and not k.endswith("@1") for k in b.fp.tracks)   # one band
     ck = signed["clock"]
     ui_ps = 1e12 / design.load()["bench"]["data_rate_bps"]
     for net in ("clkp", "clkn", "dp", "dn"):
-        assert 0 < ck[net]["skew_ps"] < 0.01 * ui_ps, ck[net]
-        assert ck[net]["c_wire_ff"] > 0 and min(ck[net]["via4_cuts"]) >= 1
+        assert ck[net]["same_x"], ck[net]
+        assert 0 <= ck[net]["skew_ps"] < 0.01 * ui_ps, ck[net]
+        assert ck[net]["c_wire_ff"] > 0 and min(ck[net]["via3_cuts"]) >= 1 and min(ck[net]["riser_um"]) > 0
 
 
 # ------------------------------------------------------------------ planted faults
@@ -166,11 +165,3 @@ def test_bbpd_signs_off_through_the_one_flow(work):
     assert [b.name for b in cell.benches] == [f"post {c.name}" for c in signoff.CORNERS]
     assert all(s.corner.endswith(" extracted") for b in cell.benches for s in b.specs)
     assert cell.rules(cell) == []
-
-
-def test_trunks_closer_than_their_space_are_refused():
-    from drill.errors import DrillError
-    r = floorplan.routing(design.load())
-    with pytest.raises(DrillError, match="trunks of clkp and dp"):
-        floorplan._check_apart({"clkp": [0.0], "dp": [1.0]}, r)      # 1.5 um wide each
-    floorplan._check_apart({"clkp": [0.0], "dp": [2.0]}, r)

@@ -208,13 +208,33 @@ TAU_FIT_V = 0.1             # upper end of the exponential part (well below satu
 def fit_tau(t: np.ndarray, v: np.ndarray, t_edge: float, t_end: float) -> float:
     """Time constant of the growth |v| = v0 exp(t / tau) after the edge, fitted from three
     times the tracked value at the edge up to TAU_FIT_V; NaN when fewer than four samples
-    lie in that range (it fails the spec row)."""
-    lo = 3 * abs(float(np.interp(t_edge, t, v)))
-    sel = (t > t_edge) & (t < t_end) & (np.abs(v) > lo) & (np.abs(v) < TAU_FIT_V)
+    lie in that range (it fails the spec row; tau_why says why)."""
+    return tau_why(t, v, t_edge, t_end)[0]
+
+
+def tau_why(t: np.ndarray, v: np.ndarray, t_edge: float, t_end: float) -> tuple[float, str]:
+    """fit_tau's value and, when it is NaN, why the bench could not measure it."""
+    v_edge = abs(float(np.interp(t_edge, t, v)))
+    lo = 3 * v_edge
+    after = (t > t_edge) & (t < t_end)
+    sel = after & (np.abs(v) > lo) & (np.abs(v) < TAU_FIT_V)
     if sel.sum() < 4:
-        return float("nan")
+        peak = float(np.max(np.abs(v[after]))) if after.any() else float("nan")
+        if lo >= TAU_FIT_V:
+            why = (f"the output at the edge is already {v_edge * 1e3:.0f} mV: the tracked value "
+                   f"(or the last decision's residue) leaves no exponential range below "
+                   f"{TAU_FIT_V * 1e3:.0f} mV")
+        elif peak <= lo:
+            why = (f"the output never grows past 3x its value at the edge ({v_edge * 1e3:.1f} mV) "
+                   f"within half a UI (peak {peak * 1e3:.1f} mV): no regeneration to fit")
+        else:
+            why = (f"only {int(sel.sum())} samples between {lo * 1e3:.1f} and {TAU_FIT_V * 1e3:.0f} mV "
+                   f"(it crosses that range faster than the time step)")
+        return float("nan"), why
     slope = np.polyfit(t[sel], np.log(np.abs(v[sel])), 1)[0]
-    return float(1.0 / slope) if slope > 0 else float("nan")
+    if slope <= 0:
+        return float("nan"), "the output decays after the edge (no regeneration within half a UI)"
+    return float(1.0 / slope), ""
 
 
 def parse_latch(p: dict, res, steps: int, span_ps: float = 80.0) -> dict:
@@ -223,10 +243,10 @@ def parse_latch(p: dict, res, steps: int, span_ps: float = 80.0) -> dict:
     ui = design.ui(p)
     d = np.loadtxt(res.folder / "tau.txt")
     t_edge = (T_X_UI + 0.5) * ui
-    tau = fit_tau(d[:, 0], d[:, 1], t_edge, t_edge + 0.5 * ui)
+    tau, why = tau_why(d[:, 0], d[:, 1], t_edge, t_edge + 0.5 * ui)
     lo, hi = res["meta_lo_s"], res["meta_hi_s"]
     # a bisection pushed to its bracket ends at span (1 - 2^-steps): count that as unresolved
     edge = span_ps * 1e-12 * (1 - 1.5 * 2.0 ** -steps)
     window = hi - lo if abs(lo) < edge and abs(hi) < edge else float("inf")
-    return {"tau_s": tau, "vfull_v": res["vfull"], "meta_lo_s": lo, "meta_hi_s": hi,
+    return {"tau_s": tau, "tau_why": why, "vfull_v": res["vfull"], "meta_lo_s": lo, "meta_hi_s": hi,
             "meta_window_s": window, "aperture_s": res["meta_ap_s"]}

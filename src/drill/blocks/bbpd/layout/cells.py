@@ -186,30 +186,30 @@ def array_block(name: str, rows: list[tuple[list, Dev, list[str], list[str]]], s
     return b
 
 
-def latch_block(devs: dict[str, Dev], n: str, tail_ma: float, fault: dict | None = None) -> Block:
-    """CML latch `n`: rows cross pair | tracking pair | clock pair | tail (folded in two),
-    from the escape edge down: the outputs' escapes are the shortest. The two outputs' Metal2 tracks never neighbour each other (a coupling
-    between them counts twice in the differential half circuit) nor an input: a source or
-    vss track between, so both outputs see the same neighbours.
-    fault {device: k}: k fingers of that device drawn as dummies (the CDL keeps the
-    design's: LVS and the drawn circuit's benches see it)."""
-    f = fault or {}
-    g = {k: devs[f"{n}_{k}"] for k in ("tl", "ck1", "ck2", "tr1", "tr2", "cx1", "cx2")}
-    drawn = dict(g)
-    t, st, sx = g["ck1"].nodes[2], g["ck1"].nodes[0], g["ck2"].nodes[0]
-    on, op = g["tr1"].nodes[0], g["tr2"].nodes[0]
-    ck_t, ck_h, ip, in_ = g["ck1"].nodes[1], g["ck2"].nodes[1], g["tr1"].nodes[1], g["tr2"].nodes[1]
-    iref = g["tl"].nodes[1]
-    rows = [(abba(g["cx1"], g["cx2"]), drawn["cx1"], [on, sx, op], [op, "vss", on]),
-            (abba(g["tr1"], g["tr2"]), drawn["tr1"], [on, st, op], [in_, ip, "vss"]),
-            (abba(g["ck1"], g["ck2"]), drawn["ck1"], [t, st, sx], [ck_t, ck_h, "vss"]),
-            ] + folded_tail(g["tl"], drawn["tl"])
-    for dev, k in f.items():
-        rows = [(_off(fs, dev, k) if any(x[0] == dev for x in fs) else fs, d, sd, gt)
-                for fs, d, sd, gt in rows]
-    esc = [op, ip, ck_t, iref, "vss", ck_h, in_, on]
-    return array_block(f"bbpd_{n}", rows, [t, st, sx], esc, list(g.values()),
-                       {"vss": tail_ma, op: tail_ma / 2, on: tail_ma / 2})
+def latch_block(devs: dict[str, Dev], n: str, tail_ma: float, fault: dict | None = None,
+                tail_rows: int = 1, ck_t_right: bool = False) -> Block:
+    """CML latch `n` with its two loads as one compact cell (drill.gen.cml_latch): loads over
+    the tracking and cross pairs, each output one short channel; only its outputs, inputs,
+    clocks, bias, load supply and vss leave it. fault {device: k}: k fingers of that device
+    (design name, e.g. d1m_tr1) drawn as dummies (the CDL keeps the design's: LVS and the
+    drawn circuit's benches see it)."""
+    from ....gen.cml_latch import LatchNets, LatchSpec, Mos, Res, build_latch
+    roles = ("tl", "ck1", "ck2", "tr1", "tr2", "cx1", "cx2", "rl1", "rl2")
+    g = {k: devs[f"{n}_{k}"] for k in roles}
+    nets = LatchNets(ip=g["tr1"].nodes[1], in_=g["tr2"].nodes[1], op=g["tr2"].nodes[0],
+                     on=g["tr1"].nodes[0], ck_t=g["ck1"].nodes[1], ck_h=g["ck2"].nodes[1],
+                     bias=g["tl"].nodes[1], top=g["rl1"].nodes[0], tail=g["tl"].nodes[0],
+                     st=g["ck1"].nodes[0], sx=g["ck2"].nodes[0], vss="vss")
+    if g["rl2"].nodes != (nets.top, nets.op) or g["rl1"].nodes != (nets.top, nets.on):
+        raise DrillError(f"{n}: loads not on the latch's outputs")
+    mos = lambda d: Mos(d.w, d.l, d.ng)                       # noqa: E731
+    ohm = float(g["rl1"].line.split()[3])
+    spec = LatchSpec(f"bbpd_{n}", nets, tail=mos(g["tl"]), clock=mos(g["ck1"]), track=mos(g["tr1"]),
+                     cross=mos(g["cx1"]), load=Res(g["rl1"].w, g["rl1"].l), load_ohm=ohm,
+                     tail_rows=tail_rows, inst={k: f"{n}_{k}" for k in roles}, tail_ma=tail_ma,
+                     fault={k.removeprefix(f"{n}_"): v for k, v in (fault or {}).items()},
+                     ck_t_right=ck_t_right)
+    return build_latch(spec)
 
 
 def xor_block(devs: dict[str, Dev], n: str, tail_ma: float) -> Block:
@@ -221,8 +221,10 @@ def xor_block(devs: dict[str, Dev], n: str, tail_ma: float) -> Block:
     op, on = g["a1"].nodes[0], g["a2"].nodes[0]
     ap, an = g["a1"].nodes[1], g["a2"].nodes[1]
     iref = g["tl"].nodes[1]
-    rows = [(quad(g["a1"], g["a2"], g["a3"], g["a4"]), g["a1"], [op, x1, x2, on], [ap, an]),
-            (abba(g["b1"], g["b2"]), g["b1"], [t, x1, x2], [bp, bn, "vss"]),
+    # complementary inputs' gate tracks apart (a vss track between: their coupling counts
+    # twice in the differential half circuit of the latch driving them)
+    rows = [(quad(g["a1"], g["a2"], g["a3"], g["a4"]), g["a1"], [op, x1, x2, on], [ap, "vss", an]),
+            (abba(g["b1"], g["b2"]), g["b1"], [t, x1, x2], [bp, "vss", bn]),
             ] + folded_tail(g["tl"], g["tl"])
     esc = [op, ap, bp, iref, "vss", bn, an, on]
     return array_block(f"bbpd_{n}", rows, [t, x1, x2], esc, list(g.values()),

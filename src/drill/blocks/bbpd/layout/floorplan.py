@@ -1,21 +1,19 @@
 """The phase detector's top level, drawn by the shared stacker (drill.gen.floorplan).
 
-Two tiers, mirror images about the horizontal axis between them:
+Two tiers facing each other across one routing band, mirror images about its axis:
 
-    band 2   (edge half's nets)                                  Metal4 tracks
-    tier 1   e1m e1m_load e1s e1s_load xup xup_load e2m ... e2s_load shift   (escapes up)
-    ------   axis
-    tier 0   d1m d1m_load d1s d1s_load xdn xdn_load d2m ... d2s_load ref     (mirrored: escapes down)
-    band 0   (data half's nets)
+    tier 1   e1m e1s xup xup_load e2m e2s              (mirrored: escapes down)
+    band 1   edge-only nets | shared nets | data-only nets        Metal4 tracks
+    tier 0   d1m d1s xdn xdn_load d2m d2s ref shift    (escapes up)
 
-Each latch or XOR stands beside its loads and faces its own band, so a band's risers all
-come from one side (none can meet). The data sampler d1m and the edge sampler e1m, and every
-later latch with its counterpart, are the same drawing at the same x, mirrored: their clock
-escapes, risers and tracks are mirror images. Nets of both halves (clocks, data, supplies,
-the reference and the XORs' crossed inputs q3/q4) join their two tracks through vertical
-Metal5 trunks; the clock and data trunks stand over the samplers' own clock and data
-escapes, so the clock reaches both samplers by the same route, the edge's through the
-trunk's length more (stated in ps from extraction, layout/clock.py).
+Every latch is one compact cell with its loads (drill.gen.cml_latch); each master stands
+beside its slave, and the masters' outputs take the band tracks nearest their tier, so a
+master-slave net is one short escape, riser and track. The data sampler d1m and the edge
+sampler e1m, and every later latch with its counterpart, are the same drawing at the same x,
+mirrored: their clock and data escapes land on one shared track at the same x, from below
+and from above, so the two samplers get the clock by the same route but for their risers'
+lengths (stated in ps, layout/clock.py). Nets of both halves (clocks, data, supplies, the
+reference and the XORs' crossed inputs q3/q4) are one track each: no trunk.
 """
 from __future__ import annotations
 
@@ -27,9 +25,8 @@ import gdstk
 from ....check.netcheck import compare_with_design, flatten
 from ....errors import DrillError
 from ....files import build_dir, write_atomic, write_gds_atomic
-from ....gen.floorplan import (Block, Floorplan, Routing, Tier, layout_cdl, ports_only, stack,
-                               track_width, trunk_width)
-from ....tech import rule, snap
+from ....gen.floorplan import Block, Floorplan, Routing, Tier, layout_cdl, ports_only, stack
+from ....tech import snap
 from .. import design, netlist
 from . import cells
 
@@ -38,9 +35,13 @@ from . import cells
 DATA = ("d1m", "d1s", "xdn", "d2m", "d2s")
 EDGE = ("e1m", "e1s", "xup", "e2m", "e2s")
 SAMPLERS = ("d1m", "e1m")
+SAMPLER_TAIL_ROWS = 2          # the samplers' 24-finger tails folded in two (cell width)
 # internal nets the benches probe (the samplers' outputs: tau, window, aperture, offsets);
 # labelled on the flat layout, so LVS names them and the extraction keeps them as nodes
-PROBES = ("d1mp", "d1mn", "e1mp", "e1mn")
+PROBES = ("d1mp", "d1mn", "e1mp", "e1mn",
+          # and every other internal latch output, named in the extraction for the wiring
+          # budget (layout/parasitics.py)
+          "d2mp", "d2mn", "e2mp", "e2mn", "q2p", "q2n", "q3p", "q3n", "q4p", "q4n")
 
 
 def signoff_dir() -> Path:
@@ -57,24 +58,27 @@ def routing(p: dict) -> Routing:
     """Supplies wide for the whole block's current (spec limit 8 mA, through one pin each);
     every latch output at least as wide as its average current needs (half the tail)."""
     total = 8.0
-    # clocks and data reach the edge half through one trunk each: wide, so its resistance
-    # (and the skew it makes, layout/clock.py) stays small
-    wide = {"vdd": 4.0, "vss": 4.0, "clkp": 1.5, "clkn": 1.5, "dp": 1.5, "dn": 1.5}
+    # the clocks run the whole block's length to eight latches: wide, so their RC stays small
+    wide = {"vdd": 4.0, "vss": 4.0, "clkp": 1.5, "clkn": 1.5}
     em = {"vdd": total, "vss": total}
-    pos, neg = [], []
-    for n in DATA + EDGE:
-        a, b = output_nets(p, n)
-        pos.append(a)
-        neg.append(b)
-        for net in (a, b):
-            wide[net] = max(track_width(net), cells.esc_width(tail_ma(p, n) / 2))
-    # from the tier outward: one output of every latch (latch order), vdd, the clocks, data
-    # and reference, vss, the other outputs. Each output's neighbours are the same latch
-    # outputs of the other side's group or a quiet supply, never its complement, a clock or
-    # an input (an unequal coupling of the two outputs to a clock edge is an offset kicked
-    # in at every sampling instant); read outward in both bands, the halves are mirrored
-    order = (*pos, "vdd", "e2top", "clkp", "clkn", "dp", "dn", "iref", "vss", *neg)
-    return Routing(wide=wide, em_ma=em, order=order, outward=True)
+    # the latches' outputs carry no bias current through the band (each latch holds its
+    # loads): narrow tracks. The band reads (bottom up) the data half's own nets, the shared
+    # ones, the edge half's own nets: each half's masters' outputs nearest its tier (the
+    # master's slave stands beside it: the shortest risers), then its slaves' outputs and
+    # the XOR outputs, one side of every latch before the other sides, so an output's
+    # neighbour is another latch's track that does not overlap it (never its complement, a
+    # clock or an input: an unequal coupling of the two outputs to a clock edge is an offset
+    # kicked in at every sampling instant). The shared nets have the clocks in their middle,
+    # so the two samplers' clock risers are about as long
+    def own(names):
+        ms = [n for n in names if n.endswith("m")]
+        ss = [n for n in names if n.endswith("s")]
+        return ([output_nets(p, n)[0] for n in ms] + [output_nets(p, n)[1] for n in ms]
+                + [output_nets(p, n)[0] for n in ss] + [output_nets(p, n)[1] for n in ss])
+    data, edge = own(DATA), own(EDGE)
+    shared = ["vdd", "q3p", "q4p", "iref", "dp", "clkp", "clkn", "dn", "e2top", "q4n", "q3n", "vss"]
+    order = tuple(data + ["dnp", "dnn"] + shared + ["upn", "upp"] + edge[::-1])
+    return Routing(wide=wide, em_ma=em, order=order, outward=False)
 
 
 def output_nets(p: dict, n: str) -> tuple[str, str]:
@@ -89,26 +93,27 @@ def build_blocks(p: dict, fault: dict | None = None) -> tuple[list[Block], list[
     devs = cells.design_devices(p)
     f = fault or {}
 
-    def core(n):
-        if n.startswith("x"):
-            return cells.xor_block(devs, n, tail_ma(p, n))
-        mis = {f"{n}_{f['device']}": f["off"]} if f.get("latch") == n else None
-        return cells.latch_block(devs, n, tail_ma(p, n), mis)
+    def _ck_t(n):
+        return devs[f"{n}_ck1"].nodes[1]
 
-    def half(names, last):
+    def half(names, last: list):
         out = []
         for n in names:
-            out += [core(n), cells.load_block(devs, n, tail_ma(p, n) / 2)]
-        return out + [last]
-    return (half(DATA, cells.ref_block(devs)),
-            half(EDGE, cells.shift_block(devs, tail_ma(p, "e2s"))))
-
-
-def _escape_x(fp_blocks: list[Block], xs: list[float], block: str, net: str) -> float:
-    b = next(k for k in fp_blocks if k.name == block)
-    ox = xs[fp_blocks.index(b)]
-    e = next(e for e in b.escapes if e.net == net)
-    return snap(ox + (e.x0 + e.x1) / 2)
+            if n.startswith("x"):
+                out += [cells.xor_block(devs, n, tail_ma(p, n)),
+                        cells.load_block(devs, n, tail_ma(p, n) / 2)]
+                continue
+            mis = {f"{n}_{f['device']}": f["off"]} if f.get("latch") == n else None
+            # the edge half's latches are transparent on the other phase: their clock
+            # escapes swap sides, so each clock net stands at one x in both halves
+            out.append(cells.latch_block(devs, n, tail_ma(p, n), mis,
+                                         tail_rows=SAMPLER_TAIL_ROWS if n in SAMPLERS else 1,
+                                         ck_t_right=n in EDGE and _ck_t(n) != _ck_t(DATA[EDGE.index(n)])))
+        return out + last
+    # the reference and the level shift both at the data tier's right end: under either of
+    # them an edge-tier block's risers of other nets would meet theirs in the band
+    return (half(DATA, [cells.ref_block(devs), cells.shift_block(devs, tail_ma(p, "e2s"))]),
+            half(EDGE, []))
 
 
 def tier_x0(*tiers: list[Block]) -> float:
@@ -131,47 +136,6 @@ def tier_origins(blocks: list[Block], x0: float) -> list[float]:
     return out
 
 
-def trunk_plan(data: list[Block], edge: list[Block], p: dict) -> dict[str, list[float]]:
-    """x of each trunk joining a net's tracks in both bands. Clocks and data stand over the
-    samplers' own escapes (d1m's clkp/clkn/dp/dn, which e1m mirrors at the same x);
-    q3 (d2s -> xup) on xup's inputs, q4 (e2s -> xdn) on xdn's; vdd, vss and iref at the
-    right end of the block."""
-    x0 = tier_x0(data, edge)
-    xd = tier_origins(data, x0)
-    plan = {}
-    r = routing(p)
-    # the four wide trunks side by side over the sampler, in its escapes' order, centred on them
-    fast = sorted(("clkp", "clkn", "dp", "dn"), key=lambda n: _escape_x(data, xd, "bbpd_d1m", n))
-    xc = sum(_escape_x(data, xd, "bbpd_d1m", n) for n in fast) / len(fast)
-    pitch = snap(max(trunk_width(n, r) for n in fast) + rule("Mn_e"), up=True)
-    for k, net in enumerate(fast):
-        plan[net] = [snap(xc + (k - (len(fast) - 1) / 2) * pitch)]
-    xe = tier_origins(edge, x0)
-    for net in ("q3p", "q3n"):
-        plan[net] = [_escape_x(edge, xe, "bbpd_xup", net)]
-    for net in ("q4p", "q4n"):
-        plan[net] = [_escape_x(data, xd, "bbpd_xdn", net)]
-    # supplies and the reference just inside the right end of the wider tier (the clock and
-    # data trunks stand at the samplers on the left, q3/q4 mid-chain)
-    hi = max(xd[-1] + data[-1].bbox[2], xe[-1] + edge[-1].bbox[2])
-    x = snap(hi, up=False)
-    for net in ("vss", "vdd", "iref"):
-        w = trunk_width(net, r)
-        plan[net] = [x - w / 2]
-        x = snap(x - w - rule("Mn_e"), up=False)
-    _check_apart(plan, r)
-    return plan
-
-
-def _check_apart(plan: dict[str, list[float]], r: Routing) -> None:
-    """Trunks of different nets at least the wide-metal space apart (Metal5)."""
-    xs = sorted((x, n) for n, v in plan.items() for x in v)
-    for (xa, a), (xb, b) in zip(xs, xs[1:]):
-        gap = (xb - trunk_width(b, r) / 2) - (xa + trunk_width(a, r) / 2)
-        if a != b and gap < rule("Mn_e") - 1e-9:
-            raise DrillError(f"trunks of {a} and {b} only {gap:.3f} um apart")
-
-
 @dataclass
 class Built:
     fp: Floorplan
@@ -192,10 +156,10 @@ def build(out: Path | None = None, p: dict | None = None, fault: dict | None = N
     out = Path(out or signoff_dir())
     out.mkdir(parents=True, exist_ok=True)
     data, edge = build_blocks(p, fault)
-    plan = trunk_plan(data, edge, p)
+    plan: dict[str, list[float]] = {}          # one band: no trunk
     x0 = tier_x0(data, edge)
-    fp = stack([Tier(data, down=True, x0=x0), Tier(edge, x0=x0)], list(design.PINS), plan, "bbpd", routing(p),
-               fault=top_fault, open_net="clkp")
+    fp = stack([Tier(data, x0=x0), Tier(edge, down=True, x0=x0)], list(design.PINS), plan, "bbpd",
+               routing(p), fault=top_fault, open_net="clkp")
     gds = write_gds_atomic(fp.lib, out / "bbpd.gds")
     flat = gdstk.Library(unit=1e-6, precision=1e-9)
     flat.add(ports_only(fp.top.copy("bbpd").flatten(), keep=set(design.PINS) | set(PROBES)))

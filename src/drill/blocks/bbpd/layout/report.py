@@ -56,17 +56,32 @@ def write_report(res: dict, path: Path | str) -> Path:
         for corner, m, s, v, op, limit, unit in rows(res):
             lines.append(f"| {corner} | {m} | {_fmt(s, unit)} | {_fmt(v, unit)} | "
                          f"{op} {_fmt(limit, unit)} | {'yes' if _ok(v, op, limit) else 'NO'} |")
+        for view, r in (("extracted", res["post"]["pex"]), ("schematic", res["post"].get("sch"))):
+            for corner, c in (r or {}).get("corners", {}).items():
+                why = c.get("latch", {}).get("tau_why")
+                if why:
+                    lines += ["", f"tau not measured ({view}, {corner}): {why}."]
         ck = res["clock"]
         lines += ["", "## Clock-route mismatch, data vs edge sampler", "",
-                  "The samplers are mirror images at the same x; the edge half's clock comes through "
-                  "the one Metal5 trunk from the pin's band (layout/clock.py): "
-                  "skew = (R_trunk + R_Via4) x (C_wire / 2 + 4 W Cgg).", "",
-                  "| net | trunk (um) | R (ohm) | C wire, extracted (fF) | C edge half (fF) | skew (ps) |",
-                  "|---|---|---|---|---|---|"]
+                  "The samplers are mirror images at the same x on either side of the one routing "
+                  "band; each clock is one band track, which both samplers' escapes reach at the "
+                  "same x, the data sampler's riser from below, the edge's from above (layout/clock.py): "
+                  "skew = |R_riser,edge - R_riser,data| x (W Cgg + C_wire / n).", "",
+                  "| net | same x | risers data / edge (um) | R data / edge (ohm) | C wire, extracted (fF) "
+                  "| C load (fF) | skew (ps) |", "|---|---|---|---|---|---|---|"]
         for net in ("clkp", "clkn", "dp", "dn"):
             c = ck[net]
-            lines.append(f"| {net} | {c['trunk_um']} | {c['r_ohm']} | {c['c_wire_ff']} | "
-                         f"{c['c_edge_half_ff']} | {c['skew_ps']:.4f} |")
+            lines.append(f"| {net} | {'yes' if c['same_x'] else 'NO'} | {c['riser_um'][0]} / {c['riser_um'][1]} | "
+                         f"{c['r_ohm'][0]} / {c['r_ohm'][1]} | {c['c_wire_ff']} | {c['c_load_ff']} | "
+                         f"{c['skew_ps']:.4f} |")
+    if "wiring" in res:
+        from .parasitics import budget
+        from .. import design
+        b = budget(design.load())
+        lines += ["", "## Wiring capacitance on the latch outputs (extracted; budget hand_analysis.md s.9)", "",
+                  "| net | wiring (fF) | budget (fF) | within |", "|---|---|---|---|"]
+        for net, v in res["wiring"].items():
+            lines.append(f"| {net} | {v:.2f} | {b[net]:g} | {'yes' if v <= b[net] else 'NO'} |")
     lines += ["", "Blocks (um): " + ", ".join(f"{k} {v[0]:.1f} x {v[1]:.1f}"
                                              for k, v in lay["blocks"].items()), "",
               "Stage times (s): " + ", ".join(f"{k} {v}" for k, v in res["seconds"].items()), ""]

@@ -116,6 +116,8 @@ def signoff(out: Path | None = None, post_layout: bool = True, form: str = "shor
             res["post"]["sch"] = stage("post_sch", lambda: post.run_view(p, None, form))
         from .clock import clock_skew
         res["clock"] = stage("clock", lambda: clock_skew(b, flow, cell, out))
+        from .parasitics import wiring
+        res["wiring"] = wiring(flow.extract(cell).netlist, p)
     res["seconds"]["total"] = round(time.time() - t0, 1)
     write_atomic(out / "signoff.json", json.dumps(res, indent=1, default=float))
     if picture:

@@ -131,6 +131,15 @@ architecture change outside this layout session; it waits for a decision (issue 
 So the design and the limit stay; the window stays open at every corner
 (signoff/open-figures.toml), and the layout below is of the circuit as designed.
 
+*Decision (lead, after the layout session): no architecture change in this release.* The
+preamplifier the window needs (gain 6 at ss/125 C, two CML stages, about 4 mA) does not fit
+the 2.1-2.6 mA left under the 8 mA supply limit, and it would move the sensitivity, offset
+and lock figures that the block now meets. The sampler stays as drawn; the metastability
+rows stay on the open-figures list with their measured values (infinite: no phase resolves
+a 5 mV input in half a UI), and so does tau at ss/bcs/125 C if the layout does not bring it
+under 55 ps. Revisit with a preamp or a separately biased regeneration pair in the next
+release.
+
 ## 6. Offsets, sensitivity and the lock point
 
 * Offset (Pelgrom, AVt = 3.9 mV um for lv nmos from the kit's mismatch library): tracking
