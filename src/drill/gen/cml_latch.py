@@ -1,6 +1,7 @@
 """A compact CML latch cell: loads directly over the pairs, every output net one short channel.
 
-    top edge ─ escapes (Metal3): vss | ck_t  st  ip  on | top | op  in  sx  ck_h | vss
+    top edge ─ escapes (Metal3): vss | bias ck_t in on | top | op ip ck_h | vss
+                                 (st, sx and the tail node join their rows inside, unescaped)
                ring (ptap, closed; its Metal1 is vss)
     loads      rppd row   D R(on) R(op) D        heads: top track (vdd or `top`), on | op tracks
     track row  T  gates up   [ip, vss, in]        channel down [on, st, op]
@@ -200,21 +201,27 @@ def build_latch(spec: LatchSpec) -> Block:
     top_w = snap(max(WIDE, em_width(spec.tail_ma, tw)), up=True)
     widths = {n.on: out_w, n.op: out_w, n.ip: tw, n.in_: tw, n.st: tw, n.sx: tw,
               n.ck_t: tw, n.ck_h: tw, n.bias: tw, n.tail: tw, n.top: top_w}
-    pairs = [(n.on, n.op), (n.ip, n.in_), (n.st, n.sx), (n.ck_t, n.ck_h), (n.bias, n.tail)]
+    # each input on the side of the output it raises (ip high: on falls, op rises), so a
+    # latch driven by its left neighbour's outputs (master -> slave) gets two equally long
+    # band tracks: on (left) -> in (left), op (right) -> ip (right)
+    # from the axis outward on each side; escapes keep ESC_SPACE between them (the router's
+    # Via3 pads), the internal joins (st, sx, tail: they stop short of the top edge) only the
+    # Metal3 space
+    sides = ([n.on, n.in_, n.st, n.ck_t, n.bias], [n.op, n.ip, n.sx, n.ck_h, n.tail])
+    internal = {n.st, n.sx, n.tail}
     xs = {n.top: 0.0}
-    edge = top_w / 2
-    for a, b in pairs:
-        w = max(widths[a], widths[b])
-        c = snap(edge + ESC_SPACE + w / 2, up=True)
-        xs[a], xs[b] = -c, c
-        edge = c + w / 2
+    for sign, nets in ((-1, sides[0]), (1, sides[1])):
+        esc_edge = line_edge = top_w / 2
+        for net in nets:
+            w = widths[net]
+            c = max(line_edge + rule("Mn_b"), esc_edge + (0 if net in internal else ESC_SPACE)) + w / 2
+            c = snap(c, up=True)
+            xs[net] = sign * c
+            line_edge = c + w / 2
+            if net not in internal:
+                esc_edge = line_edge
     if spec.ck_t_right:
         xs[n.ck_t], xs[n.ck_h] = xs[n.ck_h], xs[n.ck_t]
-    # which rows' tracks each vertical lands on
-    lands: dict[str, list[int]] = {}
-    for k, p in enumerate(plans):
-        for net in set(p.sd_tracks + p.gate_tracks):
-            lands.setdefault(net, []).append(k)
     reach = d.v1 / 2 + d.vn_end
     wirings, spans = [], []
     for k, (r, p) in enumerate(zip(rows, plans)):
@@ -278,7 +285,8 @@ def build_latch(spec: LatchSpec) -> Block:
     inner = list(_ring_inner(top, "n"))
     rw = snap(ring_width())
     # wide enough for the vss escapes on its top corners beside the others
-    need = snap(max(abs(xs[q]) + widths[q] / 2 for q in xs) + ESC_SPACE + WIDE - rw, up=True)
+    need = snap(max(abs(xs[q]) + widths[q] / 2 for q in xs if q not in internal) + ESC_SPACE + WIDE - rw,
+                up=True)
     inner[0], inner[2] = min(inner[0], -need), max(inner[2], need)
     ring = tap_ring(top, "ptap", tuple(inner))
     # vss tracks (dummy gates, tail sources) run out to both sides of the ring, Via1 on it

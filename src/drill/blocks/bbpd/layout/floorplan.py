@@ -2,9 +2,9 @@
 
 Two tiers facing each other across one routing band, mirror images about its axis:
 
-    tier 1   e1m e1s xup xup_load e2m e2s              (mirrored: escapes down)
+    tier 1   e1m e1s xup e2m e2s xup_load              (mirrored: escapes down)
     band 1   edge-only nets | shared nets | data-only nets        Metal4 tracks
-    tier 0   d1m d1s xdn xdn_load d2m d2s ref shift    (escapes up)
+    tier 0   d1m d1s xdn d2m d2s xdn_load ref shift    (escapes up)
 
 Every latch is one compact cell with its loads (drill.gen.cml_latch); each master stands
 beside its slave, and the masters' outputs take the band tracks nearest their tier, so a
@@ -70,14 +70,20 @@ def routing(p: dict) -> Routing:
     # clock or an input: an unequal coupling of the two outputs to a clock edge is an offset
     # kicked in at every sampling instant). The shared nets have the clocks in their middle,
     # so the two samplers' clock risers are about as long
-    def own(names):
-        ms = [n for n in names if n.endswith("m")]
-        ss = [n for n in names if n.endswith("s")]
-        return ([output_nets(p, n)[0] for n in ms] + [output_nets(p, n)[1] for n in ms]
-                + [output_nets(p, n)[0] for n in ss] + [output_nets(p, n)[1] for n in ss])
-    data, edge = own(DATA), own(EDGE)
-    shared = ["vdd", "q3p", "q4p", "iref", "dp", "clkp", "clkn", "dn", "e2top", "q4n", "q3n", "vss"]
-    order = tuple(data + ["dnp", "dnn"] + shared + ["upn", "upp"] + edge[::-1])
+    def outs(n):
+        return output_nets(p, n)
+
+    # a half's own nets from its tier outward: the masters' outputs (d1m's and d2m's tracks
+    # do not overlap: each is its x-neighbour's only neighbour), then the first slave's
+    # outputs with the XOR's outputs between them; the shared ones in the middle, each
+    # complementary pair split by another net (q3 by vdd, q4 by vss)
+    d1m, d2m, d1s, xdn = outs("d1m"), outs("d2m"), outs("d1s"), outs("xdn")
+    e1m, e2m, e1s, xup = outs("e1m"), outs("e2m"), outs("e1s"), outs("xup")
+    (q3a, q3b), (q4a, q4b) = outs("d2s"), outs("e2s")
+    data = [d1m[0], d2m[0], d1m[1], d2m[1], d1s[0], xdn[0], d1s[1], xdn[1]]
+    edge = [e1m[0], e2m[0], e1m[1], e2m[1], e1s[0], xup[0], e1s[1], xup[1]]
+    shared = [q3a, "vdd", q3b, "iref", "dp", "clkp", "e2top", "clkn", "dn", q4a, "vss", q4b]
+    order = tuple(data + shared + edge[::-1])
     return Routing(wide=wide, em_ma=em, order=order, outward=False)
 
 
@@ -97,11 +103,13 @@ def build_blocks(p: dict, fault: dict | None = None) -> tuple[list[Block], list[
         return devs[f"{n}_ck1"].nodes[1]
 
     def half(names, last: list):
-        out = []
+        out, loads = [], []
         for n in names:
             if n.startswith("x"):
-                out += [cells.xor_block(devs, n, tail_ma(p, n)),
-                        cells.load_block(devs, n, tail_ma(p, n) / 2)]
+                # the XOR's loads after the last flip-flop: its inputs (q1 or q3, and q4)
+                # stay short, its outputs (to the pins) take the length
+                out.append(cells.xor_block(devs, n, tail_ma(p, n)))
+                loads.append(cells.load_block(devs, n, tail_ma(p, n) / 2))
                 continue
             mis = {f"{n}_{f['device']}": f["off"]} if f.get("latch") == n else None
             # the edge half's latches are transparent on the other phase: their clock
@@ -109,7 +117,7 @@ def build_blocks(p: dict, fault: dict | None = None) -> tuple[list[Block], list[
             out.append(cells.latch_block(devs, n, tail_ma(p, n), mis,
                                          tail_rows=SAMPLER_TAIL_ROWS if n in SAMPLERS else 1,
                                          ck_t_right=n in EDGE and _ck_t(n) != _ck_t(DATA[EDGE.index(n)])))
-        return out + last
+        return out + loads + last
     # the reference and the level shift both at the data tier's right end: under either of
     # them an edge-tier block's risers of other nets would meet theirs in the band
     return (half(DATA, [cells.ref_block(devs), cells.shift_block(devs, tail_ma(p, "e2s"))]),
