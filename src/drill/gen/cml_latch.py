@@ -1,6 +1,6 @@
 """A compact CML latch cell: loads directly over the pairs, every output net one short channel.
 
-    top edge ─ escapes (Metal3): vss | bias ck_t in on | top | op ip ck_h | vss
+    top edge ─ escapes (Metal3): vss | ck_t bias in on | top | op ip bias ck_h | vss
                                  (st, sx and the tail node join their rows inside, unescaped)
                ring (ptap, closed; its Metal1 is vss)
     loads      rppd row   D R(on) R(op) D        heads: top track (vdd or `top`), on | op tracks
@@ -205,30 +205,37 @@ def build_latch(spec: LatchSpec) -> Block:
     # latch driven by its left neighbour's outputs (master -> slave) gets two equally long
     # band tracks: on (left) -> in (left), op (right) -> ip (right)
     # from the axis outward on each side; escapes keep ESC_SPACE between them (the router's
-    # Via3 pads), the internal joins (st, sx, tail: they stop short of the top edge) only the
-    # Metal3 space
-    sides = ([n.on, n.in_, n.st, n.ck_t, n.bias], [n.op, n.ip, n.sx, n.ck_h, n.tail])
+    # Via3 pads), the internal joins (st, sx: they stop short of the top edge) only the Metal3
+    # space. The bias (DC) has an escape on each side between the inputs and the clocks: an
+    # input's escape never runs beside a clock's (a clock edge would kick the driving latch's
+    # two outputs unequally: an offset at every sampling instant); the tail node joins its
+    # rows on the axis, under the load supply's escape
+    sides = ([n.on, n.in_, n.bias, n.st, n.ck_t], [n.op, n.ip, n.bias, n.sx, n.ck_h])
     internal = {n.st, n.sx, n.tail}
-    xs = {n.top: 0.0}
+    slots: list[tuple[str, float]] = [(n.top, 0.0), (n.tail, 0.0)]
     for sign, nets in ((-1, sides[0]), (1, sides[1])):
         esc_edge = line_edge = top_w / 2
         for net in nets:
             w = widths[net]
             c = max(line_edge + rule("Mn_b"), esc_edge + (0 if net in internal else ESC_SPACE)) + w / 2
             c = snap(c, up=True)
-            xs[net] = sign * c
+            slots.append((net, sign * c))
             line_edge = c + w / 2
             if net not in internal:
                 esc_edge = line_edge
     if spec.ck_t_right:
-        xs[n.ck_t], xs[n.ck_h] = xs[n.ck_h], xs[n.ck_t]
+        pos = {q: x for q, x in slots if q in (n.ck_t, n.ck_h)}
+        slots = [(q, pos[n.ck_h] if q == n.ck_t else pos[n.ck_t] if q == n.ck_h else x) for q, x in slots]
+
+    def xs_of(net: str) -> list[float]:
+        return [x for q, x in slots if q == net]
     reach = d.v1 / 2 + d.vn_end
     wirings, spans = [], []
     for k, (r, p) in enumerate(zip(rows, plans)):
         lo, hi = r.strips_x[0] - reach, r.strips_x[-1] + reach
         for net in set(p.sd_tracks + p.gate_tracks):
-            if net in xs:
-                lo, hi = min(lo, xs[net] - widths[net] / 2), max(hi, xs[net] + widths[net] / 2)
+            for x in xs_of(net):
+                lo, hi = min(lo, x - widths[net] / 2), max(hi, x + widths[net] / 2)
         spans.append((snap(lo, up=False), snap(hi, up=True)))
         wirings.append(wire_row(r, p, *spans[-1], d))
     offsets, mirrors = _stack(wirings, d)
@@ -261,8 +268,9 @@ def build_latch(spec: LatchSpec) -> Block:
     cxs = [snap(x + spec.load.w / 2) for x in body_x]
     # lo tracks: on (left body) and op (right body) at one height, each to its output line
     for net, cxr in ((n.on, cxs[1]), (n.op, cxs[2])):
-        a = min(cxr - d.pad_w / 2, xs[net] - widths[net] / 2)
-        b = max(cxr + d.pad_w / 2, xs[net] + widths[net] / 2)
+        (xo,) = xs_of(net)
+        a = min(cxr - d.pad_w / 2, xo - widths[net] / 2)
+        b = max(cxr + d.pad_w / 2, xo + widths[net] / 2)
         grow = snap(max(0.0, rule("Mn_d") / lo_w - (b - a)), up=True)   # minimum Metal2 area, outward
         a, b = (snap(a - grow), b) if net == n.on else (a, snap(b + grow))
         rect(top, "Metal2", a, lo_y0, b, lo_y1)
@@ -277,7 +285,8 @@ def build_latch(spec: LatchSpec) -> Block:
     # ---- internal joins (st, sx, tail): Metal3 between their tracks, Via2 on each
     for net in (n.st, n.sx, n.tail):
         ts = tracks[net]
-        x0, x1 = snap(xs[net] - widths[net] / 2), snap(xs[net] + widths[net] / 2)
+        (xj,) = xs_of(net)
+        x0, x1 = snap(xj - widths[net] / 2), snap(xj + widths[net] / 2)
         rect(top, "Metal3", x0, min(t[1] for t in ts), x1, max(t[3] for t in ts))
         for t in ts:
             via2_row(top, x0, x1, t[1], t[3])
@@ -285,7 +294,7 @@ def build_latch(spec: LatchSpec) -> Block:
     inner = list(_ring_inner(top, "n"))
     rw = snap(ring_width())
     # wide enough for the vss escapes on its top corners beside the others
-    need = snap(max(abs(xs[q]) + widths[q] / 2 for q in xs if q not in internal) + ESC_SPACE + WIDE - rw,
+    need = snap(max(abs(x) + widths[q] / 2 for q, x in slots if q not in internal) + ESC_SPACE + WIDE - rw,
                 up=True)
     inner[0], inner[2] = min(inner[0], -need), max(inner[2], need)
     ring = tap_ring(top, "ptap", tuple(inner))
@@ -311,9 +320,9 @@ def build_latch(spec: LatchSpec) -> Block:
     for x0 in (ring.outer[0], ring.outer[2] - WIDE):
         via_stack(top, "Metal1", "Metal3", x0, ring.inner[3], x0 + WIDE, ring.outer[3])
         escapes.append(draw_escape(top, vss, x0, x0 + WIDE, ring.inner[3], y_top, pin_h))
-    for net in sorted((n.ck_t, n.ip, n.on, n.top, n.op, n.in_, n.ck_h, n.bias), key=lambda q: xs[q]):
+    for net, xe in sorted(((q, x) for q, x in slots if q not in internal), key=lambda qx: qx[1]):
         ts = tracks[net]
-        x0, x1 = snap(xs[net] - widths[net] / 2), snap(xs[net] + widths[net] / 2)
+        x0, x1 = snap(xe - widths[net] / 2), snap(xe + widths[net] / 2)
         for t in ts:
             via2_row(top, x0, x1, t[1], t[3])
         escapes.append(draw_escape(top, net, x0, x1, min(t[1] for t in ts), y_top, pin_h))
@@ -349,7 +358,8 @@ def build_latch(spec: LatchSpec) -> Block:
     b.notes = {"size_um": (round(x1 - x0, 3), round(y1 - y0, 3)),
                "rows": ["".join("d" if x == "MD" else x.split("_")[-1][-1] for x in pl.device)
                         for pl in plans],
-               "tracks": {k: v for k, v in tracks.items()}, "x": xs}
+               "tracks": {k: v for k, v in tracks.items()},
+               "x": {q: xs_of(q) for q, _ in slots}}
     return b
 
 

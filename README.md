@@ -77,12 +77,18 @@ make bbpd-signoff                     # layout: kit DRC, LVS (KLayout + netgen),
 drill signoff bbpd                    # the same cell through the one sign-off flow
 ```
 
-The layout (`blocks/bbpd/layout/`) is one `gen.mos_array` per CML latch and XOR (rows of
-their own W/L: folded tail, clock pair, tracking pair, cross pair, all ABBA), rppd loads
-(`gen.floorplan.rload`), in two tiers drawn by the shared stacker: the data half and the edge
-half are mirror images, the data and edge samplers at the same x. It leaves
-`build/bbpd/signoff/bbpd.gds` and the extracted view `build/bbpd/signoff/bbpd_pex.spice`
-(subcircuit `bbpd`, the schematic's pins in its order).
+The layout (`blocks/bbpd/layout/`) draws every CML latch as one compact cell of the library's
+`gen.cml_latch` (its two rppd loads directly over the tracking and cross pairs, which face one
+channel holding their drain tracks, the cross gates' tracks just below it; clock pair and
+folded tail underneath; common-centroid pairs, end dummies, one ptap ring; only the outputs,
+inputs, clocks, bias, supply and vss leave the cell), each XOR as a `gen.mos_array` with its
+loads (`gen.floorplan.rload`). The data half and the edge half are two tiers facing one
+routing band, mirror images about it: each master beside its slave, the masters' outputs on
+the band tracks nearest their tier, every sampler and its counterpart at the same x, so both
+samplers take each clock from one track at the same x (no trunk). The parasitic budget per
+latch output (`layout/parasitics.py`, hand analysis s.9) is reported beside the extraction.
+It leaves `build/bbpd/signoff/bbpd.gds` and the extracted view
+`build/bbpd/signoff/bbpd_pex.spice` (subcircuit `bbpd`, the schematic's pins in its order).
 
 ## The CML driver (issue 12, schematic level)
 
@@ -159,7 +165,9 @@ src/drill/
   sim/      ngspice runner: corners by name, reproducible mismatch Monte Carlo, parallel jobs
   place/    the common-centroid placer (pure, no I/O)
   gen/      generators: capacitor arrays, MOS rows/pairs/mirrors, rppd strings, rings, routes,
-            block floorplans (floorplan/: blocks with escapes stacked on one axis, bands, trunks)
+            the compact CML latch cell (cml_latch.py: sizes, fingers, load and net names in,
+            a floorplan block out), block floorplans (floorplan/: blocks with escapes stacked
+            on one axis, bands, trunks)
   signoff/  the one sign-off flow (cells, runner, report, registry), open figures, release gate
   blocks/   circuit blocks, each in its own folder (ctle/: design, benches, layout, datasheet)
   cli/      the `drill` command
