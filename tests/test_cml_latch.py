@@ -7,6 +7,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from drill.check.rules_prims import check_prims
@@ -63,12 +64,16 @@ def test_escapes_and_contract(latch):
 
 
 def test_outputs_are_mirror_images(latch):
-    """Every output shape of on is the mirror image of one of op's (escapes and tracks)."""
+    """on's escape is op's mirror image, and so is every x extent of on's tracks (a track
+    each in the load, drain and cross-gate rows, at their own heights) of one of op's."""
     e = {x.net: x for x in latch.escapes}
     assert e["on"].x0 == pytest.approx(-e["op"].x1) and e["on"].width == pytest.approx(e["op"].width)
     t = latch.notes["tracks"]
-    mirror = sorted((round(-b, 3), round(y0, 3), round(-a, 3), round(y1, 3)) for a, y0, b, y1 in t["on"])
-    assert mirror == sorted((round(a, 3), round(y0, 3), round(b, 3), round(y1, 3)) for a, y0, b, y1 in t["op"])
+    assert len(t["on"]) == len(t["op"]) == 4
+    mirror = sorted((round(-b, 3), round(-a, 3)) for a, _, b, _ in t["on"])
+    assert mirror == sorted((round(a, 3), round(b, 3)) for a, _, b, _ in t["op"])
+    assert sorted(round(y1 - y0, 3) for _, y0, _, y1 in t["on"]) == \
+        sorted(round(y1 - y0, 3) for _, y0, _, y1 in t["op"])
 
 
 def test_pair_rows_are_common_centroid():
@@ -107,14 +112,15 @@ def test_lvs_catches_a_mis_sized_tracking_device(flow):
 
 def test_own_rules_catch_a_missing_ring(latch):
     """The same cell with its tap ring's diffusion removed: PRIM.ring must fail."""
-    lib = latch.lib.copy("lt_noring_lib", deep_copy=True)
+    OUT.mkdir(parents=True, exist_ok=True)
+    path = OUT / "fault_ring.gds"
+    latch.lib.write_gds(str(path))
+    lib = gdstk.read_gds(str(path))                  # a copy: the fixture's cell stays intact
     top = next(c for c in lib.cells if c.name == latch.name)
     act = layer("Activ")
     rings = [p for p in top.polygons if (p.layer, p.datatype) == act]
     assert rings
     top.remove(*rings)
-    path = OUT / "fault_ring.gds"
-    OUT.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(path))
     res = check_prims(path, latch.name, dummies=1, rings=("ptap",), orientation=True)
     assert any(v.rule == "PRIM.ring" for v in res.violations), res.table()

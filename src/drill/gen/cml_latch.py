@@ -236,9 +236,14 @@ def build_latch(spec: LatchSpec) -> Block:
         for net in set(p.sd_tracks + p.gate_tracks):
             for x in xs_of(net):
                 lo, hi = min(lo, x - widths[net] / 2), max(hi, x + widths[net] / 2)
-        spans.append((snap(lo, up=False), snap(hi, up=True)))
+        half = snap(max(-lo, hi), up=True)          # symmetric: both outputs' tracks mirror images
+        spans.append((-half, half))
         wirings.append(wire_row(r, p, *spans[-1], d))
     offsets, mirrors = _stack(wirings, d)
+    # the cross row's outer gate track (an output) would face the clock row's vss track at
+    # the Metal2 space while its other output sits between the row and the middle vss
+    # track: one track pitch more there, so both outputs see alike
+    offsets = offsets[:2] + [snap(o - tp) for o in offsets[2:]]
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     top = lib.new_cell(spec.name)
     tracks: dict[str, list[tuple[float, float, float, float]]] = {}

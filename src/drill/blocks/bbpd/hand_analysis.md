@@ -188,39 +188,90 @@ part of this milestone (measured after layout: section 9).
 
 ## 9. Layout and post-layout (after milestone one; no limit changed)
 
-Measured by `make bbpd-signoff` (figures in `layout/signoff.md`, generated). The layout is the
-library's: one `gen.mos_array` per latch and XOR (rows of their own W/L: cross pair, tracking
-pair, clock pair, tail folded in two; ABBA interleaving, end dummies, ptap ring), the rppd
-loads as interleaved strings, two mirrored tiers by the shared stacker. The only change to the
-circuit: the level-shift rppd is drawn as two parallel 1 x 1 um halves (`params.json`
-shift: w 1, l 1, m 2; 164.2 against 164.6 ohm, an interleaved string needs two resistors).
+Measured by `make bbpd-signoff` (figures in `layout/signoff.md`, generated; the numbers below
+are quoted from it). The circuit is the one of sections 1-8; only the layout changed.
 
-*Area.* 161 x 119 um = 0.0192 mm2 against 0.01 mm2: 22 blocks in two tiers and two routing
-bands of about 20 tracks each (the clock, data and supply tracks wide); the section 7
-estimate (footprints x 2) was optimistic by about 1.9 x. Open figure.
+*First layout (array per latch), for the record.* One `gen.mos_array` per latch with its loads
+in a separate block, two tiers with their own bands joined by Metal5 trunks: kpex put 30-38 fF
+of wiring on each latch output (three full-width Metal2 tracks per output across the array, an
+escape, a band track spanning the loads' block and the next latch); tau 89 ps (tt) / 129 ps
+(ss), retimed swing 37 mV, sensitivity 150 mV, PD characteristic not monotonic, lock error
+0.33 UI, 0.0192 mm2.
 
-*Wiring capacitance.* kpex (CC) puts 30-38 fF of wiring on each latch output (d1mp 35, qp 38
-fF) against about 55 fF of device capacitance (section 4): each output has three Metal2
-tracks across its array (drain rows and the cross pair's gate row), an escape, a band track
-and the load's tracks. The tracking time constant of a sampler becomes
-R C = 618 ohm x (55 + 35) fF = 56 ps instead of 34 ps, so half a UI leaves
-exp(-100/56) = 17 % of the previous decision instead of 5 % (section 6): about 100 mV at the
-input after a run of opposite bits, which is what the extracted sensitivity (150 mV) and the
-latches' small retimed swing (37 mV at tt) show; regeneration slows the same way
-(tau 89 ps at tt against 34 ps on the schematic). With the retimed words late and small, the
-XORs' average no longer changes sign once across the UI (PD characteristic and lock point
-fail). Offsets (2.6 / 3.0 mV) and current (5.7 mA) still meet their limits.
+*The latch cell (`drill.gen.cml_latch`).* One cell per latch, its two rppd loads directly
+over the pairs (D R R D, heads on one supply track and one short track per output); the
+tracking row (gates up, its input tracks just under the loads) and the cross row (mirrored)
+face one channel holding both rows' drain tracks; the cross gates' tracks just below it; the
+clock row and the folded tail underneath. Each output is one Metal3 line (`on` left of the
+axis, `op` its mirror image) from its load track through the two drain tracks to its cross
+gate track; every track is only as long as its row. Pairs are common-centroid (AABB BBAA with
+the shared source at both row ends, so the end dummies sit on the source), one dummy per
+row end, one ptap ring; complementary gate tracks have the dummies' vss track between them.
+Only outputs, inputs, clocks, bias, supply and vss leave the cell. Two couplings found on the
+way and removed: the complementary outputs' tracks side by side (3.5-7.7 fF between qp and qn
+in the band, counted twice in the differential half circuit), and a slave's input escapes
+beside its clock escapes (the clock edge then kicked the master's two outputs unequally, an
+offset at every sampling instant that the 1 mV tau bench saw as a dip): the bias now has an
+escape on each side between inputs and clocks.
 
-*What would meet it.* The latch outputs need under about 10 fF of wiring each: a latch cell
-whose outputs are one short track each (the cross and tracking pairs' drains on one shared
-channel, the cross gates on the same track, the load directly above) rather than the
-array generator's full-width tracks per row; or a faster latch (lower R, more current: the
-6.5 mA design leaves 1.5 mA of the 8 mA limit). Both are a redesign beyond this session;
-the unmet figures are rows of `signoff/open-figures.toml` with their measured values.
+*Floorplan.* The data half and the edge half are two tiers facing one routing band (no
+trunk), mirror images about it; each master beside its slave, the XOR's loads after the last
+flip-flop, the masters' outputs on the tracks nearest their tier, complementary tracks never
+neighbours. Area 104.4 x 110.4 um = 0.0115 mm2 (limit 0.01, open): the samplers' 96 um tails
+(two rows, 42.6 um tall cells) set both tiers' height and the band holds 28 tracks, the
+supplies 4 um wide for the 8 mA limit.
 
-*Clock route.* The data and edge samplers are mirror images at the same x; the edge half's
-clock and data arrive through one Metal5 trunk each from the pins' band, drawn 1.5 um wide.
-Its Elmore delay into the edge half (extracted wiring C plus the gates it drives, the kit's
-sheet and via resistance) is the mismatch: 1.16 ps for the clock (0.006 UI), 0.41 ps for
-the data (`layout/signoff.md`); with the first, 0.5 um wide trunks it was 6.3 ps.
+*Parasitic budget per latch output* (`layout/parasitics.py`, reported in `layout/signoff.md`).
+The sampler's tracking must leave under 8 % of the previous decision half a UI later (20 mV
+input-referred after a run of opposite bits at A_track = 2.34: 20 x 2.34 / 580 = 0.081), so
+R C <= 100 ps / 2.52 = 40 ps, C <= 64 fF at R = 618 ohm, of which about 55 fF are the devices'
+(section 4): C_wire <= 9 fF on the samplers' outputs; tau at ss/125 C scales with the same C
+(46.7 x (55 + C_wire) / 55 <= 55 ps gives the same 9 fF). The other latches drive full-swing
+data: 10 fF. Extracted now (kpex CC, every capacitor of the net, couplings included):
 
+| net | wiring (fF) | budget (fF) | was (array layout) |
+|---|---|---|---|
+| d1mp / d1mn (sampler) | 15.4 / 15.7 | 9 | 35 / 35 |
+| d2mp / d2mn (master) | 12.6 / 12.8 | 10 | - |
+| qp / qn (q1, slave to xdn and d2m) | 23.7 / 22.7 | 10 | 38 |
+| q3, q4 (slaves to the XORs) | 24-25, 30-31 | 10 | - |
+
+Standalone, the sampler cell puts 11.9 fF on each output (its own band included): the drain
+strips' Metal1 beside the source strips over the fingers (about 5 fF to st and sx), 1.5 fF
+between the outputs (the cross pair's gate-drain wiring) and the tracks; the master-slave
+band track and the slave's input escape add about 3.6 fF. The budget is not met; the next
+steps would be fewer, wider sampler fingers (ng is a circuit parameter), a direct
+master-slave link inside a flip-flop cell instead of the band, and the slave outputs' fan-out
+(the XOR's 20 um of top gates per input) placed beside them.
+
+*What the extraction measures now* (short form, `layout/signoff.md`): tau 43 / 59 / 38 ps at
+tt / ss-wcs-125 C / ff-bcs-m40 C (limit 55: ss open), data error-free at every corner, PD
+characteristic monotonic at tt and ff (reversal 0.04 / 0.02), lock error 0.10 / 0.38 / 0.045 UI
+(limit 0.05: ff met, tt and ss open; 3 sigma 0.10 UI), retimed swing 142 / 97 / 157 mV (limit
+200, open), sensitivity 150 mV (open: an isolated 20 mV bit after a run of opposite bits is
+misdecided at every corner), offsets 3.4 / 2.4 mV and current 5.4-5.9 mA met, metastability
+window infinite as on the schematic (s.5a). Each unmet figure is a row of
+`signoff/open-figures.toml` with its measured value.
+
+*The tau bench.* It used to fit ln|v| from three times the tracked value at the clock edge up
+to 100 mV, until half a UI after the edge. On a slow latch the output stays under 100 mV for
+the whole hold phase, so the fit ran into the clock's next transition (which starts 85 ps
+after the edge) and, where the edge's kick took the output through zero, found too few
+samples (the extracted `nan` at ff with the first layout; `nan` at ss with this one before the
+fix). It now fits ln|dv/dt| (which leaves out the offset the edge leaves) over the hold phase
+only, from the clock's full swing to the start of its fall, and says why when it cannot
+measure (`tau_why`, printed in `layout/signoff.md`). On the schematic it reads 32.9 / 44.7 ps
+at tt / ss-wcs-125 C where the old fit read 33.9 / 46.7 ps.
+
+*Clock route.* Both samplers take each clock from one band track at the same x, the data
+sampler's riser from below, the edge's from above; the mismatch is the two risers' Elmore
+difference into the sampler's clock gates: 0.015 / 0.025 ps (clkp / clkn), 0.05 / 0.06 ps for
+dp / dn (`layout/signoff.md`; was 1.16 ps through the Metal5 trunk).
+
+*Noticed, not changed.* The extracted views (kpex, as KLayout's device extraction) give every
+finger the whole area of both its strips (AS = AD = W x strip width), so a strip shared by two
+fingers is counted twice once the fingers are merged (`check.pex.merge_fingers` keeps the
+per-finger mean times m): the junction capacitance of interior strips is doubled in every
+block's post-layout view. On the sampler it costs little (halving every AS/AD/PS/PD moves the
+extracted tau from 48.5 to 46.3 ps at tt and 99.5 to 88.1 ps at ss with the earlier cell); it is
+a shared-code question (CTLE and driver views alike), left for its own issue.
