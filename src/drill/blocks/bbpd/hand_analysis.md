@@ -217,8 +217,8 @@ escape on each side between inputs and clocks.
 *Floorplan.* The data half and the edge half are two tiers facing one routing band (no
 trunk), mirror images about it; each master beside its slave, the XOR's loads after the last
 flip-flop, the masters' outputs on the tracks nearest their tier, complementary tracks never
-neighbours. Area 104.4 x 110.4 um = 0.0115 mm2 (limit 0.01, open): the samplers' 96 um tails
-(two rows, 42.6 um tall cells) set both tiers' height and the band holds 28 tracks, the
+neighbours. Area 104.4 x 111.4 um = 0.0116 mm2 (limit 0.01, open): the samplers' 96 um tails
+(two rows, 43.1 um tall cells) set both tiers' height and the band holds 28 tracks, the
 supplies 4 um wide for the 8 mA limit.
 
 *Parasitic budget per latch output* (`layout/parasitics.py`, reported in `layout/signoff.md`).
@@ -231,23 +231,23 @@ data: 10 fF. Extracted now (kpex CC, every capacitor of the net, couplings inclu
 
 | net | wiring (fF) | budget (fF) | was (array layout) |
 |---|---|---|---|
-| d1mp / d1mn (sampler) | 15.4 / 15.7 | 9 | 35 / 35 |
-| d2mp / d2mn (master) | 12.6 / 12.8 | 10 | - |
-| qp / qn (q1, slave to xdn and d2m) | 23.7 / 22.7 | 10 | 38 |
+| d1mp / d1mn (sampler) | 15.9 / 15.9 | 9 | 35 / 35 |
+| d2mp / d2mn (master) | 13.3 / 13.2 | 10 | - |
+| qp / qn (q1, slave to xdn and d2m) | 24.4 / 23.0 | 10 | 38 |
 | q3, q4 (slaves to the XORs) | 24-25, 30-31 | 10 | - |
 
-Standalone, the sampler cell puts 11.9 fF on each output (its own band included): the drain
+Standalone, the sampler cell puts 11.6-11.8 fF on each output (its own band included): the drain
 strips' Metal1 beside the source strips over the fingers (about 5 fF to st and sx), 1.5 fF
 between the outputs (the cross pair's gate-drain wiring) and the tracks; the master-slave
-band track and the slave's input escape add about 3.6 fF. The budget is not met; the next
+band track and the slave's input escape add about 4 fF. The budget is not met; the next
 steps would be fewer, wider sampler fingers (ng is a circuit parameter), a direct
 master-slave link inside a flip-flop cell instead of the band, and the slave outputs' fan-out
 (the XOR's 20 um of top gates per input) placed beside them.
 
-*What the extraction measures now* (short form, `layout/signoff.md`): tau 43 / 59 / 38 ps at
-tt / ss-wcs-125 C / ff-bcs-m40 C (limit 55: ss open), data error-free at every corner, PD
-characteristic monotonic at tt and ff (reversal 0.04 / 0.02), lock error 0.10 / 0.38 / 0.045 UI
-(limit 0.05: ff met, tt and ss open; 3 sigma 0.10 UI), retimed swing 142 / 97 / 157 mV (limit
+*What the extraction measures now* (short form, `layout/signoff.md`): tau 44 / 58 / 40 ps at
+tt / ss-wcs-125 C / ff-bcs-m40 C (limit 55: ss open; schematic 32.9 / 44.7 / 29.4), data error-free at every corner, PD
+characteristic monotonic at tt and ff (reversal 0.04 / 0.02; not at ss), lock error 0.098 / 0.38 /
+0.045 UI (limit 0.05: ff met, tt and ss open; 3 sigma 0.10 UI), retimed swing 141 / 96 / 156 mV (limit
 200, open), sensitivity 150 mV (open: an isolated 20 mV bit after a run of opposite bits is
 misdecided at every corner), offsets 3.4 / 2.4 mV and current 5.4-5.9 mA met, metastability
 window infinite as on the schematic (s.5a). Each unmet figure is a row of
