@@ -1,13 +1,13 @@
 """The phase detector's layout blocks, drawn from its own LVS netlist (netlist.render(lvs=True)):
 
-    bbpd_<latch>   one drill.gen.mos_array per CML latch, five rows of kit PCells (each row
-                   its own W/L): cross pair | tracking pair | clock pair | tail (two rows).
-                   Both pairs of a row are interleaved ABBA ABBA about the row's centre
-                   (common centroid), end dummies, one orientation, ptap ring.
+    bbpd_<latch>   one compact cell per CML latch with its two loads (drill.gen.cml_latch):
+                   loads over the tracking and cross pairs (one channel of drain tracks
+                   between them), clock pair and folded tail below; common-centroid pairs,
+                   end dummies, one orientation, ptap ring.
     bbpd_<xor>     the Gilbert XOR the same way: tail | bottom pair | four top devices
                    (A B B A D C C D per unit, each device's centroid on the row's centre).
     bbpd_ref       the reference diode, one row.
-    bbpd_<x>_load  each latch's or XOR's two rppd loads, interleaved (gen.floorplan.rload);
+    bbpd_<x>_load  each XOR's two rppd loads, interleaved (gen.floorplan.rload);
     bbpd_shift     the edge word's level-shift rppd.
 
 Every port leaves as a Metal3 escape to the block's top edge (gen.floorplan block contract);
@@ -139,21 +139,6 @@ def _dummy_lines(plans: list[RowPlan], block: str) -> list[str]:
                 count[key] = count.get(key, 0) + 1
     return [f"MD{k}_{block} {a} vss {b} sub! {DEV} w={um(wf * n)} l={um(l)} ng={n} m=1"
             for k, ((a, b, wf, l), n) in enumerate(sorted(count.items()))]
-
-
-def _off(fingers: list[tuple], device: str, k: int) -> list[tuple]:
-    """A planted fault: the first k fingers of `device` drawn as dummies (gate on vss), so
-    the device is drawn k fingers narrower than the design's."""
-    out, left = [], k
-    for f in fingers:
-        if f[0] == device and left:
-            out.append(("MD", "vss", f[2], f[3]))
-            left -= 1
-        else:
-            out.append(f)
-    if left:
-        raise DrillError(f"fault: {device} has fewer than {k} fingers")
-    return out
 
 
 def array_block(name: str, rows: list[tuple[list, Dev, list[str], list[str]]], spines: list[str],

@@ -23,7 +23,6 @@ from pathlib import Path
 import gdstk
 
 from ....check.netcheck import compare_with_design, flatten
-from ....errors import DrillError
 from ....files import build_dir, write_atomic, write_gds_atomic
 from ....gen.floorplan import Block, Floorplan, Routing, Tier, layout_cdl, ports_only, stack
 from ....tech import snap
