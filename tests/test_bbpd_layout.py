@@ -115,6 +115,25 @@ def test_clock_routes_matched_between_the_samplers(signed):
         assert ck[net]["c_wire_ff"] > 0 and min(ck[net]["via3_cuts"]) >= 1 and min(ck[net]["riser_um"]) > 0
 
 
+def test_latch_outputs_wiring_balanced_and_reported(signed):
+    """Every latch output's extracted wiring is reported against its budget (hand analysis
+    s.9, layout/parasitics.py); the two outputs of each latch within 10 % of each other (the
+    cell and its band tracks are mirror images), the data and edge halves alike, and no
+    master's output (a master-slave net: one cell, one short band track, the slave's input)
+    above twice its budget (the array layout put 35 fF on the samplers')."""
+    from drill.blocks.bbpd.layout.parasitics import budget
+    w, b = signed["wiring"], budget(design.load())
+    assert set(w) == set(b) and all(v == v for v in w.values()), w
+    pairs = [("d1mp", "d1mn"), ("e1mp", "e1mn"), ("d2mp", "d2mn"), ("e2mp", "e2mn"),
+             ("qp", "qn"), ("q2p", "q2n"), ("q3p", "q3n"), ("q4p", "q4n")]
+    for a, c in pairs:
+        assert abs(w[a] - w[c]) <= 0.1 * max(w[a], w[c]), (a, w[a], c, w[c])
+    for a, c in (("d1mp", "e1mp"), ("d1mn", "e1mn"), ("d2mp", "e2mp"), ("d2mn", "e2mn")):
+        assert abs(w[a] - w[c]) <= 0.05 * w[a], (a, w[a], c, w[c])
+    masters = ("d1mp", "d1mn", "e1mp", "e1mn", "d2mp", "d2mn", "e2mp", "e2mn")
+    assert all(w[n] <= 2 * b[n] for n in masters), {n: w[n] for n in masters}
+
+
 # ------------------------------------------------------------------ planted faults
 
 def test_lvs_catches_a_clock_net_opened(work, flow):
