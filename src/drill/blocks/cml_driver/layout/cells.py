@@ -1,18 +1,20 @@
 """The CML driver's layout blocks, each one library array (drill.gen.floorplan.arrayblock
 on kit MOS PCells, resblock on kit rppd PCells) in a ptap ring, symmetric about its centre:
 
-  drv_bias   every tail and the reference: 395 unit fingers (10/0.5 um) in two-finger
-             units (vss | drain | vss), placed in mirror pairs about the array centre, the
-             reference and the small post legs nearest the centre, the main tail outside
-  drv_ff1/2  one flip-flop each, a row per latch: hold | clock-hold | input | clock-track |
-             input | clock-hold | hold, the p half the mirror image of the n half
+  drv_bias   the output stage's and pre-drivers' tails and the reference: unit fingers
+             (10/0.5 um) in two-finger units (vss | drain | vss), placed in mirror pairs
+             about the array centre, the reference and the small post legs nearest the
+             centre, the main tail outside
+  drv_m1/s1/m2/s2  one compact CML latch each (drill.gen.cml_latch): its loads over its
+             tracking and cross pairs, its own tail (unit fingers from the iref line), every
+             output one short channel; FF1's master, slave and the main pre-driver abut
   drv_pre    the main pre-driver pair (common centroid ABBA) over the post-tap switches
              (each split into mirror halves, sharing the sp strips)
   drv_out    the main and post output pairs (cross-coupled rows) with the post pre-driver
   loads      each block's rppd loads drawn inside it, above its array (resblock strings):
-             the latch loads in drv_ff1/2, the pre-driver's in drv_pre, the back-terminations
-             and the post pre-driver's loads in drv_out; so a fast node's wiring stays in
-             its block
+             the pre-driver's in drv_pre, the back-terminations
+             and the post pre-driver's loads in drv_out (the latches' in their cells); so a
+             fast node's wiring stays in its block
 
 Device lines are the design's own LVS netlist lines (netlist.render(lvs=True)); the
 blocks add dummies and taps only, so the layout netlist is the design (netcheck).
@@ -81,45 +83,49 @@ def _wf(dev: dict) -> float:
 
 # ------------------------------------------------------------------ flip-flops
 
-def latch_row(x: str, inp: str, inn: str, qp: str, qn: str, ck_t: str, ck_h: str,
-              la: dict | None = None) -> list[Finger]:
-    """hold | clock-hold | input | clock-track | input | clock-hold | hold; the left half
-    drives qn, the right half qp, each the other's mirror image. Finger counts from the
-    latch's sizes (design.latch): each hold and input device its ng, the track clock its ng
-    in the centre, the hold clock its ng split over both halves."""
-    a, b, s = f"{x}_a", f"{x}_b", f"{x}_s"
-    ng = {k: int((la or {}).get(k, {}).get("ng", {"hold": 2, "pair": 2, "clk": 4}[k]))
-          for k in ("hold", "pair", "clk")}
-    if ng["clk"] % 4 or ng["hold"] % 2 or ng["pair"] % 2:
-        raise DrillError(f"latch {x}: the row draws even hold/input fingers and a clock of 4k fingers")
-    h, c, i = ng["hold"], ng["clk"] // 2, ng["pair"]
-    return (seg(f"M{x}_hp", qp, b, qn, h) + seg(f"M{x}_ckh", ck_h, b, s, c)
-            + seg(f"M{x}_inp", inp, a, qn, i) + seg(f"M{x}_ckt", ck_t, a, s, 2 * c)
-            + seg(f"M{x}_inn", inn, a, qp, i) + seg(f"M{x}_ckh", ck_h, b, s, c)
-            + seg(f"M{x}_hn", qn, b, qp, h))
+# the latches in data order: FF1 (m1 -> s1) retimes, FF2 (m2 -> s2) delays by one UI
+LATCH_BLOCKS = ("m1", "s1", "m2", "s2")
+# roles of gen.cml_latch -> the design's instance suffixes (tail, clocks, tracking and cross
+# pairs, the loads of on (qn) and op (qp))
+ROLES = {"tl": "tail", "ck1": "ckt", "ck2": "ckh", "tr1": "inp", "tr2": "inn", "cx1": "hp",
+         "cx2": "hn", "rl1": "rn", "rl2": "rp"}
 
 
-FF = {"ff1": (("m1", "dp", "dn", "m1p", "m1n"), ("s1", "m1p", "m1n", "q1p", "q1n")),
-      "ff2": (("m2", "q1p", "q1n", "m2p", "m2n"), ("s2", "m2p", "m2n", "q2p", "q2n"))}
+def _tail_rows(units: int) -> int:
+    """Rows the latch's tail (unit fingers, 10/0.5 um) folds into: at most 10 fingers a row,
+    two rows above ten (the cell about as tall as the pre-driver block and loads)."""
+    return 2 if units > 10 else 1
 
 
-def ff_array(p: dict, which: str, faults: dict | None = None) -> ArrayBlock:
-    (m, mi, mn_, mp, mn), (s, si, sn, sp, sn2) = FF[which]
-    lm, ls = design.latch(p, m), design.latch(p, s)
-    rows = [latch_row(m, mi, mn_, mp, mn, "clkn", "clkp", lm), latch_row(s, si, sn, sp, sn2, "clkp", "clkn", ls)]
-    la = lm
-    for k in ("clk", "pair", "hold"):
-        if any(_wf(x[k]) != _wf(la["pair"]) or float(x[k]["l"]) != float(la["pair"]["l"]) for x in (lm, ls)):
-            raise DrillError("the latch array draws clock, pair and hold at one finger size")
-    names = [f"M{x}_{d}" for x in (m, s) for d in ("ckt", "ckh", "inp", "inn", "hp", "hn")]
-    ports = ["vss", "vdd", mi, mn_, "clkp", "clkn", sp, sn2, f"{m}_s", f"{s}_s"]
-    return ArrayBlock(f"drv_{which}", MODEL, _wf(la["pair"]), float(la["pair"]["l"]), rows, ports,
-                      design_lines(p, names, faults),
-                      first=(mn, f"{m}_a", f"{m}_s", f"{m}_b", mp, sn2, f"{s}_a", f"{s}_s", f"{s}_b", sp),
-                      # clocks outermost, the p and n latch outputs apart with vss between:
-                      # master row clkp dp m1p vss m1n dn clkn, slave row clkp m1p q1p vss q1n
-                      # m1n clkn (q1 beside m1, which moves with it, and vss)
-                      gate_first=("clkp", mi, mp, sp, "vss", sn2, mn, mn_, "clkn"))
+def latch_block(p: dict, x: str, fault: dict | None = None):
+    """CML latch `x` with its two loads and its own tail (unit fingers from the iref line)
+    as one compact cell (drill.gen.cml_latch): loads over the tracking and cross pairs, each
+    output one short channel. Nets and sizes from the design's LVS lines; fault {role: k}
+    draws k fingers of that role's device as dummies."""
+    from ....gen.cml_latch import LatchNets, LatchSpec, Mos, Res, build_latch
+    la = design.latch(p, x)
+    if int(la["loads"]) != 1:
+        raise DrillError(f"latch {x}: the compact cell draws one load per side")
+    lines = dict(zip(ROLES, design_lines(p, [("R" if r.startswith("rl") else "M") + f"{x}_{ROLES[r]}"
+                                                for r in ROLES])))
+    tok = {r: ln.split() for r, ln in lines.items()}
+    par = {r: dict(t.split("=", 1) for t in tk if "=" in t) for r, tk in tok.items()}
+    nets = LatchNets(ip=tok["tr1"][2], in_=tok["tr2"][2], op=tok["tr2"][1], on=tok["tr1"][1],
+                     ck_t=tok["ck1"][2], ck_h=tok["ck2"][2], bias=tok["tl"][2], top=tok["rl1"][1],
+                     tail=tok["tl"][1], st=tok["ck1"][1], sx=tok["ck2"][1], vss="vss")
+    if tok["rl1"][2] != nets.on or tok["rl2"][2] != nets.op or tok["cx1"][1:3] != [nets.on, nets.op]:
+        raise DrillError(f"latch {x}: the design's loads or cross pair are not on its outputs")
+
+    def mos(r):
+        n = int(par[r].get("m", 1)) * int(par[r]["ng"])
+        return Mos(float(par[r]["w"].rstrip("u")) * int(par[r].get("m", 1)), float(par[r]["l"].rstrip("u")), n)
+    units = int(la["tail_units"])
+    spec = LatchSpec(f"drv_{x}", nets, tail=mos("tl"), clock=mos("ck1"), track=mos("tr1"),
+                     cross=mos("cx1"), load=Res(float(la["load"]["w"]), float(la["load"]["l"])),
+                     load_ohm=float(tok["rl1"][3]), tail_rows=_tail_rows(units),
+                     inst={r: f"{x}_{ROLES[r]}" for r in ROLES}, tail_ma=units * design.UNIT_A * 1e3,
+                     fault=dict(fault or {}))
+    return build_latch(spec)
 
 
 # ------------------------------------------------------------------ pre-driver and switches
@@ -170,9 +176,10 @@ def out_array(p: dict, faults: dict | None = None) -> ArrayBlock:
 
 # ------------------------------------------------------------------ tails and reference
 
+# the latches' tails are drawn inside their latch cells (latch_block): their drains stay
+# inside the cell instead of running to this array and back
 TAILS = [("Mref", "iref"), ("Mptail0", "pl0"), ("Mptail1", "pl1"), ("Mptail2", "pl2"),
-         ("Mpp_tail", "pp_s"), ("Mpm_tail", "pm_s"), ("Mm1_tail", "m1_s"), ("Ms1_tail", "s1_s"),
-         ("Mm2_tail", "m2_s"), ("Ms2_tail", "s2_s"), ("Mmtail", "sm")]
+         ("Mpp_tail", "pp_s"), ("Mpm_tail", "pm_s"), ("Mmtail", "sm")]
 
 
 def tail_units(p: dict) -> dict[str, int]:
@@ -181,7 +188,6 @@ def tail_units(p: dict) -> dict[str, int]:
     n = {"Mref": p["ref_units"], "Mpp_tail": p["pre_post"]["tail_units"],
          "Mpm_tail": p["pre_main"]["tail_units"], "Mmtail": p["main"]["tail_units"]}
     n |= {f"Mptail{k}": u for k, u in enumerate(post)}
-    n |= {f"M{x}_tail": design.latch(p, x)["tail_units"] for x in design.LATCHES}
     return n
 
 
@@ -224,25 +230,10 @@ def bias_array(p: dict, n_rows: int = 4, faults: dict | None = None) -> ArrayBlo
 
 # ------------------------------------------------------------------ resistors
 
-def _latch_loads(p: dict, x: str, o: str) -> list[tuple[str, str, str]]:
-    n = int(design.latch(p, x)["loads"])
-    return [(f"R{x}_r{s}{'' if k == 0 else k + 1}", "vdd", f"{o}{s}") for k in range(n) for s in "pn"]
-
-
 def res_strings(p: dict) -> dict[str, tuple[dict, list[tuple[str, str, str]]]]:
-    """Resistor strings by name: (resistor sizes, [(instance, a net, b net)]); each latch's
-    loads beside its flip-flop, one string per resistor size: a flip-flop whose two latches
-    share one load size draws one string, else one per latch (drv_ff1_m1, drv_ff1_s1)."""
-    out = {}
-    for blk, pairs in (("drv_ff1", (("m1", "m1"), ("s1", "q1"))), ("drv_ff2", (("m2", "m2"), ("s2", "q2")))):
-        sizes = [design.latch(p, x)["load"] for x, _ in pairs]
-        if all(float(a[k]) == float(sizes[0][k]) for a in sizes for k in ("w", "l")):
-            out[blk] = (sizes[0], [r for x, o in pairs for r in _latch_loads(p, x, o)])
-        else:
-            for (x, o), size in zip(pairs, sizes):
-                out[f"{blk}_{x}"] = (size, _latch_loads(p, x, o))
-    return {**out,
-            "drv_pre": (p["pre_main"]["load"], [("Rpm_rp", "vdd", "gmp"), ("Rpm_rn", "vdd", "gmn")]),
+    """Resistor strings by name: (resistor sizes, [(instance, a net, b net)]); the latches'
+    loads are drawn in their latch cells (latch_block)."""
+    return {"drv_pre": (p["pre_main"]["load"], [("Rpm_rp", "vdd", "gmp"), ("Rpm_rn", "vdd", "gmn")]),
             "drv_out_rpp": (p["pre_post"]["load"], [("Rpp_rp", "vdd", "gpp"), ("Rpp_rn", "vdd", "gpn")]),
             "drv_out_rterm": (p["term"], [("Rrtp", "vdd", "outp"), ("Rrtn", "vdd", "outn")])}
 

@@ -2,10 +2,17 @@
 
     tiers, bottom up                          faces
     drv_bias                             up   band 1: the tails' drains, iref, vss
-    drv_pre drv_ff1 drv_ff2 drv_out      up   band 2: the inputs, clocks, codes, the
-                                              flip-flops' and pre-drivers' outputs, vdd
+    drv_m1 drv_s1 drv_pre drv_m2 drv_s2 drv_out
+                                         up   band 2: the inputs, clocks, codes, iref, the
+                                              latches' and pre-drivers' outputs, vdd
 
-Each block carries its own rppd loads above its array (cells.loads_of), so a latch output,
+FF1's master, its slave and the main pre-driver abut in data order, so m1 (master ->
+slave) and q1 (slave -> pre-driver) are each one short band track; FF2's master takes the
+pre-driver's output gm (the same bit, one buffer later: q1 carries nothing else), and FF2's
+slave stands beside the output block, whose post pre-driver takes q2.
+
+Each block carries its own rppd loads above its array (cells.loads_of; each latch cell its
+own loads and tail, gen.cml_latch), so a latch output,
 a pre-driver output or a driver output is wired inside its block and, where another block
 takes it, over one short band-2 track. The tails' drains and vss climb from band 1 to
 band 2 in vertical Metal5 trunks, each standing on its net's escape in the MOS tier. Track
@@ -23,7 +30,7 @@ from ....tech.stack import CUTS
 from .. import design
 from . import cells
 
-T1 = ("drv_pre", "drv_ff1", "drv_ff2", "drv_out")
+T1 = ("drv_m1", "drv_s1", "drv_pre", "drv_m2", "drv_s2", "drv_out")
 # the tail array in two rows: about as wide as the MOS tier above it (174 um against 168),
 # so the block's width is used and its height halves (0.0323 -> 0.0278 mm2); every tail's
 # drain track runs in both rows, about the length it had in four rows of half the width
@@ -76,10 +83,9 @@ def _items(nets: list[str], cur: dict[str, float]) -> list[tuple[str, float]]:
 ESC = {
     # FF1's outputs (q1, the most sensitive net) at the block's ends beside vss, the clocks in
     # the centre between two vdd escapes: no fast latch output beside a clock
-    "drv_ff1": ["vss", "q1n", "m1_s", "dp", "m1n", "vdd", "clkn", "clkp", "vdd", "m1p", "dn", "s1_s", "q1p", "vss"],
-    "drv_ff2": ["vss", "m2_s", "q1p", "m2n", "q2n", "clkn", "vdd", "clkp", "q2p", "m2p", "q1n", "s2_s", "vss"],
-    # the pre-driver's inputs beside vss, apart from its outputs (q1p and gmn move apart)
-    "drv_pre": ["vss", "q1p", "de2", "pl2", "gmn", "de0", "pl0", "vdd", "sp", "pm_s", "pl1", "gmp", "de1", "q1n", "vss"],
+    # the pre-driver's inputs at its left end, facing FF1's slave (q1 one short track), vss
+    # between them; its outputs apart from them
+    "drv_pre": ["vss", "q1n", "vss", "q1p", "de2", "pl2", "gmn", "de0", "pl0", "vdd", "sp", "pm_s", "pl1", "gmp", "de1", "vss"],
     "drv_out": ["vss", "outn", "gpp", "q2p", "gmp", "vdd", "sp", "sm", "pp_s", "vdd", "gmn", "q2n", "gpn", "outp", "vss"],
 }
 
@@ -116,8 +122,9 @@ def build_blocks(p: dict, faults: dict | None = None):
     if unknown:
         raise DrillError(f"no resistor string {', '.join(unknown)} (known: {', '.join(cells.res_names(p))})")
     cur = cells.currents_ma(p)
-    t1 = [_array(p, cells.pre_array(p), cur, f), _array(p, cells.ff_array(p, "ff1"), cur, f),
-          _array(p, cells.ff_array(p, "ff2"), cur, f), _array(p, cells.out_array(p), cur, f)]
+    lat = {x: cells.latch_block(p, x) for x in cells.LATCH_BLOCKS}
+    t1 = [lat["m1"], lat["s1"], _array(p, cells.pre_array(p), cur, f), lat["m2"], lat["s2"],
+          _array(p, cells.out_array(p), cur, f)]
     trunks = trunk_plan(t1, routing(p, [t1]))
     bias = _bias(p, trunks, cur)
     return [[bias], t1], trunks
@@ -163,7 +170,8 @@ def trunk_plan(t1: list[Block], rt: Routing) -> dict[str, list[float]]:
     drains and vss), standing on the net's first escape in the MOS tier, pushed aside only
     as far as the wide-metal space from its neighbour asks; vss at both ends of the tier."""
     above = _top_escapes(t1)
-    bias_nets = {n for _, n in cells.TAILS if n != "iref"}
+    # the tails' drains, and iref (the latch cells' tail gates)
+    bias_nets = {n for _, n in cells.TAILS}
     want: list[tuple[str, float]] = []
     for net in sorted(bias_nets):
         xs = [(a + b) / 2 for n, a, b in above if n == net]

@@ -60,8 +60,9 @@ def fast_nets(view: str, p: dict | None = None) -> dict[str, list[str]]:
     out = {"gm": gates(p["main"]["pair"]), "gp": gates(p["post"]["pair"]),
            "q1": gates(p["pre_main"]["pair"]), "q2": gates(p["pre_post"]["pair"])}
     latch_out = loaded(design.latch(p, "m1")["load"]) | loaded(design.latch(p, "m2")["load"])
-    # FF2's master: the latch outputs on the channel of a device gated by q1
-    out["m2"] = {n for tok, model, _ in _devices(view) if "nmos" in model and tok[2] in out["q1"]
+    # FF2's master: the latch outputs on the channel of a device gated by gm (FF2 samples
+    # the main pre-driver's output)
+    out["m2"] = {n for tok, model, _ in _devices(view) if "nmos" in model and tok[2] in out["gm"]
                  for n in (tok[1], tok[3])} & latch_out - out["q1"]
     out["m1"] = latch_out - out["q1"] - out["q2"] - out["m2"]
     bad = {k: sorted(v) for k, v in out.items() if len(v) != 2}

@@ -29,8 +29,9 @@
 * FF1 retimes the data (captures on the clkp rising edge): q1 = d[n]
 {{ latch('m1', 'dp', 'dn', 'm1p', 'm1n', 'clkn', 'clkp') }}
 {{ latch('s1', 'm1p', 'm1n', 'q1p', 'q1n', 'clkp', 'clkn') }}
-* FF2 delays q1 by one UI: q2 = d[n-1]
-{{ latch('m2', 'q1p', 'q1n', 'm2p', 'm2n', 'clkn', 'clkp') }}
+* FF2 delays the main pre-driver's output (gm = q1, one buffer later) by one UI: q2 = d[n-1];
+* q1 then loads only the main pre-driver
+{{ latch('m2', 'gmp', 'gmn', 'm2p', 'm2n', 'clkn', 'clkp') }}
 {{ latch('s2', 'm2p', 'm2n', 'q2p', 'q2n', 'clkp', 'clkn') }}
 * pre-drivers: CML buffers sized for the output pairs' gate load
 {{ buffer('pm', 'q1p', 'q1n', 'gmp', 'gmn', p.pre_main) }}
