@@ -64,7 +64,7 @@ C {lab_pin.sym} 0 290 0 0 {name=l33 lab=m1p}
 C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=m1_rn w=1e-06 l=2.1e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 230 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 260 290 0 0 {name=l35 lab=m1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=s1_tail l=0.5u w=10u ng=1 m=26 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=s1_tail l=0.5u w=10u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 230 0 0 {name=l36 lab=s1_s}
 C {lab_pin.sym} 500 260 0 1 {name=l37 lab=iref}
 C {lab_pin.sym} 540 290 0 0 {name=l38 lab=vss}
@@ -99,10 +99,10 @@ C {lab_pin.sym} 20 430 0 0 {name=l60 lab=q1p}
 C {lab_pin.sym} -20 460 0 1 {name=l61 lab=q1n}
 C {lab_pin.sym} 20 490 0 0 {name=l62 lab=s1_b}
 C {lab_pin.sym} 20 460 0 0 {name=l63 lab=sub!}
-C {sg13g2_pr/rppd.sym} 260 460 0 0 {name=s1_rp w=1.5e-06 l=2.18e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 460 0 0 {name=s1_rp w=1.5e-06 l=2.05e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 430 0 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 260 490 0 0 {name=l65 lab=q1p}
-C {sg13g2_pr/rppd.sym} 520 460 0 0 {name=s1_rn w=1.5e-06 l=2.18e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 460 0 0 {name=s1_rn w=1.5e-06 l=2.05e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 430 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 520 490 0 0 {name=l67 lab=q1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 460 0 0 {name=m2_tail l=0.5u w=10u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
@@ -122,12 +122,12 @@ C {lab_pin.sym} 1320 490 0 0 {name=l78 lab=m2_s}
 C {lab_pin.sym} 1320 460 0 0 {name=l79 lab=sub!}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 460 0 0 {name=m2_inp l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 430 0 0 {name=l80 lab=m2n}
-C {lab_pin.sym} 1540 460 0 1 {name=l81 lab=q1p}
+C {lab_pin.sym} 1540 460 0 1 {name=l81 lab=gmp}
 C {lab_pin.sym} 1580 490 0 0 {name=l82 lab=m2_a}
 C {lab_pin.sym} 1580 460 0 0 {name=l83 lab=sub!}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 460 0 0 {name=m2_inn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 430 0 0 {name=l84 lab=m2p}
-C {lab_pin.sym} 1800 460 0 1 {name=l85 lab=q1n}
+C {lab_pin.sym} 1800 460 0 1 {name=l85 lab=gmn}
 C {lab_pin.sym} 1840 490 0 0 {name=l86 lab=m2_a}
 C {lab_pin.sym} 1840 460 0 0 {name=l87 lab=sub!}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=m2_hp l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 0 1090 0 0 {name=l145 lab=gmp}
 C {sg13g2_pr/rppd.sym} 260 1060 0 0 {name=pm_rn w=4e-06 l=2.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1030 0 0 {name=l146 lab=vdd}
 C {lab_pin.sym} 260 1090 0 0 {name=l147 lab=gmn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1060 0 0 {name=pp_tail l=0.5u w=10u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1060 0 0 {name=pp_tail l=0.5u w=10u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1030 0 0 {name=l148 lab=pp_s}
 C {lab_pin.sym} 500 1060 0 1 {name=l149 lab=iref}
 C {lab_pin.sym} 540 1090 0 0 {name=l150 lab=vss}
@@ -223,10 +223,10 @@ C {lab_pin.sym} 1060 1030 0 0 {name=l156 lab=gpp}
 C {lab_pin.sym} 1020 1060 0 1 {name=l157 lab=q2n}
 C {lab_pin.sym} 1060 1090 0 0 {name=l158 lab=pp_s}
 C {lab_pin.sym} 1060 1060 0 0 {name=l159 lab=sub!}
-C {sg13g2_pr/rppd.sym} 1300 1060 0 0 {name=pp_rp w=1e-06 l=2.05e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 1060 0 0 {name=pp_rp w=1e-06 l=2.82e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 1030 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 1300 1090 0 0 {name=l161 lab=gpp}
-C {sg13g2_pr/rppd.sym} 1560 1060 0 0 {name=pp_rn w=1e-06 l=2.05e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 1060 0 0 {name=pp_rn w=1e-06 l=2.82e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1030 0 0 {name=l162 lab=vdd}
 C {lab_pin.sym} 1560 1090 0 0 {name=l163 lab=gpn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1060 0 0 {name=mtail l=0.5u w=10u ng=1 m=180 model=sg13_lv_nmos spiceprefix=X}

@@ -15,22 +15,23 @@ Xm1_hn m1p m1n m1_b vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Xm1_rp vdd m1p vss rppd w=1u l=2.1u m=1 b=0
 Xm1_rn vdd m1n vss rppd w=1u l=2.1u m=1 b=0
 * latch s1: tracks m1p/m1n while clkp is high, holds while clkn is high
-Xs1_tail s1_s iref vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=26
+Xs1_tail s1_s iref vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=32
 Xs1_ckt s1_a clkp s1_s vss sg13_lv_nmos w=32u l=0.13u ng=8 m=1
 Xs1_ckh s1_b clkn s1_s vss sg13_lv_nmos w=32u l=0.13u ng=8 m=1
 Xs1_inp q1n m1p s1_a vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Xs1_inn q1p m1n s1_a vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Xs1_hp q1n q1p s1_b vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Xs1_hn q1p q1n s1_b vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
-Xs1_rp vdd q1p vss rppd w=1.5u l=2.18u m=1 b=0
-Xs1_rn vdd q1n vss rppd w=1.5u l=2.18u m=1 b=0
-* FF2 delays q1 by one UI: q2 = d[n-1]
-* latch m2: tracks q1p/q1n while clkn is high, holds while clkp is high
+Xs1_rp vdd q1p vss rppd w=1.5u l=2.05u m=1 b=0
+Xs1_rn vdd q1n vss rppd w=1.5u l=2.05u m=1 b=0
+* FF2 delays the main pre-driver's output (gm = q1, one buffer later) by one UI: q2 = d[n-1];
+* q1 then loads only the main pre-driver
+* latch m2: tracks gmp/gmn while clkn is high, holds while clkp is high
 Xm2_tail m2_s iref vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=12
 Xm2_ckt m2_a clkn m2_s vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Xm2_ckh m2_b clkp m2_s vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
-Xm2_inp m2n q1p m2_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-Xm2_inn m2p q1n m2_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+Xm2_inp m2n gmp m2_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+Xm2_inn m2p gmn m2_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Xm2_hp m2n m2p m2_b vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Xm2_hn m2p m2n m2_b vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 Xm2_rp vdd m2p vss rppd w=1u l=3.3u m=1 b=0
@@ -51,11 +52,11 @@ Xpm_inp gmn q1p pm_s vss sg13_lv_nmos w=24u l=0.13u ng=4 m=1
 Xpm_inn gmp q1n pm_s vss sg13_lv_nmos w=24u l=0.13u ng=4 m=1
 Xpm_rp vdd gmp vss rppd w=4u l=2.5u m=1 b=0
 Xpm_rn vdd gmn vss rppd w=4u l=2.5u m=1 b=0
-Xpp_tail pp_s iref vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=16
+Xpp_tail pp_s iref vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=12
 Xpp_inp gpn q2p pp_s vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 Xpp_inn gpp q2n pp_s vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
-Xpp_rp vdd gpp vss rppd w=1u l=2.05u m=1 b=0
-Xpp_rn vdd gpn vss rppd w=1u l=2.05u m=1 b=0
+Xpp_rp vdd gpp vss rppd w=1u l=2.82u m=1 b=0
+Xpp_rn vdd gpn vss rppd w=1u l=2.82u m=1 b=0
 * main tap: d[n] = 1 pulls outn down (outp - outn > 0)
 Xmtail sm iref vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=180
 Xmainp outn gmp sm vss sg13_lv_nmos w=120u l=0.13u ng=24 m=1

@@ -18,9 +18,9 @@ the benches of this block (`make driver CODE=n CORNER=c`, `make driver-spec`).
                                                through a switch gated by de_k (CMOS)
 
  dp/dn ─► [latch m1 | latch s1] = FF1 ─ q1 = d[n] ─► pre-driver (48 units, 180 ohm) ─► gmp/gmn
-          18 u, 613 ohm  26 u, 408 ohm
-                                 └─► [latch m2 | latch s2] = FF2 ─ q2 = d[n-1] ─► pre-driver (16 units, 600 ohm) ─► gpp/gpn
-                                      12 u, 923 ohm each
+          18 u, 613 ohm  32 u, 401 ohm                                                   │
+                  gm ─► [latch m2 | latch s2] = FF2 ─ q2 = d[n-1] ─► pre-driver (12 units, 799 ohm) ─► gpp/gpn
+                        12 u, 923 ohm each
  clkp/clkn: masters track while clkn is high, slaves while clkp is high (capture on the
  rising clkp edge); every tail is a multiple of one 50 uA unit device (10/0.5 um) mirrored
  from the iref pin (100 uA into 2 units).
@@ -125,7 +125,47 @@ Vds - Vdsat at ss/125 C. Main pre-driver: 2.4 mA into 180 ohm (0.43 V per side) 
 120 um pair's gate (about 60 fF plus Miller and its own drains, about 110 fF): τ = 20 ps; a
 larger swing (0.5 V) drove the cold fast corners' transition bit above the steady one at
 CODE 0 (gate-drain feed-through of the 120 um pair). Post pre-driver 0.8 mA into 600 ohm on
-the 50 um post pair.
+the 50 um post pair (round 2: 0.6 mA into 799 ohm, below).
+
+**Round 2: re-tapered for the compact latches (issue 12, section 9).** With each latch one
+compact cell (`gen.cml_latch`) the wiring that set the edges shrank (q1 69 -> 27 fF, m1 41 ->
+23 fF per side) and the what-ifs on that extraction moved the loss elsewhere: at typical
+no wiring on gm is worth +0.34 dB of CODE 0, on q1 +0.12 dB, on m1 +0.01 dB; at ss/bcs/125 C
+q1 +0.41 dB, gm +0.47 dB, and with no wiring on any fast net the slow corner still sits at
+-0.70 dB against the schematic's -0.05 dB; the tails' drains (sm 268 fF, pm_s 157 fF of
+wiring) are worth under 0.1 dB. Emulated on the extracted view (the extracted netlist with
+one stage's tail multiplier and load length edited; ss/bcs/125 C, CODE 0 from -1.58 dB):
+FF1's slave at 1.8 mA / 305 ohm -1.09 dB; at 1.3 mA with a 0.65 V swing -1.45 dB; a 3.6 mA
+main pre-driver -1.48 dB; a 12 um pre-driver pair -1.73 dB, a 36 um one -1.77 dB; FF1's slave
+at 0.47 V -1.88 dB. So FF1's slave's current and swing are the lever, the pre-driver's current
+a smaller one, and its pair stays 24 um. Derived changes:
+
+* **FF2's master samples gm instead of q1.** gm is q1 one buffer later (same polarity: gmp
+  high when q1p is high) and settles about 0.3 UI after the rising clkp edge, while m2 tracks
+  from 0.5 to 1 UI after it (m2 is opaque while s1 is transparent: no race). q1 then carries
+  only the pre-driver's pair and FF2's band track is off it. *sim* (schematic, the 9 worst
+  corners) CODE 0 worst +0.436 dB (was +0.488).
+* **FF1's slave 32 units (1.6 mA) into 401 ohm** (l 2.05 um): 0.64 V per side instead of
+  0.55 V. τ(q1) = 401 ohm x (about 35 fF of devices + 27 fF wiring) = 25 ps (was 423 ohm x
+  (35 + 8 + 69) fF = 47 ps). The larger swing drives the pre-driver's 24 um pair hard at
+  every corner (√2 Vov of that pair at ss/125 C is about 0.35 V), so its output edge depends
+  less on the corner: the schematic's CODE 0 spread over the 9 corners narrows. Cost: q1's
+  low level 0.56 V; the slave's input pair and tail keep Vds - Vdsat >= 20 mV (swing bench).
+* **Post pre-driver 12 units (0.6 mA) into 799 ohm** (l 2.82 um, 0.48 V): the post path's
+  edges cost no CODE 0 (the legs are off), and a slower post edge measured *better* CODE 7 on
+  the extracted view (the post tap's transition no longer leads the slower main one).
+* Current: +0.3 (s1) -0.2 (post pre-driver) = +0.1 mA over round 1.
+
+Candidates measured on the way (schematic worst CODE 0 over the 9 corners / extracted-view
+emulation CODE 0 at tt, ss/bcs/125 C, ff/bcs/-40 C, dB): main pre-driver 3 mA into 144 ohm
++0.41 / -0.57 -1.53 -0.45 (0.6 mA over the limit alone); its swing 0.36 V at 2.4 mA +0.25
+dB but 386 mVppd at ss/bcs/125 C (limit 400); pre-driver 3 mA with FF2 at 0.3 mA into 1846
+ohm, post pre-driver 0.6 mA, FF1's slave 1.6 mA / 401 ohm: +0.34 / -0.34 -0.99 -0.19, and
+drawn and extracted (-0.38 / -1.04 / -0.22 dB) it **closed the PRBS eye at CODE 7 after the
+channel** (0 mV against 48 mV at CODE 0; schematic 83 mV gain): FF2 at 0.3 mA (τ about 80 ps
+with its wiring) no longer tracks a new bit within its half period; FF2 at 0.45 mA still
+left 5 mV of gain, at 0.6 mA 70 mV. So FF2 keeps 0.6 mA, the pre-driver 2.4 mA, and the
+chosen sizes measure (emulated) -0.56 / -1.15 / -0.45 dB; drawn and extracted: section 9.
 
 Stack at the output (typical): out low 1.2 - 0.31 = 0.89 V (CODE 7 transition); the pair's
 source sits at gate high (1.2 V) minus Vgs at 9 mA ≈ 0.39 V; the main tail (180 x 10/0.5 um)
