@@ -213,3 +213,15 @@ def test_benches_start_from_a_logic_state():
         return all(abs(v) > swing for v in chain) and len({v > 0 for v in chain}) == 1
     assert consistent(good), dict(good)
     assert not consistent(bad), dict(bad)
+
+
+def test_q1_drives_only_the_main_pre_driver():
+    """FF1's slave output q1 carries only the main pre-driver's pair (FF2's master samples
+    the pre-driver's output gm, hand_analysis.md section 5, round 2): no gate on q1 but the
+    slave's own cross pair and the pre-driver's."""
+    lines = [ln.split() for ln in netlist.render(design.load(), lvs=True).splitlines()
+             if ln.startswith("M")]
+    on_q1 = sorted(t[0] for t in lines if t[2] in ("q1p", "q1n") and not t[0].startswith("Ms1_"))
+    assert on_q1 == ["Mpm_inn", "Mpm_inp"], on_q1
+    on_gm = {t[0] for t in lines if t[2] in ("gmp", "gmn")}
+    assert {"Mm2_inp", "Mm2_inn", "Mmainp", "Mmainn"} == on_gm, on_gm

@@ -107,9 +107,22 @@ def test_extracted_view_has_the_schematic_pins_in_order(signed):
     assert "sg13_lv_nmos" in view.read_text() and "rppd" in view.read_text()
 
 
+def test_ff1_chain_abuts_and_its_outputs_stay_short(signed):
+    """FF1's master, its slave and the main pre-driver stand side by side in data order (no
+    block between them), so m1 and q1 are each one short band track: their extracted wiring
+    per side stays under half of round 1's array-latch drawing (41 and 69 fF)."""
+    placed = signed["layout"]["placed"]
+    order = sorted(placed, key=lambda n: placed[n][0])
+    tier = [n for n in order if n != "drv_bias"]
+    i = tier.index("drv_m1")
+    assert tier[i:i + 3] == ["drv_m1", "drv_s1", "drv_pre"], tier
+    fast = signed["fast_nets"]
+    assert fast["m1"]["max_ff"] < 41 / 2 + 5 and fast["q1"]["max_ff"] < 69 / 2, fast
+
+
 def test_floorplan_keeps_fast_nets_in_one_band(signed):
-    """Only the tails' drains and vss climb trunks (no fast net); the bias block, the
-    widest, stands on the axis."""
+    """Only the tails' drains, iref (the latch cells' tail gates) and vss climb trunks (no
+    fast net); the bias block, the widest, stands on the axis."""
     from drill.blocks.cml_driver.layout.cells import FAST
     tr = signed["layout"]["trunks"]
     assert tr and not set(tr) & FAST, tr

@@ -22,12 +22,14 @@ from ....check.netlist import si
 from .. import design
 
 # Budget (fF per side, wiring only: every extracted capacitor on the net), from the
-# what-ifs of hand_analysis.md section 9 on the extracted view (each net's wiring scaled,
-# de-emphasis at CODE 0, typical corner): with no fast-net wiring at all CODE 0 sits at
-# -0.33 dB, so the six nets together may cost 0.17 dB; measured cost per fF: q1 0.022 dB,
-# m1 0.018 dB, gm 0.0016 dB, the post path (m2, q2, gp together) 0.05 dB at its whole
-# extracted value: q1, m1 and gm about 0.04 dB each, the post path its whole 0.05.
-BUDGET = {"m1": 3.0, "q1": 2.0, "m2": 40.0, "q2": 60.0, "gm": 30.0, "gp": 75.0}
+# what-ifs of hand_analysis.md section 9 (round 2) on the extracted view of the compact
+# latches (each net's wiring scaled, de-emphasis at CODE 0, typical corner): with no
+# fast-net wiring at all CODE 0 sits at -0.14 dB, so the six nets together may cost 0.36 dB;
+# measured cost per fF: gm 0.0044 dB, q1 0.0045 dB, m1 under 0.001 dB, the post path (m2,
+# q2, gp together) about 0.05 dB at its whole extracted value: gm 0.17 dB, q1 0.09 dB, m1
+# 0.01 dB, the post path its 0.05 (round 1's budget, q1 2 / m1 3 / gm 30 fF, came from the
+# array latches, whose slave output cost 0.022 dB per fF).
+BUDGET = {"m1": 25.0, "q1": 20.0, "m2": 40.0, "q2": 60.0, "gm": 40.0, "gp": 75.0}
 
 
 def _devices(view: str):

@@ -109,12 +109,15 @@ make driver-signoff                              # layout: kit DRC, LVS (both to
                                                  # benches at typical and two extreme corners
 ```
 
-The layout (`blocks/cml_driver/layout/`, issue 12) is built from the library: every block is
-one `drill.gen.floorplan.arrayblock` array of kit MOS fingers (tails, flip-flops, pre-driver
-and switches, output pairs) with its own rppd loads (`resblock`, interleaved strings) above it
-inside one guard ring, stacked with the shared floorplan (`gen/floorplan`): the bias block on
-the axis, the MOS tier above it, the tails' drains and vss in Metal5 trunks, every fast net
-inside its block or on one short band track. `make driver-signoff` (or `drill signoff
+The layout (`blocks/cml_driver/layout/`, issue 12) is built from the library: each latch is
+one compact `drill.gen.cml_latch` cell (loads over its pairs, its own tail, each output one
+short channel), FF1's master, slave and the main pre-driver abutting in data order; the
+pre-driver with the post-tap switches and the output stage are `drill.gen.floorplan.arrayblock`
+arrays of kit MOS fingers with their own rppd loads (`resblock`, interleaved strings) above
+them inside one guard ring; the output stage's and pre-drivers' tails are one array on the
+axis. The blocks are stacked with the shared floorplan (`gen/floorplan`): the bias block on
+the axis, the MOS tier above it, the tails' drains, iref and vss in Metal5 trunks, every fast
+net inside its block or on one short band track. `make driver-signoff` (or `drill signoff
 cml_driver`) leaves `build/cml_driver/signoff/cml_driver.gds` and
 `build/cml_driver/signoff/cml_driver_pex.spice` (subcircuit `cml_driver`, the schematic's
 pins in its order) and rewrites `layout/signoff.md` and `layout/layout.png`; the report holds

@@ -90,6 +90,8 @@ the legs are now **10, 20, 40 units**: y7 = 70/180 = 0.39, ideal DE(7) = 7.13 dB
 *sim* (full sweep, the sizes of section 5): DE(7) = 6.94 dB typical, 6.72 dB worst
 (ff/bcs/125 C); steps 0.88 .. 1.05 dB (smallest ff/wcs/125 C, largest ss/bcs/125 C); CODE 0
 within ±0.488 dB (ff/wcs/27 C): that margin stays thin (0.012 dB), the steps' widened.
+Round 2 (section 5, `make driver-spec`, full sweep): CODE 0 within ±0.404 dB (ff/wcs/27 C,
+0.096 dB margin), DE(7) 6.75 dB worst (ff/wcs/-40 C), steps 0.88 .. 1.03 dB.
 Limits (CODE 0 within ±0.5 dB, CODE 7 >= 6 dB, steps 0.1 .. 1.2 dB) confirmed.
 
 ## 5. Flip-flops, pre-drivers and headroom
@@ -198,6 +200,8 @@ the sizes of section 5 (legs 10/20/40, FF1's slave 1.3 mA, FF2's latches 0.6 mA)
 nominal at CODE 7**, which 21 mA covers with 9 % for the mirrors' spread and the fast corners.
 *sim* (full sweep, benches started from a logic state, below): 19.4 mA typical, 20.9 mA
 worst (ff/bcs/125 C, 0.10 mA margin), Monte Carlo (N = 100) 20.8 mA worst (ff/bcs/-40 C);
+round 2 (section 5: FF1's slave +0.3 mA, the post pre-driver -0.2 mA) 19.5 mA typical, 20.98 mA
+worst (ff/bcs/125 C, 0.023 mA margin), Monte Carlo 20.9 mA worst (ff/bcs/-40 C);
 every corner within 21 mA.
 
 **The supply-current rows of the first sign-off were the bench's start, not the circuit
@@ -249,7 +253,8 @@ change of the bias scheme for the next revision. The 16 mA figure is printed bes
   pattern at the far end): latch and pre-driver offsets (σ ≈ 3.9 mV·um / sqrt(WL) per
   device, 8 um x 0.13 um pairs: 12 mV) shift the crossing by offset / slope, with slopes of
   about 0.4 V per 50 ps: 1.5 ps per σ; limit **<= 0.05 UI (10 ps) in every sample**.
-  *sim* (N = 100, seed 1): 0.021 UI worst at typical but 0.046 UI at ss/bcs/125 C, about three
+  *sim* (N = 100, seed 1; round 2 with the compact-latch sizes: 0.022 / 0.025 UI at typical /
+  ss/bcs/125 C, offset σ 0.6 .. 0.8 mV): 0.021 UI worst at typical but 0.046 UI at ss/bcs/125 C, about three
   times the estimate per σ: the slower hot edges and the post tap's own mismatch count too.
   Offset σ 0.6 .. 0.9 mV.
 
@@ -263,7 +268,10 @@ it) it measures 174.5 x 159.4 um = **0.0278 mm2**, every extracted figure within
 0.01 UI of the four-row drawing. Still over the 0.02 mm2 limit (an open-figures row): each
 block's loads inside its own guard ring, the routing bands sized for 20 mA of vdd and vss at
 the kit's Metal4 limit (two 13 um tracks the block's full width) and the MOS tier's blocks
-side by side on one axis take the rest.
+side by side on one axis take the rest. Round 2 (compact latch cells, each with its own tail
+folded in two rows under its loads; the bias array without the latch tails, 143 x 32 um):
+170.7 x 167.2 um = **0.0285 mm2**: the tier is as tall as the latch cells (55-56 um) and
+wider by their rings.
 
 ## 9. After extraction (issue 12 layout; measured, `make driver-signoff`)
 
@@ -374,3 +382,66 @@ peaking 7 65 mV / 0.62 UI, DE 7 / peaking 0 49 mV; limit >= 50 mV). On the first
 DE 7 / peaking 7 opened 73 mV / 0.73 UI and DE 0 / peaking 7 only 14 mV: the driver's own
 edges no longer need the post tap to make up for them, as on its schematic (DE 0 / peaking 7,
 189 mV / 0.82 UI with the CTLE's extraction).
+
+**Round 2 (issue 12, branch driver-pex2): compact latches and a re-taper.** Every latch is now
+one `gen.cml_latch` cell (the phase detector's generator): its loads over its tracking and cross
+pairs, each output one short Metal3 channel, its own tail (unit fingers from the iref line)
+folded under it, so the tail's drain and the clock pair's sources stay inside the cell. The MOS
+tier reads drv_m1 drv_s1 | drv_pre | drv_m2 drv_s2 | drv_out: FF1's master, slave and the main
+pre-driver abut in data order (m1 and q1 one short band track each), FF2's master samples the
+pre-driver's output gm (section 5) so q1 feeds nothing else, and iref climbs a trunk to band 2
+for the latch tails. The pre-driver's inputs escape at its left end, facing FF1's slave.
+
+With the round-1 sizes the compact drawing measured (`drill driver signoff`, kpex CC) CODE 0
+-0.73 / -1.58 / -0.62 dB (tt / ss/bcs/125 C / ff/bcs/-40 C; was -2.40 / -3.84 / -1.66), CODE 7
+5.25 / 4.85 / 5.46 dB and a far-end eye of 0.93 UI (was 0.64): wiring per side q1 27 fF (was
+69), m1 23 fF (41), m2 23 fF, q2 38 fF, gm 78 fF, gp 71 fF. What-ifs on that view (each net's
+wiring capacitors scaled to zero, CODE 0 in dB):
+
+| wiring removed | typical | ss/bcs/125 C | ff/bcs/-40 C |
+|---|---|---|---|
+| none (as extracted) | -0.73 | -1.58 | -0.62 |
+| q1 | -0.61 | -1.17 | -0.45 |
+| m1 | -0.74 | -1.32 | -0.56 |
+| gm | -0.39 | -1.11 | -0.23 |
+| gp | -0.72 | -1.42 | -0.51 |
+| every fast net's | -0.14 | -0.70 | -0.09 |
+| the main tail's drain sm (268 fF) | -0.72 | -1.55 | -0.62 |
+| the pre-driver's tail drain pm_s (157 fF) | -0.75 | -1.48 | -0.55 |
+| the four output-stage and pre-driver tail drains | -0.71 | -1.58 | -0.59 |
+
+gm is now the largest (0.0044 dB per fF at typical), q1 next (0.0045 dB per fF over its 27 fF),
+m1 hardly counts (its latch tracks a held master: 0.01 dB); the tails' drains do not count.
+**Budget, re-derived:** with no fast-net wiring CODE 0 sits at -0.14 dB at typical, so the
+fast nets may cost 0.36 dB there: **gm <= 40 fF** (0.17 dB), **q1 <= 20 fF** (0.09 dB),
+**m1 <= 25 fF** (0.01 dB), the post path at what it has (m2 <= 40, q2 <= 60, gp <= 75 fF,
+about 0.05 dB together): -0.46 dB at typical. At ss/bcs/125 C no budget closes it: with no
+fast-net wiring at all the slow corner is at -0.70 dB (schematic -0.05 dB), the drawn devices
+and the latches' internal nodes; that corner needs the circuit (section 5, round 2).
+
+The re-taper of section 5 (FF1's slave 1.6 mA into 401 ohm, post pre-driver 0.6 mA into
+799 ohm, FF2 sampling gm) then measured, drawn and extracted (`make driver-signoff`):
+
+| corner | CODE 0 (dB) round 1 / compact / re-tapered | CODE 7 (dB) round 1 / now | far-end eye CODE 0 (UI) round 1 / now | swing (mVppd) now |
+|---|---|---|---|---|
+| tt/typ/27 C | -2.40 / -0.73 / **-0.61** | 3.14 / 5.53 | 0.64 / **0.94** | 471 |
+| ss/bcs/125 C | -3.84 / -1.58 / **-1.10** | 2.09 / 5.23 | - | 415 |
+| ff/bcs/-40 C | -1.66 / -0.62 / **-0.43** | 3.81 / 5.63 | - | 462 |
+
+(the signed magnitude: the transition bit under the steady bit.) Met now after extraction:
+CODE 0 at ff/bcs/-40 C and the far-end eye (0.94 UI; CODE 7's eye after the channel 70 mV
+over CODE 0's, limit 50 mV), beside every figure met before. Still open: CODE 0 at typical
+(0.11 dB over) and at ss/bcs/125 C (0.60 dB over), CODE 7 at all three (0.37-0.78 dB under).
+A first re-taper with FF2 at 0.3 mA (its current given to a 3 mA main pre-driver) measured
+CODE 0 -0.38 / -1.04 / -0.22 dB drawn and extracted but closed CODE 7's PRBS eye after the
+channel (FF2 too slow to track a new bit in its half period: section 5), so it was dropped.
+
+**Next steps.** (1) gm: the output block's two gate-track rows span its 66 um and sit beside
+gp's (13 fF gm-gp); a main pair drawn in a block of its own, with the pre-driver's loads over
+it, or gp's tracks moved away, takes gm towards 40 fF (about +0.15 dB at typical, +0.2 dB at
+ss by the what-ifs). (2) The slow corner needs FF1's slave near 1.8 mA (+0.2 mA over now:
+-0.99 dB emulated with a 3 mA pre-driver), which the 21 mA limit leaves only if the main tail's
+mirror or the reference (0.2 mA together) are re-planned (section 6's per-stage reference).
+(3) CODE 7 needs the post tap's 6.1-6.3 dB over CODE 0 plus CODE 0 near 0 dB; the extracted
+post tap leads the slower main edge, so a post path matched in delay to the main one (a
+post pre-driver sized like the main, at the post pair's smaller gate) is the circuit to try.

@@ -83,14 +83,14 @@ Wiring capacitance per side (every extracted capacitor on the net, couplings inc
 
 | net | sides (fF) | budget (fF) | p-n (fF) | largest couplings (fF) | within |
 |---|---|---|---|---|---|
-| gm | 73.6 / 77.8 | 30 | 6.6 | sub! 15.6, gpa 12.9, vss 9.4, n27 7.0, gma 6.6, vdd 5.3 | no |
+| gm | 73.6 / 77.8 | 40 | 6.6 | sub! 15.6, gpa 12.9, vss 9.4, n27 7.0, gma 6.6, vdd 5.3 | no |
 | gp | 70.9 / 70.1 | 75 | 10.3 | gmb 12.9, vss 12.7, gpb 10.3, n25 7.3, n31 7.3, q2b 7.2 | yes |
-| q1 | 27.2 / 25.9 | 2 | 2.6 | vss 7.4, sub! 5.6, n4 2.7, q1b 2.6, n13 2.5, vdd 1.8 | no |
+| q1 | 27.2 / 25.9 | 20 | 2.6 | vss 7.4, sub! 5.6, n4 2.7, q1b 2.6, n13 2.5, vdd 1.8 | no |
 | q2 | 34.6 / 38.4 | 60 | 1.2 | vss 9.7, gpa 7.2, sub! 5.1, gmb 3.3, vdd 2.6, n22 1.8 | yes |
 | m2 | 23.3 / 23.0 | 40 | 2.4 | sub! 5.0, vdd 4.3, vss 2.7, m2b 2.4, n14 1.8, n28 1.8 | yes |
-| m1 | 22.6 / 23.3 | 3 | 2.9 | sub! 5.4, vdd 4.3, m1a 2.9, vss 2.7, n18 1.8, n10 1.7 | no |
+| m1 | 22.6 / 23.3 | 25 | 2.9 | sub! 5.4, vdd 4.3, m1a 2.9, vss 2.7, n18 1.8, n10 1.7 | yes |
 
-Run times (s): rules 5.2, lvs 12.6, drc 30.0, pex 248.8, post 80.0, total 346.8
+Run times (s): drc 0.4, lvs 0.4, pex 0.5, rules 3.7, post 68.1, total 73.9
 
 Blocks (bounding boxes, um): drv_bias 142.8 x 32.1; drv_m1 11.9 x 55.0; drv_s1 17.8 x 55.5; drv_pre 38.8 x 31.7; drv_m2 11.9 x 56.0; drv_s2 11.9 x 56.0; drv_out 66.1 x 41.7
 
