@@ -181,16 +181,23 @@ def test_tau_bench_says_why_it_cannot_measure():
     t = np.linspace(0, 100e-12, 500)
     tau, why = benches.tau_why(t, 0.001 + 0 * t, 0, 100e-12)
     assert math.isnan(tau) and "never grows" in why
-    tau, why = benches.tau_why(t, 0.2 * np.exp(t / 25e-12), 0, 100e-12)   # saturated already
-    assert math.isnan(tau) and "already 200 mV" in why
-    # a growth from a zero crossing, on an offset left by the edge's kick: still 25 ps
-    v = -1e-3 + 0.5e-3 * np.exp(t / 25e-12)
-    tau, why = benches.tau_why(t, v, 0, 100e-12)
-    assert tau == pytest.approx(25e-12, rel=1e-2) and why == ""
-    # after a dip (the clock edge's kick), only the final growth counts
-    v = np.where(t < 20e-12, 1e-3 - t / 20e-12 * 0.9e-3, 1e-4 * np.exp((t - 20e-12) / 25e-12) + 0.9e-4 * 0)
-    tau, _ = benches.tau_why(t, v, 0, 100e-12)
-    assert tau == pytest.approx(25e-12, rel=2e-2)
+    tau, why = benches.tau_why(t, 0.05 * np.exp(t / 25e-12), 0, 100e-12)   # 50 mV at the edge
+    assert math.isnan(tau) and "already 50 mV" in why
+    # a growth that only gets past 3x its edge value as the window closes: too few samples
+    tau, why = benches.tau_why(t, 1e-3 * np.exp(t / 25e-12), 0, 28e-12)
+    assert math.isnan(tau) and "samples between" in why
+    tau, why = benches.tau_why(t, 2e-3 * np.exp(t / 25e-12), 0, 100e-12)
+    assert tau == pytest.approx(25e-12, rel=1e-3) and why == ""
+
+
+def test_tau_fit_stops_at_the_end_of_the_hold_phase():
+    """Past t_end (the clock's next transition: the sampler returns to tracking and pulls its
+    output back) the samples must not enter the fit."""
+    t = np.linspace(0, 100e-12, 500)
+    v85 = 2e-3 * np.exp(85e-12 / 25e-12)
+    v = np.where(t < 85e-12, 2e-3 * np.exp(t / 25e-12), v85 * np.exp(-(t - 85e-12) / 10e-12))
+    assert benches.fit_tau(t, v, 0, 85e-12) == pytest.approx(25e-12, rel=1e-2)
+    assert benches.fit_tau(t, v, 0, 100e-12) > 30e-12       # the old window, run into the transition
 
 
 def test_clock_phase_convention():

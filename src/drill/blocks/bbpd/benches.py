@@ -205,44 +205,37 @@ def latch_job(p: dict, corner: Corner, steps: int = 10, span_ps: float = 80.0,
 TAU_FIT_V = 0.1             # upper end of the exponential part (well below saturation)
 
 
-def fit_tau(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> float:
-    """Regeneration time constant of the output v between t0 and t1 (the hold phase: the
-    clock fully switched, before its next transition), NaN when it cannot be measured
-    (it fails the spec row; tau_why says why)."""
-    return tau_why(t, v, t0, t1)[0]
+def fit_tau(t: np.ndarray, v: np.ndarray, t_edge: float, t_end: float) -> float:
+    """Time constant of the growth |v| = v0 exp(t / tau) after the edge, fitted from three
+    times the tracked value at the edge up to TAU_FIT_V, and no later than t_end (the end of
+    the hold phase: the clock's next transition starts there); NaN when fewer than four
+    samples lie in that range (it fails the spec row; tau_why says why)."""
+    return tau_why(t, v, t_edge, t_end)[0]
 
 
-def tau_why(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> tuple[float, str]:
-    """fit_tau's value and, when it is NaN, why the bench could not measure it.
-
-    During regeneration v = A exp(t / tau) + B (B: whatever offset the clock edge's kick and
-    the tracked value leave), so dv/dt = (A / tau) exp(t / tau): tau is the inverse slope of
-    ln|dv/dt| over the last run of samples in [t0, t1] that grow in the direction the output
-    finally takes, below TAU_FIT_V (the exponential part, well short of saturation). Fitting
-    the derivative leaves out B, so a growth that starts at a zero crossing or on top of the
-    edge's kick is measured as well as a clean one."""
-    win = (t >= t0) & (t <= t1)
-    if win.sum() < 4:
-        return float("nan"), f"fewer than four samples in the hold phase ({(t1 - t0) * 1e12:.0f} ps)"
-    tw, vw = t[win], v[win]
-    if abs(vw[0]) >= TAU_FIT_V:
-        return float("nan"), (f"the output is already {abs(vw[0]) * 1e3:.0f} mV when the hold phase "
-                              f"starts: no exponential range below {TAU_FIT_V * 1e3:.0f} mV")
-    g = np.gradient(vw, tw)
-    below = np.abs(vw) < TAU_FIT_V
-    last = int(np.nonzero(below)[0][-1])
-    sign = np.sign(g[last])
-    k = last
-    while k > 0 and below[k - 1] and np.sign(g[k - 1]) == sign and sign != 0:
-        k -= 1
-    run = slice(k, last + 1)
-    if sign == 0 or last - k + 1 < 4:
-        return float("nan"), (f"the output does not grow steadily in the hold phase (|v| "
-                              f"{abs(vw[0]) * 1e3:.2f} -> {abs(vw[last]) * 1e3:.2f} mV): the output "
-                              f"never grows; no regeneration to fit")
-    slope = np.polyfit(tw[run], np.log(np.abs(g[run])), 1)[0]
+def tau_why(t: np.ndarray, v: np.ndarray, t_edge: float, t_end: float) -> tuple[float, str]:
+    """fit_tau's value and, when it is NaN, why the bench could not measure it."""
+    v_edge = abs(float(np.interp(t_edge, t, v)))
+    lo = 3 * v_edge
+    after = (t > t_edge) & (t < t_end)
+    sel = after & (np.abs(v) > lo) & (np.abs(v) < TAU_FIT_V)
+    span = f"the {(t_end - t_edge) * 1e12:.0f} ps after the edge"
+    if sel.sum() < 4:
+        peak = float(np.max(np.abs(v[after]))) if after.any() else float("nan")
+        if lo >= TAU_FIT_V:
+            why = (f"the output at the edge is already {v_edge * 1e3:.0f} mV: the tracked value "
+                   f"(or the last decision's residue) leaves no exponential range below "
+                   f"{TAU_FIT_V * 1e3:.0f} mV")
+        elif peak <= lo:
+            why = (f"the output never grows past 3x its value at the edge ({v_edge * 1e3:.1f} mV) "
+                   f"within {span} (peak {peak * 1e3:.1f} mV): too slow a regeneration to fit")
+        else:
+            why = (f"only {int(sel.sum())} samples between 3x its value at the edge "
+                   f"({lo * 1e3:.1f} mV) and {TAU_FIT_V * 1e3:.0f} mV within {span}")
+        return float("nan"), why
+    slope = np.polyfit(t[sel], np.log(np.abs(v[sel])), 1)[0]
     if slope <= 0:
-        return float("nan"), "the output's growth slows in the hold phase (no regeneration to fit)"
+        return float("nan"), f"the output decays after the edge (no regeneration within {span})"
     return float(1.0 / slope), ""
 
 
@@ -253,8 +246,9 @@ def parse_latch(p: dict, res, steps: int, span_ps: float = 80.0) -> dict:
     d = np.loadtxt(res.folder / "tau.txt")
     t_edge = (T_X_UI + 0.5) * ui
     tr = p["bench"]["clk_rise_ui"] * ui
-    # the hold phase: from the clock's crossing plus half its rise to the start of its fall
-    tau, why = tau_why(d[:, 0], d[:, 1], t_edge + tr / 2, t_edge + 0.5 * ui - tr / 2)
+    # fitted up to the end of the hold phase: the clock's next transition starts there (a fit
+    # running on into it mixes the sampler's return to tracking into the regeneration)
+    tau, why = tau_why(d[:, 0], d[:, 1], t_edge, t_edge + 0.5 * ui - tr / 2)
     lo, hi = res["meta_lo_s"], res["meta_hi_s"]
     # a bisection pushed to its bracket ends at span (1 - 2^-steps): count that as unresolved
     edge = span_ps * 1e-12 * (1 - 1.5 * 2.0 ** -steps)

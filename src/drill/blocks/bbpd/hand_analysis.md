@@ -70,8 +70,9 @@ move in opposite directions), the tracking pair's drain and the slave's tracking
 
 (R at its typical value; wcs adds 10 %, which raises gm R and shortens tau a little.)
 Limit: tau <= 55 ps at every corner (the worst hand value plus 10 %). Measured (full
-form): 30-55 ps; the slowest corner is ss with LOW rppd resistance at 125 C (55.0 ps, an
-open figure): gm R falls with R, which the table above, at typical R, does not show. A faster latch is
+form): 29.7-54.1 ps; the slowest corner is ss with LOW rppd resistance at 125 C (54.1 ps,
+met by 0.9 ps; it read 55.0 ps while the bench's fit still ran into the clock's next
+transition, s.9): gm R falls with R, which the table above, at typical R, does not show. A faster latch is
 not available in this stack: tau scales as C/gm of the cross pair times 1/(1 - 1/(gm R)),
 and gm R = (I R / 2)(gm/Id) is capped by the swing the 1.2 V stack allows (section 2);
 scaling the current scales C and gm together. In a static hold test (clock frozen, a 2 mV
@@ -136,8 +137,9 @@ preamplifier the window needs (gain 6 at ss/125 C, two CML stages, about 4 mA) d
 the 2.1-2.6 mA left under the 8 mA supply limit, and it would move the sensitivity, offset
 and lock figures that the block now meets. The sampler stays as drawn; the metastability
 rows stay on the open-figures list with their measured values (infinite: no phase resolves
-a 5 mV input in half a UI), and so does tau at ss/bcs/125 C if the layout does not bring it
-under 55 ps. Revisit with a preamp or a separately biased regeneration pair in the next
+a 5 mV input in half a UI). Tau at ss/bcs/125 C, the other schematic row left open, now
+reads 54.1 ps (met by 0.9 ps) with the tau bench corrected in s.9, not with a change of the
+circuit. Revisit with a preamp or a separately biased regeneration pair in the next
 release.
 
 ## 6. Offsets, sensitivity and the lock point
@@ -244,8 +246,10 @@ steps would be fewer, wider sampler fingers (ng is a circuit parameter), a direc
 master-slave link inside a flip-flop cell instead of the band, and the slave outputs' fan-out
 (the XOR's 20 um of top gates per input) placed beside them.
 
-*What the extraction measures now* (short form, `layout/signoff.md`): tau 44 / 58 / 40 ps at
-tt / ss-wcs-125 C / ff-bcs-m40 C (limit 55: ss open; schematic 32.9 / 44.7 / 29.4), data error-free at every corner, PD
+*What the extraction measures now* (short form, `layout/signoff.md`): tau 50.7 ps at tt and
+44.7 ps at ff-bcs-m40 C (limit 55; schematic 33.6 / 29.7), not measurable at ss-wcs-125 C
+(the output passes three times its edge value only as the hold phase ends; a fit of
+ln|dv/dt| over the hold phase puts it near 58 ps; open), data error-free at every corner, PD
 characteristic monotonic at tt and ff (reversal 0.04 / 0.02; not at ss), lock error 0.098 / 0.38 /
 0.045 UI (limit 0.05: ff met, tt and ss open; 3 sigma 0.10 UI), retimed swing 141 / 96 / 156 mV (limit
 200, open), sensitivity 150 mV (open: an isolated 20 mV bit after a run of opposite bits is
@@ -253,15 +257,19 @@ misdecided at every corner), offsets 3.4 / 2.4 mV and current 5.4-5.9 mA met, me
 window infinite as on the schematic (s.5a). Each unmet figure is a row of
 `signoff/open-figures.toml` with its measured value.
 
-*The tau bench.* It used to fit ln|v| from three times the tracked value at the clock edge up
-to 100 mV, until half a UI after the edge. On a slow latch the output stays under 100 mV for
-the whole hold phase, so the fit ran into the clock's next transition (which starts 85 ps
-after the edge) and, where the edge's kick took the output through zero, found too few
-samples (the extracted `nan` at ff with the first layout; `nan` at ss with this one before the
-fix). It now fits ln|dv/dt| (which leaves out the offset the edge leaves) over the hold phase
-only, from the clock's full swing to the start of its fall, and says why when it cannot
-measure (`tau_why`, printed in `layout/signoff.md`). On the schematic it reads 32.9 / 44.7 ps
-at tt / ss-wcs-125 C where the old fit read 33.9 / 46.7 ps.
+*The tau bench.* It fits ln|v| from three times the tracked value at the clock edge up to
+100 mV. Its window ran to half a UI after the edge, i.e. into the clock's next transition
+(which starts 85 ps after the edge, when the sampler begins to return to tracking): on a slow
+latch, whose output stays under 100 mV for the whole hold phase, the fit mixed that return
+into the regeneration, and where too few samples were left it read `nan` (the extracted ff
+corner of the first layout: the wiring slowed the sampler so that it hardly left three times
+its edge value before the window closed). The window now ends where the hold phase does, and
+the bench says why when it cannot measure (`tau_why`, printed in `layout/signoff.md`). On
+the schematic this moves tau by at most 1 ps (33.6 / 46.2 / 29.7 ps at tt / ss-wcs-125 C /
+ff-bcs-m40 C, worst 54.1 ps at ss-bcs-125 C, was 55.0). A fit of ln|dv/dt| over the hold
+phase (insensitive to the offset the clock edge leaves) was tried and dropped: on the
+schematic at 125 C the growth is not one exponential across the hold phase and that fit read
+up to 62 ps where the established one reads 43 ps.
 
 *Clock route.* Both samplers take each clock from one band track at the same x, the data
 sampler's riser from below, the edge's from above; the mismatch is the two risers' Elmore

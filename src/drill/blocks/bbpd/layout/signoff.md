@@ -8,7 +8,7 @@ Layout 104.43 x 111.39 um = 0.01163 mm2 (limit 0.01 mm2). Kit DRC (full deck, no
 |---|---|---|---|---|---|
 | tt_typ_typ_27C | q_swing_min_v | 266.8 mV | 140.6 mV | >= 200 mV | NO |
 | tt_typ_typ_27C | data_errors | 0 bits | 0 bits | <= 0 bits | yes |
-| tt_typ_typ_27C | tau_ps | 32.92 ps | 44.04 ps | <= 55 ps | yes |
+| tt_typ_typ_27C | tau_ps | 33.62 ps | 50.71 ps | <= 55 ps | yes |
 | tt_typ_typ_27C | meta_window_ui | inf | inf | <= 0.05 UI | NO |
 | tt_typ_typ_27C | sensitivity_mv | 10 mV | 150 mV | <= 20 mV | NO |
 | tt_typ_typ_27C | pd_reversal_max | 0.003001 | 0.03948 | <= 0.05 | yes |
@@ -16,7 +16,7 @@ Layout 104.43 x 111.39 um = 0.01163 mm2 (limit 0.01 mm2). Kit DRC (full deck, no
 | tt_typ_typ_27C | current_max_a | 5.728 mA | 5.739 mA | <= 8 mA | yes |
 | ss_wcs_typ_125C | q_swing_min_v | 265.6 mV | 95.6 mV | >= 200 mV | NO |
 | ss_wcs_typ_125C | data_errors | 0 bits | 0 bits | <= 0 bits | yes |
-| ss_wcs_typ_125C | tau_ps | 44.67 ps | 57.89 ps | <= 55 ps | NO |
+| ss_wcs_typ_125C | tau_ps | 46.24 ps | nan ps | <= 55 ps | NO |
 | ss_wcs_typ_125C | meta_window_ui | inf | inf | <= 0.05 UI | NO |
 | ss_wcs_typ_125C | sensitivity_mv | 20 mV | 150 mV | <= 20 mV | NO |
 | ss_wcs_typ_125C | pd_reversal_max | 0.006539 | 1 | <= 0.05 | NO |
@@ -24,7 +24,7 @@ Layout 104.43 x 111.39 um = 0.01163 mm2 (limit 0.01 mm2). Kit DRC (full deck, no
 | ss_wcs_typ_125C | current_max_a | 5.432 mA | 5.43 mA | <= 8 mA | yes |
 | ff_bcs_typ_m40C | q_swing_min_v | 250.9 mV | 155.9 mV | >= 200 mV | NO |
 | ff_bcs_typ_m40C | data_errors | 0 bits | 0 bits | <= 0 bits | yes |
-| ff_bcs_typ_m40C | tau_ps | 29.37 ps | 39.98 ps | <= 55 ps | yes |
+| ff_bcs_typ_m40C | tau_ps | 29.72 ps | 44.75 ps | <= 55 ps | yes |
 | ff_bcs_typ_m40C | meta_window_ui | inf | inf | <= 0.05 UI | NO |
 | ff_bcs_typ_m40C | sensitivity_mv | 10 mV | 150 mV | <= 20 mV | NO |
 | ff_bcs_typ_m40C | pd_reversal_max | 0.002034 | 0.01854 | <= 0.05 | yes |
@@ -33,6 +33,8 @@ Layout 104.43 x 111.39 um = 0.01163 mm2 (limit 0.01 mm2). Kit DRC (full deck, no
 | tt_typ_typ_27C | sigma_data_mv | 1.75 mV | 3.388 mV | <= 5 mV | yes |
 | tt_typ_typ_27C | sigma_edge_mv | 2.394 mV | 2.428 mV | <= 5 mV | yes |
 | tt_typ_typ_27C | lock_3sigma_ui | 0.01572 UI | 0.1033 UI | <= 0.05 UI | NO |
+
+tau not measured (extracted, ss_wcs_typ_125C): only 1 samples between 3x its value at the edge (4.2 mV) and 100 mV within the 85 ps after the edge.
 
 ## Clock-route mismatch, data vs edge sampler
 
@@ -68,4 +70,4 @@ The samplers are mirror images at the same x on either side of the one routing b
 
 Blocks (um): bbpd_d1m 14.3 x 43.1, bbpd_d1s 12.5 x 35.9, bbpd_xdn 17.6 x 27.8, bbpd_d2m 12.5 x 35.9, bbpd_d2s 12.5 x 35.9, bbpd_xdn_load 11.5 x 9.7, bbpd_ref 7.3 x 7.4, bbpd_shift 7.5 x 5.2, bbpd_e1m 14.3 x 43.1, bbpd_e1s 12.5 x 35.9, bbpd_xup 17.6 x 27.8, bbpd_e2m 12.5 x 35.9, bbpd_e2s 12.5 x 35.9, bbpd_xup_load 11.5 x 9.7
 
-Stage times (s): rules 2.8, lvs 16.0, drc 46.6, pex 174.4, post 164.7, post_sch 113.6, clock 0.8, total 454.8
+Stage times (s): drc 0.3, lvs 0.6, pex 0.6, rules 2.5, post 198.9, post_sch 125.4, clock 1.2, total 331.8
