@@ -275,11 +275,3 @@ up to 62 ps where the established one reads 43 ps.
 sampler's riser from below, the edge's from above; the mismatch is the two risers' Elmore
 difference into the sampler's clock gates: 0.015 / 0.025 ps (clkp / clkn), 0.05 / 0.06 ps for
 dp / dn (`layout/signoff.md`; was 1.16 ps through the Metal5 trunk).
-
-*Noticed, not changed.* The extracted views (kpex, as KLayout's device extraction) give every
-finger the whole area of both its strips (AS = AD = W x strip width), so a strip shared by two
-fingers is counted twice once the fingers are merged (`check.pex.merge_fingers` keeps the
-per-finger mean times m): the junction capacitance of interior strips is doubled in every
-block's post-layout view. On the sampler it costs little (halving every AS/AD/PS/PD moves the
-extracted tau from 48.5 to 46.3 ps at tt and 99.5 to 88.1 ps at ss with the earlier cell); it is
-a shared-code question (CTLE and driver views alike), left for its own issue.
