@@ -206,7 +206,8 @@ tracking row (gates up, its input tracks just under the loads) and the cross row
 face one channel holding both rows' drain tracks; the cross gates' tracks just below it; the
 clock row and the folded tail underneath. Each output is one Metal3 line (`on` left of the
 axis, `op` its mirror image) from its load track through the two drain tracks to its cross
-gate track; every track is only as long as its row. Pairs are common-centroid (AABB BBAA with
+gate track; a row's tracks span the row (and the lines landing on them), symmetrically about
+the axis. Pairs are common-centroid (AABB BBAA with
 the shared source at both row ends, so the end dummies sit on the source), one dummy per
 row end, one ptap ring; complementary gate tracks have the dummies' vss track between them.
 Only outputs, inputs, clocks, bias, supply and vss leave the cell. Two couplings found on the
