@@ -439,9 +439,11 @@ channel (FF2 too slow to track a new bit in its half period: section 5), so it w
 **Next steps.** (1) gm: the output block's two gate-track rows span its 66 um and sit beside
 gp's (13 fF gm-gp); a main pair drawn in a block of its own, with the pre-driver's loads over
 it, or gp's tracks moved away, takes gm towards 40 fF (about +0.15 dB at typical, +0.2 dB at
-ss by the what-ifs). (2) The slow corner needs FF1's slave near 1.8 mA (+0.2 mA over now:
--0.99 dB emulated with a 3 mA pre-driver), which the 21 mA limit leaves only if the main tail's
-mirror or the reference (0.2 mA together) are re-planned (section 6's per-stage reference).
+ss by the what-ifs). (2) The slow corner wants more current in FF1's slave (1.8 mA instead of 1.3 mA took it from
+-1.58 to -1.09 dB emulated on the round-1 sizes; 1.6 mA with a 3 mA pre-driver -0.99 dB), which
+the 21 mA limit (20.98 mA worst now) leaves only if the bias is re-planned (the reference's
+0.2 mA, section 6's per-stage reference) or the output stage's current falls with a larger
+back-termination margin.
 (3) CODE 7 needs the post tap's 6.1-6.3 dB over CODE 0 plus CODE 0 near 0 dB; the extracted
 post tap leads the slower main edge, so a post path matched in delay to the main one (a
 post pre-driver sized like the main, at the post pair's smaller gate) is the circuit to try.
