@@ -57,3 +57,22 @@ def test_bad_corner_and_missing_measurement(out):
     r = run(Job("nothing", "R1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n"), out / "n")
     with pytest.raises(DrillError, match="gain"):
         r["gain"]
+
+
+def _divider_folder(_=None):
+    job = Job("same_name_divider", "V1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\n"
+              "echo \"@@ vb $&v(b)\"\n.endc\n")
+    r = run(job)
+    return str(r.folder), r["vb"]
+
+
+def test_two_processes_running_one_bench_use_their_own_folders():
+    """Two test workers (or two make targets) running the same bench at once must not
+    delete each other's deck folder: each process gets its own."""
+    from concurrent.futures import ProcessPoolExecutor
+    with ProcessPoolExecutor(2) as ex:
+        got = list(ex.map(_divider_folder, range(2)))
+    mine = _divider_folder()
+    folders = {f for f, _ in got} | {mine[0]}
+    assert all(abs(v - 0.5) < 1e-9 for _, v in got + [mine])
+    assert len(folders) >= 2 and mine[0] not in {f for f, _ in got}

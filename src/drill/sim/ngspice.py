@@ -118,7 +118,9 @@ def deck_text(job: Job) -> str:
 
 
 def run(job: Job, folder: Path | None = None) -> SimResult:
-    folder = Path(folder or build_dir() / "sim" / job.name).resolve()
+    # one folder per job name and process: two processes (test workers, two make targets in
+    # one tree) running the same bench at once must not share a deck folder
+    folder = Path(folder or build_dir() / "sim" / f"{job.name}-{os.getpid()}").resolve()
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
