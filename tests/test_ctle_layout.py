@@ -101,6 +101,23 @@ def test_post_layout_figures_meet_the_spec_or_are_listed(signed):
         assert views["pex"]["corners"][c.name]["metrics"]["f_peak_min_hz"] < sch, c.name
 
 
+def test_ac_rows_at_typical_and_the_slowest_corner_come_from_the_rc_view(signed):
+    """The RC view (whole-block wiring resistance) signs the AC rows off at RC_CORNERS, and
+    its resistance costs peak frequency against the capacitance-only view there."""
+    views = signed["post"]
+    assert sorted(views["rc"]["corners"]) == sorted(c.name for c in post.RC_CORNERS)
+    rows = report.post_rows(signed)
+    for c in post.RC_CORNERS:
+        for r in rows:
+            if r["corner"] == c.name and r["metric"] in post.RC_METRICS:
+                assert r["view"] == "RC" and r["pex"] == views["rc"]["corners"][c.name]["metrics"][r["metric"]]
+        rc = views["rc"]["corners"][c.name]["metrics"]["f_peak_min_hz"]
+        assert rc < views["pex"]["corners"][c.name]["metrics"]["f_peak_min_hz"], c.name
+    assert all(r["view"] == "CC" for r in rows if r["corner"] not in
+               {c.name for c in post.RC_CORNERS} and r["metric"] != "headroom_min_v")
+    assert set(signed["parasitics"]["resistance"]) == set(signed["parasitics"]["r_budget"])
+
+
 def test_area_within_the_statement_or_listed(signed):
     area = signed["layout"]["area_mm2"]
     m = [Measured("area_mm2", "layout", area, area <= 0.02)]
@@ -113,6 +130,11 @@ def test_extracted_view_has_the_schematic_pins_in_order(signed):
     view = signoff.signoff_dir() / "ctle_pex.spice"
     assert subckt_ports(view, "ctle") == design.pins(design.load())
     assert "cap_cmim" in view.read_text() and "Rbt" in view.read_text()
+    rc = signoff.signoff_dir() / "ctle_pex_rc.spice"
+    assert subckt_ports(rc, "ctle") == design.pins(design.load())
+    text = rc.read_text()
+    wiring = [ln for ln in text.splitlines() if ln[:1] in "Rr" and len(ln.split()) >= 4]
+    assert len(wiring) > 1000 and ".options klu" in text and "Rbt" not in text
 
 
 # ------------------------------------------------------------------ planted faults
@@ -177,6 +199,7 @@ def test_ctle_signs_off_through_the_one_flow(work):
     from drill.signoff import registry
     (cell,) = registry.cells("ctle", work / "registry")
     assert cell.top == "ctle" and cell.pex.mode == "CC" and cell.lvs_gds is not None
+    assert cell.info["rc"].pex.mode == "RC" and cell.info["rc"].pex.reduce_tau
     assert [b.name for b in cell.benches] == [f"post {c.name}" for c in post.CORNERS]
     assert all(s.corner for b in cell.benches for s in b.specs)
     assert cell.rules(cell) == []

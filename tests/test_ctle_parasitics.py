@@ -69,3 +69,46 @@ def test_em_check_passes_the_design_and_catches_a_narrow_escape():
     assert signoff.build().fp.em_violations() == []
     bad = signoff.build(faults={"pair": "em_narrow"}).fp.em_violations()
     assert any(v.startswith("s1 riser") for v in bad), bad
+
+
+# one side of the CTLE in kpex RC naming: pair (two fingers) on inp/outn with sources on $10,
+# a bank capacitor, the degeneration, a tail and a load on the same wiring networks
+SIDE = """\
+.SUBCKT ctle inp inn outp outn vdd vss iref
+Rs_1 \\$10.P0.nSD \\$10.$1.Metal5 4
+Rs_2 \\$10.P1.nSD \\$10.$1.Metal5 4
+Rs_3 \\$10.$1.Metal5 \\$10.P0.MIM 6
+Rs_4 \\$10.$1.Metal5 \\$10.P2.GatPoly 9
+Rs_5 \\$10.$1.Metal5 \\$10.P3.nSD 12
+Ro_1 outn.P0.nSD outn.$1.Metal5 2
+Ro_2 outn.P1.nSD outn.$1.Metal5 2
+Ro_3 outn.$1.Metal5 outn.P0.GatPoly 7
+Ro_4 outn.$1.Metal5 outn 3
+Ri_1 inp inp.P0.GatPoly 10
+Ri_2 inp inp.P1.GatPoly 10
+X1 outn.P0.nSD inp.P0.GatPoly \\$10.P0.nSD vss sg13_lv_nmos w=5e-06 l=2.5e-07
+X2 \\$10.P1.nSD inp.P1.GatPoly outn.P1.nSD vss sg13_lv_nmos w=5e-06 l=2.5e-07
+X3 \\$10.P0.MIM \\$7 cap_cmim w=5.5e-06 l=5.5e-06 m=1
+X4 \\$10.P2.GatPoly \\$11 vss rppd w=4e-06 l=6.7e-06 m=1
+X5 \\$10.P3.nSD iref vss vss sg13_lv_nmos w=3.75e-06 l=1.5e-06
+X6 vdd outn.P0.GatPoly vss rppd w=1e-05 l=6e-06 m=2
+X7 outp inn \\$11 vss sg13_lv_nmos w=5e-06 l=2.5e-07
+.ENDS ctle
+"""
+
+
+def test_wiring_resistance_of_the_fast_paths_is_the_effective_resistance(tmp_path):
+    net = tmp_path / "side.spice"
+    net.write_text(SIDE)
+    r = pz.resistance(net)
+    assert r["src_bank_ohm"] == pytest.approx(4 / 2 + 6)     # two finger legs in parallel
+    assert r["src_degen_ohm"] == pytest.approx(2 + 9)
+    assert r["src_tail_ohm"] == pytest.approx(2 + 12)
+    assert r["out_load_ohm"] == pytest.approx(1 + 7)
+    assert r["out_pin_ohm"] == pytest.approx(1 + 3)
+    assert r["in_gate_ohm"] == pytest.approx(10 / 2)
+    assert set(r) == set(pz.R_BUDGET)
+    # planted: the source trunk drawn at a third of its width carries three times the R
+    net.write_text(SIDE.replace("\\$10.$1.Metal5 \\$10.P0.MIM 6", "\\$10.$1.Metal5 \\$10.P0.MIM 18"))
+    bad = pz.resistance(net)["src_bank_ohm"]
+    assert bad == pytest.approx(2 + 18) and bad > pz.R_BUDGET["src_bank_ohm"]

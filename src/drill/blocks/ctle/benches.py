@@ -100,8 +100,9 @@ def ac_points(peak_codes, gain_codes) -> list[tuple[int, int]]:
 
 def ac_job(p: dict, corner: Corner, peak_codes, gain_codes, bode: bool = False,
            tag: str = "", dut: str | None = None,
-           points: list[tuple[int, int]] | None = None) -> Job:
-    """AC at every (peaking code, gain code) of `points` (default: all combinations)."""
+           points: list[tuple[int, int]] | None = None, timeout: float = 600) -> Job:
+    """AC at every (peaking code, gain code) of `points` (default: all combinations);
+    `timeout` in s (the RC-extracted view, a much bigger deck, needs more)."""
     body = [bench(p, design.Codes(0, 0), dut=dut), CONTROL, "set wr_singlescale", "set wr_vecnames"]
     for c, g in points or ac_points(peak_codes, gain_codes):
         body += [alter_codes(p, design.Codes(c, g)),
@@ -115,7 +116,7 @@ def ac_job(p: dict, corner: Corner, peak_codes, gain_codes, bode: bool = False,
             body.append(f"wrdata bode_{c}_{g}.txt hdb")
         body.append("destroy all")
     body += [".endc"]
-    return Job(f"ctle_ac_{corner.name}{tag}", "\n".join(body), corner, timeout=600)
+    return Job(f"ctle_ac_{corner.name}{tag}", "\n".join(body), corner, timeout=timeout)
 
 
 def parse_ac(res: SimResult, peak_codes, gain_codes,

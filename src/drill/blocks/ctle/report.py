@@ -89,14 +89,17 @@ POST_POINTS = sorted({(c, g) for c in PEAK for g in (0, 7)} | {(7, g) for g in G
 
 def run_corners(p: dict, corners, peak=PEAK, gain=GAIN, bode: bool = False,
                 progress: bool = True, dut: str | None = None,
-                points: list[tuple[int, int]] | None = None) -> dict[str, dict]:
-    """AC and operating point per corner; `dut`: another view (the extracted one)."""
+                points: list[tuple[int, int]] | None = None, tag: str | None = None,
+                timeout: float = 600) -> dict[str, dict]:
+    """AC and operating point per corner; `dut`: another view (the extracted one), `tag`
+    its job names' suffix (default _pex), `timeout` the AC job's (s)."""
     jobs = []
-    tag = "" if dut is None else "_pex"
+    if tag is None:
+        tag = "" if dut is None else "_pex"
     pts = points or benches.ac_points(peak, gain)
     for c in corners:
         jobs.append(benches.ac_job(p, c, peak, gain, bode=bode and c == benches.TYPICAL,
-                                   tag=tag, dut=dut, points=pts))
+                                   tag=tag, dut=dut, points=pts, timeout=timeout))
         jobs += [benches.op_job(p, c, design.Codes(pk, 0), tag=f"_pk{pk}{tag}", dut=dut)
                  for pk in (0, 7)]
     res = run_many(jobs, progress=progress, label="ctle corners")

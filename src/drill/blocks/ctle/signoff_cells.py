@@ -18,8 +18,10 @@ def _views(flow, cell) -> dict:
     them)."""
     if "views" not in cell.info:
         p = design.load()
-        dut, _ = signoff.extracted_view(flow, cell, cell.info["bank"], p, Path(cell.gds).parent)
-        cell.info["views"] = post.run_post(p, dut)
+        out = Path(cell.gds).parent
+        dut, _ = signoff.extracted_view(flow, cell, cell.info["bank"], p, out)
+        dut_rc = signoff.rc_view(flow, cell.info["rc"], p, out)
+        cell.info["views"] = post.run_post(p, dut, dut_rc=dut_rc)
     return cell.info["views"]
 
 
@@ -29,8 +31,10 @@ def _bench(corner: str, mc: bool) -> Bench:
     metrics = report.CORNER_METRICS + (report.MC_METRICS if mc else ())
 
     def run(flow, cell):
-        v = _views(flow, cell)["pex"]
-        figs = dict(v["corners"][corner]["metrics"])
+        views = _views(flow, cell)
+        v = views["pex"]
+        # the RC view's AC rows where the corner ran on it (post.signed), else the CC view's
+        figs = {m: value for m, (value, _) in post.signed(views, corner).items()}
         if mc:
             figs.update({m: v["mc"][corner][m] for m in report.MC_METRICS})
         return figs
@@ -57,6 +61,7 @@ def cells(out: Path):
     cell = signoff.ctle_cell(b, p)
     cell.rules = _own_rules(b, Path(out))
     cell.info["bank"] = signoff.bank_cell(Path(out), p)
+    cell.info["rc"] = signoff.rc_cell(b, p)
     cell.benches = tuple(_bench(c.name, k == 0) for k, c in enumerate(post.CORNERS))
     return [cell]
 

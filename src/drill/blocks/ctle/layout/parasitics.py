@@ -7,6 +7,11 @@
                          source net's port to the capacitor's top plate, and from its bottom
                          plate to its switch's drains, from an RC extraction of the bank block
                          (effective resistance of the net's resistor network)
+    wiring resistance    from the whole block's RC extraction: on each source net from the
+                         pair's sources (together) to the bank's top plates, to the
+                         degeneration and to the tails; on each output from the pair's drains
+                         to the loads and to the pin; on each input from the pin to the pair's
+                         gates (effective resistance, each group of terminals shorted)
 """
 from __future__ import annotations
 
@@ -25,6 +30,13 @@ from ....check.pex import net_capacitance
 # across bits): 200 ohm costs <= 4.5 % of the peak frequency and no monotonicity
 BUDGET = {"outp_ff": 50.0, "outn_ff": 50.0, "s1_ff": 120.0, "s2_ff": 120.0, "s1_s2_ff": 40.0,
           "bank_path_ohm_x_units": 200.0}
+
+
+# Resistance budget (hand_analysis.md section 11, from the lumped resistance sweep there):
+# each path's effective resistance, the source path held to the bank (the one in series with
+# the peaking capacitance) and the whole source node's spread (pair to degeneration, tails)
+R_BUDGET = {"src_bank_ohm": 10.0, "src_degen_ohm": 10.0, "src_tail_ohm": 20.0,
+            "out_load_ohm": 5.0, "out_pin_ohm": 5.0, "in_gate_ohm": 20.0}
 
 
 def _lines(netlist: Path) -> list[list[str]]:
@@ -160,3 +172,59 @@ def annotate(netlist_text: str, by_size: dict[int, tuple[float, float]]) -> str:
         else:
             out.append(ln)
     return "\n".join(out) + "\n"
+
+
+def _terminals(netlist: Path):
+    """Resistor edges per base net and each device terminal's node, from an RC netlist."""
+    rs: dict[str, list[tuple[str, str, float]]] = defaultdict(list)
+    devs = []
+    for tok in _lines(netlist):
+        if tok[0][0] in "Rr" and len(tok) >= 4 and _base(tok[1]) == _base(tok[2]):
+            rs[_base(tok[1])].append((tok[1], tok[2], si(tok[3])))
+        elif tok[0][0] in "Xx" and len(tok) > 4:
+            model = next((x for x in tok if x in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd",
+                                                   "cap_cmim")), None)
+            if model:
+                n = 4 if model.startswith("sg13") else (2 if model == "cap_cmim" else 2)
+                devs.append((model, tok[1:1 + n]))
+    return rs, devs
+
+
+def resistance(netlist: Path) -> dict[str, float]:
+    """Effective wiring resistance (ohm) of the fast paths, worst of the two sides, from the
+    whole block's RC extraction (R_BUDGET's names)."""
+    rs, devs = _terminals(netlist)
+    src = source_nets(netlist)
+    out: dict[str, float] = {}
+
+    def worst(key, edges, a, b):
+        if not a or not b:                # no such terminals on this side
+            return
+        r = 0.0 if a == b else _effective(edges, a, b)
+        out[key] = max(out.get(key, 0.0), r)
+    for side, (gate, drain) in (("s1", ("inp", "outn")), ("s2", ("inn", "outp"))):
+        s = src[side]
+        pair_s, pair_d, gates, bank, degen, tail, load = set(), set(), set(), set(), set(), set(), set()
+        for model, nodes in devs:
+            b = [_base(x) for x in nodes]
+            if model == "sg13_lv_nmos" and b[1] == gate and drain in (b[0], b[2]):
+                d, sn = (nodes[0], nodes[2]) if b[0] == drain else (nodes[2], nodes[0])
+                pair_s.add(sn)
+                pair_d.add(d)
+                gates.add(nodes[1])
+            elif model == "sg13_lv_nmos" and s in (b[0], b[2]) and b[1] not in (gate, "vss") \
+                    and not b[1].startswith(("pk", "g")):
+                tail.update(x for x in (nodes[0], nodes[2]) if _base(x) == s)
+            elif model == "cap_cmim" and b[0] == s:
+                bank.add(nodes[0])
+            elif model == "rppd" and s in b[:2]:
+                degen.update(x for x in nodes[:2] if _base(x) == s)
+            elif model == "rppd" and drain in b[:2] and "vdd" in b[:2]:
+                load.update(x for x in nodes[:2] if _base(x) == drain)
+        worst("src_bank_ohm", rs[s], pair_s, bank)
+        worst("src_degen_ohm", rs[s], pair_s, degen)
+        worst("src_tail_ohm", rs[s], pair_s, tail)
+        worst("out_load_ohm", rs[drain], pair_d, load)
+        worst("out_pin_ohm", rs[drain], pair_d, {drain})
+        worst("in_gate_ohm", rs[gate], {gate}, gates)
+    return out

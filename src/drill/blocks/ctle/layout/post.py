@@ -7,11 +7,20 @@ and the same benches as `make ctle-spec` run on both views: AC per peaking code 
 extreme corners; the PRBS7 eye through the channel, PSRR and the offset Monte Carlo before
 and after trim (mismatch models on the extracted devices, fixed seed) at typical.
 
-Extraction is kpex 2.5D in CC mode (capacitances, no wiring resistance): RC of the whole
-block takes tens of minutes, and the wiring resistance that matters, the bank path's, is
-extracted on the bank block in RC mode and held against its budget (parasitics.py).
-With no wiring resistance the DC operating point is the schematic's, so the headroom row
-is carried from the schematic view.
+Two extracted views of the same drawn block (hand_analysis.md section 11):
+
+    RC   kpex 2.5D RC of the whole block (wiring resistance networks and capacitances,
+         TICER-reduced at RC_TAU, MIM kept as cap_cmim), run with the KLU solver: the view
+         of the AC rows (current, peaking, peak frequency, code and gain steps, bank code
+         step) at typical and at the slowest corner (RC_CORNERS). The wiring resistance in
+         series with the bank and on the source, output, input and supply nets costs peak
+         frequency that no capacitance-only view sees.
+    CC   kpex 2.5D capacitances only, with the bank path's resistance from an RC extraction
+         of the bank block put back (parasitics.py): the view of the other corners' AC rows
+         and of the eye, PSRR and offset Monte Carlo (the RC deck is several times slower).
+
+The headroom row is carried from the schematic view (its operating point; the op bench
+reads device headroom only on the schematic, whose device names it knows).
 """
 from __future__ import annotations
 
@@ -24,6 +33,13 @@ from .. import benches, report
 CORNERS = (benches.TYPICAL, Corner("ss", "wcs", "wcs", 125.0), Corner("ff", "bcs", "bcs", -40.0),
            Corner("sf", "typ", "typ", 27.0), Corner("fs", "typ", "typ", 27.0))
 MC_N = {"short": 100, "full": 400}
+# the RC view: typical and the slowest corner (the lowest peak frequency, hand_analysis.md
+# section 11), every AC point of the CC view; its deck runs with KLU (ngspice's default
+# SPARSE is ~3x slower on the 45k-element RC network)
+RC_CORNERS = CORNERS[:2]
+RC_METRICS = ("current_max_a", "peaking_top_min_db", "f_peak_min_hz", "peaking_step_min_db",
+              "gain_step_min_db", "bank_dnl_max_lsb")
+RC_TIMEOUT = 3600.0
 
 
 def extract(gds: Path, cdl: Path, out: Path, top: str = "ctle") -> Path:
@@ -70,12 +86,29 @@ def run_view(p: dict, dut: str | None, form: str = "short", seed: int = 1) -> di
     }
 
 
+def run_rc(p: dict, dut_rc: str) -> dict:
+    """The AC and operating-point benches on the RC view at RC_CORNERS."""
+    return {"corners": report.run_corners(p, RC_CORNERS, dut=dut_rc, points=report.POST_POINTS,
+                                          progress=False, tag="_rc", timeout=RC_TIMEOUT)}
+
+
 def run_post(p: dict, dut: str, form: str = "short", seed: int = 1,
-             sch: dict | None = None) -> dict:
-    """Both views: {'sch': ..., 'pex': ...} (`sch`: the schematic view when already run);
-    the headroom row is the schematic's (no wiring resistance in the extraction, so the
-    same DC operating point)."""
+             sch: dict | None = None, dut_rc: str | None = None) -> dict:
+    """The views: {'sch': ..., 'pex': ... (CC), 'rc': ...} (`sch`: the schematic view when
+    already run; 'rc' only with `dut_rc`); the headroom row is the schematic's."""
     views = {"sch": sch or run_view(p, None, form, seed), "pex": run_view(p, dut, form, seed)}
+    if dut_rc is not None:
+        views["rc"] = run_rc(p, dut_rc)
     for name, c in views["pex"]["corners"].items():
         c["metrics"]["headroom_min_v"] = views["sch"]["corners"][name]["metrics"]["headroom_min_v"]
     return views
+
+
+def signed(views: dict, corner: str) -> dict[str, tuple[float, str]]:
+    """The figures a corner signs off with, each with its view ('RC' or 'CC'): the RC
+    view's AC rows where that corner ran on it, else the CC view's."""
+    out = {m: (v, "CC") for m, v in views["pex"]["corners"][corner]["metrics"].items()}
+    rc = views.get("rc", {}).get("corners", {}).get(corner)
+    if rc:
+        out.update({m: (rc["metrics"][m], "RC") for m in RC_METRICS if m in rc["metrics"]})
+    return out

@@ -38,19 +38,41 @@ def post_rows(res: dict) -> list[dict]:
         return []
     rows = []
 
-    def add(corner, metric, sch, pex):
+    def add(corner, metric, sch, pex, view):
         op, limit, unit, stmt = lim[metric]
         rows.append({"corner": corner, "metric": metric, "statement": stmt, "unit": unit,
-                     "sch": sch, "pex": pex, "op": op, "limit": limit,
+                     "sch": sch, "pex": pex, "view": view, "op": op, "limit": limit,
                      "margin": _margin(pex, op, limit), "pass": _ok(pex, op, limit)})
-    for corner, c in views["pex"]["corners"].items():
+    from .post import signed
+    for corner in views["pex"]["corners"]:
+        figs = signed(views, corner)
         for m in CORNER_METRICS:
-            if m in c["metrics"]:
-                add(corner, m, views["sch"]["corners"][corner]["metrics"].get(m), c["metrics"][m])
+            if m in figs:
+                view = "sch" if m == "headroom_min_v" else figs[m][1]
+                add(corner, m, views["sch"]["corners"][corner]["metrics"].get(m), figs[m][0], view)
     for corner, c in views["pex"]["mc"].items():
         for m in MC_METRICS:
-            add(corner, m, views["sch"]["mc"].get(corner, {}).get(m), c[m])
+            add(corner, m, views["sch"]["mc"].get(corner, {}).get(m), c[m], "CC")
     return rows
+
+
+def rc_rows(res: dict) -> list[str]:
+    """What the wiring resistance costs: the AC rows on the CC and the RC view side by side
+    at the corners run on both."""
+    views = res.get("post") or {}
+    rc = views.get("rc", {}).get("corners", {})
+    if not rc:
+        return []
+    lim = limits()
+    out = ["| corner | figure | CC view | RC view | RC - CC |", "|---|---|---|---|---|"]
+    for corner, c in rc.items():
+        cc = views["pex"]["corners"][corner]["metrics"]
+        for m in CORNER_METRICS:
+            if m in c["metrics"] and m in cc:
+                u = lim[m][2]
+                out.append(f"| {corner} | {m} | {_fmt(cc[m], u)} | {_fmt(c['metrics'][m], u)} | "
+                           f"{_fmt(c['metrics'][m] - cc[m], u)} |")
+    return out
 
 
 def layout_rows(res: dict) -> list[dict]:
@@ -101,14 +123,17 @@ def _fmt(v, unit: str) -> str:
 
 def _table(rows: list[dict], with_sch: bool = True) -> list[str]:
     head = "| corner | statement | figure | " + ("schematic | " if with_sch else "") + \
-           "extracted | limit | margin | result |"
+           "extracted | " + ("view | " if with_sch else "") + "limit | margin | result |"
     out = [head, "|" + "---|" * (head.count("|") - 1)]
     for r in rows:
         u = r["unit"]
         cells = [r["corner"], r["statement"], r["metric"]]
         if with_sch:
             cells.append(_fmt(r.get("sch"), u))
-        cells += [_fmt(r["pex"], u), f"{r['op']} {_fmt(r['limit'], u)}", _fmt(r["margin"], u),
+        cells.append(_fmt(r["pex"], u))
+        if with_sch:
+            cells.append(r.get("view", "CC"))
+        cells += [f"{r['op']} {_fmt(r['limit'], u)}", _fmt(r["margin"], u),
                   "pass" if r["pass"] else "FAIL"]
         out.append("| " + " | ".join(cells) + " |")
     return out
@@ -147,6 +172,20 @@ def _parasitics(res: dict) -> list[str]:
         tot = (g["top_ohm"] + g["bottom_ohm"]) * g["m"]
         lines.append(f"| {net} ({g['top_net']}) | {g['m']} | {g['top_ohm']:.1f} | "
                      f"{g['bottom_ohm']:.1f} | {tot:.0f} | {lim:.0f} | {'yes' if tot <= lim else 'OVER'} |")
+    if pz.get("resistance"):
+        rb = pz["r_budget"]
+        names = {"src_bank_ohm": "source net: pair sources to the bank's top plates",
+                 "src_degen_ohm": "source net: pair sources to the degeneration",
+                 "src_tail_ohm": "source net: pair sources to the tails",
+                 "out_load_ohm": "output: pair drains to the loads",
+                 "out_pin_ohm": "output: pair drains to the pin",
+                 "in_gate_ohm": "input: pin to the pair's gates"}
+        lines += ["", "Wiring resistance from the RC view (effective, worst side, each group of "
+                  "terminals shorted):", "",
+                  "| path | extracted (ohm) | budget (ohm) | within |", "|---|---|---|---|"]
+        for k, v in pz["resistance"].items():
+            lines.append(f"| {names.get(k, k)} | {v:.1f} | {rb[k]:.0f} | "
+                         f"{'yes' if v <= rb[k] else 'OVER'} |")
     return lines
 
 
@@ -171,17 +210,25 @@ def write_report(res: dict, path: Path | str) -> Path:
                      f"{len(v['violations'])} violations{extra} |")
     lines += ["", "## Layout figures", ""] + _table(layout_rows(res), with_sch=False)
     if res.get("post"):
+        rc = sorted(res["post"].get("rc", {}).get("corners", {}))
         lines += ["", "## Post-layout figures", "",
-                  "kpex 2.5D capacitances of the whole block with the bank path's resistance from "
-                  "an RC extraction of the bank put back (layout/post.py); MIM kept as cap_cmim. "
-                  "Corner = MOS/RES/CAP/temperature; every peaking code at gain codes 0 and 7 and "
-                  "every gain code at CODE 7; offset Monte Carlo with the kit's mismatch models "
-                  f"on the extracted devices, N = {res['post']['pex']['mc'][next(iter(res['post']['pex']['mc']))]['n']}, "
+                  "Two extracted views of the drawn block (layout/post.py); the column view says "
+                  "which one each row comes from. **RC**: kpex 2.5D RC of the whole block "
+                  f"(wiring resistance and capacitance, TICER-reduced at {res['post'].get('rc_tau', '-')}, "
+                  "MIM kept as cap_cmim, ngspice with KLU): the AC rows and the current at "
+                  f"{', '.join(rc) if rc else '(none)'}. **CC**: kpex 2.5D capacitances of the "
+                  "whole block with only the bank path's resistance from an RC extraction of "
+                  "the bank put back: the other corners' rows, the offset Monte Carlo, eye and "
+                  "PSRR. **sch**: the headroom row, carried from the schematic view (its "
+                  "operating point). Corner = MOS/RES/CAP/temperature; every peaking code at gain "
+                  "codes 0 and 7 and every gain code at CODE 7; offset Monte Carlo with the kit's "
+                  "mismatch models on the extracted devices, N = "
+                  f"{res['post']['pex']['mc'][next(iter(res['post']['pex']['mc']))]['n']}, "
                   "seed 1 (the schematic column of the offset rows is the schematic spec run's, "
-                  "make ctle-spec, when it used these parameters, else -). "
-                  "The headroom row is the schematic's: the extraction adds no wiring "
-                  "resistance outside the bank, so the DC operating point is the same.", ""]
+                  "make ctle-spec, when it used these parameters, else -).", ""]
         lines += _table(post_rows(res))
+        if rc:
+            lines += ["", "## What the wiring resistance costs (CC against RC view)", ""] + rc_rows(res)
         lines += ["", "## Eye and PSRR (typical)", ""] + _eye_psrr(res)
         lines += ["", "## Parasitic budget (hand_analysis.md section 11)", ""] + _parasitics(res)
     lines += ["", "Run times (s): " + ", ".join(f"{k} {v}" for k, v in res["seconds"].items()), "",

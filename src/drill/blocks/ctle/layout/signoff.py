@@ -157,6 +157,33 @@ def ctle_cell(b: Built, p: dict):
                 lvs_gds=b.flat_gds, pex=PexOptions(mode="CC"), info={"built": b})
 
 
+# TICER reduction of the whole block's RC extraction: nodes whose time constant is under
+# 1 ps go (the peak sits near 3 GHz, tau 50 ps); 3.4 k resistors and 44 k capacitors remain
+RC_TAU = "1p"
+
+
+def rc_cell(b: Built, p: dict):
+    """The drawn CTLE as the RC sign-off cell: the same flat layout extracted with its
+    wiring resistance (kpex 2.5D RC, TICER-reduced), for the AC rows."""
+    from ....signoff import Cell, PexOptions
+    return Cell("ctle_rc", "ctle", b.gds, "ctle", lvs_netlist=b.cdl, ports=tuple(design.pins(p)),
+                lvs_gds=b.flat_gds, pex=PexOptions(mode="RC", reduce_tau=RC_TAU),
+                info={"built": b})
+
+
+def rc_view(flow, cell, p: dict, out: Path) -> str:
+    """The RC view (schematic pins, fingers merged), written beside the CC view as
+    ctle_pex_rc.spice; it selects the KLU solver (`.options klu`), ~3x faster than ngspice's
+    default SPARSE on this deck."""
+    from . import post as post_mod
+    net = flow.extract(cell).netlist
+    core = write_atomic(out / "ctle_pex_rc_core.spice", post_mod.merge_fingers(net.read_text()))
+    dut = ("* the CTLE's RC-extracted view: solve with KLU\n.options klu\n"
+           + post_mod.wrap(core, "ctle", design.pins(p)))
+    write_atomic(out / "ctle_pex_rc.spice", dut)
+    return dut
+
+
 def extracted_view(flow, cell, bank, p: dict, out: Path) -> tuple[str, dict]:
     """The extracted view (schematic pins, fingers merged, the bank path's resistance put
     back from the bank's RC extraction) and the parasitics measured on the way."""
@@ -187,7 +214,7 @@ def signoff(out: Path | None = None, post: bool = True, form: str = "short",
     b = build(out, p)
     out = b.gds.parent
     flow = Flow(out / "flow", jobs=jobs)
-    cell, bank = ctle_cell(b, p), bank_cell(out, p)
+    cell, bank, rc = ctle_cell(b, p), bank_cell(out, p), rc_cell(b, p)
     res: dict = {"layout": summary(b), "seconds": {}, "form": form}
 
     def stage(name, fn):
@@ -196,8 +223,11 @@ def signoff(out: Path | None = None, post: bool = True, form: str = "short",
         res["seconds"][name] = round(time.time() - t, 1)
         print(f"[signoff] {name}: {res['seconds'][name]} s", flush=True)
         return value
-    # the checks and both extractions are independent: run them side by side
+    # the checks and the extractions are independent: run them side by side, the longest
+    # (the whole block's RC extraction) first
     with ThreadPoolExecutor(max(1, jobs)) as pool:
+        if post:
+            f_rc = pool.submit(stage, "pex_rc", lambda: flow.extract(rc))
         f_drc = pool.submit(stage, "drc", lambda: flow.drc([cell])["ctle"])
         f_lvs = pool.submit(stage, "lvs", lambda: flow.lvs(cell))
         f_rules = pool.submit(stage, "rules", lambda: rules.check_all(b, out))
@@ -214,9 +244,16 @@ def signoff(out: Path | None = None, post: bool = True, form: str = "short",
         if post:
             f_pex.result()
             f_bank.result()
+            f_rc.result()
     if post:
         dut, res["parasitics"] = extracted_view(flow, cell, bank, p, out)
-        res["post"] = stage("post", lambda: post_mod.run_post(p, dut, form, sch=f_sch.result()))
+        dut_rc = rc_view(flow, rc, p, out)
+        from . import parasitics
+        res["parasitics"]["resistance"] = parasitics.resistance(out / "ctle_pex_rc_core.spice")
+        res["parasitics"]["r_budget"] = parasitics.R_BUDGET
+        res["post"] = stage("post", lambda: post_mod.run_post(p, dut, form, sch=f_sch.result(),
+                                                              dut_rc=dut_rc))
+        res["post"]["rc_tau"] = RC_TAU
     res["seconds"]["total"] = round(time.time() - t0, 1)
     write_atomic(out / "signoff.json", json.dumps(res, indent=1))
     if picture:
