@@ -186,6 +186,64 @@ def with_parasitics(p: dict, c_out: float, c_s: float, c_ss: float, r_unit: floa
     return text[:i] + extra + text[i:]
 
 
+# wiring resistance (ohm), lumped: (common source path: each pair source to its source node,
+# where the bank, degeneration and tail meet; each pair drain to its output node, where the
+# load and the pin meet; each input pin to its pair gates)
+R_CASES = ((0, 0, 0), (5, 0, 0), (10, 0, 0), (20, 0, 0), (0, 10, 0), (0, 20, 0), (0, 0, 10),
+           (0, 0, 20), (10, 10, 10))
+
+
+def with_wiring_r(p: dict, r_src: float, r_out: float, r_in: float, text: str | None = None) -> str:
+    """The schematic (or `text`, a rendered CTLE) with lumped wiring resistance on the pair's
+    three terminals: r_src between each pair source and its source node, r_out between each
+    pair drain and its output node, r_in between each input pin and its pair's gate."""
+    text = text or netlist.render(p)
+    out, extra = [], []
+    for ln in text.splitlines():
+        m = re.match(r"(Xin\d) (\S+) (\S+) (\S+) (.*)", ln)
+        if m:
+            x, d, g, s, rest = m.groups()
+            out.append(f"{x} {d}_w {g}_w {s}_w {rest}")
+            extra += [f"Rw{x}d {d}_w {d} {r_out + 1e-3:g}", f"Rw{x}g {g} {g}_w {r_in + 1e-3:g}",
+                      f"Rw{x}s {s}_w {s} {r_src + 1e-3:g}"]
+        else:
+            out.append(ln)
+    text = "\n".join(out)
+    i = text.lower().rindex(".ends")
+    return text[:i] + "\n".join(extra) + "\n" + text[i:]
+
+
+# the capacitance budget's wiring (outputs, sources, s1-s2, bank R x m: the sweep above) under
+# the resistance sweep: the resistance budget sits on top of it
+R_ON = (50, 80, 40, 200)
+
+
+def resistance_sweep(p: dict, corners=None, cases=R_CASES) -> list[dict]:
+    """Worst-corner peak frequency and peaking (post-layout corners, gain codes 0 and 7)
+    with each set of lumped wiring resistances on top of the capacitance budget's wiring
+    (R_ON): where the resistance budget comes from."""
+    from .layout import post
+    corners = corners or post.CORNERS
+    pts = sorted({(c, g) for c in design.PEAK_CODES for g in (0, 7)})
+    jobs = []
+    for i, case in enumerate(cases):
+        dut = with_wiring_r(p, *case, text=with_parasitics(p, *R_ON))
+        jobs += [benches.ac_job(p, c, None, None, tag=f"_rbudget{i}", dut=dut, points=pts)
+                 for c in corners]
+    res = run_many(jobs, progress=False)
+    rows = []
+    for i, case in enumerate(cases):
+        f, pk = [], []
+        for j, c in enumerate(corners):
+            ac = benches.parse_ac(res[i * len(corners) + j], None, None, pts)
+            for g in (0, 7):
+                per = [ac[(k, g)].peaking_db for k in design.PEAK_CODES]
+                f += [ac[(k, g)].f_peak for k in design.PEAK_CODES if per[k] >= 1.0]
+                pk.append(per[7])
+        rows.append({"case": case, "f_min": min(f), "peaking_min": min(pk)})
+    return rows
+
+
 def parasitic_sweep(p: dict, corners=None) -> list[dict]:
     """Worst-corner peak frequency and peaking (post-layout corners, gain codes 0 and 7)
     with each set of lumped parasitics: where the layout's budget comes from."""
@@ -254,6 +312,15 @@ def main(out=sys.stdout):
     for r in parasitic_sweep(p):
         print("| " + " | ".join(f"{v:g}" for v in r["case"]) + f" | {r['f_min'] / 1e9:.2f} | "
               f"{r['peaking_min']:.2f} | {r['step_min']:.2f} |", file=out)
+    print("\nresistance budget: lumped wiring resistance on the schematic's pair, on top of the "
+          f"capacitance budget's wiring {R_ON}, worst of the post-layout corners (gain codes 0 "
+          "and 7)", file=out)
+    print("| source path (ohm each) | drain to output (ohm each) | input to gates (ohm each) | "
+          "f peak min (GHz) | peaking min (dB) |", file=out)
+    print("|---|---|---|---|---|", file=out)
+    for r in resistance_sweep(p):
+        print("| " + " | ".join(f"{v:g}" for v in r["case"]) + f" | {r['f_min'] / 1e9:.2f} | "
+              f"{r['peaking_min']:.2f} |", file=out)
 
 
 if __name__ == "__main__":

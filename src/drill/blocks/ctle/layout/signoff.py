@@ -28,14 +28,16 @@ def signoff_dir() -> Path:
     return build_dir() / "ctle" / "signoff"
 
 
-# Track widths (um): supplies and the high-current nets wide, signals at the via pad size.
+# Track widths (um): supplies and the high-current nets wide, signals at the via pad size;
+# the source nets 3 um (twice their current's need): their wiring is in series with the
+# peaking bank, and 1.5 um left the pair-to-plates path at 22.7 ohm (hand_analysis.md s. 11).
 # Currents the wiring is sized for (mA): the specification's 5 mA supply limit for the
 # supplies, half of it for each side's source and output net (the pair's and tails' current).
 # Track order in a band, bottom up: vss between the two source nets and the two outputs
 # apart (a coupling between the two sides counts twice in the differential half circuit,
 # one to vss once); each output beside its own side's input and source.
 ROUTING = Routing(
-    wide={"vdd": 3.0, "vss": 3.0, "s1": 1.5, "s2": 1.5, "outp": 1.5, "outn": 1.5},
+    wide={"vdd": 3.0, "vss": 3.0, "s1": 3.0, "s2": 3.0, "outp": 1.5, "outn": 1.5},
     em_ma={"vdd": 5.0, "vss": 5.0, "s1": 2.5, "s2": 2.5, "outp": 2.5, "outn": 2.5},
     order=("outn", "inp", "s1", "vss", "s2", "inn", "outp", "iref", "pk0", "pk1", "pk2",
            "g0", "g1", "g2", "os0", "os1", "os2", "os3", "os4", "vdd"))

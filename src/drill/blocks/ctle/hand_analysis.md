@@ -313,3 +313,72 @@ s1, s2, outp and outn (1.25 um of Metal3/4/5, 7 cuts per landing), 5 mA on vdd a
 and sources). The sign-off checks every top-level track, trunk, riser and via landing of
 these nets against the limits (a riser carries what its block declares through that port,
 shared by the port's escapes); a planted 1 um escape on s1 fails it.
+
+**Wiring resistance (the RC view).** Signed off on a capacitance-only extraction, the block
+lost its peak frequency once the whole block was extracted with its wiring resistance
+(kpex 2.5D RC, TICER 1 ps, MIM black-boxed): 2.195 GHz at ss/wcs/wcs/125 C (typical
+2.52 GHz) where the CC view said 2.70 (3.25). Shorting one group of nets' resistance at a
+time in that netlist: the source nets s1/s2 2.41 GHz, outputs, inputs or supplies each one
+AC grid step (2.246 GHz). Half circuit: the bank is C_b = 1.30 pF per side at CODE 7
+behind a wiring resistance R_w, so the degeneration at high frequency is Rs/2 ∥ (R_w +
+1/(s C_b)): R_w puts a floor under it, the high-frequency gain is gm RL / (1 + gm R_w)
+instead of gm RL, and the bank stops shunting Rs above 1/(2 pi R_w C_b), 6.1 GHz for 20 ohm,
+next to the peak. The effective resistances of the drawn block (`layout/parasitics.py`,
+`resistance`: each group of terminals shorted, worst side): pair sources to the bank's top
+plates 22.7 ohm, to the degeneration 18.3, to the tails 14.2; pair drains to the loads 15.0,
+to the pin 5.4; input pin to the pair's gates 12.0.
+
+**Resistance budget.** The lumped sweep (`make ctle-hand`, `characterize.resistance_sweep`):
+a resistance on each of the pair's terminals of the schematic (source to its source node,
+drain to its output node, input pin to gate), on top of the capacitance budget's wiring
+(50 fF per output, 80 fF per source, 40 fF s1-s2, bank 200 ohm x m), worst of the five
+post-layout corners, at the re-centred load below:
+
+| source path (ohm each) | drain to output (ohm each) | input to gates (ohm each) | f peak min (GHz) | peaking min (dB) |
+|---|---|---|---|---|
+| 0 | 0 | 0 | 4.59 | 9.83 |
+| 5 | 0 | 0 | 4.48 | 9.49 |
+| 10 | 0 | 0 | 4.48 | 9.16 |
+| 20 | 0 | 0 | 4.38 | 8.55 |
+| 0 | 10 | 0 | 4.48 | 9.77 |
+| 0 | 20 | 0 | 4.38 | 9.69 |
+| 0 | 0 | 10 | 4.28 | 9.84 |
+| 0 | 0 | 20 | 4.09 | 9.82 |
+| 10 | 10 | 10 | 4.09 | 9.09 |
+
+(The AC grid is 100 points per decade, 2.3 % steps.) The inputs cost most per ohm (the
+gate charges through the pin's wiring, with Cgs bootstrapped less once the degeneration is
+bypassed), the source path costs peaking as much as frequency. Budget: 10 ohm on each path
+(`parasitics.R_BUDGET`: source to bank, degeneration and tail; drain to load and pin; pin to
+gates), together 11 % of the worst corner's peak frequency, the 10 % aim's share beside the
+capacitance budget's. `layout/signoff.md` holds the extracted values against it.
+
+**What the layout changed.** The source nets' tracks and trunks 1.5 -> 3 um (twice their
+current's need): pair to plates 22.7 -> 17.3 ohm, to the tails 14.2 -> 9.5 ohm (kpex
+`--mode R` of the whole block, 35 s, iterated with `parasitics.resistance`); 6 um of height
+(0.0195 -> 0.0199 mm2 before the load change below). The rest of the bank path is inside
+the bank: its source columns (1 um of Metal2 through the array) and the capacitor-array
+generator's top-plate route (TopMetal1 strip, one TopVia1 column, a Metal4 channel track
+per column up to the Metal3 bus). 2.5 um source columns gave 13.9 ohm but moved the bank's
+vss column under the tails' vss riser (V3.b, overlapping cut arrays): not taken. The
+outputs' 15 ohm is in the load block and its escapes (3 um output trunks: 13.7 ohm, +6 um of
+height), the sweep's cheapest path: left.
+
+**Load, re-centred again.** Layout alone does not close it: the CC view, with no wiring
+resistance at all, is 2.70 GHz at ss. RL from 114 to 68.5 ohm (load rppd l 8.5 -> 5.0 um):
+the output pole moves up and, with it, the peak. On the old layout's RC view at
+ss/wcs/wcs/125 C with only the load rppd's length changed (CODE 7, gain codes 0 and 7):
+
+| load l (um) | RL (ohm) | f peak (GHz) | peaking (dB) | DC gain CODE 7 (dB) |
+|---|---|---|---|---|
+| 8.5 | 114 | 2.195 | 7.93 | -7.69 |
+| 7.0 | 96 | 2.407 | 8.27 | -9.06 |
+| 6.0 | 82 | 2.579 | 8.51 | -10.13 |
+| 5.5 | 75 | 2.701 | 8.63 | -10.72 |
+| 5.0 | 68.5 | 2.828 | 8.75 | -11.36 |
+
+5.0 um with the wider source trunks aims at the 10 % margin. The DC gain falls by 3.7 dB
+(no row holds it; the peak gain is -1.5 dB at ss, so the stage attenuates at every
+frequency at CODE 7), the peaking rises, the output common mode rises by 2.2 mA x 45 ohm
+(more headroom for the pair and the offset DAC); the offset trim's input-referred step does
+not depend on RL (Iu (1 + gm Rs/2) / gm). The measured figures are in `layout/signoff.md`.
