@@ -36,6 +36,13 @@ RISER_W = 1.0       # um: bottom-plate risers to the switches, wide for a low se
 RISER_GAP = 1.4     # um between them (over the wide-metal space): bottom plates must hardly
                     # couple, an off bit's floats (hand_analysis.md section 11)
 PIN_H = 0.5         # um: pin shape height at the top of each escape
+# um: the source nets' columns and escapes, in series with the bank: 2.295 um puts the vss
+# column between them exactly under the tails' vss riser (offset cut arrays on one track
+# break V3.b) and takes the block's pair-to-plates resistance from 17.3 to ~14 ohm
+# (hand_analysis.md s. 11); NECK: their first um over their leg is WIDE (M2.e: a wider line
+# needs more space to the next leg over more than 1 um of run)
+SRC_W = 2.295
+NECK = 1.0
 
 
 def unit_name(cb: dict) -> str:
@@ -159,7 +166,7 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
     y_top = snap(max(by1, y_via + WIDE) + 2 * sp)
     x = snap(ax1 + dx + sp)
     cols = {}
-    for net, w in [(f"pk{k}", tw) for k in (2, 1, 0)] + [("s2", WIDE), ("vss", WIDE), ("s1", WIDE)]:
+    for net, w in [(f"pk{k}", tw) for k in (2, 1, 0)] + [("s2", SRC_W), ("vss", WIDE), ("s1", SRC_W)]:
         cols[net] = (x, snap(x + w))
         x = snap(x + w + sp)
     if x > bx1:
@@ -179,7 +186,10 @@ def build(p: dict | None = None, fault: str | None = None) -> Block:
             via_stack(top, "Metal1", "Metal2", x0, ry0, x1, ry1)
         else:
             sx0, y0, sx1, sy1 = tracks[net][0]
-            rect(top, "Metal2", sx1 - tw, y0, x1, sy1)
+            rect(top, "Metal2", sx1 - tw, y0, x0 + WIDE, sy1)
+            if x1 - x0 > WIDE:             # a WIDE neck over the leg: the wide column's
+                rect(top, "Metal2", x0, y0, x0 + WIDE, y0 + NECK)   # edge keeps M2.e off
+                y0 = y0 + NECK             # the next leg, which passes under it
         rect(top, "Metal2", x0, y0, x1, y_via + WIDE)
         for y in own.get(net, []):
             _v2(top, x0, y - bt / 2, x1, y + bt / 2)

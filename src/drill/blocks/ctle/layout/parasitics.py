@@ -35,8 +35,8 @@ BUDGET = {"outp_ff": 50.0, "outn_ff": 50.0, "s1_ff": 120.0, "s2_ff": 120.0, "s1_
 # Resistance budget (hand_analysis.md section 11, from the lumped resistance sweep there, on
 # top of the capacitance budget): 10 ohm on each pair terminal's path (source to the bank,
 # the degeneration and the tail; drain to the load and the pin; pin to the gates) together
-# cost 11 % of the worst corner's peak frequency, the inputs' 10 ohm alone 6.7 %, a source's
-# or an output's 10 ohm 2.3 % (one step of the AC grid)
+# cost 9 % of the worst corner's peak frequency, the sources' 10 ohm alone 4.5 %, the
+# inputs' 2.3 % (one step of the AC grid), the outputs' nothing measurable
 R_BUDGET = {"src_bank_ohm": 10.0, "src_degen_ohm": 10.0, "src_tail_ohm": 10.0,
             "out_load_ohm": 10.0, "out_pin_ohm": 10.0, "in_gate_ohm": 10.0}
 

@@ -9,8 +9,8 @@ Mtail2 s2 iref vss sub! sg13_lv_nmos w=330u l=1.5u ng=88 m=1
 * input pair and loads (outp is the drain of the inn device: outp-outn = +A (inp-inn))
 Min1 outn inp s1 sub! sg13_lv_nmos w=120u l=0.25u ng=24 m=1
 Min2 outp inn s2 sub! sg13_lv_nmos w=120u l=0.25u ng=24 m=1
-Rload1 vdd outn 68.46 $SUB=sub! $[rppd] w=10u l=5u b=0 m=2
-Rload2 vdd outp 68.46 $SUB=sub! $[rppd] w=10u l=5u b=0 m=2
+Rload1 vdd outn 113.9 $SUB=sub! $[rppd] w=10u l=8.5u b=0 m=2
+Rload2 vdd outp 113.9 $SUB=sub! $[rppd] w=10u l=8.5u b=0 m=2
 * degeneration: base resistor and the gain trim (branch k: two halves and a middle switch)
 Rrs0 s1 s2 452.3 $SUB=sub! $[rppd] w=4u l=6.7u b=0 m=1
 Rrg0a s1 rg0a 6563 $SUB=sub! $[rppd] w=0.5u l=12.5u b=0 m=1

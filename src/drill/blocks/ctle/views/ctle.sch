@@ -49,10 +49,10 @@ C {lab_pin.sym} 1060 30 0 0 {name=l16 lab=outp}
 C {lab_pin.sym} 1020 60 0 1 {name=l17 lab=inn}
 C {lab_pin.sym} 1060 90 0 0 {name=l18 lab=s2}
 C {lab_pin.sym} 1060 60 0 0 {name=l19 lab=sub!}
-C {sg13g2_pr/rppd.sym} 1300 60 0 0 {name=load1 w=1e-05 l=5e-06 model=rppd body=sub! spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 1300 60 0 0 {name=load1 w=1e-05 l=8.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1300 30 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 1300 90 0 0 {name=l21 lab=outn}
-C {sg13g2_pr/rppd.sym} 1560 60 0 0 {name=load2 w=1e-05 l=5e-06 model=rppd body=sub! spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 1560 60 0 0 {name=load2 w=1e-05 l=8.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1560 30 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1560 90 0 0 {name=l23 lab=outp}
 C {sg13g2_pr/rppd.sym} 1820 60 0 0 {name=rs0 w=4e-06 l=6.7e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}

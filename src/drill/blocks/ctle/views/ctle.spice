@@ -9,8 +9,8 @@ Xtail2 s2 iref vss vss sg13_lv_nmos w=330u l=1.5u ng=88 m=1
 * input pair and loads (outp is the drain of the inn device: outp-outn = +A (inp-inn))
 Xin1 outn inp s1 vss sg13_lv_nmos w=120u l=0.25u ng=24 m=1
 Xin2 outp inn s2 vss sg13_lv_nmos w=120u l=0.25u ng=24 m=1
-Xload1 vdd outn vss rppd w=10u l=5u m=2 b=0
-Xload2 vdd outp vss rppd w=10u l=5u m=2 b=0
+Xload1 vdd outn vss rppd w=10u l=8.5u m=2 b=0
+Xload2 vdd outp vss rppd w=10u l=8.5u m=2 b=0
 * degeneration: base resistor and the gain trim (branch k: two halves and a middle switch)
 Xrs0 s1 s2 vss rppd w=4u l=6.7u m=1 b=0
 Xrg0a s1 rg0a vss rppd w=0.5u l=12.5u m=1 b=0

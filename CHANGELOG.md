@@ -5,6 +5,13 @@ Every release has an entry headed `## <version>` (the version in pyproject.toml)
 
 ## 0.2.0
 
+- CTLE sign-off sees the wiring resistance: the whole block is also extracted in RC mode
+  (kpex 2.5D, TICER 1 ps) and that view (`ctle_pex_rc.spice`, run with KLU) signs off the AC
+  rows at typical and ss/wcs/wcs/125 C; the report names each row's view. The source
+  path's wiring was widened (3 um source tracks and trunks, 2.3 um bank source columns) and
+  a resistance budget written beside the capacitance budget (hand_analysis.md s.11); the
+  peak frequency at ss/wcs/wcs/125 C on the RC view is an open figure (a lower load would
+  close it but costs the eye).
 - One sign-off flow, `drill.signoff`: a cell is described once (`Cell`: GDS, top cell, LVS
   and simulation netlists, ports, own rules, post-layout benches with their spec rows) and
   one runner (`Flow`) takes it through kit DRC, LVS (KLayout and netgen), own rules,

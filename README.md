@@ -47,11 +47,15 @@ degeneration with its gain trim, the 3-bit peaking bank placed by `cc_array` (fl
 the two sources), the offset DAC. They stack on one vertical axis of symmetry (`drill/gen/floorplan`, shared by every block):
 bank, tails, degeneration, pair, DAC, loads, facing in pairs across three routing bands, with
 the fast nets in mirror-image vertical trunks. `make signoff` leaves `build/ctle/signoff/ctle.gds`
-(top cell `ctle`) and `build/ctle/signoff/ctle_pex.spice`, the extracted view: a subcircuit
-`ctle` with the schematic's pins in the schematic's order, simulatable with the kit models, to
-drop into a bench in place of the schematic. It rewrites `blocks/ctle/layout/signoff.md` (per
-corner: schematic, extracted, limit, margin; the parasitic budget against extraction) and
-`layout.png` from the measured results.
+(top cell `ctle`) and two extracted views, each a subcircuit `ctle` with the schematic's pins
+in the schematic's order, simulatable with the kit models, to drop into a bench in place of
+the schematic: `ctle_pex_rc.spice`, the whole block's kpex RC extraction (wiring resistance
+and capacitance, TICER-reduced; it selects the KLU solver), which signs off the AC rows at
+typical and ss/wcs/wcs/125 C, and `ctle_pex.spice`, capacitances only with the bank path's
+resistance put back, for the other corners, the eye, PSRR and offset Monte Carlo. It
+rewrites `blocks/ctle/layout/signoff.md` (per corner: schematic, extracted, which view,
+limit, margin; what the wiring resistance costs; the capacitance and resistance budgets
+against extraction) and `layout.png` from the measured results.
 
 ## The bang-bang phase detector (schematic level)
 

@@ -332,42 +332,46 @@ to the pin 5.4; input pin to the pair's gates 12.0.
 a resistance on each of the pair's terminals of the schematic (source to its source node,
 drain to its output node, input pin to gate), on top of the capacitance budget's wiring
 (50 fF per output, 80 fF per source, 40 fF s1-s2, bank 200 ohm x m), worst of the five
-post-layout corners, at the re-centred load below:
+post-layout corners:
 
 | source path (ohm each) | drain to output (ohm each) | input to gates (ohm each) | f peak min (GHz) | peaking min (dB) |
 |---|---|---|---|---|
-| 0 | 0 | 0 | 4.59 | 9.83 |
-| 5 | 0 | 0 | 4.48 | 9.49 |
-| 10 | 0 | 0 | 4.48 | 9.16 |
-| 20 | 0 | 0 | 4.38 | 8.55 |
-| 0 | 10 | 0 | 4.48 | 9.77 |
-| 0 | 20 | 0 | 4.38 | 9.69 |
-| 0 | 0 | 10 | 4.28 | 9.84 |
-| 0 | 0 | 20 | 4.09 | 9.82 |
-| 10 | 10 | 10 | 4.09 | 9.09 |
+| 0 | 0 | 0 | 3.25 | 8.91 |
+| 5 | 0 | 0 | 3.17 | 8.60 |
+| 10 | 0 | 0 | 3.10 | 8.30 |
+| 20 | 0 | 0 | 2.96 | 7.73 |
+| 0 | 10 | 0 | 3.25 | 8.84 |
+| 0 | 20 | 0 | 3.17 | 8.76 |
+| 0 | 0 | 10 | 3.17 | 8.93 |
+| 0 | 0 | 20 | 3.03 | 8.92 |
+| 10 | 10 | 10 | 2.96 | 8.24 |
 
-(The AC grid is 100 points per decade, 2.3 % steps.) The inputs cost most per ohm (the
-gate charges through the pin's wiring, with Cgs bootstrapped less once the degeneration is
-bypassed), the source path costs peaking as much as frequency. Budget: 10 ohm on each path
-(`parasitics.R_BUDGET`: source to bank, degeneration and tail; drain to load and pin; pin to
-gates), together 11 % of the worst corner's peak frequency, the 10 % aim's share beside the
+(The AC grid is 100 points per decade, 2.3 % steps.) The source path costs most, in peak
+frequency and in peaking (0.3 dB per 5 ohm), as the half circuit says; the inputs next (the
+gate charges through the pin's wiring); the outputs least (the pair's drain sits behind a
+few ohms of a 114 ohm load). Budget: 10 ohm on each path (`parasitics.R_BUDGET`: source to
+the bank, the degeneration and the tail; drain to the load and the pin; pin to the gates),
+together 9 % of the worst corner's peak frequency, the share of the 10 % aim beside the
 capacitance budget's. `layout/signoff.md` holds the extracted values against it.
 
 **What the layout changed.** The source nets' tracks and trunks 1.5 -> 3 um (twice their
 current's need): pair to plates 22.7 -> 17.3 ohm, to the tails 14.2 -> 9.5 ohm (kpex
-`--mode R` of the whole block, 35 s, iterated with `parasitics.resistance`); 6 um of height
-(0.0195 -> 0.0199 mm2 before the load change below). The rest of the bank path is inside
-the bank: its source columns (1 um of Metal2 through the array) and the capacitor-array
-generator's top-plate route (TopMetal1 strip, one TopVia1 column, a Metal4 channel track
-per column up to the Metal3 bus). 2.5 um source columns gave 13.9 ohm but moved the bank's
-vss column under the tails' vss riser (V3.b, overlapping cut arrays): not taken. The
-outputs' 15 ohm is in the load block and its escapes (3 um output trunks: 13.7 ohm, +6 um of
-height), the sweep's cheapest path: left.
+`--mode R` of the whole block, 35 s, iterated with `parasitics.resistance`), 6 um of height
+(0.0195 -> 0.0199 mm2). The bank's source columns (1 um of Metal2 through the array, from
+the switch row to the top-plate bus lines) 2.295 um: pair to plates 17.3 -> 14.2 ohm. That
+width puts the bank's vss column between them exactly under the tails' vss riser from above
+(2.5 um left the two cut arrays 0.2 um apart on one track: V3.b), and each column's first um
+over its leg stays 1 um wide (a wider line needs 0.24 um, not 0.21, to the next source leg
+passing under it over more than 1 um of run: M2.e). What remains of the bank path is inside
+the capacitor-array generator (a TopMetal1 strip per unit, one TopVia1 column, a Metal4
+channel track per column up to the Metal3 bus): a change to the shared generator, not made
+here. The outputs' 15 ohm is in the load block and its escapes (3 um output trunks gave
+13.7 ohm for another 6 um of height, over the area limit): the sweep's cheaper path, left.
 
-**Load, re-centred again.** Layout alone does not close it: the CC view, with no wiring
-resistance at all, is 2.70 GHz at ss. RL from 114 to 68.5 ohm (load rppd l 8.5 -> 5.0 um):
-the output pole moves up and, with it, the peak. On the old layout's RC view at
-ss/wcs/wcs/125 C with only the load rppd's length changed (CODE 7, gain codes 0 and 7):
+**Load: the re-centre that closes it, and why it is not taken.** Layout alone cannot close
+it at ss: the CC view, with no wiring resistance at all, is 2.70 GHz. A lower RL moves the
+output pole and, with it, the peak up. On the old layout's RC view at ss/wcs/wcs/125 C with
+only the load rppd's length changed in the netlist (CODE 7, gain codes 0 and 7):
 
 | load l (um) | RL (ohm) | f peak (GHz) | peaking (dB) | DC gain CODE 7 (dB) |
 |---|---|---|---|---|
@@ -377,8 +381,15 @@ ss/wcs/wcs/125 C with only the load rppd's length changed (CODE 7, gain codes 0 
 | 5.5 | 75 | 2.701 | 8.63 | -10.72 |
 | 5.0 | 68.5 | 2.828 | 8.75 | -11.36 |
 
-5.0 um with the wider source trunks aims at the 10 % margin. The DC gain falls by 3.7 dB
-(no row holds it; the peak gain is -1.5 dB at ss, so the stage attenuates at every
-frequency at CODE 7), the peaking rises, the output common mode rises by 2.2 mA x 45 ohm
-(more headroom for the pair and the offset DAC); the offset trim's input-referred step does
-not depend on RL (Iu (1 + gm Rs/2) / gm). The measured figures are in `layout/signoff.md`.
+l = 5.0 um with the wider source routing would leave the 10 % margin, and no spec row
+holds the DC gain, but the stage then attenuates at every frequency at CODE 7 (peak gain
+-1.5 dB at ss): on the schematic the PRBS7 eye through the 10 dB channel with the CTLE at
+CODE 7 fell from 161 mV to 98 mV, under the channel's own 100.5 mV, and the eye check (the
+CTLE must open the eye 1.5 times) fails. The eye needs gm RL at the Nyquist frequency, the
+peak frequency needs RL C_out small: with C_out what the drawn outputs carry (75 fF against
+the 50 fF budget) and gm capped by the 5 mA limit, no RL meets both (l 8.0 um would keep
+the eye at about 1.5 times and gain one grid step). The block keeps RL = 114 ohm; the peak
+frequency at ss/wcs/wcs/125 C on the RC view is an open figure (`signoff/open-figures.toml`)
+until the bank's own path and the outputs' capacitance come down (the generator's top-plate
+route in TopMetal1, the outputs' routes shorter), or the architecture changes (a second
+gain stage, which the current limit leaves little room for).
