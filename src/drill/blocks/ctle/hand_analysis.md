@@ -393,3 +393,14 @@ frequency at ss/wcs/wcs/125 C on the RC view is an open figure (`signoff/open-fi
 until the bank's own path and the outputs' capacitance come down (the generator's top-plate
 route in TopMetal1, the outputs' routes shorter), or the architecture changes (a second
 gain stage, which the current limit leaves little room for).
+
+**Measured with the wiring resistance** (`make signoff`, `layout/signoff.md`; RC view at
+typical and ss/wcs/wcs/125 C, CODE 7 the lowest): peak frequency 2.64 GHz at typical (CC view
+3.25; 5.6 % margin) and 2.246 GHz at ss/wcs/wcs/125 C (CC 2.70): under the limit, an open
+figure. Peaking 8.70 / 8.37 dB (CC 9.28 / 8.89), steps and bank code step within their
+limits, supply current 4.44 / 4.38 mA. The same RC view at the corners the sign-off runs
+on the CC view (CODE 7, every gain code; a one-off run of `report.run_corners` on
+`build/ctle/signoff/ctle_pex_rc.spice`): ff/bcs/bcs/-40 C 2.96 GHz, sf and fs 2.64 GHz
+(peaking 8.67 / 8.68 / 8.73 dB): ss/wcs/wcs/125 C is the only corner under the limit. Effective resistances against the budget: pair to
+plates 14.2 ohm, to the degeneration 17.0, to the tails 9.5; drains to loads 15.0, to the
+pin 5.4; input to gates 12.0 (budget 10 each).
