@@ -34,11 +34,14 @@ CORNERS = (benches.TYPICAL, Corner("ss", "wcs", "wcs", 125.0), Corner("ff", "bcs
            Corner("sf", "typ", "typ", 27.0), Corner("fs", "typ", "typ", 27.0))
 MC_N = {"short": 100, "full": 400}
 # the RC view: typical and the slowest corner (the lowest peak frequency, hand_analysis.md
-# section 11), every AC point of the CC view; its deck runs with KLU (ngspice's default
-# SPARSE is ~3x slower on the 45k-element RC network)
+# section 11), every peaking code at the gain codes that bound the peaking (0 and 7); its
+# deck runs with KLU (ngspice's default SPARSE is ~3x slower on the 45k-element RC network).
+# The DC gain steps (every gain code at CODE 7) stay on the CC view: the wiring resistance
+# moved them by under 0.003 dB (layout/signoff.md), and six more points cost CI 4 min.
 RC_CORNERS = CORNERS[:2]
+RC_POINTS = sorted({(c, g) for c in report.PEAK for g in (0, 7)})
 RC_METRICS = ("current_max_a", "peaking_top_min_db", "f_peak_min_hz", "peaking_step_min_db",
-              "gain_step_min_db", "bank_dnl_max_lsb")
+              "bank_dnl_max_lsb")
 RC_TIMEOUT = 3600.0
 
 
@@ -88,7 +91,7 @@ def run_view(p: dict, dut: str | None, form: str = "short", seed: int = 1) -> di
 
 def run_rc(p: dict, dut_rc: str) -> dict:
     """The AC and operating-point benches on the RC view at RC_CORNERS."""
-    return {"corners": report.run_corners(p, RC_CORNERS, dut=dut_rc, points=report.POST_POINTS,
+    return {"corners": report.run_corners(p, RC_CORNERS, dut=dut_rc, points=RC_POINTS,
                                           progress=False, tag="_rc", timeout=RC_TIMEOUT)}
 
 

@@ -33,7 +33,7 @@ Layout 71.2 x 279.9 um = 0.0199 mm2 (statement: area <= 0.02 mm2).
 
 ## Post-layout figures
 
-Two extracted views of the drawn block (layout/post.py); the column view says which one each row comes from. **RC**: kpex 2.5D RC of the whole block (wiring resistance and capacitance, TICER-reduced at 1p, MIM kept as cap_cmim, ngspice with KLU): the AC rows and the current at ss_wcs_wcs_125C, tt_typ_typ_27C. **CC**: kpex 2.5D capacitances of the whole block with only the bank path's resistance from an RC extraction of the bank put back: the other corners' rows, the offset Monte Carlo, eye and PSRR. **sch**: the headroom row, carried from the schematic view (its operating point). Corner = MOS/RES/CAP/temperature; every peaking code at gain codes 0 and 7 and every gain code at CODE 7; offset Monte Carlo with the kit's mismatch models on the extracted devices, N = 100, seed 1 (the schematic column of the offset rows is the schematic spec run's, make ctle-spec, when it used these parameters, else -).
+Two extracted views of the drawn block (layout/post.py); the column view says which one each row comes from. **RC**: kpex 2.5D RC of the whole block (wiring resistance and capacitance, TICER-reduced at 1p, MIM kept as cap_cmim, ngspice with KLU; every peaking code at gain codes 0 and 7): the current, peaking, peak frequency, peaking step and bank code step at ss_wcs_wcs_125C, tt_typ_typ_27C. **CC**: kpex 2.5D capacitances of the whole block with only the bank path's resistance from an RC extraction of the bank put back: the other corners' rows, the DC gain steps, the offset Monte Carlo, eye and PSRR. **sch**: the headroom row, carried from the schematic view (its operating point). Corner = MOS/RES/CAP/temperature; every peaking code at gain codes 0 and 7 and every gain code at CODE 7; offset Monte Carlo with the kit's mismatch models on the extracted devices, N = 100, seed 1 (the schematic column of the offset rows is the schematic spec run's, make ctle-spec, when it used these parameters, else -).
 
 | corner | statement | figure | schematic | extracted | view | limit | margin | result |
 |---|---|---|---|---|---|---|---|---|
@@ -41,14 +41,14 @@ Two extracted views of the drawn block (layout/post.py); the column view says wh
 | tt_typ_typ_27C | peaking >= 6 dB at the top code | peaking_top_min_db | 9.864 dB | 8.703 dB | RC | >= 6 dB | 2.703 dB | pass |
 | tt_typ_typ_27C | peak frequency >= 2.5 GHz | f_peak_min_hz | 5.268 GHz | 2.64 GHz | RC | >= 2.5 GHz | 0.1396 GHz | pass |
 | tt_typ_typ_27C | gain monotonic in code | peaking_step_min_db | 0.3172 dB | 0.2374 dB | RC | >= 0.1 dB | 0.1374 dB | pass |
-| tt_typ_typ_27C | gain monotonic in code | gain_step_min_db | 0.1515 dB | 0.1503 dB | RC | >= 0.05 dB | 0.1003 dB | pass |
+| tt_typ_typ_27C | gain monotonic in code | gain_step_min_db | 0.1515 dB | 0.1515 dB | CC | >= 0.05 dB | 0.1015 dB | pass |
 | tt_typ_typ_27C | gain monotonic in code | bank_dnl_max_lsb | 0.03885 LSB | 0.1468 LSB | RC | <= 0.25 LSB | 0.1032 LSB | pass |
 | tt_typ_typ_27C | supply 1.2 V | headroom_min_v | 177.2 mV | 177.2 mV | sch | >= 20 mV | 157.2 mV | pass |
 | ss_wcs_wcs_125C | current <= 5 mA | current_max_a | 4.409 mA | 4.378 mA | RC | <= 5 mA | 0.6219 mA | pass |
 | ss_wcs_wcs_125C | peaking >= 6 dB at the top code | peaking_top_min_db | 9.448 dB | 8.368 dB | RC | >= 6 dB | 2.368 dB | pass |
 | ss_wcs_wcs_125C | peak frequency >= 2.5 GHz | f_peak_min_hz | 4.282 GHz | 2.246 GHz | RC | >= 2.5 GHz | -0.2535 GHz | FAIL |
 | ss_wcs_wcs_125C | gain monotonic in code | peaking_step_min_db | 0.2835 dB | 0.217 dB | RC | >= 0.1 dB | 0.117 dB | pass |
-| ss_wcs_wcs_125C | gain monotonic in code | gain_step_min_db | 0.1454 dB | 0.1425 dB | RC | >= 0.05 dB | 0.09246 dB | pass |
+| ss_wcs_wcs_125C | gain monotonic in code | gain_step_min_db | 0.1454 dB | 0.1454 dB | CC | >= 0.05 dB | 0.09539 dB | pass |
 | ss_wcs_wcs_125C | gain monotonic in code | bank_dnl_max_lsb | 0.03785 LSB | 0.1346 LSB | RC | <= 0.25 LSB | 0.1154 LSB | pass |
 | ss_wcs_wcs_125C | supply 1.2 V | headroom_min_v | 85.74 mV | 85.74 mV | sch | >= 20 mV | 65.74 mV | pass |
 | ff_bcs_bcs_m40C | current <= 5 mA | current_max_a | 4.552 mA | 4.552 mA | CC | <= 5 mA | 0.448 mA | pass |
@@ -84,13 +84,11 @@ Two extracted views of the drawn block (layout/post.py); the column view says wh
 | tt_typ_typ_27C | peaking_top_min_db | 9.277 dB | 8.703 dB | -0.5745 dB |
 | tt_typ_typ_27C | f_peak_min_hz | 3.248 GHz | 2.64 GHz | -0.6081 GHz |
 | tt_typ_typ_27C | peaking_step_min_db | 0.2789 dB | 0.2374 dB | -0.04153 dB |
-| tt_typ_typ_27C | gain_step_min_db | 0.1515 dB | 0.1503 dB | -0.001198 dB |
 | tt_typ_typ_27C | bank_dnl_max_lsb | 0.146 LSB | 0.1468 LSB | 0.0007969 LSB |
 | ss_wcs_wcs_125C | current_max_a | 4.409 mA | 4.378 mA | -0.03084 mA |
 | ss_wcs_wcs_125C | peaking_top_min_db | 8.887 dB | 8.368 dB | -0.5191 dB |
 | ss_wcs_wcs_125C | f_peak_min_hz | 2.701 GHz | 2.246 GHz | -0.4546 GHz |
 | ss_wcs_wcs_125C | peaking_step_min_db | 0.255 dB | 0.217 dB | -0.03796 dB |
-| ss_wcs_wcs_125C | gain_step_min_db | 0.1454 dB | 0.1425 dB | -0.002932 dB |
 | ss_wcs_wcs_125C | bank_dnl_max_lsb | 0.1337 LSB | 0.1346 LSB | 0.0008585 LSB |
 
 ## Eye and PSRR (typical)
@@ -139,7 +137,7 @@ Wiring resistance from the RC view (effective, worst side, each group of termina
 | output: pair drains to the pin | 5.4 | 10 | yes |
 | input: pin to the pair's gates | 12.0 | 10 | OVER |
 
-Run times (s): drc 33.1, lvs 9.5, rules 26.5, pex 160.5, pex_bank_rc 38.5, post_sch 18.1, pex_rc 729.5, post 921.6, total 1653.8
+Run times (s): drc 0.0, lvs 0.0, pex_rc 0.1, pex 0.3, pex_bank_rc 0.2, post_sch 15.5, rules 26.1, post 661.8, total 690.0
 
 Blocks (bounding boxes, um): ctle_bank 71.1 x 90.3; ctle_bias 66.2 x 44.1; ctle_degen 18.2 x 22.3; ctle_pair 23.7 x 18.7; ctle_dac 65.8 x 47.6; ctle_load 64.2 x 12.7
 
