@@ -6,8 +6,8 @@ Every release has an entry headed `## <version>` (the version in pyproject.toml)
 ## 0.2.0
 
 - CTLE sign-off sees the wiring resistance: the whole block is also extracted in RC mode
-  (kpex 2.5D, TICER 1 ps) and that view (`ctle_pex_rc.spice`, run with KLU) signs off the AC
-  rows at typical and ss/wcs/wcs/125 C; the report names each row's view. The source
+  (kpex 2.5D, TICER 1 ps) and that view (`ctle_pex_rc.spice`, run with KLU) signs off the peaking
+  and peak-frequency rows at typical and ss/wcs/wcs/125 C; the report names each row's view. The source
   path's wiring was widened (3 um source tracks and trunks, 2.3 um bank source columns) and
   a resistance budget written beside the capacitance budget (hand_analysis.md s.11); the
   peak frequency at ss/wcs/wcs/125 C on the RC view is an open figure (a lower load would

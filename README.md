@@ -50,7 +50,8 @@ the fast nets in mirror-image vertical trunks. `make signoff` leaves `build/ctle
 (top cell `ctle`) and two extracted views, each a subcircuit `ctle` with the schematic's pins
 in the schematic's order, simulatable with the kit models, to drop into a bench in place of
 the schematic: `ctle_pex_rc.spice`, the whole block's kpex RC extraction (wiring resistance
-and capacitance, TICER-reduced; it selects the KLU solver), which signs off the AC rows at
+and capacitance, TICER-reduced; it selects the KLU solver), which signs off the current,
+peaking, peak-frequency, peaking-step and bank-code-step rows at
 typical and ss/wcs/wcs/125 C, and `ctle_pex.spice`, capacitances only with the bank path's
 resistance put back, for the other corners, the eye, PSRR and offset Monte Carlo. It
 rewrites `blocks/ctle/layout/signoff.md` (per corner: schematic, extracted, which view,
