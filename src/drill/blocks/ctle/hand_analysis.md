@@ -313,3 +313,94 @@ s1, s2, outp and outn (1.25 um of Metal3/4/5, 7 cuts per landing), 5 mA on vdd a
 and sources). The sign-off checks every top-level track, trunk, riser and via landing of
 these nets against the limits (a riser carries what its block declares through that port,
 shared by the port's escapes); a planted 1 um escape on s1 fails it.
+
+**Wiring resistance (the RC view).** Signed off on a capacitance-only extraction, the block
+lost its peak frequency once the whole block was extracted with its wiring resistance
+(kpex 2.5D RC, TICER 1 ps, MIM black-boxed): 2.195 GHz at ss/wcs/wcs/125 C (typical
+2.52 GHz) where the CC view said 2.70 (3.25). Shorting one group of nets' resistance at a
+time in that netlist: the source nets s1/s2 2.41 GHz, outputs, inputs or supplies each one
+AC grid step (2.246 GHz). Half circuit: the bank is C_b = 1.30 pF per side at CODE 7
+behind a wiring resistance R_w, so the degeneration at high frequency is Rs/2 ∥ (R_w +
+1/(s C_b)): R_w puts a floor under it, the high-frequency gain is gm RL / (1 + gm R_w)
+instead of gm RL, and the bank stops shunting Rs above 1/(2 pi R_w C_b), 6.1 GHz for 20 ohm,
+next to the peak. The effective resistances of the drawn block (`layout/parasitics.py`,
+`resistance`: each group of terminals shorted, worst side): pair sources to the bank's top
+plates 22.7 ohm, to the degeneration 18.3, to the tails 14.2; pair drains to the loads 15.0,
+to the pin 5.4; input pin to the pair's gates 12.0.
+
+**Resistance budget.** The lumped sweep (`make ctle-hand`, `characterize.resistance_sweep`):
+a resistance on each of the pair's terminals of the schematic (source to its source node,
+drain to its output node, input pin to gate), on top of the capacitance budget's wiring
+(50 fF per output, 80 fF per source, 40 fF s1-s2, bank 200 ohm x m), worst of the five
+post-layout corners:
+
+| source path (ohm each) | drain to output (ohm each) | input to gates (ohm each) | f peak min (GHz) | peaking min (dB) |
+|---|---|---|---|---|
+| 0 | 0 | 0 | 3.25 | 8.91 |
+| 5 | 0 | 0 | 3.17 | 8.60 |
+| 10 | 0 | 0 | 3.10 | 8.30 |
+| 20 | 0 | 0 | 2.96 | 7.73 |
+| 0 | 10 | 0 | 3.25 | 8.84 |
+| 0 | 20 | 0 | 3.17 | 8.76 |
+| 0 | 0 | 10 | 3.17 | 8.93 |
+| 0 | 0 | 20 | 3.03 | 8.92 |
+| 10 | 10 | 10 | 2.96 | 8.24 |
+
+(The AC grid is 100 points per decade, 2.3 % steps.) The source path costs most, in peak
+frequency and in peaking (0.3 dB per 5 ohm), as the half circuit says; the inputs next (the
+gate charges through the pin's wiring); the outputs least (the pair's drain sits behind a
+few ohms of a 114 ohm load). Budget: 10 ohm on each path (`parasitics.R_BUDGET`: source to
+the bank, the degeneration and the tail; drain to the load and the pin; pin to the gates),
+together 9 % of the worst corner's peak frequency, the share of the 10 % aim beside the
+capacitance budget's. `layout/signoff.md` holds the extracted values against it.
+
+**What the layout changed.** The source nets' tracks and trunks 1.5 -> 3 um (twice their
+current's need): pair to plates 22.7 -> 17.3 ohm, to the tails 14.2 -> 9.5 ohm (kpex
+`--mode R` of the whole block, 35 s, iterated with `parasitics.resistance`), 6 um of height
+(0.0195 -> 0.0199 mm2). The bank's source columns (1 um of Metal2 through the array, from
+the switch row to the top-plate bus lines) 2.295 um: pair to plates 17.3 -> 14.2 ohm. That
+width puts the bank's vss column between them exactly under the tails' vss riser from above
+(2.5 um left the two cut arrays 0.2 um apart on one track: V3.b), and each column's first um
+over its leg stays 1 um wide (a wider line needs 0.24 um, not 0.21, to the next source leg
+passing under it over more than 1 um of run: M2.e). What remains of the bank path is inside
+the capacitor-array generator (a TopMetal1 strip per unit, one TopVia1 column, a Metal4
+channel track per column up to the Metal3 bus): a change to the shared generator, not made
+here. The outputs' 15 ohm is in the load block and its escapes (3 um output trunks gave
+13.7 ohm for another 6 um of height, over the area limit): the sweep's cheaper path, left.
+
+**Load: the re-centre that closes it, and why it is not taken.** Layout alone cannot close
+it at ss: the CC view, with no wiring resistance at all, is 2.70 GHz. A lower RL moves the
+output pole and, with it, the peak up. On the old layout's RC view at ss/wcs/wcs/125 C with
+only the load rppd's length changed in the netlist (CODE 7, gain codes 0 and 7):
+
+| load l (um) | RL (ohm) | f peak (GHz) | peaking (dB) | DC gain CODE 7 (dB) |
+|---|---|---|---|---|
+| 8.5 | 114 | 2.195 | 7.93 | -7.69 |
+| 7.0 | 96 | 2.407 | 8.27 | -9.06 |
+| 6.0 | 82 | 2.579 | 8.51 | -10.13 |
+| 5.5 | 75 | 2.701 | 8.63 | -10.72 |
+| 5.0 | 68.5 | 2.828 | 8.75 | -11.36 |
+
+l = 5.0 um with the wider source routing would leave the 10 % margin, and no spec row
+holds the DC gain, but the stage then attenuates at every frequency at CODE 7 (peak gain
+-1.5 dB at ss): on the schematic the PRBS7 eye through the 10 dB channel with the CTLE at
+CODE 7 fell from 161 mV to 98 mV, under the channel's own 100.5 mV, and the eye check (the
+CTLE must open the eye 1.5 times) fails. The eye needs gm RL at the Nyquist frequency, the
+peak frequency needs RL C_out small: with C_out what the drawn outputs carry (75 fF against
+the 50 fF budget) and gm capped by the 5 mA limit, no RL meets both (l 8.0 um would keep
+the eye at about 1.5 times and gain one grid step). The block keeps RL = 114 ohm; the peak
+frequency at ss/wcs/wcs/125 C on the RC view is an open figure (`signoff/open-figures.toml`)
+until the bank's own path and the outputs' capacitance come down (the generator's top-plate
+route in TopMetal1, the outputs' routes shorter), or the architecture changes (a second
+gain stage, which the current limit leaves little room for).
+
+**Measured with the wiring resistance** (`make signoff`, `layout/signoff.md`; RC view at
+typical and ss/wcs/wcs/125 C, CODE 7 the lowest): peak frequency 2.64 GHz at typical (CC view
+3.25; 5.6 % margin) and 2.246 GHz at ss/wcs/wcs/125 C (CC 2.70): under the limit, an open
+figure. Peaking 8.70 / 8.37 dB (CC 9.28 / 8.89), steps and bank code step within their
+limits, supply current 4.44 / 4.38 mA. The same RC view at the corners the sign-off runs
+on the CC view (CODE 7, every gain code; a one-off run of `report.run_corners` on
+`build/ctle/signoff/ctle_pex_rc.spice`): ff/bcs/bcs/-40 C 2.96 GHz, sf and fs 2.64 GHz
+(peaking 8.67 / 8.68 / 8.73 dB): ss/wcs/wcs/125 C is the only corner under the limit. Effective resistances against the budget: pair to
+plates 14.2 ohm, to the degeneration 17.0, to the tails 9.5; drains to loads 15.0, to the
+pin 5.4; input to gates 12.0 (budget 10 each).
