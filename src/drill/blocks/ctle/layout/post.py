@@ -39,7 +39,12 @@ MC_N = {"short": 100, "full": 400}
 # The DC gain steps (every gain code at CODE 7) stay on the CC view: the wiring resistance
 # moved them by under 0.003 dB (layout/signoff.md), and six more points cost CI 4 min.
 RC_CORNERS = CORNERS[:2]
-RC_POINTS = sorted({(c, g) for c in report.PEAK for g in (0, 7)})
+# the RC view's AC points: every peaking code at the gain codes that bound the peaking (full
+# form); the short form (CI) every code at gain code 0 and CODE 7 at gain code 7, which
+# still gives every row (the worst peaking over both bounds, the steps and the bank code
+# step at gain 0) in a little over half the time of the slowest deck
+RC_POINTS = {"full": sorted({(c, g) for c in report.PEAK for g in (0, 7)}),
+             "short": sorted({(c, 0) for c in report.PEAK} | {(7, 7)})}
 RC_METRICS = ("current_max_a", "peaking_top_min_db", "f_peak_min_hz", "peaking_step_min_db",
               "bank_dnl_max_lsb")
 RC_TIMEOUT = 3600.0
@@ -89,9 +94,9 @@ def run_view(p: dict, dut: str | None, form: str = "short", seed: int = 1) -> di
     }
 
 
-def run_rc(p: dict, dut_rc: str) -> dict:
+def run_rc(p: dict, dut_rc: str, form: str = "short") -> dict:
     """The AC and operating-point benches on the RC view at RC_CORNERS."""
-    return {"corners": report.run_corners(p, RC_CORNERS, dut=dut_rc, points=RC_POINTS,
+    return {"corners": report.run_corners(p, RC_CORNERS, dut=dut_rc, points=RC_POINTS[form],
                                           progress=False, tag="_rc", timeout=RC_TIMEOUT)}
 
 
@@ -101,7 +106,7 @@ def run_post(p: dict, dut: str, form: str = "short", seed: int = 1,
     already run; 'rc' only with `dut_rc`); the headroom row is the schematic's."""
     views = {"sch": sch or run_view(p, None, form, seed), "pex": run_view(p, dut, form, seed)}
     if dut_rc is not None:
-        views["rc"] = run_rc(p, dut_rc)
+        views["rc"] = run_rc(p, dut_rc, form)
     for name, c in views["pex"]["corners"].items():
         c["metrics"]["headroom_min_v"] = views["sch"]["corners"][name]["metrics"]["headroom_min_v"]
     return views
