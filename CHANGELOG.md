@@ -12,6 +12,20 @@ Every release has an entry headed `## <version>` (the version in pyproject.toml)
   a resistance budget written beside the capacitance budget (hand_analysis.md s.11); the
   peak frequency at ss/wcs/wcs/125 C on the RC view is an open figure (a lower load would
   close it but costs the eye).
+- Layouts of the CML driver and the phase detector, signed off through the one flow (kit DRC 0,
+  LVS match on both tools, own rules, electromigration, kpex extraction, post-layout benches
+  at typical and two extreme corners); what the extraction does not meet is on the
+  open-figures list with its measured value.
+- `drill.gen.cml_latch`: a compact CML latch cell (loads over the pairs, the tracking and
+  cross pairs facing one channel, one short track per output, common-centroid pairs, end
+  dummies, ptap ring) as a floorplan block; the phase detector's latches and XORs and the
+  driver's flip-flops are drawn with it.
+- CML driver: benches start from a logic state (the supply-current rows were a start-up
+  artefact of the shared tail bias, hand_analysis.md s.6); FF2 samples the pre-driver output so
+  FF1's slave drives only the main pre-driver; per-latch currents and loads; post legs 10/20/40
+  units (even, so every matched device has half its fingers each way round).
+- A sign-off cell declares the internal nets it labels for its benches (`Cell.probes`); the
+  ngspice runner gives each process its own deck folder.
 - One sign-off flow, `drill.signoff`: a cell is described once (`Cell`: GDS, top cell, LVS
   and simulation netlists, ports, own rules, post-layout benches with their spec rows) and
   one runner (`Flow`) takes it through kit DRC, LVS (KLayout and netgen), own rules,
@@ -34,8 +48,9 @@ Every release has an entry headed `## <version>` (the version in pyproject.toml)
   and runs every bench on it at five corners; the CTLE signs off through `drill.signoff`.
 - The floorplan stacker and the block contract are the library's (`drill.gen.floorplan`,
   routing choices as a `Routing`), shared by the CTLE, the CML driver and the phase detector.
-- `make signoff` of the CTLE in under 6 min on 2 cores: the schematic view runs while kpex
-  extracts, the offset Monte Carlo visits the 32 offset codes in one DC sweep.
+- `make signoff` of the CTLE: the schematic view runs while kpex extracts, the offset Monte
+  Carlo visits the 32 offset codes in one DC sweep (under 6 min on 2 cores with the CC view
+  alone; the RC view adds its extraction, about 12 min, and its AC decks).
 - Capacitor arrays: every R in [1, 2] at every unit (plain rectangle beside the slot and the
   stub), a centroid-keeping refinement against curved gradients with row-by-row and spiral
   baselines in every report, `drill ring --around` with the inner cell's CDL.
