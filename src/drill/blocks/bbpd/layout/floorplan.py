@@ -35,6 +35,7 @@ DATA = ("d1m", "d1s", "xdn", "d2m", "d2s")
 EDGE = ("e1m", "e1s", "xup", "e2m", "e2s")
 SAMPLERS = ("d1m", "e1m")
 SAMPLER_TAIL_ROWS = 2          # the samplers' 24-finger tails folded in two (cell width)
+LATCH_TAIL_ROWS = 2            # and the other latches' 14-finger tails
 # internal nets the benches probe (the samplers' outputs: tau, window, aperture, offsets);
 # labelled on the flat layout, so LVS names them and the extraction keeps them as nodes
 PROBES = ("d1mp", "d1mn", "e1mp", "e1mn",
@@ -114,7 +115,7 @@ def build_blocks(p: dict, fault: dict | None = None) -> tuple[list[Block], list[
             # the edge half's latches are transparent on the other phase: their clock
             # escapes swap sides, so each clock net stands at one x in both halves
             out.append(cells.latch_block(devs, n, tail_ma(p, n), mis,
-                                         tail_rows=SAMPLER_TAIL_ROWS if n in SAMPLERS else 1,
+                                         tail_rows=SAMPLER_TAIL_ROWS if n in SAMPLERS else LATCH_TAIL_ROWS,
                                          ck_t_right=n in EDGE and _ck_t(n) != _ck_t(DATA[EDGE.index(n)])))
         return out + loads + last
     # the reference and the level shift both at the data tier's right end: under either of

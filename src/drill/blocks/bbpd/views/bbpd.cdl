@@ -19,35 +19,35 @@ Md1m_cx2 d1mp d1mn d1m_sx sub! sg13_lv_nmos w=12u l=0.13u ng=4 m=1
 Rd1m_rl1 vdd d1mn 618.3 $SUB=sub! $[rppd] w=2u l=4.5u b=0 m=1
 Rd1m_rl2 vdd d1mp 618.3 $SUB=sub! $[rppd] w=2u l=4.5u b=0 m=1
 * latch d1s: transparent while clkp is high
-Md1s_tl d1s_t iref vss sub! sg13_lv_nmos w=40u l=0.5u ng=10 m=1
+Md1s_tl d1s_t iref vss sub! sg13_lv_nmos w=56u l=0.5u ng=14 m=1
 Md1s_ck1 d1s_st clkp d1s_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Md1s_ck2 d1s_sx clkn d1s_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Md1s_tr1 qn d1mp d1s_st sub! sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 Md1s_tr2 qp d1mn d1s_st sub! sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 Md1s_cx1 qn qp d1s_sx sub! sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 Md1s_cx2 qp qn d1s_sx sub! sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-Rd1s_rl1 vdd qn 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
-Rd1s_rl2 vdd qp 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
+Rd1s_rl1 vdd qn 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
+Rd1s_rl2 vdd qp 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
 * latch d2m: transparent while clkn is high
-Md2m_tl d2m_t iref vss sub! sg13_lv_nmos w=40u l=0.5u ng=10 m=1
+Md2m_tl d2m_t iref vss sub! sg13_lv_nmos w=56u l=0.5u ng=14 m=1
 Md2m_ck1 d2m_st clkn d2m_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Md2m_ck2 d2m_sx clkp d2m_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Md2m_tr1 d2mn qp d2m_st sub! sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 Md2m_tr2 d2mp qn d2m_st sub! sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 Md2m_cx1 d2mn d2mp d2m_sx sub! sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 Md2m_cx2 d2mp d2mn d2m_sx sub! sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-Rd2m_rl1 vdd d2mn 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
-Rd2m_rl2 vdd d2mp 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
+Rd2m_rl1 vdd d2mn 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
+Rd2m_rl2 vdd d2mp 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
 * latch d2s: transparent while clkp is high
-Md2s_tl d2s_t iref vss sub! sg13_lv_nmos w=40u l=0.5u ng=10 m=1
+Md2s_tl d2s_t iref vss sub! sg13_lv_nmos w=56u l=0.5u ng=14 m=1
 Md2s_ck1 d2s_st clkp d2s_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Md2s_ck2 d2s_sx clkn d2s_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Md2s_tr1 q3n d2mp d2s_st sub! sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 Md2s_tr2 q3p d2mn d2s_st sub! sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 Md2s_cx1 q3n q3p d2s_sx sub! sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 Md2s_cx2 q3p q3n d2s_sx sub! sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-Rd2s_rl1 vdd q3n 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
-Rd2s_rl2 vdd q3p 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
+Rd2s_rl1 vdd q3n 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
+Rd2s_rl2 vdd q3p 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
 * latch e1m: transparent while clkp is high
 Me1m_tl e1m_t iref vss sub! sg13_lv_nmos w=96u l=0.5u ng=24 m=1
 Me1m_ck1 e1m_st clkp e1m_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
@@ -59,56 +59,56 @@ Me1m_cx2 e1mp e1mn e1m_sx sub! sg13_lv_nmos w=12u l=0.13u ng=4 m=1
 Re1m_rl1 vdd e1mn 618.3 $SUB=sub! $[rppd] w=2u l=4.5u b=0 m=1
 Re1m_rl2 vdd e1mp 618.3 $SUB=sub! $[rppd] w=2u l=4.5u b=0 m=1
 * latch e1s: transparent while clkn is high
-Me1s_tl e1s_t iref vss sub! sg13_lv_nmos w=40u l=0.5u ng=10 m=1
+Me1s_tl e1s_t iref vss sub! sg13_lv_nmos w=56u l=0.5u ng=14 m=1
 Me1s_ck1 e1s_st clkn e1s_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Me1s_ck2 e1s_sx clkp e1s_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Me1s_tr1 q2n e1mp e1s_st sub! sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 Me1s_tr2 q2p e1mn e1s_st sub! sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 Me1s_cx1 q2n q2p e1s_sx sub! sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 Me1s_cx2 q2p q2n e1s_sx sub! sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-Re1s_rl1 vdd q2n 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
-Re1s_rl2 vdd q2p 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
+Re1s_rl1 vdd q2n 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
+Re1s_rl2 vdd q2p 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
 * latch e2m: transparent while clkn is high
-Me2m_tl e2m_t iref vss sub! sg13_lv_nmos w=40u l=0.5u ng=10 m=1
+Me2m_tl e2m_t iref vss sub! sg13_lv_nmos w=56u l=0.5u ng=14 m=1
 Me2m_ck1 e2m_st clkn e2m_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Me2m_ck2 e2m_sx clkp e2m_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Me2m_tr1 e2mn q2p e2m_st sub! sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 Me2m_tr2 e2mp q2n e2m_st sub! sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 Me2m_cx1 e2mn e2mp e2m_sx sub! sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 Me2m_cx2 e2mp e2mn e2m_sx sub! sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-Re2m_rl1 vdd e2mn 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
-Re2m_rl2 vdd e2mp 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
+Re2m_rl1 vdd e2mn 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
+Re2m_rl2 vdd e2mp 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
 * latch e2s: transparent while clkp is high
-Me2s_tl e2s_t iref vss sub! sg13_lv_nmos w=40u l=0.5u ng=10 m=1
+Me2s_tl e2s_t iref vss sub! sg13_lv_nmos w=56u l=0.5u ng=14 m=1
 Me2s_ck1 e2s_st clkp e2s_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Me2s_ck2 e2s_sx clkn e2s_t sub! sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Me2s_tr1 q4n e2mp e2s_st sub! sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 Me2s_tr2 q4p e2mn e2s_st sub! sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 Me2s_cx1 q4n q4p e2s_sx sub! sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 Me2s_cx2 q4p q4n e2s_sx sub! sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-Re2s_rl1 e2top q4n 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
-Re2s_rl2 e2top q4p 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
+Re2s_rl1 e2top q4n 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
+Re2s_rl2 e2top q4p 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
 * the edge word's level shift: one rppd carries e2s's tail current, lowering q4's common
 * mode so it can drive the XORs' bottom pairs under the top pairs
-Rshift vdd e2top 164.2 $SUB=sub! $[rppd] w=1u l=1u b=0 m=2
+Rshift vdd e2top 117.5 $SUB=sub! $[rppd] w=1.4u l=1u b=0 m=2
 * xor xup: upp = (q3p xor q4p)
-Mxup_tl xup_t iref vss sub! sg13_lv_nmos w=40u l=0.5u ng=10 m=1
-Mxup_b1 xup_x1 q4p xup_t sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-Mxup_b2 xup_x2 q4n xup_t sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-Mxup_a1 upp q3p xup_x1 sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-Mxup_a2 upn q3n xup_x1 sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-Mxup_a3 upn q3p xup_x2 sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-Mxup_a4 upp q3n xup_x2 sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-Rxup_rl1 vdd upn 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
-Rxup_rl2 vdd upp 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
+Mxup_tl xup_t iref vss sub! sg13_lv_nmos w=56u l=0.5u ng=14 m=1
+Mxup_b1 xup_x1 q4p xup_t sub! sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+Mxup_b2 xup_x2 q4n xup_t sub! sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+Mxup_a1 upp q3p xup_x1 sub! sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+Mxup_a2 upn q3n xup_x1 sub! sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+Mxup_a3 upn q3p xup_x2 sub! sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+Mxup_a4 upp q3n xup_x2 sub! sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+Rxup_rl1 vdd upn 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
+Rxup_rl2 vdd upp 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
 * xor xdn: dnp = (qp xor q4p)
-Mxdn_tl xdn_t iref vss sub! sg13_lv_nmos w=40u l=0.5u ng=10 m=1
-Mxdn_b1 xdn_x1 q4p xdn_t sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-Mxdn_b2 xdn_x2 q4n xdn_t sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-Mxdn_a1 dnp qp xdn_x1 sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-Mxdn_a2 dnn qn xdn_x1 sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-Mxdn_a3 dnn qp xdn_x2 sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-Mxdn_a4 dnp qn xdn_x2 sub! sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-Rxdn_rl1 vdd dnn 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
-Rxdn_rl2 vdd dnp 747.9 $SUB=sub! $[rppd] w=2u l=5.5u b=0 m=1
+Mxdn_tl xdn_t iref vss sub! sg13_lv_nmos w=56u l=0.5u ng=14 m=1
+Mxdn_b1 xdn_x1 q4p xdn_t sub! sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+Mxdn_b2 xdn_x2 q4n xdn_t sub! sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+Mxdn_a1 dnp qp xdn_x1 sub! sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+Mxdn_a2 dnn qn xdn_x1 sub! sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+Mxdn_a3 dnn qp xdn_x2 sub! sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+Mxdn_a4 dnp qn xdn_x2 sub! sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+Rxdn_rl1 vdd dnn 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
+Rxdn_rl2 vdd dnp 540.5 $SUB=sub! $[rppd] w=2u l=3.9u b=0 m=1
 .ends bbpd

@@ -65,7 +65,7 @@ C {lab_pin.sym} 0 290 0 0 {name=l33 lab=d1mn}
 C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=d1m_rl2 w=2e-06 l=4.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 230 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 260 290 0 0 {name=l35 lab=d1mp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=d1s_tl l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=d1s_tl l=0.5u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 230 0 0 {name=l36 lab=d1s_t}
 C {lab_pin.sym} 500 260 0 1 {name=l37 lab=iref}
 C {lab_pin.sym} 540 290 0 0 {name=l38 lab=vss}
@@ -100,13 +100,13 @@ C {lab_pin.sym} 20 430 0 0 {name=l60 lab=qp}
 C {lab_pin.sym} -20 460 0 1 {name=l61 lab=qn}
 C {lab_pin.sym} 20 490 0 0 {name=l62 lab=d1s_sx}
 C {lab_pin.sym} 20 460 0 0 {name=l63 lab=sub!}
-C {sg13g2_pr/rppd.sym} 260 460 0 0 {name=d1s_rl1 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 460 0 0 {name=d1s_rl1 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 430 0 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 260 490 0 0 {name=l65 lab=qn}
-C {sg13g2_pr/rppd.sym} 520 460 0 0 {name=d1s_rl2 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 460 0 0 {name=d1s_rl2 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 430 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 520 490 0 0 {name=l67 lab=qp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 460 0 0 {name=d2m_tl l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 460 0 0 {name=d2m_tl l=0.5u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 430 0 0 {name=l68 lab=d2m_t}
 C {lab_pin.sym} 760 460 0 1 {name=l69 lab=iref}
 C {lab_pin.sym} 800 490 0 0 {name=l70 lab=vss}
@@ -141,13 +141,13 @@ C {lab_pin.sym} 280 630 0 0 {name=l92 lab=d2mp}
 C {lab_pin.sym} 240 660 0 1 {name=l93 lab=d2mn}
 C {lab_pin.sym} 280 690 0 0 {name=l94 lab=d2m_sx}
 C {lab_pin.sym} 280 660 0 0 {name=l95 lab=sub!}
-C {sg13g2_pr/rppd.sym} 520 660 0 0 {name=d2m_rl1 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 660 0 0 {name=d2m_rl1 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 630 0 0 {name=l96 lab=vdd}
 C {lab_pin.sym} 520 690 0 0 {name=l97 lab=d2mn}
-C {sg13g2_pr/rppd.sym} 780 660 0 0 {name=d2m_rl2 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 660 0 0 {name=d2m_rl2 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 630 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 780 690 0 0 {name=l99 lab=d2mp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=d2s_tl l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=d2s_tl l=0.5u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 630 0 0 {name=l100 lab=d2s_t}
 C {lab_pin.sym} 1020 660 0 1 {name=l101 lab=iref}
 C {lab_pin.sym} 1060 690 0 0 {name=l102 lab=vss}
@@ -182,10 +182,10 @@ C {lab_pin.sym} 540 830 0 0 {name=l124 lab=q3p}
 C {lab_pin.sym} 500 860 0 1 {name=l125 lab=q3n}
 C {lab_pin.sym} 540 890 0 0 {name=l126 lab=d2s_sx}
 C {lab_pin.sym} 540 860 0 0 {name=l127 lab=sub!}
-C {sg13g2_pr/rppd.sym} 780 860 0 0 {name=d2s_rl1 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 860 0 0 {name=d2s_rl1 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 830 0 0 {name=l128 lab=vdd}
 C {lab_pin.sym} 780 890 0 0 {name=l129 lab=q3n}
-C {sg13g2_pr/rppd.sym} 1040 860 0 0 {name=d2s_rl2 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 860 0 0 {name=d2s_rl2 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 830 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 1040 890 0 0 {name=l131 lab=q3p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 860 0 0 {name=e1m_tl l=0.5u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 1040 1090 0 0 {name=l161 lab=e1mn}
 C {sg13g2_pr/rppd.sym} 1300 1060 0 0 {name=e1m_rl2 w=2e-06 l=4.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 1030 0 0 {name=l162 lab=vdd}
 C {lab_pin.sym} 1300 1090 0 0 {name=l163 lab=e1mp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1060 0 0 {name=e1s_tl l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1060 0 0 {name=e1s_tl l=0.5u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1030 0 0 {name=l164 lab=e1s_t}
 C {lab_pin.sym} 1540 1060 0 1 {name=l165 lab=iref}
 C {lab_pin.sym} 1580 1090 0 0 {name=l166 lab=vss}
@@ -264,13 +264,13 @@ C {lab_pin.sym} 1060 1230 0 0 {name=l188 lab=q2p}
 C {lab_pin.sym} 1020 1260 0 1 {name=l189 lab=q2n}
 C {lab_pin.sym} 1060 1290 0 0 {name=l190 lab=e1s_sx}
 C {lab_pin.sym} 1060 1260 0 0 {name=l191 lab=sub!}
-C {sg13g2_pr/rppd.sym} 1300 1260 0 0 {name=e1s_rl1 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 1260 0 0 {name=e1s_rl1 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 1230 0 0 {name=l192 lab=vdd}
 C {lab_pin.sym} 1300 1290 0 0 {name=l193 lab=q2n}
-C {sg13g2_pr/rppd.sym} 1560 1260 0 0 {name=e1s_rl2 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 1260 0 0 {name=e1s_rl2 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1230 0 0 {name=l194 lab=vdd}
 C {lab_pin.sym} 1560 1290 0 0 {name=l195 lab=q2p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1260 0 0 {name=e2m_tl l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1260 0 0 {name=e2m_tl l=0.5u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 1230 0 0 {name=l196 lab=e2m_t}
 C {lab_pin.sym} 1800 1260 0 1 {name=l197 lab=iref}
 C {lab_pin.sym} 1840 1290 0 0 {name=l198 lab=vss}
@@ -305,13 +305,13 @@ C {lab_pin.sym} 1320 1430 0 0 {name=l220 lab=e2mp}
 C {lab_pin.sym} 1280 1460 0 1 {name=l221 lab=e2mn}
 C {lab_pin.sym} 1320 1490 0 0 {name=l222 lab=e2m_sx}
 C {lab_pin.sym} 1320 1460 0 0 {name=l223 lab=sub!}
-C {sg13g2_pr/rppd.sym} 1560 1460 0 0 {name=e2m_rl1 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 1460 0 0 {name=e2m_rl1 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1430 0 0 {name=l224 lab=vdd}
 C {lab_pin.sym} 1560 1490 0 0 {name=l225 lab=e2mn}
-C {sg13g2_pr/rppd.sym} 1820 1460 0 0 {name=e2m_rl2 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 1460 0 0 {name=e2m_rl2 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 1430 0 0 {name=l226 lab=vdd}
 C {lab_pin.sym} 1820 1490 0 0 {name=l227 lab=e2mp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=e2s_tl l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=e2s_tl l=0.5u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l228 lab=e2s_t}
 C {lab_pin.sym} -20 1660 0 1 {name=l229 lab=iref}
 C {lab_pin.sym} 20 1690 0 0 {name=l230 lab=vss}
@@ -346,94 +346,94 @@ C {lab_pin.sym} 1580 1630 0 0 {name=l252 lab=q4p}
 C {lab_pin.sym} 1540 1660 0 1 {name=l253 lab=q4n}
 C {lab_pin.sym} 1580 1690 0 0 {name=l254 lab=e2s_sx}
 C {lab_pin.sym} 1580 1660 0 0 {name=l255 lab=sub!}
-C {sg13g2_pr/rppd.sym} 1820 1660 0 0 {name=e2s_rl1 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 1660 0 0 {name=e2s_rl1 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 1630 0 0 {name=l256 lab=e2top}
 C {lab_pin.sym} 1820 1690 0 0 {name=l257 lab=q4n}
-C {sg13g2_pr/rppd.sym} 0 1860 0 0 {name=e2s_rl2 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1860 0 0 {name=e2s_rl2 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1830 0 0 {name=l258 lab=e2top}
 C {lab_pin.sym} 0 1890 0 0 {name=l259 lab=q4p}
-C {sg13g2_pr/rppd.sym} 260 1860 0 0 {name=shift w=1e-06 l=1e-06 model=rppd body=sub! spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 260 1860 0 0 {name=shift w=1.4e-06 l=1e-06 model=rppd body=sub! spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 260 1830 0 0 {name=l260 lab=vdd}
 C {lab_pin.sym} 260 1890 0 0 {name=l261 lab=e2top}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1860 0 0 {name=xup_tl l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1860 0 0 {name=xup_tl l=0.5u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1830 0 0 {name=l262 lab=xup_t}
 C {lab_pin.sym} 500 1860 0 1 {name=l263 lab=iref}
 C {lab_pin.sym} 540 1890 0 0 {name=l264 lab=vss}
 C {lab_pin.sym} 540 1860 0 0 {name=l265 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1860 0 0 {name=xup_b1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1860 0 0 {name=xup_b1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1830 0 0 {name=l266 lab=xup_x1}
 C {lab_pin.sym} 760 1860 0 1 {name=l267 lab=q4p}
 C {lab_pin.sym} 800 1890 0 0 {name=l268 lab=xup_t}
 C {lab_pin.sym} 800 1860 0 0 {name=l269 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1860 0 0 {name=xup_b2 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1860 0 0 {name=xup_b2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1830 0 0 {name=l270 lab=xup_x2}
 C {lab_pin.sym} 1020 1860 0 1 {name=l271 lab=q4n}
 C {lab_pin.sym} 1060 1890 0 0 {name=l272 lab=xup_t}
 C {lab_pin.sym} 1060 1860 0 0 {name=l273 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1860 0 0 {name=xup_a1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1860 0 0 {name=xup_a1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1830 0 0 {name=l274 lab=upp}
 C {lab_pin.sym} 1280 1860 0 1 {name=l275 lab=q3p}
 C {lab_pin.sym} 1320 1890 0 0 {name=l276 lab=xup_x1}
 C {lab_pin.sym} 1320 1860 0 0 {name=l277 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1860 0 0 {name=xup_a2 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1860 0 0 {name=xup_a2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1830 0 0 {name=l278 lab=upn}
 C {lab_pin.sym} 1540 1860 0 1 {name=l279 lab=q3n}
 C {lab_pin.sym} 1580 1890 0 0 {name=l280 lab=xup_x1}
 C {lab_pin.sym} 1580 1860 0 0 {name=l281 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1860 0 0 {name=xup_a3 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1860 0 0 {name=xup_a3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 1830 0 0 {name=l282 lab=upn}
 C {lab_pin.sym} 1800 1860 0 1 {name=l283 lab=q3p}
 C {lab_pin.sym} 1840 1890 0 0 {name=l284 lab=xup_x2}
 C {lab_pin.sym} 1840 1860 0 0 {name=l285 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2060 0 0 {name=xup_a4 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2060 0 0 {name=xup_a4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 0 {name=l286 lab=upp}
 C {lab_pin.sym} -20 2060 0 1 {name=l287 lab=q3n}
 C {lab_pin.sym} 20 2090 0 0 {name=l288 lab=xup_x2}
 C {lab_pin.sym} 20 2060 0 0 {name=l289 lab=sub!}
-C {sg13g2_pr/rppd.sym} 260 2060 0 0 {name=xup_rl1 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 2060 0 0 {name=xup_rl1 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 2030 0 0 {name=l290 lab=vdd}
 C {lab_pin.sym} 260 2090 0 0 {name=l291 lab=upn}
-C {sg13g2_pr/rppd.sym} 520 2060 0 0 {name=xup_rl2 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 2060 0 0 {name=xup_rl2 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 2030 0 0 {name=l292 lab=vdd}
 C {lab_pin.sym} 520 2090 0 0 {name=l293 lab=upp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2060 0 0 {name=xdn_tl l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2060 0 0 {name=xdn_tl l=0.5u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 2030 0 0 {name=l294 lab=xdn_t}
 C {lab_pin.sym} 760 2060 0 1 {name=l295 lab=iref}
 C {lab_pin.sym} 800 2090 0 0 {name=l296 lab=vss}
 C {lab_pin.sym} 800 2060 0 0 {name=l297 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2060 0 0 {name=xdn_b1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2060 0 0 {name=xdn_b1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2030 0 0 {name=l298 lab=xdn_x1}
 C {lab_pin.sym} 1020 2060 0 1 {name=l299 lab=q4p}
 C {lab_pin.sym} 1060 2090 0 0 {name=l300 lab=xdn_t}
 C {lab_pin.sym} 1060 2060 0 0 {name=l301 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2060 0 0 {name=xdn_b2 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2060 0 0 {name=xdn_b2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 2030 0 0 {name=l302 lab=xdn_x2}
 C {lab_pin.sym} 1280 2060 0 1 {name=l303 lab=q4n}
 C {lab_pin.sym} 1320 2090 0 0 {name=l304 lab=xdn_t}
 C {lab_pin.sym} 1320 2060 0 0 {name=l305 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2060 0 0 {name=xdn_a1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2060 0 0 {name=xdn_a1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2030 0 0 {name=l306 lab=dnp}
 C {lab_pin.sym} 1540 2060 0 1 {name=l307 lab=qp}
 C {lab_pin.sym} 1580 2090 0 0 {name=l308 lab=xdn_x1}
 C {lab_pin.sym} 1580 2060 0 0 {name=l309 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 2060 0 0 {name=xdn_a2 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 2060 0 0 {name=xdn_a2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 2030 0 0 {name=l310 lab=dnn}
 C {lab_pin.sym} 1800 2060 0 1 {name=l311 lab=qn}
 C {lab_pin.sym} 1840 2090 0 0 {name=l312 lab=xdn_x1}
 C {lab_pin.sym} 1840 2060 0 0 {name=l313 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2260 0 0 {name=xdn_a3 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2260 0 0 {name=xdn_a3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 0 {name=l314 lab=dnn}
 C {lab_pin.sym} -20 2260 0 1 {name=l315 lab=qp}
 C {lab_pin.sym} 20 2290 0 0 {name=l316 lab=xdn_x2}
 C {lab_pin.sym} 20 2260 0 0 {name=l317 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2260 0 0 {name=xdn_a4 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2260 0 0 {name=xdn_a4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2230 0 0 {name=l318 lab=dnp}
 C {lab_pin.sym} 240 2260 0 1 {name=l319 lab=qn}
 C {lab_pin.sym} 280 2290 0 0 {name=l320 lab=xdn_x2}
 C {lab_pin.sym} 280 2260 0 0 {name=l321 lab=sub!}
-C {sg13g2_pr/rppd.sym} 520 2260 0 0 {name=xdn_rl1 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 2260 0 0 {name=xdn_rl1 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 2230 0 0 {name=l322 lab=vdd}
 C {lab_pin.sym} 520 2290 0 0 {name=l323 lab=dnn}
-C {sg13g2_pr/rppd.sym} 780 2260 0 0 {name=xdn_rl2 w=2e-06 l=5.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 2260 0 0 {name=xdn_rl2 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 2230 0 0 {name=l324 lab=vdd}
 C {lab_pin.sym} 780 2290 0 0 {name=l325 lab=dnp}
