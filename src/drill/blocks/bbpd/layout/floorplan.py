@@ -34,7 +34,7 @@ from . import cells
 DATA = ("d1m", "d1s", "xdn", "d2m", "d2s")
 EDGE = ("e1m", "e1s", "xup", "e2m", "e2s")
 SAMPLERS = ("d1m", "e1m")
-SAMPLER_TAIL_ROWS = 2          # the samplers' 24-finger tails folded in two (cell width)
+SAMPLER_TAIL_ROWS = 2          # the samplers' 28-finger tails folded in two (cell width)
 LATCH_TAIL_ROWS = 2            # and the other latches' 14-finger tails
 # internal nets the benches probe (the samplers' outputs: tau, window, aperture, offsets);
 # labelled on the flat layout, so LVS names them and the extraction keeps them as nodes

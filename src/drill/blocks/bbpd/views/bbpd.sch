@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l0 lab=iref}
 C {lab_pin.sym} -20 60 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 20 90 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 60 0 0 {name=l3 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 0 {name=d1m_tl l=0.5u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 0 {name=d1m_tl l=0.5u w=112u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 30 0 0 {name=l4 lab=d1m_t}
 C {lab_pin.sym} 240 60 0 1 {name=l5 lab=iref}
 C {lab_pin.sym} 280 90 0 0 {name=l6 lab=vss}
@@ -49,20 +49,20 @@ C {lab_pin.sym} 1320 30 0 0 {name=l20 lab=d1mp}
 C {lab_pin.sym} 1280 60 0 1 {name=l21 lab=dn}
 C {lab_pin.sym} 1320 90 0 0 {name=l22 lab=d1m_st}
 C {lab_pin.sym} 1320 60 0 0 {name=l23 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 60 0 0 {name=d1m_cx1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 60 0 0 {name=d1m_cx1 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 30 0 0 {name=l24 lab=d1mn}
 C {lab_pin.sym} 1540 60 0 1 {name=l25 lab=d1mp}
 C {lab_pin.sym} 1580 90 0 0 {name=l26 lab=d1m_sx}
 C {lab_pin.sym} 1580 60 0 0 {name=l27 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 60 0 0 {name=d1m_cx2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 60 0 0 {name=d1m_cx2 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 30 0 0 {name=l28 lab=d1mp}
 C {lab_pin.sym} 1800 60 0 1 {name=l29 lab=d1mn}
 C {lab_pin.sym} 1840 90 0 0 {name=l30 lab=d1m_sx}
 C {lab_pin.sym} 1840 60 0 0 {name=l31 lab=sub!}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=d1m_rl1 w=2e-06 l=4.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=d1m_rl1 w=2e-06 l=3.8e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 230 0 0 {name=l32 lab=vdd}
 C {lab_pin.sym} 0 290 0 0 {name=l33 lab=d1mn}
-C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=d1m_rl2 w=2e-06 l=4.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=d1m_rl2 w=2e-06 l=3.8e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 230 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 260 290 0 0 {name=l35 lab=d1mp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=d1s_tl l=0.5u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 780 890 0 0 {name=l129 lab=q3n}
 C {sg13g2_pr/rppd.sym} 1040 860 0 0 {name=d2s_rl2 w=2e-06 l=3.9e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 830 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 1040 890 0 0 {name=l131 lab=q3p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 860 0 0 {name=e1m_tl l=0.5u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 860 0 0 {name=e1m_tl l=0.5u w=112u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 830 0 0 {name=l132 lab=e1m_t}
 C {lab_pin.sym} 1280 860 0 1 {name=l133 lab=iref}
 C {lab_pin.sym} 1320 890 0 0 {name=l134 lab=vss}
@@ -213,20 +213,20 @@ C {lab_pin.sym} 280 1030 0 0 {name=l148 lab=e1mp}
 C {lab_pin.sym} 240 1060 0 1 {name=l149 lab=dn}
 C {lab_pin.sym} 280 1090 0 0 {name=l150 lab=e1m_st}
 C {lab_pin.sym} 280 1060 0 0 {name=l151 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1060 0 0 {name=e1m_cx1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1060 0 0 {name=e1m_cx1 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1030 0 0 {name=l152 lab=e1mn}
 C {lab_pin.sym} 500 1060 0 1 {name=l153 lab=e1mp}
 C {lab_pin.sym} 540 1090 0 0 {name=l154 lab=e1m_sx}
 C {lab_pin.sym} 540 1060 0 0 {name=l155 lab=sub!}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1060 0 0 {name=e1m_cx2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1060 0 0 {name=e1m_cx2 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1030 0 0 {name=l156 lab=e1mp}
 C {lab_pin.sym} 760 1060 0 1 {name=l157 lab=e1mn}
 C {lab_pin.sym} 800 1090 0 0 {name=l158 lab=e1m_sx}
 C {lab_pin.sym} 800 1060 0 0 {name=l159 lab=sub!}
-C {sg13g2_pr/rppd.sym} 1040 1060 0 0 {name=e1m_rl1 w=2e-06 l=4.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 1060 0 0 {name=e1m_rl1 w=2e-06 l=3.8e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1030 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 1040 1090 0 0 {name=l161 lab=e1mn}
-C {sg13g2_pr/rppd.sym} 1300 1060 0 0 {name=e1m_rl2 w=2e-06 l=4.5e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 1060 0 0 {name=e1m_rl2 w=2e-06 l=3.8e-06 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 1030 0 0 {name=l162 lab=vdd}
 C {lab_pin.sym} 1300 1090 0 0 {name=l163 lab=e1mp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1060 0 0 {name=e1s_tl l=0.5u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}

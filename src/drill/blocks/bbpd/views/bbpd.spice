@@ -9,15 +9,15 @@ Xref iref iref vss vss sg13_lv_nmos w=8u l=0.5u ng=2 m=1
 * the two samplers (the only latches on the line) use larger pairs for their offset and
 * twice the tail current at half the load for a faster regeneration
 * latch d1m: transparent while clkn is high
-Xd1m_tl d1m_t iref vss vss sg13_lv_nmos w=96u l=0.5u ng=24 m=1
+Xd1m_tl d1m_t iref vss vss sg13_lv_nmos w=112u l=0.5u ng=28 m=1
 Xd1m_ck1 d1m_st clkn d1m_t vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Xd1m_ck2 d1m_sx clkp d1m_t vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Xd1m_tr1 d1mn dp d1m_st vss sg13_lv_nmos w=20u l=0.18u ng=8 m=1
 Xd1m_tr2 d1mp dn d1m_st vss sg13_lv_nmos w=20u l=0.18u ng=8 m=1
-Xd1m_cx1 d1mn d1mp d1m_sx vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
-Xd1m_cx2 d1mp d1mn d1m_sx vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
-Xd1m_rl1 vdd d1mn vss rppd w=2u l=4.5u m=1 b=0
-Xd1m_rl2 vdd d1mp vss rppd w=2u l=4.5u m=1 b=0
+Xd1m_cx1 d1mn d1mp d1m_sx vss sg13_lv_nmos w=14u l=0.13u ng=4 m=1
+Xd1m_cx2 d1mp d1mn d1m_sx vss sg13_lv_nmos w=14u l=0.13u ng=4 m=1
+Xd1m_rl1 vdd d1mn vss rppd w=2u l=3.8u m=1 b=0
+Xd1m_rl2 vdd d1mp vss rppd w=2u l=3.8u m=1 b=0
 * latch d1s: transparent while clkp is high
 Xd1s_tl d1s_t iref vss vss sg13_lv_nmos w=56u l=0.5u ng=14 m=1
 Xd1s_ck1 d1s_st clkp d1s_t vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
@@ -49,15 +49,15 @@ Xd2s_cx2 q3p q3n d2s_sx vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 Xd2s_rl1 vdd q3n vss rppd w=2u l=3.9u m=1 b=0
 Xd2s_rl2 vdd q3p vss rppd w=2u l=3.9u m=1 b=0
 * latch e1m: transparent while clkp is high
-Xe1m_tl e1m_t iref vss vss sg13_lv_nmos w=96u l=0.5u ng=24 m=1
+Xe1m_tl e1m_t iref vss vss sg13_lv_nmos w=112u l=0.5u ng=28 m=1
 Xe1m_ck1 e1m_st clkp e1m_t vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Xe1m_ck2 e1m_sx clkn e1m_t vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 Xe1m_tr1 e1mn dp e1m_st vss sg13_lv_nmos w=20u l=0.18u ng=8 m=1
 Xe1m_tr2 e1mp dn e1m_st vss sg13_lv_nmos w=20u l=0.18u ng=8 m=1
-Xe1m_cx1 e1mn e1mp e1m_sx vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
-Xe1m_cx2 e1mp e1mn e1m_sx vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
-Xe1m_rl1 vdd e1mn vss rppd w=2u l=4.5u m=1 b=0
-Xe1m_rl2 vdd e1mp vss rppd w=2u l=4.5u m=1 b=0
+Xe1m_cx1 e1mn e1mp e1m_sx vss sg13_lv_nmos w=14u l=0.13u ng=4 m=1
+Xe1m_cx2 e1mp e1mn e1m_sx vss sg13_lv_nmos w=14u l=0.13u ng=4 m=1
+Xe1m_rl1 vdd e1mn vss rppd w=2u l=3.8u m=1 b=0
+Xe1m_rl2 vdd e1mp vss rppd w=2u l=3.8u m=1 b=0
 * latch e1s: transparent while clkn is high
 Xe1s_tl e1s_t iref vss vss sg13_lv_nmos w=56u l=0.5u ng=14 m=1
 Xe1s_ck1 e1s_st clkn e1s_t vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
