@@ -38,7 +38,8 @@ cross pair, rppd. With dp/dn at 1.0 V common mode the tracking pair's sources si
 * clkp/clkn: 0.8 V common mode, 600 mVppd differential (300 mV per side): the off clock
   device then carries under 10 % of the tail (operating point: 47 uA of 0.96 mA);
 * internal CML levels: 0.5 mA x 750 ohm = 0.37 V per side (latches), 1 mA x 620 ohm
-  = 0.58 V (samplers).
+  = 0.58 V (samplers). Round 2 (s.9, *Round 2*) keeps these levels at more current:
+  0.7 mA x 540 ohm (latches, XORs), 1.17 x the samplers' current at 528 ohm.
 
 The tails sit at 0.14-0.24 V, below the PSP Vdsat of 0.25 V: the mirror gives 0.85-0.96 mA
 instead of 1.2 mA (samplers) and about 0.45 instead of 0.5 mA (latches). Accepted: the
@@ -48,6 +49,9 @@ stack has no room for more; the current and every level are measured at every co
 
 Tails 8 x 0.5 mA (six latches, two XORs) + 2 x 1.2 mA (samplers) + 0.1 mA reference =
 6.5 mA nominal; measured 5.4-5.9 mA (tails in the knee, section 2). Limit 8 mA: kept.
+Round 2 (s.9): 8 x 0.7 + 2 x 1.4 + 0.1 = 8.5 mA by the mirror ratios; the tails sit in their
+knee as before (about 85 %), measured 6.8 / 7.3 / 7.6 mA at ss-wcs-125 C / tt / ff-bcs-m40 C
+(short form; the full form's worst corner in the datasheet). Limit 8 mA: kept.
 
 ## 4. Regeneration time constant
 
@@ -247,7 +251,7 @@ steps would be fewer, wider sampler fingers (ng is a circuit parameter), a direc
 master-slave link inside a flip-flop cell instead of the band, and the slave outputs' fan-out
 (the XOR's 20 um of top gates per input) placed beside them.
 
-*What the extraction measures now* (short form, `layout/signoff.md`): tau 50.7 ps at tt and
+*What the extraction measured after round 1* (short form): tau 50.7 ps at tt and
 44.7 ps at ff-bcs-m40 C (limit 55; schematic 33.6 / 29.7), not measurable at ss-wcs-125 C
 (the output passes three times its edge value only as the hold phase ends; a fit of
 ln|dv/dt| over the hold phase puts it near 58 ps; open), data error-free at every corner, PD
@@ -256,7 +260,7 @@ characteristic monotonic at tt and ff (reversal 0.04 / 0.02; not at ss), lock er
 200, open), sensitivity 150 mV (open: an isolated 20 mV bit after a run of opposite bits is
 misdecided at every corner), offsets 3.4 / 2.4 mV and current 5.4-5.9 mA met, metastability
 window infinite as on the schematic (s.5a). Each unmet figure is a row of
-`signoff/open-figures.toml` with its measured value.
+`signoff/open-figures.toml` with its measured value. Round 2 below.
 
 *The tau bench.* It fits ln|v| from three times the tracked value at the clock edge up to
 100 mV. Its window ran to half a UI after the edge, i.e. into the clock's next transition
@@ -276,3 +280,74 @@ up to 62 ps where the established one reads 43 ps.
 sampler's riser from below, the edge's from above; the mismatch is the two risers' Elmore
 difference into the sampler's clock gates: 0.015 / 0.025 ps (clkp / clkn), 0.05 / 0.06 ps for
 dp / dn (`layout/signoff.md`; was 1.16 ps through the Metal5 trunk).
+
+### Round 2: the current re-proportioned (issue 13; no limit changed)
+
+*Where round 1 left it.* The retimed words (the slaves' outputs q1, q3, q4, read 0.75 UI after
+the edge) reached only 141 / 96 / 156 mV (tt / ss-wcs-125 C / ff-bcs-m40 C; limit 200), and the
+lock error and PD shape follow them. A slave output node holds its own devices, its fan-out
+and its wiring (C per um from s.4: Cgg 1.35, Cdd 0.66, Cgd 0.46 fF/um):
+
+| part of q1's node | round 1 (fF) | round 2 (fF) |
+|---|---|---|
+| cross drain 8 x 0.66, other cross gate 8 x 1.35 with 2 x Cgd, tracking drain 5 x 0.66 | 26.8 | 26.8 |
+| d2m's tracking gate 5 x 1.35 | 6.8 | 6.8 |
+| xdn's top gates: 2 x 10 um x 1.35 (round 2: 2 x 6 um) | 27.0 | 16.2 |
+| wiring (kpex) | 23.7 | 21.8 |
+| total C / load R | 84 fF / 748 ohm | 72 fF / 540 ohm |
+| R C | 63 ps | 39 ps |
+
+So the wiring and the XOR's gates, not the latch itself, set the slaves' time constant. Two
+changes act on it at the same internal level (I R kept, so every headroom of s.2 stands):
+
+* every latch other than the samplers, and both XORs, at 1.4 x the tail (56 um / 14 fingers,
+  0.7 mA by the mirror) with 0.72 x the load (rppd 2 x 3.9 um, 540 ohm): R C falls with R,
+  the devices' C stays; the level shift that carries e2s's tail falls with it (117 ohm,
+  rppd 1.4 x 1 um, two in parallel: the same 0.08 V drop);
+* the XOR's input devices 6 um in 2 fingers (were 10 in 4): each slave output drives 12 um of
+  XOR gate instead of 20. The XOR only averages (its output is the PD's mean); 0.35 mA through
+  a 3 um finger at L = 0.13 um still switches fully on a 0.38 V swing (schematic figures below).
+
+Hand estimate: q1's R C 63 -> 39 ps, i.e. from about 1.5 to 2.6 time constants within the
+slave's 0.5 UI of tracking; the retimed word should reach the level the schematic had.
+
+The samplers are scaled by 7/6 at the same level: tail 112 um / 28 fingers, cross pair 14 um,
+load 2 x 3.8 um (528 ohm). gm R of the cross pair stays (gm and 1/R scale together at the same
+gm/Id), the cross pair's share of the node's C (35 fF of 55, s.4) scales by 7/6, the rest
+(tracking drains, the slave's gate, 16 fF of wiring) does not: tracking R C 618 x 71 = 43.9 ps
+-> 528 x 77 = 40.6 ps (-7 %), regeneration tau x 0.93 on the extracted view. Supply current:
+8 x 0.7 + 2 x 1.4 + 0.1 = 8.5 mA by the mirror ratios; with the tails in their knee (s.2)
+about 85 % of that is drawn (measured below).
+
+*Measured* (`make bbpd-signoff`, short form, `layout/signoff.md`; schematic -> extracted):
+
+| figure (limit) | tt | ss-wcs-125 C | ff-bcs-m40 C |
+|---|---|---|---|
+| retimed swing (>= 200 mV) | 300 -> 249 | 302 -> 205 | 276 -> 248 |
+| tau (<= 55 ps) | 32.3 -> 48.3 | 44.8 -> not measurable | 28.5 -> 42.3 |
+| sensitivity (<= 20 mV) | 10 -> 150 | 20 -> 150 | 10 -> 150 |
+| PD reversal (<= 0.05) | 0.003 -> 0.022 | 0.002 -> 0.065 | 0.002 -> 0.010 |
+| lock error (<= 0.05 UI) | 0.014 -> 0.027 | 0.002 -> 0.042 | 0.014 -> 0.027 |
+| current (<= 8 mA) | 7.29 -> 7.30 | 6.73 -> 6.73 | 7.57 -> 7.56 |
+
+Lock at 3 sigma 0.032 UI extracted (MC N = 6; offsets 2.6 / 2.8 mV). Met now: the retimed
+swing at all three corners, the lock error at tt and ss, the 3-sigma lock. Still open: the
+sensitivity, tau at ss-wcs-125 C, the PD's shape at ss-wcs-125 C, the area (0.0117 mm2: the
+samplers' cells are 1.8 um wider), the metastability window (decided, s.5a).
+
+*Why the sensitivity did not move.* A diagnosis at tt with a 20 mV PRBS (the sampler's output
+probed at its sampling edge, round-1 extraction): a run of 0s tracks to -121 mV against -73 mV on
+the schematic, and an isolated 1 after five 0s reaches -35 mV against +22 mV. With 47 mV of
+tracked signal (A_track 2.34 x 20 mV) that is a residue of the previous decision of about 80 mV
+against 25 mV: exp(-t / R C) three times larger, i.e. t / R C lower by ln 3 = 1.1, an effective
+tracking R C about 1.5 x the schematic's, more than the 16 fF of wiring over 55 fF of devices
+(1.3 x) explains (the extracted junctions and the coupling of the outputs to each other and to
+st / sx count too). Taking the residue under the signal at 20 mV needs R C down by about a
+third: at the same C that is 1.5 x the samplers' current, about 0.9 mA more, which the 8 mA limit
+(7.6 mA drawn at ff) does not hold. The 7/6 scaling took the residue down by under 10 %. The
+fix is on the sampler's output node: its 16 fF of wiring (budget 9 fF, unchanged: the hand
+model underestimates this node, so the budget is not relaxed for the lower R).
+
+*Tried and dropped.* The level shift moved to the edge tier (tiers 96.5 um wide, 0.0107 mm2):
+its risers met the reference's in the band at the same x (Via3 width and spacing, 30 DRC
+errors), and 0.0107 would still exceed the 0.01 limit; it stays in the data tier.
