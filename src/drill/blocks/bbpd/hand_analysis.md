@@ -22,7 +22,7 @@ Full-rate Alexander phase detector, four CML master-slave flip-flops and two CML
   of rising-edge flip-flops are transparent while `clkn` is high.
 * XOR: Gilbert cell; q4 drives the bottom pair, q1/q3 the top pairs. The bottom pair needs a
   lower common mode than the top: the last edge latch (e2s) takes its loads from one rppd
-  (`shift`, 165 ohm) that carries its tail current, which puts q4 about 0.08 V lower; the
+  (`shift`, 165 ohm; 117 ohm after round 2, s.9) that carries its tail current, which puts q4 about 0.08 V lower; the
   XOR's bottom devices then switch fully with their drains about 0.1 V above their sources.
 * The two samplers (d1m, e1m; the only latches on the line) have larger tracking pairs for
   offset and twice the tail current at a correspondingly lower load.
@@ -224,7 +224,7 @@ escape on each side between inputs and clocks.
 *Floorplan.* The data half and the edge half are two tiers facing one routing band (no
 trunk), mirror images about it; each master beside its slave, the XOR's loads after the last
 flip-flop, the masters' outputs on the tracks nearest their tier, complementary tracks never
-neighbours. Area 104.4 x 111.4 um = 0.0116 mm2 (limit 0.01, open): the samplers' 96 um tails
+neighbours. Area (round 1) 104.4 x 111.4 um = 0.0116 mm2 (limit 0.01, open; round 2: 105.0 x 111.4 um = 0.0117): the samplers' 96 um tails
 (two rows, 43.1 um tall cells) set both tiers' height and the band holds 28 tracks, the
 supplies 4 um wide for the 8 mA limit.
 
@@ -336,7 +336,7 @@ sensitivity, tau at ss-wcs-125 C, the PD's shape at ss-wcs-125 C, the area (0.01
 samplers' cells are 1.8 um wider), the metastability window (decided, s.5a).
 
 *Why the sensitivity did not move.* A diagnosis at tt with a 20 mV PRBS (the sampler's output
-probed at its sampling edge, round-1 extraction): a run of 0s tracks to -121 mV against -73 mV on
+probed at its sampling edge; extraction with the latches already re-proportioned, the samplers still as in round 1): a run of 0s tracks to -121 mV against -73 mV on
 the schematic, and an isolated 1 after five 0s reaches -35 mV against +22 mV. With 47 mV of
 tracked signal (A_track 2.34 x 20 mV) that is a residue of the previous decision of about 80 mV
 against 25 mV: exp(-t / R C) three times larger, i.e. t / R C lower by ln 3 = 1.1, an effective
@@ -351,3 +351,10 @@ model underestimates this node, so the budget is not relaxed for the lower R).
 *Tried and dropped.* The level shift moved to the edge tier (tiers 96.5 um wide, 0.0107 mm2):
 its risers met the reference's in the band at the same x (Via3 width and spacing, 30 DRC
 errors), and 0.0107 would still exceed the 0.01 limit; it stays in the data tier.
+
+*What would close the area* (not done in round 2). In `layout/layout.png` the right 30 um of
+the data tier hold only the XOR's loads (11.5 x 8.1 um), the reference (7.3 x 7.4 um) and the
+level shift (9.1 x 5.2 um) in a tier 41-43 um tall; the XOR cells (28.8 um) leave 12 um of
+height unused. An XOR cell with its two loads over its top quad (as `gen.cml_latch` does for
+the latches), and the reference and the shift in the room that leaves, would make the data
+tier its five cells: 68.6 um of cells and four gaps, about 74 x 111 um = 0.0083 mm2.
