@@ -31,6 +31,17 @@ def all_corners(p: dict) -> list[Corner]:
             for r in ("typ", "bcs", "wcs") for t in p["bench"]["temps_c"]]
 
 
+def view_tag(dut: str | None) -> str:
+    """A job-name suffix naming the view under test: '' for the schematic, a short hash of
+    the netlist for any other (extracted, drawn). Each job runs in a folder named after it
+    (sim.ngspice.run), so the same bench on two views run side by side (the schematic's
+    short form and the layout's post-layout benches under pytest-xdist) never share one."""
+    if dut is None:
+        return ""
+    import hashlib
+    return "_v" + hashlib.sha1(dut.encode()).hexdigest()[:8]
+
+
 def clock_delay(p: dict, phi: float) -> float:
     """Pulse delay putting the rising 50 % crossing at the centre of bit 0 plus phi UI."""
     b, ui = p["bench"], design.ui(p)
@@ -113,7 +124,7 @@ def pd_job(p: dict, corner: Corner, phases, nbits: int, jitter_ui: float = 0.0,
              "  destroy all", "  let k = k + 1", "end",
              "let lock = (lo + hi) / 2", 'echo "@@ lock_ui $&lock"', ".endc"]
     jt = f"_j{jitter_ui:g}" if jitter_ui else ""
-    return Job(f"bbpd_pd_{corner.name}{jt}{tag}", "\n".join(lines), corner, timeout=1800)
+    return Job(f"bbpd_pd_{corner.name}{jt}{tag}{view_tag(dut)}", "\n".join(lines), corner, timeout=1800)
 
 
 def parse_pd(res, phases) -> dict:
@@ -133,7 +144,7 @@ def data_job(p: dict, corner: Corner, amps, nbits: int, tag: str = "",
              *[f"alterparam amp={a:g}\nreset\ntran {ui / 40:g} {nbits * ui:g}\n"
                f"linearize v(qp) v(qn)\nlet vq = v(qp) - v(qn)\nwrdata q_{k}.txt vq\ndestroy all"
                for k, a in enumerate(amps)], ".endc"]
-    return Job(f"bbpd_data_{corner.name}{tag}", "\n".join(lines), corner, timeout=1800)
+    return Job(f"bbpd_data_{corner.name}{tag}{view_tag(dut)}", "\n".join(lines), corner, timeout=1800)
 
 
 def read_q(res, k: int) -> tuple[np.ndarray, np.ndarray]:
@@ -199,7 +210,7 @@ def latch_job(p: dict, corner: Corner, steps: int = 10, span_ps: float = 80.0,
                   "  destroy all", "  let k = k + 1", "end",
                   f"let m_{side} = (lo + hi) / 2", f'echo "@@ meta_{side}_s $&m_{side}"']
     lines.append(".endc")
-    return Job(f"bbpd_latch_{corner.name}{tag}", "\n".join(lines), corner, timeout=1800)
+    return Job(f"bbpd_latch_{corner.name}{tag}{view_tag(dut)}", "\n".join(lines), corner, timeout=1800)
 
 
 TAU_FIT_V = 0.1             # upper end of the exponential part (well below saturation)

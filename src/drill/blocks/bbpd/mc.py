@@ -48,7 +48,7 @@ def mc_job(p: dict, corner: Corner, seed: int, first: int, n: int, dut: str | No
                       + _bisect("vos_e", "e1m", t_rise + 2.0 * ui, t_stop, ui), first)
             + ".endc\n")
     mm = Corner(corner.mos, corner.res, corner.cap, corner.temp, mismatch=True)
-    return Job(f"bbpd_mc_{corner.name}_{seed}_{first}", text, mm, timeout=3600)
+    return Job(f"bbpd_mc_{corner.name}_{seed}_{first}{benches.view_tag(dut)}", text, mm, timeout=3600)
 
 
 def rms(v) -> float:
