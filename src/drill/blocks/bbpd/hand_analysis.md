@@ -358,3 +358,17 @@ level shift (9.1 x 5.2 um) in a tier 41-43 um tall; the XOR cells (28.8 um) leav
 height unused. An XOR cell with its two loads over its top quad (as `gen.cml_latch` does for
 the latches), and the reference and the shift in the room that leaves, would make the data
 tier its five cells: 68.6 um of cells and four gaps, about 74 x 111 um = 0.0083 mm2.
+
+*The schematic after round 2* (`make bbpd-spec`, full form, 45 corners, MC N = 100 seed 1;
+datasheet regenerated from it). Every row as before except one: the PD characteristic is no
+longer within 0.05 of monotonic at three low-resistance corners at 125 C (reversal 0.057 /
+0.073 / 0.063 at tt / ss / sf with bcs rppd; lock error there at most 0.028 UI, met). At
+ss-bcs-125 C the XORs' averages are small and one-sided (-11 ... +35 mV over -0.4 ... +0.4 UI,
+against -76 ... +90 mV at ss-wcs-125 C): the lower rppd (bcs) lowers every level, and the
+XOR's stack (tail, bottom pair on the shifted q4, the 6 um top pair at 0.35 mA per side)
+leaves its bottom pair with too little drain-source voltage at 125 C. Measured what-ifs at
+that corner: XOR inputs back to 10 um / 4 fingers 0.058, the level shift back to 165 ohm
+0.059, both 0.057: the XOR's devices and the shift are not the whole cause (the latches' lower
+R at bcs lowers the words' level too); not signed off. Open rows in
+`signoff/open-figures.toml`; the next step is the XOR's headroom and the words' level at bcs/125 C,
+measured at those corners and after extraction.
