@@ -374,8 +374,9 @@ R at bcs lowers the words' level too); not signed off. Open rows in
 measured at those corners and after extraction.
 Tau on the schematic after round 2: 32.3 / 44.8 / 28.5 ps at tt / ss-wcs-125 C / ff-bcs-m40 C,
 53.8 ps at ss-bcs-125 C, but not measurable at ff-bcs-125 C and fs-typ-125 C (was 47.9 and
-45.9 ps): the sampler hardly regenerates within the hold phase there. Suspected cause: the
-samplers' 7/6 scaling assumed the tail follows the mirror ratio; in the knee it does not, so
-I R and gm R of the cross pair fall at the weak corners (s.4: tau ~ 1 / (1 - 1/(gm R))).
-Open rows; the scaling is the first thing to undo or redo (a longer tail, or the cross pair
-scaled by the measured, not the mirrored, current).
+45.9 ps): the sampler hardly regenerates within the hold phase there. Not the samplers'
+7/6 scaling: a what-if with the samplers as in round 1 (schematic, both corners) still reads
+no tau, so the cause lies in the other change (the latches and XORs at 1.4x current and
+0.72x load, the 6 um XOR inputs), which changes nothing on the sampler's own node but its
+neighbours (the slave's clock and tracking pair kick, the shared clock load): not yet found.
+Open rows.
