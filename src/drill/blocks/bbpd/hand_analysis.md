@@ -51,7 +51,7 @@ Tails 8 x 0.5 mA (six latches, two XORs) + 2 x 1.2 mA (samplers) + 0.1 mA refere
 6.5 mA nominal; measured 5.4-5.9 mA (tails in the knee, section 2). Limit 8 mA: kept.
 Round 2 (s.9): 8 x 0.7 + 2 x 1.4 + 0.1 = 8.5 mA by the mirror ratios; the tails sit in their
 knee as before (about 85 %), measured 6.8 / 7.3 / 7.6 mA at ss-wcs-125 C / tt / ff-bcs-m40 C
-(short form; the full form's worst corner in the datasheet). Limit 8 mA: kept.
+(short form); full form worst 7.85 mA at ff-bcs-125 C (datasheet), 0.15 mA under the limit. Limit 8 mA: kept.
 
 ## 4. Regeneration time constant
 
