@@ -58,7 +58,7 @@ rewrites `blocks/ctle/layout/signoff.md` (per corner: schematic, extracted, whic
 limit, margin; what the wiring resistance costs; the capacitance and resistance budgets
 against extraction) and `layout.png` from the measured results.
 
-## The bang-bang phase detector (schematic level)
+## The bang-bang phase detector (issue 13)
 
 `src/drill/blocks/bbpd/` holds a 5 Gb/s full-rate Alexander phase detector from CML latches
 (issue 13): parameter set, hand analysis, specification (`spec.json`, the issue's figure
@@ -73,7 +73,7 @@ make bbpd-spec                        # full form over cornerMOSlv x cornerRES x
                                       # non-zero while a row fails (unmet rows: signoff/open-figures.toml)
 ```
 
-The link bench (driver, channel, CTLE, PD) waits for the CML driver.
+The link bench through the whole chain (driver, channel, CTLE, PD) is not built yet (issue 13).
 
 ```bash
 make bbpd-signoff                     # layout: kit DRC, LVS (KLayout + netgen), own rules, kpex
@@ -95,7 +95,7 @@ latch output (`layout/parasitics.py`, hand analysis s.9) is reported beside the 
 It leaves `build/bbpd/signoff/bbpd.gds` and the extracted view
 `build/bbpd/signoff/bbpd_pex.spice` (subcircuit `bbpd`, the schematic's pins in its order).
 
-## The CML driver (issue 12, schematic level)
+## The CML driver (issue 12)
 
 `src/drill/blocks/cml_driver/` holds a 5 Gb/s CML driver with two-tap de-emphasis (pins
 `vdd vss dp dn clkp clkn outp outn iref de0 de1 de2`): a CML flip-flop pair retimes the data
