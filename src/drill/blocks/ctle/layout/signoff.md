@@ -37,19 +37,19 @@ Two extracted views of the drawn block (layout/post.py); the column view says wh
 
 | corner | statement | figure | schematic | extracted | view | limit | margin | result |
 |---|---|---|---|---|---|---|---|---|
-| tt_typ_typ_27C | current <= 5 mA | current_max_a | 4.468 mA | 4.438 mA | RC | <= 5 mA | 0.562 mA | pass |
-| tt_typ_typ_27C | peaking >= 6 dB at the top code | peaking_top_min_db | 9.864 dB | 8.703 dB | RC | >= 6 dB | 2.703 dB | pass |
+| tt_typ_typ_27C | current <= 5 mA | current_max_a | 4.468 mA | 4.436 mA | RC | <= 5 mA | 0.5639 mA | pass |
+| tt_typ_typ_27C | peaking >= 6 dB at the top code | peaking_top_min_db | 9.864 dB | 8.656 dB | RC | >= 6 dB | 2.656 dB | pass |
 | tt_typ_typ_27C | peak frequency >= 2.5 GHz | f_peak_min_hz | 5.268 GHz | 2.64 GHz | RC | >= 2.5 GHz | 0.1396 GHz | pass |
-| tt_typ_typ_27C | gain monotonic in code | peaking_step_min_db | 0.3172 dB | 0.2374 dB | RC | >= 0.1 dB | 0.1374 dB | pass |
+| tt_typ_typ_27C | gain monotonic in code | peaking_step_min_db | 0.3172 dB | 0.2353 dB | RC | >= 0.1 dB | 0.1353 dB | pass |
 | tt_typ_typ_27C | gain monotonic in code | gain_step_min_db | 0.1515 dB | 0.1515 dB | CC | >= 0.05 dB | 0.1015 dB | pass |
-| tt_typ_typ_27C | gain monotonic in code | bank_dnl_max_lsb | 0.03885 LSB | 0.1468 LSB | RC | <= 0.25 LSB | 0.1032 LSB | pass |
+| tt_typ_typ_27C | gain monotonic in code | bank_dnl_max_lsb | 0.03885 LSB | 0.1467 LSB | RC | <= 0.25 LSB | 0.1033 LSB | pass |
 | tt_typ_typ_27C | supply 1.2 V | headroom_min_v | 177.2 mV | 177.2 mV | sch | >= 20 mV | 157.2 mV | pass |
-| ss_wcs_wcs_125C | current <= 5 mA | current_max_a | 4.409 mA | 4.378 mA | RC | <= 5 mA | 0.6219 mA | pass |
-| ss_wcs_wcs_125C | peaking >= 6 dB at the top code | peaking_top_min_db | 9.448 dB | 8.368 dB | RC | >= 6 dB | 2.368 dB | pass |
+| ss_wcs_wcs_125C | current <= 5 mA | current_max_a | 4.409 mA | 4.376 mA | RC | <= 5 mA | 0.6238 mA | pass |
+| ss_wcs_wcs_125C | peaking >= 6 dB at the top code | peaking_top_min_db | 9.448 dB | 8.326 dB | RC | >= 6 dB | 2.326 dB | pass |
 | ss_wcs_wcs_125C | peak frequency >= 2.5 GHz | f_peak_min_hz | 4.282 GHz | 2.246 GHz | RC | >= 2.5 GHz | -0.2535 GHz | FAIL |
-| ss_wcs_wcs_125C | gain monotonic in code | peaking_step_min_db | 0.2835 dB | 0.217 dB | RC | >= 0.1 dB | 0.117 dB | pass |
+| ss_wcs_wcs_125C | gain monotonic in code | peaking_step_min_db | 0.2835 dB | 0.2151 dB | RC | >= 0.1 dB | 0.1151 dB | pass |
 | ss_wcs_wcs_125C | gain monotonic in code | gain_step_min_db | 0.1454 dB | 0.1454 dB | CC | >= 0.05 dB | 0.09539 dB | pass |
-| ss_wcs_wcs_125C | gain monotonic in code | bank_dnl_max_lsb | 0.03785 LSB | 0.1346 LSB | RC | <= 0.25 LSB | 0.1154 LSB | pass |
+| ss_wcs_wcs_125C | gain monotonic in code | bank_dnl_max_lsb | 0.03785 LSB | 0.1345 LSB | RC | <= 0.25 LSB | 0.1155 LSB | pass |
 | ss_wcs_wcs_125C | supply 1.2 V | headroom_min_v | 85.74 mV | 85.74 mV | sch | >= 20 mV | 65.74 mV | pass |
 | ff_bcs_bcs_m40C | current <= 5 mA | current_max_a | 4.552 mA | 4.552 mA | CC | <= 5 mA | 0.448 mA | pass |
 | ff_bcs_bcs_m40C | peaking >= 6 dB at the top code | peaking_top_min_db | 9.882 dB | 9.303 dB | CC | >= 6 dB | 3.303 dB | pass |
@@ -68,28 +68,28 @@ Two extracted views of the drawn block (layout/post.py); the column view says wh
 | fs_typ_typ_27C | current <= 5 mA | current_max_a | 4.52 mA | 4.52 mA | CC | <= 5 mA | 0.4796 mA | pass |
 | fs_typ_typ_27C | peaking >= 6 dB at the top code | peaking_top_min_db | 9.908 dB | 9.32 dB | CC | >= 6 dB | 3.32 dB | pass |
 | fs_typ_typ_27C | peak frequency >= 2.5 GHz | f_peak_min_hz | 5.268 GHz | 3.248 GHz | CC | >= 2.5 GHz | 0.7477 GHz | pass |
-| fs_typ_typ_27C | gain monotonic in code | peaking_step_min_db | 0.3209 dB | 0.2822 dB | CC | >= 0.1 dB | 0.1822 dB | pass |
+| fs_typ_typ_27C | gain monotonic in code | peaking_step_min_db | 0.3209 dB | 0.2823 dB | CC | >= 0.1 dB | 0.1823 dB | pass |
 | fs_typ_typ_27C | gain monotonic in code | gain_step_min_db | 0.1527 dB | 0.1527 dB | CC | >= 0.05 dB | 0.1027 dB | pass |
 | fs_typ_typ_27C | gain monotonic in code | bank_dnl_max_lsb | 0.03871 LSB | 0.1457 LSB | CC | <= 0.25 LSB | 0.1043 LSB | pass |
 | fs_typ_typ_27C | supply 1.2 V | headroom_min_v | 199.9 mV | 199.9 mV | sch | >= 20 mV | 179.9 mV | pass |
-| tt_typ_typ_27C | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | sigma_raw_mv | - | 1.834 mV | CC | <= 3 mV | 1.166 mV | pass |
-| tt_typ_typ_27C | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | sigma_trim_mv | - | 0.2339 mV | CC | <= 0.5 mV | 0.2661 mV | pass |
+| tt_typ_typ_27C | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | sigma_raw_mv | - | 1.99 mV | CC | <= 3 mV | 1.01 mV | pass |
+| tt_typ_typ_27C | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | sigma_trim_mv | - | 0.2192 mV | CC | <= 0.5 mV | 0.2808 mV | pass |
 | tt_typ_typ_27C | offset sigma <= 3 mV untrimmed and <= 0.5 mV after trim | trim_rail_hits | - | 0 | CC | <= 0 | 0 | pass |
 
 ## What the wiring resistance costs (CC against RC view)
 
 | corner | figure | CC view | RC view | RC - CC |
 |---|---|---|---|---|
-| tt_typ_typ_27C | current_max_a | 4.468 mA | 4.438 mA | -0.03032 mA |
-| tt_typ_typ_27C | peaking_top_min_db | 9.277 dB | 8.703 dB | -0.5745 dB |
+| tt_typ_typ_27C | current_max_a | 4.468 mA | 4.436 mA | -0.03221 mA |
+| tt_typ_typ_27C | peaking_top_min_db | 9.277 dB | 8.656 dB | -0.621 dB |
 | tt_typ_typ_27C | f_peak_min_hz | 3.248 GHz | 2.64 GHz | -0.6081 GHz |
-| tt_typ_typ_27C | peaking_step_min_db | 0.2789 dB | 0.2374 dB | -0.04153 dB |
-| tt_typ_typ_27C | bank_dnl_max_lsb | 0.146 LSB | 0.1468 LSB | 0.0007969 LSB |
-| ss_wcs_wcs_125C | current_max_a | 4.409 mA | 4.378 mA | -0.03084 mA |
-| ss_wcs_wcs_125C | peaking_top_min_db | 8.887 dB | 8.368 dB | -0.5191 dB |
+| tt_typ_typ_27C | peaking_step_min_db | 0.279 dB | 0.2353 dB | -0.04363 dB |
+| tt_typ_typ_27C | bank_dnl_max_lsb | 0.146 LSB | 0.1467 LSB | 0.0007294 LSB |
+| ss_wcs_wcs_125C | current_max_a | 4.409 mA | 4.376 mA | -0.0328 mA |
+| ss_wcs_wcs_125C | peaking_top_min_db | 8.887 dB | 8.326 dB | -0.5615 dB |
 | ss_wcs_wcs_125C | f_peak_min_hz | 2.701 GHz | 2.246 GHz | -0.4546 GHz |
-| ss_wcs_wcs_125C | peaking_step_min_db | 0.255 dB | 0.217 dB | -0.03796 dB |
-| ss_wcs_wcs_125C | bank_dnl_max_lsb | 0.1337 LSB | 0.1346 LSB | 0.0008585 LSB |
+| ss_wcs_wcs_125C | peaking_step_min_db | 0.255 dB | 0.2151 dB | -0.03991 dB |
+| ss_wcs_wcs_125C | bank_dnl_max_lsb | 0.1337 LSB | 0.1345 LSB | 0.0007554 LSB |
 
 ## Eye and PSRR (typical)
 
@@ -104,17 +104,17 @@ Two extracted views of the drawn block (layout/post.py); the column view says wh
 |---|---|---|---|---|
 | sch | tt_typ_typ_27C | 0 | -72.3 / -25.4 | 64.3 |
 | sch | tt_typ_typ_27C | 7 | -72.3 / -25.3 | 64.3 |
-| pex | tt_typ_typ_27C | 0 | -71.6 / -27.7 | 63.6 |
-| pex | tt_typ_typ_27C | 7 | -71.6 / -27.8 | 63.6 |
+| pex | tt_typ_typ_27C | 0 | -72.5 / -27.7 | 64.5 |
+| pex | tt_typ_typ_27C | 7 | -72.5 / -27.8 | 64.5 |
 
 ## Parasitic budget (hand_analysis.md section 11)
 
 | wiring | extracted | budget | within |
 |---|---|---|---|
 | outp (fF) | 75.4 | 50 | OVER |
-| outn (fF) | 73.2 | 50 | OVER |
-| s1 (fF) | 253.0 | 120 | OVER |
-| s2 (fF) | 239.1 | 120 | OVER |
+| outn (fF) | 73.0 | 50 | OVER |
+| s1 (fF) | 252.6 | 120 | OVER |
+| s2 (fF) | 239.2 | 120 | OVER |
 | s1-s2 (fF) | 48.4 | 40 | OVER |
 
 | bank capacitor (bottom-plate net) | units m | top-plate path (ohm) | bottom-plate path (ohm) | (top + bottom) x m | budget | within |
@@ -130,14 +130,14 @@ Wiring resistance from the RC view (effective, worst side, each group of termina
 
 | path | extracted (ohm) | budget (ohm) | within |
 |---|---|---|---|
-| source net: pair sources to the bank's top plates | 14.2 | 10 | OVER |
-| source net: pair sources to the degeneration | 17.0 | 10 | OVER |
-| source net: pair sources to the tails | 9.5 | 10 | yes |
+| source net: pair sources to the bank's top plates | 15.7 | 10 | OVER |
+| source net: pair sources to the degeneration | 17.9 | 10 | OVER |
+| source net: pair sources to the tails | 11.0 | 10 | OVER |
 | output: pair drains to the loads | 15.0 | 10 | OVER |
 | output: pair drains to the pin | 5.4 | 10 | yes |
 | input: pin to the pair's gates | 12.0 | 10 | OVER |
 
-Run times (s): drc 0.0, lvs 0.0, pex_rc 0.1, pex 0.3, pex_bank_rc 0.2, post_sch 15.5, rules 26.1, post 661.8, total 690.0
+Run times (s): drc 95.0, lvs 35.8, rules 85.1, pex 311.9, pex_bank_rc 49.9, post_sch 12.1, pex_rc 1057.2, post 272.5, total 2109.1
 
 Blocks (bounding boxes, um): ctle_bank 71.1 x 90.3; ctle_bias 66.2 x 44.1; ctle_degen 18.2 x 22.3; ctle_pair 23.7 x 18.7; ctle_dac 65.8 x 47.6; ctle_load 64.2 x 12.7
 
