@@ -218,46 +218,17 @@ def with_wiring_r(p: dict, r_src: float, r_out: float, r_in: float, text: str | 
 R_ON = (50, 80, 40, 200)
 
 
-def resistance_sweep(p: dict, corners=None, cases=R_CASES) -> list[dict]:
-    """Worst-corner peak frequency and peaking (post-layout corners, gain codes 0 and 7)
-    with each set of lumped wiring resistances on top of the capacitance budget's wiring
-    (R_ON): where the resistance budget comes from."""
+def _worst_over_corners(p: dict, duts: list[str], tag: str, corners=None) -> list[dict]:
+    """For each view in `duts`: the worst peak frequency, CODE 7 peaking and peaking step
+    over the post-layout corners at gain codes 0 and 7."""
     from .layout import post
     corners = corners or post.CORNERS
     pts = sorted({(c, g) for c in design.PEAK_CODES for g in (0, 7)})
-    jobs = []
-    for i, case in enumerate(cases):
-        dut = with_wiring_r(p, *case, text=with_parasitics(p, *R_ON))
-        jobs += [benches.ac_job(p, c, None, None, tag=f"_rbudget{i}", dut=dut, points=pts)
-                 for c in corners]
+    jobs = [benches.ac_job(p, c, None, None, tag=f"_{tag}{i}", dut=dut, points=pts)
+            for i, dut in enumerate(duts) for c in corners]
     res = run_many(jobs, progress=False)
     rows = []
-    for i, case in enumerate(cases):
-        f, pk = [], []
-        for j, c in enumerate(corners):
-            ac = benches.parse_ac(res[i * len(corners) + j], None, None, pts)
-            for g in (0, 7):
-                per = [ac[(k, g)].peaking_db for k in design.PEAK_CODES]
-                f += [ac[(k, g)].f_peak for k in design.PEAK_CODES if per[k] >= 1.0]
-                pk.append(per[7])
-        rows.append({"case": case, "f_min": min(f), "peaking_min": min(pk)})
-    return rows
-
-
-def parasitic_sweep(p: dict, corners=None) -> list[dict]:
-    """Worst-corner peak frequency and peaking (post-layout corners, gain codes 0 and 7)
-    with each set of lumped parasitics: where the layout's budget comes from."""
-    from .layout import post
-    corners = corners or post.CORNERS
-    pts = sorted({(c, g) for c in design.PEAK_CODES for g in (0, 7)})
-    jobs = []
-    for i, case in enumerate(BUDGET_CASES):
-        dut = with_parasitics(p, *case)
-        jobs += [benches.ac_job(p, c, None, None, tag=f"_budget{i}", dut=dut, points=pts)
-                 for c in corners]
-    res = run_many(jobs, progress=False)
-    rows = []
-    for i, case in enumerate(BUDGET_CASES):
+    for i in range(len(duts)):
         f, pk, step = [], [], []
         for j, c in enumerate(corners):
             ac = benches.parse_ac(res[i * len(corners) + j], None, None, pts)
@@ -266,8 +237,25 @@ def parasitic_sweep(p: dict, corners=None) -> list[dict]:
                 f += [ac[(k, g)].f_peak for k in design.PEAK_CODES if per[k] >= 1.0]
                 pk.append(per[7])
                 step.append(min(b - a for a, b in zip(per, per[1:])))
-        rows.append({"case": case, "f_min": min(f), "peaking_min": min(pk), "step_min": min(step)})
+        rows.append({"f_min": min(f), "peaking_min": min(pk), "step_min": min(step)})
     return rows
+
+
+def resistance_sweep(p: dict, corners=None, cases=R_CASES) -> list[dict]:
+    """Worst-corner peak frequency and peaking (post-layout corners, gain codes 0 and 7)
+    with each set of lumped wiring resistances on top of the capacitance budget's wiring
+    (R_ON): where the resistance budget comes from."""
+    duts = [with_wiring_r(p, *case, text=with_parasitics(p, *R_ON)) for case in cases]
+    return [{"case": case, **r} for case, r in
+            zip(cases, _worst_over_corners(p, duts, "rbudget", corners))]
+
+
+def parasitic_sweep(p: dict, corners=None) -> list[dict]:
+    """Worst-corner peak frequency and peaking (post-layout corners, gain codes 0 and 7)
+    with each set of lumped parasitics: where the layout's budget comes from."""
+    duts = [with_parasitics(p, *case) for case in BUDGET_CASES]
+    return [{"case": case, **r} for case, r in
+            zip(BUDGET_CASES, _worst_over_corners(p, duts, "budget", corners))]
 
 
 def main(out=sys.stdout):
@@ -306,21 +294,23 @@ def main(out=sys.stdout):
     print(f"  {'root-sum-square':32s} {np.sqrt(sum(v * v for v in budget.values())):.3f} mV", file=out)
     print("\nparasitic budget: lumped wiring on the schematic, worst of the post-layout corners "
           "(gain codes 0 and 7)", file=out)
-    print("| outputs (fF each) | sources to vss (fF each) | s1-s2 (fF) | bank R x m (ohm) | "
-          "f peak min (GHz) | peaking min (dB) | peaking step min (dB) |", file=out)
-    print("|---|---|---|---|---|---|---|", file=out)
-    for r in parasitic_sweep(p):
-        print("| " + " | ".join(f"{v:g}" for v in r["case"]) + f" | {r['f_min'] / 1e9:.2f} | "
-              f"{r['peaking_min']:.2f} | {r['step_min']:.2f} |", file=out)
+    _sweep_table(["outputs (fF each)", "sources to vss (fF each)", "s1-s2 (fF)",
+                  "bank R x m (ohm)"], parasitic_sweep(p), out, step=True)
     print("\nresistance budget: lumped wiring resistance on the schematic's pair, on top of the "
           f"capacitance budget's wiring {R_ON}, worst of the post-layout corners (gain codes 0 "
           "and 7)", file=out)
-    print("| source path (ohm each) | drain to output (ohm each) | input to gates (ohm each) | "
-          "f peak min (GHz) | peaking min (dB) |", file=out)
-    print("|---|---|---|---|---|", file=out)
-    for r in resistance_sweep(p):
-        print("| " + " | ".join(f"{v:g}" for v in r["case"]) + f" | {r['f_min'] / 1e9:.2f} | "
-              f"{r['peaking_min']:.2f} |", file=out)
+    _sweep_table(["source path (ohm each)", "drain to output (ohm each)",
+                  "input to gates (ohm each)"], resistance_sweep(p), out)
+
+
+def _sweep_table(case_head: list[str], rows, out, step: bool = False) -> None:
+    """A what-if sweep as a markdown table: the case's values, then the worst figures."""
+    head = case_head + ["f peak min (GHz)", "peaking min (dB)"] + (["peaking step min (dB)"] if step else [])
+    print("| " + " | ".join(head) + " |", file=out)
+    print("|" + "---|" * len(head), file=out)
+    for r in rows:
+        figs = [f"{r['f_min'] / 1e9:.2f}", f"{r['peaking_min']:.2f}"] + ([f"{r['step_min']:.2f}"] if step else [])
+        print("| " + " | ".join([f"{v:g}" for v in r["case"]] + figs) + " |", file=out)
 
 
 if __name__ == "__main__":
